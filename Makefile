@@ -1,0 +1,34 @@
+# IsoLevelStore build and checks
+
+PYTHON ?= build/venv/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all rtl venv test refresh signoff clean
+
+all: rtl
+
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+venv: build/venv/.done
+
+build/venv/.done:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
+	touch $@
+
+test: rtl venv
+	$(PYTHON) -m pytest -v tests
+
+refresh: rtl venv
+	signoff sim signoff/isolevelstore.toml refresh --corner tt
+	$(PYTHON) -m isolevelstore.plot build/signoff/isolevelstore.sim.refresh/spec/refresh/tt doc/refresh_tt.png
+
+signoff: rtl venv
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""IsoLevelStore measurements, whole-circuit benches and error model."""

@@ -1,0 +1,243 @@
+"""Waveform measurements of the quantizer, the pump and the hold."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .waveform import MeasurementError, column
+
+CODE_OFFSET = 8
+TOP_CODE = 31
+LEVELS = 32
+CELLS = 4
+
+
+def crossings(time, value, threshold, rising=True):
+    """Times at which value crosses threshold, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, at):
+    """Value at a time inside the run."""
+    if at < time[0] or at > time[-1]:
+        raise MeasurementError(f"time {at:.4e} s lies outside the run ({time[0]:.4e} to {time[-1]:.4e} s)")
+    return float(np.interp(at, time, value))
+
+
+@dataclass
+class Ramp:
+    """One ramp of the shared quantizer, as the sequencer sees it."""
+
+    cell: int
+    start: float
+    stop: float
+    edges: np.ndarray
+    falls: np.ndarray
+    compare: float | None
+
+    @property
+    def count(self):
+        """Falling clock edges from the ramp's start to the comparator edge."""
+        if self.compare is None:
+            return None
+        return int(np.count_nonzero(self.falls <= self.compare))
+
+    @property
+    def code(self):
+        """Code before clipping; None for a timeout."""
+        count = self.count
+        return None if count is None else count - CODE_OFFSET
+
+    @property
+    def q(self):
+        """Level of the clock at the comparator edge."""
+        if self.compare is None:
+            return None
+        last_rise = self.edges[self.edges <= self.compare]
+        last_fall = self.falls[self.falls <= self.compare]
+        return int(len(last_fall) == 0 or last_rise[-1] > last_fall[-1])
+
+    @property
+    def step_up(self):
+        """The sequencer's direction: the count outside codes 0 to 31, else q."""
+        code = self.code
+        if code is None or code > TOP_CODE:
+            return False
+        if code < 0:
+            return True
+        return self.q == 0
+
+    @property
+    def read_code(self):
+        """Code as read back, clipped to 0 and 31."""
+        code = self.code
+        if code is None:
+            return TOP_CODE
+        return min(max(code, 0), TOP_CODE)
+
+    def level_edge(self, code):
+        """Time of the rising clock edge of a level."""
+        index = CODE_OFFSET + code
+        if not 0 <= index < len(self.edges):
+            raise MeasurementError(f"ramp at {self.start:.4e} s has no clock edge for code {code}")
+        return float(self.edges[index])
+
+
+def find_ramps(table, vdd):
+    """Every complete ramp of a whole-circuit run, with its cell and edges."""
+    time = column(table, "time")
+    half = vdd / 2
+    reset = column(table, "ramp_reset")
+    clock = column(table, "clk")
+    compare = column(table, "cmp")
+    selects = [column(table, f"sel{cell}") for cell in range(CELLS)]
+
+    starts = crossings(time, reset, half, rising=False)
+    stops = crossings(time, reset, half, rising=True)
+    rises = crossings(time, clock, half, rising=True)
+    falls = crossings(time, clock, half, rising=False)
+    compares = crossings(time, compare, half, rising=True)
+
+    ramps = []
+    for start in starts:
+        later = stops[stops > start]
+        if len(later) == 0:
+            break
+        stop = later[0]
+
+        selected = [cell for cell in range(CELLS) if sample(time, selects[cell], start) > half]
+        if len(selected) != 1:
+            raise MeasurementError(f"ramp at {start:.4e} s has {len(selected)} cells selected")
+
+        before = rises[rises <= start]
+        if len(before) == 0:
+            raise MeasurementError(f"ramp at {start:.4e} s starts before the first clock edge")
+        edge0 = before[-1]
+
+        inside = compares[(compares > start) & (compares < stop)]
+        ramps.append(Ramp(
+            cell=selected[0],
+            start=float(start),
+            stop=float(stop),
+            edges=rises[(rises >= edge0) & (rises < stop)],
+            falls=falls[(falls > edge0) & (falls < stop)],
+            compare=float(inside[0]) if len(inside) else None,
+        ))
+    return ramps
+
+
+def ramp_levels(table, ramp):
+    """Ramp voltage at the clock edge of each of the 32 levels."""
+    time = column(table, "time")
+    voltage = column(table, "ramp")
+    return np.array([sample(time, voltage, ramp.level_edge(code)) for code in range(LEVELS)])
+
+
+def level_error(table, ramp, code):
+    """Distance of the ramp's cell from the stable point of a level.
+
+    This is the ramp voltage at the comparator edge less the ramp voltage at
+    the level's own clock edge, so comparator delay and offset cancel.
+    """
+    if ramp.compare is None:
+        raise MeasurementError(f"cell {ramp.cell} never tripped the comparator in the ramp at {ramp.start:.4e} s")
+    time = column(table, "time")
+    voltage = column(table, "ramp")
+    return sample(time, voltage, ramp.compare) - sample(time, voltage, ramp.level_edge(code))
+
+
+def errors_by_cell(table, ramps, codes):
+    """Each cell's error from its level in every ramp, in frame order."""
+    errors = {cell: [] for cell in range(CELLS)}
+    for ramp in ramps:
+        errors[ramp.cell].append(level_error(table, ramp, codes[ramp.cell]))
+    return {cell: np.array(values) for cell, values in errors.items()}
+
+
+def wrong_moves(errors):
+    """Frames in which a cell more than one step from its level did not move toward it.
+
+    A cell's step is the largest change it made between two frames, so a
+    cell that never moves counts every frame it spends off its level.
+    """
+    wrong = 0
+    for values in errors.values():
+        values = np.asarray(values, dtype=float)
+        if len(values) < 2:
+            raise MeasurementError("a cell needs at least two frames to judge its moves")
+        moves = np.diff(values)
+        step = np.max(np.abs(moves))
+        for error, move in zip(values[:-1], moves):
+            if abs(error) > step and move * np.sign(error) >= 0:
+                wrong += 1
+    return wrong
+
+
+def final_error(errors):
+    """Largest distance of any cell from its level in the last frame."""
+    if not errors or any(len(values) == 0 for values in errors.values()):
+        raise MeasurementError("a cell has no frame to judge")
+    return max(abs(values[-1]) for values in errors.values())
+
+
+def pulses(table, name, vdd):
+    """Start and end times of every pulse on a control line."""
+    time = column(table, "time")
+    value = column(table, name)
+    rises = crossings(time, value, vdd / 2, rising=True)
+    falls = crossings(time, value, vdd / 2, rising=False)
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            raise MeasurementError(f"pulse on {name} at {rise:.4e} s never ends")
+        windows.append((float(rise), float(later[0])))
+    return windows
+
+
+def steps(time, value, windows, settle):
+    """Change of value over each pulse window, sampled settle before and after."""
+    changes = []
+    for start, end in windows:
+        before = sample(time, value, start - settle)
+        after = sample(time, value, end + settle)
+        changes.append(after - before)
+    return np.array(changes)
+
+
+def step_ratio(up, down):
+    """Up step over the magnitude of the down step."""
+    if up <= 0 or down >= 0:
+        raise MeasurementError(f"steps of the wrong sign: up {up:.4e} V, down {down:.4e} V")
+    return up / -down
+
+
+def droop_mv_s(time, value, start, stop):
+    """Slope of a held voltage over a window, in mV/s, by least squares."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"fewer than three points between {start:.4e} and {stop:.4e} s")
+    slope = np.polyfit(time[inside] - start, np.asarray(value, dtype=float)[inside], 1)[0]
+    return slope * 1e3
+
+
+def read_bits(table, names, at, vdd):
+    """Integer on a bus of logic outputs at a time, most significant bit first."""
+    time = column(table, "time")
+    code = 0
+    for name in names:
+        level = sample(time, column(table, name), at)
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise MeasurementError(f"{name} is at {level:.3f} V at {at:.4e} s, neither 0 nor 1")
+        code = 2 * code + int(level > vdd / 2)
+    return code

@@ -1,0 +1,59 @@
+"""Refresh bench: four cells converge on their levels over five frames."""
+
+import json
+
+import numpy as np
+
+from . import measure
+from .circuit import CLOCK_START_US, FRAME_US, SimulationError, Stimulus, fail, run, signoff_environment
+from .place import RAMP_COLUMNS, place
+
+CODES = [0, 11, 20, 31]
+OFFSETS_MV = [4.0, -4.0, 4.0, -4.0]
+FRAMES = 5
+COLUMNS = RAMP_COLUMNS + ["supply"] + [f"store{cell}" for cell in range(4)] + [f"out{cell}" for cell in range(4)]
+
+
+def main():
+    try:
+        environment = signoff_environment()
+        vdd = environment["vdd"]
+        levels, starts = place(environment, CODES, OFFSETS_MV)
+
+        # Run five frames with refresh on
+        stop = CLOCK_START_US + FRAMES * FRAME_US
+        stimulus = Stimulus(stop_us=stop, refresh_en=1, stores=list(starts))
+        table = run(environment, "refresh", stimulus, COLUMNS)
+        ramps = measure.find_ramps(table, vdd)
+        errors = measure.errors_by_cell(table, ramps, CODES)
+        for cell in range(4):
+            if len(errors[cell]) != FRAMES:
+                raise measure.MeasurementError(f"cell {cell} was measured in {len(errors[cell])} frames, not {FRAMES}")
+            print(f"cell {cell} errors: " + " ".join(f"{1e3 * error:+.3f}" for error in errors[cell]) + " mV",
+                  flush=True)
+
+        # Record every decision for the error model
+        decisions = [{
+            "cell": ramp.cell, "start_s": ramp.start, "code": ramp.code, "q": ramp.q,
+            "step_up": ramp.step_up, "error_mv": 1e3 * measure.level_error(table, ramp, CODES[ramp.cell]),
+        } for ramp in ramps]
+        record = {
+            "corner": environment["corner"], "codes": CODES, "offsets_mv": OFFSETS_MV,
+            "levels_v": list(levels), "starts_v": list(starts), "decisions": decisions,
+        }
+        (environment["folder"] / "decisions.json").write_text(json.dumps(record, indent=1))
+
+        # Average the supply power over the frames
+        time = table["time"]
+        inside = time >= CLOCK_START_US * 1e-6
+        power = vdd * np.trapezoid(table["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+        print(f"wrong_moves = {measure.wrong_moves(errors)}")
+        print(f"error_mv = {1e3 * measure.final_error(errors):.4f}")
+        print(f"power_uw = {1e6 * power:.4f}")
+    except (SimulationError, measure.MeasurementError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

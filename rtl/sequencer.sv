@@ -1,0 +1,303 @@
+// Refresh sequencer
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    input  logic       refresh_en,
+    input  logic       wr_en,
+    input  logic [1:0] wr_addr,
+    input  logic [4:0] wr_code,
+    input  logic [1:0] rd_addr,
+    output logic [3:0] sel,
+    output logic       ramp_reset,
+    output logic [3:0] inc,
+    output logic [3:0] dec,
+    output logic [4:0] rd_code,
+    output logic       wr_done,
+    output logic       wr_error,
+    output logic       frame
+);
+
+    localparam logic [6:0] SlotLast     = 7'd49;
+    localparam logic [6:0] SelectTick   = 7'd1;
+    localparam logic [6:0] RampTick     = 7'd5;
+    localparam logic [6:0] DecideTick   = 7'd46;
+    localparam logic [6:0] RefreshPulse = 7'd8;
+    localparam logic [6:0] WritePulse   = 7'd80;
+    localparam logic [7:0] WriteLimit   = 8'd128;
+    localparam int         TopCode      = 31;
+
+    typedef enum logic [1:0] {
+        REFRESH = 2'd0,
+        MEASURE = 2'd1,
+        WRITE   = 2'd2
+    } mode_t;
+
+    mode_t      mode, mode_next;
+    logic [6:0] tick, tick_next;
+    logic [1:0] slot, slot_next;
+    logic       armed;
+
+    // Count falling clock edges while the ramp runs
+    logic [5:0] falls;
+    logic [5:0] falls_gray;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            falls <= '0;
+        else if (!armed)
+            falls <= '0;
+        else if (falls != 6'h3f)
+            falls <= falls + 6'd1;
+    end
+
+    assign falls_gray = falls ^ (falls >> 1);
+
+    // Capture clk and the count at the first comparator edge
+    // The count is held in Gray code: a capture that coincides with a
+    // falling clock edge reads one of two neighbours, and both lie on the
+    // code boundary where either code is right.
+    logic       hit;
+    logic       q;
+    logic [5:0] count_gray;
+
+    always_ff @(posedge cmp or negedge armed) begin
+        if (!armed) begin
+            hit        <= 1'b0;
+            q          <= 1'b0;
+            count_gray <= '0;
+        end else if (!hit) begin
+            hit        <= 1'b1;
+            q          <= clk;
+            count_gray <= falls_gray;
+        end
+    end
+
+    // Synchronise the capture flag
+    logic hit_meta, hit_seen;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hit_meta <= 1'b0;
+            hit_seen <= 1'b0;
+        end else begin
+            hit_meta <= hit;
+            hit_seen <= hit_meta;
+        end
+    end
+
+    // Decode the code and the direction
+    logic [5:0]        count;
+    logic signed [7:0] code_raw;
+    logic              in_range;
+    logic              step_up;
+    logic [4:0]        code_clipped;
+
+    always_comb begin
+        for (int bit_index = 0; bit_index < 6; bit_index++)
+            count[bit_index] = ^(count_gray >> bit_index);
+    end
+
+    assign code_raw = $signed({2'b00, count}) - 8'sd8;
+    wire [4:0] code_low = code_raw[4:0];
+    assign in_range = hit_seen && code_raw >= 0 && code_raw <= TopCode;
+
+    // Outside codes 0 to 31 the count decides, because q would make
+    // false stable points beyond the end levels.
+    always_comb begin
+        if (!hit_seen)
+            step_up = 1'b0;
+        else if (code_raw < 0)
+            step_up = 1'b1;
+        else if (code_raw > TopCode)
+            step_up = 1'b0;
+        else
+            step_up = !q;
+    end
+
+    always_comb begin
+        if (!hit_seen || code_raw > TopCode)
+            code_clipped = 5'd31;
+        else if (code_raw < 0)
+            code_clipped = 5'd0;
+        else
+            code_clipped = code_low;
+    end
+
+    // Write request and its state
+    logic       wr_en_last;
+    logic       write_pending;
+    logic [1:0] write_cell;
+    logic [4:0] write_code;
+    logic       write_up;
+    logic       write_moved;
+    logic       write_final;
+    logic [7:0] write_pulses;
+    logic       write_match;
+
+    assign write_match = in_range && code_low == write_code;
+
+    // Pump pulse
+    logic [6:0] pulse_left, pulse_left_next;
+    logic [1:0] pulse_cell, pulse_cell_next;
+    logic       pulse_up, pulse_up_next;
+
+    logic [4:0] codes [4];
+
+    wire [1:0] active_cell = (mode == REFRESH) ? slot : write_cell;
+    wire       deciding  = mode != WRITE && tick == DecideTick - 7'd1;
+    wire       slot_end  = mode != WRITE && tick == SlotLast;
+    wire       write_end = mode == WRITE && tick == WritePulse - 7'd1;
+
+    // Next slot clock and mode
+    always_comb begin
+        mode_next = mode;
+        slot_next = slot;
+        tick_next = tick + 7'd1;
+
+        if (slot_end) begin
+            tick_next = '0;
+            if (mode == REFRESH) begin
+                slot_next = slot + 2'd1;
+                if (write_pending)
+                    mode_next = MEASURE;
+            end else if (wr_done || wr_error) begin
+                mode_next = REFRESH;
+                slot_next = 2'd0;
+            end else begin
+                mode_next = WRITE;
+            end
+        end else if (write_end) begin
+            tick_next = '0;
+            if (write_final) begin
+                mode_next = REFRESH;
+                slot_next = 2'd0;
+            end else begin
+                mode_next = MEASURE;
+            end
+        end
+    end
+
+    // Next pump pulse
+    always_comb begin
+        pulse_left_next = (pulse_left != 0) ? pulse_left - 7'd1 : 7'd0;
+        pulse_cell_next = pulse_cell;
+        pulse_up_next   = pulse_up;
+
+        if (deciding && mode == REFRESH && refresh_en) begin
+            pulse_left_next = RefreshPulse;
+            pulse_cell_next = active_cell;
+            pulse_up_next   = step_up;
+        end else if (slot_end && mode == MEASURE && mode_next == WRITE) begin
+            pulse_left_next = WritePulse;
+            pulse_cell_next = write_cell;
+            pulse_up_next   = write_up;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode          <= REFRESH;
+            tick          <= '0;
+            slot          <= '0;
+            armed         <= 1'b0;
+            wr_en_last    <= 1'b0;
+            write_pending <= 1'b0;
+            write_cell    <= '0;
+            write_code    <= '0;
+            write_up      <= 1'b0;
+            write_moved   <= 1'b0;
+            write_final   <= 1'b0;
+            write_pulses  <= '0;
+            wr_done       <= 1'b0;
+            wr_error      <= 1'b0;
+            pulse_left    <= '0;
+            pulse_cell    <= '0;
+            pulse_up      <= 1'b0;
+            for (int index = 0; index < 4; index++)
+                codes[index] <= '0;
+        end else begin
+            mode       <= mode_next;
+            tick       <= tick_next;
+            slot       <= slot_next;
+            pulse_left <= pulse_left_next;
+            pulse_cell <= pulse_cell_next;
+            pulse_up   <= pulse_up_next;
+            wr_en_last <= wr_en;
+
+            armed <= mode_next != WRITE && tick_next >= RampTick && tick_next < DecideTick;
+
+            // Latch a new write
+            if (wr_en && !wr_en_last) begin
+                write_pending <= 1'b1;
+                write_cell    <= wr_addr;
+                write_code    <= wr_code;
+                write_moved   <= 1'b0;
+                write_final   <= 1'b0;
+                write_pulses  <= '0;
+                wr_done       <= 1'b0;
+                wr_error      <= 1'b0;
+            end else if (slot_end && mode == REFRESH && write_pending) begin
+                write_pending <= 1'b0;
+            end
+
+            // Decide at the end of the ramp
+            if (deciding) begin
+                codes[active_cell] <= code_clipped;
+
+                if (mode == MEASURE) begin
+                    if (write_match) begin
+                        if (write_moved)
+                            write_final <= 1'b1;
+                        else
+                            wr_done <= 1'b1;
+                    end else if (write_pulses == WriteLimit) begin
+                        wr_error <= 1'b1;
+                    end else begin
+                        write_up     <= in_range ? code_low < write_code : step_up;
+                        write_moved  <= 1'b1;
+                        write_pulses <= write_pulses + 8'd1;
+                    end
+                end
+            end
+
+            if (write_end && write_final) begin
+                write_final <= 1'b0;
+                wr_done     <= 1'b1;
+            end
+        end
+    end
+
+    // Register the analog controls so that no decode glitch reaches a switch
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sel        <= '0;
+            ramp_reset <= 1'b1;
+            inc        <= '0;
+            dec        <= '0;
+            frame      <= 1'b0;
+        end else begin
+            sel <= '0;
+            if (mode_next == WRITE || tick_next >= SelectTick)
+                sel[(mode_next == REFRESH) ? slot_next : write_cell] <= 1'b1;
+
+            ramp_reset <= mode_next == WRITE || tick_next < RampTick || tick_next >= DecideTick;
+
+            inc <= '0;
+            dec <= '0;
+            if (pulse_left_next != 0) begin
+                if (pulse_up_next)
+                    inc[pulse_cell_next] <= 1'b1;
+                else
+                    dec[pulse_cell_next] <= 1'b1;
+            end
+
+            frame <= mode_next == REFRESH && slot_next == 2'd0 && tick_next == 7'd0;
+        end
+    end
+
+    assign rd_code = codes[rd_addr];
+
+endmodule

@@ -1,0 +1,171 @@
+"""Waveform measurements against inputs with known answers."""
+
+import filecmp
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from isolevelstore import measure  # noqa: E402
+from isolevelstore.waveform import MeasurementError, read_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import make_cases  # noqa: E402
+
+VDD = make_cases.VDD
+
+
+@pytest.fixture(scope="module")
+def quantizer():
+    table = read_table(CASES / "quantizer.txt")
+    return table, measure.find_ramps(table, VDD)
+
+
+def test_cases_match_their_generator(tmp_path):
+    make_cases.main(tmp_path)
+    for path in sorted(CASES.glob("*.txt")):
+        assert filecmp.cmp(path, tmp_path / path.name, shallow=False), f"{path.name} differs from make_cases.py"
+
+
+def test_ramps_find_each_cell(quantizer):
+    _, ramps = quantizer
+    assert [ramp.cell for ramp in ramps] == [cell for cell, _, _ in make_cases.QUANTIZER_SLOTS]
+
+
+def test_codes_read_from_falling_edges(quantizer):
+    _, ramps = quantizer
+    assert [ramp.code for ramp in ramps] == [code for _, code, _ in make_cases.QUANTIZER_SLOTS]
+
+
+def test_level_errors_are_known(quantizer):
+    table, ramps = quantizer
+    for ramp, (_, code, error) in zip(ramps, make_cases.QUANTIZER_SLOTS):
+        assert measure.level_error(table, ramp, code) == pytest.approx(error, abs=2e-6)
+
+
+def test_direction_follows_the_clock_level(quantizer):
+    _, ramps = quantizer
+    for ramp, (_, _, error) in zip(ramps, make_cases.QUANTIZER_SLOTS):
+        assert ramp.q == int(error > 0)
+        assert ramp.step_up == (error < 0)
+
+
+def test_levels_from_the_ramp(quantizer):
+    table, ramps = quantizer
+    levels = measure.ramp_levels(table, ramps[0])
+    expected = 0.3 + 37.5e-3 * np.arange(32)
+    assert np.max(np.abs(levels - expected)) < 0.1e-3
+
+
+def test_level_of_the_wrong_code_is_a_level_away(quantizer):
+    table, ramps = quantizer
+    _, code, error = make_cases.QUANTIZER_SLOTS[1]
+    assert measure.level_error(table, ramps[1], code - 1) == pytest.approx(error + 37.5e-3, abs=2e-6)
+
+
+def test_ramp_without_a_comparator_edge_fails(quantizer):
+    table, _ = quantizer
+    silent = dict(table, cmp=np.zeros_like(table["cmp"]))
+    ramps = measure.find_ramps(silent, VDD)
+    assert all(ramp.compare is None for ramp in ramps)
+    assert ramps[0].read_code == 31 and not ramps[0].step_up
+    with pytest.raises(MeasurementError, match="never tripped"):
+        measure.level_error(silent, ramps[0], 0)
+
+
+def test_missing_column_fails(quantizer):
+    table, _ = quantizer
+    partial = {name: values for name, values in table.items() if name != "sel2"}
+    with pytest.raises(MeasurementError, match="sel2"):
+        measure.find_ramps(partial, VDD)
+
+
+def test_two_cells_selected_fails(quantizer):
+    table, _ = quantizer
+    both = dict(table, sel1=np.maximum(table["sel0"], table["sel1"]))
+    with pytest.raises(MeasurementError, match="2 cells selected"):
+        measure.find_ramps(both, VDD)
+
+
+def test_converging_cells_make_no_wrong_move():
+    errors = {0: np.array([4.0, 3.0, 2.0, 1.0, 0.0]) * 1e-3, 1: np.array([-4.0, -3.0, -2.0, -1.0, 0.0]) * 1e-3}
+    assert measure.wrong_moves(errors) == 0
+
+
+def test_dithering_within_one_step_is_allowed():
+    errors = {0: np.array([2.0, 1.0, 0.0, 1.0, 0.0]) * 1e-3}
+    assert measure.wrong_moves(errors) == 0
+
+
+def test_move_away_is_wrong_in_either_direction():
+    away_up = {0: np.array([4.0, 5.0, 4.0, 3.0, 2.0]) * 1e-3}
+    away_down = {0: np.array([-4.0, -5.0, -4.0, -3.0, -2.0]) * 1e-3}
+    assert measure.wrong_moves(away_up) == 1
+    assert measure.wrong_moves(away_down) == 1
+
+
+def test_stuck_cell_is_wrong_every_frame():
+    assert measure.wrong_moves({0: np.full(5, 4e-3)}) == 4
+
+
+def test_final_error_takes_the_worst_in_either_order():
+    first = {0: np.array([4e-3, 2.1e-3]), 1: np.array([-4e-3, -1.0e-3])}
+    second = {0: np.array([-4e-3, -1.0e-3]), 1: np.array([4e-3, -2.1e-3])}
+    assert measure.final_error(first) == pytest.approx(2.1e-3)
+    assert measure.final_error(second) == pytest.approx(2.1e-3)
+
+
+@pytest.mark.parametrize("name", ["steps_up_first.txt", "steps_down_first.txt"])
+def test_steps_and_ratio_in_both_orders(name):
+    table = read_table(CASES / name)
+    up = measure.steps(table["time"], table["store"], measure.pulses(table, "inc", VDD), 1e-6)
+    down = measure.steps(table["time"], table["store"], measure.pulses(table, "dec", VDD), 1e-6)
+    assert up == pytest.approx([1.2e-3], abs=1e-6)
+    assert down == pytest.approx([-0.8e-3], abs=1e-6)
+    assert measure.step_ratio(up[0], down[0]) == pytest.approx(1.5, rel=1e-3)
+
+
+def test_swapped_steps_fail():
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        measure.step_ratio(-0.8e-3, 1.2e-3)
+
+
+def test_droop_of_100_fa_into_1_pf_is_100_mv_per_s():
+    table = read_table(CASES / "droop.txt")
+    droop = measure.droop_mv_s(table["time"], table["store"], 0.0, 10e-3)
+    assert droop == pytest.approx(-100.0, rel=1e-6)
+
+
+def test_read_bits_most_significant_first():
+    time = np.array([0.0, 1.0])
+    table = {"time": time, "b1": np.full(2, VDD), "b0": np.zeros(2)}
+    assert measure.read_bits(table, ["b1", "b0"], 0.5, VDD) == 2
+    assert measure.read_bits(table, ["b0", "b1"], 0.5, VDD) == 1
+
+
+def test_read_bits_between_levels_fails():
+    table = {"time": np.array([0.0, 1.0]), "b0": np.full(2, VDD / 2)}
+    with pytest.raises(MeasurementError, match="neither 0 nor 1"):
+        measure.read_bits(table, ["b0"], 0.5, VDD)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("empty.txt", "empty"),
+    ("header_only.txt", "fewer than two"),
+    ("truncated.txt", "middle of a line"),
+    ("garbled.txt", "could not convert"),
+    ("no_such_file.txt", "no such waveform"),
+])
+def test_damaged_files_fail(name, message):
+    with pytest.raises(MeasurementError, match=message):
+        read_table(CASES / name)
+
+
+def test_sample_outside_the_run_fails():
+    with pytest.raises(MeasurementError, match="outside the run"):
+        measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
