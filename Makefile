@@ -3,7 +3,7 @@
 PYTHON ?= build/venv/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all rtl venv test refresh signoff clean
+.PHONY: all rtl venv test refresh signoff check clean
 
 all: rtl
 
@@ -28,7 +28,10 @@ refresh: rtl venv
 	$(PYTHON) -m isolevelstore.plot build/signoff/isolevelstore.sim.refresh/spec/refresh/tt doc/refresh_tt.png
 
 signoff: rtl venv
-	for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
+	status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: test signoff
 
 clean:
 	rm -rf build

@@ -166,8 +166,9 @@ def errors_by_cell(table, ramps, codes):
 def wrong_moves(errors):
     """Frames in which a cell more than one step from its level did not move toward it.
 
-    A cell's step is the largest change it made between two frames, so a
-    cell that never moves counts every frame it spends off its level.
+    A cell's step is the median size of its moves between frames, so a
+    cell that never moves counts every frame it spends off its level, and
+    one large move does not excuse a stall.
     """
     wrong = 0
     for values in errors.values():
@@ -175,7 +176,7 @@ def wrong_moves(errors):
         if len(values) < 2:
             raise MeasurementError("a cell needs at least two frames to judge its moves")
         moves = np.diff(values)
-        step = np.max(np.abs(moves))
+        step = np.median(np.abs(moves))
         for error, move in zip(values[:-1], moves):
             if abs(error) > step and move * np.sign(error) >= 0:
                 wrong += 1

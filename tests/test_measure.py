@@ -109,6 +109,11 @@ def test_move_away_is_wrong_in_either_direction():
     assert measure.wrong_moves(away_down) == 1
 
 
+def test_stall_after_a_large_move_is_wrong():
+    errors = {0: np.array([-4.1, -3.4, -1.55, -1.56, -0.15]) * 1e-3}
+    assert measure.wrong_moves(errors) == 1
+
+
 def test_stuck_cell_is_wrong_every_frame():
     assert measure.wrong_moves({0: np.full(5, 4e-3)}) == 4
 

@@ -1,0 +1,39 @@
+"""Plot of the four cells converging on their levels in the refresh bench."""
+
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def main(folder, output):
+    folder = Path(folder)
+    record_path = folder / "decisions.json"
+    if not record_path.is_file():
+        sys.exit(f"error: {record_path} is missing: run the refresh bench first")
+    record = json.loads(record_path.read_text())
+
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=110)
+    for cell, code in enumerate(record["codes"]):
+        errors = [decision["error_mv"] for decision in record["decisions"] if decision["cell"] == cell]
+        axes.plot(range(1, len(errors) + 1), errors, marker="o", label=f"cell {cell}, code {code}")
+
+    # Mark the specification's window after four frames
+    axes.axhspan(-2.5, 2.5, color="0.9", zorder=0, label="within 2.5 mV")
+    axes.axhline(0, color="0.4", linewidth=0.8)
+    axes.set_xlabel("frame")
+    axes.set_ylabel("distance from level (mV)")
+    axes.set_title(f"Refresh from 4 mV off, transistors, corner {record['corner']}")
+    axes.set_xticks(range(1, 6))
+    axes.legend(fontsize=8, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plot written to {output}")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])
