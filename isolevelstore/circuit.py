@@ -153,6 +153,7 @@ def deck(header, netlist, vdd, stimulus, columns):
         f"tran 10n {stimulus.stop_us:g}u 0 200n",
         *lets,
         "wrdata waveform.txt " + " ".join(names),
+        "rusage all",
         ".endc",
         ".end",
     ]

@@ -1,0 +1,161 @@
+Levels of the shared quantizer
+
+* clock and slot timing
+.param tclk=1u
+.param tramp={5*tclk}
+.param trelease={tclk}
+* Tighten reltol because the comparator edge otherwise moves with the time step by up to 10 ns.
+.option reltol=1e-4
+.csparam tclk_c={tclk}
+.csparam tramp_c={tramp}
+.csparam half={vdd/2}
+.csparam vdd_c={vdd}
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 100n
+Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p bias
+
+* bench clock through 1 kOhm and a kit buffer
+* The level runs replace it by the one rising edge that they measure, to save CPU time.
+Vclk clk_src 0 PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
+Rclk clk_src clk_in 1k
+Xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
+
+* ramp reset, high until the rising edge of slot clock 5
+Vrst rst_src 0 PULSE({vdd} 0 {tramp} 2n 2n 1 2)
+Xrst rst_src 0 0 vdd vdd ramp_reset sky130_fd_sc_hd__buf_1
+
+* one-hot selects, sel0 asserted at slot clock 1
+Vsel sel_src 0 PULSE(0 {vdd} {trelease} 2n 2n 1 2)
+Xsel0 sel_src 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_1
+Xsel1 0 0 0 vdd vdd sel1 sky130_fd_sc_hd__buf_1
+Xsel2 0 0 0 vdd vdd sel2 sky130_fd_sc_hd__buf_1
+Xsel3 0 0 0 vdd vdd sel3 sky130_fd_sc_hd__buf_1
+
+* cell voltages through 10 kOhm, only in0 is measured
+Vlevel level_src 0 0
+Rin0 level_src in0 10k
+Vother1 other1 0 0.3
+Rin1 other1 in1 10k
+Vother2 other2 0 0.9
+Rin2 other2 in2 10k
+Vother3 other3 0 1.4
+Rin3 other3 in3 10k
+
+* quantizer under test
+Xramp vdd 0 pbias ramp_reset ramp ramp
+Xmux vdd 0 in0 in1 in2 in3 sel0 sel1 sel2 sel3 cell mux
+Xcmp vdd 0 ramp cell nbias pbias out comparator
+
+* comparator load, a kit buffer and the sequencer input
+Xload out 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_1
+Ccmp cmp 0 2f
+
+.control
+set noaskquit
+save v(clk) v(ramp) v(cmp)
+let k = vector(32)
+let lv = vector(32)
+let level = vector(32)
+let delay = vector(32)
+let i = 0
+let vin = 0
+let rises = 0
+let tedge = 0
+let tstop = 0
+
+* run the free ramp with the cell above reach
+echo "levels: free ramp"
+alter vlevel dc = $&vdd_c
+let tstop = tramp_c + 40*tclk_c
+tran 100n $&tstop
+let i = 0
+while i < 32
+  let edge = -1
+  let rises = 14 + i
+  meas tran edge when v(clk)=half rise=$&rises
+  if edge < 0
+    echo "levels: clock edge $&rises not found"
+    quit 1
+  end
+  let vk = -1
+  meas tran vk find v(ramp) at=$&edge
+  let lv[i] = vk
+  let i = i + 1
+end
+let half_step = (lv[31] - lv[0])/62
+let tlast = edge + 0.5*tclk_c
+meas tran vtop find v(ramp) at=$&tlast
+let reach = (vtop - lv[31])*1000
+echo "ramp_top_v = $&vtop"
+echo "ramp_reach_mv = $&reach"
+if reach < 0.9*half_step*1000
+  echo "levels: ramp stops short of level 31"
+  quit 1
+end
+
+* run one ramp for each level
+let i = 0
+while i < 32
+  setplot const
+  let vin = lv[i]
+  let tedge = (13 + i)*tclk_c
+  let tstop = tramp_c + (9 + i)*tclk_c
+  alter vlevel dc = $&vin
+  alter @vclk[pulse] = [ 0 $&vdd_c $&tedge 2n 2n 1 2 ]
+  tran 50n $&tstop
+  let edge = -1
+  let tcmp = -1
+  let tcross = -1
+  meas tran edge when v(clk)=half rise=1
+  meas tran tcmp when v(cmp)=half rise=1
+  meas tran tcross when v(ramp)=$&vin rise=1
+  if edge < 0
+    echo "levels: clock edge missing at level $&i"
+    quit 1
+  end
+  if tcmp < 0
+    echo "levels: comparator never tripped at level $&i"
+    quit 1
+  end
+  if tcross < 0
+    echo "levels: ramp never reached level $&i"
+    quit 1
+  end
+  if abs(tcmp - edge) > 3*tclk_c
+    echo "levels: comparator edge at level $&i lies more than three clocks from its clock edge"
+    quit 1
+  end
+  let vedge = -1
+  let vcmp = -1
+  meas tran vedge find v(ramp) at=$&edge
+  meas tran vcmp find v(ramp) at=$&tcmp
+  let level[i] = vedge - (vcmp - vin)
+  let delay[i] = (tcmp - tcross)*1e9
+  let lmv = level[i]*1000
+  let dns = delay[i]
+  echo "levels: level $&i at $&lmv mV, delay $&dns ns"
+  setplot const
+  let i = i + 1
+end
+
+* fit a line and report the largest distance from it
+let n = 32
+let sx = n*mean(k)
+let sy = n*mean(level)
+let sxx = n*mean(k*k)
+let sxy = n*mean(k*level)
+let slope = (n*sxy - sx*sy)/(n*sxx - sx*sx)
+let offset = (sy - slope*sx)/n
+let residual = level - offset - slope*k
+let inl = vecmax(abs(residual))*1000
+let spread = vecmax(delay) - vecmin(delay)
+let dmax = vecmax(delay)
+let step = slope*1000
+echo "step_mv = $&step"
+echo "delay_ns = $&dmax"
+echo "delay_spread_ns = $&spread"
+echo "inl_mv = $&inl"
+.endc
+.end
