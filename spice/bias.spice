@@ -18,17 +18,18 @@ XMcnd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1
 XMcpm pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcpd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pump gates, 5 nA into 40 pump-sized diodes
+* pump gates, about 4.5 nA into 32 pump-sized diodes
+* four pbias units in series: 140 pA a diode, 1 mV in 8 us on the 1.12 pF that the cell and buffer input present
 XMpu1 pu1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpu2 pu2 pbias pu1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpu3 pu3 pbias pu2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpu4 pu4 pbias pu3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpu5 pump_n pbias pu4 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpnd pump_n pump_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMppm pump_p pump_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMppd pump_p pump_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpu4 pump_n pbias pu3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpnd pump_n pump_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMppm pump_p pump_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMppd pump_p pump_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * line decoupling
-XCpn pump_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCpp vdd pump_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 24 um square: still 1 pF at the low cap corner
+XCpn pump_n vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCpp vdd pump_p sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 .ends
