@@ -8,12 +8,16 @@ CODES_BEFORE = [1, 11, 20, 30]
 WRITES = [(0, 0), (3, 31)]
 READ_SPACING_US = 2.0
 
-# Times in us: each write needs about three measuring slots and three
-# writing pulses (390 us) plus the wait for a slot boundary, and the read
-# after the last write waits one full frame so that every code is fresh.
-READ_BEFORE_US = 205.0
-WRITE_START_US = [215.0, 780.0]
-READ_AFTER_US = 1545.0
+# Times in us. The first frame ends at 199.5 us, so the first write
+# starts there and the reads before it fall between the last decision of
+# that frame and the first measuring slot of the write. The second request
+# is made during the first write, which the sequencer holds until the
+# first write ends. Each write takes three or four measuring slots and as
+# many writing pulses (390 to 520 us), so the last read comes at least
+# 45 us after the second write ends.
+READ_BEFORE_US = 196.5
+WRITE_START_US = [190.0, 300.0]
+READ_AFTER_US = 1335.0
 STOP_US = READ_AFTER_US + 4 * READ_SPACING_US + 2.0
 
 MONITORS = ["rd_code4", "rd_code3", "rd_code2", "rd_code1", "rd_code0", "wr_done", "wr_error"]
@@ -41,8 +45,8 @@ def main():
                 stimulus.set_bus(read_start + READ_SPACING_US * cell, "rd_addr", 2, cell)
         stimulus.set_bus(READ_AFTER_US + 4 * READ_SPACING_US, "rd_addr", 2, 0)
         for start, (cell, code) in zip(WRITE_START_US, WRITES):
-            stimulus.set_bus(start - 2.0, "wr_addr", 2, cell)
-            stimulus.set_bus(start - 2.0, "wr_code", 5, code)
+            stimulus.set_bus(start - 3.0, "wr_addr", 2, cell)
+            stimulus.set_bus(start - 3.0, "wr_code", 5, code)
             stimulus.set(start, "wr_en", 1)
             stimulus.set(start + 5.0, "wr_en", 0)
 

@@ -129,6 +129,8 @@ module sequencer (
     // Write request and its state
     logic       wr_en_last;
     logic       write_pending;
+    logic [1:0] request_cell;
+    logic [4:0] request_code;
     logic [1:0] write_cell;
     logic [4:0] write_code;
     logic       write_up;
@@ -205,6 +207,8 @@ module sequencer (
             armed         <= 1'b0;
             wr_en_last    <= 1'b0;
             write_pending <= 1'b0;
+            request_cell  <= '0;
+            request_code  <= '0;
             write_cell    <= '0;
             write_code    <= '0;
             write_up      <= 1'b0;
@@ -229,18 +233,26 @@ module sequencer (
 
             armed <= mode_next != WRITE && tick_next >= RampTick && tick_next < DecideTick;
 
-            // Latch a new write
+            // Latch a write request at the rising edge of wr_en
+            // A request made during a write waits for it to end, so that
+            // the write in progress keeps its cell and code.
             if (wr_en && !wr_en_last) begin
                 write_pending <= 1'b1;
-                write_cell    <= wr_addr;
-                write_code    <= wr_code;
-                write_moved   <= 1'b0;
-                write_final   <= 1'b0;
-                write_pulses  <= '0;
-                wr_done       <= 1'b0;
-                wr_error      <= 1'b0;
+                request_cell  <= wr_addr;
+                request_code  <= wr_code;
             end else if (slot_end && mode == REFRESH && write_pending) begin
                 write_pending <= 1'b0;
+            end
+
+            // Start the write at the end of a refresh slot
+            if (slot_end && mode == REFRESH && write_pending) begin
+                write_cell   <= request_cell;
+                write_code   <= request_code;
+                write_moved  <= 1'b0;
+                write_final  <= 1'b0;
+                write_pulses <= '0;
+                wr_done      <= 1'b0;
+                wr_error     <= 1'b0;
             end
 
             // Decide at the end of the ramp
