@@ -129,9 +129,12 @@ def deck(header, netlist, vdd, stimulus, columns):
     lines += [f"Xdrive_{name} logic_{name} 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_1"
               for name in ANALOG_CONTROLS]
 
+    # Set only the stores: the operating point then finds every buffer output
+    # at its own value, where a second initial condition on the outputs made
+    # them settle for 20 us into the first slot.
     lines += ["", "* cell start voltages"]
     for cell, volts in enumerate(stimulus.stores):
-        lines.append(f".ic v(xtop.store{cell})={volts:.6f} v(out{cell})={volts:.6f}")
+        lines.append(f".ic v(xtop.store{cell})={volts:.6f}")
 
     vectors = {
         "clk": "v(clk)", "cmp": "v(cmp)", "ramp": "v(xtop.ramp)", "supply": "-i(vdd)",
@@ -174,7 +177,7 @@ def signoff_environment():
         raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
 
 
-def run(environment, name, stimulus, columns, minutes=20):
+def run(environment, name, stimulus, columns, minutes=45):
     """Run one whole-circuit simulation and read its waveform."""
     if not SEQUENCER.is_file():
         raise SimulationError(f"{SEQUENCER} is missing: build it with make")
