@@ -40,6 +40,7 @@ class Stimulus:
 
     stop_us: float
     refresh_en: int = 1
+    reltol: float = 1e-3
     stores: list = field(default_factory=lambda: [0.8] * 4)
     events: dict = field(default_factory=dict)
 
@@ -149,7 +150,7 @@ def deck(header, netlist, vdd, stimulus, columns):
     lines += [
         "",
         "* KLU and a 200 ns step limit cut the run time by a quarter against the defaults",
-        ".options klu",
+        f".options klu reltol={stimulus.reltol:g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -177,7 +178,7 @@ def signoff_environment():
         raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
 
 
-def run(environment, name, stimulus, columns, minutes=45):
+def run(environment, name, stimulus, columns, minutes=100):
     """Run one whole-circuit simulation and read its waveform."""
     if not SEQUENCER.is_file():
         raise SimulationError(f"{SEQUENCER} is missing: build it with make")

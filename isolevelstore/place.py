@@ -8,9 +8,9 @@ from .circuit import CLOCK_START_US, FRAME_US, SLOT_US, Stimulus, run
 RAMP_COLUMNS = ["ramp_reset", "clk", "cmp", "sel0", "sel1", "sel2", "sel3", "ramp"]
 
 
-def corner_levels(environment):
+def corner_levels(environment, reltol):
     """Ramp voltage at each level's clock edge, from one slot with refresh off."""
-    stimulus = Stimulus(stop_us=CLOCK_START_US + SLOT_US + 1, refresh_en=0)
+    stimulus = Stimulus(stop_us=CLOCK_START_US + SLOT_US + 1, refresh_en=0, reltol=reltol)
     table = run(environment, "ramp_only", stimulus, RAMP_COLUMNS)
     ramps = measure.find_ramps(table, environment["vdd"])
     if not ramps:
@@ -20,16 +20,16 @@ def corner_levels(environment):
     return levels
 
 
-def place(environment, codes, offsets_mv):
+def place(environment, codes, offsets_mv, reltol=1e-3):
     """Store voltages that put each cell offsets_mv from its level's stable point.
 
     A frame with refresh off measures each guess against its level, so the
     stable points include the buffer, mux and comparator of this corner.
     """
-    levels = corner_levels(environment)
+    levels = corner_levels(environment, reltol)
     guesses = [levels[code] + 1e-3 * offset for code, offset in zip(codes, offsets_mv)]
 
-    stimulus = Stimulus(stop_us=CLOCK_START_US + FRAME_US + 1, refresh_en=0, stores=guesses)
+    stimulus = Stimulus(stop_us=CLOCK_START_US + FRAME_US + 1, refresh_en=0, stores=guesses, reltol=reltol)
     table = run(environment, "placement", stimulus, RAMP_COLUMNS)
     ramps = measure.find_ramps(table, environment["vdd"])
     errors = measure.errors_by_cell(table, ramps, codes)

@@ -11,6 +11,10 @@ from .place import RAMP_COLUMNS, place
 CODES = [0, 11, 20, 31]
 OFFSETS_MV = [4.0, -4.0, 4.0, -4.0]
 FRAMES = 5
+
+# The distances from the levels come from comparator edges, which land
+# where the time step falls at the default reltol (up to 1 mV at ss).
+RELTOL = 1e-4
 COLUMNS = RAMP_COLUMNS + ["supply"] + [f"store{cell}" for cell in range(4)] + [f"out{cell}" for cell in range(4)]
 
 
@@ -18,11 +22,11 @@ def main():
     try:
         environment = signoff_environment()
         vdd = environment["vdd"]
-        levels, starts = place(environment, CODES, OFFSETS_MV)
+        levels, starts = place(environment, CODES, OFFSETS_MV, RELTOL)
 
         # Run five frames with refresh on
         stop = CLOCK_START_US + FRAMES * FRAME_US
-        stimulus = Stimulus(stop_us=stop, refresh_en=1, stores=list(starts))
+        stimulus = Stimulus(stop_us=stop, refresh_en=1, stores=list(starts), reltol=RELTOL)
         table = run(environment, "refresh", stimulus, COLUMNS)
         ramps = measure.find_ramps(table, vdd)
         errors = measure.errors_by_cell(table, ramps, CODES)
