@@ -27,7 +27,7 @@ def main(folder, output):
     axes.axhline(0, color="0.4", linewidth=0.8)
     axes.set_xlabel("frame")
     axes.set_ylabel("distance from level (mV)")
-    axes.set_title(f"Refresh from 4 mV off, transistors, corner {record['corner']}")
+    axes.set_title(f"Refresh from 4 mV off, schematic, corner {record['corner']}")
     axes.set_xticks(range(1, 6))
     axes.legend(fontsize=8, loc="upper right")
     figure.tight_layout()

@@ -35,7 +35,32 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `make check` (the command CI runs) in a fresh clone of commit 22f2174 on 2026-12-19, and every one is from the schematic on transistors: no block is drawn or extracted yet, and the error model does not exist yet. The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
+| refresh_error_tt: distance after four frames | at most 2.5 mV | 0.34 mV | tt | met |
+| refresh_error: distance after four frames | at most 2.5 mV | 1.08 mV | ff | met |
+| write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
+| power, refresh running | at most 11 uW | 5.76 uW | tt | met |
+| step: every step up and down | 0.5 to 2.0 mV | 0.80 to 1.24 mV | ss, ff | met |
+| step_ratio: up over down | 0.67 to 1.5 | 0.97 to 1.17 | ss, ff | met |
+| step_mismatch | 0.5 to 2.0 mV | 0.74 to 1.37 mV | tt samples | met |
+| step_ratio_mismatch | 0.67 to 1.5 | 0.96 to 1.26 | tt samples | met |
+| droop at 70 C | at most 200 mV/s | 30.8 mV/s | ff | met |
+| droop_mismatch at 70 C | at most 200 mV/s | 114 mV/s | sf samples | met |
+| droop_stretch at 70 C | at most 20 mV/s | 30.8 mV/s | ff | missed (stretch) |
+| level_inl | at most 9 mV | 1.55 mV | ff | met |
+| phase_margin | at least 55 degrees | 62.3 degrees | ff | met |
+| model_agreement, slip, slip_mismatch | | | | open: no error model yet |
+| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | open: no logic bench or flow yet |
+
+The four cells of the refresh bench at tt, from the same run (plotted by isolevelstore/plot.py from the run's decisions.json):
+
+![Refresh at tt](doc/refresh_tt.png)
+
+The last line of that run was SIGNOFF OPEN: every failing row is listed in signoff/pending. The run took 46 minutes of wall time for the benches on 8 cores.
 
 ## Sign-off
 
