@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported the faults below, each with the case that fails. Every fix went into the plan without easing a requirement. The last column says whether the covering test or run exists and has run in CI (the run of `make check` of commit 22f2174 on 2026-12-19).
+The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported the faults below, each with the case that fails. Every fix went into the plan without easing a requirement. The last column says whether the covering test or run exists and has run in CI (the run of ``make check`` of commit 1f4eba3 on 2026-12-19).
 
 .. list-table::
    :header-rows: 1

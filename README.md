@@ -35,7 +35,7 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 
 ## Results
 
-Every figure below comes from one whole run of `make check` (the command CI runs) in a fresh clone of commit 22f2174 on 2026-12-19, and every one is from the schematic on transistors: no block is drawn or extracted yet, and the error model does not exist yet. The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples.
+Every figure below comes from one whole run of `make check` (the command CI runs) in a fresh clone of commit 1f4eba3 on 2026-12-19, and every one is from the schematic on transistors: no block is drawn or extracted yet, and the error model does not exist yet. The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|

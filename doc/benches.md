@@ -25,7 +25,7 @@ The write bench places the cells on codes 1, 11, 20 and 30, reads all four codes
 
 ## Run times
 
-The table gives the time of each bench run at tt in the run of `make check` of commit 22f2174 (2026-12-19), taken from the run folders that signoff leaves under build/signoff/isolevelstore/spec/. Eight single-thread simulations shared the 8 cores, so the wall time of a run is close to its CPU time. The budget is the plan's: 8 minutes a corner for each whole-circuit bench and 1.5 minutes for any other run.
+The table gives the time of each bench run at tt in the run of `make check` of commit 1f4eba3 (2026-12-19), taken from the run folders that signoff leaves under build/signoff/isolevelstore/spec/. Eight single-thread simulations shared the 8 cores, so the wall time of a run is close to its CPU time. The budget is the plan's: 8 minutes a corner for each whole-circuit bench and 1.5 minutes for any other run.
 
 | bench | run at tt | budget | within |
 |---|---|---|---|
