@@ -63,7 +63,7 @@ class Stimulus:
 
 def pwl(points, vdd, edge_ns=2.0):
     """PWL source text for logic levels, with finite edges."""
-    first_time, level = points[0]
+    _, level = points[0]
     text = [f"0 {vdd * level:g}"]
     for at_us, new_level in points[1:]:
         if new_level == level:
