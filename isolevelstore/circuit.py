@@ -198,9 +198,9 @@ def run(environment, name, stimulus, columns, minutes=100):
                                 timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-
     log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+
     markers = ("Error", "ERROR", "aborted", "Timestep too small", "singular matrix")
     for line in log.splitlines():
         if any(marker in line for marker in markers):
