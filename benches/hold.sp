@@ -1,4 +1,8 @@
 hold droop of the storage cell
+.include "$ROOT/spice/bias.spice"
+.include "$ROOT/spice/buffer.spice"
+
+* supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
 

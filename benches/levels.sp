@@ -11,6 +11,10 @@ Levels of the shared quantizer
 .csparam half={vdd/2}
 .csparam vdd_c={vdd}
 
+.include "$ROOT/spice/bias.spice"
+.include "$ROOT/spice/ramp.spice"
+.include "$ROOT/spice/mux.spice"
+
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n

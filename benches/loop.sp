@@ -1,5 +1,9 @@
 Readout buffer loop gain over the output range
 
+.include "$ROOT/spice/bias.spice"
+.include "$ROOT/spice/buffer.spice"
+.include "$ROOT/spice/comparator.spice"
+
 * bias from the bench reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
