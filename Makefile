@@ -1,9 +1,10 @@
 # IsoLevelStore build and checks
 
 PYTHON ?= build/venv/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all rtl venv test refresh signoff check clean
+.PHONY: all rtl venv test refresh layout signoff check clean
 
 all: rtl
 
@@ -27,7 +28,10 @@ refresh: rtl venv
 	signoff sim signoff/isolevelstore.toml refresh --corner tt
 	$(PYTHON) -m isolevelstore.plot build/signoff/isolevelstore.sim.refresh/spec/refresh/tt doc/refresh_tt.png
 
-signoff: rtl venv
+layout:
+	$(PYTHON_EXE) layout/draw.py build/gds
+
+signoff: rtl venv layout
 	status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

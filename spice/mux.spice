@@ -22,11 +22,4 @@ XMt2n in2 sel2 out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 XMt2p in2 sel2_b out vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMt3n in3 sel3 out vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMt3p in3 sel3_b out vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-
-* wire loads
-Cw_sel0_b sel0_b vss 1f
-Cw_sel1_b sel1_b vss 1f
-Cw_sel2_b sel2_b vss 1f
-Cw_sel3_b sel3_b vss 1f
-Cw_out out vss 4f
 .ends
