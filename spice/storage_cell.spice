@@ -63,23 +63,4 @@ XMholdpip hold_p_bar hold_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 XMsource source_p source_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMtgpn source_p hold_p follow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMtgpp source_p hold_p_bar follow vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimate wire loads
-Cw_source_n source_n vss 2f
-Cw_source_p source_p vss 2f
-Cw_dec_bar dec_bar vss 1f
-Cw_dec_late dec_late vss 1f
-Cw_sink_bar sink_bar vss 1f
-Cw_sink_mid sink_mid vss 0.5f
-Cw_sink sink vss 1f
-Cw_hold_n hold_n vss 1f
-Cw_hold_n_mid hold_n_mid vss 0.5f
-Cw_hold_n_bar hold_n_bar vss 1f
-Cw_inc_bar inc_bar vss 1f
-Cw_inc_late inc_late vss 1f
-Cw_source_bar source_bar vss 1f
-Cw_source_mid source_mid vss 0.5f
-Cw_hold_p hold_p vss 1f
-Cw_hold_p_mid hold_p_mid vss 0.5f
-Cw_hold_p_bar hold_p_bar vss 1f
 .ends
