@@ -1,5 +1,9 @@
 Levels of the shared quantizer
 
+.include "$ROOT/spice/bias.spice"
+.include "$ROOT/spice/ramp.spice"
+.include "$ROOT/spice/mux.spice"
+
 * clock and slot timing
 .param tclk=1u
 .param tramp={5*tclk}
@@ -10,10 +14,8 @@ Levels of the shared quantizer
 .csparam tramp_c={tramp}
 .csparam half={vdd/2}
 .csparam vdd_c={vdd}
-
-.include "$ROOT/spice/bias.spice"
-.include "$ROOT/spice/ramp.spice"
-.include "$ROOT/spice/mux.spice"
+* A whole-circuit bench sets search_only to stop after the trim and the free ramp.
+.csparam search_only=0
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -29,6 +31,15 @@ Xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
 * ramp reset, high until the rising edge of slot clock 5
 Vrst rst_src 0 PULSE({vdd} 0 {tramp} 2n 2n 1 2)
 Xrst rst_src 0 0 vdd vdd ramp_reset sky130_fd_sc_hd__buf_1
+
+* static trim pins, set by the search below
+Vtrim6 trim6 0 0
+Vtrim5 trim5 0 0
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 0
+Vtrim2 trim2 0 0
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
 
 * one-hot selects, sel0 asserted at slot clock 1
 Vsel sel_src 0 PULSE(0 {vdd} {trelease} 2n 2n 1 2)
@@ -48,7 +59,7 @@ Vother3 other3 0 1.4
 Rin3 other3 in3 10k
 
 * quantizer under test
-Xramp vdd 0 pbias ramp_reset ramp ramp
+Xramp vdd 0 iref ramp_reset trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp ramp
 Xmux vdd 0 in0 in1 in2 in3 sel0 sel1 sel2 sel3 cell mux
 Xcmp vdd 0 ramp cell nbias pbias out comparator
 
@@ -68,11 +79,125 @@ let vin = 0
 let rises = 0
 let tedge = 0
 let tstop = 0
+let code = 0
+let rest = 0
+let bit = 0
+let bitv = 0
+let level24 = 0
+let target = 0.0375
+let untrimmed = 64
+let found = 0
+let best = 0
+let repeat = 0
+let m = 0
 
-* run the free ramp with the cell above reach
-echo "levels: free ramp"
+* Park the cell above reach so that the comparator stays low on free ramps.
 alter vlevel dc = $&vdd_c
 let tstop = tramp_c + 40*tclk_c
+
+* search the trim on free ramps
+* The first ramp runs untrimmed (code 64), for the production trim that reads level 24.
+* The spacing grows with the code as 1 + code/128, which gives the second code. A secant
+* through the first two gives the third, and its neighbour towards 37.5 mV the fourth.
+let tried = vector(4)
+let spacings = vector(4)
+let n = 0
+let code = untrimmed
+while n < 4
+  let tried[n] = code
+  let repeat = -1
+  let m = 0
+  while m < n
+    if tried[m] = code
+      let repeat = m
+    end
+    let m = m + 1
+  end
+  if repeat >= 0
+    let spacings[n] = spacings[repeat]
+  else
+    let rest = code
+    let bit = 0
+    while bit < 7
+      let bitv = (rest - 2*floor(rest/2))*vdd_c
+      let rest = floor(rest/2)
+      alter vtrim$&bit dc = $&bitv
+      let bit = bit + 1
+    end
+    tran 100n $&tstop
+    let e8 = -1
+    let e32 = -1
+    let e39 = -1
+    meas tran e8 when v(clk)=half rise=14
+    meas tran e32 when v(clk)=half rise=38
+    meas tran e39 when v(clk)=half rise=45
+    if e39 < 0
+      echo "levels: clock edges missing in the trim search"
+      quit 1
+    end
+    meas tran v8 find v(ramp) at=$&e8
+    meas tran v32 find v(ramp) at=$&e32
+    meas tran v39 find v(ramp) at=$&e39
+    let spacings[n] = (v39 - v8)/31
+    let smv = spacings[n]*1000
+    echo "levels: trim code $&code, level spacing $&smv mV"
+    if n = 0
+      let level24 = v32*1000
+      echo "level24_untrimmed_mv = $&level24"
+      echo "delta_untrimmed_mv = $&smv"
+    end
+    setplot const
+    destroy all
+  end
+  if n = 0
+    let code = floor(128*(1.5*target/spacings[0] - 1) + 0.5)
+  end
+  if n = 1
+    let code = tried[1]
+    if abs(spacings[1] - spacings[0]) > 1e-6
+      let code = floor(tried[1] + (target - spacings[1])*(tried[1] - tried[0])/(spacings[1] - spacings[0]) + 0.5)
+    end
+  end
+  if n = 2
+    let code = tried[2] - 1
+    if spacings[2] < target
+      let code = tried[2] + 1
+    end
+  end
+  if code < 0
+    let code = 0
+  end
+  if code > 127
+    let code = 127
+  end
+  let n = n + 1
+end
+
+* keep the code that came closest
+let found = tried[0]
+let best = abs(spacings[0] - target)
+let n = 1
+while n < 4
+  if abs(spacings[n] - target) < best
+    let found = tried[n]
+    let best = abs(spacings[n] - target)
+  end
+  let n = n + 1
+end
+echo "trim_code = $&found"
+
+* set the trim that was found
+let rest = found
+let bit = 0
+while bit < 7
+  let bitv = (rest - 2*floor(rest/2))*vdd_c
+  let rest = floor(rest/2)
+  alter vtrim$&bit dc = $&bitv
+  let bit = bit + 1
+end
+
+* run the free ramp at the trim with the cell above reach
+echo "levels: free ramp"
 tran 100n $&tstop
 let i = 0
 while i < 32
@@ -86,6 +211,8 @@ while i < 32
   let vk = -1
   meas tran vk find v(ramp) at=$&edge
   let lv[i] = vk
+  let vkmv = vk*1000
+  echo "levels: free ramp level $&i at $&vkmv mV"
   let i = i + 1
 end
 let half_step = (lv[31] - lv[0])/62
@@ -97,6 +224,9 @@ echo "ramp_reach_mv = $&reach"
 if reach < 0.9*half_step*1000
   echo "levels: ramp stops short of level 31"
   quit 1
+end
+if search_only > 0
+  quit 0
 end
 
 * run one ramp for each level
@@ -157,7 +287,9 @@ let inl = vecmax(abs(residual))*1000
 let spread = vecmax(delay) - vecmin(delay)
 let dmax = vecmax(delay)
 let step = slope*1000
-echo "step_mv = $&step"
+let first = level[0]*1000
+echo "delta_mv = $&step"
+echo "level0_mv = $&first"
 echo "delay_ns = $&dmax"
 echo "delay_spread_ns = $&spread"
 echo "inl_mv = $&inl"

@@ -18,6 +18,8 @@ RESET_RELEASE_US = 0.2
 SLOT_US = 50
 FRAME_US = 200
 LINE_LOAD = "20p"
+TRIM_PINS = [f"trim{bit}" for bit in range(6, -1, -1)]
+ERROR_MARKERS = ("Error", "ERROR", "aborted", "Timestep too small", "singular matrix")
 
 SEQUENCER_INPUTS = ["clk", "rst_n", "cmp", "refresh_en", "wr_en", "wr_addr1", "wr_addr0",
                     "wr_code4", "wr_code3", "wr_code2", "wr_code1", "wr_code0", "rd_addr1", "rd_addr0"]
@@ -39,6 +41,7 @@ class Stimulus:
     """What the bench drives into the sequencer, as logic levels over time in us."""
 
     stop_us: float
+    trim: int
     refresh_en: int = 1
     reltol: float = 1e-3
     stores: list = field(default_factory=lambda: [0.8] * 4)
@@ -89,9 +92,12 @@ def deck(header, netlist, vdd, stimulus, columns):
         "",
         "* memory and the radio's bias lines",
         "Xtop vdd 0 iref out0 out1 out2 out3 inc0 inc1 inc2 inc3 dec0 dec1 dec2 dec3 "
-        "sel0 sel1 sel2 sel3 ramp_reset comparator isolevelstore",
+        f"sel0 sel1 sel2 sel3 ramp_reset {' '.join(TRIM_PINS)} comparator isolevelstore",
     ]
     lines += [f"Cline{cell} out{cell} 0 {LINE_LOAD}" for cell in range(4)]
+    lines += ["", "* static trim pins"]
+    lines += [f"V{pin} {pin} 0 {vdd * ((stimulus.trim >> bit) & 1):g}"
+              for bit, pin in zip(range(len(TRIM_PINS) - 1, -1, -1), TRIM_PINS)]
 
     lines += [
         "",
@@ -136,6 +142,12 @@ def deck(header, netlist, vdd, stimulus, columns):
     lines += ["", "* cell start voltages"]
     for cell, volts in enumerate(stimulus.stores):
         lines.append(f".ic v(xtop.store{cell})={volts:.6f}")
+
+    # Start the ramp at 0 V. The sequencer's outputs are unknown at the
+    # operating point, and a ramp that starts at vdd leaves its charging
+    # source in triode, whose channel charge then shifts the first ramp by
+    # about 30 mV.
+    lines.append(".ic v(xtop.ramp)=0")
 
     vectors = {
         "clk": "v(clk)", "cmp": "v(cmp)", "ramp": "v(xtop.ramp)", "supply": "-i(vdd)",
@@ -193,6 +205,18 @@ def run(environment, name, stimulus, columns, minutes=100):
 
     print(f"{name}: {stimulus.stop_us:g} us at {environment['corner']}", flush=True)
     started = clock.time()
+    simulate(folder, name, minutes)
+    try:
+        table = read_table(waveform)
+    except MeasurementError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    table = {key.removesuffix("_"): values for key, values in table.items()}
+    print(f"{name}: done in {clock.time() - started:.0f} s", flush=True)
+    return table
+
+
+def simulate(folder, name, minutes):
+    """Run ngspice on folder/run.sp, keep its log, and return the log's text."""
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=minutes * 60)
@@ -201,20 +225,12 @@ def run(environment, name, stimulus, columns, minutes=100):
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
 
-    markers = ("Error", "ERROR", "aborted", "Timestep too small", "singular matrix")
     for line in log.splitlines():
-        if any(marker in line for marker in markers):
+        if any(marker in line for marker in ERROR_MARKERS):
             raise SimulationError(f"{name}: ngspice reported: {line.strip()}")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}")
-
-    try:
-        table = read_table(waveform)
-    except MeasurementError as error:
-        raise SimulationError(f"{name}: {error}") from None
-    table = {key.removesuffix("_"): values for key, values in table.items()}
-    print(f"{name}: done in {clock.time() - started:.0f} s", flush=True)
-    return table
+    return log
 
 
 def fail(message):

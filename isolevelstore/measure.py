@@ -242,3 +242,36 @@ def read_bits(table, names, at, vdd):
             raise MeasurementError(f"{name} is at {level:.3f} V at {at:.4e} s, neither 0 nor 1")
         code = 2 * code + int(level > vdd / 2)
     return code
+
+
+def pulse_directions(table, vdd, cells, start, frame):
+    """Each cell's pump pulses frame by frame: +1 for an inc pulse, -1 for a dec pulse.
+
+    A pulse belongs to the frame in which it starts; frames are counted from
+    start and last frame seconds.
+    """
+    directions = {}
+    for cell in cells:
+        moves = [(rise, 1) for rise, _ in pulses(table, f"inc{cell}", vdd)]
+        moves += [(rise, -1) for rise, _ in pulses(table, f"dec{cell}", vdd)]
+        frames = {}
+        for rise, sign in sorted(moves):
+            frames.setdefault(int((rise - start) // frame), []).append(sign)
+        directions[cell] = frames
+    return directions
+
+
+def wrong_directions(directions, toward, frames):
+    """Frames in which a cell was not pulsed exactly once toward the level range.
+
+    toward gives +1 for a cell below level 0 and -1 for one above level 31.
+    A frame with no pulse, two pulses or a pulse away from the range counts.
+    """
+    wrong = 0
+    for cell, sign in toward.items():
+        if cell not in directions:
+            raise MeasurementError(f"cell {cell} has no pulse record")
+        for index in range(frames):
+            if directions[cell].get(index, []) != [sign]:
+                wrong += 1
+    return wrong

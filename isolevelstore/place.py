@@ -3,33 +3,24 @@
 import numpy as np
 
 from . import measure
-from .circuit import CLOCK_START_US, FRAME_US, SLOT_US, Stimulus, run
+from .circuit import CLOCK_START_US, FRAME_US, Stimulus, run
+from .trim import find
 
 RAMP_COLUMNS = ["ramp_reset", "clk", "cmp", "sel0", "sel1", "sel2", "sel3", "ramp"]
 
 
-def corner_levels(environment, reltol):
-    """Ramp voltage at each level's clock edge, from one slot with refresh off."""
-    stimulus = Stimulus(stop_us=CLOCK_START_US + SLOT_US + 1, refresh_en=0, reltol=reltol)
-    table = run(environment, "ramp_only", stimulus, RAMP_COLUMNS)
-    ramps = measure.find_ramps(table, environment["vdd"])
-    if not ramps:
-        raise measure.MeasurementError("the ramp-only run holds no complete ramp")
-    levels = measure.ramp_levels(table, ramps[0])
-    print("levels: " + " ".join(f"{1e3 * level:.1f}" for level in levels) + " mV", flush=True)
-    return levels
-
-
 def place(environment, codes, offsets_mv, reltol=1e-3):
-    """Store voltages that put each cell offsets_mv from its level's stable point.
+    """Trim, and store voltages that put each cell offsets_mv from its level's stable point.
 
-    A frame with refresh off measures each guess against its level, so the
+    The trim search's free ramp gives a first guess at each level. A frame
+    with refresh off then measures each guess against its level, so the
     stable points include the buffer, mux and comparator of this corner.
     """
-    levels = corner_levels(environment, reltol)
-    guesses = [levels[code] + 1e-3 * offset for code, offset in zip(codes, offsets_mv)]
+    trim = find(environment)
+    guesses = [trim.levels[code] + 1e-3 * offset for code, offset in zip(codes, offsets_mv)]
 
-    stimulus = Stimulus(stop_us=CLOCK_START_US + FRAME_US + 1, refresh_en=0, stores=guesses, reltol=reltol)
+    stimulus = Stimulus(stop_us=CLOCK_START_US + FRAME_US + 1, trim=trim.code, refresh_en=0, stores=guesses,
+                        reltol=reltol)
     table = run(environment, "placement", stimulus, RAMP_COLUMNS)
     ramps = measure.find_ramps(table, environment["vdd"])
     errors = measure.errors_by_cell(table, ramps, codes)
@@ -41,4 +32,4 @@ def place(environment, codes, offsets_mv, reltol=1e-3):
         stable = guesses[cell] - errors[cell][0]
         starts.append(stable + 1e-3 * offsets_mv[cell])
         print(f"cell {cell}: code {code}, stable store voltage {stable:.5f} V", flush=True)
-    return levels, np.array(starts)
+    return trim, np.array(starts)

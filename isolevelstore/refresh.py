@@ -22,11 +22,11 @@ def main():
     try:
         environment = signoff_environment()
         vdd = environment["vdd"]
-        levels, starts = place(environment, CODES, OFFSETS_MV, RELTOL)
+        trim, starts = place(environment, CODES, OFFSETS_MV, RELTOL)
 
         # Run five frames with refresh on
         stop = CLOCK_START_US + FRAMES * FRAME_US
-        stimulus = Stimulus(stop_us=stop, refresh_en=1, stores=list(starts), reltol=RELTOL)
+        stimulus = Stimulus(stop_us=stop, trim=trim.code, refresh_en=1, stores=list(starts), reltol=RELTOL)
         table = run(environment, "refresh", stimulus, COLUMNS)
         ramps = measure.find_ramps(table, vdd)
         errors = measure.errors_by_cell(table, ramps, CODES)
@@ -43,7 +43,7 @@ def main():
         } for ramp in ramps]
         record = {
             "corner": environment["corner"], "codes": CODES, "offsets_mv": OFFSETS_MV,
-            "levels_v": list(levels), "starts_v": list(starts), "decisions": decisions,
+            "trim_code": trim.code, "levels_v": list(trim.levels), "starts_v": list(starts), "decisions": decisions,
         }
         (environment["folder"] / "decisions.json").write_text(json.dumps(record, indent=1))
 
@@ -52,6 +52,7 @@ def main():
         inside = time >= CLOCK_START_US * 1e-6
         power = vdd * np.trapezoid(table["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
+        print(f"trim_code = {trim.code}")
         print(f"wrong_moves = {measure.wrong_moves(errors)}")
         print(f"error_mv = {1e3 * measure.final_error(errors):.4f}")
         print(f"power_uw = {1e6 * power:.4f}")

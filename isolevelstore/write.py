@@ -8,16 +8,17 @@ CODES_BEFORE = [1, 11, 20, 30]
 WRITES = [(0, 0), (3, 31)]
 READ_SPACING_US = 2.0
 
-# Times in us. The first frame ends at 199.5 us, so the first write
+# Times in us. The first frame ends near 200 us, so the first write
 # starts there and the reads before it fall between the last decision of
 # that frame and the first measuring slot of the write. The second request
 # is made during the first write, which the sequencer holds until the
-# first write ends. Each write takes three or four measuring slots and as
-# many writing pulses (390 to 520 us), so the last read comes at least
-# 45 us after the second write ends.
+# first write ends and one whole refresh frame has run. Each write takes
+# three or four measuring slots and as many writing pulses (390 to 520 us),
+# so the second write ends by 1440 us and the reads after it fall at the
+# end of the refresh frame that follows.
 READ_BEFORE_US = 196.5
 WRITE_START_US = [190.0, 300.0]
-READ_AFTER_US = 1335.0
+READ_AFTER_US = 1640.0
 STOP_US = READ_AFTER_US + 4 * READ_SPACING_US + 2.0
 
 MONITORS = ["rd_code4", "rd_code3", "rd_code2", "rd_code1", "rd_code0", "wr_done", "wr_error"]
@@ -36,10 +37,10 @@ def main():
     try:
         environment = signoff_environment()
         vdd = environment["vdd"]
-        _, starts = place(environment, CODES_BEFORE, [0.0] * 4)
+        trim, starts = place(environment, CODES_BEFORE, [0.0] * 4)
 
         # Schedule the reads and writes
-        stimulus = Stimulus(stop_us=STOP_US, refresh_en=1, stores=list(starts))
+        stimulus = Stimulus(stop_us=STOP_US, trim=trim.code, refresh_en=1, stores=list(starts))
         for read_start in (READ_BEFORE_US, READ_AFTER_US):
             for cell in range(4):
                 stimulus.set_bus(read_start + READ_SPACING_US * cell, "rd_addr", 2, cell)
@@ -70,6 +71,7 @@ def main():
 
         mismatches = sum(a != b for a, b in zip(before, expected_before))
         mismatches += sum(a != b for a, b in zip(after, expected_after))
+        print(f"trim_code = {trim.code}")
         print(f"code_errors = {mismatches}")
     except (SimulationError, measure.MeasurementError) as error:
         fail(str(error))

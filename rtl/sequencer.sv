@@ -20,14 +20,21 @@ module sequencer (
     output logic       frame
 );
 
-    localparam logic [6:0] SlotLast     = 7'd49;
-    localparam logic [6:0] SelectTick   = 7'd1;
-    localparam logic [6:0] RampTick     = 7'd5;
-    localparam logic [6:0] DecideTick   = 7'd46;
-    localparam logic [6:0] RefreshPulse = 7'd8;
-    localparam logic [6:0] WritePulse   = 7'd80;
-    localparam logic [7:0] WriteLimit   = 8'd128;
-    localparam int         TopCode      = 31;
+    localparam logic [6:0]  SlotLast     = 7'd49;
+    localparam logic [6:0]  SelectTick   = 7'd1;
+    localparam logic [6:0]  RampTick     = 7'd5;
+    localparam logic [6:0]  DecideTick   = 7'd46;
+    localparam logic [6:0]  RefreshPulse = 7'd8;
+    localparam logic [6:0]  WritePulse   = 7'd80;
+    localparam logic [8:0]  WriteLimit   = 9'd400;
+    localparam int          TopCode      = 31;
+    localparam logic [1:0]  LastSlot     = 2'd3;
+
+    // A write step is a measuring slot and a writing pulse. Steps run only while
+    // the next ordinary refresh frame can still start within RefreshBound clocks
+    // of the last one, so the other cells drift less than one step between frames.
+    localparam logic [10:0] RefreshBound = 11'd2000;
+    localparam logic [10:0] WriteStep    = 11'd130;
 
     typedef enum logic [1:0] {
         REFRESH = 2'd0,
@@ -75,6 +82,18 @@ module sequencer (
         end
     end
 
+    // Sample cmp at the ramp's release
+    // A comparator already high there means the cell lies below the ramp's
+    // start (a store at 0 V after power-up), and no rising edge will come.
+    logic early;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            early <= 1'b0;
+        else if (mode_next != WRITE && tick_next == RampTick)
+            early <= cmp;
+    end
+
     // Synchronise the capture flag
     logic hit_meta, hit_seen;
 
@@ -102,12 +121,14 @@ module sequencer (
 
     assign code_raw = $signed({2'b00, count}) - 8'sd8;
     wire [4:0] code_low = code_raw[4:0];
-    assign in_range = hit_seen && code_raw >= 0 && code_raw <= TopCode;
+    assign in_range = !early && hit_seen && code_raw >= 0 && code_raw <= TopCode;
 
     // Outside codes 0 to 31 the count decides, because q would make
     // false stable points beyond the end levels.
     always_comb begin
-        if (!hit_seen)
+        if (early)
+            step_up = 1'b1;
+        else if (!hit_seen)
             step_up = 1'b0;
         else if (code_raw < 0)
             step_up = 1'b1;
@@ -118,10 +139,10 @@ module sequencer (
     end
 
     always_comb begin
-        if (!hit_seen || code_raw > TopCode)
-            code_clipped = 5'd31;
-        else if (code_raw < 0)
+        if (early || (hit_seen && code_raw < 0))
             code_clipped = 5'd0;
+        else if (!hit_seen || code_raw > TopCode)
+            code_clipped = 5'd31;
         else
             code_clipped = code_low;
     end
@@ -129,6 +150,7 @@ module sequencer (
     // Write request and its state
     logic       wr_en_last;
     logic       write_pending;
+    logic       writing;
     logic [1:0] request_cell;
     logic [4:0] request_code;
     logic [1:0] write_cell;
@@ -136,8 +158,9 @@ module sequencer (
     logic       write_up;
     logic       write_moved;
     logic       write_final;
-    logic [7:0] write_pulses;
+    logic [8:0] write_pulses;
     logic       write_match;
+    logic [10:0] since_frame;
 
     assign write_match = in_range && code_low == write_code;
 
@@ -152,6 +175,9 @@ module sequencer (
     wire       deciding  = mode != WRITE && tick == DecideTick - 7'd1;
     wire       slot_end  = mode != WRITE && tick == SlotLast;
     wire       write_end = mode == WRITE && tick == WritePulse - 7'd1;
+    wire       frame_end = mode == REFRESH && slot_end && slot == LastSlot;
+    wire       step_fits = since_frame + 11'd1 + WriteStep <= RefreshBound;
+    wire       write_next = (writing || write_pending) && step_fits;
 
     // Next slot clock and mode
     always_comb begin
@@ -159,11 +185,13 @@ module sequencer (
         slot_next = slot;
         tick_next = tick + 7'd1;
 
+        // A write starts or resumes only at the end of a refresh frame, and
+        // yields to a whole frame whenever its next step would break the bound.
         if (slot_end) begin
             tick_next = '0;
             if (mode == REFRESH) begin
                 slot_next = slot + 2'd1;
-                if (write_pending)
+                if (frame_end && write_next)
                     mode_next = MEASURE;
             end else if (wr_done || wr_error) begin
                 mode_next = REFRESH;
@@ -173,7 +201,7 @@ module sequencer (
             end
         end else if (write_end) begin
             tick_next = '0;
-            if (write_final) begin
+            if (write_final || !step_fits) begin
                 mode_next = REFRESH;
                 slot_next = 2'd0;
             end else begin
@@ -207,6 +235,8 @@ module sequencer (
             armed         <= 1'b0;
             wr_en_last    <= 1'b0;
             write_pending <= 1'b0;
+            writing       <= 1'b0;
+            since_frame   <= '0;
             request_cell  <= '0;
             request_code  <= '0;
             write_cell    <= '0;
@@ -233,6 +263,12 @@ module sequencer (
 
             armed <= mode_next != WRITE && tick_next >= RampTick && tick_next < DecideTick;
 
+            // Count clocks from the start of the last refresh frame
+            if (mode_next == REFRESH && slot_next == 2'd0 && tick_next == 7'd0)
+                since_frame <= '0;
+            else if (since_frame != 11'h7ff)
+                since_frame <= since_frame + 11'd1;
+
             // Latch a write request at the rising edge of wr_en
             // A request made during a write waits for it to end, so that
             // the write in progress keeps its cell and code.
@@ -240,12 +276,13 @@ module sequencer (
                 write_pending <= 1'b1;
                 request_cell  <= wr_addr;
                 request_code  <= wr_code;
-            end else if (slot_end && mode == REFRESH && write_pending) begin
+            end else if (frame_end && write_next && !writing) begin
                 write_pending <= 1'b0;
             end
 
-            // Start the write at the end of a refresh slot
-            if (slot_end && mode == REFRESH && write_pending) begin
+            // Start the write at the end of a refresh frame
+            if (frame_end && write_next && !writing) begin
+                writing      <= 1'b1;
                 write_cell   <= request_cell;
                 write_code   <= request_code;
                 write_moved  <= 1'b0;
@@ -261,16 +298,19 @@ module sequencer (
 
                 if (mode == MEASURE) begin
                     if (write_match) begin
-                        if (write_moved)
+                        if (write_moved) begin
                             write_final <= 1'b1;
-                        else
+                        end else begin
                             wr_done <= 1'b1;
+                            writing <= 1'b0;
+                        end
                     end else if (write_pulses == WriteLimit) begin
                         wr_error <= 1'b1;
+                        writing  <= 1'b0;
                     end else begin
                         write_up     <= in_range ? code_low < write_code : step_up;
                         write_moved  <= 1'b1;
-                        write_pulses <= write_pulses + 8'd1;
+                        write_pulses <= write_pulses + 9'd1;
                     end
                 end
             end
@@ -278,6 +318,7 @@ module sequencer (
             if (write_end && write_final) begin
                 write_final <= 1'b0;
                 wr_done     <= 1'b1;
+                writing     <= 1'b0;
             end
         end
     end

@@ -1,11 +1,35 @@
 * Bias generator
 .subckt bias vdd vss iref nbias pbias ncas pcas pump_n pump_p
 
-* reference diode, 25 nA a unit
-XMref iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference diode, four units of 25 nA
+* A unit is four W=2 L=20 in series, in strong enough inversion for the ramp to copy it
+* closely. Units are separate instances so that each has its own mismatch.
+XMref01 r01 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref02 r02 iref r01 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref03 r03 iref r02 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref04 iref iref r03 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref11 r11 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref12 r12 iref r11 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref13 r13 iref r12 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref14 iref iref r13 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref21 r21 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref22 r22 iref r21 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref23 r23 iref r22 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref24 iref iref r23 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref31 r31 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref32 r32 iref r31 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref33 r33 iref r32 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref34 iref iref r33 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pbias diode, 50 nA from the reference, 12.5 nA a unit
-XMpm pbias iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpm01 p01 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpm02 p02 iref p01 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpm03 p03 iref p02 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpm04 pbias iref p03 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpm11 p11 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpm12 p12 iref p11 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpm13 p13 iref p12 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpm14 pbias iref p13 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nbias diode, a copy of the reference that keeps line kickback off the iref pin
@@ -32,4 +56,24 @@ XMppd pump_p pump_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=32 ad=0.29 as=0.2
 * 24 um square: still 1 pF at the low cap corner
 XCpn pump_n vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XCpp vdd pump_p sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* wire loads of the reference stacks
+Cw_r01 r01 vss 0.5f
+Cw_r02 r02 vss 0.5f
+Cw_r03 r03 vss 0.5f
+Cw_r11 r11 vss 0.5f
+Cw_r12 r12 vss 0.5f
+Cw_r13 r13 vss 0.5f
+Cw_r21 r21 vss 0.5f
+Cw_r22 r22 vss 0.5f
+Cw_r23 r23 vss 0.5f
+Cw_r31 r31 vss 0.5f
+Cw_r32 r32 vss 0.5f
+Cw_r33 r33 vss 0.5f
+Cw_p01 p01 vss 0.5f
+Cw_p02 p02 vss 0.5f
+Cw_p03 p03 vss 0.5f
+Cw_p11 p11 vss 0.5f
+Cw_p12 p12 vss 0.5f
+Cw_p13 p13 vss 0.5f
 .ends

@@ -1,6 +1,6 @@
 * IsoLevelStore analog top
 .subckt isolevelstore vdd vss iref out0 out1 out2 out3 inc0 inc1 inc2 inc3 dec0 dec1 dec2 dec3
-+ sel0 sel1 sel2 sel3 ramp_reset cmp
++ sel0 sel1 sel2 sel3 ramp_reset trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp
 
 * bias
 Xbias vdd vss iref nbias pbias ncas pcas pump_n pump_p bias
@@ -17,7 +17,7 @@ Xbuffer3 vdd vss store3 out3 nbias pbias ncas pcas buffer
 
 * shared quantizer
 Xmux vdd vss out0 out1 out2 out3 sel0 sel1 sel2 sel3 cell mux
-Xramp vdd vss pbias ramp_reset ramp ramp
+Xramp vdd vss iref ramp_reset trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp ramp
 Xcomparator vdd vss ramp cell nbias pbias cmp comparator
 
 * estimated wire loads

@@ -174,3 +174,25 @@ def test_damaged_files_fail(name, message):
 def test_sample_outside_the_run_fails():
     with pytest.raises(MeasurementError, match="outside the run"):
         measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
+
+
+def test_pulses_sorted_into_frames():
+    table = read_table(CASES / "powerup.txt")
+    directions = measure.pulse_directions(table, VDD, range(4), 0.0, 200e-6)
+    assert directions[0] == {0: [1], 1: [1]}
+    assert directions[2] == {0: [-1], 1: [-1]}
+    assert directions[3] == {0: [1]}
+
+
+def test_wrong_directions_count_away_and_missing_pulses():
+    table = read_table(CASES / "powerup.txt")
+    directions = measure.pulse_directions(table, VDD, range(4), 0.0, 200e-6)
+    assert measure.wrong_directions(directions, {0: 1, 1: 1, 2: -1}, 2) == 0
+    assert measure.wrong_directions(directions, {0: -1, 1: 1, 2: -1}, 2) == 2
+    assert measure.wrong_directions(directions, {3: -1}, 2) == 2
+    assert measure.wrong_directions(directions, {3: 1}, 2) == 1
+
+
+def test_wrong_directions_of_an_unrecorded_cell_fail():
+    with pytest.raises(MeasurementError, match="no pulse record"):
+        measure.wrong_directions({0: {}}, {1: 1}, 2)

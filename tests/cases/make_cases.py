@@ -91,12 +91,44 @@ def droop_case():
     return {"time": time, "store": 1.0 - 100e-15 / 1e-12 * time}
 
 
+def powerup_case():
+    """Two frames of pump pulses: cells 0 and 1 pulsed up, cell 2 down, cell 3 up then missing."""
+    frame = 200e-6
+    time = np.arange(0, 2 * frame + 20e-6, 0.5e-6)
+    plan = {("inc", 0): [0, 1], ("inc", 1): [0, 1], ("dec", 2): [0, 1], ("inc", 3): [0]}
+    columns = {"time": time}
+    for line in ("inc", "dec"):
+        for cell in range(4):
+            edges = []
+            for index in plan.get((line, cell), []):
+                start = index * frame + (cell * 50 + 46) * 1e-6
+                edges += [start, start + 8e-6]
+            columns[f"{line}{cell}"] = logic(time, edges)
+    return columns
+
+
+def trim_log(levels_mv, codes):
+    """The lines of a trim search's log that the whole-circuit benches read."""
+    lines = ["levels: trim code 64, level spacing 36.2 mV", "level24_untrimmed_mv = 1170.0"]
+    lines += [f"trim_code = {code}" for code in codes]
+    lines += ["levels: free ramp"]
+    lines += [f"levels: free ramp level {index} at {value:.3f} mV" for index, value in enumerate(levels_mv)]
+    return "\n".join(lines) + "\n"
+
+
 def main(folder=HERE):
     folder = Path(folder)
     write_table(folder / "quantizer.txt", quantizer_case())
     write_table(folder / "steps_up_first.txt", pump_case(("inc", 1.2e-3), ("dec", -0.8e-3)))
     write_table(folder / "steps_down_first.txt", pump_case(("dec", -0.8e-3), ("inc", 1.2e-3)))
     write_table(folder / "droop.txt", droop_case())
+    write_table(folder / "powerup.txt", powerup_case())
+
+    # Trim searches: a good one, one with two codes and one that lost a level
+    levels = [300.0 + 37.5 * index for index in range(32)]
+    (folder / "trim_search.log").write_text(trim_log(levels, [71]))
+    (folder / "trim_two_codes.log").write_text(trim_log(levels, [71, 72]))
+    (folder / "trim_lost_level.log").write_text(trim_log(levels[:17] + levels[18:], [71]))
 
     # Damage a good file in the ways a killed run does
     good = (folder / "droop.txt").read_text().splitlines()
