@@ -4,7 +4,7 @@ PYTHON ?= build/venv/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all rtl venv test refresh layout signoff check clean
+.PHONY: all rtl venv test refresh layout pictures signoff check clean
 
 all: rtl
 
@@ -30,6 +30,9 @@ refresh: rtl venv
 
 layout:
 	$(PYTHON_EXE) layout/draw.py build/gds
+
+pictures: layout
+	klayout -zz -r layout/picture.py
 
 signoff: rtl venv layout
 	status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \

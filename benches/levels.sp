@@ -9,7 +9,9 @@ Levels of the shared quantizer
 .param tramp={5*tclk}
 .param trelease={tclk}
 * Tighten reltol because the comparator edge otherwise moves with the time step by up to 10 ns.
-.option reltol=1e-4
+* KLU, and a 200 ns step limit on the level runs, took a level run from 196 to 114 s at tt
+* and moved no level by more than 0.15 mV.
+.option reltol=1e-4 klu
 .csparam tclk_c={tclk}
 .csparam tramp_c={tramp}
 .csparam half={vdd/2}
@@ -88,6 +90,10 @@ let target = 0.0375
 let untrimmed = 64
 let found = 0
 let best = 0
+let slope4 = 0
+let kc = 0
+let yc = 0
+let clock_high = 0
 let repeat = 0
 let m = 0
 
@@ -124,7 +130,7 @@ while n < 4
       alter vtrim$&bit dc = $&bitv
       let bit = bit + 1
     end
-    tran 100n $&tstop
+    tran 200n $&tstop
     let e8 = -1
     let e32 = -1
     let e39 = -1
@@ -184,94 +190,150 @@ while n < 4
   end
   let n = n + 1
 end
-echo "trim_code = $&found"
-
-* set the trim that was found
-let rest = found
-let bit = 0
-while bit < 7
-  let bitv = (rest - 2*floor(rest/2))*vdd_c
-  let rest = floor(rest/2)
-  alter vtrim$&bit dc = $&bitv
-  let bit = bit + 1
-end
-
-* run the free ramp at the trim with the cell above reach
-echo "levels: free ramp"
-tran 100n $&tstop
-let i = 0
-while i < 32
-  let edge = -1
-  let rises = 14 + i
-  meas tran edge when v(clk)=half rise=$&rises
-  if edge < 0
-    echo "levels: clock edge $&rises not found"
-    quit 1
-  end
-  let vk = -1
-  meas tran vk find v(ramp) at=$&edge
-  let lv[i] = vk
-  let vkmv = vk*1000
-  echo "levels: free ramp level $&i at $&vkmv mV"
-  let i = i + 1
-end
-let half_step = (lv[31] - lv[0])/62
-let tlast = edge + 0.5*tclk_c
-meas tran vtop find v(ramp) at=$&tlast
-let reach = (vtop - lv[31])*1000
-echo "ramp_top_v = $&vtop"
-echo "ramp_reach_mv = $&reach"
-if reach < 0.9*half_step*1000
-  echo "levels: ramp stops short of level 31"
-  quit 1
-end
-if search_only > 0
-  quit 0
-end
-
-* run one ramp for each level
-let i = 0
-while i < 32
+* measure four levels at the code found, correct the code once from their
+* slope, then measure all 32
+* The comparator delay changes along the level range, so the stable levels can
+* be spaced up to 1% apart from the free ramp's clock-edge voltages.
+let checks = vector(4)
+let checks[1] = 10
+let checks[2] = 21
+let checks[3] = 31
+let clock_high = tclk_c/2 - 2e-9
+let phase = 0
+let count = 0
+let j = 0
+let idx = 0
+while phase < 2
   setplot const
-  let vin = lv[i]
-  let tedge = (13 + i)*tclk_c
-  let tstop = tramp_c + (9 + i)*tclk_c
-  alter vlevel dc = $&vin
-  alter @vclk[pulse] = [ 0 $&vdd_c $&tedge 2n 2n 1 2 ]
-  tran 50n $&tstop
-  let edge = -1
-  let tcmp = -1
-  let tcross = -1
-  meas tran edge when v(clk)=half rise=1
-  meas tran tcmp when v(cmp)=half rise=1
-  meas tran tcross when v(ramp)=$&vin rise=1
-  if edge < 0
-    echo "levels: clock edge missing at level $&i"
+  let rest = found
+  let bit = 0
+  while bit < 7
+    let bitv = (rest - 2*floor(rest/2))*vdd_c
+    let rest = floor(rest/2)
+    alter vtrim$&bit dc = $&bitv
+    let bit = bit + 1
+  end
+
+  * run the free ramp at the trim with the cell above reach
+  alter vlevel dc = $&vdd_c
+  alter @vclk[pulse] = [ 0 $&vdd_c 0 2n 2n $&clock_high $&tclk_c ]
+  let tstop = tramp_c + 40*tclk_c
+  tran 100n $&tstop
+  let i = 0
+  while i < 32
+    let edge = -1
+    let rises = 14 + i
+    meas tran edge when v(clk)=half rise=$&rises
+    if edge < 0
+      echo "levels: clock edge $&rises not found"
+      quit 1
+    end
+    let vk = -1
+    meas tran vk find v(ramp) at=$&edge
+    let lv[i] = vk
+    let i = i + 1
+  end
+  let half_step = (lv[31] - lv[0])/62
+  let tlast = edge + 0.5*tclk_c
+  meas tran vtop find v(ramp) at=$&tlast
+  let reach = (vtop - lv[31])*1000
+  if reach < 0.9*half_step*1000
+    echo "levels: ramp stops short of level 31 at trim code $&found"
     quit 1
   end
-  if tcmp < 0
-    echo "levels: comparator never tripped at level $&i"
-    quit 1
+
+  * report the final code and its free ramp, where a whole-circuit bench stops
+  let count = 4
+  if phase = 1
+    echo "trim_code = $&found"
+    echo "ramp_top_v = $&vtop"
+    echo "ramp_reach_mv = $&reach"
+    let i = 0
+    while i < 32
+      let vkmv = lv[i]*1000
+      echo "levels: free ramp level $&i at $&vkmv mV"
+      let i = i + 1
+    end
+    if search_only > 0
+      quit 0
+    end
+    let count = 32
   end
-  if tcross < 0
-    echo "levels: ramp never reached level $&i"
-    quit 1
+
+  * run one ramp for each level
+  let j = 0
+  while j < count
+    setplot const
+    let idx = j
+    if phase = 0
+      let idx = checks[j]
+    end
+    let vin = lv[idx]
+    let tedge = (13 + idx)*tclk_c
+    let tstop = tramp_c + (9 + idx)*tclk_c
+    alter vlevel dc = $&vin
+    alter @vclk[pulse] = [ 0 $&vdd_c $&tedge 2n 2n 1 2 ]
+    tran 200n $&tstop
+    let edge = -1
+    let tcmp = -1
+    let tcross = -1
+    meas tran edge when v(clk)=half rise=1
+    meas tran tcmp when v(cmp)=half rise=1
+    meas tran tcross when v(ramp)=$&vin rise=1
+    if edge < 0
+      echo "levels: clock edge missing at level $&idx"
+      quit 1
+    end
+    if tcmp < 0
+      echo "levels: comparator never tripped at level $&idx"
+      quit 1
+    end
+    if tcross < 0
+      echo "levels: ramp never reached level $&idx"
+      quit 1
+    end
+    if abs(tcmp - edge) > 3*tclk_c
+      echo "levels: comparator edge at level $&idx lies more than three clocks from its clock edge"
+      quit 1
+    end
+    let vedge = -1
+    let vcmp = -1
+    meas tran vedge find v(ramp) at=$&edge
+    meas tran vcmp find v(ramp) at=$&tcmp
+    let level[idx] = vedge - (vcmp - vin)
+    let delay[idx] = (tcmp - tcross)*1e9
+    let lmv = level[idx]*1000
+    let dns = delay[idx]
+    if phase = 1
+      echo "levels: level $&idx at $&lmv mV, delay $&dns ns"
+    end
+    setplot const
+    let j = j + 1
   end
-  if abs(tcmp - edge) > 3*tclk_c
-    echo "levels: comparator edge at level $&i lies more than three clocks from its clock edge"
-    quit 1
+
+  * correct the code from the slope of the four levels
+  if phase = 0
+    let kc = checks - mean(checks)
+    let yc = vector(4)
+    let j = 0
+    while j < 4
+      let idx = checks[j]
+      let yc[j] = level[idx]
+      let j = j + 1
+    end
+    let slope4 = mean(kc*(yc - mean(yc)))/mean(kc*kc)
+    let smv = slope4*1000
+    let code = floor((128 + found)*target/slope4 - 128 + 0.5)
+    if code < 0
+      let code = 0
+    end
+    if code > 127
+      let code = 127
+    end
+    echo "levels: four levels at trim code $&found give $&smv mV a level, code $&code"
+    let found = code
   end
-  let vedge = -1
-  let vcmp = -1
-  meas tran vedge find v(ramp) at=$&edge
-  meas tran vcmp find v(ramp) at=$&tcmp
-  let level[i] = vedge - (vcmp - vin)
-  let delay[i] = (tcmp - tcross)*1e9
-  let lmv = level[i]*1000
-  let dns = delay[i]
-  echo "levels: level $&i at $&lmv mV, delay $&dns ns"
-  setplot const
-  let i = i + 1
+  let phase = phase + 1
 end
 
 * fit a line and report the largest distance from it

@@ -10,4 +10,4 @@ The ramp current came from the pbias line, so its chain ran from the W=1 L=2 ref
 
 ## Fix
 
-The reference diode is now four separate units of four W=2 L=20 in series, and the ramp copies one unit into its own mirror of eight parallel W=4 L=20 pfets. Forty-sample runs of that chain gave 0.6% at 1 sigma. An M-2M ladder of seven bits adds up to one more unit under the trim pins, so the ramp current runs from one to two units (25 to 50 nA) in steps of 0.5% of the mid-scale current, and each bench finds its own code. The levels bench at tt, ss and ff then gave 37.58, 37.67 and 37.32 mV at codes 65, 100 and 36.
+The reference diode is now four separate units of four W=2 L=20 in series, and the ramp copies one unit into its own mirror of eight parallel W=4 L=10 pfets. Forty-sample runs of that chain at tt gave 0.78% at 1 sigma. An M-2M ladder of seven bits adds up to one more unit under the trim pins, so the ramp current runs from one to two units (25 to 50 nA) in steps of 0.5% of the mid-scale current, and each bench finds its own code. The trim searches at tt, ss, ff, sf and fs then chose codes 63, 97, 36, 58 and 75 of 127.

@@ -10,4 +10,4 @@ The DC current of that source fell by only 1.3% at 0.14 V of headroom, so the be
 
 ## Fix
 
-The source is now eight parallel W=4 L=20 pfets with no stacking, in weaker inversion, and its diode is a copy of it. The comparator input partly cancels what remains: the levels bench at the trimmed codes gave inl_mv of 1.46, 3.93 and 1.86 mV at tt, ss and ff with the former comparator. The rest of the budget's 5 mV for the ramp is taken at ss and the 1.62 V corners, where level 31 leaves 0.16 V of headroom.
+The source is now eight parallel W=4 L=10 pfets with no stacking, in weak inversion, and its diode is a copy of it. Against eight W=4 L=20 devices, which matched better (0.62% against 0.78% for the whole chain in 40-sample runs at tt), the shorter devices hold less channel charge: with the reworked comparator at sf they gave a free-ramp INL of 3.3 mV in place of 5.4 mV, and the ramp rose 17.9 mV past level 31 in place of 17.1 mV, where the levels bench asks for 16.9 mV. The comparator input partly cancels what remains of the bend.
