@@ -80,5 +80,8 @@ while k < count
   destroy all
   let k = k + 1
 end
+
+* report the run time for the bench guide
+rusage totalcputime
 .endc
 .end

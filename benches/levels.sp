@@ -9,9 +9,9 @@ Levels of the shared quantizer
 .param tramp={5*tclk}
 .param trelease={tclk}
 * Tighten reltol because the comparator edge otherwise moves with the time step by up to 10 ns.
-* KLU, and a 200 ns step limit on the level runs, took a level run from 196 to 114 s at tt
-* and moved no level by more than 0.15 mV.
-.option reltol=1e-4 klu
+* The level runs limit the step to 200 ns, which moved no level by more than 0.15 mV at tt.
+* KLU is left out, because its operating point failed at one fs level and left the bias off.
+.option reltol=1e-4
 .csparam tclk_c={tclk}
 .csparam tramp_c={tramp}
 .csparam half={vdd/2}
@@ -255,6 +255,7 @@ while phase < 2
       let i = i + 1
     end
     if search_only > 0
+      rusage totalcputime
       quit 0
     end
     let count = 32
@@ -355,5 +356,8 @@ echo "level0_mv = $&first"
 echo "delay_ns = $&dmax"
 echo "delay_spread_ns = $&spread"
 echo "inl_mv = $&inl"
+
+* report the run time for the bench guide
+rusage totalcputime
 .endc
 .end

@@ -90,5 +90,8 @@ while index < steps + 0.5
   end
   let index = index + 1
 end
+
+* report the run time for the bench guide
+rusage totalcputime
 .endc
 .end
