@@ -34,8 +34,22 @@ layout:
 pictures: layout
 	klayout -zz -r layout/picture.py
 
+# Run the drawn blocks' configurations beside the whole memory's, two cores each, because the
+# whole-circuit runs leave cores idle near their end.
+BLOCK_CONFIGS := $(filter-out signoff/isolevelstore.toml %.limits.toml,$(CONFIGS))
+
 signoff: rtl venv layout
-	status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || status=1; done; \
+	mkdir -p build/logs
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc) & \
+	done; \
+	status=0; signoff run signoff/isolevelstore.toml || status=1; wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff of $$name:"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 check: test signoff

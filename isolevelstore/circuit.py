@@ -99,12 +99,17 @@ def deck(header, netlist, vdd, stimulus, columns):
     lines += [f"V{pin} {pin} 0 {vdd * ((stimulus.trim >> bit) & 1):g}"
               for bit, pin in zip(range(len(TRIM_PINS) - 1, -1, -1), TRIM_PINS)]
 
+    # Drive clk straight from the source, because it reaches only the bridge and
+    # a kit buffer there took over half of the Newton iterations. The capacitor
+    # must stay. ngspice drops the breakpoint at the end of some rising edges,
+    # and without the capacitor the sequencer then sees such an edge 20 ns late.
     lines += [
         "",
-        "* bench clock through 1 kOhm and a kit buffer",
-        f"Vclock clock_source 0 PULSE(0 {vdd} {CLOCK_START_US}u 2n 2n 498n 1u)",
-        "Rclock clock_source clock_in 1k",
-        "Xclock clock_in 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_1",
+        "* bench clock with 200 ps edges",
+        f"Vclock clk 0 PULSE(0 {vdd} {CLOCK_START_US}u 200p 200p 499.8n 1u)",
+        "Cclock clk 0 1p",
+        "",
+        "* comparator output through a kit buffer",
         "Xcompare comparator 0 0 vlogic vlogic cmp sky130_fd_sc_hd__buf_1",
         "",
         "* sequencer inputs",
