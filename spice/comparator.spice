@@ -141,26 +141,4 @@ XMi2n z2 z1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XMi2p z2 z1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMon out z2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMop out z2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* wire loads
-Cw_tp tp vss 4f
-Cw_tn tn vss 2f
-Cw_sd sd vss 2f
-Cw_fa1 fa1 vss 3f
-Cw_fa2 fa2 vss 3f
-Cw_fb1 fb1 vss 3f
-Cw_fb2 fb2 vss 3f
-Cw_y1 y1 vss 2f
-Cw_y2 y2 vss 1f
-Cw_pt pt vss 4f
-Cw_pc pc vss 1f
-Cw_pc1 pc1 vss 1f
-Cw_nc nc vss 1f
-Cw_nc1 nc1 vss 1f
-Cw_bd bd vss 3f
-Cw_vq vq vss 1f
-Cw_qm qm vss 1f
-Cw_z z vss 1f
-Cw_z1 z1 vss 1f
-Cw_z2 z2 vss 1f
 .ends
