@@ -103,8 +103,8 @@ let tstop = tramp_c + 40*tclk_c
 
 * search the trim on free ramps
 * The first ramp runs untrimmed (code 64), for the production trim that reads level 24.
-* The spacing grows with the code as 1 + code/128, which gives the second code. A secant
-* through the first two gives the third, and its neighbour towards 37.5 mV the fourth.
+* Each next code follows from the last spacing by the ladder's law, spacing in proportion
+* to 128 + code. A secant went astray where mismatch made the major carry step backwards.
 let tried = vector(4)
 let spacings = vector(4)
 let n = 0
@@ -155,21 +155,7 @@ while n < 4
     setplot const
     destroy all
   end
-  if n = 0
-    let code = floor(128*(1.5*target/spacings[0] - 1) + 0.5)
-  end
-  if n = 1
-    let code = tried[1]
-    if abs(spacings[1] - spacings[0]) > 1e-6
-      let code = floor(tried[1] + (target - spacings[1])*(tried[1] - tried[0])/(spacings[1] - spacings[0]) + 0.5)
-    end
-  end
-  if n = 2
-    let code = tried[2] - 1
-    if spacings[2] < target
-      let code = tried[2] + 1
-    end
-  end
+  let code = floor((128 + tried[n])*target/spacings[n] - 128 + 0.5)
   if code < 0
     let code = 0
   end
@@ -191,7 +177,8 @@ while n < 4
   let n = n + 1
 end
 * measure four levels at the code found, correct the code once from their
-* slope, then measure all 32
+* slope, check the corrected code on the same four levels, then measure all
+* 32 levels at the code whose four levels came closer
 * The comparator delay changes along the level range, so the stable levels can
 * be spaced up to 1% apart from the free ramp's clock-edge voltages.
 let checks = vector(4)
@@ -203,7 +190,7 @@ let phase = 0
 let count = 0
 let j = 0
 let idx = 0
-while phase < 2
+while phase < 3
   setplot const
   let rest = found
   let bit = 0
@@ -244,7 +231,7 @@ while phase < 2
 
   * report the final code and its free ramp, where a whole-circuit bench stops
   let count = 4
-  if phase = 1
+  if phase = 2
     echo "trim_code = $&found"
     echo "ramp_top_v = $&vtop"
     echo "ramp_reach_mv = $&reach"
@@ -266,7 +253,7 @@ while phase < 2
   while j < count
     setplot const
     let idx = j
-    if phase = 0
+    if phase < 2
       let idx = checks[j]
     end
     let vin = lv[idx]
@@ -305,15 +292,15 @@ while phase < 2
     let delay[idx] = (tcmp - tcross)*1e9
     let lmv = level[idx]*1000
     let dns = delay[idx]
-    if phase = 1
+    if phase = 2
       echo "levels: level $&idx at $&lmv mV, delay $&dns ns"
     end
     setplot const
     let j = j + 1
   end
 
-  * correct the code from the slope of the four levels
-  if phase = 0
+  * correct the code from the slope of the four levels, and keep the better of the two codes
+  if phase < 2
     let kc = checks - mean(checks)
     let yc = vector(4)
     let j = 0
@@ -324,15 +311,27 @@ while phase < 2
     end
     let slope4 = mean(kc*(yc - mean(yc)))/mean(kc*kc)
     let smv = slope4*1000
-    let code = floor((128 + found)*target/slope4 - 128 + 0.5)
-    if code < 0
-      let code = 0
+    if phase = 0
+      let code = floor((128 + found)*target/slope4 - 128 + 0.5)
+      if code < 0
+        let code = 0
+      end
+      if code > 127
+        let code = 127
+      end
+      echo "levels: four levels at trim code $&found give $&smv mV a level, code $&code"
+      let first_code = found
+      let first_slope = slope4
+      let found = code
+      if code = first_code
+        let phase = 1
+      end
+    else
+      echo "levels: four levels at trim code $&found give $&smv mV a level"
+      if abs(first_slope - target) < abs(slope4 - target)
+        let found = first_code
+      end
     end
-    if code > 127
-      let code = 127
-    end
-    echo "levels: four levels at trim code $&found give $&smv mV a level, code $&code"
-    let found = code
   end
   let phase = phase + 1
 end

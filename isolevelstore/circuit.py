@@ -44,6 +44,7 @@ class Stimulus:
     trim: int
     refresh_en: int = 1
     reltol: float = 1e-3
+    method: str = "trap"
     stores: list = field(default_factory=lambda: [0.8] * 4)
     events: dict = field(default_factory=dict)
 
@@ -77,7 +78,7 @@ def pwl(points, vdd, edge_ns=2.0):
     return "PWL(" + " ".join(text) + ")"
 
 
-def deck(header, netlist, vdd, stimulus, columns, method="trap"):
+def deck(header, netlist, vdd, stimulus, columns):
     """Deck of the whole circuit for one run."""
     lines = [
         "IsoLevelStore whole circuit",
@@ -167,7 +168,7 @@ def deck(header, netlist, vdd, stimulus, columns, method="trap"):
     lines += [
         "",
         "* KLU and a 200 ns step limit cut the run time by a quarter against the defaults",
-        f".options klu reltol={stimulus.reltol:g} method={method}",
+        f".options klu reltol={stimulus.reltol:g} method={stimulus.method}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -210,19 +211,7 @@ def run(environment, name, stimulus, columns, minutes=100):
 
     print(f"{name}: {stimulus.stop_us:g} us at {environment['corner']}", flush=True)
     started = clock.time()
-    try:
-        simulate(folder, name, minutes)
-    except SimulationError as error:
-        # Repeat a run that ngspice stopped with a time step too small, once,
-        # with Gear integration. Such a stop came once at ss, and the same deck
-        # ran through when it was started again.
-        if "Timestep too small" not in str(error):
-            raise
-        print(f"{error}; running again with Gear integration", flush=True)
-        (folder / "run.log").rename(folder / "first_run.log")
-        text = deck(environment["header"], environment["netlist"], environment["vdd"], stimulus, columns, "gear")
-        (folder / "run.sp").write_text(text)
-        simulate(folder, name, minutes)
+    simulate(folder, name, minutes)
     try:
         table = read_table(waveform)
     except MeasurementError as error:

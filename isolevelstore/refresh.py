@@ -26,7 +26,10 @@ def main():
 
         # Run five frames with refresh on
         stop = CLOCK_START_US + FRAMES * FRAME_US
-        stimulus = Stimulus(stop_us=stop, trim=trim.code, refresh_en=1, stores=list(starts), reltol=RELTOL)
+        # Integrate with Gear, because with the trapezoidal rule the ss run stopped
+        # with a time step too small at 196 us, where cell 3's ramp tops out.
+        stimulus = Stimulus(stop_us=stop, trim=trim.code, refresh_en=1, stores=list(starts), reltol=RELTOL,
+                            method="gear")
         table = run(environment, "refresh", stimulus, COLUMNS)
         ramps = measure.find_ramps(table, vdd)
         errors = measure.errors_by_cell(table, ramps, CODES)
