@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported the faults below, each with the case that fails. Every fix went into the plan without easing a requirement. The last column says whether the covering test or run exists and has run in CI (the run of ``make check`` of commit 1f4eba3 on 2026-12-19).
+The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). Every fix went into the plan and the circuit without easing a requirement. The last column says whether the covering test or run exists and has run in CI (the run of ``.ci/run`` of commit e2f65ae on 2026-12-19, which ended in SIGNOFF FAIL on the ss refresh run and on one level-spacing sample, both addressed since and checked in design-time runs).
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +40,9 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
    * - R5
      - With the MIM low and a 1.62 V supply, level 31 is near 1.64 V, above the supply. No locked corner combines the two.
      - high
-     - A stated limit: the top codes need vdd of 1.75 V or more at the low-MIM corner, and trimming ``iref`` restores the level spacing.
-     - datasheet table of level range against corner
-     - open (no datasheet yet)
+     - The ramp current is trimmed on pins (R21), which restores the level spacing at every corner, so level 31 stays at 1.4625 V.
+     - levels bench at every corner (row level_spacing); datasheet table of level range against corner
+     - run in CI: Δ from 37.48 to 37.54 mV after trim at every corner; datasheet table open
    * - R6
      - Beyond the end codes ``q`` made false stable points, one or two levels above code 31 or below code 0.
      - high
@@ -58,7 +58,7 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
    * - R8
      - A write to a code that cannot be reached never ended, and write mode starves the other cells.
      - medium
-     - At most 128 writing pulses, then ``wr_error``. ``wr_addr`` and ``wr_code`` are latched at the rising edge of ``wr_en``.
+     - At most 128 writing pulses, then ``wr_error``, raised to 400 by R15. ``wr_addr`` and ``wr_code`` are latched at the rising edge of ``wr_en``.
      - logic bench: a write that cannot match ends with ``wr_error``
      - open (no logic bench yet)
    * - R9
@@ -76,9 +76,9 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
    * - R11
      - The CPU budget added up to about 320 CPU-minutes against 240 available in 30 minutes on 8 cores.
      - medium
-     - Whole-circuit runs below 8 minutes a corner and other runs below 1.5 minutes.
+     - Whole-circuit runs below 8 minutes a corner and other runs below 1.5 minutes, revised by R19.
      - run times from the signoff logs, in the run-time table of the bench guide
-     - run; the whole-circuit benches miss the budget
+     - revised by R19
    * - R12
      - With a step of 4/3 mV a cell lands exactly on its level, and the model and the transistors broke the tie in opposite directions, 1.24 mV apart.
      - medium
@@ -90,4 +90,82 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - high
      - Each drawn block gets its own configuration of kind analog with one locked row.
      - signoff run on each analog configuration
-     - open (no block drawn yet)
+     - run in CI: the storage_cell, mux and comparator configurations each ended in SIGNOFF PASS
+   * - R14
+     - After power-up a store at 0 V left the comparator high before the ramp moved, so no rising ``cmp`` came, the slot read as a timeout, and refresh pulsed ``dec`` every frame. A write from that cell could only end in ``wr_error``.
+     - high
+     - The sequencer samples ``cmp`` when the ramp is released. Already high counts as a code below 0, which steps up in refresh and in write mode.
+     - powerup bench at every corner (row powerup_directions); logic bench case with ``cmp`` high before the release
+     - run in CI at every corner, no wrong direction; logic bench case open (listed)
+   * - R15
+     - 128 writing pulses moved a cell 0.64 to 0.83 V at the smallest step, short of the 1.16 V from code 0 to code 31 and of the 1.46 V from 0 V. The write bench moved cells by one level.
+     - high
+     - At most 400 writing pulses of ten refresh steps each, so 2 V at 0.5 mV a step.
+     - logic bench cases: a write from 0 V to code 31 at 0.5 mV a step, and a write to an unreachable code ending in ``wr_error``
+     - open (no logic bench yet, cases listed); write bench run in CI at every corner
+   * - R16
+     - Back-to-back writes held every slot, so the other cells went without refresh for as long as the radio kept writing, and drifted to the next level after some tens of milliseconds with no flag.
+     - high
+     - Writes start at the end of a refresh frame and yield to a whole frame whenever the next writing step would end more than 2 ms after the last frame's start, timed across writes.
+     - logic bench case: back-to-back writes with the longest gap between frames measured; behavioural run of a full-range write while designing (frames at most 1.89 ms apart)
+     - open (no logic bench yet, case listed)
+   * - R17
+     - The two input pairs of the comparator carry independent offsets, so the level line steps where the tail hands over. Ten mismatch samples of the levels bench at tt reached 10.8 mV of INL, a delay spread of 791 ns, and one sample never tripped at level 0.
+     - high
+     - The comparator became a folded cascode whose shared devices carry the same current on both sides of the handover, so only the two pairs and the p-pair sinks set the step. A project row holds the levels bench to 9 mV in ten samples at every corner.
+     - levels bench, ten mismatch samples at every corner (row level_inl_mismatch)
+     - run in CI: INL at most 6.03 mV over 50 samples with the drawn comparator; the budget of 1.2 mV a pair is missed (2.8 and 1.7 mV) and listed
+   * - R18
+     - The ramp current came through a weak-inversion mirror, and ten samples gave 29.0 to 42.6 mV a level, which puts level 31 anywhere from 1.13 to 1.66 V.
+     - high
+     - A strong-inversion chain of separate instances from the reference diode to the ramp source, within 1% (1σ), and the trim of R21 for the rest.
+     - levels bench with ten samples at ss, sf and fs (row level_spacing_mismatch)
+     - run in CI: Δ from 37.36 to 37.94 mV in the samples; the one sf sample above 37.875 mV came from the trim search (R26), and a design-time rerun of the ten sf samples with the revised search (``signoff sim`` of the levels bench at sf) gave Δ from 37.44 to 37.55 mV and INL of at most 5.28 mV
+   * - R19
+     - The whole-circuit runs cost 35 (refresh) and 24 (write) CPU-minutes a corner, four times the plan's budget, and every row still to come would add to them.
+     - medium
+     - A budget of 90 minutes for the whole of CI on 8 cores, mismatch rows and faults on block benches only, and the block configurations run beside the whole memory's.
+     - CPU time of every bench from the signoff logs, in the bench guide
+     - run: CI took 86 min on 8 cores, the run times are in the bench guide; the aim of 30 min is missed (listed)
+   * - R20
+     - A store above the top level comes down slowly, because near vdd the idle pump pfet is nearly on and opposes the ``dec`` nfet.
+     - low
+     - The datasheet states the recovery time. The powerup bench starts a cell near vdd and prints its move.
+     - powerup bench at every corner; logic bench case of a write from near vdd to code 31
+     - powerup bench run in CI: 0.83 to 0.99 mV a pulse near vdd, recovery time in the bench guide; datasheet and logic bench case open
+   * - R21
+     - The level grid moved with the corner, Δ from 31.8 mV at ss to 42.6 mV at ff, mostly from the MIM density.
+     - high
+     - A 7-bit trim of the ramp current on pins. Every bench that uses the ramp finds its trim code within its own run, at its corner and sample, and prints it.
+     - levels bench at every corner (row level_spacing); refresh, write and powerup benches trimmed in their own runs
+     - run in CI at every corner, codes 38 (ff) to 100 (ss)
+   * - R22
+     - A production trim read from a cell written to code 31 fails on the part that needs it, because untrimmed level 31 lies above the buffer's ceiling at low MIM and 1.62 V.
+     - high
+     - The production trim reads a cell written to code 24 and scales the trim from its voltage.
+     - levels bench printing level 24 untrimmed; datasheet procedure
+     - the levels bench printed level 24 untrimmed at every corner in CI (1.040 V at ss); datasheet procedure open
+   * - R23
+     - A long writing pulse of a large write lasted over 2 ms, so the frames around it lay up to 8 ms apart.
+     - medium
+     - Writing steps are 130 clocks, and none starts unless it ends within 2 ms of the last frame's start.
+     - logic bench case: longest gap during a write from 0 to 31 with 4 and 16 cells
+     - open (no logic bench yet, case listed)
+   * - R24
+     - A trim of ±20% could not reach ss with 3σ of slope mismatch, and a 1% step left level 31 within ±14.6 mV.
+     - medium
+     - The trim spans −33% to +33% of the untrimmed ramp current in steps of 0.52%.
+     - levels bench at every corner and in ten samples at ss, sf and fs, printing the trim code
+     - run in CI: codes 35 to 106 over every corner and sample
+   * - R25
+     - A write to the code the cell already read matched at once and then added the extra pulse in a stale direction, which could move the cell past a boundary.
+     - medium
+     - A write whose first measuring slot reads ``wr_code`` raises ``wr_done`` with no pulse, and the match uses the code before clipping.
+     - logic bench case: the same code written twice, and codes 0 and 31 written from below 0 and above 31
+     - open (no logic bench yet, case listed)
+   * - R26
+     - The levels bench ran at a fixed trim, so at ss no level lay between 1.24 and 1.46 V, and it could not print Δ after trim.
+     - medium
+     - The levels bench searches its own trim on free ramps, corrects it from four stable levels, and then measures all 32 levels at that code.
+     - levels bench at every corner
+     - run in CI at every corner; the search was revised after one sf sample went astray at the ladder's major carry

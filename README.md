@@ -15,7 +15,7 @@ Each cell is a 1 pF MIM capacitor with a subthreshold charge pump and a rail-to-
    cells 1 to 3 alike                         |
                                               v
                          out0..out3 --> mux --cell--> comparator inn
- ramp_reset --> ramp ---------------------ramp------> comparator inp
+ ramp_reset, trim6..trim0 --> ramp -------ramp------> comparator inp
                                   comparator out --> kit buffer --> cmp
 
  clk cmp wr_* rd_addr --> sequencer --> sel[3:0] ramp_reset inc[3:0] dec[3:0] rd_code
@@ -25,50 +25,81 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 
 | block | file | function |
 |---|---|---|
-| bias | spice/bias.spice | 100 nA reference diode, mirrors to every gate bias, decoupled pump gate lines |
+| bias | spice/bias.spice | 100 nA strong-inversion reference diode, mirrors to every gate bias, decoupled pump gate lines |
 | storage_cell | spice/storage_cell.spice | 1 pF cap_mim_m3_1, source-switched subthreshold pump |
 | buffer | spice/buffer.spice | rail-to-rail class-AB unity-gain buffer |
-| ramp | spice/ramp.spice | 37.5 nA into 1 pF with an nmos reset |
-| comparator | spice/comparator.spice | continuous-time comparator, complementary input pair |
+| ramp | spice/ramp.spice | about 37.5 nA into a MIM capacitor, trimmed by a 7-bit M-2M ladder, nmos reset |
+| comparator | spice/comparator.spice | folded-cascode continuous-time comparator, complementary input pair |
 | mux | spice/mux.spice | four transmission gates with one-hot selects |
 | sequencer | rtl/sequencer.sv | slots, ramp control, code count, pump pulses, write mode |
 
+## Ramp trim
+
+The level spacing follows the ramp current, which moves with the MIM density and the corner, so the ramp current is trimmed on the pins `trim6` to `trim0` (a 7-bit code, tied to vdd or vss). Code 64 is the untrimmed ramp, and each code moves Δ by 0.52% over a range of 0.67 to 1.33 times the untrimmed current. In production, write a cell to code 24 untrimmed, read its voltage, and scale the code from it. Code 24 is used rather than code 31, because untrimmed level 31 can lie above the buffer's ceiling at 1.62 V. Every bench finds its own code within its own run, as described in the bench guide.
+
+## Layout
+
+The storage cell, the mux and the comparator are drawn with klayout.db (layout/draw.py), and `make layout` writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction, and every bench of the whole memory simulates the three from their extracted netlists. The bias generator, the buffer and the ramp are not drawn yet.
+
+| block | area | wiring capacitance | source |
+|---|---|---|---|
+| storage_cell | 643.67 µm² | 122.2 fF | CI run of e2f65ae, SIGNOFF PASS |
+| mux | 58.99 µm² | 20.5 fF | CI run of e2f65ae, SIGNOFF PASS |
+| comparator | 1998.5 µm² | 431.2 fF | CI run of e2f65ae, SIGNOFF PASS |
+
+`make pictures` draws the PNG views below from the GDS (layout/picture.py).
+
+![Storage cell](doc/storage_cell_layout.png)
+
+![Comparator](doc/comparator_layout.png)
+
+![Mux](doc/mux_layout.png)
+
 ## Results
 
-Every figure below comes from one whole run of `make check` (the command CI runs) in a fresh clone of commit 1f4eba3 on 2026-12-19, and every one is from the schematic on transistors: no block is drawn or extracted yet, and the error model does not exist yet. The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit e2f65ae on 2026-12-19, unless the row says otherwise. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics. The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner.
+
+That run ended in SIGNOFF FAIL on two items, which the commits after it address. The ss refresh run stopped with a time step too small at 196 us, so refresh_moves and refresh_error got no value at ss. The refresh bench now integrates with Gear, and `signoff sim signoff/isolevelstore.toml refresh` at the five corners then ran through with no wrong move, a final error of 0.61 to 0.96 mV and 5.98 µW at tt. One sf sample of level_spacing_mismatch came out at 37.935 mV, because mismatch made the trim ladder's major carry step backwards and the trim search lost its way. The search now follows the ladder's law and checks its correction on four levels. CI has not yet run on these changes.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
-| refresh_error_tt: distance after four frames | at most 2.5 mV | 0.34 mV | tt | met |
-| refresh_error: distance after four frames | at most 2.5 mV | 1.08 mV | ff | met |
+| refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | tt, ff, sf, fs; every corner, ss included, in the design-time Gear runs | met |
+| refresh_error_tt | at most 2.5 mV | 0.69 mV | tt | met |
+| refresh_error | at most 2.5 mV | 0.99 mV | sf; 0.61 to 0.96 mV in the design-time Gear runs | met |
 | write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
-| power, refresh running | at most 11 uW | 5.76 uW | tt | met |
-| step: every step up and down | 0.5 to 2.0 mV | 0.80 to 1.24 mV | ss, ff | met |
-| step_ratio: up over down | 0.67 to 1.5 | 0.97 to 1.17 | ss, ff | met |
-| step_mismatch | 0.5 to 2.0 mV | 0.74 to 1.37 mV | tt samples | met |
-| step_ratio_mismatch | 0.67 to 1.5 | 0.96 to 1.26 | tt samples | met |
-| droop at 70 C | at most 200 mV/s | 30.8 mV/s | ff | met |
-| droop_mismatch at 70 C | at most 200 mV/s | 114 mV/s | sf samples | met |
-| droop_stretch at 70 C | at most 20 mV/s | 30.8 mV/s | ff | missed (stretch) |
-| level_inl | at most 9 mV | 1.55 mV | ff | met |
-| phase_margin | at least 55 degrees | 62.3 degrees | ff | met |
+| power, refresh running | at most 11 µW | 5.98 µW | tt | met |
+| step: every step up and down | 0.5 to 2.0 mV | 0.75 to 1.06 mV | ss | met |
+| step_ratio: up over down | 0.67 to 1.5 | 0.97 to 1.18 | ss | met |
+| step_mismatch | 0.5 to 2.0 mV | 0.69 to 1.12 mV | tt samples | met |
+| step_ratio_mismatch | 0.67 to 1.5 | 0.92 to 1.29 | tt samples | met |
+| droop at 70 C | at most 200 mV/s | 29.4 mV/s | ff | met |
+| droop_mismatch at 70 C | at most 200 mV/s | 59.6 mV/s | sf samples | met |
+| droop_stretch at 70 C | at most 20 mV/s | 29.4 mV/s | ff | missed (stretch) |
+| level_inl | at most 9 mV | 4.56 mV | sf | met |
+| level_inl_mismatch (project row) | at most 9 mV | 6.03 mV | ff samples | met |
+| level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.48 to 37.54 mV | every corner | met |
+| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.36 to 37.94 mV | ss, sf, fs samples | missed at sf sample 7; with the revised trim search, a design-time rerun of the ten sf samples gave 37.44 to 37.55 mV |
+| powerup_directions (project row) | 0 | 0 | every corner | met |
+| phase_margin | at least 55 degrees | 62.4 degrees | ff | met |
+| storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 29.4 mV/s | ff | met, SIGNOFF PASS |
+| comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 4.53 mV | sf | met, SIGNOFF PASS |
+| mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 62.5 degrees | ff | met, SIGNOFF PASS |
 | model_agreement, slip, slip_mismatch | | | | open: no error model yet |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | open: no logic bench or flow yet |
 
-The four cells of the refresh bench at tt, from the same run (plotted by isolevelstore/plot.py from the run's decisions.json):
+The trim codes found by the benches of that run were 66 (tt), 100 (ss), 38 (ff), 60 (sf) and 78 (fs). The powerup bench moved a store near vdd by 0.83 to 0.99 mV a pulse. The run took 86 minutes (5142 s) on 8 cores, against the 90 minutes that CI is allowed.
+
+The four cells of the refresh bench at tt (plotted by isolevelstore/plot.py from the run's decisions.json):
 
 ![Refresh at tt](doc/refresh_tt.png)
 
-The last line of that run was SIGNOFF OPEN: every failing row is listed in signoff/pending. The run took 46 minutes of wall time for the benches on 8 cores.
-
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help` describes it). It runs every bench of signoff/isolevelstore.toml at the corners of the specification and holds each figure to its limit. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run. Rows that are not met yet, and parts that are not built yet, stay in that list with their reason.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help` describes it). It runs every bench of signoff/isolevelstore.toml at the corners of the specification and holds each figure to its limit, and for each drawn block (signoff/storage_cell.toml, comparator.toml and mux.toml) it also runs DRC, LVS and extraction. `make signoff` runs the block configurations beside the memory's and prints their verdicts after it. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run. Rows that are not met yet, and parts that are not built yet, stay in that list with their reason.
 
 ## Getting started
 
-You need ngspice 45 with d_cosim and Icarus support (ivlng), Icarus Verilog 13, the sky130A PDK in `$PDK_ROOT`, `signoff`, GNU make and Python 3. The Makefile builds the sequencer and a Python environment in build/ with numpy, scipy, matplotlib and pytest.
+You need ngspice 45 with d_cosim and Icarus support (ivlng), Icarus Verilog 13, the sky130A PDK in `$PDK_ROOT`, Magic and Netgen (which signoff runs for DRC, LVS and extraction), KLayout with a Python that imports klayout.db (`$PYTHON_EXE`, by default /opt/eda/bin/python3), `signoff`, GNU make and Python 3. The Makefile builds the sequencer, the layouts and a Python environment in build/ with numpy, scipy, matplotlib and pytest.
 
 Run the main job, the refresh bench at the typical corner, which writes doc/refresh_tt.png:
 
@@ -78,7 +109,7 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
-While designing, run one bench at one corner with `signoff sim signoff/isolevelstore.toml BENCH --corner tt`.
+While designing, run one bench at one corner with `signoff sim signoff/isolevelstore.toml BENCH --corner tt`, and match a drawn block against its schematic with `signoff extract signoff/BLOCK.toml BLOCK`.
 
 ## Files
 
@@ -87,7 +118,8 @@ While designing, run one bench at one corner with `signoff sim signoff/isolevels
 | spice/ | one subcircuit a file, and the analog top |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks of the pump, hold, levels and loop benches |
-| isolevelstore/ | waveform measurements, whole-circuit runs, the refresh and write benches |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| isolevelstore/ | waveform measurements, whole-circuit runs, the trim search, the refresh, write and powerup benches |
+| layout/ | the klayout.db drawing of the storage cell, the mux and the comparator, and their PNG views |
+| tests/ | pytest tests of the measurements and the trim search, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the configurations of the memory and of each drawn block, the locked limits and the pending list |
 | doc/ | the design review, the bench guide and notes on design failures |

@@ -1,48 +1,70 @@
 # Bench guide
 
-Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). No block is drawn yet, so every figure is from the schematic, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop.
+Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux and the comparator are drawn, and every bench simulates them from the netlist that signoff extracts from their layouts. The bias generator, the buffer and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop.
 
 ## Benches
 
 | bench | kind | blocks | figures |
 |---|---|---|---|
-| refresh | command (isolevelstore.refresh) | whole circuit, sequencer in Icarus | wrong_moves, error_mv, power_uw |
-| write | command (isolevelstore.write) | whole circuit, sequencer in Icarus | code_errors |
+| refresh | command (isolevelstore.refresh) | whole circuit, sequencer in Icarus | wrong_moves, error_mv, power_uw, trim_code |
+| write | command (isolevelstore.write) | whole circuit, sequencer in Icarus | code_errors, trim_code |
+| powerup | command (isolevelstore.powerup) | whole circuit, sequencer in Icarus | wrong_directions, vdd_cell_move_mv, trim_code |
 | pump | deck (benches/pump.sp) | bias, storage cell, buffer | step_mv for every step, ratio at every cell voltage |
 | hold | deck (benches/hold.sp) | bias, storage cell, buffer | droop_mv_s at every cell voltage |
-| levels | deck (benches/levels.sp) | bias, ramp, comparator, mux | inl_mv |
+| levels | deck (benches/levels.sp) | bias, ramp, mux, comparator | trim_code, delta_mv, level0_mv, inl_mv, delay_ns, delay_spread_ns, level24_untrimmed_mv, delta_untrimmed_mv |
 | loop | deck (benches/loop.sp) | bias, buffer, mux, comparator | pm_deg at every output voltage |
+
+The drawn blocks have configurations of their own (signoff/storage_cell.toml, comparator.toml and mux.toml), which run DRC, LVS and extraction on the layout and hold the extracted block to its own rows with the pump, hold, levels and loop benches.
+
+## Ramp trim
+
+The ramp current is set by a 7-bit code on the pins `trim6` to `trim0`. The level spacing grows as 128 + code, so code 64 is the untrimmed ramp, codes 0 and 127 give 0.67 and 1.33 times its current, and one code moves Δ by 0.52%. Every bench that uses the ramp finds its own code in its own run, at its own corner and mismatch sample, and prints it as `trim_code`.
+
+The levels bench searches the code on free ramps, with the cell parked above the ramp's reach. The first ramp runs at code 64, and its voltages at the clock edges of levels 0 and 31 give Δ untrimmed (`delta_untrimmed_mv`) and level 24 untrimmed (`level24_untrimmed_mv`), which the production trim reads from a cell written to code 24. Three more codes follow, each from the last spacing by the ladder's law (spacing in proportion to 128 + code). The closest of the four is then checked on the stable levels 0, 10, 21 and 31, because the comparator delay changes along the level range and the stable levels can lie up to 1% apart from the free ramp's clock-edge voltages. The slope of those four levels corrects the code once, the corrected code is measured on the same four levels, and all 32 levels are measured at whichever of the two codes came closer. The bench stops with an error where the free ramp at that code does not rise at least 0.9 Δ/2 past level 31, since the top level would then lie in the ramp's bend.
+
+The whole-circuit benches run the same deck up to the end of its free ramp (isolevelstore/trim.py) and take the code and the free ramp's levels from its log.
 
 ## Whole-circuit benches
 
-The refresh and write benches run the analog top with the sequencer in Icarus through d_cosim. Every sequencer output passes a bridge with 200 ps edges and a kit buffer (sky130_fd_sc_hd__buf_1) on its way to an analog pin. The comparator output reaches the sequencer through a non-inverting kit buffer, and the 1 MHz bench clock enters through 1 kOhm with 2 ns edges and a kit buffer. Each bias line output carries the radio's 20 pF.
+The refresh, write and powerup benches run the analog top with the sequencer in Icarus through d_cosim. Every sequencer output passes a bridge with 200 ps edges and a kit buffer (sky130_fd_sc_hd__buf_1) on its way to an analog pin. The comparator output reaches the sequencer through a non-inverting kit buffer, and the 1 MHz bench clock is a PULSE source with 200 ps edges straight onto `clk`, which carries 1 pF so that ngspice keeps a time point at the end of every edge. Each bias line output carries the radio's 20 pF.
 
-Neither bench assumes a nominal level voltage. A ramp-only run, one slot long, gives the ramp voltage at each level's clock edge at the run's own corner. A frame with refresh off then measures every cell against its level, and the cell is started at its measured stable point plus the wanted offset. A cell's distance from its level in a frame is the ramp voltage at its comparator edge less the ramp voltage at the rising clock edge of its level, so comparator delay and offset cancel.
+Neither the refresh nor the write bench assumes a nominal level voltage. The trim search gives the ramp voltage at each level's clock edge at the run's own corner. A frame with refresh off then measures every cell against its level, and the cell is started at its measured stable point plus the wanted offset. A cell's distance from its level in a frame is the ramp voltage at its comparator edge less the ramp voltage at the rising clock edge of its level, so comparator delay and offset cancel.
 
-The refresh bench runs at reltol 1e-4, because at the default the comparator edges land where the time step falls and the measured distances carry up to 1 mV of numerical error. It starts the cells at codes 0, 11, 20 and 31, at +4, -4, +4 and -4 mV, and runs five frames. A wrong move is a frame in which a cell further than one step from its level did not move toward it, where a cell's step is the median of its moves. The error is the largest distance after four frames. The power is the mean supply power of the analog top, reference included, over the five frames. Every decision is written to decisions.json in the run folder.
+The refresh bench runs at reltol 1e-4, because at the default the comparator edges land where the time step falls and the measured distances carry up to 1 mV of numerical error. Its five frames are integrated with Gear, because with the trapezoidal rule the ss run stopped with a time step too small at 196 us. It starts the cells at codes 0, 11, 20 and 31, at +4, -4, +4 and -4 mV, and runs five frames. A wrong move is a frame in which a cell further than one step from its level did not move toward it, where a cell's step is the median of its moves. The error is the largest distance after four frames. The power is the mean supply power of the analog top, reference included, over the five frames. Every decision is written to decisions.json in the run folder.
 
-The write bench places the cells on codes 1, 11, 20 and 30, reads all four codes through `rd_addr` and `rd_code`, writes cell 0 to code 0 and cell 3 to code 31, lets refresh run one full frame, and reads all four codes again. Every code that differs from the pattern counts.
+The write bench places the cells on codes 1, 11, 20 and 30, reads all four codes through `rd_addr` and `rd_code`, writes cell 0 to code 0 and cell 3 to code 31, and reads all four codes again at 1640 us, after the refresh frame that follows the second write. The second request arrives during the first write, so the sequencer holds it until the first write has ended and one whole frame has run. Every code that differs from the pattern counts.
+
+The powerup bench starts the four stores at 0 V, at the buffer floor (0.20 V), 5 mV above level 31 plus Δ/2, and 50 mV below vdd, and runs two frames. The first two cells lie below the level range and must get one `inc` pulse a frame, the other two one `dec` pulse a frame. Every frame of a cell that has no pulse, more than one, or a pulse away from the range counts in `wrong_directions`. The bench also prints `vdd_cell_move_mv`, the mean move of the store near vdd in one pulse.
+
+## Recovery from above the top level
+
+Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, so a store left near vdd at power-up comes down by much less than one step a frame. The powerup bench of the same CI run measured a move of 0.92 mV a pulse at tt, 0.99 mV at ff and 0.83 to 0.91 mV at the 1.62 V corners. One pulse comes every 200 us frame, and the move grows as the store comes away from vdd, so a store 50 mV below vdd reads code 31 (Δ/2 above level 31) within about 60 ms at tt, 90 ms at ff (1.98 V) and 22 ms at 1.62 V.
 
 ## Run times
 
-The table gives the time of each bench run at tt in the run of `make check` of commit 1f4eba3 (2026-12-19), taken from the run folders that signoff leaves under build/signoff/isolevelstore/spec/. Eight single-thread simulations shared the 8 cores, so the wall time of a run is close to its CPU time. The budget is the plan's: 8 minutes a corner for each whole-circuit bench and 1.5 minutes for any other run.
+The table gives the run time of each bench in the CI run of commit e2f65ae (2026-12-19), as ngspice printed it at the end of each run (`rusage`, the elapsed time of a single-thread run) in the logs that signoff leaves under build/signoff/NAME/spec/. The block configurations ran beside the memory's, so up to 12 single-thread runs shared the 8 cores for the first half hour, and these times overstate the CPU time by up to about half. A mismatch sample costs as much as a corner.
 
-| bench | run at tt | budget | within |
-|---|---|---|---|
-| pump | 44 s | 90 s | yes |
-| hold (70 C) | 20 s | 90 s | yes |
-| levels | 29 s | 90 s | yes |
-| loop | 53 s | 90 s | yes |
-| refresh (ramp-only run 97 s, placement frame 377 s, five frames 1638 s) | 2113 s | 480 s | no |
-| write (ramp-only run 59 s, placement frame 214 s, reads and writes 1178 s) | 1452 s | 480 s | no |
+| bench | configuration | runs | a run | all runs |
+|---|---|---|---|---|
+| refresh (trim search 215 to 286 s, placement frame 362 to 377 s, five frames 1428 to 1451 s) | isolevelstore | 5 | 2033 to 2367 s | 176 min |
+| write (trim search 143 to 258 s, placement frame 258 to 291 s, reads and writes 1567 to 1657 s) | isolevelstore | 5 | 1968 to 2189 s | 176 min |
+| powerup (trim search 139 to 185 s, two frames 399 to 457 s) | isolevelstore | 5 | 547 to 624 s | 49 min |
+| levels | isolevelstore | 5 corners, 50 samples | 250 to 301 s | 203 min |
+| pump | isolevelstore | 5 corners, 10 samples | 77 to 94 s | 20 min |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 39 to 53 s | 10 min |
+| loop | isolevelstore | 5 | 141 to 264 s | 17 min |
+| levels | comparator | 5 | 219 to 406 s | 25 min |
+| loop | mux | 5 | 163 to 259 s | 17 min |
+| hold (70 C) | storage_cell | 5 | 56 to 82 s | 6 min |
 
-The whole-circuit benches are over their budget by a factor of 3 to 4.5. The cause and what was tried are in the note on their run time among the design failures. The refresh bench runs at reltol 1e-4, which is needed for its distances from the levels and costs it a factor of 1.75. All the benches of that run took 46 minutes of wall time on 8 cores against the 30 minutes that CI aims at.
+The ss refresh run of that CI run stopped after 277 s, and its repeat with Gear integration took 1704 s. The table counts the repeat alone. The planted fault of the memory's configuration reruns the pump bench in 75 s. The whole run of `.ci/run` took 86 minutes (5142 s) against the 90 minutes that CI may take, and the 30 minutes that it aims at are missed by a factor of almost three. The whole-circuit benches hold half of it. Their bench clock now runs straight onto `clk` with a load capacitor, which halved the transient iterations of a 55 us probe, and the refresh bench now integrates with Gear, which took 18% more iterations on the same probe but about as long in the five frames (1395 to 1455 s at the five corners, in design-time runs on a loaded machine).
 
 ## Known limits
 
-These were seen in design-time runs with `signoff sim` at tt, which CI does not repeat, and no row of the specification judges them.
+These were seen in design-time runs with `signoff sim`, which CI does not repeat, and no row of the specification judges them.
 
-- Comparator mismatch. Three mismatch samples of the levels bench gave 4.6, 5.4 and 10.8 mV of level error, against 9 mV without mismatch. The offset step between the two input pairs where the tail hands over sets it, so a trim of one pair against the other, or more current than the 0.6 uA budget, is needed to bring every sample within 9 mV.
+- Comparator budget. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV a pair, the comparator draws 0.70 to 0.78 µA against 0.6 µA, and one mismatch sample of the drawn comparator had a longest delay of 431 ns against 400 ns in the CI run of commit e2f65ae (the offsets are from a sensitivity analysis and a DC sweep over 20 seeds of the schematic). Larger pairs load the ramp with more gate charge above the handover and bend the top levels. Every mismatch sample still meets level_inl at every corner, and the item stays in signoff/pending.
+- Trim carry. Under mismatch the major carry of the trim ladder can step backwards. In one sf sample of the CI run of commit e2f65ae, code 62 gave a free-ramp spacing of 37.97 mV against 37.95 mV at code 64. The trim search therefore steps by the ladder's law from the last spacing rather than by a secant, and checks its last correction on four stable levels before it keeps it.
+- Level 0 stable point. The stable point of a cell lies a comparator delay below the ramp's clock-edge voltage, about 8 mV for the drawn comparator's 213 to 225 ns, so level 0 sat at 295.6 to 298.5 mV at the five corners of the CI run of commit e2f65ae, and at 289.4 to 309.8 mV over its mismatch samples, where the comparator offset moves every level alike.
 - Buffer offset. Ten mismatch samples of the loop bench gave an output error of -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V. That meets the 3 mV (3 sigma) budget near the top levels, where the offset leaks through the idle pump pfet, but not below about 0.6 V.
-- Ramp slope. Five mismatch samples of the levels bench gave 30.4 to 43.1 mV a level, set by the weak-inversion mirror from the pbias diode to the ramp source. At the 1.62 V corners a slope 15% high would leave the top levels out of reach.
-- Numerical resolution. The write bench runs at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Its codes are not affected, because every cell lies far from a code boundary when it is read.
+- Numerical resolution. The write and powerup benches run at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Their codes and directions are not affected, because every cell lies far from a code boundary when it is read.
