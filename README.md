@@ -95,7 +95,7 @@ The four cells of the refresh bench at tt (plotted by isolevelstore/plot.py from
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help` describes it). It runs every bench of signoff/isolevelstore.toml at the corners of the specification and holds each figure to its limit, and for each drawn block (signoff/storage_cell.toml, comparator.toml and mux.toml) it also runs DRC, LVS and extraction. `make signoff` runs the block configurations beside the memory's and prints their verdicts after it. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run. Rows that are not met yet, and parts that are not built yet, stay in that list with their reason.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help` describes it). It runs every bench of signoff/isolevelstore.toml at the corners of the specification and holds each figure to its limit, and for each drawn block (signoff/storage_cell.toml, comparator.toml and mux.toml) it also runs DRC, LVS and extraction. The last line of each run gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run. Rows that are not met yet, and parts that are not built yet, stay in that list with their reason. `make signoff` runs the block configurations beside the memory's and prints their verdicts after it.
 
 ## Getting started
 
