@@ -120,7 +120,7 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - high
      - A strong-inversion chain of separate instances from the reference diode to the ramp source, within 1% (1σ), and the trim of R21 for the rest.
      - levels bench with ten samples at ss, sf and fs (row level_spacing_mismatch)
-     - run in CI: Δ from 37.36 to 37.94 mV in the samples; the one sf sample above 37.875 mV came from the trim search (R26), and a design-time rerun of the ten sf samples with the revised search (``signoff sim`` of the levels bench at sf) gave Δ from 37.44 to 37.55 mV and INL of at most 5.28 mV
+     - run in CI: Δ from 37.36 to 37.94 mV in the samples; the one sf sample above 37.875 mV came from the trim search (R26), and a design-time rerun of the ten sf samples with the revised search (``signoff sim`` of the levels bench at sf) gave Δ from 37.44 to 37.55 mV and INL of at most 5.28 mV, and the ten ss and ten fs samples 37.38 to 37.61 mV
    * - R19
      - The whole-circuit runs cost 35 (refresh) and 24 (write) CPU-minutes a corner, four times the plan's budget, and every row still to come would add to them.
      - medium

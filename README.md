@@ -78,7 +78,7 @@ That run ended in SIGNOFF FAIL on two items, which the commits after it address.
 | level_inl | at most 9 mV | 4.56 mV | sf | met |
 | level_inl_mismatch (project row) | at most 9 mV | 6.03 mV | ff samples | met |
 | level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.48 to 37.54 mV | every corner | met |
-| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.36 to 37.94 mV | ss, sf, fs samples | missed at sf sample 7; with the revised trim search, a design-time rerun of the ten sf samples gave 37.44 to 37.55 mV |
+| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.36 to 37.94 mV | ss, sf, fs samples | missed at sf sample 7; with the revised trim search, design-time reruns of the ten samples at each of sf, ss and fs gave 37.38 to 37.61 mV |
 | powerup_directions (project row) | 0 | 0 | every corner | met |
 | phase_margin | at least 55 degrees | 62.4 degrees | ff | met |
 | storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 29.4 mV/s | ff | met, SIGNOFF PASS |

@@ -10,4 +10,4 @@ Codes 63 and below switch the upper bit of the M-2M ladder off and every lower b
 
 ## Fix
 
-Each next code of the search follows from the last measured spacing by the ladder's law (spacing in proportion to 128 + code), which walks past a backward carry in one or two steps. After the four-level correction the bench measures the corrected code on the same four levels and keeps whichever code came closer. The ten sf samples, run again with `signoff sim signoff/isolevelstore.toml levels --corner sf`, gave Δ from 37.44 to 37.55 mV and INL of at most 5.28 mV. The ladder itself still steps backwards there, which signoff/pending lists.
+Each next code of the search follows from the last measured spacing by the ladder's law (spacing in proportion to 128 + code), which walks past a backward carry in one or two steps. After the four-level correction the bench measures the corrected code on the same four levels and keeps whichever code came closer. The ten sf samples, run again with `signoff sim signoff/isolevelstore.toml levels --corner sf`, gave Δ from 37.44 to 37.55 mV and INL of at most 5.28 mV, and the ten ss and ten fs samples, run the same way, 37.38 to 37.61 mV and at most 4.93 mV. The ladder itself still steps backwards there, which signoff/pending lists.
