@@ -1154,6 +1154,18 @@ def comparator_mirror(cell, wiring, bottom):
     return top
 
 
+def cascode_rows(cell, model, base, source, bar, rail_box):
+    """Three cascode diffusions in ABBA order, source1 outside and source2 in the middle, between
+    two dummies whose gates face away from the bars and tie to rail_box."""
+    away = "top" if bar == "bottom" else "bottom"
+    rows = [fingers(cell, model, -3.28, base, 1, 1, ["y1", f"{source}1"], bar=bar),
+            fingers(cell, model, -1.43, base, 1, 1, [f"{source}2", "y2", f"{source}2"], bar=bar),
+            fingers(cell, model, 1.70, base, 1, 1, [f"{source}1", "y1"], bar=bar)]
+    dummy(cell, model, -5.13, base, 1, 1, away, rail_box)
+    dummy(cell, model, 3.55, base, 1, 1, away, rail_box)
+    return rows
+
+
 def comparator_n_cascodes(cell, wiring, bottom):
     """The n cascodes (ABBA over three diffusions) between dummies, with the nc bias and the
     pt and pc sinks at the left, and the y2 clamp, gain stage and inverters at the right."""
@@ -1161,11 +1173,7 @@ def comparator_n_cascodes(cell, wiring, bottom):
     side_y = grid(bottom.top + RAIL_GAP)
     top = rail(cell, "ptap", grid(side_y + 2 + BAR_STEP + BUS_GAP))
     model = "nfet_01v8"
-    rows = [fingers(cell, model, -3.28, base, 1, 1, ["y1", "fb1"], bar="bottom"),
-            fingers(cell, model, -1.43, base, 1, 1, ["fb2", "y2", "fb2"], bar="bottom"),
-            fingers(cell, model, 1.70, base, 1, 1, ["fb1", "y1"], bar="bottom")]
-    dummy(cell, model, -5.13, base, 1, 1, "top", top)
-    dummy(cell, model, 3.55, base, 1, 1, "top", top)
+    rows = cascode_rows(cell, model, base, "fb", "bottom", top)
     bar = rows[1]["gates"]["bottom"][0]
     rect(cell, "li", grid(SPINES["nc"] - 0.1), bar.bottom, rows[2]["gates"]["bottom"][0].right, bar.top)
     wiring.land("nc", SPINES["nc"], grid(bar.center().y), bottom="li")
@@ -1232,11 +1240,7 @@ def comparator_p_cascodes(cell, wiring, bottom):
     top = rail(cell, "ntap", grid(side_y + 2 + BAR_STEP + BUS_GAP))
     base = grid(top.bottom - BUS_GAP - BAR_STEP - 1)
     model = "pfet_01v8_lvt"
-    rows = [fingers(cell, model, -3.28, base, 1, 1, ["y1", "fa1"], bar="top"),
-            fingers(cell, model, -1.43, base, 1, 1, ["fa2", "y2", "fa2"], bar="top"),
-            fingers(cell, model, 1.70, base, 1, 1, ["fa1", "y1"], bar="top")]
-    dummy(cell, model, -5.13, base, 1, 1, "bottom", bottom)
-    dummy(cell, model, 3.55, base, 1, 1, "bottom", bottom)
+    rows = cascode_rows(cell, model, base, "fa", "top", bottom)
     bar = rows[1]["gates"]["top"][0]
     rect(cell, "li", rows[0]["gates"]["top"][0].left, bar.bottom, rows[2]["gates"]["top"][0].right, bar.top)
 
