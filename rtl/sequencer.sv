@@ -1,23 +1,26 @@
 // Refresh sequencer
 `timescale 1ns / 1ps
 
-module sequencer (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       cmp,
-    input  logic       refresh_en,
-    input  logic       wr_en,
-    input  logic [1:0] wr_addr,
-    input  logic [4:0] wr_code,
-    input  logic [1:0] rd_addr,
-    output logic [3:0] sel,
-    output logic       ramp_reset,
-    output logic [3:0] inc,
-    output logic [3:0] dec,
-    output logic [4:0] rd_code,
-    output logic       wr_done,
-    output logic       wr_error,
-    output logic       frame
+module sequencer #(
+    parameter int Cells = 4,
+    localparam int AddressBits = $clog2(Cells)
+) (
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic                   cmp,
+    input  logic                   refresh_en,
+    input  logic                   wr_en,
+    input  logic [AddressBits-1:0] wr_addr,
+    input  logic [4:0]             wr_code,
+    input  logic [AddressBits-1:0] rd_addr,
+    output logic [Cells-1:0]       sel,
+    output logic                   ramp_reset,
+    output logic [Cells-1:0]       inc,
+    output logic [Cells-1:0]       dec,
+    output logic [4:0]             rd_code,
+    output logic                   wr_done,
+    output logic                   wr_error,
+    output logic                   frame
 );
 
     localparam logic [6:0]  SlotLast     = 7'd49;
@@ -26,15 +29,21 @@ module sequencer (
     localparam logic [6:0]  DecideTick   = 7'd46;
     localparam logic [6:0]  RefreshPulse = 7'd8;
     localparam logic [6:0]  WritePulse   = 7'd80;
+    localparam logic [6:0]  HalfPulse    = 7'd40;
+    localparam logic [6:0]  QuarterPulse = 7'd20;
     localparam logic [8:0]  WriteLimit   = 9'd400;
     localparam int          TopCode      = 31;
-    localparam logic [1:0]  LastSlot     = 2'd3;
+
+    typedef logic [AddressBits-1:0] cell_t;
+    localparam cell_t       LastSlot     = cell_t'(Cells - 1);
 
     // A write step is a measuring slot and a writing pulse. Steps run only while
     // the next ordinary refresh frame can still start within RefreshBound clocks
     // of the last one, so the other cells drift less than one step between frames.
-    localparam logic [10:0] RefreshBound = 11'd2000;
-    localparam logic [10:0] WriteStep    = 11'd130;
+    // The count has room for the bound plus a step, because a sum that wraps
+    // makes every step fit and starves the other cells.
+    localparam logic [11:0] RefreshBound = 12'd2000;
+    localparam logic [11:0] WriteStep    = 12'd130;
 
     typedef enum logic [1:0] {
         REFRESH = 2'd0,
@@ -44,7 +53,7 @@ module sequencer (
 
     mode_t      mode, mode_next;
     logic [6:0] tick, tick_next;
-    logic [1:0] slot, slot_next;
+    cell_t      slot, slot_next;
     logic       armed;
 
     // Count falling clock edges while the ramp runs
@@ -95,16 +104,16 @@ module sequencer (
     end
 
     // Synchronise the capture flag
-    logic hit_meta, hit_seen;
+    // One stage only: the decision reads it a whole clock later, so a comparator
+    // edge up to slot clock 45 still counts. With two stages, edges after clock 44
+    // read as timeouts, and the upper half of code 31 was lost.
+    logic hit_seen;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            hit_meta <= 1'b0;
+        if (!rst_n)
             hit_seen <= 1'b0;
-        end else begin
-            hit_meta <= hit;
-            hit_seen <= hit_meta;
-        end
+        else
+            hit_seen <= hit;
     end
 
     // Decode the code and the direction
@@ -151,32 +160,34 @@ module sequencer (
     logic       wr_en_last;
     logic       write_pending;
     logic       writing;
-    logic [1:0] request_cell;
+    cell_t      request_cell;
     logic [4:0] request_code;
-    logic [1:0] write_cell;
+    cell_t      write_cell;
     logic [4:0] write_code;
     logic       write_up;
     logic       write_moved;
+    logic [1:0] write_stage;
     logic       write_final;
+    logic [6:0] write_length;
     logic [8:0] write_pulses;
     logic       write_match;
-    logic [10:0] since_frame;
+    logic [11:0] since_frame;
 
     assign write_match = in_range && code_low == write_code;
 
     // Pump pulse
     logic [6:0] pulse_left, pulse_left_next;
-    logic [1:0] pulse_cell, pulse_cell_next;
+    cell_t      pulse_cell, pulse_cell_next;
     logic       pulse_up, pulse_up_next;
 
-    logic [4:0] codes [4];
+    logic [4:0] codes [Cells];
 
-    wire [1:0] active_cell = (mode == REFRESH) ? slot : write_cell;
+    wire cell_t active_cell = (mode == REFRESH) ? slot : write_cell;
     wire       deciding  = mode != WRITE && tick == DecideTick - 7'd1;
     wire       slot_end  = mode != WRITE && tick == SlotLast;
-    wire       write_end = mode == WRITE && tick == WritePulse - 7'd1;
+    wire       write_end = mode == WRITE && tick == write_length - 7'd1;
     wire       frame_end = mode == REFRESH && slot_end && slot == LastSlot;
-    wire       step_fits = since_frame + 11'd1 + WriteStep <= RefreshBound;
+    wire       step_fits = since_frame + 12'd1 + WriteStep <= RefreshBound;
     wire       write_next = (writing || write_pending) && step_fits;
 
     // Next slot clock and mode
@@ -190,12 +201,12 @@ module sequencer (
         if (slot_end) begin
             tick_next = '0;
             if (mode == REFRESH) begin
-                slot_next = slot + 2'd1;
+                slot_next = (slot == LastSlot) ? '0 : slot + cell_t'(1);
                 if (frame_end && write_next)
                     mode_next = MEASURE;
             end else if (wr_done || wr_error) begin
                 mode_next = REFRESH;
-                slot_next = 2'd0;
+                slot_next = '0;
             end else begin
                 mode_next = WRITE;
             end
@@ -203,7 +214,7 @@ module sequencer (
             tick_next = '0;
             if (write_final || !step_fits) begin
                 mode_next = REFRESH;
-                slot_next = 2'd0;
+                slot_next = '0;
             end else begin
                 mode_next = MEASURE;
             end
@@ -221,7 +232,7 @@ module sequencer (
             pulse_cell_next = active_cell;
             pulse_up_next   = step_up;
         end else if (slot_end && mode == MEASURE && mode_next == WRITE) begin
-            pulse_left_next = WritePulse;
+            pulse_left_next = write_length;
             pulse_cell_next = write_cell;
             pulse_up_next   = write_up;
         end
@@ -243,14 +254,16 @@ module sequencer (
             write_code    <= '0;
             write_up      <= 1'b0;
             write_moved   <= 1'b0;
+            write_stage   <= '0;
             write_final   <= 1'b0;
+            write_length  <= WritePulse;
             write_pulses  <= '0;
             wr_done       <= 1'b0;
             wr_error      <= 1'b0;
             pulse_left    <= '0;
             pulse_cell    <= '0;
             pulse_up      <= 1'b0;
-            for (int index = 0; index < 4; index++)
+            for (int index = 0; index < Cells; index++)
                 codes[index] <= '0;
         end else begin
             mode       <= mode_next;
@@ -264,10 +277,10 @@ module sequencer (
             armed <= mode_next != WRITE && tick_next >= RampTick && tick_next < DecideTick;
 
             // Count clocks from the start of the last refresh frame
-            if (mode_next == REFRESH && slot_next == 2'd0 && tick_next == 7'd0)
+            if (mode_next == REFRESH && slot_next == '0 && tick_next == 7'd0)
                 since_frame <= '0;
-            else if (since_frame != 11'h7ff)
-                since_frame <= since_frame + 11'd1;
+            else if (since_frame != 12'hfff)
+                since_frame <= since_frame + 12'd1;
 
             // Latch a write request at the rising edge of wr_en
             // A request made during a write waits for it to end, so that
@@ -286,6 +299,7 @@ module sequencer (
                 write_cell   <= request_cell;
                 write_code   <= request_code;
                 write_moved  <= 1'b0;
+                write_stage  <= '0;
                 write_final  <= 1'b0;
                 write_pulses <= '0;
                 wr_done      <= 1'b0;
@@ -296,19 +310,29 @@ module sequencer (
             if (deciding) begin
                 codes[active_cell] <= code_clipped;
 
+                // From the first slot that reads the target, three pulses of ten, five and
+                // two and a half steps follow, each toward the level as q says, and the write
+                // ends after the last. A cell then ends at least ten steps inside its code,
+                // where one pulse after the first match left it near the code boundary
+                // whenever noise made that match early.
                 if (mode == MEASURE) begin
-                    if (write_match) begin
-                        if (write_moved) begin
-                            write_final <= 1'b1;
-                        end else begin
-                            wr_done <= 1'b1;
-                            writing <= 1'b0;
-                        end
+                    if (write_match && !write_moved) begin
+                        wr_done <= 1'b1;
+                        writing <= 1'b0;
                     end else if (write_pulses == WriteLimit) begin
                         wr_error <= 1'b1;
                         writing  <= 1'b0;
+                    end else if (write_match) begin
+                        write_up     <= step_up;
+                        write_length <= (write_stage == 2'd0) ? WritePulse
+                                      : (write_stage == 2'd1) ? HalfPulse : QuarterPulse;
+                        write_stage  <= write_stage + 2'd1;
+                        write_final  <= write_stage == 2'd2;
+                        write_pulses <= write_pulses + 9'd1;
                     end else begin
                         write_up     <= in_range ? code_low < write_code : step_up;
+                        write_length <= WritePulse;
+                        write_stage  <= '0;
                         write_moved  <= 1'b1;
                         write_pulses <= write_pulses + 9'd1;
                     end
@@ -347,7 +371,7 @@ module sequencer (
                     dec[pulse_cell_next] <= 1'b1;
             end
 
-            frame <= mode_next == REFRESH && slot_next == 2'd0 && tick_next == 7'd0;
+            frame <= mode_next == REFRESH && slot_next == '0 && tick_next == 7'd0;
         end
     end
 

@@ -1,0 +1,311 @@
+// Reference model of the refresh sequencer
+`timescale 1ns / 1ps
+
+module reference #(
+    parameter int Cells = 4,
+    localparam int AddressBits = $clog2(Cells)
+) (
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic                   cmp,
+    input  logic                   refresh_en,
+    input  logic                   wr_en,
+    input  logic [AddressBits-1:0] wr_addr,
+    input  logic [4:0]             wr_code,
+    input  logic [AddressBits-1:0] rd_addr,
+    output logic [Cells-1:0]       sel,
+    output logic                   ramp_reset,
+    output logic [Cells-1:0]       inc,
+    output logic [Cells-1:0]       dec,
+    output logic [4:0]             rd_code,
+    output logic                   wr_done,
+    output logic                   wr_error,
+    output logic                   frame
+);
+
+    localparam int SlotClocks = 50;
+    localparam int SelectClock = 1;
+    localparam int ReleaseClock = 5;
+    localparam int DecisionClock = 46;
+    localparam int RefreshClocks = 8;
+    localparam int WriteClocks = 80;
+    localparam int CodeOffset = 8;
+    localparam int TopCode = 31;
+    localparam int PulseLimit = 400;
+    localparam int FrameBound = 2000;
+    localparam int StepClocks = SlotClocks + WriteClocks;
+
+    // Last code read from each cell
+    logic [4:0] codes [Cells];
+
+    assign rd_code = codes[rd_addr];
+
+    // Comparator capture while the ramp runs
+    logic measuring = 1'b0;
+    logic captured;
+    logic captured_clock;
+    int   falls;
+    int   captured_falls;
+
+    always @(negedge clk)
+        if (measuring)
+            falls++;
+
+    always @(posedge cmp)
+        if (measuring && !captured) begin
+            captured       = 1'b1;
+            captured_clock = clk;
+            captured_falls = falls;
+        end
+
+    // Request held for the next write, and the one held before this clock
+    logic waiting;
+    int   waiting_cell;
+    int   waiting_code;
+    logic wr_en_seen;
+    logic latched_now;
+    logic had_request;
+    int   had_cell;
+    int   had_code;
+
+    // Write in progress
+    logic writing;
+    int   write_cell;
+    int   write_code;
+    int   write_pulses;
+    logic write_moved;
+    int   write_stage;
+    logic write_final;
+    int   write_clocks;
+    logic write_up;
+
+    // Pump pulse under way
+    int   pulse_clocks;
+    int   pulse_cell;
+
+    // Clocks since the start of the last refresh frame
+    int   since_frame;
+
+    // Result of one measurement, code unclipped
+    typedef struct packed {
+        int   code;
+        logic below;
+        logic above;
+        logic up;
+    } result_t;
+
+    task automatic apply_reset();
+        sel          = '0;
+        ramp_reset   = 1'b1;
+        inc          = '0;
+        dec          = '0;
+        wr_done      = 1'b0;
+        wr_error     = 1'b0;
+        frame        = 1'b0;
+        measuring    = 1'b0;
+        captured     = 1'b0;
+        waiting      = 1'b0;
+        wr_en_seen   = 1'b0;
+        writing      = 1'b0;
+        write_final  = 1'b0;
+        pulse_clocks = 0;
+        since_frame  = 0;
+        for (int index = 0; index < Cells; index++)
+            codes[index] = '0;
+    endtask
+
+    // Wait for the next clock and do what every clock does
+    // A request latched on this edge counts from the next one, so a write
+    // never starts on the edge that makes its request.
+    task automatic next_clock();
+        @(posedge clk);
+        had_request = waiting;
+        had_cell    = waiting_cell;
+        had_code    = waiting_code;
+
+        latched_now = wr_en === 1'b1 && !wr_en_seen;
+        if (latched_now) begin
+            waiting      = 1'b1;
+            waiting_cell = wr_addr;
+            waiting_code = wr_code;
+        end
+        wr_en_seen = wr_en === 1'b1;
+
+        since_frame++;
+        frame = 1'b0;
+
+        if (pulse_clocks > 0) begin
+            pulse_clocks--;
+            if (pulse_clocks == 0) begin
+                inc[pulse_cell] = 1'b0;
+                dec[pulse_cell] = 1'b0;
+            end
+        end
+    endtask
+
+    task automatic start_pulse(int index, logic up, int clocks);
+        pulse_cell   = index;
+        pulse_clocks = clocks;
+        inc[index]   = up;
+        dec[index]   = !up;
+    endtask
+
+    // Decode the capture into a code and a direction
+    function automatic result_t decide(logic early);
+        result_t result;
+        result.code  = captured_falls - CodeOffset;
+        result.below = early || (captured && result.code < 0);
+        result.above = !early && (!captured || result.code > TopCode);
+        if (result.below)
+            result.up = 1'b1;
+        else if (result.above)
+            result.up = 1'b0;
+        else
+            result.up = !captured_clock;
+        return result;
+    endfunction
+
+    function automatic logic [4:0] clipped(result_t result);
+        if (result.below)
+            return 5'd0;
+        if (result.above)
+            return 5'd31;
+        return result.code[4:0];
+    endfunction
+
+    // Act on a measuring slot of the write
+    // On the target code three pulses follow, ten, five and two and a half refresh
+    // steps long, each toward the level as the slot before it says, and the write
+    // ends after the last; it ends at once if nothing has moved yet.
+    task automatic write_decide(result_t result);
+        logic on_target;
+
+        on_target = !result.below && !result.above && result.code == write_code;
+        if (on_target && !write_moved) begin
+            wr_done = 1'b1;
+            writing = 1'b0;
+        end else if (write_pulses == PulseLimit) begin
+            wr_error = 1'b1;
+            writing  = 1'b0;
+        end else if (on_target) begin
+            write_up     = result.up;
+            write_clocks = WriteClocks >> write_stage;
+            write_final  = write_stage == 2;
+            write_stage  = write_stage + 1;
+            write_pulses = write_pulses + 1;
+        end else begin
+            write_up     = (result.below || result.above) ? result.up : result.code < write_code;
+            write_clocks = WriteClocks;
+            write_stage  = 0;
+            write_moved  = 1'b1;
+            write_pulses = write_pulses + 1;
+        end
+    endtask
+
+    // One slot of 50 clocks on a cell, entered on the edge of its clock 0
+    task automatic run_slot(int index, logic refresh);
+        logic    early;
+        result_t result;
+
+        sel        = '0;
+        ramp_reset = 1'b1;
+
+        for (int clock = 1; clock < SlotClocks; clock++) begin
+            next_clock();
+            if (clock == SelectClock)
+                sel[index] = 1'b1;
+
+            if (clock == ReleaseClock) begin
+                early      = cmp;
+                ramp_reset = 1'b0;
+                falls      = 0;
+                captured   = 1'b0;
+                measuring  = 1'b1;
+            end
+
+            if (clock == DecisionClock) begin
+                measuring    = 1'b0;
+                ramp_reset   = 1'b1;
+                result       = decide(early);
+                codes[index] = clipped(result);
+                if (!refresh)
+                    write_decide(result);
+                else if (refresh_en === 1'b1)
+                    start_pulse(index, result.up, RefreshClocks);
+            end
+        end
+    endtask
+
+    // Writing pulse, entered on the edge of its first clock, select kept and ramp at rest
+    task automatic write_pulse();
+        sel             = '0;
+        sel[write_cell] = 1'b1;
+        ramp_reset      = 1'b1;
+        start_pulse(write_cell, write_up, write_clocks);
+        repeat (write_clocks - 1)
+            next_clock();
+    endtask
+
+    // Refresh frames, with write steps between them
+    // The state after reset is clock 0 of the first frame, which has no frame pulse.
+    task automatic operate();
+        logic after_reset;
+
+        after_reset = 1'b1;
+        forever begin
+            since_frame = 0;
+            frame       = !after_reset;
+            after_reset = 1'b0;
+            for (int slot = 0; slot < Cells; slot++) begin
+                if (slot > 0)
+                    next_clock();
+                run_slot(slot, 1'b1);
+            end
+            next_clock();
+
+            // Write steps, each a measuring slot and a pulse, while the next frame can start in time
+            while ((writing || had_request) && since_frame + StepClocks <= FrameBound) begin
+                if (!writing) begin
+                    writing      = 1'b1;
+                    write_cell   = had_cell;
+                    write_code   = had_code;
+                    write_pulses = 0;
+                    write_moved  = 1'b0;
+                    write_stage  = 0;
+                    write_final  = 1'b0;
+                    wr_done      = 1'b0;
+                    wr_error     = 1'b0;
+                    waiting      = latched_now;
+                end
+
+                run_slot(write_cell, 1'b0);
+                next_clock();
+                if (!writing)
+                    break;
+
+                write_pulse();
+                next_clock();
+                if (write_final) begin
+                    write_final = 1'b0;
+                    wr_done     = 1'b1;
+                    writing     = 1'b0;
+                    break;
+                end
+            end
+        end
+    endtask
+
+    // Reset, then run until the next reset
+    initial begin
+        forever begin
+            apply_reset();
+            wait (rst_n === 1'b1);
+            fork
+                operate();
+                @(negedge rst_n);
+            join_any
+            disable fork;
+        end
+    end
+
+endmodule
