@@ -1,0 +1,80 @@
+# Figures of the routed sequencer
+
+set results $::env(RESULTS_DIR)
+set reports $::env(REPORTS_DIR)
+
+# Load the routed design at the slow, fast and typical corners
+read_db $results/6_final.odb
+define_corners slow fast typical
+foreach corner {slow fast} {
+  foreach lib $::env([string toupper $corner]_LIB_FILES) {
+    read_liberty -corner $corner $lib
+  }
+}
+foreach lib $::env(LIB_FILES) {
+  read_liberty -corner typical $lib
+}
+read_sdc $::env(SDC_FILE)
+
+# Both corners share the flow's one extraction, from the platform's only set of rules
+read_spef $results/6_final.spef
+set_propagated_clock [all_clocks]
+
+# Stop on an incomplete timing graph, whose slack would cover only part of the design
+sta::redirect_string_begin
+check_setup -verbose
+set problems [string trim [sta::redirect_string_end]]
+if { $problems ne "" } {
+  puts $problems
+  error "check_setup found unconstrained or unclocked logic"
+}
+
+set figures [open $reports/figures.tmp w]
+
+# Record the worst slack at each corner
+foreach corner {slow fast} {
+  set setup [sta::worst_slack -corner $corner -max]
+  set hold [sta::worst_slack -corner $corner -min]
+  puts $figures "setup_slack_$corner $setup"
+  puts $figures "hold_slack_$corner $hold"
+  puts "$corner corner: worst setup slack $setup ns, worst hold slack $hold ns"
+  report_checks -corner $corner -path_delay max -group_path_count 3 \
+    -format full_clock_expanded > $reports/timing_setup_$corner.rpt
+  report_checks -corner $corner -path_delay min -group_path_count 3 \
+    -format full_clock_expanded > $reports/timing_hold_$corner.rpt
+}
+
+# Add up the cells, leaving out fill and well taps
+set area 0.0
+set cells 0
+set block [ord::get_db_block]
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if { [$master getType] in {CORE_SPACER CORE_WELLTAP} } {
+    continue
+  }
+  set area [expr {$area + [ord::dbu_to_microns [$master getWidth]] \
+    * [ord::dbu_to_microns [$master getHeight]]}]
+  incr cells
+}
+puts $figures "cell_area_um2 $area"
+puts $figures "cell_count $cells"
+puts "standard cells: $cells, $area um2"
+
+# Count cmp at its own rate for power, two edges in every slot of 50
+# clocks, because the timing clock of the clk period overstates its tree.
+set period [get_property [get_clocks clk] period]
+create_clock -name cmp -period [expr {50 * $period}] [get_ports cmp]
+set_propagated_clock [get_clocks cmp]
+
+# Estimate power at the typical corner
+# Every data input switches once in 50 clocks (activity 0.02), which the
+# analysis propagates through the logic. Clocks switch as their waveforms say.
+set_power_activity -input -activity 0.02
+report_power -corner typical > $reports/power_typical.rpt
+set power [lindex [sta::design_power [sta::find_scene typical]] 3]
+puts $figures "power_typical_w $power"
+puts "typical corner: $power W"
+
+close $figures
+file rename -force $reports/figures.tmp $reports/figures.txt
