@@ -12,6 +12,9 @@ from .waveform import MeasurementError, read_table
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "build" / "rtl" / "sequencer.vvp"
 TOP = ROOT / "spice" / "isolevelstore.spice"
+SEQUENCER16 = ROOT / "build" / "rtl" / "sequencer16.vvp"
+TOP16 = ROOT / "spice" / "isolevelstore16.spice"
+MUX16 = ROOT / "spice" / "mux16.spice"
 
 CLOCK_START_US = 0.5
 RESET_RELEASE_US = 0.2
@@ -19,17 +22,65 @@ SLOT_US = 50
 FRAME_US = 200
 LINE_LOAD = "20p"
 TRIM_PINS = [f"trim{bit}" for bit in range(6, -1, -1)]
-ERROR_MARKERS = ("Error", "ERROR", "aborted", "Timestep too small", "singular matrix")
+# d_cosim only warns when its port counts differ from the module's, so that warning fails a run
+ERROR_MARKERS = ("Error", "ERROR", "aborted", "Timestep too small", "singular matrix", "mismatched")
 
-SEQUENCER_INPUTS = ["clk", "rst_n", "cmp", "refresh_en", "wr_en", "wr_addr1", "wr_addr0",
-                    "wr_code4", "wr_code3", "wr_code2", "wr_code1", "wr_code0", "rd_addr1", "rd_addr0"]
-SEQUENCER_OUTPUTS = ["sel3", "sel2", "sel1", "sel0", "ramp_reset", "inc3", "inc2", "inc1", "inc0",
-                     "dec3", "dec2", "dec1", "dec0", "rd_code4", "rd_code3", "rd_code2", "rd_code1",
-                     "rd_code0", "wr_done", "wr_error", "frame"]
-ANALOG_CONTROLS = ["sel3", "sel2", "sel1", "sel0", "ramp_reset", "inc3", "inc2", "inc1", "inc0",
-                   "dec3", "dec2", "dec1", "dec0"]
-STATIC_INPUTS = ["rst_n", "refresh_en", "wr_en", "wr_addr1", "wr_addr0", "wr_code4", "wr_code3",
-                 "wr_code2", "wr_code1", "wr_code0", "rd_addr1", "rd_addr0"]
+
+def bus(name, width):
+    """Bit names of a bus, most significant first, as d_cosim orders them."""
+    return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
+
+
+def address_bits(cells):
+    return (cells - 1).bit_length()
+
+
+def analog_controls(cells):
+    """Sequencer outputs that drive the analog top."""
+    return [*bus("sel", cells), "ramp_reset", *bus("inc", cells), *bus("dec", cells)]
+
+
+def static_inputs(cells):
+    """Sequencer inputs that the bench drives from PWL sources."""
+    bits = address_bits(cells)
+    return ["rst_n", "refresh_en", "wr_en", *bus("wr_addr", bits), *bus("wr_code", 5), *bus("rd_addr", bits)]
+
+
+def sequencer_inputs(cells):
+    return ["clk", "rst_n", "cmp", *static_inputs(cells)[1:]]
+
+
+def sequencer_outputs(cells):
+    return [*analog_controls(cells), *bus("rd_code", 5), "wr_done", "wr_error", "frame"]
+
+
+SEQUENCER_INPUTS = sequencer_inputs(4)
+SEQUENCER_OUTPUTS = sequencer_outputs(4)
+ANALOG_CONTROLS = analog_controls(4)
+STATIC_INPUTS = static_inputs(4)
+
+
+@dataclass(frozen=True)
+class Bank:
+    """Cell count of the analog top, with its netlists and sequencer build."""
+
+    cells: int
+    top: str
+    includes: tuple
+    sequencer: Path
+    saves_all: bool
+
+
+BANKS = {
+    4: Bank(4, "isolevelstore", (TOP,), SEQUENCER, saves_all=True),
+    16: Bank(16, "isolevelstore16", (MUX16, TOP16), SEQUENCER16, saves_all=False),
+}
+
+
+def bank(cells):
+    if cells not in BANKS:
+        raise SimulationError(f"no analog top has {cells} cells")
+    return BANKS[cells]
 
 
 class SimulationError(Exception):
@@ -47,6 +98,7 @@ class Stimulus:
     method: str = "trap"
     stores: list = field(default_factory=lambda: [0.8] * 4)
     events: dict = field(default_factory=dict)
+    cells: int = 4
 
     def set(self, at_us, name, level):
         self.events.setdefault(name, []).append((at_us, level))
@@ -80,11 +132,16 @@ def pwl(points, vdd, edge_ns=2.0):
 
 def deck(header, netlist, vdd, stimulus, columns):
     """Deck of the whole circuit for one run."""
+    top = bank(stimulus.cells)
+    cells = range(top.cells)
+    if len(stimulus.stores) != top.cells:
+        raise SimulationError(f"{len(stimulus.stores)} store voltages for {top.cells} cells")
+    pins = [f"{name}{cell}" for name in ("out", "inc", "dec", "sel") for cell in cells]
     lines = [
         "IsoLevelStore whole circuit",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{TOP}"',
+        *(f'.include "{path}"' for path in top.includes),
         "",
         "* supplies and reference",
         f"Vdd vdd 0 {vdd}",
@@ -92,10 +149,9 @@ def deck(header, netlist, vdd, stimulus, columns):
         "Iref vdd iref 100n",
         "",
         "* memory and the radio's bias lines",
-        "Xtop vdd 0 iref out0 out1 out2 out3 inc0 inc1 inc2 inc3 dec0 dec1 dec2 dec3 "
-        f"sel0 sel1 sel2 sel3 ramp_reset {' '.join(TRIM_PINS)} comparator isolevelstore",
+        f"Xtop vdd 0 iref {' '.join(pins)} ramp_reset {' '.join(TRIM_PINS)} comparator {top.top}",
     ]
-    lines += [f"Cline{cell} out{cell} 0 {LINE_LOAD}" for cell in range(4)]
+    lines += [f"Cline{cell} out{cell} 0 {LINE_LOAD}" for cell in cells]
     lines += ["", "* static trim pins"]
     lines += [f"V{pin} {pin} 0 {vdd * ((stimulus.trim >> bit) & 1):g}"
               for bit, pin in zip(range(len(TRIM_PINS) - 1, -1, -1), TRIM_PINS)]
@@ -115,20 +171,23 @@ def deck(header, netlist, vdd, stimulus, columns):
         "",
         "* sequencer inputs",
     ]
-    lines += [f"V{name} {name} 0 {pwl(stimulus.levels(name), vdd)}" for name in STATIC_INPUTS]
+    inputs = sequencer_inputs(top.cells)
+    outputs = sequencer_outputs(top.cells)
+    controls = analog_controls(top.cells)
+    lines += [f"V{name} {name} 0 {pwl(stimulus.levels(name), vdd)}" for name in static_inputs(top.cells)]
 
-    digital_inputs = " ".join(f"d_{name}" for name in SEQUENCER_INPUTS)
-    digital_outputs = " ".join(f"d_{name}" for name in SEQUENCER_OUTPUTS)
-    analog_inputs = " ".join(SEQUENCER_INPUTS)
-    logic_nodes = " ".join(f"logic_{name}" for name in ANALOG_CONTROLS)
-    monitors = " ".join(name for name in SEQUENCER_OUTPUTS if name not in ANALOG_CONTROLS)
-    monitor_digital = " ".join(f"d_{name}" for name in SEQUENCER_OUTPUTS if name not in ANALOG_CONTROLS)
-    control_digital = " ".join(f"d_{name}" for name in ANALOG_CONTROLS)
+    digital_inputs = " ".join(f"d_{name}" for name in inputs)
+    digital_outputs = " ".join(f"d_{name}" for name in outputs)
+    analog_inputs = " ".join(inputs)
+    logic_nodes = " ".join(f"logic_{name}" for name in controls)
+    monitors = " ".join(name for name in outputs if name not in controls)
+    monitor_digital = " ".join(f"d_{name}" for name in outputs if name not in controls)
+    control_digital = " ".join(f"d_{name}" for name in controls)
 
     lines += [
         "",
         "* sequencer in Icarus, with explicit bridge delays",
-        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{SEQUENCER}"]',
+        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{top.sequencer}"]',
         f".model to_logic adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=100p fall_delay=100p)",
         f".model to_analog dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         "input_load=1e-15 t_rise=200p t_fall=200p)",
@@ -140,7 +199,7 @@ def deck(header, netlist, vdd, stimulus, columns):
         "* kit buffers between the bridges and the analog pins",
     ]
     lines += [f"Xdrive_{name} logic_{name} 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_1"
-              for name in ANALOG_CONTROLS]
+              for name in controls]
 
     # Set only the stores: the operating point then finds every buffer output
     # at its own value, where a second initial condition on the outputs made
@@ -157,14 +216,24 @@ def deck(header, netlist, vdd, stimulus, columns):
 
     vectors = {
         "clk": "v(clk)", "cmp": "v(cmp)", "ramp": "v(xtop.ramp)", "supply": "-i(vdd)",
-        **{f"store{cell}": f"v(xtop.store{cell})" for cell in range(4)},
+        "cell": "v(xtop.cell)",
+        **{f"store{cell}": f"v(xtop.store{cell})" for cell in cells},
     }
+    if top.cells > 4:
+        vectors.update({f"group{group}": f"v(xtop.xmux.group{group})" for group in range(top.cells // 4)})
     lets = []
     names = []
     for name in columns:
         expression = vectors.get(name, f"v({name})")
         lets.append(f"let {name}_ = {expression}")
         names.append(f"{name}_")
+
+    # Save only the columns of a large bank, because ngspice otherwise keeps
+    # every node in memory. The sixteen-cell bank has about 10,000 equations
+    # and 80 time points a microsecond, so five frames would need over 20 GB.
+    if not top.saves_all:
+        saved = " ".join(vectors.get(name, f"v({name})").lstrip("-") for name in columns)
+        lines += ["", "* columns of the waveform", f".save {saved}"]
     lines += [
         "",
         "* KLU and a 200 ns step limit cut the run time by a quarter against the defaults",
@@ -198,8 +267,9 @@ def signoff_environment():
 
 def run(environment, name, stimulus, columns, minutes=100):
     """Run one whole-circuit simulation and read its waveform."""
-    if not SEQUENCER.is_file():
-        raise SimulationError(f"{SEQUENCER} is missing: build it with make")
+    sequencer = bank(stimulus.cells).sequencer
+    if not sequencer.is_file():
+        raise SimulationError(f"{sequencer} is missing: build it with make")
 
     folder = environment["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
