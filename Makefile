@@ -4,15 +4,19 @@ PYTHON ?= build/venv/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all rtl venv test refresh layout pictures signoff check clean
+.PHONY: all rtl venv test refresh layout pictures datasheet signoff check clean
 
 all: rtl
 
-rtl: build/rtl/sequencer.vvp
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer16.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+build/rtl/sequencer16.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -P sequencer.Cells=16 -o $@ $<
 
 venv: build/venv/.done
 
@@ -33,6 +37,12 @@ layout:
 
 pictures: layout
 	klayout -zz -r layout/picture.py
+
+# Plots of the datasheet, from the run folders that the last make check left
+DATASHEET_RUN ?= signoff run in build/signoff/isolevelstore
+
+datasheet: venv
+	$(PYTHON) -m isolevelstore.datasheet build/signoff/isolevelstore/spec doc "$(DATASHEET_RUN)"
 
 # Run the drawn blocks' configurations beside the whole memory's, two cores each, because the
 # whole-circuit runs leave cores idle near their end.
@@ -56,3 +66,15 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# The sixteen-cell bank at tt, outside CI because it takes hours. BANK16_FRAMES
+# sets the frames with refresh on.
+BANK16_FRAMES ?= 5
+.PHONY: bank16
+
+bank16: rtl venv layout
+	signoff sim benches/bank16.toml bank16 --corner tt -D frames=$(BANK16_FRAMES) --out build/bank16
+
+.PHONY: flow
+flow: venv
+	$(PYTHON) -m isolevelstore.flow

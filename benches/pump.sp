@@ -8,9 +8,9 @@ Xcell vdd 0 pump_n pump_p inc dec follow store storage_cell
 Xbuffer vdd 0 store follow nbias pbias ncas pcas buffer
 Cline follow 0 20p
 
-* drive one up pulse, then one down pulse, through kit buffers
+* drive one up pulse, then one down pulse a frame later, through kit buffers
 Vinc inc_drive 0 PULSE(0 {vdd} 2u 2n 2n 8u 1)
-Vdec dec_drive 0 PULSE(0 {vdd} 14u 2n 2n 8u 1)
+Vdec dec_drive 0 PULSE(0 {vdd} 102u 2n 2n 8u 1)
 Xinc inc_drive 0 0 vdd vdd inc sky130_fd_sc_hd__buf_1
 Xdec dec_drive 0 0 vdd vdd dec sky130_fd_sc_hd__buf_1
 
@@ -46,22 +46,23 @@ while k < count
   end
   alterparam vstart = $&level
   reset
-  tran 50n 24u 0 500n
+  tran 1u 200u 0 1u
 
-  * sample store away from the edges
+  * Read each step 90 us after its pulse. The buffer takes some tens of
+  * microseconds to bring follow back onto the store, and the idle pump devices
+  * add several percent of a step meanwhile.
   let tend = time[length(time) - 1]
-  if tend < 23.9u
+  if tend < 199.9u
     echo "error: transient stopped at $&tend s at $&level V"
     quit 1
   end
   linearize v(store)
-  let vbefore = v(store)[20]
-  let vup = v(store)[220]
-  let vmid = v(store)[260]
-  let vdown = v(store)[460]
+  let vbefore = v(store)[1]
+  let vup = v(store)[100]
+  let vdown = v(store)[200]
 
   let up = (vup - vbefore)*1e3
-  let down = (vmid - vdown)*1e3
+  let down = (vup - vdown)*1e3
   if up <= 0 or down <= 0
     echo "error: no step at $&level V (up $&up mV, down $&down mV)"
     quit 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). Every fix went into the plan and the circuit without easing a requirement. The last column says whether the covering test or run exists and has run in CI (the run of ``.ci/run`` of commit e2f65ae on 2026-12-19, which ended in SIGNOFF FAIL on the ss refresh run and on one level-spacing sample, both addressed since and checked in design-time runs).
+The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. Every fix went into the plan and the circuit without easing a requirement. The last column says whether the covering test or run exists and has run in CI (the run of ``.ci/run`` of commit e2f65ae on 2026-12-19, which ended in SIGNOFF FAIL on the ss refresh run and on one level-spacing sample, both addressed since and checked in design-time runs).
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +169,28 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - The levels bench searches its own trim on free ramps, corrects it from four stable levels, and then measures all 32 levels at that code.
      - levels bench at every corner
      - run in CI at every corner; the search was revised after one sf sample went astray at the ladder's major carry
+   * - R27
+     - With every noise source of a decision counted (the ramp's integrated current noise, 0.62 mV rms at level 31 at tt, is larger than the comparator's 0.21 mV) and doubled, a read often matched the target while the cell still lay up to 3 mV outside the code, and the one pulse after the match left it a few millivolts inside the boundary: 10^-7.6 of writes lost at ss in the error model.
+     - medium
+     - From the first match, three pulses of ten, five and two and a half steps, each toward the level as its slot's ``q`` says, then ``wr_done``. This replaces the single extra pulse of R7.
+     - project row write_loss (model bench, every corner); logic bench case extra_pulse; write bench
+     - STATUS_R27
+   * - R28
+     - The pump bench read each step 1 us after its pulse, before the buffer had brought ``follow`` back onto the store, so its steps were 4 to 13% short of the moves in the refresh run, and the model built on them disagreed with the transistors by 0.68 mV at tt.
+     - medium
+     - The pump bench and the model's pump runs give one pulse a frame apart and read each step 90 us after it.
+     - pump bench; refresh bench (row model_agreement)
+     - STATUS_R28
+   * - R29
+     - The logic bench found two sequencer faults: two synchronizer stages on the capture flag turned comparator edges after slot clock 44 into timeouts, so the upper half of code 31 was lost in writes; and with sixteen cells the 11-bit count of clocks since the frame's start wrapped, which held refresh off for 15.9 ms during back-to-back writes.
+     - high
+     - One synchronizer stage, read a whole clock later at the decision; a 12-bit count.
+     - logic bench at 4 and 16 cells (cases same_code, write_from_vdd, refresh_gap)
+     - STATUS_R29
+   * - R30
+     - The flow's estimate of the sequencer's power is 7.3 µW at 1 MHz, against about 0.5 µW in the plan, mostly in the clock pins of its registers and in the clock trees, so the memory with its logic draws about 13 µW.
+     - medium
+     - None yet. Clock gating of the write and code registers would remove most of it. The power row judges the analog top alone, and the datasheet gives both.
+     - flow bench (power_uw)
+     - STATUS_R30
+

@@ -4,7 +4,7 @@ import json
 
 import numpy as np
 
-from . import measure
+from . import blocks, measure, model
 from .circuit import CLOCK_START_US, FRAME_US, SimulationError, Stimulus, fail, run, signoff_environment
 from .place import RAMP_COLUMNS, place
 
@@ -50,6 +50,23 @@ def main():
         }
         (environment["folder"] / "decisions.json").write_text(json.dumps(record, indent=1))
 
+        # Compare with the model, from short pump and hold runs at this corner
+        volts = np.array([trim.levels[code] for code in CODES])
+        order = np.argsort(volts)
+        steps = blocks.pump_steps(environment, volts[order], name="model_pump")
+        holds = blocks.drift(environment, volts[order], name="model_hold")
+        cells = [model.Cell(up=1e-3 * steps.at("up", volt), down=1e-3 * steps.at("down", volt),
+                            drift=1e-3 * holds.at("rate", volt) * FRAME_US * 1e-6) for volt in volts]
+        recorded = [[ramp.step_up for ramp in ramps if ramp.cell == cell] for cell in range(4)]
+        # Start the model where the bench placed each cell
+        model_starts = [1e-3 * offset for offset in OFFSETS_MV]
+        measured = [errors[cell] for cell in range(4)]
+        difference, borrowed = model.compare_refresh(model_starts, measured, recorded, cells)
+        for cell, parameters in enumerate(cells):
+            positions, _ = model.refresh_positions(model_starts[cell], parameters, FRAMES, recorded[cell])
+            print(f"cell {cell} model: " + " ".join(f"{1e3 * position:+.3f}" for position in positions) + " mV",
+                  flush=True)
+
         # Average the supply power over the frames
         time = table["time"]
         inside = time >= CLOCK_START_US * 1e-6
@@ -59,7 +76,9 @@ def main():
         print(f"wrong_moves = {measure.wrong_moves(errors)}")
         print(f"error_mv = {1e3 * measure.final_error(errors):.4f}")
         print(f"power_uw = {1e6 * power:.4f}")
-    except (SimulationError, measure.MeasurementError) as error:
+        print(f"model_error_mv = {1e3 * abs(difference):.4f}")
+        print(f"model_recorded_decisions = {borrowed}")
+    except (SimulationError, measure.MeasurementError, model.ModelError) as error:
         fail(str(error))
 
 

@@ -8,14 +8,21 @@ CODES_BEFORE = [1, 11, 20, 30]
 WRITES = [(0, 0), (3, 31)]
 READ_SPACING_US = 2.0
 
+# The two written cells start 6 mV inside their codes' boundaries toward their
+# targets, so that each write crosses one boundary in one whole pulse (7.5 mV at
+# the smallest step).
+BOUNDARY_MARGIN_MV = 6.0
+SPACING_MV = 37.5
+
 # Times in us. The first frame ends near 200 us, so the first write
 # starts there and the reads before it fall between the last decision of
 # that frame and the first measuring slot of the write. The second request
 # is made during the first write, which the sequencer holds until the
 # first write ends and one whole refresh frame has run. Each write takes
-# three or four measuring slots and as many writing pulses (390 to 520 us),
-# so the second write ends by 1440 us and the reads after it fall at the
-# end of the refresh frame that follows.
+# one measuring slot and a pulse to reach its code, then three more slots
+# and three settling pulses (about 420 us), so the second write ends by
+# about 1250 us and the reads after it fall after the refresh frame that
+# follows.
 READ_BEFORE_US = 196.5
 WRITE_START_US = [190.0, 300.0]
 READ_AFTER_US = 1640.0
@@ -37,7 +44,11 @@ def main():
     try:
         environment = signoff_environment()
         vdd = environment["vdd"]
-        trim, starts = place(environment, CODES_BEFORE, [0.0] * 4)
+        offsets = [0.0] * 4
+        for cell, code in WRITES:
+            toward = 1.0 if code > CODES_BEFORE[cell] else -1.0
+            offsets[cell] = toward * (SPACING_MV / 2 - BOUNDARY_MARGIN_MV)
+        trim, starts = place(environment, CODES_BEFORE, offsets)
 
         # Schedule the reads and writes
         stimulus = Stimulus(stop_us=STOP_US, trim=trim.code, refresh_en=1, stores=list(starts))

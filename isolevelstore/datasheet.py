@@ -1,0 +1,278 @@
+"""Datasheet plots from the run folders of a signoff run."""
+
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from .waveform import MeasurementError, read_table  # noqa: E402
+
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SIZE = (6.0, 3.6)
+DPI = 100
+
+
+class DataError(Exception):
+    """A run folder that lacks what a plot needs."""
+
+
+def log_text(spec, bench, folder, name):
+    path = Path(spec) / bench / folder / name
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    return path.read_text()
+
+
+def matches(pattern, text, where, least=1):
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) < least:
+        raise DataError(f"{where}: {len(found)} lines match, {least} needed")
+    return found
+
+
+# Readers of the benches' logs
+
+def levels(spec, corner):
+    """Stable level voltages (V) against code, from the levels bench."""
+    text = log_text(spec, "levels", corner, "run.log")
+    found = matches(rf"^levels: level (\d+) at ({NUMBER}) mV, delay", text, f"levels {corner}", 32)
+    values = {int(code): 1e-3 * float(volts) for code, volts in found}
+    if sorted(values) != list(range(32)):
+        raise DataError(f"levels {corner}: codes {sorted(values)} are not 0 to 31")
+    return np.array([values[code] for code in range(32)])
+
+
+def following(text, start, value, count, where):
+    """Rows of a start line's number and the count values printed after it."""
+    rows = []
+    for line in text.splitlines():
+        head = re.match(start, line)
+        if head:
+            rows.append([float(head.group(1))])
+            continue
+        figure = re.match(value, line)
+        if figure:
+            if not rows or len(rows[-1]) == count + 1:
+                raise DataError(f"{where}: a value without its sweep point")
+            rows[-1].append(float(figure.group(1)))
+    if not rows or any(len(row) != count + 1 for row in rows):
+        raise DataError(f"{where}: sweep points without {count} values each")
+    return np.array(rows)
+
+
+def steps(spec, corner):
+    """Cell voltage (V) and up and down steps (mV), from the pump bench."""
+    text = log_text(spec, "pump", corner, "run.log")
+    table = following(text, rf"^level ({NUMBER}) V$", rf"^step_mv = ({NUMBER})$", 2, f"pump {corner}")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def droop(spec, corner):
+    """Cell voltage (V) and signed drift (mV/s, positive upward) at 70 C, from the hold bench."""
+    text = log_text(spec, "hold", f"{corner}_temp_70", "run.log")
+    found = matches(rf"^level ({NUMBER}) V: leakage ({NUMBER}) fA into ({NUMBER}) pF", text, f"hold {corner}")
+    table = np.array(found, dtype=float)
+    return table[:, 0], table[:, 1] / table[:, 2]
+
+
+def margins(spec, corner):
+    """Output voltage (V) and phase margin (degrees), from the loop bench."""
+    text = log_text(spec, "loop", corner, "run.log")
+    table = following(text, rf"^loop at ({NUMBER}) V$", rf"^pm_deg = ({NUMBER})$", 1, f"loop {corner}")
+    return table[:, 0], table[:, 1]
+
+
+def convergence(spec, corner):
+    """Each cell's distance from its level (mV) in every frame, transistors and model."""
+    text = log_text(spec, "refresh", corner, "command.log")
+    measured = matches(r"^cell (\d) errors: (.*) mV$", text, f"refresh {corner}", 4)
+    modelled = matches(r"^cell (\d) model: (.*) mV$", text, f"refresh {corner}", 4)
+    return ({int(cell): [float(value) for value in row.split()] for cell, row in measured},
+            {int(cell): [float(value) for value in row.split()] for cell, row in modelled})
+
+
+def slips(spec, corner):
+    """Noise factor and slip probability per refresh (-log10), from the model bench."""
+    text = log_text(spec, "model", corner, "command.log")
+    points = [(2.0, float(value)) for value in matches(rf"^slip_nlog10 = ({NUMBER})$", text, f"model {corner}")]
+    points += [(float(factor), float(value))
+               for factor, value in matches(rf"^slip_nlog10_x(\d+) = ({NUMBER})$", text, f"model {corner}", 4)]
+    return np.array(sorted(points))
+
+
+def edge_kicks(time, line, control, threshold, window=2e-6, before=0.2e-6):
+    """Largest move (V) of a line within window after each rising edge of a control, from its value just before."""
+    time = np.asarray(time, dtype=float)
+    line = np.asarray(line, dtype=float)
+    control = np.asarray(control, dtype=float)
+    rising = np.nonzero((control[:-1] <= threshold) & (control[1:] > threshold))[0]
+    if len(rising) == 0:
+        raise DataError("the control never rises")
+    kicks = []
+    for index in rising:
+        edge = time[index]
+        base = np.interp(edge - before, time, line)
+        inside = (time >= edge) & (time <= edge + window)
+        if not np.any(inside):
+            raise DataError(f"no time points after the edge at {edge:.4e} s")
+        kicks.append(float(np.max(np.abs(line[inside] - base))))
+    return max(kicks)
+
+
+# Plots
+
+def best_fit_residual(volts):
+    codes = np.arange(len(volts))
+    slope, offset = np.polyfit(codes, volts, 1)
+    return volts - (offset + slope * codes)
+
+
+def save(figure, folder, name, run):
+    figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.tight_layout()
+    path = Path(folder) / name
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"datasheet: wrote {path}", flush=True)
+
+
+def plot_levels(spec, folder, run):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
+    for corner in CORNERS:
+        volts = levels(spec, corner)
+        left.plot(np.arange(32), volts, marker=".", label=corner)
+        right.plot(np.arange(32), 1e3 * best_fit_residual(volts), marker=".", label=corner)
+    left.set_xlabel("code")
+    left.set_ylabel("stable level (V)")
+    right.set_xlabel("code")
+    right.set_ylabel("distance from best-fit line (mV)")
+    right.axhspan(-9, 9, color="0.92", zorder=0)
+    left.legend(fontsize=7)
+    figure.suptitle("Levels after trim, comparator and mux extracted", fontsize=9)
+    save(figure, folder, "levels.png", run)
+
+
+def plot_steps(spec, folder, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, corner in enumerate(CORNERS):
+        volts, up, down = steps(spec, corner)
+        color = f"C{index}"
+        axes.plot(volts, up, color=color, label=f"{corner} up")
+        axes.plot(volts, down, color=color, linestyle="--", label=f"{corner} down")
+    axes.axhspan(0.5, 2.0, color="0.94", zorder=0)
+    axes.set_xlabel("cell voltage (V)")
+    axes.set_ylabel("step (mV)")
+    axes.set_title("Pump step of one 8 us pulse, storage cell extracted", fontsize=9)
+    axes.legend(fontsize=6, ncol=5)
+    save(figure, folder, "steps.png", run)
+
+
+def plot_curves(spec, folder, run, reader, name, labels, mark=None, logarithmic=False):
+    """One curve a corner, from a reader that gives x and y, with an optional limit line."""
+    xlabel, ylabel, title = labels
+    figure, axes = plt.subplots(figsize=SIZE)
+    draw = axes.semilogy if logarithmic else axes.plot
+    for corner in CORNERS:
+        x, y = reader(spec, corner)
+        draw(x, y, marker=".", label=corner)
+    if mark is not None:
+        axes.axhline(mark, color="0.4", linewidth=0.8, linestyle=":")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    save(figure, folder, name, run)
+
+
+def plot_droop(spec, folder, run):
+    plot_curves(spec, folder, run, droop, "droop.png",
+                ("cell voltage (V)", "drift at 70 C (mV/s, up positive)", "Hold drift at 70 C, storage cell extracted"),
+                mark=0)
+
+
+def plot_margins(spec, folder, run):
+    plot_curves(spec, folder, run, margins, "phase_margin.png",
+                ("output voltage (V)", "phase margin (degrees)", "Buffer loop into 20 pF and the mux, mux extracted"),
+                mark=55)
+
+
+def plot_slips(spec, folder, run):
+    def reader(spec, corner):
+        points = slips(spec, corner)
+        return points[:, 0], points[:, 1]
+
+    plot_curves(spec, folder, run, reader, "slip.png",
+                ("comparator, buffer and ramp noise over their .noise estimates", "-log10 slip probability per refresh",
+                 "Slip at the worst level, error model (noise an estimate)"), mark=9, logarithmic=True)
+
+
+def plot_convergence(spec, folder, run):
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(SIZE[0] * 1.6, SIZE[1]), sharey=True)
+    for panel, corner in zip(axes, CORNERS):
+        measured, modelled = convergence(spec, corner)
+        for cell in sorted(measured):
+            frames = np.arange(1, len(measured[cell]) + 1)
+            panel.plot(frames, measured[cell], marker="o", markersize=3, color=f"C{cell}")
+            panel.plot(frames, modelled[cell], linestyle=":", color=f"C{cell}")
+        panel.axhspan(-2.5, 2.5, color="0.92", zorder=0)
+        panel.set_title(corner, fontsize=9)
+        panel.set_xlabel("frame")
+    axes[0].set_ylabel("distance from level (mV)")
+    figure.suptitle("Refresh from 4 mV off: transistors (dots) and model (dotted)", fontsize=9)
+    save(figure, folder, "refresh.png", run)
+
+
+def summary(spec):
+    """Least and greatest value of every row, over the corners and over the mismatch samples."""
+    path = Path(spec) / "values.csv"
+    rows = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, ValueError):
+                raise DataError(f"{path}: unreadable record {record}") from None
+            kind = "samples" if "sample" in record["where"] else "corners"
+            rows.setdefault((record["row"], kind, record["unit"], record["netlist"]), []).append(value)
+    if not rows:
+        raise DataError(f"{path} holds no values")
+    print("| row | over | least | greatest | unit | netlist |")
+    print("|---|---|---|---|---|---|")
+    for (row, kind, unit, netlist), values in rows.items():
+        print(f"| {row} | {kind} | {min(values):.4g} | {max(values):.4g} | {unit} | {netlist} |")
+
+
+def kicks(spec, corner="tt"):
+    """Largest move of a bias line at a select edge and at a ramp reset, from the refresh run's waveform."""
+    path = Path(spec) / "refresh" / corner / "refresh" / "waveform.txt"
+    table = read_table(path)
+    vdd = float(np.max(table["clk_"]))
+    select = max(edge_kicks(table["time"], table[f"out{cell}_"], table[f"sel{cell}_"], vdd / 2) for cell in range(4))
+    reset = max(edge_kicks(table["time"], table[f"out{cell}_"], table["ramp_reset_"], vdd / 2) for cell in range(4))
+    print(f"bias line kick at {corner}: {1e3 * select:.3f} mV at a select edge, {1e3 * reset:.3f} mV at a ramp reset")
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        sys.exit("usage: python -m isolevelstore.datasheet SPEC_FOLDER OUTPUT_FOLDER RUN_NAME")
+    spec, folder, run = arguments
+    if not (Path(spec) / "values.csv").is_file():
+        sys.exit(f"error: {spec} holds no values.csv, so it is not the spec folder of a signoff run")
+    try:
+        for plot in (plot_levels, plot_steps, plot_droop, plot_margins, plot_convergence, plot_slips):
+            plot(spec, folder, run)
+        kicks(spec)
+        summary(spec)
+    except (DataError, MeasurementError) as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -31,7 +31,9 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 | ramp | spice/ramp.spice | about 37.5 nA into a MIM capacitor, trimmed by a 7-bit M-2M ladder, nmos reset |
 | comparator | spice/comparator.spice | folded-cascode continuous-time comparator, complementary input pair |
 | mux | spice/mux.spice | four transmission gates with one-hot selects |
-| sequencer | rtl/sequencer.sv | slots, ramp control, code count, pump pulses, write mode |
+| sequencer | rtl/sequencer.sv | slots, ramp control, code count, pump pulses, write mode, for 4 or 16 cells (parameter `Cells`) |
+| mux16 | spice/mux16.spice | sixteen-input mux of the bank, two levels of four transmission gates |
+| isolevelstore16 | spice/isolevelstore16.spice | sixteen-cell bank sharing one bias generator, ramp and comparator |
 
 ## Ramp trim
 
@@ -109,6 +111,8 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
+Take the sequencer through the OpenROAD flow alone with `make flow`, and run the sixteen-cell bank at tt, which takes hours and is not part of CI, with `make bank16`. `make datasheet` redraws the datasheet's plots from the run folders of the last `make check`.
+
 While designing, run one bench at one corner with `signoff sim signoff/isolevelstore.toml BENCH --corner tt`, and match a drawn block against its schematic with `signoff extract signoff/BLOCK.toml BLOCK`.
 
 ## Files
@@ -116,10 +120,11 @@ While designing, run one bench at one corner with `signoff sim signoff/isolevels
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a file, and the analog top |
-| rtl/ | the sequencer |
-| benches/ | ngspice decks of the pump, hold, levels and loop benches |
-| isolevelstore/ | waveform measurements, whole-circuit runs, the trim search, the refresh, write and powerup benches |
+| rtl/ | the sequencer, and in rtl/bench/ its self-checking bench, reference model, behavioural cells and reset test |
+| benches/ | ngspice decks of the pump, hold, levels, loop and loop16 benches, and the configuration of the sixteen-cell run |
+| isolevelstore/ | waveform measurements, whole-circuit runs, the trim search, the error model, the refresh, write, powerup, model, logic and flow benches, the bank run and the datasheet plots |
+| flow/ | the OpenROAD flow script, its configuration and the sequencer's constraints |
 | layout/ | the klayout.db drawing of the storage cell, the mux and the comparator, and their PNG views |
-| tests/ | pytest tests of the measurements and the trim search, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurements, the trim search, the error model, the logic and flow benches' readers and the datasheet readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations of the memory and of each drawn block, the locked limits and the pending list |
-| doc/ | the design review, the bench guide and notes on design failures |
+| doc/ | the datasheet, the design review, the bench guide, the record of the sixteen-cell run and notes on design failures |

@@ -6,8 +6,12 @@ Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by
 
 | bench | kind | blocks | figures |
 |---|---|---|---|
-| refresh | command (isolevelstore.refresh) | whole circuit, sequencer in Icarus | wrong_moves, error_mv, power_uw, trim_code |
+| refresh | command (isolevelstore.refresh) | whole circuit, sequencer in Icarus; short pump and hold runs for the model | wrong_moves, error_mv, power_uw, model_error_mv, model_recorded_decisions, trim_code |
 | write | command (isolevelstore.write) | whole circuit, sequencer in Icarus | code_errors, trim_code |
+| model | command (isolevelstore.slip) | bias, storage cell, buffer, ramp, comparator | slip_nlog10, slip16_nlog10, write_loss_nlog10, noise_uv, comparator_noise_uv, ramp_noise_uv, buffer_noise_uv, delay_ns, slip_nlog10_x1 to x6 |
+| logic | command (isolevelstore.logic), no corners | sequencer in Icarus against its reference model with behavioural cells, 4 and 16 cells, and the reset test | failures, reset_unknowns, refresh_gap_4_cells_us, refresh_gap_16_cells_us |
+| flow | command (isolevelstore.flow), no corners | sequencer, routed by the stock OpenROAD flow | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2, power_uw |
+| loop16 | deck (benches/loop16.sp) | bias, buffer, sixteen-input mux, comparator | pm_deg at every output voltage |
 | powerup | command (isolevelstore.powerup) | whole circuit, sequencer in Icarus | wrong_directions, vdd_cell_move_mv, trim_code |
 | pump | deck (benches/pump.sp) | bias, storage cell, buffer | step_mv for every step, ratio at every cell voltage |
 | hold | deck (benches/hold.sp) | bias, storage cell, buffer | droop_mv_s at every cell voltage |
@@ -32,9 +36,61 @@ Neither the refresh nor the write bench assumes a nominal level voltage. The tri
 
 The refresh bench runs at reltol 1e-4, because at the default the comparator edges land where the time step falls and the measured distances carry up to 1 mV of numerical error. Its five frames are integrated with Gear, because with the trapezoidal rule the ss run stopped with a time step too small at 196 us. It starts the cells at codes 0, 11, 20 and 31, at +4, -4, +4 and -4 mV, and runs five frames. A wrong move is a frame in which a cell further than one step from its level did not move toward it, where a cell's step is the median of its moves. The error is the largest distance after four frames. The power is the mean supply power of the analog top, reference included, over the five frames. Every decision is written to decisions.json in the run folder.
 
-The write bench places the cells on codes 1, 11, 20 and 30, reads all four codes through `rd_addr` and `rd_code`, writes cell 0 to code 0 and cell 3 to code 31, and reads all four codes again at 1640 us, after the refresh frame that follows the second write. The second request arrives during the first write, so the sequencer holds it until the first write has ended and one whole frame has run. Every code that differs from the pattern counts.
+The write bench places the cells on codes 1, 11, 20 and 30, cells 0 and 3 each 6 mV inside the boundary toward its target, so that one whole writing pulse takes each across. It reads all four codes through `rd_addr` and `rd_code`, writes cell 0 to code 0 and cell 3 to code 31, and reads all four codes again at 1640 us, after the refresh frame that follows the second write. The second request arrives during the first write, so the sequencer holds it until the first write has ended and one whole frame has run. Each write ends with the three settling pulses of 80, 40 and 20 clocks that follow its first match, and both writes ended at 619.5 and 1239.5 us at tt, ss and ff in design-time runs. Every code that differs from the pattern counts.
 
 The powerup bench starts the four stores at 0 V, at the buffer floor (0.20 V), 5 mV above level 31 plus Δ/2, and 50 mV below vdd, and runs two frames. The first two cells lie below the level range and must get one `inc` pulse a frame, the other two one `dec` pulse a frame. Every frame of a cell that has no pulse, more than one, or a pulse away from the range counts in `wrong_directions`. The bench also prints `vdd_cell_move_mv`, the mean move of the store near vdd in one pulse.
+
+## Pump steps
+
+The pump bench starts the store at each voltage from 0.25 V to the corner's top level (1.46 V, and 1.65 V at 1.98 V) in steps of 50 mV, gives one 8 us up pulse at 2 us and one down pulse at 102 us through kit buffers, and reads each step 90 us after its pulse. The wait matters. After a pulse the buffer takes some tens of microseconds to bring `follow` back onto the store, and the idle pump devices move the store by a further 4 to 13% of a step meanwhile, which a refresh frame later includes.
+
+## Error model
+
+The error model (isolevelstore/model.py) follows the partial incremental refresh of Cauwenberghs and Yariv (Fault-Tolerant Dynamic Multilevel Storage in Analog VLSI, section II). In each frame a cell at distance x from its level moves by δ_up(v) or −δ_down(v) as its decision says, and by its drift over the frame. The decision is the direction to the nearest level of x plus Gaussian noise of σ.
+
+The model bench (isolevelstore/slip.py) simulates its own blocks at its corner and mismatch sample, through the netlists that signoff hands it:
+
+| run | what it gives |
+|---|---|
+| pump | δ up and down at ten cell voltages over the level range, each read 90 us after its pulse |
+| hold | signed drift (mV/s) at the same voltages, at the corner's temperature |
+| comparator | trip point by bisection, input noise at the trip point, delay on a 37.5 mV/us ramp, at 0.30, 0.88 and 1.46 V |
+| buffer | output noise on the 20 pF line at the same voltages |
+| ramp | the ramp's charging current and its current noise spectrum |
+
+The noise of a clocked circuit can only be estimated with `.noise`, so every noise figure is an estimate and is printed as one. The comparator's output noise is taken at `z`, the gain stage output, and referred to the input by the low-frequency gain there. The ramp's current noise is integrated on the ramp capacitor up to the clock edge of each level (the density times T² sinc²(fT)), with the capacitance that gives one level a clock at the measured current. The three are added in power for each level, and all are integrated from 1 kHz up, because noise below 1 kHz moves a level more slowly than one step a frame (5 V/s), so refresh follows it. The model uses twice the estimate.
+
+Slip is the probability per refresh that a cell on its level leaves for a neighbour, that is, crosses half a level. It is far too rare for Monte Carlo, so the bench computes it from the Markov chain of positions within half a level, with the steps and the drift rounded onto a lattice of 1/200 of the smaller step. Power iteration in log space gives the chain's quasi-stationary distribution, and the slip is the chance of a step across half a level from it. The bench prints the worst level's `slip_nlog10` (−log10 of the slip), `slip16_nlog10` for the 800 us frame of the sixteen-cell bank, and `slip_nlog10_x1` to `_x6` at the worst level with the noise at one, three, four and six times the estimate.
+
+The write loss runs the write sequence of the sequencer through the same model, with the noise at twice the estimate, from two levels below and above the target at 16 phases of a writing pulse, and follows the cell through 100 frames of refresh after the write. A write is lost when the cell crosses half a level from the target after the write has ended. `write_loss_nlog10` is −log10 of the lost fraction at the worst of levels 0 and 31, held to at least 9 by the project row write_loss.
+
+## Model against transistors
+
+The refresh bench also runs short pump and hold simulations at the four cells' level voltages at its own corner, and runs the model from the bench's own starts (+4, −4, +4 and −4 mV from the stable points found in the placement frame). `model_error_mv` is the largest difference, over the four cells, between the model's mean distance from the level over the last two frames and the transistors'. Where the model's cell lies within 0.1 mV of its level, it takes that frame's direction from the transistor run's recorded decision, and `model_recorded_decisions` counts how often it did.
+
+## Sequencer bench and reset test
+
+The logic bench (rtl/bench/) runs the sequencer in Icarus against a reference model written from the timing of the architecture, with a behavioural stand-in for the cells and the quantizer. The stand-in holds each cell's voltage, raises the ramp by one level a clock from its release at slot clock 5, makes the rising `cmp` edge where the ramp crosses the selected cell, and moves a cell by δ for each 8-clock pulse, with slower `dec` steps near vdd. Every output of the RTL is compared with the reference model's, and each case checks its own outcome.
+
+| case | what it checks |
+|---|---|
+| comparator_edges | edges at slot clocks 12.2, 44.6, 45.3 and 45.8 and none read the right code and step the right way |
+| early_cmp | `cmp` high at the ramp's release counts as below code 0 and steps up |
+| extra_pulse | from the first match, three pulses of 80, 40 and 20 clocks, each toward the level as q says, and the cell ends well inside its code |
+| write_latch | `wr_addr` and `wr_code` are latched at the rising edge of `wr_en`, and a request made during a write runs after it |
+| full_range_write | 0 V to code 31 at δ of 0.5 mV ends in `wr_done` within 400 pulses |
+| unreachable_write | a code the cell cannot reach ends in `wr_error` after 400 pulses |
+| refresh_gap | back-to-back writes, and a write from 0 to 31, keep the gap from one frame's start to the next within 2 ms, for 4 and 16 cells |
+| same_code | the same code written twice raises `wr_done` with no pulse, and codes 0 and 31 written from below 0 and above 31 never match a clipped result |
+| write_from_vdd | a write from near vdd to code 31, with the slow `dec` steps there, ends in `wr_done` |
+| reset_mid_frame | a reset during a writing pulse and one in mid-frame stop the write and restart refresh, and a write after reset works |
+| random | 200 random writes, reads, `refresh_en` changes and cell moves from a fixed seed |
+
+The whole bench runs for 4 and for 16 cells, and `failures` counts mismatches and failed checks of both. The reset test drives X on every input, resets, and counts every output bit that is X or Z in any sample after reset (`reset_unknowns`).
+
+## Sequencer flow
+
+The flow bench runs flow/run.sh, which takes the four-cell sequencer through the stock OpenROAD flow on sky130hd with flow/config.mk and flow/sequencer.sdc. The flow works in a folder of its own under the bench's run folder, or in build/flow when you run `make flow`. The flow repairs the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together with a hold margin of 0.1 ns. A last OpenROAD session then times the routed design and its extracted parasitics at both corners, with the SDC's 5% derates on cells and nets. `setup_slack_ns` and `hold_slack_ns` are the worst of the two corners, and `route_violations` is what detailed routing leaves. `cell_area_um2` counts every standard cell except fill and well taps. `power_uw` is taken at the typical corner and 1 MHz, with the data inputs at an activity of 0.02 a clock and `cmp` at two edges a slot. The SDC times `cmp` as a clock of its own and bounds the crossings between `clk` and `cmp` to 100 ns. The flow takes about 3 minutes on 2 cores.
 
 ## Recovery from above the top level
 
