@@ -176,7 +176,7 @@ def drift(environment, volts, name="hold"):
 # Comparator noise and delay
 
 def comparator(environment, volts, slope=37.5e3, name="comparator"):
-    """Input noise at the trip point (uV rms, an estimate) and ramp delay (ns) at each cell voltage.
+    """Input noise at the trip point (uV rms, an estimate) and delay (ns) from the trip on a ramp, at each cell voltage.
 
     The noise is the output noise at z, integrated from 1 kHz to 10 GHz,
     over the low-frequency gain from inp to z.
@@ -232,10 +232,11 @@ def comparator(environment, volts, slope=37.5e3, name="comparator"):
             "let noise_in = noise2.onoise_total/gain*1e6",
             "destroy all",
             "",
-            "* time the output edge on a ramp at the level slope",
+            "* time the output edge on a ramp at the level slope, from the trip point",
+            "* Offset moves the trip by some millivolts, 0.3 us of ramp in a mismatch sample.",
             f"alter @vinp[pwl] = [ 0 {volt - 0.15:.6f} 2u {volt - 0.15:.6f} {2e-6 + 0.3 / slope:.4e} {volt + 0.15:.6f} ]",
-            f"tran 2n {2e-6 + 0.3 / slope:.4e} 0 20n",
-            f"meas tran crossing when v(inp)={volt:.6f} rise=1",
+            f"tran 1n {2e-6 + 0.3 / slope:.4e} 0 5n",
+            "meas tran crossing when v(inp)=$&middle rise=1",
             f"meas tran edge when v(out)={vdd / 2:.4f} rise=1",
             "let delay = (edge - crossing)*1e9",
             f"echo comparator {volt:.6f} trip $&middle output $&output gain $&gain noise $&noise_in delay $&delay",
