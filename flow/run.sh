@@ -8,12 +8,23 @@ work=$(realpath -m "${1:-$root/build/flow}")
 : "${PDK_ROOT:?PDK_ROOT must name the PDK}"
 
 orfs=(make --no-print-directory -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk"
-      WORK_HOME="$work" NUM_CORES=2)
+      WORK_HOME="$work" NUM_CORES=2 SYNTH_SCRIPT="$work/synth.tcl")
 
 # Start from an empty work folder
 rm -rf "$work"/{logs,objects,reports,results,home,tmp,runtime,flow.log}
 mkdir -p "$work"/{home,tmp,runtime}
 chmod 700 "$work/runtime"
+
+# Run ABC as a new process for each call, through a wrapper. Yosys otherwise keeps one
+# ABC process and talks to it through pipes, and under signoff's load the two
+# deadlocked, each waiting for the other, at the first ABC pass.
+sed -e "s|^\( *\)abc -dff |\1abc -exe $root/flow/abc.sh -dff |" \
+    -e "s|log_cmd abc {\*}\$abc_args|log_cmd abc -exe $root/flow/abc.sh {*}\$abc_args|" \
+    "$FLOW_HOME/scripts/synth.tcl" > "$work/synth.tcl"
+if [ "$(grep -c -- "-exe $root/flow/abc.sh" "$work/synth.tcl")" != 2 ]; then
+  echo "flow: the stock synthesis script no longer has the two ABC calls to redirect" >&2
+  exit 1
+fi
 
 # Keep the tools' settings and scratch files in the work folder
 export HOME="$work/home" TMPDIR="$work/tmp" XDG_RUNTIME_DIR="$work/runtime"

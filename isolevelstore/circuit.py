@@ -69,16 +69,16 @@ class Bank:
     includes: tuple
     sequencer: Path
     saves_all: bool
-    own_sources: bool
+    options: str
 
 
-# A source that feeds only gates and leakage carries a few femtoamperes, which
-# Newton must settle to abstol (1e-15 A). The sixteen-cell bank stopped on such a
-# branch with a time step too small, so its trim pins and kit cells are tied to
-# vdd and ground rather than given sources of their own.
+# The sixteen-cell bank allows 50 Newton iterations a time point (itl4). With
+# the default of 10, a step just after a clock edge failed to converge and was
+# cut by 8 again and again, and below a femtosecond no branch current can meet
+# abstol, so the run stopped with a time step too small.
 BANKS = {
-    4: Bank(4, "isolevelstore", (TOP,), SEQUENCER, saves_all=True, own_sources=True),
-    16: Bank(16, "isolevelstore16", (MUX16, TOP16), SEQUENCER16, saves_all=False, own_sources=False),
+    4: Bank(4, "isolevelstore", (TOP,), SEQUENCER, saves_all=True, options=""),
+    16: Bank(16, "isolevelstore16", (MUX16, TOP16), SEQUENCER16, saves_all=False, options="itl4=50"),
 }
 
 
@@ -142,9 +142,6 @@ def deck(header, netlist, vdd, stimulus, columns):
     if len(stimulus.stores) != top.cells:
         raise SimulationError(f"{len(stimulus.stores)} store voltages for {top.cells} cells")
     pins = [f"{name}{cell}" for name in ("out", "inc", "dec", "sel") for cell in cells]
-    trim_bits = [(stimulus.trim >> bit) & 1 for bit in range(len(TRIM_PINS) - 1, -1, -1)]
-    trims = TRIM_PINS if top.own_sources else ["vdd" if bit else "0" for bit in trim_bits]
-    logic = "vlogic" if top.own_sources else "vdd"
     lines = [
         "IsoLevelStore whole circuit",
         f'.include "{header}"',
@@ -153,16 +150,16 @@ def deck(header, netlist, vdd, stimulus, columns):
         "",
         "* supplies and reference",
         f"Vdd vdd 0 {vdd}",
-        *([f"Vlogic vlogic 0 {vdd}"] if top.own_sources else []),
+        f"Vlogic vlogic 0 {vdd}",
         "Iref vdd iref 100n",
         "",
         "* memory and the radio's bias lines",
-        f"Xtop vdd 0 iref {' '.join(pins)} ramp_reset {' '.join(trims)} comparator {top.top}",
+        f"Xtop vdd 0 iref {' '.join(pins)} ramp_reset {' '.join(TRIM_PINS)} comparator {top.top}",
     ]
     lines += [f"Cline{cell} out{cell} 0 {LINE_LOAD}" for cell in cells]
-    if top.own_sources:
-        lines += ["", "* static trim pins"]
-        lines += [f"V{pin} {pin} 0 {vdd * bit:g}" for bit, pin in zip(trim_bits, TRIM_PINS)]
+    lines += ["", "* static trim pins"]
+    lines += [f"V{pin} {pin} 0 {vdd * ((stimulus.trim >> bit) & 1):g}"
+              for bit, pin in zip(range(len(TRIM_PINS) - 1, -1, -1), TRIM_PINS)]
 
     # Drive clk straight from the source, because it reaches only the bridge and
     # a kit buffer there took over half of the Newton iterations. The capacitor
@@ -175,7 +172,7 @@ def deck(header, netlist, vdd, stimulus, columns):
         "Cclock clk 0 1p",
         "",
         "* comparator output through a kit buffer",
-        f"Xcompare comparator 0 0 {logic} {logic} cmp sky130_fd_sc_hd__buf_1",
+        "Xcompare comparator 0 0 vlogic vlogic cmp sky130_fd_sc_hd__buf_1",
         "",
         "* sequencer inputs",
     ]
@@ -206,7 +203,7 @@ def deck(header, netlist, vdd, stimulus, columns):
         "",
         "* kit buffers between the bridges and the analog pins",
     ]
-    lines += [f"Xdrive_{name} logic_{name} 0 0 {logic} {logic} {name} sky130_fd_sc_hd__buf_1"
+    lines += [f"Xdrive_{name} logic_{name} 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_1"
               for name in controls]
 
     # Set only the stores: the operating point then finds every buffer output
@@ -245,7 +242,7 @@ def deck(header, netlist, vdd, stimulus, columns):
     lines += [
         "",
         "* KLU and a 200 ns step limit cut the run time by a quarter against the defaults",
-        f".options klu reltol={stimulus.reltol:g} method={stimulus.method}",
+        f".options klu reltol={stimulus.reltol:g} method={stimulus.method}" + (f" {top.options}" if top.options else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
