@@ -11,6 +11,10 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/sequencer.sdc
 export ABC_AREA = 1
 
+# Leave out the generic ABC pass of yosys's synth, so that every ABC call is one
+# of the two that flow/run.sh sends through flow/abc.sh
+export SYNTH_ARGS = -noabc
+
 # Repair both corners at once
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

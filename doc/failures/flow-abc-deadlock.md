@@ -10,4 +10,4 @@ Yosys keeps one yosys-abc process for all its ABC calls and talks to it through 
 
 ## Fix
 
-flow/run.sh gives the flow a run-time copy of the stock synthesis script in the work folder in which both ABC calls name flow/abc.sh with `-exe`. With an ABC of its own, yosys starts one process a call that reads its script from a file and exits, and no pipe is left to wait on. The script stops if the stock script no longer has the two calls. The area and power of the synthesized sequencer changed with it (7000 um² and 8.2 uW at 1 MHz in a design-time run, against 6765 um² and 7.4 uW).
+flow/run.sh gives the flow a run-time copy of the stock synthesis script in the work folder in which both of its ABC calls name flow/abc.sh with `-exe`, and flow/config.mk passes `-noabc` to yosys's generic synth, whose own ABC pass was the one that hung. With an ABC of its own, yosys starts one process a call that reads its script from a file and exits, and no pipe is left to wait on. The script stops if the stock script no longer has the two calls. Without the generic pass the sequencer grew from 6765 to 7502 um² and from 7.4 to 8.3 uW at 1 MHz (design-time runs), with setup and hold slack almost unchanged.
