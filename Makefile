@@ -30,7 +30,7 @@ test: rtl venv
 
 refresh: rtl venv
 	signoff sim signoff/isolevelstore.toml refresh --corner tt
-	$(PYTHON) -m isolevelstore.plot build/signoff/isolevelstore.sim.refresh/spec/refresh/tt doc/refresh_tt.png
+	$(PYTHON) -m isolevelstore.plot build/signoff/isolevelstore.sim.refresh/spec/refresh/tt build/refresh_tt.png
 
 layout:
 	$(PYTHON_EXE) layout/draw.py build/gds

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. Every fix went into the plan and the circuit without easing a requirement. The last column says whether the covering test or run exists and has run in CI (the run of ``.ci/run`` of commit e2f65ae on 2026-12-19, which ended in SIGNOFF FAIL on the ss refresh run and on one level-spacing sample, both addressed since and checked in design-time runs).
+The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. Every fix went into the plan and the circuit without easing a requirement. The last column says whether the covering test or run exists and has run in CI, in the run of ``.ci/run`` of commit ef96b2b on 2026-12-19 unless it names another.
 
 .. list-table::
    :header-rows: 1
@@ -42,25 +42,25 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - high
      - The ramp current is trimmed on pins (R21), which restores the level spacing at every corner, so level 31 stays at 1.4625 V.
      - levels bench at every corner (row level_spacing); datasheet table of level range against corner
-     - run in CI: Δ from 37.48 to 37.54 mV after trim at every corner; datasheet table open
+     - run in CI: Δ from 37.48 to 37.54 mV after trim at every corner, level 31 at 1.459 to 1.462 V; the level range against corner is in the datasheet
    * - R6
      - Beyond the end codes ``q`` made false stable points, one or two levels above code 31 or below code 0.
      - high
      - Outside codes 0 to 31 the count decides: below 0 steps up, above 31 or a timeout steps down.
      - logic bench with edges at slot clocks 12.2, 44.6, 45.3, 45.8 and none; short whole-circuit runs from 1.50 V and 0.29 V
-     - open (no logic bench yet)
+     - logic bench case comparator_edges run in CI at 4 and 16 cells, no failure; the powerup bench starts a cell above level 31 at every corner
    * - R7
      - A write stopped on the code boundary, where one noisy refresh decision sent the cell back.
      - high
-     - One more writing pulse in the same direction after the first match, then ``wr_done``.
-     - write bench; logic bench checking the extra pulse; model run of lost writes
-     - write bench run in CI at every corner, no code error; the rest open
+     - One more writing pulse in the same direction after the first match, then ``wr_done``; replaced by the three settling pulses of R27.
+     - write bench; logic bench case extra_pulse; model bench (row write_loss)
+     - run in CI: no code error at any corner, no logic bench failure, write_loss 21.5 at worst (ss)
    * - R8
      - A write to a code that cannot be reached never ended, and write mode starves the other cells.
      - medium
      - At most 128 writing pulses, then ``wr_error``, raised to 400 by R15. ``wr_addr`` and ``wr_code`` are latched at the rising edge of ``wr_en``.
      - logic bench: a write that cannot match ends with ``wr_error``
-     - open (no logic bench yet)
+     - logic bench cases unreachable_write and write_latch run in CI, no failure
    * - R9
      - Where both input pairs conduct (about 0.55 to 1.1 V) the input gm doubles. A buffer with 62 degrees on one pair falls to about 43, and the comparator delay spread grows to about 117 ns.
      - high
@@ -84,7 +84,7 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - medium
      - Where the model's cell lies within 0.1 mV of its level, it takes that frame's direction from the transistor run's recorded decision. The refresh bench records every decision.
      - test of the comparison with steps of 1.333 and 1.0 mV and both tie outcomes; refresh bench
-     - decisions recorded; model open
+     - tests run in CI; model_agreement at most 0.73 mV (fs), no frame a tie
    * - R13
      - A configuration of kind models runs no DRC, LVS or extraction, so drawn blocks would not be judged.
      - high
@@ -96,19 +96,19 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - high
      - The sequencer samples ``cmp`` when the ramp is released. Already high counts as a code below 0, which steps up in refresh and in write mode.
      - powerup bench at every corner (row powerup_directions); logic bench case with ``cmp`` high before the release
-     - run in CI at every corner, no wrong direction; logic bench case open (listed)
+     - run in CI at every corner, no wrong direction; logic bench case early_cmp run in CI, no failure
    * - R15
      - 128 writing pulses moved a cell 0.64 to 0.83 V at the smallest step, short of the 1.16 V from code 0 to code 31 and of the 1.46 V from 0 V. The write bench moved cells by one level.
      - high
      - At most 400 writing pulses of ten refresh steps each, so 2 V at 0.5 mV a step.
      - logic bench cases: a write from 0 V to code 31 at 0.5 mV a step, and a write to an unreachable code ending in ``wr_error``
-     - open (no logic bench yet, cases listed); write bench run in CI at every corner
+     - logic bench cases full_range_write (290 pulses at 0.5 mV) and unreachable_write run in CI, no failure
    * - R16
      - Back-to-back writes held every slot, so the other cells went without refresh for as long as the radio kept writing, and drifted to the next level after some tens of milliseconds with no flag.
      - high
      - Writes start at the end of a refresh frame and yield to a whole frame whenever the next writing step would end more than 2 ms after the last frame's start, timed across writes.
-     - logic bench case: back-to-back writes with the longest gap between frames measured; behavioural run of a full-range write while designing (frames at most 1.89 ms apart)
-     - open (no logic bench yet, case listed)
+     - logic bench case refresh_gap: back-to-back writes with the longest gap between frames measured
+     - run in CI: longest gap 1920 us with 4 cells and 1970 us with 16
    * - R17
      - The two input pairs of the comparator carry independent offsets, so the level line steps where the tail hands over. Ten mismatch samples of the levels bench at tt reached 10.8 mV of INL, a delay spread of 791 ns, and one sample never tripped at level 0.
      - high
@@ -126,13 +126,13 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - medium
      - A budget of 90 minutes for the whole of CI on 8 cores, mismatch rows and faults on block benches only, and the block configurations run beside the whole memory's.
      - CPU time of every bench from the signoff logs, in the bench guide
-     - run: CI took 86 min on 8 cores, the run times are in the bench guide; the aim of 30 min is missed (listed)
+     - run: CI took 64 min on 8 cores (commit ef96b2b), the run times are in the bench guide; the aim of 30 min is missed (listed)
    * - R20
      - A store above the top level comes down slowly, because near vdd the idle pump pfet is nearly on and opposes the ``dec`` nfet.
      - low
      - The datasheet states the recovery time. The powerup bench starts a cell near vdd and prints its move.
      - powerup bench at every corner; logic bench case of a write from near vdd to code 31
-     - powerup bench run in CI: 0.83 to 0.99 mV a pulse near vdd, recovery time in the bench guide; datasheet and logic bench case open
+     - run in CI: 0.83 to 0.99 mV a pulse near vdd, recovery time in the datasheet; logic bench case write_from_vdd, no failure
    * - R21
      - The level grid moved with the corner, Δ from 31.8 mV at ss to 42.6 mV at ff, mostly from the MIM density.
      - high
@@ -144,13 +144,13 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - high
      - The production trim reads a cell written to code 24 and scales the trim from its voltage.
      - levels bench printing level 24 untrimmed; datasheet procedure
-     - the levels bench printed level 24 untrimmed at every corner in CI (1.040 V at ss); datasheet procedure open
+     - the levels bench printed level 24 untrimmed at every corner in CI (1.040 V at ss to 1.399 V at ff); the procedure is in the datasheet
    * - R23
      - A long writing pulse of a large write lasted over 2 ms, so the frames around it lay up to 8 ms apart.
      - medium
      - Writing steps are 130 clocks, and none starts unless it ends within 2 ms of the last frame's start.
-     - logic bench case: longest gap during a write from 0 to 31 with 4 and 16 cells
-     - open (no logic bench yet, case listed)
+     - logic bench case refresh_gap, with a write from 0 to 31, at 4 and 16 cells
+     - run in CI, within 2 ms at both sizes (1920 and 1970 us)
    * - R24
      - A trim of ±20% could not reach ss with 3σ of slope mismatch, and a 1% step left level 31 within ±14.6 mV.
      - medium
@@ -161,8 +161,8 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - A write to the code the cell already read matched at once and then added the extra pulse in a stale direction, which could move the cell past a boundary.
      - medium
      - A write whose first measuring slot reads ``wr_code`` raises ``wr_done`` with no pulse, and the match uses the code before clipping.
-     - logic bench case: the same code written twice, and codes 0 and 31 written from below 0 and above 31
-     - open (no logic bench yet, case listed)
+     - logic bench case same_code: the same code written twice, and codes 0 and 31 written from below 0 and above 31
+     - run in CI at 4 and 16 cells, no failure
    * - R26
      - The levels bench ran at a fixed trim, so at ss no level lay between 1.24 and 1.46 V, and it could not print Δ after trim.
      - medium
@@ -174,23 +174,23 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - medium
      - From the first match, three pulses of ten, five and two and a half steps, each toward the level as its slot's ``q`` says, then ``wr_done``. This replaces the single extra pulse of R7.
      - project row write_loss (model bench, every corner); logic bench case extra_pulse; write bench
-     - STATUS_R27
+     - run in CI: write_loss 21.5 (ss) to 28.7 (tt), no write bench code error, extra_pulse case passed
    * - R28
      - The pump bench read each step 1 us after its pulse, before the buffer had brought ``follow`` back onto the store, so its steps were 4 to 13% short of the moves in the refresh run, and the model built on them disagreed with the transistors by 0.68 mV at tt.
      - medium
      - The pump bench and the model's pump runs give one pulse a frame apart and read each step 90 us after it.
      - pump bench; refresh bench (row model_agreement)
-     - STATUS_R28
+     - run in CI: steps 0.79 to 1.10 mV, model_agreement at most 0.73 mV
    * - R29
      - The logic bench found two sequencer faults: two synchronizer stages on the capture flag turned comparator edges after slot clock 44 into timeouts, so the upper half of code 31 was lost in writes; and with sixteen cells the 11-bit count of clocks since the frame's start wrapped, which held refresh off for 15.9 ms during back-to-back writes.
      - high
      - One synchronizer stage, read a whole clock later at the decision; a 12-bit count.
      - logic bench at 4 and 16 cells (cases same_code, write_from_vdd, refresh_gap)
-     - STATUS_R29
+     - run in CI at 4 and 16 cells, no failure
    * - R30
      - The flow's estimate of the sequencer's power is 7.3 µW at 1 MHz, against about 0.5 µW in the plan, mostly in the clock pins of its registers and in the clock trees, so the memory with its logic draws about 13 µW.
      - medium
      - None yet. Clock gating of the write and code registers would remove most of it. The power row judges the analog top alone, and the datasheet gives both.
      - flow bench (power_uw)
-     - STATUS_R30
+     - open; the flow gives 8.3 µW in the CI run, listed in signoff/pending as logic_power
 

@@ -69,16 +69,18 @@ class Bank:
     includes: tuple
     sequencer: Path
     saves_all: bool
+    clock_resistor: str
     options: str
 
 
-# The sixteen-cell bank allows 50 Newton iterations a time point (itl4). With
-# the default of 10, a step just after a clock edge failed to converge and was
-# cut by 8 again and again, and below a femtosecond no branch current can meet
-# abstol, so the run stopped with a time step too small.
+# The sixteen-cell bank drives clk through 1 kOhm. Straight from the source, its
+# runs stopped with a time step too small in the step after the end of a falling
+# clock edge, where the node voltage has a corner. It also allows 50 Newton
+# iterations a time point (itl4) before a step is cut.
 BANKS = {
-    4: Bank(4, "isolevelstore", (TOP,), SEQUENCER, saves_all=True, options=""),
-    16: Bank(16, "isolevelstore16", (MUX16, TOP16), SEQUENCER16, saves_all=False, options="itl4=50"),
+    4: Bank(4, "isolevelstore", (TOP,), SEQUENCER, saves_all=True, clock_resistor="", options=""),
+    16: Bank(16, "isolevelstore16", (MUX16, TOP16), SEQUENCER16, saves_all=False, clock_resistor="1k",
+             options="itl4=50"),
 }
 
 
@@ -165,10 +167,17 @@ def deck(header, netlist, vdd, stimulus, columns):
     # a kit buffer there took over half of the Newton iterations. The capacitor
     # must stay. ngspice drops the breakpoint at the end of some rising edges,
     # and without the capacitor the sequencer then sees such an edge 20 ns late.
+    clock = f"PULSE(0 {vdd} {CLOCK_START_US}u 200p 200p 499.8n 1u)"
+    if top.clock_resistor:
+        lines += [
+            "",
+            f"* bench clock with 200 ps edges through {top.clock_resistor}Ohm",
+            f"Vclock clock_source 0 {clock}",
+            f"Rclock clock_source clk {top.clock_resistor}",
+        ]
+    else:
+        lines += ["", "* bench clock with 200 ps edges", f"Vclock clk 0 {clock}"]
     lines += [
-        "",
-        "* bench clock with 200 ps edges",
-        f"Vclock clk 0 PULSE(0 {vdd} {CLOCK_START_US}u 200p 200p 499.8n 1u)",
         "Cclock clk 0 1p",
         "",
         "* comparator output through a kit buffer",

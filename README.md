@@ -59,41 +59,49 @@ The storage cell, the mux and the comparator are drawn with klayout.db (layout/d
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit e2f65ae on 2026-12-19, unless the row says otherwise. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics. The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit ef96b2b on 2026-12-19, with an empty HOME, unless the row says otherwise. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics. The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
 
-That run ended in SIGNOFF FAIL on two items, which the commits after it address. The ss refresh run stopped with a time step too small at 196 us, so refresh_moves and refresh_error got no value at ss. The refresh bench now integrates with Gear, and `signoff sim signoff/isolevelstore.toml refresh` at the five corners then ran through with no wrong move, a final error of 0.61 to 0.96 mV and 5.98 µW at tt. One sf sample of level_spacing_mismatch came out at 37.935 mV, because mismatch made the trim ladder's major carry step backwards and the trim search lost its way. The search now follows the ladder's law and checks its correction on four levels. CI has not yet run on these changes.
+That run ended in SIGNOFF PASS for the storage_cell, mux and comparator configurations, and in SIGNOFF FAIL for the memory's on one item outside signoff/pending: every row (29 of 29) was met, but the planted fault pump_mirror_length, which then drew the pfet pump mirror at half its length, was no longer caught, because the settling pulses at the end of a write keep a write on its level even with doubled up steps. The fault now draws the mirror at a tenth of its length. In `signoff run signoff/isolevelstore.toml --only faults` on the final tree, its faulted run missed write_loss at all five corners (2.5 to 3.4), the other two faults failed step and logic_bench, and the clean run that this command makes to compare with, which reruns every row, was stopped before it ended, so that command gave no verdict of its own. CI has not run whole on that change.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | tt, ff, sf, fs; every corner, ss included, in the design-time Gear runs | met |
-| refresh_error_tt | at most 2.5 mV | 0.69 mV | tt | met |
-| refresh_error | at most 2.5 mV | 0.99 mV | sf; 0.61 to 0.96 mV in the design-time Gear runs | met |
+| refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
+| refresh_error_tt | at most 2.5 mV | 0.67 mV | tt | met |
+| refresh_error | at most 2.5 mV | 0.96 mV | sf | met |
 | write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
-| power, refresh running | at most 11 µW | 5.98 µW | tt | met |
-| step: every step up and down | 0.5 to 2.0 mV | 0.75 to 1.06 mV | ss | met |
-| step_ratio: up over down | 0.67 to 1.5 | 0.97 to 1.18 | ss | met |
-| step_mismatch | 0.5 to 2.0 mV | 0.69 to 1.12 mV | tt samples | met |
-| step_ratio_mismatch | 0.67 to 1.5 | 0.92 to 1.29 | tt samples | met |
+| power, refresh running (analog top) | at most 11 µW | 5.98 µW | tt | met |
+| model_agreement: model against transistors | at most 1 mV | 0.73 mV | fs | met |
+| step: every step up and down | 0.5 to 2.0 mV | 0.79 to 1.10 mV | ss, ff | met |
+| step_ratio: up over down | 0.67 to 1.5 | 0.91 to 1.27 | fs, ff | met |
+| step_mismatch | 0.5 to 2.0 mV | 0.73 to 1.14 mV | tt samples | met |
+| step_ratio_mismatch | 0.67 to 1.5 | 0.87 to 1.24 | tt samples | met |
 | droop at 70 C | at most 200 mV/s | 29.4 mV/s | ff | met |
 | droop_mismatch at 70 C | at most 200 mV/s | 59.6 mV/s | sf samples | met |
 | droop_stretch at 70 C | at most 20 mV/s | 29.4 mV/s | ff | missed (stretch) |
 | level_inl | at most 9 mV | 4.56 mV | sf | met |
+| phase_margin | at least 55 degrees | 62.4 degrees | ff | met |
+| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 76.2 | ff | met |
+| slip_mismatch (model) | at least 9 | 75.0 | tt samples | met |
+| logic_bench: failures of the sequencer bench | 0 | 0 | 4 and 16 cells | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | 4 and 16 cells | met |
+| setup_slack, routed sequencer | at least 0 ns | 93.45 ns | slow and fast | met |
+| hold_slack, routed sequencer | at least 0 ns | 0.230 ns | slow and fast | met |
+| route_violations | 0 | 0 | | met |
 | level_inl_mismatch (project row) | at most 9 mV | 6.03 mV | ff samples | met |
 | level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.48 to 37.54 mV | every corner | met |
-| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.36 to 37.94 mV | ss, sf, fs samples | missed at sf sample 7; with the revised trim search, design-time reruns of the ten samples at each of sf, ss and fs gave 37.38 to 37.61 mV |
+| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.38 to 37.61 mV | ss, sf, fs samples | met |
 | powerup_directions (project row) | 0 | 0 | every corner | met |
-| phase_margin | at least 55 degrees | 62.4 degrees | ff | met |
+| write_loss (project row, model): −log10 of writes lost | at least 9 | 21.5 | ss | met |
+| phase_margin16 (project row): buffer into the sixteen-input mux | at least 55 degrees | 62.4 degrees | ff | met |
 | storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 29.4 mV/s | ff | met, SIGNOFF PASS |
 | comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 4.53 mV | sf | met, SIGNOFF PASS |
 | mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 62.5 degrees | ff | met, SIGNOFF PASS |
-| model_agreement, slip, slip_mismatch | | | | open: no error model yet |
-| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | open: no logic bench or flow yet |
 
-The trim codes found by the benches of that run were 66 (tt), 100 (ss), 38 (ff), 60 (sf) and 78 (fs). The powerup bench moved a store near vdd by 0.83 to 0.99 mV a pulse. The run took 86 minutes (5142 s) on 8 cores, against the 90 minutes that CI is allowed.
+The trim codes found by the benches of that run were 66 (tt), 100 (ss), 38 (ff), 60 (sf) and 78 (fs), and 35 to 106 over the mismatch samples. The sequencer, routed by the stock OpenROAD flow, has 7502 µm² of standard cells and draws 8.3 µW at 1 MHz in the flow's estimate, beside the 5.98 µW of the analog top, so the memory with its logic draws about 14 µW. The planted faults are two circuit slips (one of which moves the model's write_loss and slip), one layout slip and one sequencer slip. The run took 64 minutes on 8 cores.
 
-The four cells of the refresh bench at tt (plotted by isolevelstore/plot.py from the run's decisions.json):
+The four cells of the refresh bench at every corner, transistors against the model, drawn by isolevelstore/datasheet.py from that run's logs:
 
-![Refresh at tt](doc/refresh_tt.png)
+![Refresh convergence](doc/refresh.png)
 
 ## Sign-off
 
@@ -103,7 +111,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 You need ngspice 45 with d_cosim and Icarus support (ivlng), Icarus Verilog 13, the sky130A PDK in `$PDK_ROOT`, Magic and Netgen (which signoff runs for DRC, LVS and extraction), KLayout with a Python that imports klayout.db (`$PYTHON_EXE`, by default /opt/eda/bin/python3), `signoff`, GNU make and Python 3. The Makefile builds the sequencer, the layouts and a Python environment in build/ with numpy, scipy, matplotlib and pytest.
 
-Run the main job, the refresh bench at the typical corner, which writes doc/refresh_tt.png:
+Run the main job, the refresh bench at the typical corner, which plots its decisions in build/refresh_tt.png:
 
     make refresh
 

@@ -92,35 +92,48 @@ The whole bench runs for 4 and for 16 cells, and `failures` counts mismatches an
 
 The flow bench runs flow/run.sh, which takes the four-cell sequencer through the stock OpenROAD flow on sky130hd with flow/config.mk and flow/sequencer.sdc. The flow works in a folder of its own under the bench's run folder, or in build/flow when you run `make flow`. The flow repairs the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together with a hold margin of 0.1 ns. A last OpenROAD session then times the routed design and its extracted parasitics at both corners, with the SDC's 5% derates on cells and nets. `setup_slack_ns` and `hold_slack_ns` are the worst of the two corners, and `route_violations` is what detailed routing leaves. `cell_area_um2` counts every standard cell except fill and well taps. `power_uw` is taken at the typical corner and 1 MHz, with the data inputs at an activity of 0.02 a clock and `cmp` at two edges a slot. The SDC times `cmp` as a clock of its own and bounds the crossings between `clk` and `cmp` to 100 ns. The flow takes about 3 minutes on 2 cores.
 
+## Sixteen-cell bank
+
+The loop16 bench is the loop bench with the sixteen-input mux (spice/mux16.spice) as the buffer's load, and holds the project row phase_margin16 at every corner. The logic bench runs the sequencer at 16 cells too, and the model bench prints `slip16_nlog10` for the 800 us frame. The whole-circuit run of the bank is `make bank16`, outside CI, and its runs are recorded in doc/bank16.md.
+
 ## Recovery from above the top level
 
 Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, so a store left near vdd at power-up comes down by much less than one step a frame. The powerup bench of the same CI run measured a move of 0.92 mV a pulse at tt, 0.99 mV at ff and 0.83 to 0.91 mV at the 1.62 V corners. One pulse comes every 200 us frame, and the move grows as the store comes away from vdd, so a store 50 mV below vdd reads code 31 (Δ/2 above level 31) within about 60 ms at tt, 90 ms at ff (1.98 V) and 22 ms at 1.62 V.
 
 ## Run times
 
-The table gives the run time of each bench in the CI run of commit e2f65ae (2026-12-19), as ngspice printed it at the end of each run (`rusage`, the elapsed time of a single-thread run) in the logs that signoff leaves under build/signoff/NAME/spec/. The block configurations ran beside the memory's, so up to 12 single-thread runs shared the 8 cores for the first half hour, and these times overstate the CPU time by up to about half. A mismatch sample costs as much as a corner.
+The table gives the run time of each bench in the CI run of commit ef96b2b (2026-12-19), as ngspice printed it at the end of each run (`rusage`, the elapsed time of a single-thread run) in the logs that signoff leaves under build/signoff/NAME/spec/. The block configurations ran beside the memory's, and other simulations shared the machine for the first 50 minutes, so up to 14 single-thread runs shared the 8 cores and these times overstate the CPU time. In the CI run of commit 0b9289c, on a quieter machine, the same refresh and write runs took 757 to 791 s and 579 to 773 s. A mismatch sample costs as much as a corner.
 
 | bench | configuration | runs | a run | all runs |
 |---|---|---|---|---|
-| refresh (trim search 215 to 286 s, placement frame 362 to 377 s, five frames 1428 to 1451 s) | isolevelstore | 5 | 2033 to 2367 s | 176 min |
-| write (trim search 143 to 258 s, placement frame 258 to 291 s, reads and writes 1567 to 1657 s) | isolevelstore | 5 | 1968 to 2189 s | 176 min |
-| powerup (trim search 139 to 185 s, two frames 399 to 457 s) | isolevelstore | 5 | 547 to 624 s | 49 min |
-| levels | isolevelstore | 5 corners, 50 samples | 250 to 301 s | 203 min |
-| pump | isolevelstore | 5 corners, 10 samples | 77 to 94 s | 20 min |
-| hold (70 C) | isolevelstore | 5 corners, 10 samples | 39 to 53 s | 10 min |
-| loop | isolevelstore | 5 | 141 to 264 s | 17 min |
-| levels | comparator | 5 | 219 to 406 s | 25 min |
-| loop | mux | 5 | 163 to 259 s | 17 min |
-| hold (70 C) | storage_cell | 5 | 56 to 82 s | 6 min |
+| refresh (trim search 143 to 266 s, placement frame 280 to 329 s, five frames 1050 to 1185 s, model pump 10 to 13 s, model hold 4 to 8 s) | isolevelstore | 5 | 1593 to 1743 s | 139 min |
+| write (trim search 76 to 257 s, placement frame 166 to 246 s, reads and writes 1148 to 1302 s) | isolevelstore | 5 | 1396 to 1790 s | 133 min |
+| powerup (trim search 84 to 149 s, two frames 262 to 336 s) | isolevelstore | 5 | 360 to 449 s | 34 min |
+| levels | isolevelstore | 5 corners, 50 samples | 65 to 209 s | 93 min |
+| pump | isolevelstore | 5 corners, 10 samples | 53 to 77 s | 16 min |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 28 to 40 s | 8 min |
+| loop | isolevelstore | 5 | 71 to 142 s | 9 min |
+| loop16 | isolevelstore | 5 | 36 to 58 s | 4 min |
+| model (its ngspice runs; the error model adds about 40 s of Python a run) | isolevelstore | 5 corners, 10 samples | 45 to 63 s | 13 min |
+| logic (Icarus, 4 and 16 cells and the reset tests) | isolevelstore | 1 | about 2 to 3 min | |
+| flow (OpenROAD on 2 cores, the stages' own times) | isolevelstore | 1 | 216 s | |
+| levels | comparator | 5 | 159 to 358 s | 20 min |
+| loop | mux | 5 | 122 to 235 s | 15 min |
+| hold (70 C) | storage_cell | 5 | 54 to 74 s | 5 min |
 
-The ss refresh run of that CI run stopped after 277 s, and its repeat with Gear integration took 1704 s. The table counts the repeat alone. The planted fault of the memory's configuration reruns the pump bench in 75 s. The whole run of `.ci/run` took 86 minutes (5142 s) against the 90 minutes that CI may take, and the 30 minutes that it aims at are missed by a factor of almost three. The whole-circuit benches hold half of it. Their bench clock now runs straight onto `clk` with a load capacitor, which halved the transient iterations of a 55 us probe, and the refresh bench now integrates with Gear, which took 18% more iterations on the same probe but about as long in the five frames (1395 to 1455 s at the five corners, in design-time runs on a loaded machine).
+The three planted faults of the memory's configuration rerun the pump bench, the model bench and the logic bench at their corners, 224 s in all. The whole run of `.ci/run` took 64 minutes (3816 s) against the 90 minutes that CI may take, and the 30 minutes that it aims at are missed by a factor of two. The whole-circuit benches hold over half of it.
 
 ## Known limits
 
-These were seen in design-time runs with `signoff sim`, which CI does not repeat, and no row of the specification judges them.
+Each item names the run that showed it. No row of the specification judges them.
 
-- Comparator budget. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV a pair, the comparator draws 0.70 to 0.78 µA against 0.6 µA, and one mismatch sample of the drawn comparator had a longest delay of 431 ns against 400 ns in the CI run of commit e2f65ae (the offsets are from a sensitivity analysis and a DC sweep over 20 seeds of the schematic). Larger pairs load the ramp with more gate charge above the handover and bend the top levels. Every mismatch sample still meets level_inl at every corner, and the item stays in signoff/pending.
+- Comparator budget. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV a pair, the comparator draws 0.70 to 0.78 µA against 0.6 µA, and one mismatch sample of the drawn comparator had a longest delay of 431 ns against 400 ns in the CI runs of commits e2f65ae and ef96b2b (the offsets are from a sensitivity analysis and a DC sweep over 20 seeds of the schematic). Larger pairs load the ramp with more gate charge above the handover and bend the top levels. Every mismatch sample still meets level_inl at every corner, and the item stays in signoff/pending.
 - Trim carry. Under mismatch the major carry of the trim ladder can step backwards. In one sf sample of the CI run of commit e2f65ae, code 62 gave a free-ramp spacing of 37.97 mV against 37.95 mV at code 64. The trim search therefore steps by the ladder's law from the last spacing rather than by a secant, and checks its last correction on four stable levels before it keeps it.
-- Level 0 stable point. The stable point of a cell lies a comparator delay below the ramp's clock-edge voltage, about 8 mV for the drawn comparator's 213 to 225 ns, so level 0 sat at 295.6 to 298.5 mV at the five corners of the CI run of commit e2f65ae, and at 289.4 to 309.8 mV over its mismatch samples, where the comparator offset moves every level alike.
-- Buffer offset. Ten mismatch samples of the loop bench gave an output error of -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V. That meets the 3 mV (3 sigma) budget near the top levels, where the offset leaks through the idle pump pfet, but not below about 0.6 V.
+- Level 0 stable point. The stable point of a cell lies a comparator delay below the ramp's clock-edge voltage, about 8 mV for the drawn comparator's 213 to 225 ns, so level 0 sat at 295.6 to 298.5 mV at the five corners of the CI run of commit ef96b2b, and at 289.4 to 309.8 mV over its mismatch samples, where the comparator offset moves every level alike.
+- Buffer offset. Ten design-time mismatch samples of the loop bench gave an output error of -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V. That meets the 3 mV (3 sigma) budget near the top levels, where the offset leaks through the idle pump pfet, but not below about 0.6 V.
 - Numerical resolution. The write and powerup benches run at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Their codes and directions are not affected, because every cell lies far from a code boundary when it is read.
+- First frame. In the refresh bench of the CI run of commit ef96b2b, one cell at ss and one at fs moved by almost two steps between the first and second frame (cell 1 at fs from −4.03 to −2.25 mV), and once a step after that. The model starts from the placed offsets and moves one step a frame, so it differs from the transistors by 0.73 mV at fs, the largest model_error_mv of the run. The first ramp follows the operating point at the start of the run, and the cause of the extra move has not been found.
+- Decision noise. In the model bench of the same run the ramp's own current noise, integrated up to the clock edge of level 31, is 615 to 641 µV rms, against 160 to 344 µV from the comparator and 96 to 117 µV from the buffer (all estimates from `.noise`). The ramp sets the slip and the write loss, and a larger ramp capacitor with a proportionally larger current would lower it as the square root of the capacitance.
+- Select kick. In the refresh bench at tt of the same run, the select edge of the mux kicked a bias line by up to 5.3 mV, back within 0.1 mV in about 3 µs, because the comparator input and the mux output node, charged to the last cell's voltage, share their charge with the line. The ramp reset kicked the selected line by up to 3.1 mV.
+- Sequencer power. The flow bench of the same run estimates 8.3 µW for the sequencer at 1 MHz, against about 0.5 µW in the plan (listed in signoff/pending as logic_power).
+

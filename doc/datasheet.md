@@ -1,0 +1,174 @@
+# IsoLevelStore datasheet
+
+IsoLevelStore is a four-cell refreshed analog memory for SKY130 that holds the bias voltages of a low-power radio receiver on 32 levels from 0.3 V to 1.4625 V, 37.5 mV apart. Each cell keeps its voltage on a 1 pF MIM capacitor and drives its own 20 pF bias line through a rail-to-rail buffer. A shared ramp quantizer tells each cell once a frame whether it lies below or above its nearest level, and a subthreshold charge pump then moves it by one step δ of about 1 mV toward that level (partial incremental refresh, after Cauwenberghs and Yariv, Fault-Tolerant Dynamic Multilevel Storage in Analog VLSI, section II). A wrong decision costs one step, which later frames undo. A sixteen-cell bank (`isolevelstore16`) shares the same quantizer among sixteen cells.
+
+Unless a line says otherwise, every figure below comes from the CI run named in the section "Source of the figures". The storage cell, the mux and the comparator are simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics with junction areas and estimated wire loads. Figures from the error model say so.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iref | in | 100 nA reference current into the bias generator |
+| out0 to out3 | out | bias lines, each loaded by the radio with up to 20 pF |
+| inc0 to inc3, dec0 to dec3 | in | pump pulses, from the sequencer through kit buffers |
+| sel0 to sel3 | in | one-hot cell select of the quantizer's mux |
+| ramp_reset | in | holds the ramp at vss while high |
+| trim6 to trim0 | in | static 7-bit ramp trim, code 64 untrimmed |
+| cmp | out | comparator output, rising where the ramp crosses the selected cell |
+
+The sequencer (rtl/sequencer.sv, parameter `Cells` of 4 or 16) drives the analog pins:
+
+| sequencer port | direction | function |
+|---|---|---|
+| clk, rst_n | in | 1 MHz clock with 50% duty cycle, asynchronous reset |
+| cmp | in | the comparator's output through a non-inverting kit buffer |
+| refresh_en | in | enables the refresh pulses |
+| wr_en, wr_addr, wr_code[4:0] | in | write request, latched at the rising edge of `wr_en` |
+| rd_addr | in | cell whose last code is read |
+| sel, ramp_reset, inc, dec | out | analog controls, one bit a cell for `sel`, `inc` and `dec` |
+| rd_code[4:0] | out | last code of the cell at `rd_addr`, clipped to 0 and 31 |
+| wr_done, wr_error, frame | out | write ended on its code, write gave up after 400 pulses, start of a refresh frame |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | 0 to 70 C |
+| reference | 100 nA into `iref` |
+| clock | 1 MHz, 50% duty cycle, so one level of ramp a clock |
+| frame | 200 us with four cells, 800 us with sixteen |
+| load | up to 20 pF on each bias line |
+| trim | static, set for each part (see Ramp trim) |
+
+## Electrical characteristics
+
+Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C), and over mismatch where the line says so (ten fixed-seed samples a corner). Typical is tt. The last column says whether the figure comes from the schematic blocks with the drawn blocks extracted (extracted), from `.noise` on such blocks (estimate), or from the error model built on such runs (model).
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| level spacing Δ after trim | corners | 37.48 | 37.52 | 37.54 | mV | extracted |
+| level spacing Δ after trim | mismatch, ss, sf, fs | 37.38 | | 37.61 | mV | extracted |
+| level 0 | corners | 295.6 | 297.2 | 298.5 | mV | extracted |
+| level 0 | mismatch, every corner | 289.4 | | 309.8 | mV | extracted |
+| level 31 | corners | 1459 | 1462 | 1462 | mV | extracted |
+| level 31 | mismatch, every corner | 1450 | | 1475 | mV | extracted |
+| largest level distance from the best-fit line | corners | 3.09 | 3.73 | 4.56 | mV | extracted |
+| largest level distance from the best-fit line | mismatch, every corner | 2.18 | | 6.03 | mV | extracted |
+| trim code found | corners | 38 | 66 | 100 | | extracted |
+| trim code found | mismatch | 35 | | 106 | | extracted |
+| pump step δ, up and down | 0.25 V to the top level, corners | 0.79 | 0.85 to 1.00 | 1.10 | mV | extracted |
+| pump step δ | mismatch, tt | 0.73 | | 1.14 | mV | extracted |
+| up step over down step | corners | 0.91 | 0.96 to 1.16 | 1.27 | | extracted |
+| up step over down step | mismatch, tt | 0.87 | | 1.24 | | extracted |
+| hold droop at 70 C | 0.25 V to the top level, corners | 21.4 | 23.6 to 26.2 | 29.4 | mV/s | extracted |
+| hold droop at 70 C | mismatch, sf | 2.2 | | 59.6 | mV/s | extracted |
+| distance from the level after four frames | ±4 mV starts, corners | 0.61 | 0.67 | 0.96 | mV | extracted |
+| model against transistors, mean of the last two frames | corners | 0.19 | 0.19 | 0.73 | mV | model |
+| supply power, analog top, refresh running | corners | 5.12 | 5.98 | 7.88 | uW | extracted |
+| buffer phase margin, 20 pF and the mux | 0.25 V to the top level, corners | 62.4 | 63.2 | 77.7 | degrees | extracted |
+| buffer phase margin, 20 pF and the sixteen-input mux | corners | 62.4 | 63.2 | 77.7 | degrees | extracted |
+| comparator delay from its trip point on the ramp | corners | 281 | 308 to 326 | 351 | ns | extracted |
+| comparator input noise at the trip point | 1 kHz to 10 GHz, corners | 160 | 207 | 344 | uV rms | estimate |
+| ramp noise at level 31 | corners | 615 | 622 | 641 | uV rms | estimate |
+| buffer output noise on 20 pF | 1 kHz to 10 GHz, corners | 96 | 106 | 117 | uV rms | estimate |
+| decision noise, the three in power | worst level, corners | 664 | 664 | 712 | uV rms | estimate |
+| slip per refresh, noise at twice the estimate | worst level, corners | 10^-85.2 | 10^-84.9 | 10^-76.2 | | model |
+| slip per refresh | mismatch, tt | 10^-99.7 | | 10^-75.0 | | model |
+| slip per refresh with the 800 us frame | corners | 10^-84.9 | 10^-84.9 | 10^-75.1 | | model |
+| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-28.7 | 10^-28.7 | 10^-21.5 | | model |
+| near-vdd store move | one pulse, 50 mV below vdd | 0.83 | 0.92 | 0.99 | mV | extracted |
+
+The supply power is largest at ff, where vdd is 1.98 V. Each slip line gives the probability, so the least probable is under min.
+
+## Curves
+
+The plots are drawn by isolevelstore/datasheet.py (`make datasheet`) from the logs and values of the CI run.
+
+![Levels and their distance from the best-fit line](levels.png)
+
+![Pump steps against cell voltage](steps.png)
+
+![Hold drift at 70 C against cell voltage](droop.png)
+
+![Refresh convergence, transistors and model](refresh.png)
+
+![Buffer phase margin against output voltage](phase_margin.png)
+
+![Slip against the noise factor](slip.png)
+
+## Bias line
+
+A cell on its level is stepped up and down by δ in alternate frames, so its bias line carries a square dither of δ peak to peak (0.8 to 1.1 mV) at half the frame rate, 2.5 kHz with four cells and 625 Hz with sixteen. The buffer follows the store within some tens of microseconds, so the edges of the dither are slow.
+
+Once a frame, when the quantizer's mux selects a cell, the mux output and the comparator input, still charged to the previous cell's voltage, are connected to that cell's bias line. This kicks the line by up to 5.3 mV, largest when the previous cell lies at the other end of the range (a step of 1.15 V, so about 90 fF shares its charge with the 20 pF line), and the buffer brings it back within 0.1 mV in about 3 us, with an undershoot of about 0.6 mV that settles by 20 us. The ramp reset at the end of each slot kicks the selected line by up to 3.1 mV. These figures are from the refresh bench's tt run.
+
+The buffer's output noise on the 20 pF line, integrated from 1 kHz to 10 GHz, is 96 to 117 uV rms over the corners, 106 uV at tt (an estimate from `.noise`).
+
+## Ramp trim
+
+The ramp current, and with it Δ and every level, follows the MIM density and the corner, so each part is trimmed on the static pins `trim6` to `trim0`. The level spacing grows as 128 + code, so code 64 is the untrimmed ramp, and codes 0 and 127 give 0.67 and 1.33 times its current. One code moves Δ by 0.52%.
+
+To trim a part in production:
+
+1. Tie the trim pins to code 64 and write a cell to code 24. Code 24 is used because every untrimmed part reaches it at 1.62 V, where untrimmed level 31 can lie above the buffer's ceiling.
+2. Read the cell's bias line, V24. Level k lies near (8 + k) Δ above vss less the comparator's lead of about 8 mV, and trimmed level 24 lies at 1.2 V.
+3. Set the code to the nearest integer of (128 + 64) × (1.2 V + 8 mV) / (V24 + 8 mV) − 128.
+4. Write code 24 again at the new code, read it, and correct once more by the same law with 128 plus the new code in place of 192.
+
+The ladder's major carry can step backwards under mismatch (see Known limits), so a part whose second reading does not move toward 1.2 V is corrected by one code at a time.
+
+The levels bench of the CI run read level 24 on the untrimmed free ramp at 1.040 (ss) to 1.399 (ff) V over the five corners, and its trim search found codes from 38 (ff) to 100 (ss). A cell's stable point lies about 8 mV below the free ramp, and with that step 3 gives 65 (tt), 95 (ss) and 38 (ff), against the 66, 100 and 38 that the bench's own search found, so the second correction of step 4 is needed at the slow corner.
+
+## Power-up
+
+At power-up the stores sit near 0 V or anywhere up to vdd. A cell below level 0, including one whose comparator is already high when the ramp is released, counts as below code 0 and is pulsed up once a frame. A cell above level 31 counts as above code 31 (or as a timeout) and is pulsed down once a frame. The powerup bench of the CI run started stores at 0 V, at 0.20 V, above level 31 and 50 mV below vdd at every corner, and every cell was pulsed toward the level range in every frame.
+
+Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store left near vdd comes down by only 0.83 to 0.99 mV a pulse. A store 50 mV below vdd reaches code 31 within about 60 ms at tt, 90 ms at ff and 22 ms at 1.62 V, as the bench guide works out from these moves. A write to code 31 from near vdd ends in `wr_done` (logic bench case write_from_vdd).
+
+## Level range after trim
+
+After trim the 32 levels lie from 295.6 to 298.5 mV (level 0) to 1459 to 1462 mV (level 31) over the five corners, with Δ of 37.48 to 37.54 mV. Over the mismatch samples of the levels bench, level 0 lies from 289.4 to 309.8 mV and Δ from 37.26 to 37.61 mV. The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
+
+## Sequencer
+
+The four-cell sequencer, routed by the stock OpenROAD flow on sky130hd, has 7502 µm² of standard cells and draws 8.3 uW at 1 MHz (typical Liberty, data inputs at an activity of 0.02 a clock). Its worst setup slack is 93.45 ns and its worst hold slack 0.230 ns over the slow and fast corners with a 5% derate, and detailed routing leaves no violation. The analog top draws 5.98 uW at tt with refresh running, so the memory with its logic draws about 14 uW.
+
+## Layout
+
+| block | area | wiring capacitance |
+|---|---|---|
+| storage_cell | 643.67 µm² | 122.2 fF |
+| mux | 58.99 µm² | 20.5 fF |
+| comparator | 1998.5 µm² | 431.2 fF |
+
+The bias generator, the buffers and the ramp are not drawn, so no area of the whole memory is given. Each drawn block passes DRC and LVS in its own configuration, and every bench simulates it extracted (capacitance only).
+
+![Storage cell](storage_cell_layout.png)
+
+![Comparator](comparator_layout.png)
+
+![Mux](mux_layout.png)
+
+## Sixteen-cell bank
+
+`isolevelstore16` shares one bias generator, ramp and comparator among sixteen storage cells and buffers through a sixteen-input mux of two levels of four transmission gates, and the sequencer runs with `Cells` = 16, so a frame is 800 us. The loop bench with the sixteen-input mux as load holds a phase margin of 62.4 degrees at the worst corner, the logic bench's longest gap from one refresh frame's start to the next is 1970 us with sixteen cells, and the error model gives slip of 10^-75.1 per refresh with the 800 us frame. The whole-circuit run of the bank at tt is recorded in doc/bank16.md.
+
+## Known limits
+
+- Droop. The stretch goal of 20 mV/s at 70 C is missed, with 29.4 mV/s at ff from the net junction leakage of the pump drains. The specification's 200 mV/s is met with a margin of almost seven at every corner, and 59.6 mV/s is the worst mismatch sample at sf.
+- Decision noise. The ramp's own current noise, 0.62 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's. Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
+- Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 6.03 mV of a line.
+- Trim carry. Under mismatch the trim ladder's major carry can step backwards (in one design-time sf sample, code 62 gave a larger spacing than code 64), so the production trim must correct one code at a time where a correction moves the wrong way.
+- Select kick. The select edge of the mux kicks a bias line by up to 5.3 mV for about 3 us once a frame. A radio input that cannot take this needs a filter on its bias line.
+- Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
+- Buffer offset. In ten design-time mismatch samples of the loop bench, the buffer's offset reached 2.6 mV at 1σ at 0.30 V, against the plan's 3 mV at 3σ. It moves the cell's bias line, not its level, because the comparator sees the same line.
+- First frame. In the refresh bench at ss and fs one cell moved by almost two steps in the first frame, and the model, which does not model the first frame's ramp, differs from the transistors there by up to 0.73 mV (fs), within the 1 mV limit.
+- Sequencer power. The sequencer draws 8.3 uW at 1 MHz in the flow's estimate, against about 0.5 uW in the plan, mostly in the clock pins of its registers and its clock trees. Clock gating of the write and code registers would remove most of it. The power row of the specification judges the analog top alone.
+- Layout. Only the storage cell, the mux and the comparator are drawn. The bias generator, the buffers and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for those blocks.
+- Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in doc/bank16.md.
+
+## Source of the figures
+
+Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit ef96b2b on 2026-12-19 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
