@@ -8,8 +8,27 @@ The sixteen-cell bank `isolevelstore16` (spice/isolevelstore16.spice) shares one
 |---|---|---|---|
 | 1 | 20:38 | commit 51ec49f with the bank's files not yet committed (committed later in 57f53db) | trim code 66, placement done; the five frames stopped at 1501 us, after 3409 s, with "Timestep too small" on the branch of the `trim0` source (the failure note on the sixteen-cell time step stop) |
 | 2 | 22:11 | commit 661036e with the trim pins tied to the rails, not yet committed | placement done in 1532 s; the five frames stopped at 1146 us, after 2233 s, with "Timestep too small" on `vdd#branch` |
-| 3 | 23:26 | commit 0b9289c with the clock driven through 1 kΩ in the sixteen-cell deck, not yet committed | trim and placement frame done by 00:02 on 2026-12-20; stopped by hand at 00:21 in its five frames, which at the pace of runs 1 and 2 could not have ended before about 02:00, to give the cores back to the CI run of commit ef96b2b |
-| 4 | 00:09 on 2026-12-20 | the same tree, a second try | stopped by hand at 00:21 in its placement frame, for the same reason |
+| 3 | 23:26 | commit 0b9289c with the trim pins back on their sources and 50 Newton iterations a time point (itl4) in the sixteen-cell deck, the clock still straight on `clk`, not yet committed | trim and placement frame done by 00:02 on 2026-12-20; stopped by hand at 00:21 in its five frames, which at the pace of runs 1 and 2 could not have ended before about 02:00, to give the cores back to the CI run of commit ef96b2b |
+| 4 | 00:09 on 2026-12-20 | the tree of run 3 with the clock driven through 1 kΩ in the sixteen-cell deck (committed later in dcc3620) | stopped by hand at 00:21 in its placement frame, for the same reason |
 | 5 | 00:40 on 2026-12-20 | the same tree | stopped by hand at 00:43, three minutes in, for the same reason |
 
 No run has gone through its five frames, so the bank has no wrong_moves or error_mv figure yet, and the bank stays open in signoff/pending. The placement frames of runs 1 and 2 measured every one of the sixteen cells on its level, so the shared quantizer, the sixteen-input mux and the sixteen-cell sequencer read all sixteen codes in a frame of 800 us. The loop bench with the sixteen-input mux (row phase_margin16), the logic bench at 16 cells and the error model with the 800 us frame are in CI, and their figures are in the datasheet.
+
+The placement frames of runs 1, 2 and 3 gave the same stable store voltages within 0.02 mV, from 0.29565 V (cell 0, code 0) to 1.45465 V (cell 15, code 31).
+
+## Charge sharing at the select
+
+When a slot selects its cell, the comparator input and the group node still hold the voltages of the cells selected before them, and the cell's buffer recharges both through the two transmission gates. This must settle before level 0 trips, eight clocks after the ramp's release and twelve after the select. A probe of two slots (`-D probe_slots=2`) measured it at tt, trim code 66, from cell 0 at 0.3087 V (code 0, +4 mV) to cell 1 at 1.4354 V (code 30), a step of 1.13 V. A four-cell deck with the same two slots was run beside it. Both drove `clk` straight from the source, as the four-cell benches do. The kick is the largest move of the selected bias line after the select, and the residual is the line at the clock edge of level 0 less its value before the select.
+
+| top | kick on the 20 pF line | line residual at level 0 | comparator input residual at level 0 |
+|---|---|---|---|
+| isolevelstore16 | 5.98 mV | +0.253 mV | +0.254 mV |
+| isolevelstore | 5.08 mV | +0.196 mV | not saved |
+
+The group node and the comparator input follow the line to within 0.04 mV 50 ns after the select, so the sharing between them settles at once. What remains at the level 0 edge is the buffer's recovery from the kick, which rings with the loop's 26 to 32 kHz crossover (+1.0 mV at 6 us, +0.37 mV at 11 us). The group node adds about 18% to the kick and 29% to the residual. The residual stays below a quarter of a step, and a cell on a higher level trips later and sees less of it. Because the residual depends on the voltage of the cell selected before, a cell's stable point can move by that much with its neighbour, which the placement frame includes, since it runs with the same neighbours as the frames after it.
+
+## Run time
+
+The probe's two slots (100.5 us) took 394 s as ngspice logged it, of which 127 s were the operating point and 259 s the transient (2.6 s a microsecond, 81 time points a microsecond, 10,366 equations), against 68 s for the same two slots of the four-cell top. The placement frames took 1532 to 1783 s, and runs 1 and 2 ran their frames at 1.8 to 2.2 s a microsecond until they stopped. The five frames (4000.5 us) therefore take about 7,500 to 10,500 s with the clock straight on `clk`, and the whole run 2.5 to 3.5 hours with the trim search (46 s) and the placement frame. In a scratch copy of the deck the clock through 1 kΩ ran about 1.6 times slower, on a loaded machine, which puts a run of the present deck at 4 to 5.5 hours.
+
+`make bank16` saves only the waveform's columns (`.save`), because the vectors of the bank's 10,366 unknowns over five frames would otherwise hold over 20 GB, and ngspice still needs about 1.5 GB.
