@@ -10,13 +10,13 @@ all: rtl
 
 rtl: build/rtl/sequencer.vvp build/rtl/sequencer16.vvp
 
-build/rtl/sequencer.vvp: rtl/sequencer.sv
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/clock_gate.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -o $@ $< rtl/clock_gate.sv
 
-build/rtl/sequencer16.vvp: rtl/sequencer.sv
+build/rtl/sequencer16.vvp: rtl/sequencer.sv rtl/clock_gate.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -P sequencer.Cells=16 -o $@ $<
+	iverilog -g2012 -Wall -P sequencer.Cells=16 -o $@ $< rtl/clock_gate.sv
 
 venv: build/venv/.done
 

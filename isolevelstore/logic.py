@@ -12,14 +12,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-SEQUENCER = RTL / "sequencer.sv"
-BENCH_SOURCES = [SEQUENCER, RTL / "bench" / "reference.sv", RTL / "bench" / "stand_in.sv", RTL / "bench" / "bench.sv"]
-RESET_SOURCES = [SEQUENCER, RTL / "bench" / "stand_in.sv", RTL / "bench" / "reset.sv"]
+SEQUENCER = [RTL / "sequencer.sv", RTL / "clock_gate.sv"]
+BENCH_SOURCES = [*SEQUENCER, RTL / "bench" / "reference.sv", RTL / "bench" / "stand_in.sv", RTL / "bench" / "bench.sv"]
+RESET_SOURCES = [*SEQUENCER, RTL / "bench" / "stand_in.sv", RTL / "bench" / "reset.sv"]
 SIZES = (4, 16)
 TIMEOUT_S = 1800
 
-CASES = ("comparator_edges", "early_cmp", "extra_pulse", "write_latch", "full_range_write",
-         "unreachable_write", "refresh_gap", "same_code", "write_from_vdd", "reset_mid_frame", "random")
+CASES = ("comparator_edges", "early_cmp", "extra_pulse", "largest_step", "write_latch", "write_busy",
+         "full_range_write", "unreachable_write", "refresh_gap", "same_code", "write_from_vdd",
+         "reset_mid_frame", "first_frame", "line_refresh", "line_write", "confirm_same", "false_match",
+         "line_confirm", "random")
 
 CASE_LINE = re.compile(r"^case (\w+): (?:(pass)|FAIL \((\d+) mismatches, (\d+) failed checks\))$")
 

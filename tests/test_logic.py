@@ -1,5 +1,6 @@
 """Reading the output of the logic bench and its reset test."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -56,6 +57,19 @@ def test_failed_cases_add_up(first, second):
     assert result.failures == 5
     assert result.cases["early_cmp"] == first
     assert result.refresh_gap_us == pytest.approx(1970.0)
+
+
+def test_cases_match_the_bench():
+    started = re.findall(r'start_case\("(\w+)"\)', (ROOT / "rtl" / "bench" / "bench.sv").read_text())
+    assert sorted(started) == sorted(logic.CASES)
+    assert len(set(started)) == len(started)
+
+
+@pytest.mark.parametrize("name", ["line_refresh", "line_write", "line_confirm"])
+def test_failed_line_case_is_read(name):
+    result = logic.parse_bench(bench_output(4, {name: (2, 5)}), 4)
+    assert result.cases[name] == (2, 5)
+    assert result.failures == 7
 
 
 def test_missing_case_fails():

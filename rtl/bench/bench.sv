@@ -19,34 +19,38 @@ module bench;
     logic [AddressBits-1:0] wr_addr = '0;
     logic [4:0]             wr_code = '0;
     logic [AddressBits-1:0] rd_addr = '0;
+    logic [Cells-1:0]       line_en = '0;
     wire                    cmp;
 
     always #500 clk = ~clk;
 
     // Sequencer under test
-    wire [Cells-1:0] sel, inc, dec;
-    wire             ramp_reset, wr_done, wr_error, frame;
+    wire [Cells-1:0] sel, inc, dec, line_on, line_clamp;
+    wire             ramp_reset, wr_done, wr_error, wr_busy, wr_refused, frame;
     wire [4:0]       rd_code;
 
     sequencer #(.Cells(Cells)) dut (
-        .clk, .rst_n, .cmp, .refresh_en, .wr_en, .wr_addr, .wr_code, .rd_addr,
-        .sel, .ramp_reset, .inc, .dec, .rd_code, .wr_done, .wr_error, .frame
+        .clk, .rst_n, .cmp, .refresh_en, .wr_en, .wr_addr, .wr_code, .rd_addr, .line_en,
+        .sel, .ramp_reset, .inc, .dec, .line_on, .line_clamp, .rd_code, .wr_done, .wr_error,
+        .wr_busy, .wr_refused, .frame
     );
 
     // Reference model on the same inputs
-    wire [Cells-1:0] model_sel, model_inc, model_dec;
-    wire             model_ramp_reset, model_wr_done, model_wr_error, model_frame;
+    wire [Cells-1:0] model_sel, model_inc, model_dec, model_line_on, model_line_clamp;
+    wire             model_ramp_reset, model_wr_done, model_wr_error, model_wr_busy;
+    wire             model_wr_refused, model_frame;
     wire [4:0]       model_rd_code;
 
     reference #(.Cells(Cells)) model (
-        .clk, .rst_n, .cmp, .refresh_en, .wr_en, .wr_addr, .wr_code, .rd_addr,
+        .clk, .rst_n, .cmp, .refresh_en, .wr_en, .wr_addr, .wr_code, .rd_addr, .line_en,
         .sel(model_sel), .ramp_reset(model_ramp_reset), .inc(model_inc), .dec(model_dec),
-        .rd_code(model_rd_code), .wr_done(model_wr_done), .wr_error(model_wr_error),
+        .line_on(model_line_on), .line_clamp(model_line_clamp), .rd_code(model_rd_code), .wr_done(model_wr_done),
+        .wr_error(model_wr_error), .wr_busy(model_wr_busy), .wr_refused(model_wr_refused),
         .frame(model_frame)
     );
 
     // Cells and quantizer, driven by the sequencer under test
-    stand_in #(.Cells(Cells)) cells (.clk, .sel, .ramp_reset, .inc, .dec, .cmp);
+    stand_in #(.Cells(Cells)) cells (.clk, .sel, .ramp_reset, .inc, .dec, .line_clamp, .cmp);
 
     // Case bookkeeping
     string case_name;
@@ -54,6 +58,7 @@ module bench;
     int    failed_checks = 0;
     int    case_mismatches;
     int    case_failures;
+    int    case_resets;
     logic  comparing = 1'b0;
 
     // Start each case from reset, so that a mismatch in one case does not run on into the next
@@ -61,6 +66,7 @@ module bench;
         case_name       = name;
         case_mismatches = 0;
         case_failures   = 0;
+        case_resets     = 0;
         $display("case %s", name);
         @(posedge clk);
         #200;
@@ -73,6 +79,7 @@ module bench;
 
     task automatic end_case();
         comparing = 1'b0;
+        $display("  %0d ramp resets, each one clock after its select fell", case_resets);
         if (case_mismatches == 0 && case_failures == 0)
             $display("case %s: pass", case_name);
         else
@@ -89,9 +96,11 @@ module bench;
     endtask
 
     // Compare with the reference model twice a clock
-    wire [3 * Cells + 9:0] outputs = {sel, ramp_reset, inc, dec, rd_code, wr_done, wr_error, frame};
-    wire [3 * Cells + 9:0] expected = {model_sel, model_ramp_reset, model_inc, model_dec,
-                                       model_rd_code, model_wr_done, model_wr_error, model_frame};
+    wire [5 * Cells + 10:0] outputs = {sel, ramp_reset, inc, dec, line_on, line_clamp, rd_code, wr_done,
+                                       wr_error, wr_busy, wr_refused, frame};
+    wire [5 * Cells + 10:0] expected = {model_sel, model_ramp_reset, model_inc, model_dec, model_line_on,
+                                        model_line_clamp, model_rd_code, model_wr_done, model_wr_error,
+                                        model_wr_busy, model_wr_refused, model_frame};
 
     task automatic compare();
         if (!comparing)
@@ -100,10 +109,11 @@ module bench;
             mismatches++;
             case_mismatches++;
             if (case_mismatches <= 4)
-                $display("  mismatch at %0.1f us: sel %b/%b ramp_reset %b/%b inc %b/%b dec %b/%b rd_code %0d/%0d done %b/%b error %b/%b frame %b/%b",
+                $display("  mismatch at %0.1f us: sel %b/%b ramp_reset %b/%b inc %b/%b dec %b/%b line_on %b/%b line_clamp %b/%b rd_code %0d/%0d done %b/%b error %b/%b busy %b/%b refused %b/%b frame %b/%b",
                          $realtime / 1000.0, sel, model_sel, ramp_reset, model_ramp_reset, inc, model_inc,
-                         dec, model_dec, rd_code, model_rd_code, wr_done, model_wr_done,
-                         wr_error, model_wr_error, frame, model_frame);
+                         dec, model_dec, line_on, model_line_on, line_clamp, model_line_clamp, rd_code,
+                         model_rd_code, wr_done, model_wr_done, wr_error, model_wr_error, wr_busy,
+                         model_wr_busy, wr_refused, model_wr_refused, frame, model_frame);
         end
 
         // Rules that hold whatever the model says
@@ -113,9 +123,69 @@ module bench;
             check(1'b0, $sformatf("more than one select %b", sel));
         if ((inc & dec) != '0)
             check(1'b0, $sformatf("inc and dec together %b", inc & dec));
-        if (!ramp_reset && (inc != '0 || dec != '0))
-            check(1'b0, "pump pulse while the ramp runs");
+        if (!ramp_reset && sel != '0 && (inc != '0 || dec != '0))
+            check(1'b0, "pump pulse in a measuring window");
+        if ((line_on & sel) != '0)
+            check(1'b0, $sformatf("line_on %b high while its cell is selected %b", line_on, sel));
+        if ((line_on & line_clamp) != '0)
+            check(1'b0, $sformatf("line_on %b and line_clamp %b both high", line_on, line_clamp));
     endtask
+
+    // Line state changes, allowed only at slot clock 47 of a refresh slot of the next cell
+    // Refresh slots follow the frame pulse in cell order, so the clock of each is known
+    // from the last rise of frame.
+    realtime frame_rose_at = 0;
+    realtime line_changed_at [Cells];
+    int      line_changes [Cells];
+    logic [Cells-1:0] clamp_before = '1;
+
+    int      frames_seen = 0;
+
+    always @(posedge frame) begin
+        frame_rose_at = $realtime;
+        frames_seen++;
+    end
+
+    always @(line_clamp) begin
+        for (int index = 0; index < Cells; index++)
+            if (line_clamp[index] !== clamp_before[index] && rst_n === 1'b1) begin
+                line_changed_at[index] = $realtime;
+                line_changes[index]++;
+                if (comparing && $realtime - frame_rose_at != 1000.0 * (50 * ((index + 1) % Cells) + 47))
+                    check(1'b0, $sformatf("line_clamp[%0d] changed %0.1f clocks after the frame pulse, not at clock 47 of the refresh slot of cell %0d",
+                                          index, ($realtime - frame_rose_at) / 1000.0, (index + 1) % Cells));
+            end
+        clamp_before = line_clamp;
+    end
+
+    // Select before ramp reset
+    // The select must fall one clock before every ramp reset, and the ramp must
+    // still be released when it falls.
+    realtime select_fell_at = 0;
+    logic    selected = 1'b0;
+
+    always @(sel) begin
+        if (selected && sel == '0) begin
+            select_fell_at = $realtime;
+            #1;
+            if (comparing && rst_n === 1'b1)
+                check(ramp_reset === 1'b0, "select fell with the ramp already reset");
+        end
+        selected = sel != '0;
+    end
+
+    always @(posedge ramp_reset) begin
+        real gap_ns;
+
+        gap_ns = $realtime - select_fell_at;
+        #1;
+        if (comparing && rst_n === 1'b1) begin
+            check(sel == '0, "ramp reset with a cell selected");
+            check(gap_ns > 999.0 && gap_ns < 1001.0,
+                  $sformatf("ramp reset %0.1f ns after the select fell, not one clock", gap_ns));
+            case_resets++;
+        end
+    end
 
     always @(posedge clk) begin
         #100 compare();
@@ -128,6 +198,7 @@ module bench;
     int  write_ups [Cells];
     int  write_downs [Cells];
     int  other_pulses [Cells];
+    int  pulse_starts [Cells];
     int  run_length [Cells];
     logic run_up [Cells];
     real run_start [Cells];
@@ -161,14 +232,18 @@ module bench;
                 if (run_length[index] == 0) begin
                     run_up[index]    = inc[index] === 1'b1;
                     run_start[index] = cells.volts[index];
+                    pulse_starts[index]++;
                 end
                 run_length[index]++;
+                if (comparing && run_length[index] > 8 && sel != '0)
+                    check(1'b0, $sformatf("cell selected during a writing pulse of cell %0d", index));
             end else if (run_length[index] > 0) begin
                 if (run_length[index] == 8 && run_up[index])
                     refresh_ups[index]++;
                 else if (run_length[index] == 8)
                     refresh_downs[index]++;
-                else if (run_length[index] == 80 || run_length[index] == 40 || run_length[index] == 20) begin
+                else if (run_length[index] == 80 || run_length[index] == 64 || run_length[index] == 48
+                         || run_length[index] == 32 || run_length[index] == 16) begin
                     if (run_up[index])
                         write_ups[index]++;
                     else
@@ -327,13 +402,13 @@ module bench;
         end_case();
     endtask
 
-    // From the first match three pulses of 80, 40 and 20 clocks, each toward the level
+    // From the first match four pulses of 64, 48, 32 and 16 clocks, each toward the level
     task automatic extra_pulse();
         logic done, error;
         real  took_ms;
         int   starts [2] = '{10, 20};
         int   targets [2] = '{12, 17};
-        int   lengths [3] = '{80, 40, 20};
+        int   lengths [4] = '{64, 48, 32, 16};
         int   first;
         int   last;
         int   probe;
@@ -357,8 +432,8 @@ module bench;
                      starts[index], targets[index], write_pulses(probe), last - first + 1, done, error,
                      1.0e3 * (cells.volts[probe] - target));
             check(done && !error, "write did not end in wr_done");
-            check(first >= 1 && last - first == 2, "not three pulses from the first match");
-            if (first >= 1 && last - first == 2) begin
+            check(first >= 1 && last - first == 3, "not four pulses from the first match");
+            if (first >= 1 && last - first == 3) begin
                 check(cells.code_of(write_starts[first - 1]) != targets[index],
                       "cell already read the target code before the pulse ahead of the first match");
                 for (int pulse = first; pulse <= last; pulse++) begin
@@ -372,10 +447,13 @@ module bench;
                           $sformatf("writing pulse %0d in the wrong direction", pulse));
             end
             check(cells.code_of(cells.volts[probe]) == targets[index], "cell left off the target code");
+
+            // Pulses of 8, 6, 4 and 2 steps toward the level leave the cell within
+            // the larger of 2 steps and half a level less 20 steps of it
             half  = (level(1) - level(0)) / 2;
-            inner = half - 5 * cells.step_up[probe];
-            if (inner > 10 * cells.step_up[probe])
-                inner = 10 * cells.step_up[probe];
+            inner = half - 2 * cells.step_up[probe];
+            if (inner > 20 * cells.step_up[probe])
+                inner = 20 * cells.step_up[probe];
             check(half - $abs(cells.volts[probe] - target) >= inner - 1.0e-6,
                   "cell ends nearer its code boundary than the settling pulses allow");
         end
@@ -466,21 +544,31 @@ module bench;
         end_case();
     endtask
 
-    // Write to a code above the cell's ceiling
+    // Write to a code above the cell's ceiling, with line_en edges that spoil some of its slots
     task automatic unreachable_write();
         logic done, error;
         real  took_ms;
         int   probe;
         int   frames_after;
+        int   toggles;
 
         start_case("unreachable_write");
         probe = Cells - 2;
         cells.ceiling[probe] = 1.2;
         cells.set_cell(probe, level(10));
         clear_pulses();
-        write(probe, 31, done, error, took_ms);
-        $display("  code 10 to 31 under a 1.2 V ceiling: %0d writing pulses, %0.2f ms, done %b, error %b",
-                 write_pulses(probe), took_ms, done, error);
+        toggles = 0;
+        request_write(probe, 31);
+        fork
+            await_write(done, error, took_ms);
+            repeat (10) begin
+                clocks(2900);
+                line_en[probe] = !line_en[probe];
+                toggles++;
+            end
+        join
+        $display("  code 10 to 31 under a 1.2 V ceiling with %0d line_en edges: %0d writing pulses, %0.2f ms, done %b, error %b",
+                 toggles, write_pulses(probe), took_ms, done, error);
         check(error && !done, "write did not end in wr_error");
         check(write_pulses(probe) == 400, $sformatf("%0d writing pulses, expected 400", write_pulses(probe)));
 
@@ -615,18 +703,33 @@ module bench;
     endtask
 
     // Reset held over a few clock edges, then the first frame's timing
-    task automatic check_reset(int hold_ns);
-        int edges;
+    // The first clock edge after reset starts a frame and raises frame, and
+    // cell 0 is selected on the next one.
+    task automatic check_reset(int hold_ns, output real frame_after_ns);
+        int      edges;
+        realtime released;
 
         rst_n = 1'b0;
         #(hold_ns / 2);
-        check(sel == '0 && ramp_reset && inc == '0 && dec == '0 && !wr_done && !wr_error && !frame
-              && rd_code == 0, $sformatf("outputs not at their reset values: %b", outputs));
+        check(sel == '0 && ramp_reset && inc == '0 && dec == '0 && line_on == '0 && line_clamp == '1
+              && !wr_done && !wr_error
+              && !wr_busy && !wr_refused && !frame && rd_code == 0,
+              $sformatf("outputs not at their reset values: %b", outputs));
         #(hold_ns / 2);
-        rst_n = 1'b1;
+        rst_n    = 1'b1;
+        released = $realtime;
+        fork
+            @(posedge frame);
+            #2000;
+        join_any
+        disable fork;
+        frame_after_ns = $realtime - released;
+        check(frame === 1'b1, "no frame pulse within two clocks of reset");
+        #100;
+        check(frame && sel == '0 && ramp_reset, "first clock after reset is not the start of a frame");
         @(posedge clk);
         #100;
-        check(sel == 1 && ramp_reset, "cell 0 not selected on the first clock after reset");
+        check(!frame && sel == 1 && ramp_reset, "cell 0 not selected on the second clock after reset");
         edges = 1;
         fork
             forever begin
@@ -636,12 +739,13 @@ module bench;
             @(posedge frame);
         join_any
         disable fork;
-        check(edges == 50 * Cells, $sformatf("first frame pulse %0d clocks after reset", edges));
+        check(edges == 50 * Cells, $sformatf("second frame pulse %0d clocks after the first", edges));
     endtask
 
     task automatic reset_mid_frame();
         logic done, error;
         real  took_ms;
+        real  frame_after_ns;
         int   probe;
 
         start_case("reset_mid_frame");
@@ -652,7 +756,7 @@ module bench;
         request_write(probe, 20);
         @(posedge inc[probe]);
         clocks(20);
-        check_reset(2300);
+        check_reset(2300, frame_after_ns);
         clear_pulses();
         fork
             @(posedge wr_done) check(1'b0, "wr_done after the write was reset");
@@ -666,7 +770,7 @@ module bench;
         @(posedge sel[Cells - 2]);
         @(negedge ramp_reset);
         clocks(10);
-        check_reset(700);
+        check_reset(700, frame_after_ns);
         frames(1);
 
         // A write after reset works
@@ -676,7 +780,654 @@ module bench;
         end_case();
     endtask
 
-    // Random writes, reads, refresh_en and cell voltages, with a fixed seed
+    // Busy across a write and its waiting request, and a refused third request
+    task automatic write_busy();
+        int   first, second, third;
+        int   dones;
+        int   idle_clocks;
+        logic done_seen;
+        logic refused_early;
+
+        start_case("write_busy");
+        first  = 1;
+        second = Cells - 2;
+        third  = Cells - 1;
+        cells.set_cell(first, level(6));
+        cells.set_cell(second, level(20));
+        cells.set_cell(third, level(9));
+        clear_pulses();
+        check(!wr_busy && !wr_refused, "busy or refused before any request");
+
+        // First request, busy from the clock that latches it
+        @(posedge clk);
+        #200;
+        wr_addr = first;
+        wr_code = 12;
+        wr_en   = 1'b1;
+        @(posedge clk);
+        #100;
+        check(wr_busy === 1'b1, "wr_busy not high on the clock that latched the request");
+        #100;
+        wr_en = 1'b0;
+
+        // Second request while the first runs, then a third that must be refused
+        @(posedge dut.writing);
+        clocks(60);
+        request_write(second, 22);
+        refused_early = wr_refused;
+        clocks(10);
+        request_write(third, 30);
+        $display("  second request: refused %b; third request: refused %b", refused_early, wr_refused);
+        check(!refused_early, "the waiting request was refused");
+        check(wr_refused === 1'b1, "the third request was not refused");
+
+        // Both writes end, busy throughout
+        dones       = 0;
+        idle_clocks = 0;
+        done_seen   = wr_done;
+        fork
+            while (dones < 2) begin
+                @(posedge clk);
+                #100;
+                if (wr_done && !done_seen) begin
+                    dones++;
+                    if (dones == 1) begin
+                        $display("  first write done: busy %b, refused %b, cell %0d at code %0d",
+                                 wr_busy, wr_refused, first, cells.code_of(cells.volts[first]));
+                        check(wr_busy === 1'b1, "wr_busy fell with a request waiting");
+                        check(wr_refused === 1'b1, "wr_refused fell before an accepted request");
+                        check(cells.code_of(cells.volts[first]) == 12, "first write not at its code");
+                    end else begin
+                        $display("  second write done: busy %b, cell %0d at code %0d, cell %0d at code %0d with %0d writing pulses",
+                                 wr_busy, second, cells.code_of(cells.volts[second]), third,
+                                 cells.code_of(cells.volts[third]), write_pulses(third));
+                        check(wr_busy === 1'b0, "wr_busy not low on the clock of the last wr_done");
+                    end
+                end else if (!wr_busy) begin
+                    idle_clocks++;
+                end
+                done_seen = wr_done;
+            end
+            #150_000_000;
+        join_any
+        disable fork;
+        check(dones == 2, $sformatf("%0d of two writes ended", dones));
+        check(idle_clocks == 0, $sformatf("wr_busy low for %0d clocks before the last write ended", idle_clocks));
+        check(cells.code_of(cells.volts[second]) == 22, "waiting request not carried out with its own cell and code");
+        check(write_pulses(third) == 0 && cells.code_of(cells.volts[third]) == 9, "refused request was written");
+
+        // An accepted request clears the flag
+        request_write(third, 11);
+        $display("  next request: busy %b, refused %b", wr_busy, wr_refused);
+        check(wr_busy === 1'b1 && wr_refused === 1'b0, "accepted request left wr_refused high");
+        @(posedge wr_done);
+        #100;
+        check(wr_busy === 1'b0 && cells.code_of(cells.volts[third]) == 11, "last write not done");
+        end_case();
+    endtask
+
+    // A write at the largest step whose first match lies just past the level
+    task automatic largest_step();
+        logic done, error;
+        real  took_ms;
+        int   probe;
+        int   target;
+        int   first;
+        int   last;
+        int   lengths [4] = '{64, 48, 32, 16};
+        real  start;
+
+        start_case("largest_step");
+        probe  = Cells - 2;
+        target = 17;
+        set_steps(probe, 2.0e-3);
+
+        // Place the cell after its refresh slot, 0.25 mV below the code, so that
+        // the first 80-clock pulse of 20 mV lands it 1 mV above the level
+        start = level(target) - (level(1) - level(0)) / 2 - 0.25e-3;
+        @(posedge frame);
+        #200;
+        clear_pulses();
+        request_write(probe, target);
+        @(posedge sel[Cells - 1]);
+        clocks(6);
+        cells.set_cell(probe, start);
+        await_write(done, error, took_ms);
+
+        last  = write_starts.size() - 1;
+        first = -1;
+        for (int pulse = last; pulse >= 0; pulse--)
+            if (cells.code_of(write_starts[pulse]) == target)
+                first = pulse;
+        $display("  code %0d at 2.0 mV: %0d writing pulses, done %b, error %b, first match %0.2f mV from the level, ends %0.2f mV from it",
+                 target, write_pulses(probe), done, error,
+                 first >= 0 ? 1.0e3 * (write_starts[first] - level(target)) : 0.0,
+                 1.0e3 * (cells.volts[probe] - level(target)));
+        check(done && !error, "write did not end in wr_done");
+        check(first == 1 && last == 4, $sformatf("first match at pulse %0d of %0d, expected 1 of 4", first, last));
+        if (first == 1 && last == 4) begin
+            check(write_starts[first] > level(target) && write_starts[first] < level(target) + 2.0e-3,
+                  "first match not just past the level");
+            for (int pulse = first; pulse <= last; pulse++) begin
+                check(write_lengths[pulse] == lengths[pulse - first],
+                      $sformatf("pulse %0d from the first match is %0d clocks long", pulse - first, write_lengths[pulse]));
+                check(write_directions[pulse] == (write_starts[pulse] < level(target)),
+                      $sformatf("pulse %0d from the first match goes away from the level", pulse - first));
+                check(cells.code_of(write_ends[pulse]) == target,
+                      $sformatf("settling pulse %0d left the code, %0.2f mV from the level", pulse - first,
+                                1.0e3 * (write_ends[pulse] - level(target))));
+            end
+        end
+        check(cells.code_of(cells.volts[probe]) == target, "cell left off the target code");
+        set_steps(probe, 1.0e-3);
+        end_case();
+    endtask
+
+    // Frame pulse at the first frame's start after reset
+    task automatic first_frame();
+        real frame_after_ns;
+
+        start_case("first_frame");
+        for (int hold = 0; hold < 3; hold++) begin
+            @(posedge clk);
+            #(150 + 300 * hold);
+            check_reset(1700 + 1000 * hold, frame_after_ns);
+            $display("  reset released at clock phase %0d ns: frame rose %0.1f ns later",
+                     150 + 300 * hold + 1700 + 1000 * hold - 1000 * ((150 + 300 * hold + 1700 + 1000 * hold) / 1000),
+                     frame_after_ns);
+            check(frame_after_ns < 1000.0, "frame did not rise on the first clock after reset");
+        end
+        end_case();
+    endtask
+
+    // Wait for a rising clock edge and a little after it
+    task automatic to_clock(int count);
+        repeat (count) @(posedge clk);
+        #300;
+    endtask
+
+    // Clock 0 of the next refresh slot of a cell, 300 ns after its edge
+    task automatic refresh_slot_start(int index);
+        @(posedge frame);
+        to_clock(50 * index);
+    endtask
+
+    // Ramp reset edge that takes a line_en edge made after the clock edge at edge_at, in refresh
+    // The edge reaches the second synchroniser stage two clocks later, so the first
+    // window of the cell at least three clocks on takes it.
+    function automatic realtime window_after(int index, realtime frame_at, realtime edge_at);
+        realtime window;
+
+        window = frame_at + 1000.0 * (50 * ((index + 1) % Cells) + 47);
+        while (window < edge_at + 3000.0)
+            window = window + 1000.0 * FrameUs;
+        return window;
+    endfunction
+
+    // Wait for a change of one cell's line state, or give up after a time
+    task automatic await_line(int index, real limit_us, output realtime changed_at);
+        changed_at = 0;
+        fork
+            @(line_clamp[index]) changed_at = $realtime;
+            #(1000.0 * limit_us);
+        join_any
+        disable fork;
+    endtask
+
+    // A line_en edge at every slot clock of a refresh slot, in the cell's own slot and in the next
+    task automatic line_refresh();
+        int      probe;
+        int      slots [2];
+        int      clock;
+        int      edges;
+        int      late;
+        int      slow;
+        int      unchanged;
+        int      shifted_before;
+        int      first_frame_seen;
+        int      frame_count;
+        int      wrong_pulses;
+        logic    rising;
+        realtime frame_at;
+        realtime edge_at;
+        realtime expected_at;
+        realtime changed_at;
+
+        // Every line_en high through reset, as in the whole-circuit benches
+        line_en = '1;
+        start_case("line_refresh");
+        clear_pulses();
+        frames(1);
+        clocks(5);
+        wrong_pulses = 0;
+        for (int index = 0; index < Cells; index++)
+            if (refresh_ups[index] + refresh_downs[index] != 1)
+                wrong_pulses++;
+        $display("  every line_en high through reset: line_clamp %b after the first frame, %0d of %0d cells without a refresh pulse in it",
+                 line_clamp, wrong_pulses, Cells);
+        check(line_clamp == '0, "a line still off after the first frame");
+        check(wrong_pulses == 0, "a cell gave no refresh pulse in the first frame after reset");
+        line_en = '0;
+        frames(2);
+
+        probe    = 1;
+        slots[0] = probe;
+        slots[1] = (probe + 1) % Cells;
+        rd_addr  = probe;
+        edges    = 0;
+        late     = 0;
+        slow     = 0;
+        unchanged = 0;
+        cells.set_cell(probe, level(14) + 0.3e-3);
+        frames(1);
+
+        // Count pulses from a clock of slot 0 at which no pulse runs
+        @(posedge frame);
+        to_clock(10);
+        clear_pulses();
+        first_frame_seen = frames_seen;
+        shifted_before   = cells.shifted_selections[probe];
+
+        for (int slot_index = 0; slot_index < 2; slot_index++)
+            for (int edge_index = 0; edge_index < 100; edge_index++) begin
+                clock  = edge_index / 2;
+                rising = edge_index % 2 == 0;
+
+                // Edge at a slot clock, and the change it makes
+                refresh_slot_start(slots[slot_index]);
+                frame_at = frame_rose_at;
+                if (clock > 0)
+                    to_clock(clock);
+                edge_at        = $realtime - 300;
+                line_en[probe] = rising;
+                expected_at    = window_after(probe, frame_at, edge_at);
+                await_line(probe, 2.0 * FrameUs, changed_at);
+                edges++;
+                if (changed_at == 0 || line_clamp[probe] !== !rising) begin
+                    unchanged++;
+                    $display("  edge at clock %0d of the slot of cell %0d: line state did not change",
+                             clock, slots[slot_index]);
+                end else if (changed_at != expected_at) begin
+                    late++;
+                    $display("  edge at clock %0d of the slot of cell %0d: line state changed %0.1f clocks after it, expected %0.1f",
+                             clock, slots[slot_index], (changed_at - edge_at) / 1000.0,
+                             (expected_at - edge_at) / 1000.0);
+                end
+                if (changed_at - edge_at > 1000.0 * (FrameUs + 2.0))
+                    slow++;
+            end
+
+        // Every refresh slot of every cell gave its pulse
+        @(posedge frame);
+        to_clock(10);
+        frame_count  = frames_seen - first_frame_seen;
+        wrong_pulses = 0;
+        for (int index = 0; index < Cells; index++)
+            if (refresh_ups[index] + refresh_downs[index] != frame_count || other_pulses[index] != 0)
+                wrong_pulses++;
+        $display("  %0d line_en edges at every clock of the slots of cells %0d and %0d: %0d changes at the wrong clock, %0d later than a frame and the synchroniser, %0d missing",
+                 edges, slots[0], slots[1], late, slow, unchanged);
+        $display("  %0d frames: %0d of %0d cells without one refresh pulse in each, %0d selections of cell %0d read during a line's recovery",
+                 frame_count, wrong_pulses, Cells, cells.shifted_selections[probe] - shifted_before, probe);
+        check(late == 0 && unchanged == 0, "a line state changed at the wrong clock");
+        check(slow == 0, "a line state changed later than a frame and the synchroniser after its edge");
+        check(wrong_pulses == 0, "a refresh slot lost its pump pulse");
+        check(cells.shifted_selections[probe] == shifted_before, "a refresh slot read the cell during a line's recovery");
+
+        // The cell stays on its level's code
+        line_en = '0;
+        frames(3);
+        $display("  three frames later: code %0d, cell %0.2f mV from level 14",
+                 rd_code, 1.0e3 * (cells.volts[probe] - level(14)));
+        check(rd_code == 14 && cells.code_of(cells.volts[probe]) == 14, "cell not on code 14");
+        end_case();
+    endtask
+
+    // A line_en edge at every slot clock of a write's measuring slots
+    // The change waits for the next refresh frame. The probe's line moves in the frame's
+    // last slot, so the write's next measuring slot reads it during its recovery and
+    // must be repeated with no pulse.
+    task automatic line_write();
+        logic    done, error;
+        int      probe;
+        int      target;
+        int      clock;
+        int      edges;
+        int      writes;
+        int      wrong_ends;
+        int      wrong_frames;
+        int      unchanged;
+        int      spoilt;
+        int      unrepeated;
+        int      shifted_before;
+        int      frames_at_edge;
+        int      pulses_before;
+        logic    rising;
+        logic    ended;
+        realtime slot_at;
+        realtime changed_at;
+        realtime select_at;
+
+        start_case("line_write");
+        probe        = Cells - 2;
+        rd_addr      = probe;
+        edges        = 0;
+        writes       = 0;
+        wrong_ends   = 0;
+        wrong_frames = 0;
+        unchanged    = 0;
+        spoilt       = 0;
+        unrepeated   = 0;
+        target       = 31;
+        shifted_before = cells.shifted_selections[probe];
+        set_steps(probe, 0.5e-3);
+        cells.set_cell(probe, level(31));
+
+        while (edges < 100) begin
+            // Write across the range, one way and back
+            target = 32 - target;
+            clear_pulses();
+            request_write(probe, target);
+            writes++;
+            ended = 1'b0;
+            while (!ended && edges < 100) begin
+                clock  = edges / 2;
+                rising = edges % 2 == 0;
+
+                // Edge at a clock of the next measuring slot
+                slot_at = 0;
+                fork
+                    @(model.write_slot_start) slot_at = $realtime;
+                    wait (wr_busy === 1'b0);
+                join_any
+                disable fork;
+                if (slot_at == 0) begin
+                    ended = 1'b1;
+                    break;
+                end
+                #300;
+                if (clock > 0)
+                    to_clock(clock);
+                line_en[probe] = rising;
+                frames_at_edge = frames_seen;
+                edges++;
+
+                // Change in the next refresh frame
+                await_line(probe, BoundUs + 2.0 * FrameUs, changed_at);
+                if (changed_at == 0 || line_clamp[probe] !== !rising) begin
+                    unchanged++;
+                    $display("  edge at clock %0d of a measuring slot: line state did not change", clock);
+                    continue;
+                end
+                if (frames_seen != frames_at_edge + 1) begin
+                    wrong_frames++;
+                    $display("  edge at clock %0d of a measuring slot: line state changed %0d frames later",
+                             clock, frames_seen - frames_at_edge);
+                end
+
+                // The write's next measuring slot is repeated with no pulse
+                if (wr_busy === 1'b1) begin
+                    @(posedge sel[probe]);
+                    select_at     = $realtime;
+                    pulses_before = pulse_starts[probe];
+                    @(posedge sel[probe]);
+                    spoilt++;
+                    if (select_at - changed_at != 4000.0 || $realtime - select_at != 50_000.0
+                        || pulse_starts[probe] != pulses_before) begin
+                        unrepeated++;
+                        $display("  edge at clock %0d of a measuring slot: slot %0.1f us after the change, next one %0.1f us later, %0d pulses between",
+                                 clock, (select_at - changed_at) / 1000.0, ($realtime - select_at) / 1000.0,
+                                 pulse_starts[probe] - pulses_before);
+                    end
+                end
+            end
+
+            // The write ends on its code
+            await_end(done, error);
+            $display("  write to code %0d at 0.5 mV with line_en edges: %0d writing pulses, done %b, error %b, ends at code %0d",
+                     target, write_pulses(probe), done, error, cells.code_of(cells.volts[probe]));
+            if (!done || error || cells.code_of(cells.volts[probe]) != target)
+                wrong_ends++;
+        end
+
+        $display("  %0d line_en edges in the measuring slots of %0d writes: %0d changes outside the next refresh frame, %0d missing",
+                 edges, writes, wrong_frames, unchanged);
+        $display("  %0d measuring slots after a change, %0d of them not repeated without a pulse, %0d selections read during a line's recovery",
+                 spoilt, unrepeated, cells.shifted_selections[probe] - shifted_before);
+        check(wrong_ends == 0, "a write did not end on its code");
+        check(wrong_frames == 0 && unchanged == 0, "a line state did not change in the next refresh frame");
+        check(spoilt > 0 && unrepeated == 0, "a measuring slot after a line change was not repeated without a pulse");
+        check(cells.shifted_selections[probe] - shifted_before == spoilt,
+              "a selection other than a spoilt measuring slot read the cell during a line's recovery");
+
+        line_en = '0;
+        set_steps(probe, 1.0e-3);
+        frames(2);
+        end_case();
+    endtask
+
+    // Rises of each cell's select, and the last rise of wr_done
+    int               selections [Cells];
+    logic [Cells-1:0] sel_before = '0;
+    realtime          done_rose_at = 0;
+
+    always @(sel) begin
+        for (int index = 0; index < Cells; index++)
+            if (sel[index] === 1'b1 && sel_before[index] !== 1'b1)
+                selections[index]++;
+        sel_before = sel;
+    end
+
+    always @(posedge wr_done) done_rose_at = $realtime;
+
+    // Wait for the end of the write in progress, which may have come already
+    // Call it after the clock edge that starts the write, since wr_done falls there.
+    task automatic await_end(output logic done, output logic error);
+        fork
+            wait (wr_done === 1'b1 || wr_error === 1'b1);
+            #300_000_000;
+        join_any
+        disable fork;
+        done  = wr_done === 1'b1;
+        error = wr_error === 1'b1;
+        clocks(2);
+    endtask
+
+    // A write to the code the cell already reads, confirmed by a second slot
+    task automatic confirm_same();
+        logic    done, error;
+        int      probe;
+        int      selects;
+        int      codes [3] = '{0, 14, 31};
+        real     offsets [3] = '{3.0e-3, -2.0e-3, -3.0e-3};
+        real     done_clocks;
+        realtime first_at;
+
+        start_case("confirm_same");
+        probe   = Cells - 3;
+        rd_addr = probe;
+        for (int index = 0; index < 3; index++) begin
+            cells.set_cell(probe, level(codes[index]) + offsets[index]);
+            clear_pulses();
+            fork
+                request_write(probe, codes[index]);
+                begin
+                    @(model.write_slot_start);
+                    first_at = $realtime;
+                    selects  = selections[probe];
+                    #300;
+                end
+            join
+            await_end(done, error);
+            selects     = selections[probe] - selects;
+            done_clocks = (done_rose_at - first_at) / 1000.0;
+            $display("  code %0d on a cell %0d mV off its level: done %b, error %b, %0d measuring slots, %0d writing pulses, wr_done %0.1f clocks after the write began, rd_code %0d",
+                     codes[index], $rtoi(1.0e3 * offsets[index]), done, error, selects, write_pulses(probe),
+                     done_clocks, rd_code);
+            check(done && !error, "write did not end in wr_done");
+            check(selects == 2, $sformatf("%0d measuring slots, expected 2", selects));
+            check(write_pulses(probe) == 0, "write pulsed the cell");
+            check(done_clocks > 95.5 && done_clocks < 96.5, "wr_done not at the decision of the second slot");
+            check(rd_code == codes[index], "rd_code not the written code");
+        end
+        end_case();
+    endtask
+
+    // A first slot that reads the target falsely, and the cell's own code in the second
+    task automatic false_match();
+        logic    done, error;
+        real     took_ms;
+        int      probe;
+        int      starts [2] = '{20, 20};
+        int      targets [2] = '{21, 19};
+        logic    upward;
+        string   direction;
+        logic    ended_early;
+        real     pulse_clocks;
+        realtime first_at;
+
+        start_case("false_match");
+        probe   = Cells - 2;
+        rd_addr = probe;
+        for (int index = 0; index < 2; index++) begin
+            cells.set_cell(probe, level(starts[index]) + 1.0e-3);
+            clear_pulses();
+
+            // Shift the first slot's reading onto the target
+            fork
+                request_write(probe, targets[index]);
+                begin
+                    @(model.write_slot_start);
+                    first_at = $realtime;
+                    #300;
+                    cells.disturb_reading(probe, level(targets[index]) - level(starts[index]));
+                end
+            join
+
+            // First writing pulse, or an end on the false reading
+            ended_early = 1'b0;
+            fork
+                @(posedge inc[probe] or posedge dec[probe]);
+                @(posedge wr_done or posedge wr_error) ended_early = 1'b1;
+            join_any
+            disable fork;
+            pulse_clocks = ($realtime - first_at) / 1000.0;
+            upward       = inc[probe];
+            direction    = upward ? "up" : "down";
+            await_write(done, error, took_ms);
+            frames(1);
+            $display("  code %0d to %0d, first slot read as %0d: first writing pulse %0.1f clocks after the write began, %s, %0d writing pulses, done %b, error %b, ends at code %0d, rd_code %0d",
+                     starts[index], targets[index], targets[index], pulse_clocks, direction,
+                     write_pulses(probe), done, error, cells.code_of(cells.volts[probe]), rd_code);
+            check(!ended_early, "write ended on the false reading of its first slot");
+            check(pulse_clocks > 99.5 && pulse_clocks < 100.5, "first writing pulse not after the second measuring slot");
+            check(upward == (targets[index] > starts[index]), "first writing pulse away from the target");
+            check(done && !error, "write did not end in wr_done");
+            check(cells.code_of(cells.volts[probe]) == targets[index], "cell not at the target code");
+            check(rd_code == targets[index], "rd_code not the target code");
+        end
+
+        // The repeated slot counts no pulse toward the limit
+        cells.ceiling[probe] = 1.2;
+        cells.set_cell(probe, level(10));
+        clear_pulses();
+        fork
+            request_write(probe, 31);
+            begin
+                @(model.write_slot_start);
+                #300;
+                cells.disturb_reading(probe, level(31) - level(10));
+            end
+        join
+        await_write(done, error, took_ms);
+        $display("  code 10 to 31 under a 1.2 V ceiling, first slot read as 31: %0d writing pulses, %0.2f ms, done %b, error %b",
+                 write_pulses(probe), took_ms, done, error);
+        check(error && !done, "write did not end in wr_error");
+        check(write_pulses(probe) == 400, $sformatf("%0d writing pulses, expected 400", write_pulses(probe)));
+        cells.ceiling[probe] = 1.8;
+        end_case();
+    endtask
+
+    // A write whose first measuring slot follows a change of its own cell's line
+    // A line_en edge at every clock of the frame's last refresh slot, with the write
+    // waiting for the frame's end. Up to clock 44 the line moves at clock 47 of that
+    // slot and spoils the first measuring slot, which is repeated, and two readings
+    // of the present code then end the write. Later edges move the line only in the
+    // next frame, after the write.
+    task automatic line_confirm();
+        logic    done, error;
+        int      probe;
+        int      target;
+        int      selects;
+        int      expected;
+        int      spoilt;
+        int      expected_spoilt;
+        int      wrong_slots;
+        int      wrong_ends;
+        int      pulsed;
+        real     done_clocks;
+        realtime first_at;
+
+        start_case("line_confirm");
+        probe           = Cells - 2;
+        target          = 14;
+        rd_addr         = probe;
+        spoilt          = 0;
+        expected_spoilt = 0;
+        wrong_slots     = 0;
+        wrong_ends      = 0;
+        pulsed          = 0;
+        for (int direction = 0; direction < 2; direction++)
+            for (int clock = 0; clock < 50; clock++) begin
+                // Leave a frame for a change that the last edge left waiting
+                @(posedge frame);
+                cells.set_cell(probe, level(target) + 0.3e-3);
+                @(posedge frame);
+                #200;
+                clear_pulses();
+                expected = (clock <= 44) ? 3 : 2;
+                if (expected == 3)
+                    expected_spoilt++;
+
+                // Request in slot 0, edge in the last slot
+                request_write(probe, target);
+                #(frame_rose_at + 1000.0 * (50 * (Cells - 1) + clock) + 300.0 - $realtime);
+                line_en[probe] = !line_en[probe];
+                @(model.write_slot_start);
+                first_at = $realtime;
+                selects  = selections[probe];
+                #300;
+                await_end(done, error);
+
+                selects     = selections[probe] - selects;
+                done_clocks = (done_rose_at - first_at) / 1000.0;
+                if (selects == 3)
+                    spoilt++;
+                if (selects != expected) begin
+                    wrong_slots++;
+                    $display("  line %0s at clock %0d of the last slot: %0d measuring slots, expected %0d",
+                             direction == 0 ? "on" : "off", clock, selects, expected);
+                end
+                if (!done || error || rd_code != target
+                    || done_clocks < 50.0 * (selects - 1) + 45.5 || done_clocks > 50.0 * (selects - 1) + 46.5) begin
+                    wrong_ends++;
+                    $display("  line %0s at clock %0d of the last slot: done %b, error %b, rd_code %0d, wr_done %0.1f clocks after the write began",
+                             direction == 0 ? "on" : "off", clock, done, error, rd_code, done_clocks);
+                end
+                if (write_pulses(probe) != 0)
+                    pulsed++;
+            end
+        $display("  100 writes of code %0d to a cell on it, a line_en edge at each clock of the frame's last slot: %0d with the first slot spoilt (expected %0d), %0d with the wrong number of slots, %0d ended wrongly, %0d pulsed",
+                 target, spoilt, expected_spoilt, wrong_slots, wrong_ends, pulsed);
+        check(wrong_slots == 0, "a write measured a wrong number of slots after a line change");
+        check(wrong_ends == 0, "a write did not end in wr_done on its code at the decision of its last slot");
+        check(pulsed == 0, "a write to the present code pulsed the cell");
+        line_en = '0;
+        frames(2);
+        end_case();
+    endtask
+
+    // Random writes, reads, refresh_en, line_en and cell voltages, with a fixed seed
     // The seed is a module variable, because $random on an automatic one crashes vvp.
     int seed;
 
@@ -713,9 +1464,11 @@ module bench;
                 refresh_en = 1'b1;
             end else if (choice < 88) begin
                 cells.set_cell(index, ($unsigned($random(seed)) % 1751) * 1.0e-3);
-            end else if (choice < 98) begin
+            end else if (choice < 93) begin
                 cells.step_up[index]   = (5 + $unsigned($random(seed)) % 16) * 1.0e-4;
                 cells.step_down[index] = (5 + $unsigned($random(seed)) % 16) * 1.0e-4;
+            end else if (choice < 98) begin
+                line_en[index] = !line_en[index];
             end else begin
                 #($unsigned($random(seed)) % 250);
                 rst_n = 1'b0;
@@ -725,6 +1478,7 @@ module bench;
         end
         $display("  %0d events, %0d write requests, %0.1f ms", events, requests, $realtime / 1.0e6);
         cells.delay_spread_ns = 0.0;
+        line_en = '0;
         end_case();
     endtask
 
@@ -750,13 +1504,21 @@ module bench;
         comparator_edges();
         early_cmp();
         extra_pulse();
+        largest_step();
         write_latch();
+        write_busy();
         full_range_write();
         unreachable_write();
         refresh_gap();
         same_code();
         write_from_vdd();
         reset_mid_frame();
+        first_frame();
+        line_refresh();
+        line_write();
+        confirm_same();
+        false_match();
+        line_confirm();
         random_sequence(RandomEvents);
 
         $display("mismatches: %0d", mismatches);

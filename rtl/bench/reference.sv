@@ -13,13 +13,18 @@ module reference #(
     input  logic [AddressBits-1:0] wr_addr,
     input  logic [4:0]             wr_code,
     input  logic [AddressBits-1:0] rd_addr,
+    input  logic [Cells-1:0]       line_en,
     output logic [Cells-1:0]       sel,
     output logic                   ramp_reset,
     output logic [Cells-1:0]       inc,
     output logic [Cells-1:0]       dec,
+    output logic [Cells-1:0]       line_on,
+    output logic [Cells-1:0]       line_clamp,
     output logic [4:0]             rd_code,
     output logic                   wr_done,
     output logic                   wr_error,
+    output logic                   wr_busy,
+    output logic                   wr_refused,
     output logic                   frame
 );
 
@@ -27,8 +32,11 @@ module reference #(
     localparam int SelectClock = 1;
     localparam int ReleaseClock = 5;
     localparam int DecisionClock = 46;
+    localparam int ResetClock = 47;
     localparam int RefreshClocks = 8;
     localparam int WriteClocks = 80;
+    localparam int SettleClocks = 64;
+    localparam int SettleShrink = 16;
     localparam int CodeOffset = 8;
     localparam int TopCode = 31;
     localparam int PulseLimit = 400;
@@ -59,6 +67,7 @@ module reference #(
         end
 
     // Request held for the next write, and the one held before this clock
+    // A request made while another waits is refused and leaves it unchanged.
     logic waiting;
     int   waiting_cell;
     int   waiting_code;
@@ -74,6 +83,7 @@ module reference #(
     int   write_code;
     int   write_pulses;
     logic write_moved;
+    logic write_confirm;
     int   write_stage;
     logic write_final;
     int   write_clocks;
@@ -85,6 +95,19 @@ module reference #(
 
     // Clocks since the start of the last refresh frame
     int   since_frame;
+
+    // Bias lines: synchroniser stages, cells held for their own slot, the line
+    // that the ramp reset of this clock may move, and cells whose next write
+    // measurement is spoilt
+    logic [Cells-1:0] line_first;
+    logic [Cells-1:0] line_second;
+    logic [Cells-1:0] line_synced;
+    logic [Cells-1:0] held;
+    int               line_moving;
+    logic [Cells-1:0] remeasure;
+
+    // Start of each measuring slot of a write, for the testbench to time its stimulus
+    event write_slot_start;
 
     // Result of one measurement, code unclipped
     typedef struct packed {
@@ -99,9 +122,18 @@ module reference #(
         ramp_reset   = 1'b1;
         inc          = '0;
         dec          = '0;
+        line_on      = '0;
+        line_clamp   = '1;
         wr_done      = 1'b0;
         wr_error     = 1'b0;
+        wr_busy      = 1'b0;
+        wr_refused   = 1'b0;
         frame        = 1'b0;
+        line_first   = '0;
+        line_second  = '0;
+        held         = '0;
+        line_moving  = -1;
+        remeasure    = '0;
         measuring    = 1'b0;
         captured     = 1'b0;
         waiting      = 1'b0;
@@ -123,11 +155,14 @@ module reference #(
         had_cell    = waiting_cell;
         had_code    = waiting_code;
 
-        latched_now = wr_en === 1'b1 && !wr_en_seen;
+        latched_now = wr_en === 1'b1 && !wr_en_seen && !waiting;
         if (latched_now) begin
             waiting      = 1'b1;
             waiting_cell = wr_addr;
             waiting_code = wr_code;
+            wr_refused   = 1'b0;
+        end else if (wr_en === 1'b1 && !wr_en_seen) begin
+            wr_refused   = 1'b1;
         end
         wr_en_seen = wr_en === 1'b1;
 
@@ -174,23 +209,29 @@ module reference #(
     endfunction
 
     // Act on a measuring slot of the write
-    // On the target code three pulses follow, ten, five and two and a half refresh
-    // steps long, each toward the level as the slot before it says, and the write
-    // ends after the last; it ends at once if nothing has moved yet.
-    task automatic write_decide(result_t result);
+    // On the target code four pulses follow, eight, six, four and two refresh
+    // steps long, each toward the level as the slot before it says, and the
+    // write ends after the last. A write that has not moved yet ends on two
+    // readings of the target in a row, and the first of them asks for the slot
+    // again with no pulse.
+    task automatic write_decide(result_t result, output logic again);
         logic on_target;
 
         on_target = !result.below && !result.above && result.code == write_code;
-        if (on_target && !write_moved) begin
+        again     = 1'b0;
+        if (on_target && !write_moved && write_confirm) begin
             wr_done = 1'b1;
             writing = 1'b0;
+        end else if (on_target && !write_moved) begin
+            write_confirm = 1'b1;
+            again         = 1'b1;
         end else if (write_pulses == PulseLimit) begin
             wr_error = 1'b1;
             writing  = 1'b0;
         end else if (on_target) begin
             write_up     = result.up;
-            write_clocks = WriteClocks >> write_stage;
-            write_final  = write_stage == 2;
+            write_clocks = SettleClocks - SettleShrink * write_stage;
+            write_final  = write_stage == 3;
             write_stage  = write_stage + 1;
             write_pulses = write_pulses + 1;
         end else begin
@@ -203,12 +244,23 @@ module reference #(
     endtask
 
     // One slot of 50 clocks on a cell, entered on the edge of its clock 0
-    task automatic run_slot(int index, logic refresh);
+    // The cell's line is held from that edge until the select falls at the decision,
+    // one clock before the ramp is reset. The ramp reset of a refresh slot lets the
+    // line of the cell before it take its synchronised enable. A write measuring
+    // slot after a change of its cell's line state leaves the code, the pulses and
+    // the write as they were, and is repeated. Any decision of the cell clears its mark.
+    task automatic run_slot(int index, logic refresh, output logic again);
         logic    early;
+        logic    spoilt;
         result_t result;
 
-        sel        = '0;
-        ramp_reset = 1'b1;
+        sel         = '0;
+        ramp_reset  = 1'b1;
+        again       = 1'b0;
+        held        = '0;
+        held[index] = 1'b1;
+        if (!refresh)
+            -> write_slot_start;
 
         for (int clock = 1; clock < SlotClocks; clock++) begin
             next_clock();
@@ -224,64 +276,80 @@ module reference #(
             end
 
             if (clock == DecisionClock) begin
-                measuring    = 1'b0;
-                ramp_reset   = 1'b1;
-                result       = decide(early);
-                codes[index] = clipped(result);
-                if (!refresh)
-                    write_decide(result);
-                else if (refresh_en === 1'b1)
-                    start_pulse(index, result.up, RefreshClocks);
+                measuring        = 1'b0;
+                sel              = '0;
+                held             = '0;
+                result           = decide(early);
+                spoilt           = !refresh && remeasure[index];
+                remeasure[index] = 1'b0;
+                again            = spoilt;
+                if (!spoilt) begin
+                    codes[index] = clipped(result);
+                    if (!refresh)
+                        write_decide(result, again);
+                    else if (refresh_en === 1'b1)
+                        start_pulse(index, result.up, RefreshClocks);
+                end
+            end
+
+            if (clock == ResetClock) begin
+                ramp_reset = 1'b1;
+                if (refresh)
+                    line_moving = (index + Cells - 1) % Cells;
             end
         end
     endtask
 
-    // Writing pulse, entered on the edge of its first clock, select kept and ramp at rest
+    // Writing pulse, entered on the edge of its first clock, no cell selected and ramp at rest
     task automatic write_pulse();
-        sel             = '0;
-        sel[write_cell] = 1'b1;
-        ramp_reset      = 1'b1;
+        sel        = '0;
+        ramp_reset = 1'b1;
+        held       = '0;
         start_pulse(write_cell, write_up, write_clocks);
         repeat (write_clocks - 1)
             next_clock();
     endtask
 
     // Refresh frames, with write steps between them
-    // The state after reset is clock 0 of the first frame, which has no frame pulse.
+    // The state after reset is the last clock before a frame, so the first
+    // edge after reset starts the first frame with its frame pulse.
     task automatic operate();
-        logic after_reset;
+        logic again;
 
-        after_reset = 1'b1;
+        next_clock();
         forever begin
             since_frame = 0;
-            frame       = !after_reset;
-            after_reset = 1'b0;
+            frame       = 1'b1;
             for (int slot = 0; slot < Cells; slot++) begin
                 if (slot > 0)
                     next_clock();
-                run_slot(slot, 1'b1);
+                run_slot(slot, 1'b1, again);
             end
             next_clock();
 
             // Write steps, each a measuring slot and a pulse, while the next frame can start in time
             while ((writing || had_request) && since_frame + StepClocks <= FrameBound) begin
                 if (!writing) begin
-                    writing      = 1'b1;
-                    write_cell   = had_cell;
-                    write_code   = had_code;
-                    write_pulses = 0;
-                    write_moved  = 1'b0;
-                    write_stage  = 0;
-                    write_final  = 1'b0;
-                    wr_done      = 1'b0;
-                    wr_error     = 1'b0;
-                    waiting      = latched_now;
+                    writing       = 1'b1;
+                    write_cell    = had_cell;
+                    write_code    = had_code;
+                    write_pulses  = 0;
+                    write_moved   = 1'b0;
+                    write_confirm = 1'b0;
+                    write_stage   = 0;
+                    write_final   = 1'b0;
+                    wr_done       = 1'b0;
+                    wr_error      = 1'b0;
+                    waiting       = latched_now;
                 end
 
-                run_slot(write_cell, 1'b0);
+                // A slot to repeat gives no pulse, and waits for the next frame if the bound says so
+                run_slot(write_cell, 1'b0, again);
                 next_clock();
                 if (!writing)
                     break;
+                if (again)
+                    continue;
 
                 write_pulse();
                 next_clock();
@@ -294,6 +362,26 @@ module reference #(
             end
         end
     endtask
+
+    // Bias lines and busy flag, settled after what each clock edge did
+    // A line whose state changes spoils its cell's next write measurement.
+    always @(posedge clk) begin
+        if (rst_n === 1'b1) begin
+            line_synced = line_second;
+            line_second = line_first;
+            line_first  = line_en;
+            #1;
+            if (rst_n === 1'b1) begin
+                if (line_moving >= 0 && line_clamp[line_moving] !== !line_synced[line_moving]) begin
+                    line_clamp[line_moving] = !line_synced[line_moving];
+                    remeasure[line_moving]  = 1'b1;
+                end
+                line_moving = -1;
+                line_on     = ~line_clamp & ~held;
+                wr_busy     = waiting || writing;
+            end
+        end
+    end
 
     // Reset, then run until the next reset
     initial begin

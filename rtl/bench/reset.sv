@@ -5,7 +5,7 @@ module reset_test;
 
     parameter int Cells = 4;
     localparam int AddressBits = $clog2(Cells);
-    localparam int Outputs = 3 * Cells + 10;
+    localparam int Outputs = 5 * Cells + 11;
 
     logic                   clk;
     logic                   rst_n;
@@ -14,25 +14,29 @@ module reset_test;
     logic [AddressBits-1:0] wr_addr;
     logic [4:0]             wr_code;
     logic [AddressBits-1:0] rd_addr;
+    logic [Cells-1:0]       line_en;
     wire                    cmp;
     wire                    cmp_stand_in;
     logic                   cmp_unknown;
 
-    wire [Cells-1:0] sel, inc, dec;
-    wire             ramp_reset, wr_done, wr_error, frame;
+    wire [Cells-1:0] sel, inc, dec, line_on, line_clamp;
+    wire             ramp_reset, wr_done, wr_error, wr_busy, wr_refused, frame;
     wire [4:0]       rd_code;
 
     sequencer #(.Cells(Cells)) dut (
-        .clk, .rst_n, .cmp, .refresh_en, .wr_en, .wr_addr, .wr_code, .rd_addr,
-        .sel, .ramp_reset, .inc, .dec, .rd_code, .wr_done, .wr_error, .frame
+        .clk, .rst_n, .cmp, .refresh_en, .wr_en, .wr_addr, .wr_code, .rd_addr, .line_en,
+        .sel, .ramp_reset, .inc, .dec, .line_on, .line_clamp, .rd_code, .wr_done, .wr_error,
+        .wr_busy, .wr_refused, .frame
     );
 
     // The comparator input is X until the inputs go known
-    stand_in #(.Cells(Cells)) cells (.clk, .sel, .ramp_reset, .inc, .dec, .cmp(cmp_stand_in));
+    stand_in #(.Cells(Cells)) cells (.clk, .sel, .ramp_reset, .inc, .dec, .line_clamp, .cmp(cmp_stand_in));
 
     assign cmp = cmp_unknown ? 1'bx : cmp_stand_in;
 
-    wire [Outputs-1:0] outputs = {sel, ramp_reset, inc, dec, rd_code, wr_done, wr_error, frame};
+    // rd_code sits at bits 5 to 9, below the four write flags and frame
+    wire [Outputs-1:0] outputs = {sel, ramp_reset, inc, dec, line_on, line_clamp, rd_code, wr_done, wr_error,
+                                  wr_busy, wr_refused, frame};
 
     int samples = 0;
     int unknowns = 0;
@@ -61,6 +65,7 @@ module reset_test;
         wr_addr     = 'x;
         wr_code     = 'x;
         rd_addr     = 'x;
+        line_en     = 'x;
         cmp_unknown = 1'b1;
     endtask
 
@@ -91,6 +96,7 @@ module reset_test;
         wr_addr     = '0;
         wr_code     = '0;
         rd_addr     = '0;
+        line_en     = '1;
         cmp_unknown = 1'b0;
         clk         = 1'b0;
         fork
@@ -111,6 +117,7 @@ module reset_test;
         for (int index = 0; index < 8 * Cells; index++) begin
             clocks(50);
             rd_addr = index % Cells;
+            line_en[(3 * index) % Cells] = !line_en[(3 * index) % Cells];
         end
         clocks(2000);
 
@@ -125,6 +132,7 @@ module reset_test;
         wr_addr     = '0;
         wr_code     = '0;
         rd_addr     = Cells - 1;
+        line_en     = {(Cells / 2){2'b01}};
         cmp_unknown = 1'b0;
         checking    = 1'b1;
         clocks(3);
@@ -143,7 +151,7 @@ module reset_test;
 
         count = 0;
         for (int bit_index = 0; bit_index < Outputs; bit_index++)
-            if ((bit_index < 3 || bit_index > 7) && outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
+            if ((bit_index < 5 || bit_index > 9) && outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 count++;
         samples++;
         unknowns += count;

@@ -9,6 +9,7 @@ module stand_in #(
     input  logic             ramp_reset,
     input  logic [Cells-1:0] inc,
     input  logic [Cells-1:0] dec,
+    input  logic [Cells-1:0] line_clamp,
     output logic             cmp
 );
 
@@ -93,20 +94,84 @@ module stand_in #(
     realtime released_at;
     logic    running;
 
+    // Wake the comparator at every release and reset of the ramp
     always @(ramp_reset) begin
         running = ramp_reset === 1'b0;
         if (running)
             released_at = $realtime;
+        pokes++;
     end
 
     function automatic real ramp_volts();
         return running ? rest() + Slope * ($realtime - released_at) : rest();
     endfunction
 
+    // Line switch disturbance
+    // A change of a line state drags the node that the mux reads, down by three
+    // quarters of a level when the line goes on and up by as much when it goes off,
+    // and the node recovers in 20 us. A selection that rises within that time reads
+    // shifted until it ends, and later ones read true.
+    localparam real LineShift = 0.75 * Level;
+    localparam real RecoveryNs = 20_000.0;
+
+    real              line_shift [Cells];
+    realtime          line_changed_at [Cells];
+    real              shift [Cells];
+    real              supply_shift [Cells];
+    logic [Cells-1:0] supply_pending = '0;
+    logic [Cells-1:0] clamp_seen = '1;
+    logic [Cells-1:0] sel_seen = '0;
+    int               shifted_selections [Cells];
+
+    initial
+        for (int index = 0; index < Cells; index++) begin
+            line_shift[index]         = 0.0;
+            line_changed_at[index]    = -1.0e9;
+            shift[index]              = 0.0;
+            supply_shift[index]       = 0.0;
+            shifted_selections[index] = 0;
+        end
+
+    always @(line_clamp) begin
+        for (int index = 0; index < Cells; index++)
+            if (line_clamp[index] !== clamp_seen[index]) begin
+                line_shift[index]      = (line_clamp[index] === 1'b1) ? LineShift : -LineShift;
+                line_changed_at[index] = $realtime;
+            end
+        clamp_seen = line_clamp;
+        pokes++;
+    end
+
+    // Shift one reading of a cell, as a supply step during its slot does
+    // Called outside the cell's selection, the shift waits for its next one.
+    task automatic disturb_reading(int index, real offset);
+        supply_shift[index]   = offset;
+        supply_pending[index] = 1'b1;
+        if (sel[index] === 1'b1)
+            shift[index] = shift[index] + offset;
+        pokes++;
+    endtask
+
+    // Set each reading's shift as its selection rises, and clear it as it falls
+    always @(sel) begin
+        for (int index = 0; index < Cells; index++) begin
+            if (sel[index] === 1'b1 && sel_seen[index] !== 1'b1) begin
+                shift[index] = supply_pending[index] ? supply_shift[index] : 0.0;
+                if ($realtime - line_changed_at[index] < RecoveryNs) begin
+                    shift[index] = shift[index] + line_shift[index];
+                    shifted_selections[index]++;
+                end
+            end else if (sel[index] !== 1'b1 && sel_seen[index] === 1'b1) begin
+                shift[index]          = 0.0;
+                supply_pending[index] = 1'b0;
+            end
+        end
+        sel_seen = sel;
+        pokes++;
+    end
+
     // Mux output, held while no cell is selected
     real input_volts = 0.0;
-
-    always @(sel) pokes++;
 
     // Comparator input stage: above when the ramp is over the selected cell
     logic above = 1'b0;
@@ -116,7 +181,7 @@ module stand_in #(
     always begin
         for (int index = 0; index < Cells; index++)
             if (sel[index] === 1'b1)
-                input_volts = volts[index];
+                input_volts = volts[index] + shift[index];
         above = ramp_volts() > input_volts;
         wait_ns = (!above && running) ? (input_volts - ramp_volts()) / Slope : -1.0;
         seen = pokes;
