@@ -67,14 +67,62 @@ set period [get_property [get_clocks clk] period]
 create_clock -name cmp -period [expr {50 * $period}] [get_ports cmp]
 set_propagated_clock [get_clocks cmp]
 
-# Estimate power at the typical corner
-# Every data input switches once in 50 clocks (activity 0.02), which the
-# analysis propagates through the logic. Clocks switch as their waveforms say.
+# Estimate power at the typical corner with the default activities
+# Every data input switches once in 50 clocks (activity 0.02), and the analysis
+# propagates that through the logic. Every clock net, the gated ones included,
+# then switches at the full rate of its clock, so this figure ignores the gating.
 set_power_activity -input -activity 0.02
+report_power -corner typical > $reports/power_default.rpt
+set power [lindex [sta::design_power [sta::find_scene typical]] 3]
+puts $figures "power_default_w $power"
+puts "power with default activities, every clock net at full rate: $power W"
+
+# Estimate power from normal refresh
+# The activities of every pin come from the routed netlist's refresh run
+# (flow/activity.sv), which shows how rarely each gated clock runs. A pin
+# that the recording leaves out would fall back to the default, so none may,
+# except the pins of antenna diodes, which the simulation netlist leaves out
+# and which have no power of their own.
+read_vcd -scope activity/dut $reports/refresh.vcd
+sta::redirect_string_begin
+report_activity_annotation -report_unannotated
+set annotation [sta::redirect_string_end]
+if { ![regexp {vcd\s+([0-9]+)} $annotation -> annotated] || $annotated == 0 } {
+  error "the refresh recording annotated no pin"
+}
+set diodes 0
+set missing {}
+foreach line [split $annotation "\n"] {
+  if { ![regexp {^\s+(\S+)/(\S+)\s*$} $line -> instance pin] } {
+    continue
+  }
+  set cell [get_cells -quiet $instance]
+  if { [llength $cell] == 1 && [string match "*__diode_*" [get_property $cell ref_name]] } {
+    incr diodes
+  } else {
+    lappend missing $instance/$pin
+  }
+}
+puts "vcd annotated $annotated pins, unannotated [llength $missing] pins and $diodes antenna diode pins"
+if { [llength $missing] > 0 } {
+  error "[llength $missing] pins have no activity from the refresh recording: [lrange $missing 0 9]"
+}
 report_power -corner typical > $reports/power_typical.rpt
 set power [lindex [sta::design_power [sta::find_scene typical]] 3]
 puts $figures "power_typical_w $power"
-puts "typical corner: $power W"
+puts "typical corner: $power W from the refresh recording"
+
+# Show how often each clock gate passes a clock edge in the recording
+set gates [get_cells -hierarchical *_gate.latch]
+if { [llength $gates] == 0 } {
+  error "the netlist has no clock gate"
+}
+foreach gate $gates {
+  set name [get_full_name $gate]
+  set transitions [lindex [get_property [get_pins $name/GCLK] activity] 0]
+  set share [expr {100.0 * $transitions * $period * 1e-9 / 2.0}]
+  puts [format "clock gate %s passes %.1f%% of the clock edges" $name $share]
+}
 
 close $figures
 file rename -force $reports/figures.tmp $reports/figures.txt

@@ -39,14 +39,39 @@ if ! "${orfs[@]}" < /dev/null 2>&1 | tee "$log" | sed -un 's/^Running \(.*\)\.tc
   exit 1
 fi
 
-# Time the routed design at both corners
+# Simulate normal refresh on the routed netlist, for the activities of the power estimate
+# The kit's functional cell models give each flip-flop a delay of 1 ns and every
+# gate none, so the clock tree's buffers cause no race in the simulation.
+echo "flow: activity"
+results="$work/results/sky130hd/sequencer/base"
+reports="$work/reports/sky130hd/sequencer/base"
+models="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+rm -f "$reports/refresh.vcd"
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s activity -o "$work/activity.vvp" \
+    "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$results/6_final.v" \
+    "$root/rtl/bench/stand_in.sv" "$root/flow/activity.sv" >> "$log" 2>&1; then
+  tail -n 20 "$log"
+  echo "flow: the routed netlist did not compile for simulation, see $log" >&2
+  exit 1
+fi
+vvp -n "$work/activity.vvp" +vcd="$reports/refresh.vcd" < /dev/null > "$work/activity.log" 2>&1 || true
+cat "$work/activity.log" >> "$log"
+grep "^activity:" "$work/activity.log"
+if ! grep -q "^activity: .* frames and .* pump pulses recorded" "$work/activity.log" \
+    || grep -q "did not run" "$work/activity.log" || [ ! -s "$reports/refresh.vcd" ]; then
+  echo "flow: the refresh simulation of the routed netlist failed, see $work/activity.log" >&2
+  exit 1
+fi
+
+# Time the routed design at both corners and estimate its power
 echo "flow: report"
-figures="$work/reports/sky130hd/sequencer/base/figures.txt"
+figures="$reports/figures.txt"
 if ! "${orfs[@]}" run RUN_SCRIPT="$root/flow/report.tcl" RUN_LOG_NAME_STEM=7_figures \
     < /dev/null >> "$log" 2>&1 || [ ! -s "$figures" ]; then
   tail -n 40 "$log"
   echo "flow: the report failed, see $log" >&2
   exit 1
 fi
-grep -E "^(slow|fast|typical) corner|^standard cells" "$work/logs/sky130hd/sequencer/base/7_figures.log"
+grep -E "^(slow|fast|typical) corner|^standard cells|^power|^vcd|^clock gate" \
+  "$work/logs/sky130hd/sequencer/base/7_figures.log"
 echo "flow: done in $work"

@@ -59,7 +59,7 @@ def results(reports, logs):
     """Return the bench's figures from the flow's reports and logs."""
     figures = read_figures(reports / "figures.txt")
     wanted = ["setup_slack_slow", "setup_slack_fast", "hold_slack_slow", "hold_slack_fast",
-              "cell_area_um2", "power_typical_w"]
+              "cell_area_um2", "power_typical_w", "power_default_w"]
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise FlowError("the report lacks " + ", ".join(missing))
@@ -67,7 +67,7 @@ def results(reports, logs):
     slacks = [figures[name] for name in wanted[:4]]
     if any(abs(slack) > LARGEST_SLACK_NS for slack in slacks):
         raise FlowError("a corner has no timed path: " + ", ".join(f"{value:g}" for value in slacks))
-    if figures["cell_area_um2"] <= 0 or figures["power_typical_w"] <= 0:
+    if figures["cell_area_um2"] <= 0 or figures["power_typical_w"] <= 0 or figures["power_default_w"] <= 0:
         raise FlowError("the report gives no cell area or no power")
 
     return {
@@ -104,8 +104,10 @@ def main():
 
     print(f"slow corner: setup {figures['setup_slack_slow']:.3f} ns, hold {figures['hold_slack_slow']:.3f} ns")
     print(f"fast corner: setup {figures['setup_slack_fast']:.3f} ns, hold {figures['hold_slack_fast']:.3f} ns")
-    print("power at the typical corner and 1 MHz, data inputs at an activity of 0.02, "
-          "cmp at two edges a slot")
+    print(f"power at the typical corner and 1 MHz with the default activities, every gated clock "
+          f"at full rate: {1e6 * figures['power_default_w']:.3f} uW")
+    print("power_uw is at the typical corner and 1 MHz, from the activities of a refresh run "
+          "of the routed netlist")
     print(f"setup_slack_ns = {bench['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {bench['hold_slack_ns']:.4f}")
     print(f"route_violations = {bench['route_violations']}")

@@ -13,7 +13,8 @@ FIGURES = {
     "hold_slack_fast": "0.18",
     "cell_area_um2": "6607.6",
     "cell_count": "700",
-    "power_typical_w": "7.3e-06",
+    "power_typical_w": "3.1e-06",
+    "power_default_w": "1.1e-05",
 }
 ROUTED = {"detailedroute__route__drc_errors__iter:0": 159, "detailedroute__route__drc_errors": 0}
 
@@ -40,7 +41,7 @@ def test_figures(tmp_path):
     assert bench["hold_slack_ns"] == pytest.approx(0.18)
     assert bench["route_violations"] == 0
     assert bench["cell_area_um2"] == pytest.approx(6607.6)
-    assert bench["power_uw"] == pytest.approx(7.3)
+    assert bench["power_uw"] == pytest.approx(3.1)
 
 
 def test_worst_slack_in_either_order(tmp_path):
@@ -63,6 +64,7 @@ def test_final_violation_count(tmp_path):
     {"hold_slack_fast": "nan"},
     {"setup_slack_fast": "1e+30"},
     {"power_typical_w": "0.0"},
+    {"power_default_w": "0.0"},
     {"cell_area_um2": "-1"},
 ])
 def test_garbled_figure_fails(tmp_path, changes):
@@ -88,3 +90,15 @@ def test_missing_figures_fail(tmp_path, figures):
 def test_bad_route_metrics_fail(tmp_path, metrics):
     with pytest.raises(flow.FlowError):
         flow.results(*write_run(tmp_path, metrics=metrics))
+
+
+def test_power_is_the_recorded_figure_not_the_default(tmp_path):
+    bench, figures = flow.results(*write_run(tmp_path, power_typical_w="2.5e-06", power_default_w="9.0e-06"))
+    assert bench["power_uw"] == pytest.approx(2.5)
+    assert figures["power_default_w"] == pytest.approx(9.0e-06)
+
+
+def test_missing_default_power_fails(tmp_path):
+    figures = "".join(f"{name} {value}\n" for name, value in FIGURES.items() if name != "power_default_w")
+    with pytest.raises(flow.FlowError, match="power_default_w"):
+        flow.results(*write_run(tmp_path, figures=figures))
