@@ -1,11 +1,14 @@
 """Whole-circuit runs: the analog top on transistors, the sequencer in Icarus."""
 
 import os
+import shutil
 import subprocess
 import sys
 import time as clock
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from .waveform import MeasurementError, read_table
 
@@ -17,11 +20,19 @@ TOP16 = ROOT / "spice" / "isolevelstore16.spice"
 MUX16 = ROOT / "spice" / "mux16.spice"
 
 CLOCK_START_US = 0.5
+CLOCK_PERIOD_US = 1.0
 RESET_RELEASE_US = 0.2
+# The digital bench clock is held low until this time, after reset and before its first edge
+CLOCK_ENABLE_US = 0.3
+# Delay of the gate that holds the digital bench clock low, as the sequencer sees its edges
+CLOCK_GATE_DELAY_S = 1e-12
 SLOT_US = 50
 FRAME_US = 200
 LINE_LOAD = "20p"
+WHOLE_CIRCUIT_ABSTOL = 1e-12
 TRIM_PINS = [f"trim{bit}" for bit in range(6, -1, -1)]
+# Name of the sequencer's Icarus image in each run folder
+IMAGE = "sequencer.vvp"
 # d_cosim only warns when its port counts differ from the module's, so that warning fails a run
 ERROR_MARKERS = ("Error", "ERROR", "aborted", "Timestep too small", "singular matrix", "mismatched")
 
@@ -43,21 +54,30 @@ def analog_controls(cells):
 def static_inputs(cells):
     """Sequencer inputs that the bench drives from PWL sources."""
     bits = address_bits(cells)
-    return ["rst_n", "refresh_en", "wr_en", *bus("wr_addr", bits), *bus("wr_code", 5), *bus("rd_addr", bits)]
+    return ["rst_n", "refresh_en", "wr_en", *bus("wr_addr", bits), *bus("wr_code", 5), *bus("rd_addr", bits),
+            *bus("line_en", cells)]
 
 
 def sequencer_inputs(cells):
     return ["clk", "rst_n", "cmp", *static_inputs(cells)[1:]]
 
 
+def clock_edges(stop_s):
+    """Rising and falling edges of the digital bench clock up to stop_s, as the sequencer sees them."""
+    period = CLOCK_PERIOD_US * 1e-6
+    rises = np.arange(CLOCK_START_US * 1e-6, stop_s, period) + CLOCK_GATE_DELAY_S
+    falls = rises + period / 2
+    return rises[rises <= stop_s], falls[falls <= stop_s]
+
+
+def line_controls(cells):
+    """Sequencer outputs for the line switches and the pins' clamps, which the analog top does not take yet."""
+    return [*bus("line_on", cells), *bus("line_clamp", cells)]
+
+
 def sequencer_outputs(cells):
-    return [*analog_controls(cells), *bus("rd_code", 5), "wr_done", "wr_error", "frame"]
-
-
-SEQUENCER_INPUTS = sequencer_inputs(4)
-SEQUENCER_OUTPUTS = sequencer_outputs(4)
-ANALOG_CONTROLS = analog_controls(4)
-STATIC_INPUTS = static_inputs(4)
+    return [*analog_controls(cells), *line_controls(cells), *bus("rd_code", 5), "wr_done", "wr_error",
+            "wr_busy", "wr_refused", "frame"]
 
 
 @dataclass(frozen=True)
@@ -69,18 +89,14 @@ class Bank:
     includes: tuple
     sequencer: Path
     saves_all: bool
-    clock_resistor: str
     options: str
 
 
-# The sixteen-cell bank drives clk through 1 kOhm. Straight from the source, its
-# runs stopped with a time step too small in the step after the end of a falling
-# clock edge, where the node voltage has a corner. It also allows 50 Newton
-# iterations a time point (itl4) before a step is cut.
+# The sixteen-cell bank allows 50 Newton iterations a time point (itl4) before a
+# step is cut.
 BANKS = {
-    4: Bank(4, "isolevelstore", (TOP,), SEQUENCER, saves_all=True, clock_resistor="", options=""),
-    16: Bank(16, "isolevelstore16", (MUX16, TOP16), SEQUENCER16, saves_all=False, clock_resistor="1k",
-             options="itl4=50"),
+    4: Bank(4, "isolevelstore", (TOP,), SEQUENCER, saves_all=True, options=""),
+    16: Bank(16, "isolevelstore16", (MUX16, TOP16), SEQUENCER16, saves_all=False, options="itl4=50"),
 }
 
 
@@ -101,6 +117,7 @@ class Stimulus:
     stop_us: float
     trim: int
     refresh_en: int = 1
+    line_en: int = 1
     reltol: float = 1e-3
     method: str = "trap"
     stores: list = field(default_factory=lambda: [0.8] * 4)
@@ -121,6 +138,8 @@ class Stimulus:
             return [(0.0, 1), (RESET_RELEASE_US / 2, 0), (RESET_RELEASE_US, 1)]
         if name == "refresh_en":
             return [(0.0, self.refresh_en)]
+        if name.startswith("line_en"):
+            return [(0.0, self.line_en)] + sorted(self.events.get(name, []))
         return [(0.0, 0)] + sorted(self.events.get(name, []))
 
 
@@ -163,23 +182,37 @@ def deck(header, netlist, vdd, stimulus, columns):
     lines += [f"V{pin} {pin} 0 {vdd * ((stimulus.trim >> bit) & 1):g}"
               for bit, pin in zip(range(len(TRIM_PINS) - 1, -1, -1), TRIM_PINS)]
 
-    # Drive clk straight from the source, because it reaches only the bridge and
-    # a kit buffer there took over half of the Newton iterations. The capacitor
-    # must stay. ngspice drops the breakpoint at the end of some rising edges,
-    # and without the capacitor the sequencer then sees such an edge 20 ns late.
-    clock = f"PULSE(0 {vdd} {CLOCK_START_US}u 200p 200p 499.8n 1u)"
-    if top.clock_resistor:
-        lines += [
-            "",
-            f"* bench clock with 200 ps edges through {top.clock_resistor}Ohm",
-            f"Vclock clock_source 0 {clock}",
-            f"Rclock clock_source clk {top.clock_resistor}",
-        ]
-    else:
-        lines += ["", "* bench clock with 200 ps edges", f"Vclock clk 0 {clock}"]
+    # The bench clock reaches only the sequencer, so it is a digital oscillator into
+    # d_cosim and never an analog node: the 200 ps edges of an analog clock took 67 of
+    # the 72 time points a microsecond, as the step grew again after each corner. The
+    # oscillator's first rising edge falls half a period in, at CLOCK_START_US. An AND
+    # with an enable that rises after reset holds it low until then, because the
+    # oscillator's level at time zero reaches the sequencer as unknown, and the clock
+    # gates then lost the first edge. d_cosim cannot take back a time step, so an
+    # analog breakpoint is kept at every rising edge, where the sequencer's outputs
+    # change: the step after an edge then starts from the edge, and Icarus is never
+    # asked to go back in time. A repeated PWL sets them (a PULSE with no flat top
+    # dropped them), with 1 us between breakpoints, so the step regrows in a few points.
+    if abs(CLOCK_START_US - CLOCK_PERIOD_US / 2) > 1e-9:
+        raise SimulationError("the digital bench clock's first edge must fall half a period in")
+    start = CLOCK_START_US
     lines += [
-        "Cclock clk 0 1p",
         "",
+        "* digital bench clock, held low until clock_en rises",
+        "Vclock_control clock_control 0 0.5",
+        "Aclock clock_control d_clock_free bench_clock",
+        f".model bench_clock d_osc(cntl_array=[0 1] freq_array=[{1e6 / CLOCK_PERIOD_US:g} {1e6 / CLOCK_PERIOD_US:g}] "
+        "duty_cycle=0.5 init_phase=0)",
+        f"Vclock_en clock_en 0 {pwl([(0.0, 0), (CLOCK_ENABLE_US, 1)], vdd)}",
+        "Aclock_en [clock_en] [d_clock_en] to_logic",
+        "Aclock_gate [d_clock_free d_clock_en] d_clk clock_gate",
+        f".model clock_gate d_and(rise_delay={CLOCK_GATE_DELAY_S:g} fall_delay={CLOCK_GATE_DELAY_S:g})",
+        "* an analog breakpoint at every rising clock edge",
+        f"Vclock_mark clock_mark 0 PWL(0 0 {start:g}u 0 {start + CLOCK_PERIOD_US:g}u 1 r={start:g}u)",
+        "Rclock_mark clock_mark 0 1meg",
+        "",
+    ]
+    lines += [
         "* comparator output through a kit buffer",
         "Xcompare comparator 0 0 vlogic vlogic cmp sky130_fd_sc_hd__buf_1",
         "",
@@ -192,20 +225,28 @@ def deck(header, netlist, vdd, stimulus, columns):
 
     digital_inputs = " ".join(f"d_{name}" for name in inputs)
     digital_outputs = " ".join(f"d_{name}" for name in outputs)
-    analog_inputs = " ".join(inputs)
+    bridged = [name for name in inputs if name != "clk"]
+    analog_inputs = " ".join(bridged)
     logic_nodes = " ".join(f"logic_{name}" for name in controls)
-    monitors = " ".join(name for name in outputs if name not in controls)
-    monitor_digital = " ".join(f"d_{name}" for name in outputs if name not in controls)
-    control_digital = " ".join(f"d_{name}" for name in controls)
 
+    # Leave the line controls as digital nodes, because they change twice a slot and an
+    # analog copy would only add breakpoints
+    monitored = [name for name in outputs if name not in controls and name not in line_controls(top.cells)]
+    monitors = " ".join(monitored)
+    monitor_digital = " ".join(f"d_{name}" for name in monitored)
+    control_digital = " ".join(f"d_{name}" for name in controls)
+    bridged_digital = " ".join(f"d_{name}" for name in bridged)
+    # Name the image relative to the run folder. ngspice lowercases the model line,
+    # quoted arguments included, so an image under a path with capitals was not found,
+    # and d_cosim then only warned that the module has no ports.
     lines += [
         "",
         "* sequencer in Icarus, with explicit bridge delays",
-        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{top.sequencer}"]',
+        f'.model sequencer d_cosim simulation="ivlng" sim_args=["{IMAGE}"]',
         f".model to_logic adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=100p fall_delay=100p)",
         f".model to_analog dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "
         "input_load=1e-15 t_rise=200p t_fall=200p)",
-        f"Ainputs [{analog_inputs}] [{digital_inputs}] to_logic",
+        f"Ainputs [{analog_inputs}] [{bridged_digital}] to_logic",
         f"Asequencer [{digital_inputs}] [{digital_outputs}] sequencer",
         f"Acontrols [{control_digital}] [{logic_nodes}] to_analog",
         f"Amonitors [{monitor_digital}] [{monitors}] to_analog",
@@ -229,12 +270,14 @@ def deck(header, netlist, vdd, stimulus, columns):
     lines.append(".ic v(xtop.ramp)=0")
 
     vectors = {
-        "clk": "v(clk)", "cmp": "v(cmp)", "ramp": "v(xtop.ramp)", "supply": "-i(vdd)",
-        "cell": "v(xtop.cell)",
+        "cmp": "v(cmp)", "ramp": "v(xtop.ramp)", "supply": "-i(vdd)", "cell": "v(xtop.cell)",
         **{f"store{cell}": f"v(xtop.store{cell})" for cell in cells},
     }
     if top.cells > 4:
         vectors.update({f"group{group}": f"v(xtop.xmux.group{group})" for group in range(top.cells // 4)})
+    # The bench clock has no analog node, and run() gives its edges
+    if "clk" in columns:
+        raise SimulationError("the bench clock is digital, so clk is no waveform column")
     lets = []
     names = []
     for name in columns:
@@ -251,7 +294,11 @@ def deck(header, netlist, vdd, stimulus, columns):
     lines += [
         "",
         "* KLU and a 200 ns step limit cut the run time by a quarter against the defaults",
-        f".options klu reltol={stimulus.reltol:g} method={stimulus.method}" + (f" {top.options}" if top.options else ""),
+        "* abstol 1e-12: the configuration's 1e-15 A serves the droop benches, and here it held the",
+        "* femtoamp branches of the trim sources against the milliamps of a clock edge, so that runs",
+        "* stopped with a time step too small and every time point took twice the Newton iterations.",
+        f".options klu reltol={stimulus.reltol:g} method={stimulus.method} abstol={WHOLE_CIRCUIT_ABSTOL:g}"
+        + (f" {top.options}" if top.options else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -289,6 +336,7 @@ def run(environment, name, stimulus, columns, minutes=100):
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(environment["header"], environment["netlist"], environment["vdd"], stimulus, columns)
     (folder / "run.sp").write_text(text)
+    shutil.copyfile(sequencer, folder / IMAGE)
     waveform = folder / "waveform.txt"
     if waveform.exists():
         waveform.unlink()
@@ -301,6 +349,7 @@ def run(environment, name, stimulus, columns, minutes=100):
     except MeasurementError as error:
         raise SimulationError(f"{name}: {error}") from None
     table = {key.removesuffix("_"): values for key, values in table.items()}
+    table["clock_rises"], table["clock_falls"] = clock_edges(table["time"][-1])
     print(f"{name}: done in {clock.time() - started:.0f} s", flush=True)
     return table
 

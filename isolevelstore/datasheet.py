@@ -107,12 +107,17 @@ def slips(spec, corner):
     return np.array(sorted(points))
 
 
-def edge_kicks(time, line, control, threshold, window=2e-6, before=0.2e-6):
-    """Largest move (V) of a line within window after each rising edge of a control, from its value just before."""
+def edge_kicks(time, line, control, threshold, window=2e-6, before=0.2e-6, start=0.0):
+    """Largest move (V) of a line within window after each rising edge of a control, from its value just before.
+
+    Edges before start are left out, so that the controls settling out of reset
+    at the start of a run do not count as edges.
+    """
     time = np.asarray(time, dtype=float)
     line = np.asarray(line, dtype=float)
     control = np.asarray(control, dtype=float)
     rising = np.nonzero((control[:-1] <= threshold) & (control[1:] > threshold))[0]
+    rising = rising[time[rising] >= start]
     if len(rising) == 0:
         raise DataError("the control never rises")
     kicks = []
@@ -253,9 +258,13 @@ def kicks(spec, corner="tt"):
     """Largest move of a bias line at a select edge and at a ramp reset, from the refresh run's waveform."""
     path = Path(spec) / "refresh" / corner / "refresh" / "waveform.txt"
     table = read_table(path)
-    vdd = float(np.max(table["clk_"]))
-    select = max(edge_kicks(table["time"], table[f"out{cell}_"], table[f"sel{cell}_"], vdd / 2) for cell in range(4))
-    reset = max(edge_kicks(table["time"], table[f"out{cell}_"], table["ramp_reset_"], vdd / 2) for cell in range(4))
+    vdd = float(np.max(table["ramp_reset_"]))
+    # Leave out the run's first microsecond, where reset is released and the first clock edge comes
+    start = float(table["time"][0]) + 1e-6
+    select = max(edge_kicks(table["time"], table[f"out{cell}_"], table[f"sel{cell}_"], vdd / 2, start=start)
+                 for cell in range(4))
+    reset = max(edge_kicks(table["time"], table[f"out{cell}_"], table["ramp_reset_"], vdd / 2, start=start)
+                for cell in range(4))
     print(f"bias line kick at {corner}: {1e3 * select:.3f} mV at a select edge, {1e3 * reset:.3f} mV at a ramp reset")
 
 

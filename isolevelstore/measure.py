@@ -92,19 +92,30 @@ class Ramp:
         return float(self.edges[index])
 
 
+def clock_edges(table, half):
+    """Rising and falling edges of the bench clock.
+
+    A run with a digital bench clock carries its edges as the sequencer saw
+    them; otherwise they are the crossings of the clk column.
+    """
+    if "clock_rises" in table:
+        return np.asarray(table["clock_rises"], dtype=float), np.asarray(table["clock_falls"], dtype=float)
+    time = column(table, "time")
+    clock = column(table, "clk")
+    return crossings(time, clock, half, rising=True), crossings(time, clock, half, rising=False)
+
+
 def find_ramps(table, vdd):
     """Every complete ramp of a whole-circuit run, with its cell and edges."""
     time = column(table, "time")
     half = vdd / 2
     reset = column(table, "ramp_reset")
-    clock = column(table, "clk")
     compare = column(table, "cmp")
     selects = [column(table, f"sel{cell}") for cell in range(CELLS)]
 
     starts = crossings(time, reset, half, rising=False)
     stops = crossings(time, reset, half, rising=True)
-    rises = crossings(time, clock, half, rising=True)
-    falls = crossings(time, clock, half, rising=False)
+    rises, falls = clock_edges(table, half)
     compares = crossings(time, compare, half, rising=True)
 
     ramps = []
@@ -123,7 +134,13 @@ def find_ramps(table, vdd):
             raise MeasurementError(f"ramp at {start:.4e} s starts before the first clock edge")
         edge0 = before[-1]
 
-        inside = compares[(compares > start) & (compares < stop)]
+        # Count only edges while the cell is selected: once its select falls, the
+        # comparator input is left holding the cell's voltage, and the ramp can
+        # still trip it in the clock before its reset.
+        deselect = crossings(time, selects[selected[0]], half, rising=False)
+        deselect = deselect[deselect > start]
+        window = min(stop, deselect[0]) if len(deselect) else stop
+        inside = compares[(compares > start) & (compares < window)]
         ramps.append(Ramp(
             cell=selected[0],
             start=float(start),

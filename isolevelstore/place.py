@@ -12,7 +12,7 @@ from .waveform import MeasurementError, column
 
 def ramp_columns(cells):
     """Waveform columns that find_ramps reads."""
-    return ["ramp_reset", "clk", "cmp", *(f"sel{cell}" for cell in range(cells)), "ramp"]
+    return ["ramp_reset", "cmp", *(f"sel{cell}" for cell in range(cells)), "ramp"]
 
 
 RAMP_COLUMNS = ramp_columns(measure.CELLS)

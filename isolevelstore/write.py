@@ -19,10 +19,11 @@ SPACING_MV = 37.5
 # that frame and the first measuring slot of the write. The second request
 # is made during the first write, which the sequencer holds until the
 # first write ends and one whole refresh frame has run. Each write takes
-# one measuring slot and a pulse to reach its code, then three more slots
-# and three settling pulses (about 420 us), so the second write ends by
-# about 1250 us and the reads after it fall after the refresh frame that
-# follows.
+# one measuring slot and a pulse to reach its code, then four more slots
+# and four settling pulses, and refresh frames where a step would break the
+# refresh bound, so the second write ends by about 1560 us and the reads
+# after it fall in the refresh frame that follows, once cells 0 and 1 have
+# been read again.
 READ_BEFORE_US = 196.5
 WRITE_START_US = [190.0, 300.0]
 READ_AFTER_US = 1640.0

@@ -31,6 +31,15 @@ def test_kick_is_the_largest_move_after_an_edge(heights):
     assert kick == pytest.approx(5e-3, rel=0.01)
 
 
+def test_kick_leaves_out_edges_before_the_start():
+    at = (4e-6, 12e-6)
+    line = line_with_kicks((5e-3, 2e-3), at)
+    kick = datasheet.edge_kicks(TIME, line, control_rising_at(at), 0.9, start=8e-6)
+    assert kick == pytest.approx(2e-3, rel=0.01)
+    with pytest.raises(datasheet.DataError):
+        datasheet.edge_kicks(TIME, line, control_rising_at(at), 0.9, start=15e-6)
+
+
 def test_kick_needs_an_edge():
     with pytest.raises(datasheet.DataError):
         datasheet.edge_kicks(TIME, np.full_like(TIME, 0.9), np.zeros_like(TIME), 0.9)

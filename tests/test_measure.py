@@ -196,3 +196,15 @@ def test_wrong_directions_count_away_and_missing_pulses():
 def test_wrong_directions_of_an_unrecorded_cell_fail():
     with pytest.raises(MeasurementError, match="no pulse record"):
         measure.wrong_directions({0: {}}, {1: 1}, 2)
+
+
+def test_explicit_clock_edges_give_the_same_ramps(quantizer):
+    table, ramps = quantizer
+    rises, falls = measure.clock_edges(table, VDD / 2)
+    digital = {name: values for name, values in table.items() if name != "clk"}
+    digital["clock_rises"], digital["clock_falls"] = rises, falls
+    again = measure.find_ramps(digital, VDD)
+    assert [(ramp.cell, ramp.code, ramp.q) for ramp in again] == [(ramp.cell, ramp.code, ramp.q) for ramp in ramps]
+    for ramp, (_, code, error) in zip(again, make_cases.QUANTIZER_SLOTS):
+        assert measure.level_error(digital, ramp, code) == pytest.approx(error, abs=2e-6)
+

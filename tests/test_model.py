@@ -1,5 +1,8 @@
 """Error model: slip, refresh comparison and write loss."""
 
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 from scipy.stats import norm
@@ -69,6 +72,58 @@ def test_write_loss_with_noise_near_half_a_level():
     # that a sizeable share of writes ends on a neighbour
     loss = model.write_loss_log10(model.Cell(up=1e-3, down=1e-3, sigma=10e-3), phases=4)
     assert -3 < loss < 0
+
+
+# Settling pulses at the largest step
+
+def test_settling_pulses_stay_inside_the_smallest_code():
+    # 2 mV is the specification's largest step and 37.125 mV the smallest trimmed spacing
+    assert max(model.SETTLE_PULSE_STEPS) * 2.0e-3 < 37.125e-3 / 2
+    assert list(model.SETTLE_PULSE_STEPS) == sorted(model.SETTLE_PULSE_STEPS, reverse=True)
+    assert max(model.SETTLE_PULSE_STEPS) < model.WRITE_PULSE_STEPS
+
+
+def test_write_loss_at_the_largest_step(monkeypatch):
+    # A first settling pulse of ten steps (20 mV) pushes a match near the level out of its code,
+    # as the three pulses of ten, five and two and a half steps before did
+    cell = model.Cell(up=2e-3, down=2e-3, sigma=0.3e-3, spacing=37.125e-3)
+    settled = model.write_loss_log10(cell, phases=4)
+    monkeypatch.setattr(model, "SETTLE_PULSE_STEPS", (10, 5, 2.5))
+    pushed_out = model.write_loss_log10(cell, phases=4)
+    assert settled < -100
+    assert pushed_out > settled + 50
+
+
+# Recorded figures of the log-space model
+
+CASES = json.loads((Path(__file__).parent / "cases" / "model_cells.json").read_text())
+
+
+@pytest.mark.parametrize("case", CASES, ids=[f"{case['function']} {case['log10']:.3f} {case['run']}" for case in CASES])
+def test_model_keeps_recorded_figures(case):
+    figure = getattr(model, case["function"])(model.Cell(**case["cell"]))
+    assert figure == pytest.approx(case["log10"], abs=1e-6)
+
+
+# Write loss in linear and in log space
+
+@pytest.mark.parametrize("cell, divisions, phases", [
+    (model.Cell(up=1.0e-3, down=0.8e-3, sigma=0.45e-3), 40, 4),
+    (model.Cell(up=2e-3, down=2e-3, sigma=0.2e-3, spacing=37.125e-3), 40, 4),
+    # Up steps five times the down steps keep writing through every step, as the pump mirror fault does
+    (model.Cell(up=5e-3, down=0.9e-3, drift=0.2e-6, sigma=1e-3), 10, 1),
+])
+def test_write_loss_linear_matches_log_space(cell, divisions, phases):
+    sequence = model.WriteSequence(cell, divisions=divisions)
+    linear = np.log(sequence.losses(phases=phases))
+    assert linear == pytest.approx(sequence.log_losses(phases=phases), rel=1e-9)
+
+
+def test_write_loss_below_the_floor_in_log_space(monkeypatch):
+    cell = model.Cell(up=1e-3, down=1e-3, sigma=1.4e-3)
+    linear = model.write_loss_log10(cell, phases=4)
+    monkeypatch.setattr(model, "LINEAR_FLOOR", 1.0)
+    assert model.write_loss_log10(cell, phases=4) == pytest.approx(linear, abs=1e-9)
 
 
 # Refresh against the transistors, with ties

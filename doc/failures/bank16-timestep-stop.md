@@ -8,7 +8,7 @@ The second run, with the trim pins and the kit cells tied straight to the rails,
 
 ## Cause
 
-The clock source drove `clk` directly, so the node voltage has a corner at the end of every 200 ps edge. In each stop the step that landed on that corner was short (1.6 ps, 0.7 ps and under 1 fs), and ngspice found no next step that it accepted. Every cut of the step left the branch currents of the sources further from abstol, so the branch that ngspice names changes from run to run and says nothing about the cause. Tying the trim pins to the rails and allowing more Newton iterations did not touch the corner, and the stops merely moved.
+The clock source drove `clk` directly, so the node voltage has a corner at the end of every 200 ps edge. In each stop the step that landed on that corner was short (1.6 ps, 0.7 ps and under 1 fs), and ngspice found no next step that it accepted. Every cut of the step left the branch currents of the sources further from abstol, so the branch that ngspice names changes from run to run and says nothing about the cause. The root of it was the configuration's abstol of 1e-15 A, which the whole-circuit decks now raise to 1e-12 A (the failure note on whole-circuit runs stopped by abstol). Tying the trim pins to the rails and allowing more Newton iterations did not touch the corner, and the stops merely moved.
 
 ## Fix
 

@@ -6,7 +6,7 @@ The refresh bench at ss stopped at 196 us with `Timestep too small ... trouble w
 
 ## Cause
 
-Not found. The stop depends on the exact sequence of time steps, which the stop time, the thread count and the step limit all change, and it lies where the comparator output has just risen and the ramp flattens at the top of its range at 1.62 V.
+Not found at the time, and later traced to the abstol of 1e-15 A that every bench shared (the failure note on whole-circuit runs stopped by abstol). The stop depends on the exact sequence of time steps, which the stop time, the thread count and the step limit all change, and it lies where the comparator output has just risen and the ramp flattens at the top of its range at 1.62 V.
 
 ## Fix
 
