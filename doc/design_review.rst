@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. Every fix went into the plan and the circuit without easing a requirement. The last column says whether the covering test or run exists and has run in CI, in the run of ``.ci/run`` of commit ef96b2b on 2026-12-19 unless it names another.
+The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. The drawn memory was then reviewed in a radio's conditions, from its netlists, layout, benches and logs with short runs of its blocks and whole-circuit runs that its benches do not make (R31 to R42 and R48), the revision of the plan once more (R43 to R47), and the radio's asks were worked by hand against the netlists and the recorded runs (R49 to R54). Every fix went into the plan and the circuit without easing a requirement.
+
+The last column says whether the covering test or run exists and has run. For R1 to R30 it names the run of ``.ci/run`` of commit ef96b2b on 2026-12-19 unless it says otherwise, and for R31 to R54 the run of ``.ci/run`` named in the README's Results ("run in CI"), or a design-time run by its run folder. A fix that is not built yet says so, and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +162,7 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
    * - R25
      - A write to the code the cell already read matched at once and then added the extra pulse in a stale direction, which could move the cell past a boundary.
      - medium
-     - A write whose first measuring slot reads ``wr_code`` raises ``wr_done`` with no pulse, and the match uses the code before clipping.
+     - A write whose first measuring slot reads ``wr_code`` raises ``wr_done`` with no pulse once a second slot reads it too (R52), and the match uses the code before clipping.
      - logic bench case same_code: the same code written twice, and codes 0 and 31 written from below 0 and above 31
      - run in CI at 4 and 16 cells, no failure
    * - R26
@@ -192,5 +194,148 @@ The plan of IsoLevelStore was reviewed before design by reviewers who had no par
      - medium
      - None yet. Clock gating of the write and code registers would remove most of it. The power row judges the analog top alone, and the datasheet gives both.
      - flow bench (power_uw)
-     - open; the flow gives 8.3 µW in the CI run, listed in signoff/pending as logic_power
-
+     - the flow gave 8.3 µW in the CI run; fixed by the clock gating of R35
+   * - R31
+     - The bias-line pins are inside the storage loop, because the idle pump sources are held at the pin itself. A radio that grounds a line drains 140 pA from its store (125 V/s, half a level within a frame), and the buffer draws 793 µA into the clamp (operating point at tt).
+     - high
+     - An inner node a cell holds the idle sources and feeds the mux, and the pin is reached through a line switch. The sequencer takes the radio's ``line_en`` and drives ``line_on`` and ``line_clamp`` (R46, R49, R51). The switch, the inner nodes and the clamp bench are not built yet.
+     - clamp bench with the pin forced to vss and to vdd and the line open, 0.3 to 1.46 V at 70 C (project row clamped_droop)
+     - open: the sequencer's side is built and in the logic bench; the analog side is not built (signoff/pending, bias_lines)
+   * - R32
+     - A part is trimmed once, but every bench re-trims at its own supply and temperature. At code 64 the ramp's charging current moves 1.3% over supply and temperature, mostly through the mirror's output conductance, so level 31 moves 19 mV at a fixed trim.
+     - high
+     - Hold the charging current against the supply on the mirror's input side (R45), trim at 1.8 V and 27 C, and add a fixed-trim entry to the levels bench. Not built yet.
+     - levels bench, fixed-trim entry (project rows level_spacing_fixed_trim and level_inl_fixed_trim, with mismatch at ss and ff)
+     - open: not built (signoff/pending, one_trim)
+   * - R33
+     - The comparator's pair handover follows vdd (0.75 V at ss, 1.00 V at tt, 1.28 V at ff), so codes 12 to 26 change input pair with the supply after a trim and move by the pairs' offset difference.
+     - medium
+     - Steer the handover from a vss-referenced voltage, which changes the comparator's schematic and so its layout (R37, R38). Not built yet.
+     - levels bench, fixed-trim entry with mismatch (R32)
+     - open: not built (signoff/pending, one_trim and comparator_redraw)
+   * - R34
+     - The radio's lines are kicked once a frame. At a select the comparator input and mux output, still at the previous cell's voltage, share their charge with the pin (up to 5.3 mV), and the ramp's reset with ``sel`` still high kicked the selected pin by 3.1 mV (refresh bench at tt).
+     - high
+     - ``sel`` falls at slot clock 46, one clock before ``ramp_reset`` rises at 47, which is built. The select's charge is to come from the buffer alone, with the line switch in its hold state through the cell's own slot (R49), and a park to hold the node that floats between selects. Those are not built yet.
+     - logic bench check of the select's fall one clock before every ramp reset, in every case; refresh bench ``kick_mv`` (project row line_kick)
+     - sequencer part run in CI (logic_bench, no failure at 4 and 16 cells); line_kick open: not built (signoff/pending, bias_lines)
+   * - R35
+     - The IP misses its power with its logic. The power row judges the analog top alone, and the sequencer's 8.3 µW at 1 MHz makes the memory about 14 µW at tt, against 11 µW.
+     - high
+     - Two clock gates (the kit's sky130_fd_sc_hd__dlclkp_1 through the flow's OPENROAD_CLKGATE) clock the slot state and the registered controls only where they can change, and the codes, the write state, the waiting request and the line states only at decisions, requests, frame ends, in write mode and where a line output moves. The flow's estimate takes its activities from a recording of normal refresh on the routed netlist.
+     - flow bench ``power_uw`` at 1 MHz (project row logic_power, at most 4 µW); the README's total; logic bench and reset test with the gates' model
+     - run in CI: logic_power 2.81 µW (8863.5 µm², setup and hold slack 93.42 and 0.148 ns, no route violation), and 8.78 µW for the IP at tt with the analog top's 5.97 µW; logic_bench and logic_reset met
+   * - R36
+     - A supply step moves every store. Across the rated range (1.98 to 1.62 V in 20 µs) the stores fell 10.5 to 18.9 mV, because about 65 fF of the store, the gate of the buffer's input pfet pair, couples to its well on vdd, and the node that the mux reads sagged 43 to 58 mV during the step.
+     - high
+     - Put the input pair in its own well tied to its tail, so that at most about 2.5 fF of the store lies on nodes that follow vdd (R50), and add a supply block bench and a whole-circuit run across steps. Not built yet.
+     - supply bench across the rated range at every corner (project row supply_step); a whole-circuit refresh and write across steps at tt
+     - open: not built (signoff/pending, supply_steps)
+   * - R37
+     - The comparator's dummies are separate diffusions, so only the end fingers, all in one half of each row, lie at a diffusion edge: 4.87, 3.95 and 2.10 mV of systematic offset in the p pair, the n pair and the mirror under the kit's length-of-diffusion stress, which the extracted netlist cannot carry.
+     - high
+     - Dummies as extra fingers on each matched row's diffusion at the row's own pitch, with a test of the drawn layout in place of the extraction. Comes with the comparator's redraw (R33). Not built yet.
+     - a test reading the drawn comparator: equal diffusion-edge distances on both halves of every matched pair
+     - open: not built (signoff/pending, comparator_redraw)
+   * - R38
+     - The comparator's fb sink array is not common-centroid. Its halves' centroids lie 6.47 µm apart and one unit sits alone on a single-finger diffusion, so fb1 sinks 0.4% less than fb2, all of it in the handover step.
+     - medium
+     - The bias device and a dummy unit in one column, every unit on a two-finger diffusion, in the comparator's redraw. Not built yet.
+     - the same layout test; levels bench with mismatch
+     - open: not built (signoff/pending, comparator_redraw)
+   * - R39
+     - The storage plates are open from above, and a met5 wire across a plate couples about 2.4 fF, 4 mV on 1 pF for each 1.8 V edge. The comparator's input spines have no cover either.
+     - medium
+     - None yet. A vss plate on met5 over each storage capacitor and the comparator's input band, or obstructions in the block's abstract, must come with the macro.
+     - extraction of the drawn block; the top's routing
+     - open
+   * - R40
+     - A second write request replaces the waiting one silently, and no output says that a write is running.
+     - medium
+     - ``wr_busy`` is high from a latched request to the end of the last write. One request may wait, and a further one is refused with ``wr_refused``, leaving the waiting one unchanged.
+     - logic bench case write_busy at 4 and 16 cells
+     - run in CI: logic_bench, no failure
+   * - R41
+     - At steps of 1.875 mV or more, which the specification allows up to 2 mV, the first settling pulse of ten steps is longer than half a level, so a first match near the level can push the cell out of its code.
+     - low
+     - Four settling pulses of 8, 6, 4 and 2 steps (64, 48, 32 and 16 clocks). Eight steps at 2 mV stay inside half the smallest trimmed level spacing. The error model runs the same sequence.
+     - logic bench cases largest_step and extra_pulse; model bench (project row write_loss); write bench
+     - run in CI: logic_bench, no failure; write_read with no code error at every corner; write_loss at least 30.3 (ss)
+   * - R42
+     - ``frame`` first rises a whole frame after reset (199 µs), so anything timed from it is a frame late.
+     - low
+     - Reset leaves the slot counter on the last clock of a frame, so the first clock edge after reset starts a frame and raises ``frame``.
+     - logic bench case first_frame
+     - run in CI: logic_bench, no failure
+   * - R43
+     - The first fix planned for R36 aimed at the idle pump sources, which leak far too little to move a store (0.2 pA at 1.46 V), so the row could not have passed with it.
+     - high
+     - R36 as revised: limit the store's capacitance to nodes that follow vdd.
+     - the supply block bench, printing the move at the edge separately from the move after it
+     - open: not built (signoff/pending, supply_steps)
+   * - R44
+     - A 10% step leaves the rated supply at four of the five corners, and a down-up step lets a capacitive move cancel.
+     - high
+     - Steps within the rated range only, from the corner's supply to the other end of 1.62 to 1.98 V, each held 100 µs before the move is read.
+     - supply block bench
+     - open: not built (signoff/pending, supply_steps)
+   * - R45
+     - A cascode on the ramp's charging source has no headroom at 1.62 V, where the ramp must stay linear to about 1.48 V, 0.14 V below vdd.
+     - high
+     - No device in series with the charging source. Its current is to be held against the supply on the mirror's input side (R32). Not built yet.
+     - locked level rows at the 1.62 V corners; the fixed-trim rows
+     - open: not built (signoff/pending, one_trim)
+   * - R46
+     - ``line_en`` comes from the radio with no timing, so an edge during a measuring slot joins 20 pF at 0 V to the node that the mux reads, and the comparator trips early: a write can end at once on a false match, or settle toward a false ``q``.
+     - high
+     - ``line_en`` passes two synchroniser stages in the sequencer, and a line state changes only at slot clock 47 of a refresh slot of the next cell, so a change never falls in a measuring slot (R51). A write measuring slot that follows a change of its own cell's line is repeated with no pulse and counts none toward the limit of 400.
+     - logic bench cases line_refresh, line_write and line_confirm (a ``line_en`` edge at every slot clock, in refresh and in write), and the bench's check of the clock of every line change; the clamp bench's store move at a line edge
+     - sequencer part run in CI (logic_bench, no failure at 4 and 16 cells); the clamp bench is not built (signoff/pending, bias_lines)
+   * - R47
+     - The CI budget did not add up with the radio's new runs: fixed-trim figures in every levels run would roughly double 55 runs.
+     - medium
+     - The fixed-trim figures come from a second entry of the levels bench that runs only for its rows, and the whole-circuit supply run is one short run at tt.
+     - the bench guide's run-time table
+     - open: the new runs are not built yet; the bench guide gives this run's times
+   * - R48
+     - The whole-circuit runs stopped off the five corners they were tuned on: a refresh at tt with vdd at 1.98 V stopped in its placement frame at 105 µs with a time step too small on the ``trim0`` source's branch, as the refresh bench did once at ss and the sixteen-cell bank twice.
+     - medium
+     - The cause was the abstol of 1e-15 A that every bench shared, which the trim sources' femtoamp branches cannot meet beside a clock edge's milliamps. The whole-circuit decks set abstol to 1e-12 A in their own options and keep gmin at 1e-15 S.
+     - whole-circuit refresh runs at tt with 1.62 and 1.98 V and at 0 and 70 C (bench guide, Whole-circuit runs off the corners)
+     - design-time runs final_refresh_vdd1.62, final_refresh_vdd1.98, final_refresh_temp0 and final_refresh_temp70: all four went through the placement frame and the five frames with no wrong move
+   * - R49
+     - No proposed way meets line_kick. The select's charge, about 104 fC, must not come from the pin, which may give only 20 fC for 1 mV, and a switch in series refills the inner node from the pin unless it is above about 11 MΩ.
+     - high
+     - The line switch gets a hold state apart from line-off: open with the pin not clamped, from its own cell's slot start until ``sel`` falls. The sequencer drives it, with ``line_on`` low through that time and ``line_clamp`` high only while the line is off. The switch is not built yet.
+     - logic bench checks that ``line_on`` is low whenever its cell is selected and never high with ``line_clamp``; refresh bench ``kick_mv``; the loop rows with the switch open
+     - sequencer part run in CI (logic_bench, no failure at 4 and 16 cells); the switch is not built (signoff/pending, bias_lines)
+   * - R50
+     - About 3 fF of the store on nodes that follow vdd fails supply_step at ff (1.07 mV), and 1.6 fF of it is fixed by today's netlists whatever the pfet pair's well does.
+     - high
+     - At most 2.5 fF at the low-MIM corner, with the 1.6 fF named and cut where they can be. Not built yet.
+     - supply block bench ``store_move_mv`` at every corner
+     - open: not built (signoff/pending, supply_steps)
+   * - R51
+     - Closing the line switch onto a pin at 0 V cannot keep the inner node within the buffer's offset budget with a switch that drives the line (29 pC must move).
+     - high
+     - Judge the edge by the store and the next measurement: the store moves at most 0.1 mV, the inner node is back within 0.1 mV before that cell's next measuring slot, and ``line_on`` changes only in the ramp-reset window of another cell's slot. The sequencer changes a line state only at slot clock 47 of a refresh slot of the next cell, which leaves the rest of the frame to recover. The switch is not built yet.
+     - logic bench check of the clock of every line change; clamp bench store move and node recovery at a line edge onto 0 V
+     - sequencer part run in CI (logic_bench, no failure at 4 and 16 cells); the clamp bench is not built (signoff/pending, bias_lines)
+   * - R52
+     - A write whose first slot straddles a supply step can end off its code, because the sag of the read node can read ``wr_code`` and the same-code rule then raises ``wr_done`` with no pulse.
+     - medium
+     - A first-slot match is confirmed by the cell's next measurement before ``wr_done`` rises with no pulse. If that slot reads another code, the write goes on from it with writing pulses.
+     - logic bench cases confirm_same, false_match and line_confirm; the whole-circuit supply run at tt
+     - logic part run in CI (logic_bench, no failure); the supply run is not built (signoff/pending, supply_steps)
+   * - R53
+     - The run time did not add up: about 503 CPU-minutes for a 64-minute CI, and the radio's rows add about 115 to 125 more.
+     - medium
+     - The whole-circuit benches take a digital bench clock with analog breakpoints kept at its rising edges, and their own abstol (R48).
+     - the bench guide's run-time table
+     - run in CI: a refresh run took 15.2 to 16.8 CPU-minutes against 26.6 to 29.1 in the CI run of commit ef96b2b, and the whole run 59.1 minutes and 424 CPU-minutes
+   * - R54
+     - Supply ripple reaches the quantizer's reading at about a third of its amplitude, and the buffer's outputs follow the supply by about 15% near 50 to 60 kHz, where the loop no longer holds them.
+     - high
+     - The buffer's output is to follow the supply by at most 10% at every frequency up to 1 MHz, with its bias currents held to their own rails in the band where the bias lines lag. Not built yet.
+     - the datasheet's supply rejection of the pins; a later row on whole-circuit refresh with ripple
+     - open: not built (signoff/pending, supply_steps)

@@ -18,10 +18,12 @@ Each cell is a 1 pF MIM capacitor with a subthreshold charge pump and a rail-to-
  ramp_reset, trim6..trim0 --> ramp -------ramp------> comparator inp
                                   comparator out --> kit buffer --> cmp
 
- clk cmp wr_* rd_addr --> sequencer --> sel[3:0] ramp_reset inc[3:0] dec[3:0] rd_code
+ clk cmp refresh_en wr_* rd_addr line_en[3:0] --> sequencer
+     --> sel[3:0] ramp_reset inc[3:0] dec[3:0] line_on[3:0] line_clamp[3:0]
+     --> rd_code wr_done wr_error wr_busy wr_refused frame
 ```
 
-The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias generator, four storage cells and buffers, the mux, the ramp and the comparator. The sequencer (rtl/sequencer.sv) runs in ngspice through d_cosim and Icarus, and every control it drives passes through a kit standard cell (sky130_fd_sc_hd__buf_1, as transistors) before it reaches an analog pin.
+The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias generator, four storage cells and buffers, the mux, the ramp and the comparator. The sequencer (rtl/sequencer.sv) runs in ngspice through d_cosim and Icarus, and every control it drives into the analog top passes through a kit standard cell (sky130_fd_sc_hd__buf_1, as transistors) before it reaches an analog pin. The sequencer already drives the line switches of the radio interface below (`line_on`, `line_clamp`), but the analog top has no line switches yet: each buffer still drives its pin directly, and those outputs stay unconnected in the whole-circuit benches.
 
 | block | file | function |
 |---|---|---|
@@ -31,9 +33,26 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 | ramp | spice/ramp.spice | about 37.5 nA into a MIM capacitor, trimmed by a 7-bit M-2M ladder, nmos reset |
 | comparator | spice/comparator.spice | folded-cascode continuous-time comparator, complementary input pair |
 | mux | spice/mux.spice | four transmission gates with one-hot selects |
-| sequencer | rtl/sequencer.sv | slots, ramp control, code count, pump pulses, write mode, for 4 or 16 cells (parameter `Cells`) |
+| sequencer | rtl/sequencer.sv | slots, ramp control, code count, pump pulses, write mode, line switch control, two clock gates, for 4 or 16 cells (parameter `Cells`) |
+| clock gate | rtl/clock_gate.sv | behavioural model of the kit's clock-gating cell for Icarus |
 | mux16 | spice/mux16.spice | sixteen-input mux of the bank, two levels of four transmission gates |
 | isolevelstore16 | spice/isolevelstore16.spice | sixteen-cell bank sharing one bias generator, ramp and comparator |
+
+## Radio interface
+
+The radio switches each bias line with its own `line_en[i]`, which the sequencer takes at any time. Two synchroniser stages bring it onto the clock, and the line's state then changes only at slot clock 47 of a refresh slot of the next cell, in that cell's ramp-reset window, so a change never falls in a measuring slot and the cell's inner node has the rest of the frame to settle before it is measured again. In write mode no line changes, and a change waits for the next refresh frame, at most about 2 ms. The line switch has three states, which `line_on[i]` and `line_clamp[i]` select: on; hold, open with the pin resting on its own 20 pF, from the start of the cell's own measuring slot until its `sel` falls; and off, open with the pin held at vss. A write measuring slot that follows a change of its own cell's line is measured again.
+
+A write request is latched at the rising edge of `wr_en`. One request can wait while a write runs, and a further one is refused rather than replacing it. `frame` rises at the start of every refresh frame, the first one after reset included.
+
+| pin | block | direction | function |
+|---|---|---|---|
+| line_en[3:0] | sequencer | in | the radio's line enables, asynchronous |
+| line_on[3:0] | sequencer | out | line switch closed (low in the cell's own slot and while the line is off) |
+| line_clamp[3:0] | sequencer | out | pin held at vss while the line is off |
+| wr_busy | sequencer | out | a write runs or waits |
+| wr_refused | sequencer | out | a request was refused because one was already waiting, high until the next accepted request |
+
+The analog side of the interface, the line switches with the inner nodes that the mux reads, is not built yet (signoff/pending, bias_lines).
 
 ## Ramp trim
 
@@ -59,20 +78,18 @@ The storage cell, the mux and the comparator are drawn with klayout.db (layout/d
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit ef96b2b on 2026-12-19, with an empty HOME, unless the row says otherwise. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics. The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
-
-That run ended in SIGNOFF PASS for the storage_cell, mux and comparator configurations, and in SIGNOFF FAIL for the memory's on one item outside signoff/pending: every row (29 of 29) was met, but the planted fault pump_mirror_length, which then drew the pfet pump mirror at half its length, was no longer caught, because the settling pulses at the end of a write keep a write on its level even with doubled up steps. The fault now draws the mirror at a tenth of its length. In `signoff run signoff/isolevelstore.toml --only faults` on the final tree, its faulted run missed write_loss at all five corners (2.5 to 3.4), the other two faults failed step and logic_bench, and the clean run that this command makes to compare with, which reruns every row, was stopped before it ended, so that command gave no verdict of its own. CI has not run whole on that change.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 2d2bb36 on 2026-12-21, with an empty HOME and nothing beside the clone, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (30 of 30 rows met, the stretch row printed as missed, the four planted faults caught) and for the storage_cell, mux and comparator configurations, with 141 tests passed, and it took 59.1 minutes and 424 CPU-minutes (`time` of `.ci/run`) on 8 cores. A second whole run, on commit 358b3b4, which changed only documents and the datasheet plots, ended in SIGNOFF PASS for all four configurations in 51.4 minutes and 371 CPU-minutes, with nothing else on the machine. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
-| refresh_error_tt | at most 2.5 mV | 0.67 mV | tt | met |
-| refresh_error | at most 2.5 mV | 0.96 mV | sf | met |
+| refresh_error_tt | at most 2.5 mV | 0.71 mV | tt | met |
+| refresh_error | at most 2.5 mV | 1.00 mV (0.56 to 1.00) | sf | met |
 | write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
-| power, refresh running (analog top) | at most 11 µW | 5.98 µW | tt | met |
-| model_agreement: model against transistors | at most 1 mV | 0.73 mV | fs | met |
+| power, refresh running (analog top) | at most 11 µW | 5.97 µW | tt | met |
+| model_agreement: model against transistors | at most 1 mV | 0.73 mV (0.21 to 0.73) | fs | met |
 | step: every step up and down | 0.5 to 2.0 mV | 0.79 to 1.10 mV | ss, ff | met |
-| step_ratio: up over down | 0.67 to 1.5 | 0.91 to 1.27 | fs, ff | met |
+| step_ratio: up over down | 0.67 to 1.5 | 0.91 to 1.27 | ff | met |
 | step_mismatch | 0.5 to 2.0 mV | 0.73 to 1.14 mV | tt samples | met |
 | step_ratio_mismatch | 0.67 to 1.5 | 0.87 to 1.24 | tt samples | met |
 | droop at 70 C | at most 200 mV/s | 29.4 mV/s | ff | met |
@@ -84,20 +101,25 @@ That run ended in SIGNOFF PASS for the storage_cell, mux and comparator configur
 | slip_mismatch (model) | at least 9 | 75.0 | tt samples | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 | 4 and 16 cells | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | 4 and 16 cells | met |
-| setup_slack, routed sequencer | at least 0 ns | 93.45 ns | slow and fast | met |
-| hold_slack, routed sequencer | at least 0 ns | 0.230 ns | slow and fast | met |
-| route_violations | 0 | 0 | | met |
-| level_inl_mismatch (project row) | at most 9 mV | 6.03 mV | ff samples | met |
+| setup_slack, routed sequencer | at least 0 ns | 93.42 ns | slow and fast | met |
+| hold_slack, routed sequencer | at least 0 ns | 0.148 ns | slow and fast | met |
+| route_violations | 0 | 0 |  | met |
+| powerup_directions (project row) | 0 | 0 | every corner | met |
 | level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.48 to 37.54 mV | every corner | met |
 | level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.38 to 37.61 mV | ss, sf, fs samples | met |
-| powerup_directions (project row) | 0 | 0 | every corner | met |
-| write_loss (project row, model): −log10 of writes lost | at least 9 | 21.5 | ss | met |
+| level_inl_mismatch (project row) | at most 9 mV | 6.03 mV | ff samples | met |
+| write_loss (project row, model): −log10 of writes lost | at least 9 | 30.3 | ss | met |
 | phase_margin16 (project row): buffer into the sixteen-input mux | at least 55 degrees | 62.4 degrees | ff | met |
+| logic_power (project row): routed sequencer at 1 MHz | at most 4 µW | 2.81 µW | typical | met |
 | storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 29.4 mV/s | ff | met, SIGNOFF PASS |
 | comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 4.53 mV | sf | met, SIGNOFF PASS |
 | mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 62.5 degrees | ff | met, SIGNOFF PASS |
 
-The trim codes found by the benches of that run were 66 (tt), 100 (ss), 38 (ff), 60 (sf) and 78 (fs), and 35 to 106 over the mismatch samples. The sequencer, routed by the stock OpenROAD flow, has 7502 µm² of standard cells and draws 8.3 µW at 1 MHz in the flow's estimate, beside the 5.98 µW of the analog top, so the memory with its logic draws about 14 µW. The planted faults are two circuit slips (one of which moves the model's write_loss and slip), one layout slip and one sequencer slip. The run took 64 minutes on 8 cores.
+The pump, hold, levels, loop and loop16 benches and the slip figures of the model bench gave the same figures as the CI run of commit ef96b2b, since their blocks have not changed, and write_loss rose from 21.5 to 30.3 with the four settling pulses. The whole-circuit benches now take a digital bench clock and an abstol of their own, which took the refresh bench from 26.6 to 29.1 CPU-minutes a corner in that run to 15.2 to 16.8 (bench guide, Run times). The trim codes found by the refresh bench were 66 (tt), 100 (ss), 38 (ff), 60 (sf) and 78 (fs). The planted faults are two circuit slips (one of which moves the model's write_loss), one layout slip and two sequencer slips, one of them a select held through the ramp's reset.
+
+### Power of the IP
+
+The analog top draws 5.97 µW at tt with refresh running (refresh bench, reference included), and 5.11 (ss) to 7.86 µW (ff) over the corners. The sequencer, routed by the stock OpenROAD flow, has 8863.5 µm² of standard cells and draws 2.81 µW at 1 MHz in the flow's estimate from a recording of normal refresh on the routed netlist, where its two clock gates pass 20% and 4% of the clock edges (7.30 µW with every clock net at full rate). The memory with its logic therefore draws 8.78 µW at tt, against the 11 µW of the whole IP.
 
 The four cells of the refresh bench at every corner, transistors against the model, drawn by isolevelstore/datasheet.py from that run's logs:
 
@@ -128,10 +150,10 @@ While designing, run one bench at one corner with `signoff sim signoff/isolevels
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a file, and the analog top |
-| rtl/ | the sequencer, and in rtl/bench/ its self-checking bench, reference model, behavioural cells and reset test |
+| rtl/ | the sequencer and the clock gate's model, and in rtl/bench/ the sequencer's self-checking bench, reference model, behavioural cells and reset test |
 | benches/ | ngspice decks of the pump, hold, levels, loop and loop16 benches, and the configuration of the sixteen-cell run |
 | isolevelstore/ | waveform measurements, whole-circuit runs, the trim search, the error model, the refresh, write, powerup, model, logic and flow benches, the bank run and the datasheet plots |
-| flow/ | the OpenROAD flow script, its configuration and the sequencer's constraints |
+| flow/ | the OpenROAD flow script, its configuration, the sequencer's constraints, the refresh recording of the routed netlist and the flow's guide |
 | layout/ | the klayout.db drawing of the storage cell, the mux and the comparator, and their PNG views |
 | tests/ | pytest tests of the measurements, the trim search, the error model, the logic and flow benches' readers and the datasheet readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations of the memory and of each drawn block, the locked limits and the pending list |

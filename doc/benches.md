@@ -1,6 +1,6 @@
 # Bench guide
 
-Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux and the comparator are drawn, and every bench simulates them from the netlist that signoff extracts from their layouts. The bias generator, the buffer and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop.
+Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux and the comparator are drawn, and every bench simulates them from the netlist that signoff extracts from their layouts. The bias generator, the buffer and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
 
 ## Benches
 
@@ -30,13 +30,17 @@ The whole-circuit benches run the same deck up to the end of its free ramp (isol
 
 ## Whole-circuit benches
 
-The refresh, write and powerup benches run the analog top with the sequencer in Icarus through d_cosim. Every sequencer output passes a bridge with 200 ps edges and a kit buffer (sky130_fd_sc_hd__buf_1) on its way to an analog pin. The comparator output reaches the sequencer through a non-inverting kit buffer, and the 1 MHz bench clock is a PULSE source with 200 ps edges straight onto `clk`, which carries 1 pF so that ngspice keeps a time point at the end of every edge. Each bias line output carries the radio's 20 pF.
+The refresh, write and powerup benches run the analog top with the sequencer in Icarus through d_cosim. Every sequencer output that drives the analog top (`sel`, `ramp_reset`, `inc` and `dec`) passes a bridge with 200 ps edges and a kit buffer (sky130_fd_sc_hd__buf_1) on its way to an analog pin. `line_on` and `line_clamp` stay digital nodes, because the analog top has no line switches yet, and every `line_en` is high from the start. The comparator output reaches the sequencer through a non-inverting kit buffer. Each bias line output carries the radio's 20 pF.
+
+The 1 MHz bench clock reaches only the sequencer, so it is an XSPICE digital oscillator (d_osc) straight into d_cosim and never an analog node. An AND gate holds it low until 0.3 µs, after reset and before its first rising edge at 0.5 µs, so that the sequencer and its clock gates see a defined low level through reset. A repeated PWL source into 1 MΩ puts an analog breakpoint at every rising edge, where the sequencer's outputs change, because d_cosim cannot take back a time step that Icarus has already run (failure note on the digital bench clock). The benches take the clock edges from the oscillator's timing instead of from a waveform column, and a deck refuses a `clk` column.
+
+The whole-circuit decks set abstol to 1e-12 A in their own `.options` line, which overrides the configuration's 1e-15 A, and keep gmin at 1e-15 S, so no false leakage is added. At 1e-15 A the femtoamp branches of the trim sources could not settle against the milliamps of a clock edge, runs stopped with a time step too small off the corners they had been tuned on, and every time point took about twice the Newton iterations (failure note on whole-circuit runs stopped by abstol). Only the droop benches need 1e-15 A. The decks also use KLU and a 200 ns step limit.
 
 Neither the refresh nor the write bench assumes a nominal level voltage. The trim search gives the ramp voltage at each level's clock edge at the run's own corner. A frame with refresh off then measures every cell against its level, and the cell is started at its measured stable point plus the wanted offset. A cell's distance from its level in a frame is the ramp voltage at its comparator edge less the ramp voltage at the rising clock edge of its level, so comparator delay and offset cancel.
 
 The refresh bench runs at reltol 1e-4, because at the default the comparator edges land where the time step falls and the measured distances carry up to 1 mV of numerical error. Its five frames are integrated with Gear, because with the trapezoidal rule the ss run stopped with a time step too small at 196 us. It starts the cells at codes 0, 11, 20 and 31, at +4, -4, +4 and -4 mV, and runs five frames. A wrong move is a frame in which a cell further than one step from its level did not move toward it, where a cell's step is the median of its moves. The error is the largest distance after four frames. The power is the mean supply power of the analog top, reference included, over the five frames. Every decision is written to decisions.json in the run folder.
 
-The write bench places the cells on codes 1, 11, 20 and 30, cells 0 and 3 each 6 mV inside the boundary toward its target, so that one whole writing pulse takes each across. It reads all four codes through `rd_addr` and `rd_code`, writes cell 0 to code 0 and cell 3 to code 31, and reads all four codes again at 1640 us, after the refresh frame that follows the second write. The second request arrives during the first write, so the sequencer holds it until the first write has ended and one whole frame has run. Each write ends with the three settling pulses of 80, 40 and 20 clocks that follow its first match, and both writes ended at 619.5 and 1239.5 us at tt, ss and ff in design-time runs. Every code that differs from the pattern counts.
+The write bench places the cells on codes 1, 11, 20 and 30, cells 0 and 3 each 6 mV inside the boundary toward its target, so that one whole writing pulse takes each across. It reads all four codes through `rd_addr` and `rd_code`, writes cell 0 to code 0 and cell 3 to code 31, and reads all four codes again at 1640 us, in the refresh frame that follows the second write, once cells 0 and 1 have been read again. The second request arrives during the first write, so the sequencer holds it until the first write has ended and one whole frame has run. Each write ends with the four settling pulses of 64, 48, 32 and 16 clocks that follow its first match, and a write step runs only while the next refresh frame can still start within 2 ms of the last. In the CI run of commit 2d2bb36 the two writes ended at 740.5 and 1430.5 us at tt and ff and at 870.5 and 1560.5 us at the 1.62 V corners. Every code that differs from the pattern counts.
 
 The powerup bench starts the four stores at 0 V, at the buffer floor (0.20 V), 5 mV above level 31 plus Δ/2, and 50 mV below vdd, and runs two frames. The first two cells lie below the level range and must get one `inc` pulse a frame, the other two one `dec` pulse a frame. Every frame of a cell that has no pulse, more than one, or a pulse away from the range counts in `wrong_directions`. The bench also prints `vdd_cell_move_mv`, the mean move of the store near vdd in one pulse.
 
@@ -70,27 +74,39 @@ The refresh bench also runs short pump and hold simulations at the four cells' l
 
 ## Sequencer bench and reset test
 
-The logic bench (rtl/bench/) runs the sequencer in Icarus against a reference model written from the timing of the architecture, with a behavioural stand-in for the cells and the quantizer. The stand-in holds each cell's voltage, raises the ramp by one level a clock from its release at slot clock 5, makes the rising `cmp` edge where the ramp crosses the selected cell, and moves a cell by δ for each 8-clock pulse, with slower `dec` steps near vdd. Every output of the RTL is compared with the reference model's, and each case checks its own outcome.
+The logic bench (rtl/bench/) runs the sequencer in Icarus against a reference model written from the timing of the architecture, with a behavioural stand-in for the cells and the quantizer. The stand-in holds each cell's voltage, raises the ramp by one level a clock from its release at slot clock 5, makes the rising `cmp` edge where the ramp crosses the selected cell, and moves a cell by δ for each 8-clock pulse, with slower `dec` steps near vdd. A change of a line state (an edge of `line_clamp`) drags the node that the quantizer reads by three quarters of a level for 20 µs, down as the line goes on and up as it goes off, so a selection that starts within that time reads wrong and a later one reads true. A second disturbance shifts one reading of a cell wherever it comes, as a supply step during a slot can.
+
+Every output of the RTL is compared with the reference model's twice a clock. Each comparison also fails on an unknown output, more than one select, `inc` and `dec` together, a pump pulse in a measuring window, `line_on` high while its cell is selected, or `line_on` and `line_clamp` high together. A change of `line_clamp[i]` anywhere but at slot clock 47 of a refresh slot of cell i + 1 fails, and at every ramp reset the bench checks that no cell is selected, that the select fell one clock (1000 ns) before, and that the ramp was still released when it fell. Each case also checks its own outcome.
 
 | case | what it checks |
 |---|---|
-| comparator_edges | edges at slot clocks 12.2, 44.6, 45.3 and 45.8 and none read the right code and step the right way |
+| comparator_edges | edges at slot clocks 12.2, 20.3, 20.7, 44.2, 44.6, 45.3 and 45.8 and none read the right code and step the right way |
 | early_cmp | `cmp` high at the ramp's release counts as below code 0 and steps up |
-| extra_pulse | from the first match, three pulses of 80, 40 and 20 clocks, each toward the level as q says, and the cell ends well inside its code |
+| extra_pulse | from the first match, four pulses of 64, 48, 32 and 16 clocks, each toward the level as `q` says, and the cell ends on its code |
+| largest_step | a write at 2.0 mV steps whose first match lies just past the level: the four settling pulses follow, and none leaves the code |
 | write_latch | `wr_addr` and `wr_code` are latched at the rising edge of `wr_en`, and a request made during a write runs after it |
+| write_busy | `wr_busy` from the clock that latches a request, through a write and its waiting request, to the last `wr_done`; a third request while one waits is refused with `wr_refused` and leaves the waiting cell and code unchanged |
 | full_range_write | 0 V to code 31 at δ of 0.5 mV ends in `wr_done` within 400 pulses |
-| unreachable_write | a code the cell cannot reach ends in `wr_error` after 400 pulses |
-| refresh_gap | back-to-back writes, and a write from 0 to 31, keep the gap from one frame's start to the next within 2 ms, for 4 and 16 cells |
+| unreachable_write | a code that the cell cannot reach ends in `wr_error` after exactly 400 pulses, with `line_en` edges during the write, and refresh resumes after it |
+| refresh_gap | back-to-back writes, and a write from 0 to 31, keep the gap from one frame's start to the next, and between the slots of a cell that no write touches, within 2 ms, for 4 and 16 cells |
 | same_code | the same code written twice raises `wr_done` with no pulse, and codes 0 and 31 written from below 0 and above 31 never match a clipped result |
 | write_from_vdd | a write from near vdd to code 31, with the slow `dec` steps there, ends in `wr_done` |
 | reset_mid_frame | a reset during a writing pulse and one in mid-frame stop the write and restart refresh, and a write after reset works |
-| random | 200 random writes, reads, `refresh_en` changes and cell moves from a fixed seed |
+| first_frame | for three phases of the reset's release against the clock, `frame` rises on the first clock edge after reset and the next `frame` follows 50 clocks a cell later |
+| line_refresh | with every `line_en` high through reset, the lines go on in the first frame; then a `line_en` edge, rising and falling, at every slot clock 0 to 49 of the cell's own refresh slot and of the next cell's: the line state changes only at clock 47 of the next cell's slot, within a frame and the synchroniser, and no refresh slot loses its pulse |
+| line_write | the same edges at every slot clock of the measuring slots of writes: the line state changes only in the next refresh frame, a measuring slot that follows a change of its own cell's line within the recovery time is repeated with no pulse, and every write ends on its code within 400 pulses |
+| confirm_same | a write of codes 0, 14 and 31 to a cell already on that code takes two measuring slots and no pulse, and raises `wr_done` at slot clock 46 of the second slot (96 clocks after the write begins) |
+| false_match | a first slot whose reading is shifted onto the target (21 or 19 from a cell on code 20) gives no end: the first writing pulse follows the second slot and goes toward the target, and the write ends on the target; the same false reading in a write that cannot reach code 31 ends in `wr_error` after exactly 400 writing pulses |
+| line_confirm | a `line_en` edge at every clock of the last refresh slot of a frame, before a write to the present code of the cell whose line moves there: an edge up to clock 44 moves the line at clock 47, the write's first measuring slot is repeated, and every write ends in `wr_done` with no pulse |
+| random | 200 random writes, reads, `refresh_en` changes, cell moves, step changes, `line_en` toggles and short resets from a fixed seed, with 30 ns of comparator delay spread |
 
 The whole bench runs for 4 and for 16 cells, and `failures` counts mismatches and failed checks of both. The reset test drives X on every input, resets, and counts every output bit that is X or Z in any sample after reset (`reset_unknowns`).
 
 ## Sequencer flow
 
-The flow bench runs flow/run.sh, which takes the four-cell sequencer through the stock OpenROAD flow on sky130hd with flow/config.mk and flow/sequencer.sdc. The flow works in a folder of its own under the bench's run folder, or in build/flow when you run `make flow`. The flow repairs the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together with a hold margin of 0.1 ns. A last OpenROAD session then times the routed design and its extracted parasitics at both corners, with the SDC's 5% derates on cells and nets. `setup_slack_ns` and `hold_slack_ns` are the worst of the two corners, and `route_violations` is what detailed routing leaves. `cell_area_um2` counts every standard cell except fill and well taps. `power_uw` is taken at the typical corner and 1 MHz, with the data inputs at an activity of 0.02 a clock and `cmp` at two edges a slot. The SDC times `cmp` as a clock of its own and bounds the crossings between `clk` and `cmp` to 100 ns. The flow takes about 3 minutes on 2 cores.
+The flow bench runs flow/run.sh, which takes the four-cell sequencer through the stock OpenROAD flow on sky130hd with flow/config.mk and flow/sequencer.sdc (the flow's own guide, flow/README.md, gives the clock gating and the power estimate). The flow works in a folder of its own under the bench's run folder, or in build/flow when you run `make flow`. It repairs the slow (ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) Liberty corners together with a hold margin of 0.1 ns. A last OpenROAD session then times the routed design and its extracted parasitics at both corners, with the SDC's 5% derates on cells and nets. `setup_slack_ns` and `hold_slack_ns` are the worst of the two corners, and `route_violations` is what detailed routing leaves. `cell_area_um2` counts every standard cell except fill and well taps.
+
+OpenSTA's default activities count every clock net, a gated one included, at the full rate of its clock, so they cannot show the sequencer's two clock gates. The flow therefore simulates the routed netlist in Icarus in normal refresh with the bench's stand-in cells (flow/activity.sv), records ten frames as a VCD, and takes `power_uw` at the typical corner and 1 MHz from that recording, with `cmp` counted as a clock of two edges a slot. A pin other than an antenna diode's that the recording leaves unannotated fails the bench. The report also prints the power with the default activities and the share of clock edges that each gate passes. The project row logic_power holds `power_uw` to 4 µW. The SDC times `cmp` as a clock of its own and bounds the crossings between `clk` and `cmp` to 100 ns. Pins are placed on the top and bottom edges only (failure note on the sequencer pins too close to the power grid).
 
 ## Sixteen-cell bank
 
@@ -98,30 +114,42 @@ The loop16 bench is the loop bench with the sixteen-input mux (spice/mux16.spice
 
 ## Recovery from above the top level
 
-Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, so a store left near vdd at power-up comes down by much less than one step a frame. The powerup bench of the same CI run measured a move of 0.92 mV a pulse at tt, 0.99 mV at ff and 0.83 to 0.91 mV at the 1.62 V corners. One pulse comes every 200 us frame, and the move grows as the store comes away from vdd, so a store 50 mV below vdd reads code 31 (Δ/2 above level 31) within about 60 ms at tt, 90 ms at ff (1.98 V) and 22 ms at 1.62 V.
+Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, so a store left near vdd at power-up comes down by much less than one step a frame. The powerup bench of the CI run of commit 2d2bb36 measured a move of 0.92 mV a pulse at tt, 1.02 mV at ff and 0.83 to 0.91 mV at the 1.62 V corners. One pulse comes every 200 us frame, and the move grows as the store comes away from vdd, so a store 50 mV below vdd reads code 31 (Δ/2 above level 31) within about 60 ms at tt, 90 ms at ff (1.98 V) and 22 ms at 1.62 V, as worked out from the moves of the CI run of commit ef96b2b, which were within 0.03 mV of these.
 
 ## Run times
 
-The table gives the run time of each bench in the CI run of commit ef96b2b (2026-12-19), as ngspice printed it at the end of each run (`rusage`, the elapsed time of a single-thread run) in the logs that signoff leaves under build/signoff/NAME/spec/. The block configurations ran beside the memory's, and other simulations shared the machine for the first 50 minutes, so up to 14 single-thread runs shared the 8 cores and these times overstate the CPU time. In the CI run of commit 0b9289c, on a quieter machine, the same refresh and write runs took 757 to 791 s and 579 to 773 s. A mismatch sample costs as much as a corner.
+The table gives the run time of each bench in the CI run of commit 2d2bb36 (2026-12-21), as ngspice printed it at the end of each run (`Total elapsed time`, the elapsed time of a single-thread run, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, and for the logic and flow benches the wall time of their command. The block configurations ran beside the memory's, and the load average stayed near 8 on the 8 cores, so these times are close to the CPU time of each run. A mismatch sample costs as much as a corner. The last column gives the CI run of commit ef96b2b for comparison.
 
-| bench | configuration | runs | a run | all runs |
-|---|---|---|---|---|
-| refresh (trim search 143 to 266 s, placement frame 280 to 329 s, five frames 1050 to 1185 s, model pump 10 to 13 s, model hold 4 to 8 s) | isolevelstore | 5 | 1593 to 1743 s | 139 min |
-| write (trim search 76 to 257 s, placement frame 166 to 246 s, reads and writes 1148 to 1302 s) | isolevelstore | 5 | 1396 to 1790 s | 133 min |
-| powerup (trim search 84 to 149 s, two frames 262 to 336 s) | isolevelstore | 5 | 360 to 449 s | 34 min |
-| levels | isolevelstore | 5 corners, 50 samples | 65 to 209 s | 93 min |
-| pump | isolevelstore | 5 corners, 10 samples | 53 to 77 s | 16 min |
-| hold (70 C) | isolevelstore | 5 corners, 10 samples | 28 to 40 s | 8 min |
-| loop | isolevelstore | 5 | 71 to 142 s | 9 min |
-| loop16 | isolevelstore | 5 | 36 to 58 s | 4 min |
-| model (its ngspice runs; the error model adds about 40 s of Python a run) | isolevelstore | 5 corners, 10 samples | 45 to 63 s | 13 min |
-| logic (Icarus, 4 and 16 cells and the reset tests) | isolevelstore | 1 | about 2 to 3 min | |
-| flow (OpenROAD on 2 cores, the stages' own times) | isolevelstore | 1 | 216 s | |
-| levels | comparator | 5 | 159 to 358 s | 20 min |
-| loop | mux | 5 | 122 to 235 s | 15 min |
-| hold (70 C) | storage_cell | 5 | 54 to 74 s | 5 min |
+| bench | configuration | runs | a run | all runs | ef96b2b, a run |
+|---|---|---|---|---|---|
+| refresh (trim search, placement frame, five frames, model pump and hold) | isolevelstore | 5 | 912 to 1009 s | 80 min | 1593 to 1743 s |
+| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 439 to 767 s | 52 min | 1396 to 1790 s |
+| powerup (trim search, two frames) | isolevelstore | 5 | 190 to 256 s | 19 min | 360 to 449 s |
+| levels | isolevelstore | 5 corners, 50 samples | 149 to 253 s | 183 min | 65 to 209 s |
+| pump | isolevelstore | 5 corners, 10 samples | 48 to 65 s | 14 min | 53 to 77 s |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 23 to 35 s | 7 min | 28 to 40 s |
+| loop | isolevelstore | 5 | 78 to 161 s | 11 min | 71 to 142 s |
+| loop16 | isolevelstore | 5 | 72 to 97 s | 7 min | 36 to 58 s |
+| model (its ngspice runs; the error model adds some seconds of Python a run) | isolevelstore | 5 corners, 10 samples | 55 to 77 s | 16 min | 45 to 63 s |
+| logic (Icarus, 4 and 16 cells and the reset tests) | isolevelstore | 1 | 341 s | | about 2 to 3 min |
+| flow (OpenROAD on 2 cores and the refresh recording of the routed netlist) | isolevelstore | 1 | 389 s | | 216 s |
+| levels | comparator | 5 | 183 to 398 s | 24 min | 159 to 358 s |
+| loop | mux | 5 | 162 to 231 s | 16 min | 122 to 235 s |
+| hold (70 C) | storage_cell | 5 | 50 to 82 s | 5 min | 54 to 74 s |
 
-The three planted faults of the memory's configuration rerun the pump bench, the model bench and the logic bench at their corners, 224 s in all. The whole run of `.ci/run` took 64 minutes (3816 s) against the 90 minutes that CI may take, and the 30 minutes that it aims at are missed by a factor of two. The whole-circuit benches hold over half of it.
+The rows took 52 minutes and the four planted faults of the memory's configuration 6 more (381 s: the pump bench, the model bench and the logic bench twice, at their corners). The whole run took 59.1 minutes and 424 CPU-minutes (`time` of `.ci/run`), against 64 minutes for the CI run of commit ef96b2b, and a second whole run on commit 358b3b4, with nothing else on the machine, 51.4 minutes and 371 CPU-minutes. The digital bench clock and the decks' own abstol took the whole-circuit benches from 306 to 151 CPU-minutes as ngspice logged them (failure notes on the digital bench clock and on whole-circuit runs stopped by abstol). The levels bench now holds 43% of the runs' time, because its 55 runs each measure 32 levels from an operating point of their own, and the 30 minutes that CI aims at are still missed by a factor of two.
+
+## Whole-circuit runs off the corners
+
+The five corners pair each process with one supply and temperature, so the refresh bench was also run at tt with vdd at 1.62 and 1.98 V and at 0 and 70 C, to show that the whole-circuit decks go through across the rated range (design review, R48). These are design-time runs of `signoff sim signoff/isolevelstore.toml refresh --corner tt --at vdd=1.62` (and `vdd=1.98`, `temp=0`, `temp=70`), run folders final_refresh_vdd1.62, final_refresh_vdd1.98, final_refresh_temp0 and final_refresh_temp70, on the present tree with the storage cell, the mux and the comparator extracted, nine runs sharing the 8 cores. All four went through the trim search, the placement frame, which at 1.98 V had stopped at 105 us before the decks' abstol was raised, and the five frames.
+
+| condition | trim code | wrong moves | error after four frames | power | model error | run time (trim, placement, frames) | time points (placement, frames) |
+|---|---|---|---|---|---|---|---|
+| 1.8 V, 27 C (final_refresh) | 66 | 0 | 0.708 mV | 5.97 µW | 0.205 mV | 145, 135, 528 s | 4021, 28984 |
+| 1.62 V, 27 C | 68 | 0 | 0.669 mV | 5.18 µW | 0.301 mV | 148, 131, 528 s | 3957, 28754 |
+| 1.98 V, 27 C | 64 | 0 | 0.727 mV | 6.83 µW | 0.208 mV | 88, 144, 553 s | 4094, 29507 |
+| 1.8 V, 0 C | 66 | 0 | 0.600 mV | 5.81 µW | 0.188 mV | 156, 130, 537 s | 4066, 29239 |
+| 1.8 V, 70 C | 66 | 0 | 1.031 mV | 6.31 µW | 0.370 mV | 144, 128, 516 s | 4013, 28510 |
 
 ## Known limits
 
@@ -134,6 +162,6 @@ Each item names the run that showed it. No row of the specification judges them.
 - Numerical resolution. The write and powerup benches run at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Their codes and directions are not affected, because every cell lies far from a code boundary when it is read.
 - First frame. In the refresh bench of the CI run of commit ef96b2b, one cell at ss and one at fs moved by almost two steps between the first and second frame (cell 1 at fs from −4.03 to −2.25 mV), and once a step after that. The model starts from the placed offsets and moves one step a frame, so it differs from the transistors by 0.73 mV at fs, the largest model_error_mv of the run. The first ramp follows the operating point at the start of the run, and the cause of the extra move has not been found.
 - Decision noise. In the model bench of the same run the ramp's own current noise, integrated up to the clock edge of level 31, is 615 to 641 µV rms, against 160 to 344 µV from the comparator and 96 to 117 µV from the buffer (all estimates from `.noise`). The ramp sets the slip and the write loss, and a larger ramp capacitor with a proportionally larger current would lower it as the square root of the capacitance.
-- Select kick. In the refresh bench at tt of the same run, the select edge of the mux kicked a bias line by up to 5.3 mV, back within 0.1 mV in about 3 µs, because the comparator input and the mux output node, charged to the last cell's voltage, share their charge with the line. The ramp reset kicked the selected line by up to 3.1 mV.
-- Sequencer power. The flow bench of the same run estimates 8.3 µW for the sequencer at 1 MHz, against about 0.5 µW in the plan (listed in signoff/pending as logic_power).
+- Select kick. In the refresh bench at tt of the same run, the select edge of the mux kicked a bias line by up to 5.3 mV, back within 0.1 mV in about 3 µs, because the comparator input and the mux output node, charged to the last cell's voltage, share their charge with the line (5.1 mV in the design-time run final_refresh). The ramp reset kicked the selected line by up to 3.1 mV while `sel` was still high there, and with `sel` falling one clock before the reset no line moves by more than 0.32 mV within 2 µs of it (final_refresh).
+- Sequencer power. The flow bench of the CI run of commit ef96b2b estimated 8.3 µW for the ungated sequencer at 1 MHz. With its two clock gates the design-time run final_flow estimates 2.81 µW from a recording of normal refresh, which the project row logic_power holds to 4 µW.
 

@@ -2,7 +2,7 @@
 
 IsoLevelStore is a four-cell refreshed analog memory for SKY130 that holds the bias voltages of a low-power radio receiver on 32 levels from 0.3 V to 1.4625 V, 37.5 mV apart. Each cell keeps its voltage on a 1 pF MIM capacitor and drives its own 20 pF bias line through a rail-to-rail buffer. A shared ramp quantizer tells each cell once a frame whether it lies below or above its nearest level, and a subthreshold charge pump then moves it by one step δ of about 1 mV toward that level (partial incremental refresh, after Cauwenberghs and Yariv, Fault-Tolerant Dynamic Multilevel Storage in Analog VLSI, section II). A wrong decision costs one step, which later frames undo. A sixteen-cell bank (`isolevelstore16`) shares the same quantizer among sixteen cells.
 
-Unless a line says otherwise, every figure below comes from the CI run named in the section "Source of the figures". The storage cell, the mux and the comparator are simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics with junction areas and estimated wire loads. Figures from the error model say so.
+Unless a line says otherwise, every figure below comes from the CI run named in the section "Source of the figures", and a design-time run is named by its run folder. The storage cell, the mux and the comparator are simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics with junction areas and estimated wire loads. Figures from the error model say so.
 
 ## Pins
 
@@ -26,9 +26,17 @@ The sequencer (rtl/sequencer.sv, parameter `Cells` of 4 or 16) drives the analog
 | refresh_en | in | enables the refresh pulses |
 | wr_en, wr_addr, wr_code[4:0] | in | write request, latched at the rising edge of `wr_en` |
 | rd_addr | in | cell whose last code is read |
+| line_en | in | the radio's line enables, one bit a cell, asynchronous |
 | sel, ramp_reset, inc, dec | out | analog controls, one bit a cell for `sel`, `inc` and `dec` |
+| line_on | out | line switch closed, one bit a cell: low through the cell's own measuring slot (hold) and while its line is off |
+| line_clamp | out | pin held at vss while the line is off, one bit a cell |
 | rd_code[4:0] | out | last code of the cell at `rd_addr`, clipped to 0 and 31 |
-| wr_done, wr_error, frame | out | write ended on its code, write gave up after 400 pulses, start of a refresh frame |
+| wr_done, wr_error | out | write ended on its code, write gave up after 400 pulses |
+| wr_busy | out | high from a latched request to the end of the last write, a waiting one included |
+| wr_refused | out | a request came while one was already waiting and was dropped, high until the next accepted request |
+| frame | out | start of a refresh frame, from the first frame after reset |
+
+The analog top does not take `line_on` and `line_clamp` yet. Its buffers drive the pins `out0` to `out3` directly, and the line switches are not built.
 
 ## Operating conditions
 
@@ -64,9 +72,9 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 | up step over down step | mismatch, tt | 0.87 | | 1.24 | | extracted |
 | hold droop at 70 C | 0.25 V to the top level, corners | 21.4 | 23.6 to 26.2 | 29.4 | mV/s | extracted |
 | hold droop at 70 C | mismatch, sf | 2.2 | | 59.6 | mV/s | extracted |
-| distance from the level after four frames | ±4 mV starts, corners | 0.61 | 0.67 | 0.96 | mV | extracted |
-| model against transistors, mean of the last two frames | corners | 0.19 | 0.19 | 0.73 | mV | model |
-| supply power, analog top, refresh running | corners | 5.12 | 5.98 | 7.88 | uW | extracted |
+| distance from the level after four frames | ±4 mV starts, corners | 0.56 | 0.71 | 1.00 | mV | extracted |
+| model against transistors, mean of the last two frames | corners | 0.21 | 0.21 | 0.73 | mV | model |
+| supply power, analog top, refresh running | corners | 5.11 | 5.97 | 7.86 | uW | extracted |
 | buffer phase margin, 20 pF and the mux | 0.25 V to the top level, corners | 62.4 | 63.2 | 77.7 | degrees | extracted |
 | buffer phase margin, 20 pF and the sixteen-input mux | corners | 62.4 | 63.2 | 77.7 | degrees | extracted |
 | comparator delay from its trip point on the ramp | corners | 281 | 308 to 326 | 351 | ns | extracted |
@@ -77,8 +85,8 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 | slip per refresh, noise at twice the estimate | worst level, corners | 10^-85.2 | 10^-84.9 | 10^-76.2 | | model |
 | slip per refresh | mismatch, tt | 10^-99.7 | | 10^-75.0 | | model |
 | slip per refresh with the 800 us frame | corners | 10^-84.9 | 10^-84.9 | 10^-75.1 | | model |
-| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-28.7 | 10^-28.7 | 10^-21.5 | | model |
-| near-vdd store move | one pulse, 50 mV below vdd | 0.83 | 0.92 | 0.99 | mV | extracted |
+| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-35.0 | 10^-35.0 | 10^-30.3 | | model |
+| near-vdd store move | one pulse, 50 mV below vdd | 0.83 | 0.92 | 1.02 | mV | extracted |
 
 The supply power is largest at ff, where vdd is 1.98 V. Each slip line gives the probability, so the least probable is under min.
 
@@ -102,7 +110,7 @@ The plots are drawn by isolevelstore/datasheet.py (`make datasheet`) from the lo
 
 A cell on its level is stepped up and down by δ in alternate frames, so its bias line carries a square dither of δ peak to peak (0.8 to 1.1 mV) at half the frame rate, 2.5 kHz with four cells and 625 Hz with sixteen. The buffer follows the store within some tens of microseconds, so the edges of the dither are slow.
 
-Once a frame, when the quantizer's mux selects a cell, the mux output and the comparator input, still charged to the previous cell's voltage, are connected to that cell's bias line. This kicks the line by up to 5.3 mV, largest when the previous cell lies at the other end of the range (a step of 1.15 V, so about 90 fF shares its charge with the 20 pF line), and the buffer brings it back within 0.1 mV in about 3 us, with an undershoot of about 0.6 mV that settles by 20 us. The ramp reset at the end of each slot kicks the selected line by up to 3.1 mV. These figures are from the refresh bench's tt run.
+Once a frame, when the quantizer's mux selects a cell, the mux output and the comparator input, still charged to the previous cell's voltage, are connected to that cell's bias line. This kicks the line by up to 5.1 mV, largest when the previous cell lies at the other end of the range (a step of 1.15 V, so about 90 fF shares its charge with the 20 pF line), and the buffer brings it back within 0.1 mV in about 3 us, with an undershoot of about 0.6 mV that settles by 20 us. `sel` falls one clock before the ramp is reset, so the ramp's fall no longer reaches the selected line: within 2 us of a ramp reset no line moved by more than 0.32 mV, which includes the first microseconds of the slot's own pump pulse. These figures are from the refresh bench at tt of the CI run, which `make datasheet` prints.
 
 The buffer's output noise on the 20 pF line, integrated from 1 kHz to 10 GHz, is 96 to 117 uV rms over the corners, 106 uV at tt (an estimate from `.noise`).
 
@@ -125,7 +133,7 @@ The levels bench of the CI run read level 24 on the untrimmed free ramp at 1.040
 
 At power-up the stores sit near 0 V or anywhere up to vdd. A cell below level 0, including one whose comparator is already high when the ramp is released, counts as below code 0 and is pulsed up once a frame. A cell above level 31 counts as above code 31 (or as a timeout) and is pulsed down once a frame. The powerup bench of the CI run started stores at 0 V, at 0.20 V, above level 31 and 50 mV below vdd at every corner, and every cell was pulsed toward the level range in every frame.
 
-Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store left near vdd comes down by only 0.83 to 0.99 mV a pulse. A store 50 mV below vdd reaches code 31 within about 60 ms at tt, 90 ms at ff and 22 ms at 1.62 V, as the bench guide works out from these moves. A write to code 31 from near vdd ends in `wr_done` (logic bench case write_from_vdd).
+Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store left near vdd comes down by only 0.83 to 1.02 mV a pulse. A store 50 mV below vdd reaches code 31 within about 60 ms at tt, 90 ms at ff and 22 ms at 1.62 V, as the bench guide works out from these moves. A write to code 31 from near vdd ends in `wr_done` (logic bench case write_from_vdd).
 
 ## Level range after trim
 
@@ -133,7 +141,34 @@ After trim the 32 levels lie from 295.6 to 298.5 mV (level 0) to 1459 to 1462 mV
 
 ## Sequencer
 
-The four-cell sequencer, routed by the stock OpenROAD flow on sky130hd, has 7502 µm² of standard cells and draws 8.3 uW at 1 MHz (typical Liberty, data inputs at an activity of 0.02 a clock). Its worst setup slack is 93.45 ns and its worst hold slack 0.230 ns over the slow and fast corners with a 5% derate, and detailed routing leaves no violation. The analog top draws 5.98 uW at tt with refresh running, so the memory with its logic draws about 14 uW.
+A frame has one slot of 50 clocks a cell. In a refresh slot the sequencer drives the cell's controls as follows.
+
+| slot clock | action |
+|---|---|
+| 0 | every `sel` low, `ramp_reset` high, `line_on` of the slot's cell low (hold) |
+| 1 | `sel` of the slot's cell high |
+| 5, rising edge | `cmp` sampled, `ramp_reset` low, and the ramp rises by one level a clock |
+| first rising `cmp` | `q` takes the level of `clk`, and the count of falling clock edges since clock 5 gives the code |
+| 46 | `sel` low, `line_on` of the cell back high if its line is on, decision, and an `inc` or `dec` pulse of 8 clocks (clocks 46 to 53) unless `refresh_en` is low |
+| 47 | `ramp_reset` high; the line state of the previous slot's cell takes its synchronised `line_en` |
+
+`sel` therefore falls one clock before `ramp_reset` rises in every slot. `line_en` passes two synchroniser stages, and a line state changes only at slot clock 47 of a refresh slot of the next cell, so a change takes effect within a frame and three clocks of the edge in refresh. Write mode changes no line, and a change made during a write waits for the next refresh frame. Reset leaves every line off (`line_clamp` high, `line_on` low), and the first frame after reset turns on the lines whose `line_en` is high.
+
+Write mode gives the slots to one cell. A write starts at the end of a refresh frame and alternates a measuring slot, as above without a pulse, with a writing pulse of 80 clocks (ten steps) toward `wr_code`, with every `sel` low and the ramp at rest. From the first measuring slot that reads `wr_code`, four settling pulses of 64, 48, 32 and 16 clocks (8, 6, 4 and 2 steps) follow, each toward the level as the `q` of the measuring slot before it says, and `wr_done` rises after the last. Eight steps at 2 mV stay inside half the smallest trimmed level spacing, so no settling pulse leaves the code at any step of the specification. A write whose first measuring slot already reads `wr_code` reads it again in the next slot and raises `wr_done` with no pulse only if that slot agrees, so a write to the code that a cell holds ends 96 us after the write begins. If the second slot reads another code, the write goes on from that reading with writing pulses toward `wr_code`. After 400 writing pulses the write ends with `wr_error`. A write step runs only while the next refresh frame can still start within 2 ms of the last, and otherwise yields to a whole frame. A measuring slot that follows a change of its own cell's line state is repeated, and counts neither as a reading nor toward the 400 pulses.
+
+`wr_busy` is high from the clock that latches a request to the end of the last write. One request can wait while a write runs. A further request while one is waiting is refused, the waiting request is kept unchanged, and `wr_refused` stays high until the next request that is accepted.
+
+The four-cell sequencer, routed by the stock OpenROAD flow on sky130hd, has 8863.5 µm² of standard cells. Two clock gates (the kit's sky130_fd_sc_hd__dlclkp_1) clock the slot state and the registered controls only where they can change, and the codes, the write state, the waiting request and the line states only at decisions, requests, frame ends, in write mode and where a line output moves. In a recording of normal refresh on the routed netlist the gates passed 20% and 4% of the clock edges, and the flow's estimate from that recording is 2.81 uW at 1 MHz (7.30 uW with every clock net at full rate, as OpenSTA's default activities count it). Its worst setup slack is 93.42 ns and its worst hold slack 0.148 ns over the slow and fast corners with a 5% derate, and detailed routing leaves no violation.
+
+## Power
+
+| part | condition | power | run |
+|---|---|---|---|
+| analog top, refresh running, reference included | tt | 5.97 uW | CI run of commit 2d2bb36 |
+| sequencer at 1 MHz, normal refresh | typical | 2.81 uW | CI run of commit 2d2bb36 |
+| whole IP | tt | 8.78 uW | sum of the two |
+
+The whole IP stays within the specification's 11 uW at tt. The analog top drew 5.11 (ss) to 7.86 uW (ff) with refresh running in the same run, largest at ff, where vdd is 1.98 V. The sequencer's estimate is made at the typical corner only.
 
 ## Layout
 
@@ -161,14 +196,14 @@ The bias generator, the buffers and the ramp are not drawn, so no area of the wh
 - Decision noise. The ramp's own current noise, 0.62 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's. Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
 - Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 6.03 mV of a line.
 - Trim carry. Under mismatch the trim ladder's major carry can step backwards (in one design-time sf sample, code 62 gave a larger spacing than code 64), so the production trim must correct one code at a time where a correction moves the wrong way.
-- Select kick. The select edge of the mux kicks a bias line by up to 5.3 mV for about 3 us once a frame. A radio input that cannot take this needs a filter on its bias line.
+- Select kick. The select edge of the mux kicks a bias line by up to 5.1 mV for about 3 us once a frame, because the analog top has no line switches yet. A radio input that cannot take this needs a filter on its bias line.
+- Line enables. The sequencer takes `line_en` and drives `line_on` and `line_clamp`, but the analog top does not take them yet, so a bias line cannot be switched off, and a pin that the radio grounds or clamps drains its cell.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples of the loop bench, the buffer's offset reached 2.6 mV at 1σ at 0.30 V, against the plan's 3 mV at 3σ. It moves the cell's bias line, not its level, because the comparator sees the same line.
 - First frame. In the refresh bench at ss and fs one cell moved by almost two steps in the first frame, and the model, which does not model the first frame's ramp, differs from the transistors there by up to 0.73 mV (fs), within the 1 mV limit.
-- Sequencer power. The sequencer draws 8.3 uW at 1 MHz in the flow's estimate, against about 0.5 uW in the plan, mostly in the clock pins of its registers and its clock trees. Clock gating of the write and code registers would remove most of it. The power row of the specification judges the analog top alone.
 - Layout. Only the storage cell, the mux and the comparator are drawn. The bias generator, the buffers and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for those blocks.
 - Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in doc/bank16.md.
 
 ## Source of the figures
 
-Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit ef96b2b on 2026-12-19 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
+Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 2d2bb36 on 2026-12-21 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. Its pump, hold, levels, loop and loop16 figures and the model bench's slip and noise figures are the same as those of the CI run of commit ef96b2b, whose blocks are the same. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
