@@ -78,7 +78,7 @@ The storage cell, the mux and the comparator are drawn with klayout.db (layout/d
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 2d2bb36 on 2026-12-21, with an empty HOME and nothing beside the clone, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (30 of 30 rows met, the stretch row printed as missed, the four planted faults caught) and for the storage_cell, mux and comparator configurations, with 141 tests passed, and it took 59.1 minutes and 424 CPU-minutes (`time` of `.ci/run`) on 8 cores. A second whole run, on commit 358b3b4, which changed only documents and the datasheet plots, ended in SIGNOFF PASS for all four configurations in 51.4 minutes and 371 CPU-minutes, with nothing else on the machine. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 21413a0 on 2026-12-21, with an empty HOME, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (30 of 30 rows met, the stretch row printed as missed, the four planted faults caught) and for the storage_cell, mux and comparator configurations, with 141 tests passed. It shared the machine's 8 cores with design-time simulations of other work, so it took 84.5 minutes and 485 CPU-minutes (`time` of `.ci/run`). Two earlier whole runs of the same sources, whose commits the history does not keep, gave the same figures and took 59.1 and 51.4 minutes (424 and 371 CPU-minutes), the second with nothing else on the machine. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|

@@ -40,7 +40,7 @@ Neither the refresh nor the write bench assumes a nominal level voltage. The tri
 
 The refresh bench runs at reltol 1e-4, because at the default the comparator edges land where the time step falls and the measured distances carry up to 1 mV of numerical error. Its five frames are integrated with Gear, because with the trapezoidal rule the ss run stopped with a time step too small at 196 us. It starts the cells at codes 0, 11, 20 and 31, at +4, -4, +4 and -4 mV, and runs five frames. A wrong move is a frame in which a cell further than one step from its level did not move toward it, where a cell's step is the median of its moves. The error is the largest distance after four frames. The power is the mean supply power of the analog top, reference included, over the five frames. Every decision is written to decisions.json in the run folder.
 
-The write bench places the cells on codes 1, 11, 20 and 30, cells 0 and 3 each 6 mV inside the boundary toward its target, so that one whole writing pulse takes each across. It reads all four codes through `rd_addr` and `rd_code`, writes cell 0 to code 0 and cell 3 to code 31, and reads all four codes again at 1640 us, in the refresh frame that follows the second write, once cells 0 and 1 have been read again. The second request arrives during the first write, so the sequencer holds it until the first write has ended and one whole frame has run. Each write ends with the four settling pulses of 64, 48, 32 and 16 clocks that follow its first match, and a write step runs only while the next refresh frame can still start within 2 ms of the last. In the CI run of commit 2d2bb36 the two writes ended at 740.5 and 1430.5 us at tt and ff and at 870.5 and 1560.5 us at the 1.62 V corners. Every code that differs from the pattern counts.
+The write bench places the cells on codes 1, 11, 20 and 30, cells 0 and 3 each 6 mV inside the boundary toward its target, so that one whole writing pulse takes each across. It reads all four codes through `rd_addr` and `rd_code`, writes cell 0 to code 0 and cell 3 to code 31, and reads all four codes again at 1640 us, in the refresh frame that follows the second write, once cells 0 and 1 have been read again. The second request arrives during the first write, so the sequencer holds it until the first write has ended and one whole frame has run. Each write ends with the four settling pulses of 64, 48, 32 and 16 clocks that follow its first match, and a write step runs only while the next refresh frame can still start within 2 ms of the last. In the CI run of commit 21413a0 the two writes ended at 740.5 and 1430.5 us at tt and ff and at 870.5 and 1560.5 us at the 1.62 V corners. Every code that differs from the pattern counts.
 
 The powerup bench starts the four stores at 0 V, at the buffer floor (0.20 V), 5 mV above level 31 plus Δ/2, and 50 mV below vdd, and runs two frames. The first two cells lie below the level range and must get one `inc` pulse a frame, the other two one `dec` pulse a frame. Every frame of a cell that has no pulse, more than one, or a pulse away from the range counts in `wrong_directions`. The bench also prints `vdd_cell_move_mv`, the mean move of the store near vdd in one pulse.
 
@@ -114,11 +114,11 @@ The loop16 bench is the loop bench with the sixteen-input mux (spice/mux16.spice
 
 ## Recovery from above the top level
 
-Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, so a store left near vdd at power-up comes down by much less than one step a frame. The powerup bench of the CI run of commit 2d2bb36 measured a move of 0.92 mV a pulse at tt, 1.02 mV at ff and 0.83 to 0.91 mV at the 1.62 V corners. One pulse comes every 200 us frame, and the move grows as the store comes away from vdd, so a store 50 mV below vdd reads code 31 (Δ/2 above level 31) within about 60 ms at tt, 90 ms at ff (1.98 V) and 22 ms at 1.62 V, as worked out from the moves of the CI run of commit ef96b2b, which were within 0.03 mV of these.
+Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, so a store left near vdd at power-up comes down by much less than one step a frame. The powerup bench of the CI run of commit 21413a0 measured a move of 0.92 mV a pulse at tt, 1.02 mV at ff and 0.83 to 0.91 mV at the 1.62 V corners. One pulse comes every 200 us frame, and the move grows as the store comes away from vdd, so a store 50 mV below vdd reads code 31 (Δ/2 above level 31) within about 60 ms at tt, 90 ms at ff (1.98 V) and 22 ms at 1.62 V, as worked out from the moves of the CI run of commit ef96b2b, which were within 0.03 mV of these.
 
 ## Run times
 
-The table gives the run time of each bench in the CI run of commit 2d2bb36 (2026-12-21), as ngspice printed it at the end of each run (`Total elapsed time`, the elapsed time of a single-thread run, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, and for the logic and flow benches the wall time of their command. The block configurations ran beside the memory's, and the load average stayed near 8 on the 8 cores, so these times are close to the CPU time of each run. A mismatch sample costs as much as a corner. The last column gives the CI run of commit ef96b2b for comparison.
+The table gives the run time of each bench in the first of two CI runs of the present sources on 2026-12-21 (their commits are not kept in the history, and the CI run of commit 21413a0, which gave the same figures, shared the machine with other simulations), as ngspice printed it at the end of each run (`Total elapsed time`, the elapsed time of a single-thread run, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, and for the logic and flow benches the wall time of their command. The block configurations ran beside the memory's, and the load average stayed near 8 on the 8 cores, so these times are close to the CPU time of each run. A mismatch sample costs as much as a corner. The last column gives the CI run of commit ef96b2b for comparison.
 
 | bench | configuration | runs | a run | all runs | ef96b2b, a run |
 |---|---|---|---|---|---|
@@ -137,7 +137,7 @@ The table gives the run time of each bench in the CI run of commit 2d2bb36 (2026
 | loop | mux | 5 | 162 to 231 s | 16 min | 122 to 235 s |
 | hold (70 C) | storage_cell | 5 | 50 to 82 s | 5 min | 54 to 74 s |
 
-The rows took 52 minutes and the four planted faults of the memory's configuration 6 more (381 s: the pump bench, the model bench and the logic bench twice, at their corners). The whole run took 59.1 minutes and 424 CPU-minutes (`time` of `.ci/run`), against 64 minutes for the CI run of commit ef96b2b, and a second whole run on commit 358b3b4, with nothing else on the machine, 51.4 minutes and 371 CPU-minutes. The digital bench clock and the decks' own abstol took the whole-circuit benches from 306 to 151 CPU-minutes as ngspice logged them (failure notes on the digital bench clock and on whole-circuit runs stopped by abstol). The levels bench now holds 43% of the runs' time, because its 55 runs each measure 32 levels from an operating point of their own, and the 30 minutes that CI aims at are still missed by a factor of two.
+The rows took 52 minutes and the four planted faults of the memory's configuration 6 more (381 s: the pump bench, the model bench and the logic bench twice, at their corners). The whole run took 59.1 minutes and 424 CPU-minutes (`time` of `.ci/run`), against 64 minutes for the CI run of commit ef96b2b, and the second, with nothing else on the machine, 51.4 minutes and 371 CPU-minutes. The CI run of commit 21413a0 took 84.5 minutes and 485 CPU-minutes beside design-time simulations on the same cores. The digital bench clock and the decks' own abstol took the whole-circuit benches from 306 to 151 CPU-minutes as ngspice logged them (failure notes on the digital bench clock and on whole-circuit runs stopped by abstol). The levels bench now holds 43% of the runs' time, because its 55 runs each measure 32 levels from an operating point of their own, and the 30 minutes that CI aims at are still missed by a factor of two.
 
 ## Whole-circuit runs off the corners
 

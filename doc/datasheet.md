@@ -164,8 +164,8 @@ The four-cell sequencer, routed by the stock OpenROAD flow on sky130hd, has 8863
 
 | part | condition | power | run |
 |---|---|---|---|
-| analog top, refresh running, reference included | tt | 5.97 uW | CI run of commit 2d2bb36 |
-| sequencer at 1 MHz, normal refresh | typical | 2.81 uW | CI run of commit 2d2bb36 |
+| analog top, refresh running, reference included | tt | 5.97 uW | CI run of commit 21413a0 |
+| sequencer at 1 MHz, normal refresh | typical | 2.81 uW | CI run of commit 21413a0 |
 | whole IP | tt | 8.78 uW | sum of the two |
 
 The whole IP stays within the specification's 11 uW at tt. The analog top drew 5.11 (ss) to 7.86 uW (ff) with refresh running in the same run, largest at ff, where vdd is 1.98 V. The sequencer's estimate is made at the typical corner only.
@@ -206,4 +206,4 @@ The bias generator, the buffers and the ramp are not drawn, so no area of the wh
 
 ## Source of the figures
 
-Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 2d2bb36 on 2026-12-21 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. Its pump, hold, levels, loop and loop16 figures and the model bench's slip and noise figures are the same as those of the CI run of commit ef96b2b, whose blocks are the same. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
+Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 21413a0 on 2026-12-21 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. Its pump, hold, levels, loop and loop16 figures and the model bench's slip and noise figures are the same as those of the CI run of commit ef96b2b, whose blocks are the same. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
