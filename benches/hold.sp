@@ -1,16 +1,18 @@
 hold droop of the storage cell
 .include "$ROOT/spice/bias.spice"
 .include "$ROOT/spice/buffer.spice"
+.include "$ROOT/spice/line_switch.spice"
 
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
 
-* place the cell with its bias and its buffer
-Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p bias
+* place the cell with its bias, its buffer and its closed line switch
+Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p nbias_cmp pbias_cmp bias
 Xcell vdd 0 pump_n pump_p inc dec follow store storage_cell
 Xbuffer vdd 0 store follow nbias pbias ncas pcas buffer
-Cline follow 0 20p
+Xline vdd 0 vdd 0 follow pin line_switch
+Cline pin 0 20p
 
 * hold the pump controls low through kit buffers
 Vinc inc_drive 0 PULSE(0 {vdd} 1 2n 2n 1u 2)

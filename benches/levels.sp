@@ -22,7 +22,7 @@ Levels of the shared quantizer
 * supply and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
-Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p bias
+Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p nbias_cmp pbias_cmp bias
 
 * bench clock through 1 kOhm and a kit buffer
 * The level runs replace it by the one rising edge that they measure, to save CPU time.
@@ -63,7 +63,7 @@ Rin3 other3 in3 10k
 * quantizer under test
 Xramp vdd 0 iref ramp_reset trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp ramp
 Xmux vdd 0 in0 in1 in2 in3 sel0 sel1 sel2 sel3 cell mux
-Xcmp vdd 0 ramp cell nbias pbias out comparator
+Xcmp vdd 0 ramp cell nbias_cmp pbias_cmp out comparator
 
 * comparator load, a kit buffer and the sequencer input
 Xload out 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_1

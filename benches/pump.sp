@@ -2,11 +2,12 @@ pump steps of the storage cell
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
 
-* place the cell with its bias and its buffer
-Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p bias
+* place the cell with its bias, its buffer and its closed line switch
+Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p nbias_cmp pbias_cmp bias
 Xcell vdd 0 pump_n pump_p inc dec follow store storage_cell
 Xbuffer vdd 0 store follow nbias pbias ncas pcas buffer
-Cline follow 0 20p
+Xline vdd 0 vdd 0 follow pin line_switch
+Cline pin 0 20p
 
 * drive one up pulse, then one down pulse a frame later, through kit buffers
 Vinc inc_drive 0 PULSE(0 {vdd} 2u 2n 2n 8u 1)

@@ -198,9 +198,9 @@ The last column says whether the covering test or run exists and has run. For R1
    * - R31
      - The bias-line pins are inside the storage loop, because the idle pump sources are held at the pin itself. A radio that grounds a line drains 140 pA from its store (125 V/s, half a level within a frame), and the buffer draws 793 µA into the clamp (operating point at tt).
      - high
-     - An inner node a cell holds the idle sources and feeds the mux, and the pin is reached through a line switch. The sequencer takes the radio's ``line_en`` and drives ``line_on`` and ``line_clamp`` (R46, R49, R51). The switch, the inner nodes and the clamp bench are not built yet.
-     - clamp bench with the pin forced to vss and to vdd and the line open, 0.3 to 1.46 V at 70 C (project row clamped_droop)
-     - open: the sequencer's side is built and in the logic bench; the analog side is not built (signoff/pending, bias_lines)
+     - Each storage channel (spice/channel.spice) has an inner node that holds the idle sources and feeds the mux, and the pin is reached through a line switch with a clamp to vss. The sequencer takes the radio's ``line_en`` and drives ``line_on`` and ``line_clamp`` (R46, R49, R51).
+     - clamp bench with the pin forced to vss and to vdd and the line open, 0.3 to 1.46 V at 70 C (project row clamped_droop), and the planted fault idle_sources_on_pin, which ties the idle sources back to the pin
+     - run in CI
    * - R32
      - A part is trimmed once, but every bench re-trims at its own supply and temperature. At code 64 the ramp's charging current moves 1.3% over supply and temperature, mostly through the mirror's output conductance, so level 31 moves 19 mV at a fixed trim.
      - high
@@ -216,9 +216,9 @@ The last column says whether the covering test or run exists and has run. For R1
    * - R34
      - The radio's lines are kicked once a frame. At a select the comparator input and mux output, still at the previous cell's voltage, share their charge with the pin (up to 5.3 mV), and the ramp's reset with ``sel`` still high kicked the selected pin by 3.1 mV (refresh bench at tt).
      - high
-     - ``sel`` falls at slot clock 46, one clock before ``ramp_reset`` rises at 47, which is built. The select's charge is to come from the buffer alone, with the line switch in its hold state through the cell's own slot (R49), and a park to hold the node that floats between selects. Those are not built yet.
+     - ``sel`` falls at slot clock 46, one clock before ``ramp_reset`` rises at 47. The select's charge comes from the buffer alone, with the line switch in its hold state through the cell's own slot (R49), a park holds the comparator input at vss while no cell is selected, and the comparator takes bias lines of its own, because its switching moved the buffers' shared lines (failure note on pins moved by the comparator through the shared bias lines).
      - logic bench check of the select's fall one clock before every ramp reset, in every case; refresh bench ``kick_mv`` (project row line_kick)
-     - sequencer part run in CI (logic_bench, no failure at 4 and 16 cells); line_kick open: not built (signoff/pending, bias_lines)
+     - run in CI
    * - R35
      - The IP misses its power with its logic. The power row judges the analog top alone, and the sequencer's 8.3 µW at 1 MHz makes the memory about 14 µW at tt, against 11 µW.
      - high
@@ -289,8 +289,8 @@ The last column says whether the covering test or run exists and has run. For R1
      - ``line_en`` comes from the radio with no timing, so an edge during a measuring slot joins 20 pF at 0 V to the node that the mux reads, and the comparator trips early: a write can end at once on a false match, or settle toward a false ``q``.
      - high
      - ``line_en`` passes two synchroniser stages in the sequencer, and a line state changes only at slot clock 47 of a refresh slot of the next cell, so a change never falls in a measuring slot (R51). A write measuring slot that follows a change of its own cell's line is repeated with no pulse and counts none toward the limit of 400.
-     - logic bench cases line_refresh, line_write and line_confirm (a ``line_en`` edge at every slot clock, in refresh and in write), and the bench's check of the clock of every line change; the clamp bench's store move at a line edge
-     - sequencer part run in CI (logic_bench, no failure at 4 and 16 cells); the clamp bench is not built (signoff/pending, bias_lines)
+     - logic bench cases line_refresh, line_write and line_confirm (a ``line_en`` edge at every slot clock, in refresh and in write), and the bench's check of the clock of every line change; the clamp bench's store move at a line edge (project row line_edge_move)
+     - run in CI
    * - R47
      - The CI budget did not add up with the radio's new runs: fixed-trim figures in every levels run would roughly double 55 runs.
      - medium
@@ -306,9 +306,9 @@ The last column says whether the covering test or run exists and has run. For R1
    * - R49
      - No proposed way meets line_kick. The select's charge, about 104 fC, must not come from the pin, which may give only 20 fC for 1 mV, and a switch in series refills the inner node from the pin unless it is above about 11 MΩ.
      - high
-     - The line switch gets a hold state apart from line-off: open with the pin not clamped, from its own cell's slot start until ``sel`` falls. The sequencer drives it, with ``line_on`` low through that time and ``line_clamp`` high only while the line is off. The switch is not built yet.
-     - logic bench checks that ``line_on`` is low whenever its cell is selected and never high with ``line_clamp``; refresh bench ``kick_mv``; the loop rows with the switch open
-     - sequencer part run in CI (logic_bench, no failure at 4 and 16 cells); the switch is not built (signoff/pending, bias_lines)
+     - The line switch gets a hold state apart from line-off: open with the pin not clamped, from its own cell's slot start until ``sel`` falls. The sequencer drives it, with ``line_on`` low through that time and ``line_clamp`` high only while the line is off. The switch (spice/line_switch.spice) is a transmission gate with half-size dummies on both sides, driven by slow matched gate edges, so that a hold edge moves the pin by some tens of microvolts (failure note on the line switch kicking the pin at hold edges).
+     - logic bench checks that ``line_on`` is low whenever its cell is selected and never high with ``line_clamp``; refresh bench ``kick_mv``; the loop and loop16 benches with the switch closed and open, and the loop bench's settling of the read node after a select from the park (``select_settle_us``)
+     - run in CI
    * - R50
      - About 3 fF of the store on nodes that follow vdd fails supply_step at ff (1.07 mV), and 1.6 fF of it is fixed by today's netlists whatever the pfet pair's well does.
      - high
@@ -318,9 +318,9 @@ The last column says whether the covering test or run exists and has run. For R1
    * - R51
      - Closing the line switch onto a pin at 0 V cannot keep the inner node within the buffer's offset budget with a switch that drives the line (29 pC must move).
      - high
-     - Judge the edge by the store and the next measurement: the store moves at most 0.1 mV, the inner node is back within 0.1 mV before that cell's next measuring slot, and ``line_on`` changes only in the ramp-reset window of another cell's slot. The sequencer changes a line state only at slot clock 47 of a refresh slot of the next cell, which leaves the rest of the frame to recover. The switch is not built yet.
-     - logic bench check of the clock of every line change; clamp bench store move and node recovery at a line edge onto 0 V
-     - sequencer part run in CI (logic_bench, no failure at 4 and 16 cells); the clamp bench is not built (signoff/pending, bias_lines)
+     - Judge the edge by the store and the next measurement: the store moves at most 0.1 mV, the inner node is back within 0.1 mV before that cell's next measuring slot, and ``line_on`` changes only in the ramp-reset window of another cell's slot. The sequencer changes a line state only at slot clock 47 of a refresh slot of the next cell, which leaves the rest of the frame to recover.
+     - logic bench check of the clock of every line change; clamp bench store move (project row line_edge_move) and inner node recovery 100 us after a line edge onto 0 V (``edge_recovery_mv``)
+     - run in CI
    * - R52
      - A write whose first slot straddles a supply step can end off its code, because the sag of the read node can read ``wr_code`` and the same-code rule then raises ``wr_done`` with no pulse.
      - medium

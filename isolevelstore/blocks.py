@@ -40,17 +40,18 @@ def header(environment, title):
         "* supply and reference",
         f"Vdd vdd 0 {environment['vdd']}",
         "Iref vdd iref 100n",
-        "Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p bias",
+        "Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p nbias_cmp pbias_cmp bias",
     ]
 
 
 def cell_lines(vdd):
     return [
         "",
-        "* cell, its buffer and the radio's bias line",
+        "* cell, its buffer and the radio's bias line through its closed switch",
         "Xcell vdd 0 pump_n pump_p inc dec follow store storage_cell",
         "Xbuffer vdd 0 store follow nbias pbias ncas pcas buffer",
-        "Cline follow 0 20p",
+        "Xline vdd 0 vdd 0 follow pin line_switch",
+        "Cline pin 0 20p",
     ]
 
 
@@ -187,7 +188,7 @@ def comparator(environment, volts, slope=37.5e3, name="comparator"):
         "* ramp on inp, cell on inn, output into a kit buffer",
         "Vinp inp 0 DC 0.3 AC 1 PWL(0 0.3 1 0.3)",
         "Vinn inn 0 DC 0.3",
-        "Xcmp vdd 0 inp inn nbias pbias out comparator",
+        "Xcmp vdd 0 inp inn nbias_cmp pbias_cmp out comparator",
         "Xload out 0 0 vdd vdd load sky130_fd_sc_hd__buf_1",
         ".control",
         "set num_threads=1",
@@ -257,13 +258,14 @@ def comparator(environment, volts, slope=37.5e3, name="comparator"):
 # Buffer output noise
 
 def buffer_noise(environment, volts, name="buffer"):
-    """Output noise of a cell's buffer on the 20 pF line (uV rms, an estimate) at each voltage."""
-    lines = header(environment, "buffer noise on the bias line") + [
+    """Noise of a cell's buffer on the inner node that the mux reads (uV rms, an estimate) at each voltage."""
+    lines = header(environment, "buffer noise on the inner node") + [
         "",
-        "* buffer from a held store onto the radio's bias line",
+        "* buffer from a held store onto its inner node, and through the closed switch the radio's line",
         "Vstore store 0 DC 0.3 AC 1",
         "Xbuffer vdd 0 store out nbias pbias ncas pcas buffer",
-        "Cline out 0 20p",
+        "Xline vdd 0 vdd 0 out pin line_switch",
+        "Cline pin 0 20p",
         ".control",
         "set num_threads=1",
         "let output = 0",

@@ -14,6 +14,7 @@ from .waveform import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "build" / "rtl" / "sequencer.vvp"
+CHANNEL = ROOT / "spice" / "channel.spice"
 TOP = ROOT / "spice" / "isolevelstore.spice"
 SEQUENCER16 = ROOT / "build" / "rtl" / "sequencer16.vvp"
 TOP16 = ROOT / "spice" / "isolevelstore16.spice"
@@ -48,7 +49,7 @@ def address_bits(cells):
 
 def analog_controls(cells):
     """Sequencer outputs that drive the analog top."""
-    return [*bus("sel", cells), "ramp_reset", *bus("inc", cells), *bus("dec", cells)]
+    return [*bus("sel", cells), "ramp_reset", *bus("inc", cells), *bus("dec", cells), *line_controls(cells)]
 
 
 def static_inputs(cells):
@@ -71,12 +72,12 @@ def clock_edges(stop_s):
 
 
 def line_controls(cells):
-    """Sequencer outputs for the line switches and the pins' clamps, which the analog top does not take yet."""
+    """Sequencer outputs for the line switches and the pins' clamps."""
     return [*bus("line_on", cells), *bus("line_clamp", cells)]
 
 
 def sequencer_outputs(cells):
-    return [*analog_controls(cells), *line_controls(cells), *bus("rd_code", 5), "wr_done", "wr_error",
+    return [*analog_controls(cells), *bus("rd_code", 5), "wr_done", "wr_error",
             "wr_busy", "wr_refused", "frame"]
 
 
@@ -95,8 +96,8 @@ class Bank:
 # The sixteen-cell bank allows 50 Newton iterations a time point (itl4) before a
 # step is cut.
 BANKS = {
-    4: Bank(4, "isolevelstore", (TOP,), SEQUENCER, saves_all=True, options=""),
-    16: Bank(16, "isolevelstore16", (MUX16, TOP16), SEQUENCER16, saves_all=False, options="itl4=50"),
+    4: Bank(4, "isolevelstore", (CHANNEL, TOP), SEQUENCER, saves_all=True, options=""),
+    16: Bank(16, "isolevelstore16", (CHANNEL, MUX16, TOP16), SEQUENCER16, saves_all=False, options="itl4=50"),
 }
 
 
@@ -162,7 +163,7 @@ def deck(header, netlist, vdd, stimulus, columns):
     cells = range(top.cells)
     if len(stimulus.stores) != top.cells:
         raise SimulationError(f"{len(stimulus.stores)} store voltages for {top.cells} cells")
-    pins = [f"{name}{cell}" for name in ("out", "inc", "dec", "sel") for cell in cells]
+    pins = [f"{name}{cell}" for name in ("out", "line_on", "line_clamp", "inc", "dec", "sel") for cell in cells]
     lines = [
         "IsoLevelStore whole circuit",
         f'.include "{header}"',
@@ -229,9 +230,7 @@ def deck(header, netlist, vdd, stimulus, columns):
     analog_inputs = " ".join(bridged)
     logic_nodes = " ".join(f"logic_{name}" for name in controls)
 
-    # Leave the line controls as digital nodes, because they change twice a slot and an
-    # analog copy would only add breakpoints
-    monitored = [name for name in outputs if name not in controls and name not in line_controls(top.cells)]
+    monitored = [name for name in outputs if name not in controls]
     monitors = " ".join(monitored)
     monitor_digital = " ".join(f"d_{name}" for name in monitored)
     control_digital = " ".join(f"d_{name}" for name in controls)
@@ -272,6 +271,7 @@ def deck(header, netlist, vdd, stimulus, columns):
     vectors = {
         "cmp": "v(cmp)", "ramp": "v(xtop.ramp)", "supply": "-i(vdd)", "cell": "v(xtop.cell)",
         **{f"store{cell}": f"v(xtop.store{cell})" for cell in cells},
+        **{f"inner{cell}": f"v(xtop.inner{cell})" for cell in cells},
     }
     if top.cells > 4:
         vectors.update({f"group{group}": f"v(xtop.xmux.group{group})" for group in range(top.cells // 4)})

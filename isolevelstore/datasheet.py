@@ -11,7 +11,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .waveform import MeasurementError, read_table  # noqa: E402
+from .waveform import MeasurementError  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -105,30 +105,6 @@ def slips(spec, corner):
     points += [(float(factor), float(value))
                for factor, value in matches(rf"^slip_nlog10_x(\d+) = ({NUMBER})$", text, f"model {corner}", 4)]
     return np.array(sorted(points))
-
-
-def edge_kicks(time, line, control, threshold, window=2e-6, before=0.2e-6, start=0.0):
-    """Largest move (V) of a line within window after each rising edge of a control, from its value just before.
-
-    Edges before start are left out, so that the controls settling out of reset
-    at the start of a run do not count as edges.
-    """
-    time = np.asarray(time, dtype=float)
-    line = np.asarray(line, dtype=float)
-    control = np.asarray(control, dtype=float)
-    rising = np.nonzero((control[:-1] <= threshold) & (control[1:] > threshold))[0]
-    rising = rising[time[rising] >= start]
-    if len(rising) == 0:
-        raise DataError("the control never rises")
-    kicks = []
-    for index in rising:
-        edge = time[index]
-        base = np.interp(edge - before, time, line)
-        inside = (time >= edge) & (time <= edge + window)
-        if not np.any(inside):
-            raise DataError(f"no time points after the edge at {edge:.4e} s")
-        kicks.append(float(np.max(np.abs(line[inside] - base))))
-    return max(kicks)
 
 
 # Plots
@@ -254,30 +230,17 @@ def summary(spec):
         print(f"| {row} | {kind} | {min(values):.4g} | {max(values):.4g} | {unit} | {netlist} |")
 
 
-def kicks(spec, corner="tt"):
-    """Largest move of a bias line at a select edge and at a ramp reset, from the refresh run's waveform."""
-    path = Path(spec) / "refresh" / corner / "refresh" / "waveform.txt"
-    table = read_table(path)
-    vdd = float(np.max(table["ramp_reset_"]))
-    # Leave out the run's first microsecond, where reset is released and the first clock edge comes
-    start = float(table["time"][0]) + 1e-6
-    select = max(edge_kicks(table["time"], table[f"out{cell}_"], table[f"sel{cell}_"], vdd / 2, start=start)
-                 for cell in range(4))
-    reset = max(edge_kicks(table["time"], table[f"out{cell}_"], table["ramp_reset_"], vdd / 2, start=start)
-                for cell in range(4))
-    print(f"bias line kick at {corner}: {1e3 * select:.3f} mV at a select edge, {1e3 * reset:.3f} mV at a ramp reset")
-
-
 def main(arguments):
     if len(arguments) != 3:
         sys.exit("usage: python -m isolevelstore.datasheet SPEC_FOLDER OUTPUT_FOLDER RUN_NAME")
     spec, folder, run = arguments
+    if not Path(spec).is_dir():
+        sys.exit(f"error: there is no run folder {spec} to draw from: run make check first")
     if not (Path(spec) / "values.csv").is_file():
         sys.exit(f"error: {spec} holds no values.csv, so it is not the spec folder of a signoff run")
     try:
         for plot in (plot_levels, plot_steps, plot_droop, plot_margins, plot_convergence, plot_slips):
             plot(spec, folder, run)
-        kicks(spec)
         summary(spec)
     except (DataError, MeasurementError) as error:
         sys.exit(f"error: {error}")

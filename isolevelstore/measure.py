@@ -207,8 +207,12 @@ def final_error(errors):
     return max(abs(values[-1]) for values in errors.values())
 
 
-def pulses(table, name, vdd):
-    """Start and end times of every pulse on a control line."""
+def pulses(table, name, vdd, cut_at_end=False):
+    """Start and end times of every pulse on a control line.
+
+    A pulse still high at the run's end fails, unless cut_at_end gives it the
+    run's end as its end.
+    """
     time = column(table, "time")
     value = column(table, name)
     rises = crossings(time, value, vdd / 2, rising=True)
@@ -216,9 +220,12 @@ def pulses(table, name, vdd):
     windows = []
     for rise in rises:
         later = falls[falls > rise]
-        if len(later) == 0:
+        if len(later):
+            windows.append((float(rise), float(later[0])))
+        elif cut_at_end:
+            windows.append((float(rise), float(time[-1])))
+        else:
             raise MeasurementError(f"pulse on {name} at {rise:.4e} s never ends")
-        windows.append((float(rise), float(later[0])))
     return windows
 
 
@@ -292,3 +299,34 @@ def wrong_directions(directions, toward, frames):
             if directions[cell].get(index, []) != [sign]:
                 wrong += 1
     return wrong
+
+
+def line_kicks(table, vdd, start, window=10e-6, settle=20e-6, before=50e-9):
+    """Largest move (V) of any pin within window after a select or ramp-reset edge.
+
+    Each move is taken from the pin's value just before the edge. A pin's own
+    pump pulses move it on purpose, so for that pin a window ends where its
+    next pulse starts, and an edge from a pulse's start until settle after its
+    end is left out.
+    """
+    time = column(table, "time")
+    controls = ["ramp_reset", *(f"sel{cell}" for cell in range(CELLS))]
+    edges = np.sort(np.concatenate([crossings(time, column(table, name), vdd / 2, rising=rising)
+                                    for name in controls for rising in (True, False)]))
+    edges = edges[(edges >= start + before) & (edges + window <= time[-1])]
+    if len(edges) == 0:
+        raise MeasurementError("no select or ramp-reset edge in the run")
+
+    largest = 0.0
+    for cell in range(CELLS):
+        pin = column(table, f"out{cell}")
+        own = pulses(table, f"inc{cell}", vdd, cut_at_end=True) + pulses(table, f"dec{cell}", vdd, cut_at_end=True)
+        for edge in edges:
+            if any(rise <= edge <= fall + settle for rise, fall in own):
+                continue
+            stop = min([edge + window] + [rise for rise, _ in own if rise > edge])
+            reference = sample(time, pin, edge - before)
+            inside = (time >= edge) & (time <= stop)
+            if np.any(inside):
+                largest = max(largest, float(np.max(np.abs(pin[inside] - reference))))
+    return largest

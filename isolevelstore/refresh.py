@@ -15,7 +15,8 @@ FRAMES = 5
 # The distances from the levels come from comparator edges, which land
 # where the time step falls at the default reltol (up to 1 mV at ss).
 RELTOL = 1e-4
-COLUMNS = RAMP_COLUMNS + ["supply"] + [f"store{cell}" for cell in range(4)] + [f"out{cell}" for cell in range(4)]
+POWER_UP_FRAMES = 2
+COLUMNS = RAMP_COLUMNS + ["supply"] + [f"{name}{cell}" for name in ("store", "out", "inc", "dec") for cell in range(4)]
 
 
 def main():
@@ -78,6 +79,11 @@ def main():
         print(f"power_uw = {1e6 * power:.4f}")
         print(f"model_error_mv = {1e3 * abs(difference):.4f}")
         print(f"model_recorded_decisions = {borrowed}")
+        # Judge the pins after power-up. Reset leaves every line off, each closes at the end
+        # of the next cell's slot in the first frame, and the buffers charge their 20 pF
+        # lines into the second.
+        kick = measure.line_kicks(table, vdd, start=1e-6 * (CLOCK_START_US + POWER_UP_FRAMES * FRAME_US))
+        print(f"kick_mv = {1e3 * kick:.4f}")
     except (SimulationError, measure.MeasurementError, model.ModelError) as error:
         fail(str(error))
 

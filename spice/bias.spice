@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias vdd vss iref nbias pbias ncas pcas pump_n pump_p
+.subckt bias vdd vss iref nbias pbias ncas pcas pump_n pump_p nbias_cmp pbias_cmp
 
 * reference diode, four units of 25 nA
 * A unit is four W=2 L=20 in series, in strong enough inversion for the ramp to copy it
@@ -42,6 +42,21 @@ XMcnd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1
 XMcpm pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcpd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* comparator bias, its own copies of pbias and nbias
+* The comparator's switching kicked the shared lines by up to 0.9 mV at each trip and
+* ramp reset, and every buffer output moved with them, so it takes lines of its own.
+XMqm01 q01 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqm02 q02 iref q01 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqm03 q03 iref q02 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqm04 pbias_cmp iref q03 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqm11 q11 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqm12 q12 iref q11 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqm13 q13 iref q12 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqm14 pbias_cmp iref q13 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqd pbias_cmp pbias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqn nbias_cmp pbias_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMqnd nbias_cmp nbias_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * pump gates, about 4.5 nA into 32 pump-sized diodes
 * four pbias units in series: 140 pA a diode, 1 mV in 8 us on the 1.12 pF that the cell and buffer input present
 XMpu1 pu1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -76,4 +91,10 @@ Cw_p03 p03 vss 0.5f
 Cw_p11 p11 vss 0.5f
 Cw_p12 p12 vss 0.5f
 Cw_p13 p13 vss 0.5f
+Cw_q01 q01 vss 0.5f
+Cw_q02 q02 vss 0.5f
+Cw_q03 q03 vss 0.5f
+Cw_q11 q11 vss 0.5f
+Cw_q12 q12 vss 0.5f
+Cw_q13 q13 vss 0.5f
 .ends

@@ -1,24 +1,26 @@
 * IsoLevelStore analog top
-.subckt isolevelstore vdd vss iref out0 out1 out2 out3 inc0 inc1 inc2 inc3 dec0 dec1 dec2 dec3
+.subckt isolevelstore vdd vss iref out0 out1 out2 out3 line_on0 line_on1 line_on2 line_on3
++ line_clamp0 line_clamp1 line_clamp2 line_clamp3 inc0 inc1 inc2 inc3 dec0 dec1 dec2 dec3
 + sel0 sel1 sel2 sel3 ramp_reset trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp
 
 * bias
-Xbias vdd vss iref nbias pbias ncas pcas pump_n pump_p bias
+Xbias vdd vss iref nbias pbias ncas pcas pump_n pump_p nbias_cmp pbias_cmp bias
 
-* storage cells and their buffers
-Xcell0 vdd vss pump_n pump_p inc0 dec0 out0 store0 storage_cell
-Xcell1 vdd vss pump_n pump_p inc1 dec1 out1 store1 storage_cell
-Xcell2 vdd vss pump_n pump_p inc2 dec2 out2 store2 storage_cell
-Xcell3 vdd vss pump_n pump_p inc3 dec3 out3 store3 storage_cell
-Xbuffer0 vdd vss store0 out0 nbias pbias ncas pcas buffer
-Xbuffer1 vdd vss store1 out1 nbias pbias ncas pcas buffer
-Xbuffer2 vdd vss store2 out2 nbias pbias ncas pcas buffer
-Xbuffer3 vdd vss store3 out3 nbias pbias ncas pcas buffer
+* storage channels
+Xchannel0 vdd vss pump_n pump_p nbias pbias ncas pcas inc0 dec0 line_on0 line_clamp0 store0 inner0 out0
++ channel
+Xchannel1 vdd vss pump_n pump_p nbias pbias ncas pcas inc1 dec1 line_on1 line_clamp1 store1 inner1 out1
++ channel
+Xchannel2 vdd vss pump_n pump_p nbias pbias ncas pcas inc2 dec2 line_on2 line_clamp2 store2 inner2 out2
++ channel
+Xchannel3 vdd vss pump_n pump_p nbias pbias ncas pcas inc3 dec3 line_on3 line_clamp3 store3 inner3 out3
++ channel
 
 * shared quantizer
-Xmux vdd vss out0 out1 out2 out3 sel0 sel1 sel2 sel3 cell mux
+Xmux vdd vss inner0 inner1 inner2 inner3 sel0 sel1 sel2 sel3 cell mux
+Xpark vdd vss sel0 sel1 sel2 sel3 cell park
 Xramp vdd vss iref ramp_reset trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp ramp
-Xcomparator vdd vss ramp cell nbias pbias cmp comparator
+Xcomparator vdd vss ramp cell nbias_cmp pbias_cmp cmp comparator
 
 * estimated wire loads
 * The bias lines run past all four cells, about 150 um each.
@@ -33,5 +35,13 @@ Cw_store1 store1 vss 2f
 Cw_store2 store2 vss 2f
 Cw_store3 store3 vss 2f
 Cw_cell cell vss 5f
+* The comparator's bias lines run from the bias generator to the comparator alone.
+Cw_nbias_cmp nbias_cmp vss 5f
+Cw_pbias_cmp pbias_cmp vss 5f
+* The inner nodes run from each buffer to its cell, its switch and the mux, about 60 um.
+Cw_inner0 inner0 vss 6f
+Cw_inner1 inner1 vss 6f
+Cw_inner2 inner2 vss 6f
+Cw_inner3 inner3 vss 6f
 Cw_ramp ramp vss 5f
 .ends

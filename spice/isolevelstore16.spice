@@ -1,53 +1,55 @@
 * IsoLevelStore sixteen-cell bank
 .subckt isolevelstore16 vdd vss iref
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
++ line_on0 line_on1 line_on2 line_on3 line_on4 line_on5 line_on6 line_on7 line_on8 line_on9 line_on10 line_on11 line_on12 line_on13 line_on14 line_on15
++ line_clamp0 line_clamp1 line_clamp2 line_clamp3 line_clamp4 line_clamp5 line_clamp6 line_clamp7 line_clamp8 line_clamp9 line_clamp10 line_clamp11 line_clamp12 line_clamp13 line_clamp14 line_clamp15
 + inc0 inc1 inc2 inc3 inc4 inc5 inc6 inc7 inc8 inc9 inc10 inc11 inc12 inc13 inc14 inc15
 + dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + ramp_reset trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp
 
 * bias
-Xbias vdd vss iref nbias pbias ncas pcas pump_n pump_p bias
+Xbias vdd vss iref nbias pbias ncas pcas pump_n pump_p nbias_cmp pbias_cmp bias
 
-* storage cells and their buffers
-Xcell0 vdd vss pump_n pump_p inc0 dec0 out0 store0 storage_cell
-Xcell1 vdd vss pump_n pump_p inc1 dec1 out1 store1 storage_cell
-Xcell2 vdd vss pump_n pump_p inc2 dec2 out2 store2 storage_cell
-Xcell3 vdd vss pump_n pump_p inc3 dec3 out3 store3 storage_cell
-Xcell4 vdd vss pump_n pump_p inc4 dec4 out4 store4 storage_cell
-Xcell5 vdd vss pump_n pump_p inc5 dec5 out5 store5 storage_cell
-Xcell6 vdd vss pump_n pump_p inc6 dec6 out6 store6 storage_cell
-Xcell7 vdd vss pump_n pump_p inc7 dec7 out7 store7 storage_cell
-Xcell8 vdd vss pump_n pump_p inc8 dec8 out8 store8 storage_cell
-Xcell9 vdd vss pump_n pump_p inc9 dec9 out9 store9 storage_cell
-Xcell10 vdd vss pump_n pump_p inc10 dec10 out10 store10 storage_cell
-Xcell11 vdd vss pump_n pump_p inc11 dec11 out11 store11 storage_cell
-Xcell12 vdd vss pump_n pump_p inc12 dec12 out12 store12 storage_cell
-Xcell13 vdd vss pump_n pump_p inc13 dec13 out13 store13 storage_cell
-Xcell14 vdd vss pump_n pump_p inc14 dec14 out14 store14 storage_cell
-Xcell15 vdd vss pump_n pump_p inc15 dec15 out15 store15 storage_cell
-Xbuffer0 vdd vss store0 out0 nbias pbias ncas pcas buffer
-Xbuffer1 vdd vss store1 out1 nbias pbias ncas pcas buffer
-Xbuffer2 vdd vss store2 out2 nbias pbias ncas pcas buffer
-Xbuffer3 vdd vss store3 out3 nbias pbias ncas pcas buffer
-Xbuffer4 vdd vss store4 out4 nbias pbias ncas pcas buffer
-Xbuffer5 vdd vss store5 out5 nbias pbias ncas pcas buffer
-Xbuffer6 vdd vss store6 out6 nbias pbias ncas pcas buffer
-Xbuffer7 vdd vss store7 out7 nbias pbias ncas pcas buffer
-Xbuffer8 vdd vss store8 out8 nbias pbias ncas pcas buffer
-Xbuffer9 vdd vss store9 out9 nbias pbias ncas pcas buffer
-Xbuffer10 vdd vss store10 out10 nbias pbias ncas pcas buffer
-Xbuffer11 vdd vss store11 out11 nbias pbias ncas pcas buffer
-Xbuffer12 vdd vss store12 out12 nbias pbias ncas pcas buffer
-Xbuffer13 vdd vss store13 out13 nbias pbias ncas pcas buffer
-Xbuffer14 vdd vss store14 out14 nbias pbias ncas pcas buffer
-Xbuffer15 vdd vss store15 out15 nbias pbias ncas pcas buffer
+* storage channels
+Xchannel0 vdd vss pump_n pump_p nbias pbias ncas pcas inc0 dec0 line_on0 line_clamp0 store0 inner0 out0
++ channel
+Xchannel1 vdd vss pump_n pump_p nbias pbias ncas pcas inc1 dec1 line_on1 line_clamp1 store1 inner1 out1
++ channel
+Xchannel2 vdd vss pump_n pump_p nbias pbias ncas pcas inc2 dec2 line_on2 line_clamp2 store2 inner2 out2
++ channel
+Xchannel3 vdd vss pump_n pump_p nbias pbias ncas pcas inc3 dec3 line_on3 line_clamp3 store3 inner3 out3
++ channel
+Xchannel4 vdd vss pump_n pump_p nbias pbias ncas pcas inc4 dec4 line_on4 line_clamp4 store4 inner4 out4
++ channel
+Xchannel5 vdd vss pump_n pump_p nbias pbias ncas pcas inc5 dec5 line_on5 line_clamp5 store5 inner5 out5
++ channel
+Xchannel6 vdd vss pump_n pump_p nbias pbias ncas pcas inc6 dec6 line_on6 line_clamp6 store6 inner6 out6
++ channel
+Xchannel7 vdd vss pump_n pump_p nbias pbias ncas pcas inc7 dec7 line_on7 line_clamp7 store7 inner7 out7
++ channel
+Xchannel8 vdd vss pump_n pump_p nbias pbias ncas pcas inc8 dec8 line_on8 line_clamp8 store8 inner8 out8
++ channel
+Xchannel9 vdd vss pump_n pump_p nbias pbias ncas pcas inc9 dec9 line_on9 line_clamp9 store9 inner9 out9
++ channel
+Xchannel10 vdd vss pump_n pump_p nbias pbias ncas pcas inc10 dec10 line_on10 line_clamp10 store10 inner10 out10
++ channel
+Xchannel11 vdd vss pump_n pump_p nbias pbias ncas pcas inc11 dec11 line_on11 line_clamp11 store11 inner11 out11
++ channel
+Xchannel12 vdd vss pump_n pump_p nbias pbias ncas pcas inc12 dec12 line_on12 line_clamp12 store12 inner12 out12
++ channel
+Xchannel13 vdd vss pump_n pump_p nbias pbias ncas pcas inc13 dec13 line_on13 line_clamp13 store13 inner13 out13
++ channel
+Xchannel14 vdd vss pump_n pump_p nbias pbias ncas pcas inc14 dec14 line_on14 line_clamp14 store14 inner14 out14
++ channel
+Xchannel15 vdd vss pump_n pump_p nbias pbias ncas pcas inc15 dec15 line_on15 line_clamp15 store15 inner15 out15
++ channel
 
 * shared quantizer
-Xmux vdd vss out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
+Xmux vdd vss inner0 inner1 inner2 inner3 inner4 inner5 inner6 inner7 inner8 inner9 inner10 inner11 inner12 inner13 inner14 inner15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 cell mux16
 Xramp vdd vss iref ramp_reset trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp ramp
-Xcomparator vdd vss ramp cell nbias pbias cmp comparator
+Xcomparator vdd vss ramp cell nbias_cmp pbias_cmp cmp comparator
 
 * estimated wire loads
 * The bias lines run past all sixteen cells, about 600 um each.
@@ -73,6 +75,26 @@ Cw_store12 store12 vss 2f
 Cw_store13 store13 vss 2f
 Cw_store14 store14 vss 2f
 Cw_store15 store15 vss 2f
+* The inner nodes run from each buffer to its cell, its switch and the mux, about 60 um.
+Cw_inner0 inner0 vss 6f
+Cw_inner1 inner1 vss 6f
+Cw_inner2 inner2 vss 6f
+Cw_inner3 inner3 vss 6f
+Cw_inner4 inner4 vss 6f
+Cw_inner5 inner5 vss 6f
+Cw_inner6 inner6 vss 6f
+Cw_inner7 inner7 vss 6f
+Cw_inner8 inner8 vss 6f
+Cw_inner9 inner9 vss 6f
+Cw_inner10 inner10 vss 6f
+Cw_inner11 inner11 vss 6f
+Cw_inner12 inner12 vss 6f
+Cw_inner13 inner13 vss 6f
+Cw_inner14 inner14 vss 6f
+Cw_inner15 inner15 vss 6f
 Cw_cell cell vss 5f
+* The comparator's bias lines run from the bias generator to the comparator alone.
+Cw_nbias_cmp nbias_cmp vss 5f
+Cw_pbias_cmp pbias_cmp vss 5f
 Cw_ramp ramp vss 5f
 .ends

@@ -30,4 +30,7 @@ Cw_group_sel0 group_sel0 vss 2f
 Cw_group_sel1 group_sel1 vss 2f
 Cw_group_sel2 group_sel2 vss 2f
 Cw_group_sel3 group_sel3 vss 2f
+
+* park the comparator input between selects
+Xpark vdd vss group_sel0 group_sel1 group_sel2 group_sel3 out park
 .ends

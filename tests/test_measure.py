@@ -208,3 +208,65 @@ def test_explicit_clock_edges_give_the_same_ramps(quantizer):
     for ramp, (_, code, error) in zip(again, make_cases.QUANTIZER_SLOTS):
         assert measure.level_error(digital, ramp, code) == pytest.approx(error, abs=2e-6)
 
+
+def kick_table(kicks=((1, 54e-6, 2e-3),)):
+    """Two slots of four pins: cell 0 pulsed up by 1 mV, and pins kicked at given times."""
+    time = np.arange(0.0, 120e-6, 0.1e-6)
+    high = lambda start, stop: np.where((time >= start) & (time < stop), VDD, 0.0)  # noqa: E731
+    table = {"time": time, "ramp_reset": high(0, 5e-6) + high(47e-6, 55e-6)}
+    for cell in range(4):
+        table[f"sel{cell}"] = np.zeros_like(time)
+        table[f"inc{cell}"] = np.zeros_like(time)
+        table[f"dec{cell}"] = np.zeros_like(time)
+        table[f"out{cell}"] = np.full_like(time, 0.5 + 0.1 * cell)
+    table["sel0"] = high(1e-6, 46e-6)
+    table["sel1"] = high(51e-6, 96e-6)
+    table["inc0"] = high(47e-6, 55e-6)
+    table["out0"] = table["out0"] + 1e-3 * np.clip((time - 47e-6) / 8e-6, 0, 1)
+    for cell, at, volts in kicks:
+        table[f"out{cell}"] = table[f"out{cell}"] + np.where((time >= at) & (time < at + 2e-6), volts, 0.0)
+    return table
+
+
+def test_line_kick_found_after_a_select():
+    assert measure.line_kicks(kick_table(), VDD, start=0.0) == pytest.approx(2e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, -5e-3), (-5e-3, 2e-3), (5e-3, 2e-3)])
+def test_line_kick_is_the_largest_of_unequal_kicks(first, second):
+    table = kick_table(((2, 52e-6, first), (3, 98e-6, second)))
+    assert measure.line_kicks(table, VDD, start=0.0) == pytest.approx(5e-3, abs=1e-9)
+
+
+def test_own_pulse_is_no_kick():
+    assert measure.line_kicks(kick_table(()), VDD, start=0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_kick_during_own_pulse_is_left_out():
+    table = kick_table(((0, 54e-6, 2e-3),))
+    assert measure.line_kicks(table, VDD, start=0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_kick_leaves_out_edges_before_the_start():
+    table = kick_table(((2, 2e-6, 5e-3), (3, 98e-6, 2e-3)))
+    assert measure.line_kicks(table, VDD, start=0.0) == pytest.approx(5e-3, abs=1e-9)
+    assert measure.line_kicks(table, VDD, start=10e-6) == pytest.approx(2e-3, abs=1e-9)
+
+
+def test_kick_needs_an_edge_and_every_pin():
+    table = kick_table()
+    with pytest.raises(MeasurementError):
+        measure.line_kicks(table, VDD, start=115e-6)
+    del table["out3"]
+    with pytest.raises(MeasurementError):
+        measure.line_kicks(table, VDD, start=0.0)
+
+
+def test_pulse_cut_by_the_run_end():
+    table = kick_table(((2, 105e-6, 3e-3), (2, 112e-6, 5e-3)))
+    table["inc2"] = np.where(table["time"] >= 111e-6, VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        measure.pulses(table, "inc2", VDD)
+    assert measure.pulses(table, "inc2", VDD, cut_at_end=True)[-1][1] == pytest.approx(table["time"][-1])
+    table["sel2"] = np.where((table["time"] >= 101e-6) & (table["time"] < 109e-6), VDD, 0.0)
+    assert measure.line_kicks(table, VDD, start=0.0) == pytest.approx(3e-3, abs=1e-9)

@@ -1,22 +1,23 @@
 # Bench guide
 
-Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux and the comparator are drawn, and every bench simulates them from the netlist that signoff extracts from their layouts. The bias generator, the buffer and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
+Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux and the comparator are drawn, and every bench simulates them from the netlist that signoff extracts from their layouts. The bias generator, the buffer, the line switch, the park and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
 
 ## Benches
 
 | bench | kind | blocks | figures |
 |---|---|---|---|
-| refresh | command (isolevelstore.refresh) | whole circuit, sequencer in Icarus; short pump and hold runs for the model | wrong_moves, error_mv, power_uw, model_error_mv, model_recorded_decisions, trim_code |
+| refresh | command (isolevelstore.refresh) | whole circuit, sequencer in Icarus; short pump and hold runs for the model | wrong_moves, error_mv, power_uw, model_error_mv, model_recorded_decisions, trim_code, kick_mv |
 | write | command (isolevelstore.write) | whole circuit, sequencer in Icarus | code_errors, trim_code |
 | model | command (isolevelstore.slip) | bias, storage cell, buffer, ramp, comparator | slip_nlog10, slip16_nlog10, write_loss_nlog10, noise_uv, comparator_noise_uv, ramp_noise_uv, buffer_noise_uv, delay_ns, slip_nlog10_x1 to x6 |
 | logic | command (isolevelstore.logic), no corners | sequencer in Icarus against its reference model with behavioural cells, 4 and 16 cells, and the reset test | failures, reset_unknowns, refresh_gap_4_cells_us, refresh_gap_16_cells_us |
 | flow | command (isolevelstore.flow), no corners | sequencer, routed by the stock OpenROAD flow | setup_slack_ns, hold_slack_ns, route_violations, cell_area_um2, power_uw |
-| loop16 | deck (benches/loop16.sp) | bias, buffer, sixteen-input mux, comparator | pm_deg at every output voltage |
+| loop16 | deck (benches/loop16.sp) | bias, buffer, line switch, sixteen-input mux with its park, comparator | pm_deg at every output voltage, line switch on and in hold |
 | powerup | command (isolevelstore.powerup) | whole circuit, sequencer in Icarus | wrong_directions, vdd_cell_move_mv, trim_code |
-| pump | deck (benches/pump.sp) | bias, storage cell, buffer | step_mv for every step, ratio at every cell voltage |
-| hold | deck (benches/hold.sp) | bias, storage cell, buffer | droop_mv_s at every cell voltage |
+| pump | deck (benches/pump.sp) | bias, storage cell, buffer, closed line switch | step_mv for every step, ratio at every cell voltage |
+| hold | deck (benches/hold.sp) | bias, storage cell, buffer, closed line switch | droop_mv_s at every cell voltage |
+| clamp | deck (benches/clamp.sp) | bias, one storage channel (storage cell, buffer, line switch) | droop_mv_s with the line off and the pin forced, edge_store_move_mv, edge_recovery_mv, line_settle_us, hold_kick_mv, forced_on_drift_mv_s, forced_on_supply_ua, forced_error_mv |
 | levels | deck (benches/levels.sp) | bias, ramp, mux, comparator | trim_code, delta_mv, level0_mv, inl_mv, delay_ns, delay_spread_ns, level24_untrimmed_mv, delta_untrimmed_mv |
-| loop | deck (benches/loop.sp) | bias, buffer, mux, comparator | pm_deg at every output voltage |
+| loop | deck (benches/loop.sp) | bias, buffer, line switch, mux, park, comparator | pm_deg at every output voltage, line switch on and in hold; park_move_mv, select_settle_us |
 
 The drawn blocks have configurations of their own (signoff/storage_cell.toml, comparator.toml and mux.toml), which run DRC, LVS and extraction on the layout and hold the extracted block to its own rows with the pump, hold, levels and loop benches.
 
@@ -30,7 +31,7 @@ The whole-circuit benches run the same deck up to the end of its free ramp (isol
 
 ## Whole-circuit benches
 
-The refresh, write and powerup benches run the analog top with the sequencer in Icarus through d_cosim. Every sequencer output that drives the analog top (`sel`, `ramp_reset`, `inc` and `dec`) passes a bridge with 200 ps edges and a kit buffer (sky130_fd_sc_hd__buf_1) on its way to an analog pin. `line_on` and `line_clamp` stay digital nodes, because the analog top has no line switches yet, and every `line_en` is high from the start. The comparator output reaches the sequencer through a non-inverting kit buffer. Each bias line output carries the radio's 20 pF.
+The refresh, write and powerup benches run the analog top with the sequencer in Icarus through d_cosim. Every sequencer output that drives the analog top (`sel`, `ramp_reset`, `inc`, `dec`, `line_on` and `line_clamp`) passes a bridge with 200 ps edges and a kit buffer (sky130_fd_sc_hd__buf_1) on its way to an analog pin. Every `line_en` is high from the start, so reset leaves every line off and the first frame turns each on at slot clock 47 of the next cell's slot. The comparator output reaches the sequencer through a non-inverting kit buffer. Each bias line output carries the radio's 20 pF.
 
 The 1 MHz bench clock reaches only the sequencer, so it is an XSPICE digital oscillator (d_osc) straight into d_cosim and never an analog node. An AND gate holds it low until 0.3 µs, after reset and before its first rising edge at 0.5 µs, so that the sequencer and its clock gates see a defined low level through reset. A repeated PWL source into 1 MΩ puts an analog breakpoint at every rising edge, where the sequencer's outputs change, because d_cosim cannot take back a time step that Icarus has already run (failure note on the digital bench clock). The benches take the clock edges from the oscillator's timing instead of from a waveform column, and a deck refuses a `clk` column.
 
@@ -38,11 +39,19 @@ The whole-circuit decks set abstol to 1e-12 A in their own `.options` line, whic
 
 Neither the refresh nor the write bench assumes a nominal level voltage. The trim search gives the ramp voltage at each level's clock edge at the run's own corner. A frame with refresh off then measures every cell against its level, and the cell is started at its measured stable point plus the wanted offset. A cell's distance from its level in a frame is the ramp voltage at its comparator edge less the ramp voltage at the rising clock edge of its level, so comparator delay and offset cancel.
 
-The refresh bench runs at reltol 1e-4, because at the default the comparator edges land where the time step falls and the measured distances carry up to 1 mV of numerical error. Its five frames are integrated with Gear, because with the trapezoidal rule the ss run stopped with a time step too small at 196 us. It starts the cells at codes 0, 11, 20 and 31, at +4, -4, +4 and -4 mV, and runs five frames. A wrong move is a frame in which a cell further than one step from its level did not move toward it, where a cell's step is the median of its moves. The error is the largest distance after four frames. The power is the mean supply power of the analog top, reference included, over the five frames. Every decision is written to decisions.json in the run folder.
+The refresh bench runs at reltol 1e-4, because at the default the comparator edges land where the time step falls and the measured distances carry up to 1 mV of numerical error. Its five frames are integrated with Gear, because with the trapezoidal rule the ss run stopped with a time step too small at 196 us. It starts the cells at codes 0, 11, 20 and 31, at +4, -4, +4 and -4 mV, and runs five frames. A wrong move is a frame in which a cell further than one step from its level did not move toward it, where a cell's step is the median of its moves. The error is the largest distance after four frames. The power is the mean supply power of the analog top, reference included, over the five frames, the first frame's line switch-on included. `kick_mv` is the largest move of any pin within 10 us after any select or ramp-reset edge, taken from the pin's value 50 ns before the edge, over the last three frames, once every line is on and its 20 pF charged. A pin's own pump pulses move it by a step on purpose, so for that pin a window ends where its next pulse starts, and an edge from its pulse's start until 20 us after its end is left out. Every decision is written to decisions.json in the run folder.
 
 The write bench places the cells on codes 1, 11, 20 and 30, cells 0 and 3 each 6 mV inside the boundary toward its target, so that one whole writing pulse takes each across. It reads all four codes through `rd_addr` and `rd_code`, writes cell 0 to code 0 and cell 3 to code 31, and reads all four codes again at 1640 us, in the refresh frame that follows the second write, once cells 0 and 1 have been read again. The second request arrives during the first write, so the sequencer holds it until the first write has ended and one whole frame has run. Each write ends with the four settling pulses of 64, 48, 32 and 16 clocks that follow its first match, and a write step runs only while the next refresh frame can still start within 2 ms of the last. In the CI run of commit 21413a0 the two writes ended at 740.5 and 1430.5 us at tt and ff and at 870.5 and 1560.5 us at the 1.62 V corners. Every code that differs from the pattern counts.
 
 The powerup bench starts the four stores at 0 V, at the buffer floor (0.20 V), 5 mV above level 31 plus Δ/2, and 50 mV below vdd, and runs two frames. The first two cells lie below the level range and must get one `inc` pulse a frame, the other two one `dec` pulse a frame. Every frame of a cell that has no pulse, more than one, or a pulse away from the range counts in `wrong_directions`. The bench also prints `vdd_cell_move_mv`, the mean move of the store near vdd in one pulse.
+
+## Line switch
+
+The clamp bench places one storage channel (spice/channel.spice, the cell, its buffer and its line switch, as the analog top has them) with its bias at 70 C, the line controls driven through kit buffers. At each cell voltage from 0.3 to 1.46 V in 50 mV steps an ideal source holds the store through 1 Ω, so that its current in an operating point is the net leakage into the store. With the line off the radio forces the pin to vss and then to vdd through 100 Ω, and `droop_mv_s` is that leakage over the store's capacitance, taken at 1 Hz from the same source (project row clamped_droop, at most 200 mV/s). With the line on, a forced pin is outside the ratings, so the bench only prints the store's drift (`forced_on_drift_mv_s`), the supply current (`forced_on_supply_ua`) and the inner node's error.
+
+The bench then frees the store at 0.3, 0.9 and 1.46 V, closes the line at 20 us onto a pin at 0 V with 20 pF, opens it for a hold at 130 us and closes it again at 170 us. `edge_store_move_mv` is the store's move from 1 us before the first edge to 100 us after it (project row line_edge_move, at most 0.1 mV), `edge_recovery_mv` the inner node's, `line_settle_us` the time until the pin lies within 0.1 mV of the inner node, and `hold_kick_mv` the largest pin move within 10 us of each hold edge. The deck runs at reltol 1e-5, because a store's move at an edge is some microvolts on 1.5 V.
+
+The loop bench measures the return ratio with the line switch closed and then open (the hold state, in which the buffer drives only its inner node and the mux), and the phase margin row takes the lowest of both. It then closes the loop for two transients, at 0.3 and 1.46 V, with the line in hold: the ramp falls at 2 us as at a ramp reset, and a select through a kit buffer joins the parked comparator input at 6 us. `park_move_mv` is the parked node's move across the ramp's fall, and `select_settle_us` the time from the select until the read node lies within 0.1 mV of its final value, which must stay below the 12 us (level 0) to 43 us (level 31) from the select to the comparison. The loop16 bench measures the return ratio in both switch states too.
 
 ## Pump steps
 

@@ -10,7 +10,9 @@ Unless a line says otherwise, every figure below comes from the CI run named in 
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | in | 100 nA reference current into the bias generator |
-| out0 to out3 | out | bias lines, each loaded by the radio with up to 20 pF |
+| out0 to out3 | out | bias lines, each loaded by the radio with up to 20 pF, reached through the line switches |
+| line_on0 to line_on3 | in | line switch closed, from the sequencer through kit buffers |
+| line_clamp0 to line_clamp3 | in | pin held at vss while the line is off, from the sequencer through kit buffers |
 | inc0 to inc3, dec0 to dec3 | in | pump pulses, from the sequencer through kit buffers |
 | sel0 to sel3 | in | one-hot cell select of the quantizer's mux |
 | ramp_reset | in | holds the ramp at vss while high |
@@ -35,8 +37,6 @@ The sequencer (rtl/sequencer.sv, parameter `Cells` of 4 or 16) drives the analog
 | wr_busy | out | high from a latched request to the end of the last write, a waiting one included |
 | wr_refused | out | a request came while one was already waiting and was dropped, high until the next accepted request |
 | frame | out | start of a refresh frame, from the first frame after reset |
-
-The analog top does not take `line_on` and `line_clamp` yet. Its buffers drive the pins `out0` to `out3` directly, and the line switches are not built.
 
 ## Operating conditions
 
@@ -108,9 +108,23 @@ The plots are drawn by isolevelstore/datasheet.py (`make datasheet`) from the lo
 
 ## Bias line
 
-A cell on its level is stepped up and down by δ in alternate frames, so its bias line carries a square dither of δ peak to peak (0.8 to 1.1 mV) at half the frame rate, 2.5 kHz with four cells and 625 Hz with sixteen. The buffer follows the store within some tens of microseconds, so the edges of the dither are slow.
+Each cell's buffer drives an inner node, which holds the cell's idle pump sources and feeds the quantizer's mux, and the pin `out[i]` is reached through a line switch. Whatever the radio does to a pin therefore never reaches the store. The sequencer sets each switch to one of three states with `line_on[i]` and `line_clamp[i]`.
 
-Once a frame, when the quantizer's mux selects a cell, the mux output and the comparator input, still charged to the previous cell's voltage, are connected to that cell's bias line. This kicks the line by up to 5.1 mV, largest when the previous cell lies at the other end of the range (a step of 1.15 V, so about 90 fF shares its charge with the 20 pF line), and the buffer brings it back within 0.1 mV in about 3 us, with an undershoot of about 0.6 mV that settles by 20 us. `sel` falls one clock before the ramp is reset, so the ramp's fall no longer reaches the selected line: within 2 us of a ramp reset no line moved by more than 0.32 mV, which includes the first microseconds of the slot's own pump pulse. These figures are from the refresh bench at tt of the CI run, which `make datasheet` prints.
+| state | line_on | line_clamp | pin |
+|---|---|---|---|
+| on | high | low | joined to the inner node through a transmission gate of 1 to 140 kΩ over corners and levels |
+| hold | low | low | open and resting on the radio's load, from the cell's own slot start until its `sel` falls (46 us a frame) |
+| off | low | high | open and held at vss |
+
+With `line_on` and `line_clamp` both high the switch stays open and the pin is clamped. The sequencer never drives that combination.
+
+The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.045 mV in the refresh bench at tt (design-time run), where the pins moved by up to 5.1 mV before the line switches were built. In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. The switch itself moves the pin by at most 0.030 mV within 10 us of a hold edge (clamp bench at tt and 70 C, design-time run).
+
+When a line turns on, the switch joins a pin at 0 V to the inner node, which falls to 0.02 V (cell at 0.3 V) to 0.69 V (cell at 1.46 V). The buffer recharges the pin to within 0.1 mV of the inner node in 36 to 40 us, the store moves by at most 0.006 mV, and the inner node is back within 0.006 mV of its place 100 us after the edge (clamp bench at tt and 70 C, design-time run). The sequencer changes a line only at slot clock 47 of another cell's refresh slot, so the inner node has most of a frame to recover before its own cell is measured. The pin can overshoot its final voltage while it charges. In the first frame of the refresh bench at tt a pin rose 62 mV above its store (cell at 0.3 V) as its line came on.
+
+With the line off, a pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, 23.6 to 26.2 mV/s at 70 C (clamp bench at tt, design-time run, project row clamped_droop). A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 579 uA from vdd (pin at vss, tt), while the store still drifts by no more than 28 mV/s at 70 C.
+
+A cell on its level is stepped up and down by δ in alternate frames, so its bias line carries a square dither of δ peak to peak (0.8 to 1.1 mV) at half the frame rate, 2.5 kHz with four cells and 625 Hz with sixteen. Its spectrum holds the odd harmonics of that frequency, the fundamental at 4/π × δ/2 peak (about 0.64 δ) and the nth at 1/n of it. The buffer follows the store within some tens of microseconds, so the edges of the dither are slow and the upper harmonics fall below this.
 
 The buffer's output noise on the 20 pF line, integrated from 1 kHz to 10 GHz, is 96 to 117 uV rms over the corners, 106 uV at tt (an estimate from `.noise`).
 
@@ -196,8 +210,6 @@ The bias generator, the buffers and the ramp are not drawn, so no area of the wh
 - Decision noise. The ramp's own current noise, 0.62 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's. Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
 - Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 6.03 mV of a line.
 - Trim carry. Under mismatch the trim ladder's major carry can step backwards (in one design-time sf sample, code 62 gave a larger spacing than code 64), so the production trim must correct one code at a time where a correction moves the wrong way.
-- Select kick. The select edge of the mux kicks a bias line by up to 5.1 mV for about 3 us once a frame, because the analog top has no line switches yet. A radio input that cannot take this needs a filter on its bias line.
-- Line enables. The sequencer takes `line_en` and drives `line_on` and `line_clamp`, but the analog top does not take them yet, so a bias line cannot be switched off, and a pin that the radio grounds or clamps drains its cell.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples of the loop bench, the buffer's offset reached 2.6 mV at 1σ at 0.30 V, against the plan's 3 mV at 3σ. It moves the cell's bias line, not its level, because the comparator sees the same line.
 - First frame. In the refresh bench at ss and fs one cell moved by almost two steps in the first frame, and the model, which does not model the first frame's ramp, differs from the transistors there by up to 0.73 mV (fs), within the 1 mV limit.
