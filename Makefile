@@ -2,6 +2,8 @@
 
 PYTHON ?= build/venv/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME ?= /opt/orfs/flow
+export PYTHON_EXE FLOW_HOME
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: all rtl venv test refresh layout pictures datasheet signoff check clean
@@ -28,7 +30,8 @@ build/venv/.done:
 test: rtl venv
 	$(PYTHON) -m pytest -v tests
 
-refresh: rtl venv
+# The benches simulate the drawn blocks from their GDS, so every target that calls signoff builds the layouts.
+refresh: rtl venv layout
 	signoff sim signoff/isolevelstore.toml refresh --corner tt
 	$(PYTHON) -m isolevelstore.plot build/signoff/isolevelstore.sim.refresh/spec/refresh/tt build/refresh_tt.png
 

@@ -7,14 +7,16 @@ Each cell is a 1 pF MIM capacitor with a subthreshold charge pump and a rail-to-
 ## Block diagram
 
 ```
- iref --> bias --(nbias pbias ncas pcas pump_n pump_p)--> every block
+ iref --> bias --(nbias pbias ncas pcas pump_n pump_p)--> channels
+               --(nbias_cmp pbias_cmp)--> comparator
 
- inc0 --> storage_cell0 --store0--> buffer0 --+--> out0 (20 pF bias line)
- dec0 -->      ^                              |
-               +------------ follow0 ---------+
-   cells 1 to 3 alike                         |
-                                              v
-                         out0..out3 --> mux --cell--> comparator inn
+ inc0 --> storage_cell0 --store0--> buffer0 --inner0--> line switch0 --> out0 (20 pF bias line)
+ dec0 -->      ^                                 |          ^
+               +---------- idle sources ---------+          | line_on0 line_clamp0
+   channels 1 to 3 alike                         |
+                                                 v
+                        inner0..inner3 --> mux --cell--> comparator inn
+                                 park (cell at vss between selects)
  ramp_reset, trim6..trim0 --> ramp -------ramp------> comparator inp
                                   comparator out --> kit buffer --> cmp
 
@@ -22,17 +24,19 @@ Each cell is a 1 pF MIM capacitor with a subthreshold charge pump and a rail-to-
      --> sel[3:0] ramp_reset inc[3:0] dec[3:0] line_on[3:0] line_clamp[3:0]
      --> rd_code wr_done wr_error wr_busy wr_refused frame
 ```
-
-The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias generator, four storage cells and buffers, the mux, the ramp and the comparator. The sequencer (rtl/sequencer.sv) runs in ngspice through d_cosim and Icarus, and every control it drives into the analog top passes through a kit standard cell (sky130_fd_sc_hd__buf_1, as transistors) before it reaches an analog pin. The sequencer already drives the line switches of the radio interface below (`line_on`, `line_clamp`), but the analog top has no line switches yet: each buffer still drives its pin directly, and those outputs stay unconnected in the whole-circuit benches.
+The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias generator, four storage channels, the mux with its park, the ramp and the comparator. A channel (spice/channel.spice) is a storage cell, its buffer and its line switch. The buffer drives the channel's inner node, which holds the cell's idle pump sources and feeds the mux, and the pin `out[i]` is reached only through the line switch, so whatever the radio does to its line never reaches the store. The sequencer (rtl/sequencer.sv) runs in ngspice through d_cosim and Icarus, and every control it drives into the analog top passes through a kit standard cell (sky130_fd_sc_hd__buf_1, as transistors) before it reaches an analog pin.
 
 | block | file | function |
 |---|---|---|
-| bias | spice/bias.spice | 100 nA strong-inversion reference diode, mirrors to every gate bias, decoupled pump gate lines |
+| bias | spice/bias.spice | 100 nA strong-inversion reference diode, mirrors to every gate bias, decoupled pump gate lines, the comparator's own bias lines |
 | storage_cell | spice/storage_cell.spice | 1 pF cap_mim_m3_1, source-switched subthreshold pump |
 | buffer | spice/buffer.spice | rail-to-rail class-AB unity-gain buffer |
+| line_switch | spice/line_switch.spice | transmission gate to the pin with half-size dummies on both sides, slow matched gate edges, clamp of the pin to vss |
+| channel | spice/channel.spice | one storage cell, its buffer and its line switch |
 | ramp | spice/ramp.spice | about 37.5 nA into a MIM capacitor, trimmed by a 7-bit M-2M ladder, nmos reset |
 | comparator | spice/comparator.spice | folded-cascode continuous-time comparator, complementary input pair |
 | mux | spice/mux.spice | four transmission gates with one-hot selects |
+| park | spice/park.spice | holds the comparator input at vss while no cell is selected |
 | sequencer | rtl/sequencer.sv | slots, ramp control, code count, pump pulses, write mode, line switch control, two clock gates, for 4 or 16 cells (parameter `Cells`) |
 | clock gate | rtl/clock_gate.sv | behavioural model of the kit's clock-gating cell for Icarus |
 | mux16 | spice/mux16.spice | sixteen-input mux of the bank, two levels of four transmission gates |
@@ -51,8 +55,6 @@ A write request is latched at the rising edge of `wr_en`. One request can wait w
 | line_clamp[3:0] | sequencer | out | pin held at vss while the line is off |
 | wr_busy | sequencer | out | a write runs or waits |
 | wr_refused | sequencer | out | a request was refused because one was already waiting, high until the next accepted request |
-
-The analog side of the interface, the line switches with the inner nodes that the mux reads, is not built yet (signoff/pending, bias_lines).
 
 ## Ramp trim
 
@@ -133,7 +135,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 You need ngspice 45 with d_cosim and Icarus support (ivlng), Icarus Verilog 13, the sky130A PDK in `$PDK_ROOT`, Magic and Netgen (which signoff runs for DRC, LVS and extraction), KLayout with a Python that imports klayout.db (`$PYTHON_EXE`, by default /opt/eda/bin/python3), `signoff`, GNU make and Python 3. The Makefile builds the sequencer, the layouts and a Python environment in build/ with numpy, scipy, matplotlib and pytest.
 
-Run the main job, the refresh bench at the typical corner, which plots its decisions in build/refresh_tt.png:
+Run the main job, the refresh bench at the typical corner. It builds the sequencer, the Python environment and the layouts first, and plots its decisions in build/refresh_tt.png under a title that names the blocks that ran extracted and those that ran from their schematics:
 
     make refresh
 
@@ -141,9 +143,21 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
-Take the sequencer through the OpenROAD flow alone with `make flow`, and run the sixteen-cell bank at tt, which takes hours and is not part of CI, with `make bank16`. `make datasheet` redraws the datasheet's plots from the run folders of the last `make check`.
+Take the sequencer through the OpenROAD flow alone with `make flow`, and run the sixteen-cell bank at tt, which takes hours and is not part of CI, with `make bank16`. `make datasheet` redraws the datasheet's plots from the run folders of the last `make check`, and stops with a message if there is none.
 
-While designing, run one bench at one corner with `signoff sim signoff/isolevelstore.toml BENCH --corner tt`, and match a drawn block against its schematic with `signoff extract signoff/BLOCK.toml BLOCK`.
+While designing, build the sequencer, the Python environment and the layouts once with `make rtl venv layout`, then run one bench at one corner with `signoff sim signoff/isolevelstore.toml BENCH --corner tt`, and match a drawn block against its schematic with `signoff extract signoff/BLOCK.toml BLOCK`. The benches simulate the drawn blocks from build/gds, so run `make layout` again after any change to layout/draw.py.
+
+The targets read these variables, which you can set in the environment or on the make command line:
+
+| variable | default | read by |
+|---|---|---|
+| PDK_ROOT | none, must name the folder that holds sky130A | signoff, ngspice decks, `make pictures` |
+| PYTHON_EXE | /opt/eda/bin/python3 | `make layout` and every target that draws the layouts (a Python that imports klayout.db) |
+| FLOW_HOME | /opt/orfs/flow | `make flow` and the flow bench inside `make check` (the OpenROAD flow) |
+| PYTHON | build/venv/bin/python | `make test`, `make refresh`, `make flow`, `make datasheet` |
+| BANK16_FRAMES | 5 | `make bank16` |
+| DATASHEET_RUN | signoff run in build/signoff/isolevelstore | `make datasheet`, the run named under its plots |
+| GDS_DIR | build/gds | `make pictures` |
 
 ## Files
 
