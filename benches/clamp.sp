@@ -63,6 +63,7 @@ let drift = 0
 let supply_ua = 0
 let error_mv = 0
 let forced = 0
+let clamped = 0
 let level = 0
 let side = 0
 let k = 0
@@ -104,6 +105,15 @@ while k < count
     destroy all
     let side = side + 1
   end
+
+  * clamp against about 2 uA from the radio, the pin pulled to vdd through 1 MOhm
+  alter rforce = 1meg
+  alter vforce dc = $&vsupply
+  op
+  let clamped = v(pin)*1e3
+  echo "clamp_pin_mv = $&clamped"
+  destroy all
+  alter rforce = 100
 
   * A pin forced with the line on is outside the ratings, so its drift is shown, not judged.
   alter @von[pwl] = [ 0 $&vsupply 1 $&vsupply ]

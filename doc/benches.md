@@ -15,7 +15,7 @@ Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by
 | powerup | command (isolevelstore.powerup) | whole circuit, sequencer in Icarus | wrong_directions, vdd_cell_move_mv, trim_code |
 | pump | deck (benches/pump.sp) | bias, storage cell, buffer, closed line switch | step_mv for every step, ratio at every cell voltage |
 | hold | deck (benches/hold.sp) | bias, storage cell, buffer, closed line switch | droop_mv_s at every cell voltage |
-| clamp | deck (benches/clamp.sp) | bias, one storage channel (storage cell, buffer, line switch) | droop_mv_s with the line off and the pin forced, edge_store_move_mv, edge_recovery_mv, line_settle_us, hold_kick_mv, forced_on_drift_mv_s, forced_on_supply_ua, forced_error_mv |
+| clamp | deck (benches/clamp.sp) | bias, one storage channel (storage cell, buffer, line switch) | droop_mv_s with the line off and the pin forced, clamp_pin_mv, edge_store_move_mv, edge_recovery_mv, line_settle_us, hold_kick_mv, forced_on_drift_mv_s, forced_on_supply_ua, forced_error_mv |
 | levels | deck (benches/levels.sp) | bias, ramp, mux, comparator | trim_code, delta_mv, level0_mv, inl_mv, delay_ns, delay_spread_ns, level24_untrimmed_mv, delta_untrimmed_mv |
 | loop | deck (benches/loop.sp) | bias, buffer, line switch, mux, park, comparator | pm_deg at every output voltage, line switch on and in hold; park_move_mv, select_settle_us |
 
@@ -47,7 +47,7 @@ The powerup bench starts the four stores at 0 V, at the buffer floor (0.20 V), 5
 
 ## Line switch
 
-The clamp bench places one storage channel (spice/channel.spice, the cell, its buffer and its line switch, as the analog top has them) with its bias at 70 C, the line controls driven through kit buffers. At each cell voltage from 0.3 to 1.46 V in 50 mV steps an ideal source holds the store through 1 Ω, so that its current in an operating point is the net leakage into the store. With the line off the radio forces the pin to vss and then to vdd through 100 Ω, and `droop_mv_s` is that leakage over the store's capacitance, taken at 1 Hz from the same source (project row clamped_droop, at most 200 mV/s). With the line on, a forced pin is outside the ratings, so the bench only prints the store's drift (`forced_on_drift_mv_s`), the supply current (`forced_on_supply_ua`) and the inner node's error.
+The clamp bench places one storage channel (spice/channel.spice, the cell, its buffer and its line switch, as the analog top has them) with its bias at 70 C, the line controls driven through kit buffers. At each cell voltage from 0.3 to 1.46 V in 50 mV steps an ideal source holds the store through 1 Ω, so that its current in an operating point is the net leakage into the store. With the line off the radio forces the pin to vss and then to vdd through 100 Ω, and `droop_mv_s` is that leakage over the store's capacitance, taken at 1 Hz from the same source (project row clamped_droop, at most 200 mV/s). The bench also prints `clamp_pin_mv`, the pin's voltage with the line off and the pin pulled to vdd through 1 MΩ (about 2 uA), which shows that the clamp holds it. With the line on, a forced pin is outside the ratings, so the bench only prints the store's drift (`forced_on_drift_mv_s`), the supply current (`forced_on_supply_ua`) and the inner node's error.
 
 The bench then frees the store at 0.3, 0.9 and 1.46 V, closes the line at 20 us onto a pin at 0 V with 20 pF, opens it for a hold at 130 us and closes it again at 170 us. `edge_store_move_mv` is the store's move from 1 us before the first edge to 100 us after it (project row line_edge_move, at most 0.1 mV), `edge_recovery_mv` the inner node's, `line_settle_us` the time until the pin lies within 0.1 mV of the inner node, and `hold_kick_mv` the largest pin move within 10 us of each hold edge. The deck runs at reltol 1e-5, because a store's move at an edge is some microvolts on 1.5 V.
 

@@ -122,7 +122,7 @@ The hold state keeps the charge that a select draws off the pin. At a select the
 
 When a line turns on, the switch joins a pin at 0 V to the inner node, which falls to 0.02 V (cell at 0.3 V) to 0.69 V (cell at 1.46 V). The buffer recharges the pin to within 0.1 mV of the inner node in 36 to 40 us, the store moves by at most 0.006 mV, and the inner node is back within 0.006 mV of its place 100 us after the edge (clamp bench at tt and 70 C, design-time run). The sequencer changes a line only at slot clock 47 of another cell's refresh slot, so the inner node has most of a frame to recover before its own cell is measured. The pin can overshoot its final voltage while it charges. In the first frame of the refresh bench at tt a pin rose 62 mV above its store (cell at 0.3 V) as its line came on.
 
-With the line off, a pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, 23.6 to 26.2 mV/s at 70 C (clamp bench at tt, design-time run, project row clamped_droop). A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 579 uA from vdd (pin at vss, tt), while the store still drifts by no more than 28 mV/s at 70 C.
+With the line off, the clamp holds the pin at 22 mV (tt) to 26 mV (ss) against about 2 uA pulled into it from vdd through 1 MΩ, about 12 to 16 kΩ to vss (clamp bench at 70 C, design-time runs). A pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, 23.6 to 26.2 mV/s at 70 C (clamp bench at tt, design-time run, project row clamped_droop). A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 579 uA from vdd (pin at vss, tt), while the store still drifts by no more than 28 mV/s at 70 C.
 
 A cell on its level is stepped up and down by δ in alternate frames, so its bias line carries a square dither of δ peak to peak (0.8 to 1.1 mV) at half the frame rate, 2.5 kHz with four cells and 625 Hz with sixteen. Its spectrum holds the odd harmonics of that frequency, the fundamental at 4/π × δ/2 peak (about 0.64 δ) and the nth at 1/n of it. The buffer follows the store within some tens of microseconds, so the edges of the dither are slow and the upper harmonics fall below this.
 
