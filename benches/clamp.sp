@@ -37,8 +37,9 @@ Rhold hold store 1
 .ic v(store)={vstart}
 .csparam vsupply={vdd}
 
-* A store move at an edge is some microvolts on 1.5 V.
-.option reltol=1e-5
+* A store move at an edge is some microvolts on 1.5 V, so integrate with Gear at a tight
+* reltol. The trapezoidal rule can leave the storage cell's idle source nodes ringing.
+.option reltol=1e-5 method=gear
 
 .control
 set noaskquit

@@ -21,7 +21,9 @@ Xdec dec_drive 0 0 vdd vdd dec sky130_fd_sc_hd__buf_1
 .csparam vsupply={vdd}
 
 * A 1 mV step on 1.6 V needs more than the default reltol.
-.option reltol=1e-5
+* Integrate with Gear. The trapezoidal rule left the idle nfet source ringing about
+* 60 uV off the inner node after a pulse, which moved the store on by up to 0.2 mV.
+.option reltol=1e-5 method=gear
 
 .control
 set noaskquit
