@@ -49,20 +49,20 @@ def levels(spec, corner):
     return np.array([values[code] for code in range(32)])
 
 
-def following(text, start, value, count, where):
-    """Rows of a start line's number and the count values printed after it."""
+def following(text, start, value, count, where, heads=1):
+    """Rows of a start line's heads numbers and the count values printed after it."""
     rows = []
     for line in text.splitlines():
         head = re.match(start, line)
         if head:
-            rows.append([float(head.group(1))])
+            rows.append([float(head.group(index)) for index in range(1, heads + 1)])
             continue
         figure = re.match(value, line)
         if figure:
-            if not rows or len(rows[-1]) == count + 1:
+            if not rows or len(rows[-1]) == heads + count:
                 raise DataError(f"{where}: a value without its sweep point")
             rows[-1].append(float(figure.group(1)))
-    if not rows or any(len(row) != count + 1 for row in rows):
+    if not rows or any(len(row) != heads + count for row in rows):
         raise DataError(f"{where}: sweep points without {count} values each")
     return np.array(rows)
 
@@ -82,11 +82,15 @@ def droop(spec, corner):
     return table[:, 0], table[:, 1] / table[:, 2]
 
 
-def margins(spec, corner):
-    """Output voltage (V) and phase margin (degrees), from the loop bench."""
+def margins(spec, corner, state):
+    """Output voltage (V) and phase margin (degrees) with the line switch on (1) or in hold (0), from the loop bench."""
     text = log_text(spec, "loop", corner, "run.log")
-    table = following(text, rf"^loop at ({NUMBER}) V$", rf"^pm_deg = ({NUMBER})$", 1, f"loop {corner}")
-    return table[:, 0], table[:, 1]
+    table = following(text, rf"^loop at ({NUMBER}) V, line switch state ([01]) \(1 on, 0 hold\)$",
+                      rf"^pm_deg = ({NUMBER})$", 1, f"loop {corner}", heads=2)
+    chosen = table[table[:, 1] == state]
+    if len(chosen) == 0:
+        raise DataError(f"loop {corner}: no sweep with the line switch in state {state}")
+    return chosen[:, 0], chosen[:, 2]
 
 
 def convergence(spec, corner):
@@ -179,9 +183,18 @@ def plot_droop(spec, folder, run):
 
 
 def plot_margins(spec, folder, run):
-    plot_curves(spec, folder, run, margins, "phase_margin.png",
-                ("output voltage (V)", "phase margin (degrees)", "Buffer loop into 20 pF and the mux, mux extracted"),
-                mark=55)
+    figure, axes = plt.subplots(figsize=SIZE)
+    for index, corner in enumerate(CORNERS):
+        for state, style, label in ((1, "-", corner), (0, "--", None)):
+            x, y = margins(spec, corner, state)
+            axes.plot(x, y, marker=".", linestyle=style, color=f"C{index}", label=label)
+    axes.axhline(55, color="0.4", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("output voltage (V)")
+    axes.set_ylabel("phase margin (degrees)")
+    axes.set_title("Buffer loop into the mux and 20 pF (solid) or with the line in hold (dashed), mux extracted",
+                   fontsize=8)
+    axes.legend(fontsize=7)
+    save(figure, folder, "phase_margin.png", run)
 
 
 def plot_slips(spec, folder, run):

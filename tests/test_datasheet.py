@@ -25,3 +25,36 @@ def test_following_fails_on_missing_or_extra_values(text):
 def test_levels_fail_without_a_log(tmp_path):
     with pytest.raises(datasheet.DataError):
         datasheet.levels(tmp_path, "tt")
+
+
+LOOP_LOG = """loop at 0.25 V, line switch state 1 (1 on, 0 hold)
+pm_deg = 75.9
+loop at 0.3 V, line switch state 1 (1 on, 0 hold)
+pm_deg = 63.4
+loop at 0.25 V, line switch state 0 (1 on, 0 hold)
+pm_deg = 88.1
+loop at 0.3 V, line switch state 0 (1 on, 0 hold)
+pm_deg = 70.2
+"""
+
+
+def write_loop_log(spec, text):
+    folder = spec / "loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_margins_split_by_line_switch_state(tmp_path):
+    write_loop_log(tmp_path, LOOP_LOG)
+    volts, margin = datasheet.margins(tmp_path, "tt", 1)
+    assert volts.tolist() == [0.25, 0.3] and margin.tolist() == [75.9, 63.4]
+    volts, margin = datasheet.margins(tmp_path, "tt", 0)
+    assert volts.tolist() == [0.25, 0.3] and margin.tolist() == [88.1, 70.2]
+
+
+@pytest.mark.parametrize("text", [LOOP_LOG.split("loop at 0.25 V, line switch state 0")[0],
+                                  LOOP_LOG.replace("pm_deg = 70.2\n", ""), ""])
+def test_margins_fail_without_both_sweeps(tmp_path, text):
+    write_loop_log(tmp_path, text)
+    with pytest.raises(datasheet.DataError):
+        datasheet.margins(tmp_path, "tt", 0)
