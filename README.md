@@ -80,48 +80,51 @@ The storage cell, the mux and the comparator are drawn with klayout.db (layout/d
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 21413a0 on 2026-12-21, with an empty HOME, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (30 of 30 rows met, the stretch row printed as missed, the four planted faults caught) and for the storage_cell, mux and comparator configurations, with 141 tests passed. It shared the machine's 8 cores with design-time simulations of other work, so it took 84.5 minutes and 485 CPU-minutes (`time` of `.ci/run`). Two earlier whole runs of the same sources, whose commits the history does not keep, gave the same figures and took 59.1 and 51.4 minutes (424 and 371 CPU-minutes), the second with nothing else on the machine. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 1ffb678 on 2026-12-21, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (33 of 33 rows met, the stretch row printed as missed, the five planted faults caught) and for the storage_cell, mux and comparator configurations, with 157 tests passed. It took 30.2 minutes and 207 CPU-minutes on 8 cores (`time` of `.ci/run`), with nothing else on the machine. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers, the line switches, the park and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
-| refresh_error_tt | at most 2.5 mV | 0.71 mV | tt | met |
-| refresh_error | at most 2.5 mV | 1.00 mV (0.56 to 1.00) | sf | met |
+| refresh_error_tt | at most 2.5 mV | 0.74 mV | tt | met |
+| refresh_error | at most 2.5 mV | 0.98 mV (0.58 to 0.98) | ss | met |
 | write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
-| power, refresh running (analog top) | at most 11 µW | 5.97 µW | tt | met |
-| model_agreement: model against transistors | at most 1 mV | 0.73 mV (0.21 to 0.73) | fs | met |
+| power, refresh running (analog top) | at most 11 µW | 6.35 µW | tt | met |
+| model_agreement: model against transistors | at most 1 mV | 0.65 mV (0.22 to 0.65) | fs | met |
 | step: every step up and down | 0.5 to 2.0 mV | 0.79 to 1.10 mV | ss, ff | met |
-| step_ratio: up over down | 0.67 to 1.5 | 0.91 to 1.27 | ff | met |
-| step_mismatch | 0.5 to 2.0 mV | 0.73 to 1.14 mV | tt samples | met |
-| step_ratio_mismatch | 0.67 to 1.5 | 0.87 to 1.24 | tt samples | met |
+| step_ratio: up over down | 0.67 to 1.5 | 0.92 to 1.13 | ss, ff | met |
+| step_mismatch | 0.5 to 2.0 mV | 0.83 to 1.11 mV | tt samples | met |
+| step_ratio_mismatch | 0.67 to 1.5 | 0.87 to 1.25 | tt samples | met |
 | droop at 70 C | at most 200 mV/s | 29.4 mV/s | ff | met |
-| droop_mismatch at 70 C | at most 200 mV/s | 59.6 mV/s | sf samples | met |
+| droop_mismatch at 70 C | at most 200 mV/s | 93.6 mV/s | sf samples | met |
 | droop_stretch at 70 C | at most 20 mV/s | 29.4 mV/s | ff | missed (stretch) |
 | level_inl | at most 9 mV | 4.56 mV | sf | met |
-| phase_margin | at least 55 degrees | 62.4 degrees | ff | met |
-| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 76.2 | ff | met |
-| slip_mismatch (model) | at least 9 | 75.0 | tt samples | met |
+| phase_margin: line on and in hold | at least 55 degrees | 62.5 degrees | ff | met |
+| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 74.7 | ff | met |
+| slip_mismatch (model) | at least 9 | 74.8 | tt samples | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 | 4 and 16 cells | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | 4 and 16 cells | met |
 | setup_slack, routed sequencer | at least 0 ns | 93.42 ns | slow and fast | met |
 | hold_slack, routed sequencer | at least 0 ns | 0.148 ns | slow and fast | met |
 | route_violations | 0 | 0 |  | met |
 | powerup_directions (project row) | 0 | 0 | every corner | met |
-| level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.48 to 37.54 mV | every corner | met |
-| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.38 to 37.61 mV | ss, sf, fs samples | met |
-| level_inl_mismatch (project row) | at most 9 mV | 6.03 mV | ff samples | met |
-| write_loss (project row, model): −log10 of writes lost | at least 9 | 30.3 | ss | met |
-| phase_margin16 (project row): buffer into the sixteen-input mux | at least 55 degrees | 62.4 degrees | ff | met |
+| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.046 mV (0.035 to 0.046) | ff | met |
+| clamped_droop (project row): store drift, line off, pin forced to vss or vdd, 70 C | at most 200 mV/s | 29.1 mV/s | ff | met |
+| line_edge_move (project row): store move as the line switches on onto 0 V, 70 C | at most 0.1 mV | 0.0066 mV | ff | met |
+| level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.47 to 37.54 mV | every corner | met |
+| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.35 to 37.65 mV | ss, sf, fs samples | met |
+| level_inl_mismatch (project row) | at most 9 mV | 7.52 mV | ff samples | met |
+| write_loss (project row, model): −log10 of writes lost | at least 9 | 29.6 | ss | met |
+| phase_margin16 (project row): buffer into the sixteen-input mux, line on and in hold | at least 55 degrees | 62.5 degrees | ff | met |
 | logic_power (project row): routed sequencer at 1 MHz | at most 4 µW | 2.81 µW | typical | met |
 | storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 29.4 mV/s | ff | met, SIGNOFF PASS |
-| comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 4.53 mV | sf | met, SIGNOFF PASS |
+| comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 4.51 mV | sf | met, SIGNOFF PASS |
 | mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 62.5 degrees | ff | met, SIGNOFF PASS |
 
-The pump, hold, levels, loop and loop16 benches and the slip figures of the model bench gave the same figures as the CI run of commit ef96b2b, since their blocks have not changed, and write_loss rose from 21.5 to 30.3 with the four settling pulses. The whole-circuit benches now take a digital bench clock and an abstol of their own, which took the refresh bench from 26.6 to 29.1 CPU-minutes a corner in that run to 15.2 to 16.8 (bench guide, Run times). The trim codes found by the refresh bench were 66 (tt), 100 (ss), 38 (ff), 60 (sf) and 78 (fs). The planted faults are two circuit slips (one of which moves the model's write_loss), one layout slip and two sequencer slips, one of them a select held through the ramp's reset.
+Against the CI run of commit 21413a0, before the line switches, the select kick on the pins fell from 5.1 mV to at most 0.046 mV. The pump bench now integrates with Gear, because with the line switch in place the trapezoidal rule let an idle source node ring and grew the lowest levels' up steps (failure note on the pump step grown by trapezoidal ringing), so the step ratio's worst is 1.13, against 1.40 in the CI run of commit b56c55e (the same circuit under the trapezoidal rule) and 1.27 in that of commit 21413a0, and the error model's slip at ss, sf and fs rose by 7.5 to 10.7 in its −log10 against the run of b56c55e. The mismatch rows moved because the new devices change each sample's draws: droop_mismatch from 59.6 to 93.6 mV/s and level_inl_mismatch from 6.03 to 7.52 mV. The trim codes found by the refresh bench were 66 (tt), 100 (ss), 38 (ff), 60 (sf) and 78 (fs). The planted faults are three circuit slips (one of which moves the model's write_loss, and one that ties the idle pump sources back to the pin, caught by clamped_droop), one layout slip and two sequencer slips, one of them a select held through the ramp's reset.
 
 ### Power of the IP
 
-The analog top draws 5.97 µW at tt with refresh running (refresh bench, reference included), and 5.11 (ss) to 7.86 µW (ff) over the corners. The sequencer, routed by the stock OpenROAD flow, has 8863.5 µm² of standard cells and draws 2.81 µW at 1 MHz in the flow's estimate from a recording of normal refresh on the routed netlist, where its two clock gates pass 20% and 4% of the clock edges (7.30 µW with every clock net at full rate). The memory with its logic therefore draws 8.78 µW at tt, against the 11 µW of the whole IP.
+The analog top draws 6.35 µW at tt with refresh running (refresh bench, reference included, the first frame's switching on of the lines included), and 5.40 (ss) to 8.76 µW (ff) over the corners. The sequencer, routed by the stock OpenROAD flow, has 8863.5 µm² of standard cells and draws 2.81 µW at 1 MHz in the flow's estimate from a recording of normal refresh on the routed netlist, where its two clock gates pass 20% and 4% of the clock edges (7.30 µW with every clock net at full rate). The memory with its logic therefore draws 9.16 µW at tt, against the 11 µW of the whole IP.
 
 The four cells of the refresh bench at every corner, transistors against the model, drawn by isolevelstore/datasheet.py from that run's logs:
 

@@ -127,30 +127,31 @@ Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, s
 
 ## Run times
 
-The table gives the run time of each bench in the first of two CI runs of the present sources on 2026-12-21 (their commits are not kept in the history, and the CI run of commit 21413a0, which gave the same figures, shared the machine with other simulations), as ngspice printed it at the end of each run (`Total elapsed time`, the elapsed time of a single-thread run, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, and for the logic and flow benches the wall time of their command. The block configurations ran beside the memory's, and the load average stayed near 8 on the 8 cores, so these times are close to the CPU time of each run. A mismatch sample costs as much as a corner. The last column gives the CI run of commit ef96b2b for comparison.
+The table gives the run time of each bench in the CI run of commit 1ffb678 on 2026-12-21, as ngspice printed it at the end of each run (`Total elapsed time`, the elapsed time of a single-thread run, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, and for the logic and flow benches the wall time of their command. The block configurations ran beside the memory's, and nothing else ran on the 8 cores, so these times are close to the CPU time of each run. A mismatch sample costs as much as a corner. The last column repeats the times that this guide gave before the line switches were built, from a CI run of the sources of commit 21413a0 on a machine that other simulations shared, so they are longer than their CPU time.
 
-| bench | configuration | runs | a run | all runs | ef96b2b, a run |
+| bench | configuration | runs | a run | all runs | before the line switches, a run |
 |---|---|---|---|---|---|
-| refresh (trim search, placement frame, five frames, model pump and hold) | isolevelstore | 5 | 912 to 1009 s | 80 min | 1593 to 1743 s |
-| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 439 to 767 s | 52 min | 1396 to 1790 s |
-| powerup (trim search, two frames) | isolevelstore | 5 | 190 to 256 s | 19 min | 360 to 449 s |
-| levels | isolevelstore | 5 corners, 50 samples | 149 to 253 s | 183 min | 65 to 209 s |
-| pump | isolevelstore | 5 corners, 10 samples | 48 to 65 s | 14 min | 53 to 77 s |
-| hold (70 C) | isolevelstore | 5 corners, 10 samples | 23 to 35 s | 7 min | 28 to 40 s |
-| loop | isolevelstore | 5 | 78 to 161 s | 11 min | 71 to 142 s |
-| loop16 | isolevelstore | 5 | 72 to 97 s | 7 min | 36 to 58 s |
-| model (its ngspice runs; the error model adds some seconds of Python a run) | isolevelstore | 5 corners, 10 samples | 55 to 77 s | 16 min | 45 to 63 s |
-| logic (Icarus, 4 and 16 cells and the reset tests) | isolevelstore | 1 | 341 s | | about 2 to 3 min |
-| flow (OpenROAD on 2 cores and the refresh recording of the routed netlist) | isolevelstore | 1 | 389 s | | 216 s |
-| levels | comparator | 5 | 183 to 398 s | 24 min | 159 to 358 s |
-| loop | mux | 5 | 162 to 231 s | 16 min | 122 to 235 s |
-| hold (70 C) | storage_cell | 5 | 50 to 82 s | 5 min | 54 to 74 s |
+| refresh (trim search, placement frame, five frames, model pump and hold) | isolevelstore | 5 | 443 to 502 s | 40 min | 912 to 1009 s |
+| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 204 to 345 s | 24 min | 439 to 767 s |
+| powerup (trim search, two frames) | isolevelstore | 5 | 86 to 112 s | 8 min | 190 to 256 s |
+| levels | isolevelstore | 5 corners, 50 samples | 50 to 88 s | 63 min | 149 to 253 s |
+| pump | isolevelstore | 5 corners, 10 samples | 40 to 53 s | 11 min | 48 to 65 s |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 15 to 19 s | 4 min | 23 to 35 s |
+| clamp (70 C) | isolevelstore | 5 | 65 to 73 s | 6 min | new |
+| loop (line on and in hold, two transients) | isolevelstore | 5 | 102 to 135 s | 10 min | 78 to 161 s |
+| loop16 (line on and in hold) | isolevelstore | 5 | 65 to 107 s | 7 min | 72 to 97 s |
+| model (its ngspice runs; the error model adds some seconds of Python a run) | isolevelstore | 5 corners, 10 samples | 41 to 50 s | 11 min | 55 to 77 s |
+| logic (Icarus, 4 and 16 cells and the reset tests) | isolevelstore | 1 | 143 s | | 341 s |
+| flow (OpenROAD on 2 cores and the refresh recording of the routed netlist) | isolevelstore | 1 | 160 s | | 389 s |
+| levels | comparator | 5 | 89 to 131 s | 9 min | 183 to 398 s |
+| loop | mux | 5 | 134 to 194 s | 14 min | 162 to 231 s |
+| hold (70 C) | storage_cell | 5 | 24 to 35 s | 2 min | 50 to 82 s |
 
-The rows took 52 minutes and the four planted faults of the memory's configuration 6 more (381 s: the pump bench, the model bench and the logic bench twice, at their corners). The whole run took 59.1 minutes and 424 CPU-minutes (`time` of `.ci/run`), against 64 minutes for the CI run of commit ef96b2b, and the second, with nothing else on the machine, 51.4 minutes and 371 CPU-minutes. The CI run of commit 21413a0 took 84.5 minutes and 485 CPU-minutes beside design-time simulations on the same cores. The digital bench clock and the decks' own abstol took the whole-circuit benches from 306 to 151 CPU-minutes as ngspice logged them (failure notes on the digital bench clock and on whole-circuit runs stopped by abstol). The levels bench now holds 43% of the runs' time, because its 55 runs each measure 32 levels from an operating point of their own, and the 30 minutes that CI aims at are still missed by a factor of two.
+The rows took 24.7 minutes and the five planted faults of the memory's configuration 5.1 more (308 s: the pump bench, the clamp bench, the model bench and the logic bench twice, at their corners). The whole run took 30.2 minutes and 207 CPU-minutes (`time` of `.ci/run`). The clamp bench adds 6 CPU-minutes and its planted fault about 6 more. The levels bench holds 30% of the runs' time, because its 55 runs each measure 32 levels from an operating point of their own.
 
 ## Whole-circuit runs off the corners
 
-The five corners pair each process with one supply and temperature, so the refresh bench was also run at tt with vdd at 1.62 and 1.98 V and at 0 and 70 C, to show that the whole-circuit decks go through across the rated range (design review, R48). These are design-time runs of `signoff sim signoff/isolevelstore.toml refresh --corner tt --at vdd=1.62` (and `vdd=1.98`, `temp=0`, `temp=70`), run folders final_refresh_vdd1.62, final_refresh_vdd1.98, final_refresh_temp0 and final_refresh_temp70, on the present tree with the storage cell, the mux and the comparator extracted, nine runs sharing the 8 cores. All four went through the trim search, the placement frame, which at 1.98 V had stopped at 105 us before the decks' abstol was raised, and the five frames.
+The five corners pair each process with one supply and temperature, so the refresh bench was also run at tt with vdd at 1.62 and 1.98 V and at 0 and 70 C, to show that the whole-circuit decks go through across the rated range (design review, R48). These are design-time runs of `signoff sim signoff/isolevelstore.toml refresh --corner tt --at vdd=1.62` (and `vdd=1.98`, `temp=0`, `temp=70`), run folders final_refresh_vdd1.62, final_refresh_vdd1.98, final_refresh_temp0 and final_refresh_temp70, on the sources of commit 21413a0, before the line switches were built, with the storage cell, the mux and the comparator extracted, nine runs sharing the 8 cores. They have not been repeated with the line switches. All four went through the trim search, the placement frame, which at 1.98 V had stopped at 105 us before the decks' abstol was raised, and the five frames.
 
 | condition | trim code | wrong moves | error after four frames | power | model error | run time (trim, placement, frames) | time points (placement, frames) |
 |---|---|---|---|---|---|---|---|
@@ -171,6 +172,5 @@ Each item names the run that showed it. No row of the specification judges them.
 - Numerical resolution. The write and powerup benches run at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Their codes and directions are not affected, because every cell lies far from a code boundary when it is read.
 - First frame. In the refresh bench of the CI run of commit ef96b2b, one cell at ss and one at fs moved by almost two steps between the first and second frame (cell 1 at fs from −4.03 to −2.25 mV), and once a step after that. The model starts from the placed offsets and moves one step a frame, so it differs from the transistors by 0.73 mV at fs, the largest model_error_mv of the run. The first ramp follows the operating point at the start of the run, and the cause of the extra move has not been found.
 - Decision noise. In the model bench of the same run the ramp's own current noise, integrated up to the clock edge of level 31, is 615 to 641 µV rms, against 160 to 344 µV from the comparator and 96 to 117 µV from the buffer (all estimates from `.noise`). The ramp sets the slip and the write loss, and a larger ramp capacitor with a proportionally larger current would lower it as the square root of the capacitance.
-- Select kick. In the refresh bench at tt of the same run, the select edge of the mux kicked a bias line by up to 5.3 mV, back within 0.1 mV in about 3 µs, because the comparator input and the mux output node, charged to the last cell's voltage, share their charge with the line (5.1 mV in the design-time run final_refresh). The ramp reset kicked the selected line by up to 3.1 mV while `sel` was still high there, and with `sel` falling one clock before the reset no line moves by more than 0.32 mV within 2 µs of it (final_refresh).
 - Sequencer power. The flow bench of the CI run of commit ef96b2b estimated 8.3 µW for the ungated sequencer at 1 MHz. With its two clock gates the design-time run final_flow estimates 2.81 µW from a recording of normal refresh, which the project row logic_power holds to 4 µW.
 

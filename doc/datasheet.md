@@ -56,37 +56,44 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| level spacing Δ after trim | corners | 37.48 | 37.52 | 37.54 | mV | extracted |
-| level spacing Δ after trim | mismatch, ss, sf, fs | 37.38 | | 37.61 | mV | extracted |
-| level 0 | corners | 295.6 | 297.2 | 298.5 | mV | extracted |
-| level 0 | mismatch, every corner | 289.4 | | 309.8 | mV | extracted |
-| level 31 | corners | 1459 | 1462 | 1462 | mV | extracted |
-| level 31 | mismatch, every corner | 1450 | | 1475 | mV | extracted |
-| largest level distance from the best-fit line | corners | 3.09 | 3.73 | 4.56 | mV | extracted |
-| largest level distance from the best-fit line | mismatch, every corner | 2.18 | | 6.03 | mV | extracted |
+| level spacing Δ after trim | corners | 37.47 | 37.52 | 37.54 | mV | extracted |
+| level spacing Δ after trim | mismatch, ss, sf, fs | 37.35 | | 37.65 | mV | extracted |
+| level 0 | corners | 295.6 | 297.3 | 298.5 | mV | extracted |
+| level 0 | mismatch, every corner | 289.5 | | 305.9 | mV | extracted |
+| level 31, from level 0 and Δ | corners | 1459 | 1460 | 1461 | mV | extracted |
+| level 31, from level 0 and Δ | mismatch, every corner | 1450 | | 1471 | mV | extracted |
+| largest level distance from the best-fit line | corners | 3.21 | 3.75 | 4.56 | mV | extracted |
+| largest level distance from the best-fit line | mismatch, every corner | 1.77 | | 7.52 | mV | extracted |
 | trim code found | corners | 38 | 66 | 100 | | extracted |
-| trim code found | mismatch | 35 | | 106 | | extracted |
-| pump step δ, up and down | 0.25 V to the top level, corners | 0.79 | 0.85 to 1.00 | 1.10 | mV | extracted |
-| pump step δ | mismatch, tt | 0.73 | | 1.14 | mV | extracted |
-| up step over down step | corners | 0.91 | 0.96 to 1.16 | 1.27 | | extracted |
-| up step over down step | mismatch, tt | 0.87 | | 1.24 | | extracted |
-| hold droop at 70 C | 0.25 V to the top level, corners | 21.4 | 23.6 to 26.2 | 29.4 | mV/s | extracted |
-| hold droop at 70 C | mismatch, sf | 2.2 | | 59.6 | mV/s | extracted |
-| distance from the level after four frames | ±4 mV starts, corners | 0.56 | 0.71 | 1.00 | mV | extracted |
-| model against transistors, mean of the last two frames | corners | 0.21 | 0.21 | 0.73 | mV | model |
-| supply power, analog top, refresh running | corners | 5.11 | 5.97 | 7.86 | uW | extracted |
-| buffer phase margin, 20 pF and the mux | 0.25 V to the top level, corners | 62.4 | 63.2 | 77.7 | degrees | extracted |
-| buffer phase margin, 20 pF and the sixteen-input mux | corners | 62.4 | 63.2 | 77.7 | degrees | extracted |
-| comparator delay from its trip point on the ramp | corners | 281 | 308 to 326 | 351 | ns | extracted |
-| comparator input noise at the trip point | 1 kHz to 10 GHz, corners | 160 | 207 | 344 | uV rms | estimate |
-| ramp noise at level 31 | corners | 615 | 622 | 641 | uV rms | estimate |
-| buffer output noise on 20 pF | 1 kHz to 10 GHz, corners | 96 | 106 | 117 | uV rms | estimate |
-| decision noise, the three in power | worst level, corners | 664 | 664 | 712 | uV rms | estimate |
-| slip per refresh, noise at twice the estimate | worst level, corners | 10^-85.2 | 10^-84.9 | 10^-76.2 | | model |
-| slip per refresh | mismatch, tt | 10^-99.7 | | 10^-75.0 | | model |
-| slip per refresh with the 800 us frame | corners | 10^-84.9 | 10^-84.9 | 10^-75.1 | | model |
-| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-35.0 | 10^-35.0 | 10^-30.3 | | model |
-| near-vdd store move | one pulse, 50 mV below vdd | 0.83 | 0.92 | 1.02 | mV | extracted |
+| trim code found | mismatch | 35 | | 103 | | extracted |
+| pump step δ, up and down | 0.25 V to the top level, corners | 0.79 | 0.87 to 1.00 | 1.10 | mV | extracted |
+| pump step δ | mismatch, tt | 0.83 | | 1.11 | mV | extracted |
+| up step over down step | corners | 0.92 | 0.96 to 1.11 | 1.13 | | extracted |
+| up step over down step | mismatch, tt | 0.87 | | 1.25 | | extracted |
+| hold droop at 70 C | 0.25 V to the top level, corners | 21.4 | 23.5 to 26.2 | 29.4 | mV/s | extracted |
+| hold droop at 70 C | mismatch, sf | 1.3 | | 93.6 | mV/s | extracted |
+| store drift with the line off, pin forced to vss or vdd through 100 Ω | 0.3 to 1.46 V, 70 C, corners | 21.4 | 23.6 to 26.2 | 29.1 | mV/s | extracted |
+| store move as the line switches on, pin at 0 V with 20 pF | 0.3, 0.9 and 1.46 V, 70 C, corners | 0.000 | 0.002 to 0.006 | 0.007 | mV | extracted |
+| pin within 0.1 mV of the inner node after the line switches on | the same | 30.3 | 35.5 to 40.3 | 46.3 | us | extracted |
+| pin move within 10 us of a hold edge | the same | 0.009 | 0.011 to 0.030 | 0.035 | mV | extracted |
+| pin with the line off, about 2 uA pulled in from vdd | 70 C, corners | 19.3 | 22.1 | 26.2 | mV | extracted |
+| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.035 | 0.045 | 0.046 | mV | extracted |
+| read node within 0.1 mV after a select from the park, line in hold | 0.3 and 1.46 V, corners | 6.7 | 7.4 to 12.1 | 13.3 | us | extracted |
+| distance from the level after four frames | ±4 mV starts, corners | 0.58 | 0.74 | 0.98 | mV | extracted |
+| model against transistors, mean of the last two frames | corners | 0.22 | 0.24 | 0.65 | mV | model |
+| supply power, analog top, refresh running | corners | 5.40 | 6.35 | 8.76 | uW | extracted |
+| buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 62.5 | 63.3 | 89.6 | degrees | extracted |
+| buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 62.5 | 63.3 | 89.6 | degrees | extracted |
+| comparator delay from its trip point on the ramp | corners | 281 | 308 to 326 | 352 | ns | extracted |
+| comparator input noise at the trip point | 1 kHz to 10 GHz, corners | 160 | 209 | 356 | uV rms | estimate |
+| ramp noise at level 31 | corners | 614 | 621 | 640 | uV rms | estimate |
+| buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 140 | 150 | 162 | uV rms | estimate |
+| decision noise, the three in power | worst level, corners | 672 | 672 | 724 | uV rms | estimate |
+| slip per refresh, noise at twice the estimate | worst level, corners | 10^-84.5 | 10^-83.5 | 10^-74.7 | | model |
+| slip per refresh | mismatch, tt | 10^-91.1 | | 10^-74.8 | | model |
+| slip per refresh with the 800 us frame | corners | 10^-83.5 | 10^-83.5 | 10^-73.6 | | model |
+| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-34.4 | 10^-34.4 | 10^-29.6 | | model |
+| near-vdd store move | one pulse, 50 mV below vdd | 0.82 | 0.91 | 0.97 | mV | extracted |
 
 The supply power is largest at ff, where vdd is 1.98 V. Each slip line gives the probability, so the least probable is under min.
 
@@ -118,11 +125,11 @@ Each cell's buffer drives an inner node, which holds the cell's idle pump source
 
 With `line_on` and `line_clamp` both high the switch stays open and the pin is clamped. The sequencer never drives that combination.
 
-The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.045 mV in the refresh bench at tt (design-time run), where the pins moved by up to 5.1 mV before the line switches were built. In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. The switch itself moves the pin by at most 0.030 mV within 10 us of a hold edge (clamp bench at tt and 70 C, design-time run).
+The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.035 (fs) to 0.046 mV (ff) in the refresh bench, where the pins moved by up to 5.1 mV before the line switches were built. In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. The switch itself moves the pin by at most 0.035 mV within 10 us of a hold edge (clamp bench at 70 C).
 
-When a line turns on, the switch joins a pin at 0 V to the inner node, which falls to 0.02 V (cell at 0.3 V) to 0.69 V (cell at 1.46 V). The buffer recharges the pin to within 0.1 mV of the inner node in 36 to 40 us, the store moves by at most 0.006 mV, and the inner node is back within 0.006 mV of its place 100 us after the edge (clamp bench at tt and 70 C, design-time run). The sequencer changes a line only at slot clock 47 of another cell's refresh slot, so the inner node has most of a frame to recover before its own cell is measured. The pin can overshoot its final voltage while it charges. In the first frame of the refresh bench at tt a pin rose 62 mV above its store (cell at 0.3 V) as its line came on.
+When a line turns on, the switch joins a pin at 0 V to the inner node, which falls to 0.02 to 0.03 V with the cell at 0.3 V and to 0.59 (ff) to 0.80 V (ss) with the cell at 1.46 V. The buffer recharges the pin to within 0.1 mV of the inner node in 30 to 46 us, the store moves by at most 0.007 mV, and the inner node is back within 0.007 mV of its place 100 us after the edge (clamp bench at 70 C). The sequencer changes a line only at slot clock 47 of another cell's refresh slot, so the inner node has most of a frame to recover before its own cell is measured. The pin can overshoot its final voltage while it charges. In the first frame of the refresh bench a pin with its cell at level 0 rose above its store by 62 mV at tt, 105 mV at ss and 199 mV at fs as its line came on, and by at most 13 mV with the cell at the other levels.
 
-With the line off, the clamp holds the pin at 22 mV (tt) to 26 mV (ss) against about 2 uA pulled into it from vdd through 1 MΩ, about 12 to 16 kΩ to vss (clamp bench at 70 C, design-time runs). A pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, 23.6 to 26.2 mV/s at 70 C (clamp bench at tt, design-time run, project row clamped_droop). A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 579 uA from vdd (pin at vss, tt), while the store still drifts by no more than 28 mV/s at 70 C.
+With the line off, the clamp holds the pin at 19 mV (ff) to 26 mV (ss) against about 2 uA pulled into it from vdd through 1 MΩ, about 10 to 16 kΩ to vss (clamp bench at 70 C). A pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, at most 29.1 mV/s at 70 C (ff, project row clamped_droop). A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 765 uA from vdd (pin at vss, ff). The store drifts by no more than 29 mV/s at tt and ff, but at the 1.62 V corners a cell at 1.46 V with its pin forced to vss pulls its inner node 0.18 V below the store, and the store then drifts by up to 1.2 V/s (fs).
 
 A cell on its level is stepped up and down by δ in alternate frames, so its bias line carries a square dither of δ peak to peak (0.8 to 1.1 mV) at half the frame rate, 2.5 kHz with four cells and 625 Hz with sixteen. Its spectrum holds the odd harmonics of that frequency, the fundamental at 4/π × δ/2 peak (about 0.64 δ) and the nth at 1/n of it. The buffer follows the store within some tens of microseconds, so the edges of the dither are slow and the upper harmonics fall below this.
 
@@ -178,11 +185,11 @@ The four-cell sequencer, routed by the stock OpenROAD flow on sky130hd, has 8863
 
 | part | condition | power | run |
 |---|---|---|---|
-| analog top, refresh running, reference included | tt | 5.97 uW | CI run of commit 21413a0 |
-| sequencer at 1 MHz, normal refresh | typical | 2.81 uW | CI run of commit 21413a0 |
-| whole IP | tt | 8.78 uW | sum of the two |
+| analog top, refresh running, reference included | tt | 6.35 uW | CI run of commit 1ffb678 |
+| sequencer at 1 MHz, normal refresh | typical | 2.81 uW | CI run of commit 1ffb678 |
+| whole IP | tt | 9.16 uW | sum of the two |
 
-The whole IP stays within the specification's 11 uW at tt. The analog top drew 5.11 (ss) to 7.86 uW (ff) with refresh running in the same run, largest at ff, where vdd is 1.98 V. The sequencer's estimate is made at the typical corner only.
+The whole IP stays within the specification's 11 uW at tt. The analog top drew 5.40 (ss) to 8.76 uW (ff) with refresh running in the same run, largest at ff, where vdd is 1.98 V. Its power is averaged over the refresh bench's five frames, so it includes the first frame, in which the lines switch on and their 20 pF are charged. Over the last three frames alone it was 6.15 uW at tt (design-time run of the same bench, run folder refresh.tt), against 5.97 uW before the line switches were built. The two 50 nA legs that give the comparator its own bias lines account for 0.18 uW of that. The sequencer's estimate is made at the typical corner only.
 
 ## Layout
 
@@ -192,7 +199,7 @@ The whole IP stays within the specification's 11 uW at tt. The analog top drew 5
 | mux | 58.99 µm² | 20.5 fF |
 | comparator | 1998.5 µm² | 431.2 fF |
 
-The bias generator, the buffers and the ramp are not drawn, so no area of the whole memory is given. Each drawn block passes DRC and LVS in its own configuration, and every bench simulates it extracted (capacitance only).
+The bias generator, the buffers, the line switches, the park and the ramp are not drawn, so no area of the whole memory is given. Each drawn block passes DRC and LVS in its own configuration, and every bench simulates it extracted (capacitance only).
 
 ![Storage cell](storage_cell_layout.png)
 
@@ -202,20 +209,20 @@ The bias generator, the buffers and the ramp are not drawn, so no area of the wh
 
 ## Sixteen-cell bank
 
-`isolevelstore16` shares one bias generator, ramp and comparator among sixteen storage cells and buffers through a sixteen-input mux of two levels of four transmission gates, and the sequencer runs with `Cells` = 16, so a frame is 800 us. The loop bench with the sixteen-input mux as load holds a phase margin of 62.4 degrees at the worst corner, the logic bench's longest gap from one refresh frame's start to the next is 1970 us with sixteen cells, and the error model gives slip of 10^-75.1 per refresh with the 800 us frame. The whole-circuit run of the bank at tt is recorded in doc/bank16.md.
+`isolevelstore16` shares one bias generator, ramp and comparator among sixteen storage cells and buffers through a sixteen-input mux of two levels of four transmission gates, and the sequencer runs with `Cells` = 16, so a frame is 800 us. The loop bench with the sixteen-input mux as load holds a phase margin of 62.5 degrees at the worst corner, the logic bench's longest gap from one refresh frame's start to the next is 1970 us with sixteen cells, and the error model gives slip of 10^-73.6 per refresh with the 800 us frame. The whole-circuit run of the bank at tt is recorded in doc/bank16.md.
 
 ## Known limits
 
-- Droop. The stretch goal of 20 mV/s at 70 C is missed, with 29.4 mV/s at ff from the net junction leakage of the pump drains. The specification's 200 mV/s is met with a margin of almost seven at every corner, and 59.6 mV/s is the worst mismatch sample at sf.
+- Droop. The stretch goal of 20 mV/s at 70 C is missed, with 29.4 mV/s at ff from the net junction leakage of the pump drains. The specification's 200 mV/s is met with a margin of almost seven at every corner, and 93.6 mV/s is the worst mismatch sample at sf.
 - Decision noise. The ramp's own current noise, 0.62 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's. Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
-- Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 6.03 mV of a line.
+- Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 7.52 mV of a line.
 - Trim carry. Under mismatch the trim ladder's major carry can step backwards (in one design-time sf sample, code 62 gave a larger spacing than code 64), so the production trim must correct one code at a time where a correction moves the wrong way.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples of the loop bench, the buffer's offset reached 2.6 mV at 1σ at 0.30 V, against the plan's 3 mV at 3σ. It moves the cell's bias line, not its level, because the comparator sees the same line.
-- First frame. In the refresh bench at ss and fs one cell moved by almost two steps in the first frame, and the model, which does not model the first frame's ramp, differs from the transistors there by up to 0.73 mV (fs), within the 1 mV limit.
-- Layout. Only the storage cell, the mux and the comparator are drawn. The bias generator, the buffers and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for those blocks.
+- First frame. In the refresh bench at ss and fs one cell moved by almost two steps in the first frame, and the model, which does not model the first frame's ramp, differs from the transistors there by up to 0.65 mV (fs), within the 1 mV limit.
+- Layout. Only the storage cell, the mux and the comparator are drawn. The bias generator, the buffers, the line switches, the park and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for those blocks.
 - Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in doc/bank16.md.
 
 ## Source of the figures
 
-Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 21413a0 on 2026-12-21 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. Its pump, hold, levels, loop and loop16 figures and the model bench's slip and noise figures are the same as those of the CI run of commit ef96b2b, whose blocks are the same. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
+Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 1ffb678 on 2026-12-21 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
