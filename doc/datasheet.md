@@ -78,7 +78,8 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 | pin move within 10 us of a hold edge | the same | 0.009 | 0.011 to 0.030 | 0.035 | mV | extracted |
 | pin with the line off, about 2 uA pulled in from vdd | 70 C, corners | 19.3 | 22.1 | 26.2 | mV | extracted |
 | largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.035 | 0.045 | 0.046 | mV | extracted |
-| read node within 0.1 mV after a select from the park, line in hold | 0.3 and 1.46 V, corners | 6.7 | 7.4 to 12.1 | 13.3 | us | extracted |
+| read node within 0.1 mV after a select from the park, line in hold (12 us to level 0) | 0.3 V, corners | 6.7 | 7.4 | 8.6 | us | extracted |
+| read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 11.3 | 12.1 | 13.3 | us | extracted |
 | distance from the level after four frames | ±4 mV starts, corners | 0.58 | 0.74 | 0.98 | mV | extracted |
 | model against transistors, mean of the last two frames | corners | 0.22 | 0.24 | 0.65 | mV | model |
 | supply power, analog top, refresh running | corners | 5.40 | 6.35 | 8.76 | uW | extracted |
