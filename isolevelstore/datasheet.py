@@ -93,6 +93,25 @@ def margins(spec, corner, state):
     return chosen[:, 0], chosen[:, 2]
 
 
+def rejection(spec, corner):
+    """Frequency (Hz) and the buffer's least supply rejection (dB) over its outputs and loads, from the psrr bench."""
+    path = Path(spec) / "psrr" / corner / "psrr_curve.txt"
+    if not path.is_file():
+        raise DataError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2 or names[0] != "frequency":
+        raise DataError(f"{path}: no header of frequency and curves")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise DataError(f"{path}: a row that is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 2:
+        raise DataError(f"{path}: rows do not match the header's {len(names)} columns")
+    return table[:, 0], table[:, 1:].min(axis=1)
+
+
 def convergence(spec, corner):
     """Each cell's distance from its level (mV) in every frame, transistors and model."""
     text = log_text(spec, "refresh", corner, "command.log")
@@ -197,6 +216,20 @@ def plot_margins(spec, folder, run):
     save(figure, folder, "phase_margin.png", run)
 
 
+def plot_rejection(spec, folder, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, least = rejection(spec, corner)
+        axes.semilogx(frequency, least, label=corner)
+    axes.axhline(20, color="0.4", linewidth=0.8, linestyle=":")
+    axes.set_xlabel("supply frequency (Hz)")
+    axes.set_ylabel("rejection (dB)")
+    axes.set_title("Pin and read node against the supply: least of 0.3, 0.9, 1.4 V, with and without 20 pF",
+                   fontsize=8)
+    axes.legend(fontsize=7)
+    save(figure, folder, "supply_rejection.png", run)
+
+
 def plot_slips(spec, folder, run):
     def reader(spec, corner):
         points = slips(spec, corner)
@@ -252,7 +285,7 @@ def main(arguments):
     if not (Path(spec) / "values.csv").is_file():
         sys.exit(f"error: {spec} holds no values.csv, so it is not the spec folder of a signoff run")
     try:
-        for plot in (plot_levels, plot_steps, plot_droop, plot_margins, plot_convergence, plot_slips):
+        for plot in (plot_levels, plot_steps, plot_droop, plot_margins, plot_rejection, plot_convergence, plot_slips):
             plot(spec, folder, run)
         summary(spec)
     except (DataError, MeasurementError) as error:

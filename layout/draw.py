@@ -389,6 +389,7 @@ STORE_NETS = {"hold": "hold", "switch": "local", "enable": "local", "bar": "loca
               "edge": "edge", "late": "late"}
 
 STORE_PITCH = 1.0
+STORE_DRAIN_EXTRA = 0.13
 STORE_DRIVER_X = 0.6
 STORE_CAP = 22.2
 STORE_CAP_X = 0.8
@@ -403,8 +404,8 @@ def storage_cell(layout):
     """The 1 pF store over its two source drivers, with the pump devices above it.
 
     The drivers sit in one row under the MIM, whose bottom plate at vss shields the
-    store's top plate from their edges. The pump nfet and pfet are drawn alike, one
-    above the other, with their drains at the right joined by one short strip to the
+    store's top plate from their edges. The pump nfet and the half-length pump pfet sit
+    one above the other, with their drains at the right joined by one short strip to the
     top plate. vdd, vss, pump_n and pump_p run across the cell on met1, so that cells
     placed side by side share them. follow, inc and dec leave at the bottom on met2."""
     cell = layout.create_cell("storage_cell")
@@ -436,7 +437,13 @@ def storage_cell(layout):
     pfet_y = round(nfet_y + 1.6, 3)
     pump_x = round(dec["column"].left - 0.065, 3)
     pump_n = mosfet(cell, "nfet_01v8", pump_x, nfet_y, 1.0, 16.0, gate="bottom", gate_layer="m1")
-    pump_p = mosfet(cell, "pfet_01v8", pump_x, pfet_y, 1.0, 16.0, gate="top", gate_layer="m1", well=False)
+    # Draw the pfet at half the length with its drain over the nfet's, and run its drain
+    # diffusion further, so that its junction leakage into the store cancels the nfet
+    # drain's out of it at 70 C.
+    pump_p = mosfet(cell, "pfet_01v8", pump_x + 8.0, pfet_y, 1.0, 8.0, gate="top", gate_layer="m1", well=False)
+    diff = pump_p["diff"]
+    extra = rect(cell, "diff", diff.right, diff.bottom, diff.right + STORE_DRAIN_EXTRA, diff.top)
+    draw(cell, "psdm", grow(extra, IMPLANT))
     for name, pad in (("pump_n", pump_n["gate"]["bottom"]), ("pump_p", pump_p["gate"]["top"])):
         label(cell, "m1", name, rect(cell, "m1", 0, pad.bottom, width, pad.top))
 

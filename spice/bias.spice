@@ -59,18 +59,27 @@ XMqnd nbias_cmp nbias_cmp vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as
 
 * pump gates, about 4.5 nA into 32 pump-sized diodes
 * four pbias units in series: 140 pA a diode, 1 mV in 8 us on the 1.12 pF that the cell and buffer input present
+* the pfet diode XMppd has the pump pfet's length, L=8, so that pump_p sets the same current in it
 XMpu1 pu1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpu2 pu2 pbias pu1 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpu3 pu3 pbias pu2 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpu4 pump_n pbias pu3 vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpnd pump_n pump_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMppm pump_p pump_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMppd pump_p pump_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMppd pump_p pump_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * line decoupling
 * 24 um square: still 1 pF at the low cap corner
 XCpn pump_n vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XCpp vdd pump_p sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+
+* mirror gate decoupling, each line to its own rail, bottom plates on the rails
+* The lines lag the supply above some tens of kHz. Held to vss by their wire loads alone,
+* the pfet gates would let every buffer's currents follow the supply there.
+XCdpb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCdpc pcas vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCdnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+XCdnc ncas vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * wire loads of the reference stacks
 Cw_r01 r01 vss 0.5f

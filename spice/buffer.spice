@@ -6,17 +6,19 @@ XMtp1 tail_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 XMtp2 tail_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtp3 tail_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtp4 tail_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMip1 fold_nr inp tail_p vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ area set by offset against input load
-XMip2 fold_nl inn tail_p vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of XMip1
+* The pair and the current switch share a well tied to tail_p. On a vdd well, about
+* 65 fF of the store coupled to the supply, and every supply step moved the store.
+XMip1 fold_nr inp tail_p tail_p sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ area set by offset against input load
+XMip2 fold_nl inn tail_p tail_p sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of XMip1
 
 * current switch to the nfet pair
-XMsw switch nbias tail_p vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ narrower than the pair: hands over about 60 mV above nbias
+XMsw switch nbias tail_p tail_p sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ no body effect, so the handover follows nbias and not vdd
 XMsd switch switch vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtn tail_n switch vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nfet input pair
-XMin1 fold_pr inp tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long and narrow: gm close to that of the pfet pair
-XMin2 fold_pl inn tail_n vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of XMin1
+XMin1 fold_pr inp tail_n vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and narrow: gm close to that of the pfet pair, and little overlap to the folding node, which follows vdd
+XMin2 fold_pl inn tail_n vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XMin1
 
 * tracking sources, half the nfet pair current into each fold
 XMtc track switch vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of XMtn
@@ -70,9 +72,11 @@ XMdp1 stack_p stack_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=
 XMpo out gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.33 to 0.48 uA quiescent over corners
 XMno out gate_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Miller compensation, about 1.5 pF each, bottom plates on out
-XCmp gate_p out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCmn gate_n out sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* Miller compensation on the nfet gate alone, about 2.9 pF, bottom plate on out
+* Keep gate_p off the Miller capacitor. Held to out, it lets XMpo's current follow the
+* supply above a few kHz, and the output follows by half. It is decoupled to vdd instead.
+XCmn gate_n out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCgp gate_p vdd sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * wire estimates
 Cw_tail_p tail_p vss 3f

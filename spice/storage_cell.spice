@@ -5,10 +5,13 @@
 XCstore store vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * pump the store from switched sources
-* W=1: narrower pfets conduct more when idle in this kit, wider drains leak more. L=16 for matching
-* Both drains are drawn alike so that their junction leakages cancel as far as the kit allows.
+* W=1: narrower pfets conduct more when idle in this kit, wider drains leak more. The nfet is
+* L=16 for matching. The pfet is L=8 because its gate line follows vdd, and a longer channel
+* near inversion couples more of a supply step into the store.
+* The pfet drain is 0.13 um longer than the nfet drain, so that at 70 C its junction leakage
+* into the store cancels most of the nfet drain's leakage out of it.
 XMpumpn store pump_n source_n vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpumpp store pump_p source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpumpp store pump_p source_p vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.42 as=0.29 pd=2.84 ps=2.58
 
 * delay dec for break before make
 XMdecbn dec_bar dec vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -58,3 +58,34 @@ def test_margins_fail_without_both_sweeps(tmp_path, text):
     write_loop_log(tmp_path, text)
     with pytest.raises(datasheet.DataError):
         datasheet.margins(tmp_path, "tt", 0)
+
+
+CURVE = """ frequency         line_0v3          open_0v3
+ 1.0e+01  1.0e+02  9.0e+01
+ 1.0e+05  2.5e+01  3.0e+01
+"""
+
+
+def write_curve(spec, text):
+    folder = spec / "psrr" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "psrr_curve.txt").write_text(text)
+
+
+def test_rejection_takes_the_least_curve(tmp_path):
+    write_curve(tmp_path, CURVE)
+    frequency, least = datasheet.rejection(tmp_path, "tt")
+    assert frequency.tolist() == [10.0, 1e5] and least.tolist() == [90.0, 25.0]
+
+
+@pytest.mark.parametrize("text", ["", CURVE.replace(" frequency", " hertz"), CURVE.replace("3.0e+01", ""),
+                                  CURVE.replace("2.5e+01", "nan?")])
+def test_rejection_fails_on_a_broken_curve(tmp_path, text):
+    write_curve(tmp_path, text)
+    with pytest.raises(datasheet.DataError):
+        datasheet.rejection(tmp_path, "tt")
+
+
+def test_rejection_fails_without_a_curve(tmp_path):
+    with pytest.raises(datasheet.DataError):
+        datasheet.rejection(tmp_path, "tt")

@@ -2,7 +2,7 @@
 
 ## Seen
 
-With the comparator input parked at vss and the line switch open (hold), a select pulls the inner node down by 84 mV at 0.3 V and by 300 mV at 1.46 V, and the read node comes within 0.1 mV of its final value 7.4 us after the select at 0.3 V and 12.1 us after it at 1.46 V (loop bench at tt, mux and comparator extracted, design-time run). A draft buffer with its Miller capacitor on the nfet output gate alone took 8.2 us and 28.5 us on the same bench. The park itself held the node within 0.3 uV across the ramp's reset.
+With the comparator input parked at vss and the line switch open (hold), a select pulls the inner node down by 84 mV at 0.3 V and by 300 mV at 1.46 V, and the read node comes within 0.1 mV of its final value 7.4 us after the select at 0.3 V and 12.1 us after it at 1.46 V (loop bench at tt, mux and comparator extracted, design-time run). A draft buffer with its Miller capacitor on the nfet output gate alone took 8.2 us and 28.5 us on the same bench. That buffer is now the design (Buffer output following the supply), and the loop bench gives 8.7 us and 30.9 us at ss and 9.3 us and 30.6 us at sf (design-time runs). The park itself held the node within 0.3 uV across the ramp's reset.
 
 ## Cause
 
