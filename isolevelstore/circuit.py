@@ -124,6 +124,11 @@ class Stimulus:
     stores: list = field(default_factory=lambda: [0.8] * 4)
     events: dict = field(default_factory=dict)
     cells: int = 4
+    # Supply moves as (time in us, volts) breakpoints, both supplies alike; none keeps the
+    # corner's vdd
+    supply: list = field(default_factory=list)
+    # ngspice's chgtol, for a check of the comparator edges; None keeps its default
+    chgtol: float | None = None
 
     def set(self, at_us, name, level):
         self.events.setdefault(name, []).append((at_us, level))
@@ -157,6 +162,14 @@ def pwl(points, vdd, edge_ns=2.0):
     return "PWL(" + " ".join(text) + ")"
 
 
+def supply_source(points, vdd, scale=1):
+    """DC or PWL text of a supply that starts at vdd and moves through points (us, V), times scale."""
+    if not points or scale == 0:
+        return f"{vdd * scale:g}"
+    text = [f"0 {vdd * scale:g}"] + [f"{at_us * 1e3:.3f}n {volts * scale:g}" for at_us, volts in points]
+    return "PWL(" + " ".join(text) + ")"
+
+
 def deck(header, netlist, vdd, stimulus, columns):
     """Deck of the whole circuit for one run."""
     top = bank(stimulus.cells)
@@ -171,16 +184,16 @@ def deck(header, netlist, vdd, stimulus, columns):
         *(f'.include "{path}"' for path in top.includes),
         "",
         "* supplies and reference",
-        f"Vdd vdd 0 {vdd}",
-        f"Vlogic vlogic 0 {vdd}",
+        f"Vdd vdd 0 {supply_source(stimulus.supply, vdd)}",
+        f"Vlogic vlogic 0 {supply_source(stimulus.supply, vdd)}",
         "Iref vdd iref 100n",
         "",
         "* memory and the radio's bias lines",
         f"Xtop vdd 0 iref {' '.join(pins)} ramp_reset {' '.join(TRIM_PINS)} comparator {top.top}",
     ]
     lines += [f"Cline{cell} out{cell} 0 {LINE_LOAD}" for cell in cells]
-    lines += ["", "* static trim pins"]
-    lines += [f"V{pin} {pin} 0 {vdd * ((stimulus.trim >> bit) & 1):g}"
+    lines += ["", "* static trim pins, on the logic supply"]
+    lines += [f"V{pin} {pin} 0 {supply_source(stimulus.supply, vdd, (stimulus.trim >> bit) & 1)}"
               for bit, pin in zip(range(len(TRIM_PINS) - 1, -1, -1), TRIM_PINS)]
 
     # The bench clock reaches only the sequencer, so it is a digital oscillator into
@@ -298,7 +311,8 @@ def deck(header, netlist, vdd, stimulus, columns):
         "* femtoamp branches of the trim sources against the milliamps of a clock edge, so that runs",
         "* stopped with a time step too small and every time point took twice the Newton iterations.",
         f".options klu reltol={stimulus.reltol:g} method={stimulus.method} abstol={WHOLE_CIRCUIT_ABSTOL:g}"
-        + (f" {top.options}" if top.options else ""),
+        + (f" {top.options}" if top.options else "")
+        + (f" chgtol={stimulus.chgtol:g}" if stimulus.chgtol is not None else ""),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

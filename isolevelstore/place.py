@@ -49,20 +49,22 @@ def errors_by_cell(table, ramps, codes):
     return {cell: np.array(values) for cell, values in errors.items()}
 
 
-def place(environment, codes, offsets_mv, reltol=1e-3, minutes=100):
+def place(environment, codes, offsets_mv, reltol=1e-3, minutes=100, trim=None, name="placement", chgtol=None):
     """Trim, and store voltages that put each cell offsets_mv from its level's stable point.
 
     The trim search's free ramp gives a first guess at each level. A frame
     with refresh off then measures each guess against its level, so the
     stable points include the buffer, mux and comparator of this corner.
+    A trim found elsewhere can be given, as for a part trimmed once.
     """
     cells = len(codes)
-    trim = find(environment)
+    if trim is None:
+        trim = find(environment)
     guesses = [trim.levels[code] + 1e-3 * offset for code, offset in zip(codes, offsets_mv)]
 
     stimulus = Stimulus(stop_us=CLOCK_START_US + SLOT_US * cells + 1, trim=trim.code, refresh_en=0, stores=guesses,
-                        reltol=reltol, cells=cells)
-    table = run(environment, "placement", stimulus, ramp_columns(cells), minutes)
+                        reltol=reltol, cells=cells, chgtol=chgtol)
+    table = run(environment, name, stimulus, ramp_columns(cells), minutes)
     ramps = find_ramps(table, environment["vdd"], cells)
     errors = errors_by_cell(table, ramps, codes)
 

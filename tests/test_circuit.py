@@ -79,3 +79,20 @@ def test_sequencer_image_is_named_in_the_run_folder():
     model = next(line for line in text.splitlines() if line.startswith(".model sequencer d_cosim"))
     assert 'sim_args=["sequencer.vvp"]' in model
     assert model == model.lower()
+
+
+def test_a_steady_supply_is_a_constant():
+    text = make_deck(4)
+    assert "Vdd vdd 0 1.8\n" in text and "Vlogic vlogic 0 1.8\n" in text
+    assert "Vtrim6 trim6 0 1.8\n" in text and "Vtrim0 trim0 0 0\n" in text
+    assert "chgtol" not in text
+
+
+def test_supply_steps_move_both_supplies_and_the_high_trim_pins():
+    stimulus = circuit.Stimulus(stop_us=10, trim=64, supply=[(200.5, 1.98), (220.5, 1.62)], chgtol=1e-16)
+    text = circuit.deck("header.spice", "cells.spice", 1.98, stimulus, place.ramp_columns(4))
+    step = "PWL(0 1.98 200500.000n 1.98 220500.000n 1.62)"
+    assert f"Vdd vdd 0 {step}" in text and f"Vlogic vlogic 0 {step}" in text
+    assert f"Vtrim6 trim6 0 {step}" in text and "Vtrim5 trim5 0 0\n" in text
+    options = next(line for line in text.splitlines() if line.startswith(".options"))
+    assert options.endswith(" chgtol=1e-16")

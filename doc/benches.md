@@ -18,6 +18,9 @@ Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by
 | clamp | deck (benches/clamp.sp) | bias, one storage channel (storage cell, buffer, line switch) | droop_mv_s with the line off and the pin forced, clamp_pin_mv, edge_store_move_mv, edge_recovery_mv, line_settle_us, hold_kick_mv, forced_on_drift_mv_s, forced_on_supply_ua, forced_error_mv |
 | levels | deck (benches/levels.sp) | bias, ramp, mux, comparator | trim_code, delta_mv, level0_mv, inl_mv, delay_ns, delay_spread_ns, level24_untrimmed_mv, delta_untrimmed_mv |
 | loop | deck (benches/loop.sp) | bias, buffer, line switch, mux, park, comparator | pm_deg at every output voltage, line switch on and in hold; park_move_mv, select_settle_us |
+| supply | deck (benches/supply.sp) | bias, one storage channel (storage cell, buffer, closed line switch onto 20 pF) | store_move_mv, store_edge_mv and read_sag_mv at every cell voltage and step, supply_coupling_ff |
+| psrr | deck (benches/psrr.sp) | bias, buffer | psrr_db at three outputs, with and without the 20 pF line; offset_mv; the rejection curves (psrr_curve.txt) |
+| supply_run | command (isolevelstore.supply_run), tt only | whole circuit, sequencer in Icarus | wrong_moves, code_errors, trim_code |
 
 The drawn blocks have configurations of their own (signoff/storage_cell.toml, comparator.toml and mux.toml), which run DRC, LVS and extraction on the layout and hold the extracted block to its own rows with the pump, hold, levels and loop benches.
 
@@ -52,6 +55,14 @@ The clamp bench places one storage channel (spice/channel.spice, the cell, its b
 The bench then frees the store at 0.3, 0.9 and 1.46 V, closes the line at 20 us onto a pin at 0 V with 20 pF, opens it for a hold at 130 us and closes it again at 170 us. `edge_store_move_mv` is the store's move from 1 us before the first edge to 100 us after it (project row line_edge_move, at most 0.1 mV), `edge_recovery_mv` the inner node's, `line_settle_us` the time until the pin lies within 0.1 mV of the inner node, and `hold_kick_mv` the largest pin move within 10 us of each hold edge. The deck runs at reltol 1e-5, because a store's move at an edge is some microvolts on 1.5 V.
 
 The loop bench measures the return ratio with the line switch closed and then open (the hold state, in which the buffer drives only its inner node and the mux), and the phase margin row takes the lowest of both. It then closes the loop for two transients, at 0.3 and 1.46 V, with the line in hold: the ramp falls at 2 us as at a ramp reset, and a select through a kit buffer joins the parked comparator input at 6 us. `park_move_mv` is the parked node's move across the ramp's fall, and `select_settle_us` the time from the select until the read node lies within 0.1 mV of its final value, which must stay below the 12 us (level 0) to 43 us (level 31) from the select to the comparison. The loop16 bench measures the return ratio in both switch states too.
+
+## Supply steps
+
+The supply bench places one storage channel with its bias, the pump idle and the line closed onto 20 pF, and sets the store free at 0.3, 0.59, 0.88, 1.17 and 1.46 V. The supply (vdd, which also feeds the kit buffers that hold the pump controls) steps in 20 us from the corner's vdd to the other end of the rated range, 1.62 to 1.98 V (from 1.98 to 1.62 V at ff, and to both ends in two runs at tt), holds there for 100 us and returns in 20 us. `store_move_mv` is the store's move across each step, read 100 us after it, and after its return (project row supply_step, at most 1.0 mV). The bench prints the store's largest excursion during each edge apart (`store_edge_mv`), so that a move at the edge that a return would cancel is seen, and the read node's largest distance from its store over the step and its hold (`read_sag_mv`). An ac run then holds the store through 1 Ω at each voltage and gives `supply_coupling_ff`, the store's charge per volt of supply at 10 kHz, which counts every path from the supply to the store, the idle pump pfet's and the buffer's input pairs' included. The deck integrates with Gear at reltol 1e-5.
+
+The psrr bench drives the buffer's input from an ideal source at 0.3, 0.9 and 1.4 V and makes the supply itself the ac source. The supply feeds the bias generator and the reference too, so the bias lines move as they do in the top. `psrr_db` is the least rejection, in dB of the supply over the output, from 10 Hz to 1 MHz, with the 20 pF line on the output and with the inner node's 0.35 pF alone (project row supply_rejection, at least 20 dB, an output that follows the supply by at most 10%). Each sweep is written to psrr_curve.txt in the run folder, from which the datasheet draws the curves.
+
+The supply_run bench is one whole-circuit run at tt. The part is trimmed once at 1.8 V. A placement frame at 1.98 V puts the cells 0.5 mV from the stable points of codes 0, 11, 20 and 31 at that trim, and a second placement frame at 1.62 V gives the same codes' stable points there. The run starts at 1.98 V with refresh on. The supply and the logic supply fall to 1.62 V in 20 us at the second frame's start, a request to write cell 1 from code 11 to 12 comes 10 us before the fourth frame, and the supply rises back to 1.98 V in 20 us from 10 us into the write's first measuring slot, so the step lies across its ramp. The static trim pins follow the logic supply. All four codes are read back at 1560 us. Every refresh pulse outside the write is judged at the supply in force against the stable points of its cell's code and of the two codes beside it, which are taken from that code's stable point and the level spacing of a ramp of the same cell at the same supply. A pulse is a wrong move (`wrong_moves`, project row supply_wrong_moves, 0) where the store, 2 us before the pulse, lies more than one step from its nearest level and the pulse takes it further away, unless the store lies within one step of the midpoint between two levels, where the quantizer may rightly take either. `code_errors` counts the codes read back wrong, and one more for a write that did not end once with `wr_done` and no `wr_error` (project row supply_code_errors, 0). A step in the middle of a pulse would leave the judge without a supply, so the bench stops with an error if a pulse starts during an edge.
 
 ## Pump steps
 
