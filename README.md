@@ -168,8 +168,8 @@ The targets read these variables, which you can set in the environment or on the
 |---|---|
 | spice/ | one subcircuit a file, and the analog top |
 | rtl/ | the sequencer and the clock gate's model, and in rtl/bench/ the sequencer's self-checking bench, reference model, behavioural cells and reset test |
-| benches/ | ngspice decks of the pump, hold, levels, loop and loop16 benches, and the configuration of the sixteen-cell run |
-| isolevelstore/ | waveform measurements, whole-circuit runs, the trim search, the error model, the refresh, write, powerup, model, logic and flow benches, the bank run and the datasheet plots |
+| benches/ | ngspice decks of the pump, hold, clamp, supply, psrr, levels, loop and loop16 benches, and the configuration of the sixteen-cell run |
+| isolevelstore/ | waveform measurements, whole-circuit runs, the trim search, the error model, the refresh, write, powerup, supply-step, model, logic and flow benches, the bank run and the datasheet plots |
 | flow/ | the OpenROAD flow script, its configuration, the sequencer's constraints, the refresh recording of the routed netlist and the flow's guide |
 | layout/ | the klayout.db drawing of the storage cell, the mux and the comparator, and their PNG views |
 | tests/ | pytest tests of the measurements, the trim search, the error model, the logic and flow benches' readers and the datasheet readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
