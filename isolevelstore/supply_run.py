@@ -6,8 +6,6 @@ falls to 1.62 V in 20 us at the second frame's start, and it rises back in
 is judged against the stable points of the level grid at the supply in force.
 """
 
-import argparse
-
 import numpy as np
 
 from . import measure
@@ -36,6 +34,11 @@ READ_US = 1560.0
 STOP_US = READ_US + 4 * READ_SPACING_US + 2.0
 
 SETTLE_S = 2e-6
+
+# The judge sets a store in the main run against stable points from the placement
+# frames, so every run takes ngspice's chgtol down to 1e-16 C: at the default, the
+# comparator's edge is integrated coarsely enough to move a stable point by 0.6 mV.
+CHGTOL = 1e-16
 
 
 def supply_at(at_us):
@@ -91,27 +94,17 @@ def judged_pulses(table, vdd, write_start, write_end, stop):
     Only pulses that start before stop count, so that one cut off by the end of
     the run is left out.
     """
-    time = table["time"]
     judged = []
     for cell in range(4):
         for name, sign in ((f"inc{cell}", 1), (f"dec{cell}", -1)):
-            rises = measure.crossings(time, table[name], vdd / 2, rising=True)
-            falls = measure.crossings(time, table[name], vdd / 2, rising=False)
-            for start in rises[rises < stop]:
-                later = falls[falls > start]
-                if len(later) == 0:
-                    raise measure.MeasurementError(f"pulse on {name} at {start:.4e} s never ends")
-                if cell == WRITTEN_CELL and write_start <= start <= write_end:
+            for start, end in measure.pulses(table, name, vdd, cut_at_end=True):
+                if start >= stop or (cell == WRITTEN_CELL and write_start <= start <= write_end):
                     continue
-                judged.append((cell, float(start), float(later[0]), sign))
+                judged.append((cell, start, end, sign))
     return sorted(judged, key=lambda pulse: pulse[1])
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--chgtol", type=float, default=None,
-                        help="charge tolerance of the placement frames and the main run, for a check of their comparator edges")
-    arguments = parser.parse_args()
     try:
         environment = signoff_environment()
         if abs(environment["vdd"] - 1.8) > 1e-6:
@@ -121,8 +114,8 @@ def main():
         trim = find(environment)
         high = dict(environment, vdd=HIGH_V)
         low = dict(environment, vdd=LOW_V)
-        _, starts = place(high, CODES, OFFSETS_MV, trim=trim, name="placement_high", chgtol=arguments.chgtol)
-        _, stable_low = place(low, CODES, [0.0] * 4, trim=trim, name="placement_low", chgtol=arguments.chgtol)
+        _, starts = place(high, CODES, OFFSETS_MV, trim=trim, name="placement_high", chgtol=CHGTOL)
+        _, stable_low = place(low, CODES, [0.0] * 4, trim=trim, name="placement_low", chgtol=CHGTOL)
         stable = {HIGH_V: starts - 1e-3 * np.array(OFFSETS_MV), LOW_V: stable_low}
         for cell in range(4):
             print(f"cell {cell}: stable at {1e3 * stable[HIGH_V][cell]:.3f} mV on {HIGH_V} V "
@@ -132,7 +125,7 @@ def main():
         stimulus = Stimulus(stop_us=STOP_US, trim=trim.code, refresh_en=1, stores=list(starts),
                             supply=[(DOWN_US, HIGH_V), (DOWN_US + EDGE_US, LOW_V),
                                     (UP_US, LOW_V), (UP_US + EDGE_US, HIGH_V)],
-                            chgtol=arguments.chgtol)
+                            chgtol=CHGTOL)
         stimulus.set_bus(WRITE_REQUEST_US - 3.0, "wr_addr", 2, WRITTEN_CELL)
         stimulus.set_bus(WRITE_REQUEST_US - 3.0, "wr_code", 5, WRITTEN_CODE)
         stimulus.set(WRITE_REQUEST_US, "wr_en", 1)

@@ -44,3 +44,18 @@ def test_neighbours_follow_the_ramp_grid_and_stop_at_the_ends():
 ])
 def test_a_pulse_away_from_the_nearest_level_is_wrong(store, sign, wrong):
     assert supply_run.judge(store, POINTS, sign, STEP) is wrong
+
+
+def test_pulses_after_the_reads_and_in_the_write_are_left_out():
+    time = np.linspace(0.0, 10e-6, 1001)
+    high = lambda start, end: np.where((time >= start) & (time < end), 1.8, 0.0)
+    table = {"time": time}
+    for cell in range(4):
+        table[f"inc{cell}"] = np.zeros_like(time)
+        table[f"dec{cell}"] = np.zeros_like(time)
+    table["inc0"] = high(1e-6, 2e-6) + high(9e-6, 11e-6)
+    table["dec1"] = high(3e-6, 4e-6)
+    table["inc2"] = high(5e-6, 6e-6)
+    pulses = supply_run.judged_pulses(table, 1.8, 2.5e-6, 4.5e-6, 8e-6)
+    assert [(cell, sign) for cell, _, _, sign in pulses] == [(0, 1), (2, 1)]
+    assert pulses[0][1] == pytest.approx(1e-6, abs=2e-8) and pulses[1][2] == pytest.approx(6e-6, abs=2e-8)

@@ -64,6 +64,8 @@ The psrr bench drives the buffer's input from an ideal source at 0.3, 0.9 and 1.
 
 The supply_run bench is one whole-circuit run at tt. The part is trimmed once at 1.8 V. A placement frame at 1.98 V puts the cells 0.5 mV from the stable points of codes 0, 11, 20 and 31 at that trim, and a second placement frame at 1.62 V gives the same codes' stable points there. The run starts at 1.98 V with refresh on. The supply and the logic supply fall to 1.62 V in 20 us at the second frame's start, a request to write cell 1 from code 11 to 12 comes 10 us before the fourth frame, and the supply rises back to 1.98 V in 20 us from 10 us into the write's first measuring slot, so the step lies across its ramp. The static trim pins follow the logic supply. All four codes are read back at 1560 us. Every refresh pulse outside the write is judged at the supply in force against the stable points of its cell's code and of the two codes beside it, which are taken from that code's stable point and the level spacing of a ramp of the same cell at the same supply. A pulse is a wrong move (`wrong_moves`, project row supply_wrong_moves, 0) where the store, 2 us before the pulse, lies more than one step from its nearest level and the pulse takes it further away, unless the store lies within one step of the midpoint between two levels, where the quantizer may rightly take either. `code_errors` counts the codes read back wrong, and one more for a write that did not end once with `wr_done` and no `wr_error` (project row supply_code_errors, 0). A step in the middle of a pulse would leave the judge without a supply, so the bench stops with an error if a pulse starts during an edge.
 
+The supply run compares comparator edges across runs (stable points from the placement frames against the stores of the main run), so its placement frames and its main run take ngspice's chgtol down to 1e-16 C (design review R55). At the default chgtol, the CI run of commit f9acfc6 counted one wrong move, a store 1.41 mV below a stable point that moved by 0.64 mV at 1e-16, and a design-time run of the same sources at 1e-16 gave wrong_moves 0 and code_errors 0, with its main run taking 268 s against 142 s (failure note on the supply-step run judging a store against a stable point taken at the default chgtol).
+
 ## Pump steps
 
 The pump bench starts the store at each voltage from 0.25 V to the corner's top level (1.46 V, and 1.65 V at 1.98 V) in steps of 50 mV, gives one 8 us up pulse at 2 us and one down pulse at 102 us through kit buffers, and reads each step 90 us after its pulse. The wait matters. After a pulse the buffer takes some tens of microseconds to bring `follow` back onto the store, and the idle pump devices move the store by a further 4 to 13% of a step meanwhile, which a refresh frame later includes.
