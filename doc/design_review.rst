@@ -224,13 +224,13 @@ The last column says whether the covering test or run exists and has run. For R1
      - high
      - Two clock gates (the kit's sky130_fd_sc_hd__dlclkp_1 through the flow's OPENROAD_CLKGATE) clock the slot state and the registered controls only where they can change, and the codes, the write state, the waiting request and the line states only at decisions, requests, frame ends, in write mode and where a line output moves. The flow's estimate takes its activities from a recording of normal refresh on the routed netlist.
      - flow bench ``power_uw`` at 1 MHz (project row logic_power, at most 4 µW); the README's total; logic bench and reset test with the gates' model
-     - run in CI: logic_power 2.81 µW (8863.5 µm², setup and hold slack 93.42 and 0.148 ns, no route violation), and 8.78 µW for the IP at tt with the analog top's 5.97 µW; logic_bench and logic_reset met
+     - run in CI: logic_power 2.81 µW (8863.5 µm², setup and hold slack 93.42 and 0.148 ns, no route violation), and 10.99 µW for the IP at tt with the analog top's 8.18 µW over the refresh bench's five frames, of which the lines' switch-on costs 2.04 µW (8.95 µW once the lines are on; signoff/pending, line_switch_on); logic_bench and logic_reset met
    * - R36
      - A supply step moves every store. Across the rated range (1.98 to 1.62 V in 20 µs) the stores fell 10.5 to 18.9 mV, because about 65 fF of the store, the gate of the buffer's input pfet pair, couples to its well on vdd, and the node that the mux reads sagged 43 to 58 mV during the step.
      - high
-     - Put the input pair in its own well tied to its tail, so that at most about 2.5 fF of the store lies on nodes that follow vdd (R50), and add a supply block bench and a whole-circuit run across steps. Not built yet.
-     - supply bench across the rated range at every corner (project row supply_step); a whole-circuit refresh and write across steps at tt
-     - open: not built (signoff/pending, supply_steps)
+     - The buffer's pfet input pair and its current switch sit in a well tied to their tail, the nfet pair is W=1 L=16, and the storage cell's pump pfet is L=8 with a longer drain (R50). The supply bench steps the supply across the rated range, and a whole-circuit run at tt trims at 1.8 V, steps the supply from 1.98 to 1.62 V at a frame's start and back inside a write's first measuring slot, and judges every refresh pulse at the supply in force.
+     - supply bench across the rated range at every corner (project row supply_step); the whole-circuit supply run at tt (project rows supply_wrong_moves and supply_code_errors)
+     - run in CI: supply_step at most 0.951 mV (ff, at 1.46 V), the read node within 1.87 mV of its store during a step; supply_wrong_moves 0 and supply_code_errors 0, with the run at chgtol 1e-16 (bench guide, Supply steps)
    * - R37
      - The comparator's dummies are separate diffusions, so only the end fingers, all in one half of each row, lie at a diffusion edge: 4.87, 3.95 and 2.10 mV of systematic offset in the p pair, the n pair and the mirror under the kit's length-of-diffusion stress, which the extracted netlist cannot carry.
      - high
@@ -272,13 +272,13 @@ The last column says whether the covering test or run exists and has run. For R1
      - high
      - R36 as revised: limit the store's capacitance to nodes that follow vdd.
      - the supply block bench, printing the move at the edge separately from the move after it
-     - open: not built (signoff/pending, supply_steps)
+     - run in CI: supply_step met, with ``store_edge_mv`` printed beside it
    * - R44
      - A 10% step leaves the rated supply at four of the five corners, and a down-up step lets a capacitive move cancel.
      - high
      - Steps within the rated range only, from the corner's supply to the other end of 1.62 to 1.98 V, each held 100 µs before the move is read.
-     - supply block bench
-     - open: not built (signoff/pending, supply_steps)
+     - supply block bench, which steps from the corner's supply to the other end (both ends at tt) and reads the move 100 µs after the step and after its return
+     - run in CI: supply_step met
    * - R45
      - A cascode on the ramp's charging source has no headroom at 1.62 V, where the ramp must stay linear to about 1.48 V, 0.14 V below vdd.
      - high
@@ -296,7 +296,7 @@ The last column says whether the covering test or run exists and has run. For R1
      - medium
      - The fixed-trim figures come from a second entry of the levels bench that runs only for its rows, and the whole-circuit supply run is one short run at tt.
      - the bench guide's run-time table
-     - open: the new runs are not built yet; the bench guide gives this run's times
+     - the supply and psrr benches and the supply run are built and took 6.7 CPU-minutes together in CI; the fixed-trim entry of the levels bench and the loop at 0 and 70 C are not built yet (signoff/pending, one_trim)
    * - R48
      - The whole-circuit runs stopped off the five corners they were tuned on: a refresh at tt with vdd at 1.98 V stopped in its placement frame at 105 µs with a time step too small on the ``trim0`` source's branch, as the refresh bench did once at ss and the sixteen-cell bank twice.
      - medium
@@ -312,9 +312,9 @@ The last column says whether the covering test or run exists and has run. For R1
    * - R50
      - About 3 fF of the store on nodes that follow vdd fails supply_step at ff (1.07 mV), and 1.6 fF of it is fixed by today's netlists whatever the pfet pair's well does.
      - high
-     - At most 2.5 fF at the low-MIM corner, with the 1.6 fF named and cut where they can be. Not built yet.
-     - supply block bench ``store_move_mv`` at every corner
-     - open: not built (signoff/pending, supply_steps)
+     - At most 2.5 fF at the low-MIM corner. The n input pair's overlap to ``fold_pr`` is cut by the nfet pair at W=1 L=16, a quarter of its old width, and the charge through the idle pump pfet by that device at L=8 (failure notes on stores moved by a supply step and on the supply step through the idle pump pfet). The storage cell's extraction gives 0.28 fF from the store to vdd and 0.15 fF to ``pump_p``, and the supply bench prints the store's whole capacitance to the supply at 10 kHz (``supply_coupling_ff``).
+     - supply block bench ``store_move_mv`` and ``supply_coupling_ff`` at every corner
+     - run in CI: supply_step met; ``supply_coupling_ff`` 1.36 to 2.31 fF at ff, the low-MIM corner, and up to 5.49 fF at 1.46 V at the 1.62 V corners, where the idle pump pfet is nearer inversion
    * - R51
      - Closing the line switch onto a pin at 0 V cannot keep the inner node within the buffer's offset budget with a switch that drives the line (29 pC must move).
      - high
@@ -326,7 +326,7 @@ The last column says whether the covering test or run exists and has run. For R1
      - medium
      - A first-slot match is confirmed by the cell's next measurement before ``wr_done`` rises with no pulse. If that slot reads another code, the write goes on from it with writing pulses.
      - logic bench cases confirm_same, false_match and line_confirm; the whole-circuit supply run at tt
-     - logic part run in CI (logic_bench, no failure); the supply run is not built (signoff/pending, supply_steps)
+     - run in CI: logic_bench, no failure; in the whole-circuit supply run at tt the write whose first slot straddles the step ended on its code, with no code error
    * - R53
      - The run time did not add up: about 503 CPU-minutes for a 64-minute CI, and the radio's rows add about 115 to 125 more.
      - medium
@@ -336,6 +336,6 @@ The last column says whether the covering test or run exists and has run. For R1
    * - R54
      - Supply ripple reaches the quantizer's reading at about a third of its amplitude, and the buffer's outputs follow the supply by about 15% near 50 to 60 kHz, where the loop no longer holds them.
      - high
-     - The buffer's output is to follow the supply by at most 10% at every frequency up to 1 MHz, with its bias currents held to their own rails in the band where the bias lines lag. Not built yet.
-     - the datasheet's supply rejection of the pins; a later row on whole-circuit refresh with ripple
-     - open: not built (signoff/pending, supply_steps)
+     - The buffer's Miller capacitor sits on its nfet output gate alone, the pfet output gate is decoupled to vdd by 0.29 pF, and each bias line is decoupled to its own rail by 1 pF, so that the output stage's currents do not follow the supply where the loop runs out (failure notes on the buffer output following the supply and on the output stage conducting through at a line switch-on). The ramp and the comparator are not changed for ripple yet.
+     - psrr bench at every corner (project row supply_rejection, at least 20 dB, an output that follows the supply by at most 10%) and the datasheet's curves; a later row on whole-circuit refresh with ripple
+     - run in CI: supply_rejection at least 22.2 dB (ss); the whole-circuit refresh with ripple is not built

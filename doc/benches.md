@@ -140,27 +140,30 @@ Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, s
 
 ## Run times
 
-The table gives the run time of each bench in the CI run of commit 1ffb678 on 2026-12-21, as ngspice printed it at the end of each run (`Total elapsed time`, the elapsed time of a single-thread run, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, and for the logic and flow benches the wall time of their command. The block configurations ran beside the memory's, and nothing else ran on the 8 cores, so these times are close to the CPU time of each run. A mismatch sample costs as much as a corner. The last column repeats the times that this guide gave before the line switches were built, from a CI run of the sources of commit 21413a0 on a machine that other simulations shared, so they are longer than their CPU time.
+The table gives the run time of each bench in the CI run of commit 56b0246 on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, the elapsed time of a single-thread run, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, and for the logic and flow benches the wall time of their command. The block configurations ran beside the memory's, and nothing else ran on the 8 cores, so these times are close to the CPU time of each run. A mismatch sample costs as much as a corner. The last column repeats the times of the CI run of commit 1ffb678, before the supply-step work.
 
-| bench | configuration | runs | a run | all runs | before the line switches, a run |
+| bench | configuration | runs | a run | all runs | before the supply-step work, a run |
 |---|---|---|---|---|---|
-| refresh (trim search, placement frame, five frames, model pump and hold) | isolevelstore | 5 | 443 to 502 s | 40 min | 912 to 1009 s |
-| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 204 to 345 s | 24 min | 439 to 767 s |
-| powerup (trim search, two frames) | isolevelstore | 5 | 86 to 112 s | 8 min | 190 to 256 s |
-| levels | isolevelstore | 5 corners, 50 samples | 50 to 88 s | 63 min | 149 to 253 s |
-| pump | isolevelstore | 5 corners, 10 samples | 40 to 53 s | 11 min | 48 to 65 s |
-| hold (70 C) | isolevelstore | 5 corners, 10 samples | 15 to 19 s | 4 min | 23 to 35 s |
-| clamp (70 C) | isolevelstore | 5 | 65 to 73 s | 6 min | new |
-| loop (line on and in hold, two transients) | isolevelstore | 5 | 102 to 135 s | 10 min | 78 to 161 s |
-| loop16 (line on and in hold) | isolevelstore | 5 | 65 to 107 s | 7 min | 72 to 97 s |
-| model (its ngspice runs; the error model adds some seconds of Python a run) | isolevelstore | 5 corners, 10 samples | 41 to 50 s | 11 min | 55 to 77 s |
-| logic (Icarus, 4 and 16 cells and the reset tests) | isolevelstore | 1 | 143 s | | 341 s |
-| flow (OpenROAD on 2 cores and the refresh recording of the routed netlist) | isolevelstore | 1 | 160 s | | 389 s |
-| levels | comparator | 5 | 89 to 131 s | 9 min | 183 to 398 s |
-| loop | mux | 5 | 134 to 194 s | 14 min | 162 to 231 s |
-| hold (70 C) | storage_cell | 5 | 24 to 35 s | 2 min | 50 to 82 s |
+| refresh (trim search, placement frame, five frames, model pump and hold) | isolevelstore | 5 | 487 to 519 s | 42 min | 443 to 502 s |
+| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 192 to 390 s | 26 min | 204 to 345 s |
+| powerup (trim search, two frames) | isolevelstore | 5 | 82 to 103 s | 8 min | 86 to 112 s |
+| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 355 s | 6 min | new |
+| levels | isolevelstore | 5 corners, 50 samples | 48 to 76 s | 57 min | 50 to 88 s |
+| pump | isolevelstore | 5 corners, 10 samples | 39 to 46 s | 10 min | 40 to 53 s |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 13 to 19 s | 4 min | 15 to 19 s |
+| clamp (70 C) | isolevelstore | 5 | 55 to 66 s | 5 min | 65 to 73 s |
+| supply (two runs at tt) | isolevelstore | 5 | 6 to 12 s | 0.6 min | new |
+| psrr | isolevelstore | 5 | 2 s | 0.2 min | new |
+| loop (line on and in hold, two transients) | isolevelstore | 5 | 85 to 104 s | 8 min | 102 to 135 s |
+| loop16 (line on and in hold) | isolevelstore | 5 | 59 to 86 s | 6 min | 65 to 107 s |
+| model (its ngspice runs; the error model adds some seconds of Python a run) | isolevelstore | 5 corners, 10 samples | 37 to 42 s | 10 min | 41 to 50 s |
+| logic (Icarus, 4 and 16 cells and the reset tests; wall time from its log's start and end) | isolevelstore | 1 | 138 s | | 143 s |
+| flow (OpenROAD on 2 cores and the refresh recording of the routed netlist; the same) | isolevelstore | 1 | 155 s | | 160 s |
+| levels | comparator | 5 | 88 to 164 s | 11 min | 89 to 131 s |
+| loop | mux | 5 | 116 to 238 s | 14 min | 134 to 194 s |
+| hold (70 C) | storage_cell | 5 | 33 to 49 s | 3 min | 24 to 35 s |
 
-The rows took 24.7 minutes and the five planted faults of the memory's configuration 5.1 more (308 s: the pump bench, the clamp bench, the model bench and the logic bench twice, at their corners). The whole run took 30.2 minutes and 207 CPU-minutes (`time` of `.ci/run`). The clamp bench adds 6 CPU-minutes and its planted fault about 6 more. The levels bench holds 30% of the runs' time, because its 55 runs each measure 32 levels from an operating point of their own.
+The rows took 23.8 minutes and the five planted faults of the memory's configuration 5.2 more (309 s: the pump bench, the clamp bench, the model bench and the logic bench twice, at their corners). The whole run took 29.5 minutes and 205 CPU-minutes (`time` of `.ci/run`). The supply and psrr benches add under a CPU-minute, and the supply run 6 CPU-minutes. The levels bench holds 28% of the runs' time, because its 55 runs each measure 32 levels from an operating point of their own.
 
 ## Whole-circuit runs off the corners
 
@@ -181,9 +184,9 @@ Each item names the run that showed it. No row of the specification judges them.
 - Comparator budget. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV a pair, the comparator draws 0.70 to 0.78 µA against 0.6 µA, and one mismatch sample of the drawn comparator had a longest delay of 431 ns against 400 ns in the CI runs of commits e2f65ae and ef96b2b (the offsets are from a sensitivity analysis and a DC sweep over 20 seeds of the schematic). Larger pairs load the ramp with more gate charge above the handover and bend the top levels. Every mismatch sample still meets level_inl at every corner, and the item stays in signoff/pending.
 - Trim carry. Under mismatch the major carry of the trim ladder can step backwards. In one sf sample of the CI run of commit e2f65ae, code 62 gave a free-ramp spacing of 37.97 mV against 37.95 mV at code 64. The trim search therefore steps by the ladder's law from the last spacing rather than by a secant, and checks its last correction on four stable levels before it keeps it.
 - Level 0 stable point. The stable point of a cell lies a comparator delay below the ramp's clock-edge voltage, about 8 mV for the drawn comparator's 213 to 225 ns, so level 0 sat at 295.6 to 298.5 mV at the five corners of the CI run of commit ef96b2b, and at 289.4 to 309.8 mV over its mismatch samples, where the comparator offset moves every level alike.
-- Buffer offset. Ten design-time mismatch samples of the loop bench gave an output error of -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V. That meets the 3 mV (3 sigma) budget near the top levels, where the offset leaks through the idle pump pfet, but not below about 0.6 V.
+- Buffer offset. Ten design-time mismatch samples of the loop bench, on the buffer before its nfet input pair went to W=1 L=16 (half the gate area) and its pfet pair into its own well, gave an output error of -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V. That meets the 3 mV (3 sigma) budget near the top levels, where the offset leaks through the idle pump pfet, but not below about 0.6 V.
 - Numerical resolution. The write and powerup benches run at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Their codes and directions are not affected, because every cell lies far from a code boundary when it is read.
 - First frame. In the refresh bench of the CI run of commit ef96b2b, one cell at ss and one at fs moved by almost two steps between the first and second frame (cell 1 at fs from −4.03 to −2.25 mV), and once a step after that. The model starts from the placed offsets and moves one step a frame, so it differs from the transistors by 0.73 mV at fs, the largest model_error_mv of the run. The first ramp follows the operating point at the start of the run, and the cause of the extra move has not been found.
-- Decision noise. In the model bench of the same run the ramp's own current noise, integrated up to the clock edge of level 31, is 615 to 641 µV rms, against 160 to 344 µV from the comparator and 96 to 117 µV from the buffer (all estimates from `.noise`). The ramp sets the slip and the write loss, and a larger ramp capacitor with a proportionally larger current would lower it as the square root of the capacitance.
+- Decision noise. In the model bench of the CI run of commit 56b0246 the ramp's own current noise, integrated up to the clock edge of level 31, is 614 to 640 µV rms, against 160 to 356 µV from the comparator and 219 to 251 µV from the buffer (all estimates from `.noise`). The buffer's share rose from 140 to 162 µV when its nfet input pair went to W=1 L=16 for supply steps. The ramp sets the slip and the write loss, and a larger ramp capacitor with a proportionally larger current would lower it as the square root of the capacitance.
 - Sequencer power. The flow bench of the CI run of commit ef96b2b estimated 8.3 µW for the ungated sequencer at 1 MHz. With its two clock gates the design-time run final_flow estimates 2.81 µW from a recording of normal refresh, which the project row logic_power holds to 4 µW.
 

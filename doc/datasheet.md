@@ -57,46 +57,51 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | level spacing Δ after trim | corners | 37.47 | 37.52 | 37.54 | mV | extracted |
-| level spacing Δ after trim | mismatch, ss, sf, fs | 37.35 | | 37.65 | mV | extracted |
+| level spacing Δ after trim | mismatch, ss, sf, fs | 37.27 | | 37.60 | mV | extracted |
 | level 0 | corners | 295.6 | 297.3 | 298.5 | mV | extracted |
-| level 0 | mismatch, every corner | 289.5 | | 305.9 | mV | extracted |
+| level 0 | mismatch, every corner | 289.3 | | 309.6 | mV | extracted |
 | level 31, from level 0 and Δ | corners | 1459 | 1460 | 1461 | mV | extracted |
-| level 31, from level 0 and Δ | mismatch, every corner | 1450 | | 1471 | mV | extracted |
+| level 31, from level 0 and Δ | mismatch, every corner | 1450 | | 1473 | mV | extracted |
 | largest level distance from the best-fit line | corners | 3.21 | 3.75 | 4.56 | mV | extracted |
-| largest level distance from the best-fit line | mismatch, every corner | 1.77 | | 7.52 | mV | extracted |
+| largest level distance from the best-fit line | mismatch, every corner | 2.63 | | 6.88 | mV | extracted |
 | trim code found | corners | 38 | 66 | 100 | | extracted |
 | trim code found | mismatch | 35 | | 103 | | extracted |
-| pump step δ, up and down | 0.25 V to the top level, corners | 0.79 | 0.87 to 1.00 | 1.10 | mV | extracted |
-| pump step δ | mismatch, tt | 0.83 | | 1.11 | mV | extracted |
-| up step over down step | corners | 0.92 | 0.96 to 1.11 | 1.13 | | extracted |
-| up step over down step | mismatch, tt | 0.87 | | 1.25 | | extracted |
-| hold droop at 70 C | 0.25 V to the top level, corners | 21.4 | 23.5 to 26.2 | 29.4 | mV/s | extracted |
-| hold droop at 70 C | mismatch, sf | 1.3 | | 93.6 | mV/s | extracted |
-| store drift with the line off, pin forced to vss or vdd through 100 Ω | 0.3 to 1.46 V, 70 C, corners | 21.4 | 23.6 to 26.2 | 29.1 | mV/s | extracted |
-| store move as the line switches on, pin at 0 V with 20 pF | 0.3, 0.9 and 1.46 V, 70 C, corners | 0.000 | 0.002 to 0.006 | 0.007 | mV | extracted |
-| pin within 0.1 mV of the inner node after the line switches on | the same | 30.3 | 35.5 to 40.3 | 46.3 | us | extracted |
+| pump step δ, up and down | 0.25 V to the top level, corners | 0.83 | 0.93 to 1.05 | 1.16 | mV | extracted |
+| pump step δ | mismatch, tt | 0.82 | | 1.23 | mV | extracted |
+| up step over down step | corners | 0.93 | 0.97 to 1.13 | 1.14 | | extracted |
+| up step over down step | mismatch, tt | 0.87 | | 1.18 | | extracted |
+| hold droop at 70 C | 0.25 V to the top level, corners | 8.5 | 9.3 to 10.8 | 12.5 | mV/s | extracted |
+| hold droop at 70 C | mismatch, sf | 0.7 | | 90.3 | mV/s | extracted |
+| store drift with the line off, pin forced to vss or vdd through 100 Ω | 0.3 to 1.46 V, 70 C, corners | 8.7 | 9.5 to 10.7 | 12.6 | mV/s | extracted |
+| store move as the line switches on, pin at 0 V with 20 pF | 0.3, 0.9 and 1.46 V, 70 C, corners | 0.001 | 0.001 to 0.016 | 0.026 | mV | extracted |
+| pin within 0.1 mV of the inner node after the line switches on | the same | 33.7 | 42.3 to 89.4 | 89.5 | us | extracted |
 | pin move within 10 us of a hold edge | the same | 0.009 | 0.011 to 0.030 | 0.035 | mV | extracted |
 | pin with the line off, about 2 uA pulled in from vdd | 70 C, corners | 19.3 | 22.1 | 26.2 | mV | extracted |
-| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.035 | 0.045 | 0.046 | mV | extracted |
-| read node within 0.1 mV after a select from the park, line in hold (12 us to level 0) | 0.3 V, corners | 6.7 | 7.4 | 8.6 | us | extracted |
-| read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 11.3 | 12.1 | 13.3 | us | extracted |
-| distance from the level after four frames | ±4 mV starts, corners | 0.58 | 0.74 | 0.98 | mV | extracted |
-| model against transistors, mean of the last two frames | corners | 0.22 | 0.24 | 0.65 | mV | model |
-| supply power, analog top, refresh running | corners | 5.40 | 6.35 | 8.76 | uW | extracted |
-| buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 62.5 | 63.3 | 89.6 | degrees | extracted |
-| buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 62.5 | 63.3 | 89.6 | degrees | extracted |
+| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.039 | 0.049 | 0.049 | mV | extracted |
+| read node within 0.1 mV after a select from the park, line in hold (12 us to level 0) | 0.3 V, corners | 5.4 | 6.2 | 7.1 | us | extracted |
+| read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 29.1 | 30.2 | 31.0 | us | extracted |
+| distance from the level after four frames | ±4 mV starts, corners | 0.45 | 0.45 | 0.76 | mV | extracted |
+| model against transistors, mean of the last two frames | corners | 0.21 | 0.21 | 0.58 | mV | model |
+| supply power, analog top, refresh bench's five frames with the lines' switch-on | corners | 5.49 | 8.18 | 13.38 | uW | extracted |
+| buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 65.3 | 69.8 | 110.6 | degrees | extracted |
+| buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 65.3 | 69.8 | 110.6 | degrees | extracted |
 | comparator delay from its trip point on the ramp | corners | 281 | 308 to 326 | 352 | ns | extracted |
 | comparator input noise at the trip point | 1 kHz to 10 GHz, corners | 160 | 209 | 356 | uV rms | estimate |
 | ramp noise at level 31 | corners | 614 | 621 | 640 | uV rms | estimate |
-| buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 140 | 150 | 162 | uV rms | estimate |
-| decision noise, the three in power | worst level, corners | 672 | 672 | 724 | uV rms | estimate |
-| slip per refresh, noise at twice the estimate | worst level, corners | 10^-84.5 | 10^-83.5 | 10^-74.7 | | model |
-| slip per refresh | mismatch, tt | 10^-91.1 | | 10^-74.8 | | model |
-| slip per refresh with the 800 us frame | corners | 10^-83.5 | 10^-83.5 | 10^-73.6 | | model |
-| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-34.4 | 10^-34.4 | 10^-29.6 | | model |
-| near-vdd store move | one pulse, 50 mV below vdd | 0.82 | 0.91 | 0.97 | mV | extracted |
+| buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 219 | 226 | 251 | uV rms | estimate |
+| decision noise, the three in power | worst level, corners | 693 | 693 | 747 | uV rms | estimate |
+| slip per refresh, noise at twice the estimate | worst level, corners | 10^-84.1 | 10^-81.3 | 10^-75.8 | | model |
+| slip per refresh | mismatch, tt | 10^-90.2 | | 10^-75.0 | | model |
+| slip per refresh with the 800 us frame | corners | 10^-83.7 | 10^-81.3 | 10^-75.4 | | model |
+| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-33.3 | 10^-33.3 | 10^-28.7 | | model |
+| near-vdd store move | one pulse, 50 mV below vdd | 0.85 | 0.89 | 0.95 | mV | extracted |
+| store move across a supply step in 20 us to the other end of 1.62 to 1.98 V, read 100 us after it and after its return | 0.3 to 1.46 V, corners | 0.23 | 0.23 to 0.47 | 0.95 | mV | extracted |
+| store's largest excursion during such a supply edge | the same | 0.27 | 0.27 to 0.51 | 1.07 | mV | extracted |
+| read node off its store during a supply step and the 100 us after it | the same | 0.57 | 0.57 to 0.84 | 1.87 | mV | extracted |
+| store's charge per volt of supply at 10 kHz (capacitance to the supply) | the same | 1.36 | 1.40 to 2.51 | 5.49 | fF | extracted |
+| pin and read node, least supply rejection from 10 Hz to 1 MHz | 0.3, 0.9 and 1.4 V, with and without 20 pF, corners | 22.2 | 27.4 | 27.4 | dB | schematic |
 
-The supply power is largest at ff, where vdd is 1.98 V. Each slip line gives the probability, so the least probable is under min.
+The supply power is largest at ff, where vdd is 1.98 V, and its five frames include each line's switch-on (see Power). The supply rejection is the least over the sweep at each corner, so its max is the best corner's least. The buffer alone is simulated for it, from its schematic, with the supply as the ac source. Each slip line gives the probability, so the least probable is under min.
 
 ## Curves
 
@@ -112,6 +117,8 @@ The plots are drawn by isolevelstore/datasheet.py (`make datasheet`) from the lo
 
 ![Buffer phase margin against output voltage](phase_margin.png)
 
+![Supply rejection of the pins against frequency](supply_rejection.png)
+
 ![Slip against the noise factor](slip.png)
 
 ## Bias line
@@ -126,15 +133,25 @@ Each cell's buffer drives an inner node, which holds the cell's idle pump source
 
 With `line_on` and `line_clamp` both high the switch stays open and the pin is clamped. The sequencer never drives that combination.
 
-The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.035 (fs) to 0.046 mV (ff) in the refresh bench, where the pins moved by up to 5.1 mV before the line switches were built. In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. The switch itself moves the pin by at most 0.035 mV within 10 us of a hold edge (clamp bench at 70 C).
+The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.039 (fs) to 0.049 mV (ff) in the refresh bench, where the pins moved by up to 5.1 mV before the line switches were built. In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. The switch itself moves the pin by at most 0.035 mV within 10 us of a hold edge (clamp bench at 70 C).
 
-When a line turns on, the switch joins a pin at 0 V to the inner node, which falls to 0.02 to 0.03 V with the cell at 0.3 V and to 0.59 (ff) to 0.80 V (ss) with the cell at 1.46 V. The buffer recharges the pin to within 0.1 mV of the inner node in 30 to 46 us, the store moves by at most 0.007 mV, and the inner node is back within 0.007 mV of its place 100 us after the edge (clamp bench at 70 C). The sequencer changes a line only at slot clock 47 of another cell's refresh slot, so the inner node has most of a frame to recover before its own cell is measured. The pin can overshoot its final voltage while it charges. In the first frame of the refresh bench a pin with its cell at level 0 rose above its store by 62 mV at tt, 105 mV at ss and 199 mV at fs as its line came on, and by at most 13 mV with the cell at the other levels.
+When a line turns on, the switch joins a pin at 0 V to the inner node, which falls to 3.5 to 4.1 mV with the cell at 0.3 V and to 0.10 (ff) to 0.14 V (ss) with the cell at 1.46 V. The buffer recharges the pin to within 0.1 mV of the inner node in 34 to 90 us, the store moves by at most 0.026 mV, and the inner node is back within 0.071 mV of its place 100 us after the edge (clamp bench at 70 C). The sequencer changes a line only at slot clock 47 of another cell's refresh slot, so the inner node has most of a frame to recover before its own cell is measured. The pin overshoots its final voltage while it charges, because the switch-on kicks the buffer's pfet output gate down and only the fold's tens of nA bring it back, and the output stage conducts through meanwhile (failure note on the buffer output stage conducting through at a line switch-on). In the first frame of the refresh bench the pins rose above their stores by 42 to 378 mV as their lines came on, most at ff (174, 312, 379 and 197 mV for the cells at codes 0, 11, 20 and 31) and least at ss (54 to 120 mV). The buffer before the supply-step work, with a Miller capacitor on each output gate, overshot by 62 to 199 mV at level 0 and by at most 13 mV at the other levels. The overshoot is open (signoff/pending, line_switch_on).
 
-With the line off, the clamp holds the pin at 19 mV (ff) to 26 mV (ss) against about 2 uA pulled into it from vdd through 1 MΩ, about 10 to 16 kΩ to vss (clamp bench at 70 C). A pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, at most 29.1 mV/s at 70 C (ff, project row clamped_droop). A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 765 uA from vdd (pin at vss, ff). The store drifts by no more than 29 mV/s at tt and ff, but at the 1.62 V corners a cell at 1.46 V with its pin forced to vss pulls its inner node 0.18 V below the store, and the store then drifts by up to 1.2 V/s (fs).
+With the line off, the clamp holds the pin at 19 mV (ff) to 26 mV (ss) against about 2 uA pulled into it from vdd through 1 MΩ, about 10 to 16 kΩ to vss (clamp bench at 70 C). A pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, at most 12.6 mV/s at 70 C (fs, project row clamped_droop). A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 765 uA from vdd (pin at vss, ff). The store drifts by no more than 12 mV/s at tt and ff, but at the 1.62 V corners a cell at 1.46 V with its pin forced to vss pulls its inner node 0.18 V below the store, and the store then drifts by up to 0.90 V/s (fs).
 
 A cell on its level is stepped up and down by δ in alternate frames, so its bias line carries a square dither of δ peak to peak (0.8 to 1.1 mV) at half the frame rate, 2.5 kHz with four cells and 625 Hz with sixteen. Its spectrum holds the odd harmonics of that frequency, the fundamental at 4/π × δ/2 peak (about 0.64 δ) and the nth at 1/n of it. The buffer follows the store within some tens of microseconds, so the edges of the dither are slow and the upper harmonics fall below this.
 
-The buffer's output noise on the 20 pF line, integrated from 1 kHz to 10 GHz, is 96 to 117 uV rms over the corners, 106 uV at tt (an estimate from `.noise`).
+The buffer's output noise on the inner node, which the closed switch passes to the 20 pF line, integrated from 1 kHz to 10 GHz, is 219 to 251 uV rms over the corners, 226 uV at tt (an estimate from `.noise`, model bench). It was 140 to 162 uV before the supply-step work, whose nfet input pair at W=1 L=16 has a quarter of the old gate area.
+
+## Supply steps and ripple
+
+The store is the gate of the buffer's input pairs. The pfet pair sits in a well of its own tied to its tail, so that its gate no longer couples to vdd through the well, and the storage cell's idle pump pfet is drawn at L=8, so that less of a step reaches the store through it. At 10 kHz a store couples 1.36 to 2.51 fF to the supply at the 1.8 and 1.98 V corners, and up to 5.49 fF at 1.46 V at the 1.62 V corners, where the idle pfet is nearer inversion; on the store's 1 pF that charge moves it by a few tenths of a millivolt for a step of 0.36 V. The storage cell's extraction gives 0.28 fF from the store to vdd and 0.15 fF to `pump_p`.
+
+A supply step in 20 us from the corner's vdd to the other end of the rated range (1.62 to 1.98 V, both ends at tt), held for 100 us and returned, moves a store by 0.23 to 0.95 mV (project row supply_step, at most 1.0 mV, worst at ff at 1.46 V). During the edge the store moves by up to 1.07 mV and comes back, and the node that the mux reads stays within 1.87 mV of its store through the step and the 100 us after it.
+
+In one whole-circuit run at tt, a part trimmed once at 1.8 V and placed at 1.98 V had its supply stepped to 1.62 V at a frame's start and back inside the first measuring slot of a one-code write. Refresh made no wrong move, and all four codes, the written one included, read back right (project rows supply_wrong_moves and supply_code_errors). At that fixed trim the stable points of codes 0, 11, 20 and 31 lay 3.1, 8.6, 18.3 and 21.8 mV lower at 1.62 V than at 1.98 V, because the level grid still follows the supply (see Known limits), so the radio's bias lines move with the supply by that much, although the stores no longer do.
+
+The pins follow the supply by the buffer's rejection, drawn against frequency under Curves. The buffer alone, with its input held and the supply as the ac source, rejects the supply by at least 22.2 dB (ss) to 27.4 dB (tt) from 10 Hz to 1 MHz at outputs of 0.3, 0.9 and 1.4 V, with the 20 pF line and with the inner node alone (project row supply_rejection, at least 20 dB), so 10 mV of ripple moves a pin by at most about 0.8 mV. The least rejection lies at 50 to 160 kHz, above the loop's crossing near 30 kHz. The ramp and the comparator are not yet designed for ripple, and no whole-circuit run with ripple has been made.
 
 ## Ramp trim
 
@@ -155,11 +172,11 @@ The levels bench of the CI run read level 24 on the untrimmed free ramp at 1.040
 
 At power-up the stores sit near 0 V or anywhere up to vdd. A cell below level 0, including one whose comparator is already high when the ramp is released, counts as below code 0 and is pulsed up once a frame. A cell above level 31 counts as above code 31 (or as a timeout) and is pulsed down once a frame. The powerup bench of the CI run started stores at 0 V, at 0.20 V, above level 31 and 50 mV below vdd at every corner, and every cell was pulsed toward the level range in every frame.
 
-Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store left near vdd comes down by only 0.83 to 1.02 mV a pulse. A store 50 mV below vdd reaches code 31 within about 60 ms at tt, 90 ms at ff and 22 ms at 1.62 V, as the bench guide works out from these moves. A write to code 31 from near vdd ends in `wr_done` (logic bench case write_from_vdd).
+Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store left near vdd comes down by only 0.85 to 0.95 mV a pulse. A store 50 mV below vdd reaches code 31 within about 60 ms at tt, 90 ms at ff and 22 ms at 1.62 V, as the bench guide works out from these moves. A write to code 31 from near vdd ends in `wr_done` (logic bench case write_from_vdd).
 
 ## Level range after trim
 
-After trim the 32 levels lie from 295.6 to 298.5 mV (level 0) to 1459 to 1462 mV (level 31) over the five corners, with Δ of 37.48 to 37.54 mV. Over the mismatch samples of the levels bench, level 0 lies from 289.4 to 309.8 mV and Δ from 37.26 to 37.61 mV. The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
+After trim the 32 levels lie from 295.6 to 298.5 mV (level 0) to 1459 to 1461 mV (level 31) over the five corners, with Δ of 37.47 to 37.54 mV. Over the mismatch samples of the levels bench, level 0 lies from 289.3 to 309.6 mV and Δ from 37.27 to 37.67 mV. The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
 
 ## Sequencer
 
@@ -186,17 +203,19 @@ The four-cell sequencer, routed by the stock OpenROAD flow on sky130hd, has 8863
 
 | part | condition | power | run |
 |---|---|---|---|
-| analog top, refresh running, reference included | tt | 6.35 uW | CI run of commit 1ffb678 |
-| sequencer at 1 MHz, normal refresh | typical | 2.81 uW | CI run of commit 1ffb678 |
-| whole IP | tt | 9.16 uW | sum of the two |
+| analog top, refresh bench's five frames, the four lines' switch-on included, reference included | tt | 8.18 uW | CI run of commit 56b0246 |
+| analog top, refresh running once the lines are on (the bench's last three frames) | tt | 6.14 uW | the same run's waveform |
+| sequencer at 1 MHz, normal refresh | typical | 2.81 uW | CI run of commit 56b0246 |
+| whole IP, five frames with the switch-on | tt | 10.99 uW | sum |
+| whole IP, refresh running | tt | 8.95 uW | sum |
 
-The whole IP stays within the specification's 11 uW at tt. The analog top drew 5.40 (ss) to 8.76 uW (ff) with refresh running in the same run, largest at ff, where vdd is 1.98 V. Its power is averaged over the refresh bench's five frames, so it includes the first frame, in which the lines switch on and their 20 pF are charged. Over the last three frames alone it was 6.15 uW at tt (design-time run of the same bench, run folder refresh.tt), against 5.97 uW before the line switches were built. The two 50 nA legs that give the comparator its own bias lines account for 0.18 uW of that. The sequencer's estimate is made at the typical corner only.
+The whole IP stays within the specification's 11 uW at tt, by 0.01 uW over the refresh bench's five frames. The analog top drew 5.49 (ss) to 13.38 uW (ff) over those frames in the same run, largest at ff, where vdd is 1.98 V. The first frame, in which the four lines switch on onto pins at 0 V, drew 15.9 uW at tt and the second 6.6 uW: after each switch-on the buffer's output stage conducts through for some tens of microseconds, about 0.5 nJ a switch-on at tt (failure note on the buffer output stage conducting through at a line switch-on; signoff/pending, line_switch_on). A radio that switches a line on and off once a millisecond would add about 0.5 uW for that line. The two 50 nA legs that give the comparator its own bias lines account for 0.18 uW. The sequencer's estimate is made at the typical corner only.
 
 ## Layout
 
 | block | area | wiring capacitance |
 |---|---|---|
-| storage_cell | 643.67 µm² | 122.2 fF |
+| storage_cell | 643.67 µm² | 121.4 fF |
 | mux | 58.99 µm² | 20.5 fF |
 | comparator | 1998.5 µm² | 431.2 fF |
 
@@ -210,20 +229,22 @@ The bias generator, the buffers, the line switches, the park and the ramp are no
 
 ## Sixteen-cell bank
 
-`isolevelstore16` shares one bias generator, ramp and comparator among sixteen storage cells and buffers through a sixteen-input mux of two levels of four transmission gates, and the sequencer runs with `Cells` = 16, so a frame is 800 us. The loop bench with the sixteen-input mux as load holds a phase margin of 62.5 degrees at the worst corner, the logic bench's longest gap from one refresh frame's start to the next is 1970 us with sixteen cells, and the error model gives slip of 10^-73.6 per refresh with the 800 us frame. The whole-circuit run of the bank at tt is recorded in doc/bank16.md.
+`isolevelstore16` shares one bias generator, ramp and comparator among sixteen storage cells and buffers through a sixteen-input mux of two levels of four transmission gates, and the sequencer runs with `Cells` = 16, so a frame is 800 us. The loop bench with the sixteen-input mux as load holds a phase margin of 65.3 degrees at the worst corner, the logic bench's longest gap from one refresh frame's start to the next is 1970 us with sixteen cells, and the error model gives slip of 10^-75.4 per refresh with the 800 us frame. The whole-circuit run of the bank at tt is recorded in doc/bank16.md.
 
 ## Known limits
 
-- Droop. The stretch goal of 20 mV/s at 70 C is missed, with 29.4 mV/s at ff from the net junction leakage of the pump drains. The specification's 200 mV/s is met with a margin of almost seven at every corner, and 93.6 mV/s is the worst mismatch sample at sf.
-- Decision noise. The ramp's own current noise, 0.62 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's. Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
-- Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 7.52 mV of a line.
+- Droop. The pump pfet's drain is drawn longer than the nfet's so that their junction leakages cancel at 70 C, which meets the stretch goal of 20 mV/s there (12.5 mV/s at fs). The cancellation is set for 70 C, where the droop rows are judged; at lower temperatures both leakages are orders of magnitude smaller. The worst mismatch sample at sf reaches 90.3 mV/s, through the buffer's offset and the idle pfet.
+- Line switch-on. A line switched on onto its pin at 0 V kicks the buffer's pfet output gate down, and the output stage conducts through for some tens of microseconds while it recovers: about 0.5 nJ a switch-on at tt, and pins that overshoot their stores by up to 378 mV (ff) as they come on (see Bias line and Power; signoff/pending, line_switch_on).
+- Decision noise. The ramp's own current noise, 0.62 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.36 mV) and the buffer's (0.22 to 0.25 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
+- Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 6.88 mV of a line.
+- One trim. Every bench trims at its own supply and temperature, and the level grid at one trim follows the supply: in the supply-step run the stable point of code 31 lay 21.8 mV lower at 1.62 V than at 1.98 V. The ramp's hold of its current against the supply, the comparator's steering and the fixed-trim rows are not built yet (signoff/pending, one_trim).
 - Trim carry. Under mismatch the trim ladder's major carry can step backwards (in one design-time sf sample, code 62 gave a larger spacing than code 64), so the production trim must correct one code at a time where a correction moves the wrong way.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
-- Buffer offset. In ten design-time mismatch samples of the loop bench, the buffer's offset reached 2.6 mV at 1σ at 0.30 V, against the plan's 3 mV at 3σ. It moves the cell's bias line, not its level, because the comparator sees the same line.
-- First frame. In the refresh bench at ss and fs one cell moved by almost two steps in the first frame, and the model, which does not model the first frame's ramp, differs from the transistors there by up to 0.65 mV (fs), within the 1 mV limit.
+- Buffer offset. In ten design-time mismatch samples of the loop bench on the buffer before the supply-step work, the buffer's offset reached 2.6 mV at 1σ at 0.30 V, against the plan's 3 mV at 3σ. Its nfet input pair is now W=1 L=16, half the old gate area, which raises that pair's offset; the samples have not been repeated. It moves the cell's bias line, not its level, because the comparator sees the same line.
+- First frame. The refresh bench places its cells at ±4 mV, but its first frame reads some of them further off, as the lines switch on during it: at ss cell 1 read −6.30 mV in the first frame and −3.13 mV in the second, and at fs cell 1 moved by 1.7 mV between them, about two steps. The model, which does not model the first frame's ramp, differs from the transistors there by up to 0.58 mV (fs), within the 1 mV limit.
 - Layout. Only the storage cell, the mux and the comparator are drawn. The bias generator, the buffers, the line switches, the park and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for those blocks.
 - Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in doc/bank16.md.
 
 ## Source of the figures
 
-Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 1ffb678 on 2026-12-21 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
+Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 56b0246 on 2026-12-22 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. The supply rejection comes from the buffer's and the bias generator's schematics alone. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
