@@ -178,11 +178,14 @@ def plot_steps(spec, folder, run):
     save(figure, folder, "steps.png", run)
 
 
-def plot_curves(spec, folder, run, reader, name, labels, mark=None, logarithmic=False):
-    """One curve a corner, from a reader that gives x and y, with an optional limit line."""
+def plot_curves(spec, folder, run, reader, name, labels, mark=None, logarithmic=False, log_x=False):
+    """One curve a corner, from a reader that gives x and y, with an optional limit line.
+
+    logarithmic draws y on a log scale, log_x draws x on one.
+    """
     xlabel, ylabel, title = labels
     figure, axes = plt.subplots(figsize=SIZE)
-    draw = axes.semilogy if logarithmic else axes.plot
+    draw = axes.semilogy if logarithmic else axes.semilogx if log_x else axes.plot
     for corner in CORNERS:
         x, y = reader(spec, corner)
         draw(x, y, marker=".", label=corner)
@@ -217,17 +220,10 @@ def plot_margins(spec, folder, run):
 
 
 def plot_rejection(spec, folder, run):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        frequency, least = rejection(spec, corner)
-        axes.semilogx(frequency, least, label=corner)
-    axes.axhline(20, color="0.4", linewidth=0.8, linestyle=":")
-    axes.set_xlabel("supply frequency (Hz)")
-    axes.set_ylabel("rejection (dB)")
-    axes.set_title("Pin and read node against the supply: least of 0.3, 0.9, 1.4 V, with and without 20 pF",
-                   fontsize=8)
-    axes.legend(fontsize=7)
-    save(figure, folder, "supply_rejection.png", run)
+    plot_curves(spec, folder, run, rejection, "supply_rejection.png",
+                ("supply frequency (Hz)", "rejection (dB)",
+                 "Buffer supply rejection, least of 0.3, 0.9 and 1.4 V, with and without 20 pF"),
+                mark=20, log_x=True)
 
 
 def plot_slips(spec, folder, run):
