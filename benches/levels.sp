@@ -14,10 +14,22 @@ Levels of the shared quantizer
 .option reltol=1e-4
 .csparam tclk_c={tclk}
 .csparam tramp_c={tramp}
+.csparam trelease_c={trelease}
 .csparam half={vdd/2}
 .csparam vdd_c={vdd}
 * A whole-circuit bench sets search_only to stop after the trim and the free ramp.
 .csparam search_only=0
+* The fixed-trim entry trims at 1.8 V and 27 C, as a part is trimmed once, and measures the
+* 32 levels at the corner's own supply and temperature with that code.
+.param fixed_trim=0
+.csparam fixed={fixed_trim}
+* A design-time run of the fixed-trim entry moves the reference by this fraction after the trim.
+.param iref_error=0
+.csparam iref_error_c={iref_error}
+* A design-time run sets fine_chgtol to integrate the comparator's edge at chgtol 1e-16, for
+* the figures that compare levels across runs at different supplies and temperatures.
+.param fine_chgtol=0
+.csparam fine_c={fine_chgtol}
 
 * supply and reference
 Vdd vdd 0 {vdd}
@@ -96,9 +108,33 @@ let yc = 0
 let clock_high = 0
 let repeat = 0
 let m = 0
+let supply = vdd_c
+let corner_supply = vdd_c
+let corner_temp = $temp
+let level31_trim = 0
+let level31_first = 0
+let reference = 100e-9
+
+if fine_c > 0
+  option chgtol=1e-16
+  echo "levels: chgtol 1e-16"
+end
+
+* move to the production trim's supply and temperature
+if fixed > 0
+  let supply = 1.8
+  option temp=27
+  alter vdd dc = $&supply
+  alter @vrst[pulse] = [ $&supply 0 $&tramp_c 2n 2n 1 2 ]
+  alter @vsel[pulse] = [ 0 $&supply $&trelease_c 2n 2n 1 2 ]
+  let clock_high = tclk_c/2 - 2e-9
+  alter @vclk[pulse] = [ 0 $&supply 0 2n 2n $&clock_high $&tclk_c ]
+  let half = supply/2
+  echo "levels: trimming at 1.8 V and 27 C for the corner's $&corner_supply V and $&corner_temp C"
+end
 
 * Park the cell above reach so that the comparator stays low on free ramps.
-alter vlevel dc = $&vdd_c
+alter vlevel dc = $&supply
 let tstop = tramp_c + 40*tclk_c
 
 * search the trim on free ramps
@@ -125,7 +161,7 @@ while n < 4
     let rest = code
     let bit = 0
     while bit < 7
-      let bitv = (rest - 2*floor(rest/2))*vdd_c
+      let bitv = (rest - 2*floor(rest/2))*supply
       let rest = floor(rest/2)
       alter vtrim$&bit dc = $&bitv
       let bit = bit + 1
@@ -147,7 +183,7 @@ while n < 4
     let spacings[n] = (v39 - v8)/31
     let smv = spacings[n]*1000
     echo "levels: trim code $&code, level spacing $&smv mV"
-    if n = 0
+    if n = 0 & fixed = 0
       let level24 = v32*1000
       echo "level24_untrimmed_mv = $&level24"
       echo "delta_untrimmed_mv = $&smv"
@@ -192,18 +228,31 @@ let j = 0
 let idx = 0
 while phase < 3
   setplot const
+
+  * keep the code and move to the corner's own supply and temperature
+  if phase = 2 & fixed > 0
+    let supply = corner_supply
+    option temp=$&corner_temp
+    alter vdd dc = $&supply
+    alter @vrst[pulse] = [ $&supply 0 $&tramp_c 2n 2n 1 2 ]
+    alter @vsel[pulse] = [ 0 $&supply $&trelease_c 2n 2n 1 2 ]
+    let half = supply/2
+    let reference = 100e-9*(1 + iref_error_c)
+    alter iref dc = $&reference
+    echo "levels: trim code $&found kept for $&supply V and $&corner_temp C, reference $&reference A"
+  end
   let rest = found
   let bit = 0
   while bit < 7
-    let bitv = (rest - 2*floor(rest/2))*vdd_c
+    let bitv = (rest - 2*floor(rest/2))*supply
     let rest = floor(rest/2)
     alter vtrim$&bit dc = $&bitv
     let bit = bit + 1
   end
 
   * run the free ramp at the trim with the cell above reach
-  alter vlevel dc = $&vdd_c
-  alter @vclk[pulse] = [ 0 $&vdd_c 0 2n 2n $&clock_high $&tclk_c ]
+  alter vlevel dc = $&supply
+  alter @vclk[pulse] = [ 0 $&supply 0 2n 2n $&clock_high $&tclk_c ]
   let tstop = tramp_c + 40*tclk_c
   tran 100n $&tstop
   let i = 0
@@ -232,9 +281,14 @@ while phase < 3
   * report the final code and its free ramp, where a whole-circuit bench stops
   let count = 4
   if phase = 2
-    echo "trim_code = $&found"
-    echo "ramp_top_v = $&vtop"
-    echo "ramp_reach_mv = $&reach"
+    if fixed > 0
+      echo "fixed_trim_code = $&found"
+      echo "ramp_reach_fixed_mv = $&reach"
+    else
+      echo "trim_code = $&found"
+      echo "ramp_top_v = $&vtop"
+      echo "ramp_reach_mv = $&reach"
+    end
     let i = 0
     while i < 32
       let vkmv = lv[i]*1000
@@ -260,7 +314,7 @@ while phase < 3
     let tedge = (13 + idx)*tclk_c
     let tstop = tramp_c + (9 + idx)*tclk_c
     alter vlevel dc = $&vin
-    alter @vclk[pulse] = [ 0 $&vdd_c $&tedge 2n 2n 1 2 ]
+    alter @vclk[pulse] = [ 0 $&supply $&tedge 2n 2n 1 2 ]
     tran 200n $&tstop
     let edge = -1
     let tcmp = -1
@@ -322,14 +376,18 @@ while phase < 3
       echo "levels: four levels at trim code $&found give $&smv mV a level, code $&code"
       let first_code = found
       let first_slope = slope4
+      let level31_first = level[31]
+      let level31_trim = level31_first
       let found = code
       if code = first_code
         let phase = 1
       end
     else
       echo "levels: four levels at trim code $&found give $&smv mV a level"
+      let level31_trim = level[31]
       if abs(first_slope - target) < abs(slope4 - target)
         let found = first_code
+        let level31_trim = level31_first
       end
     end
   end
@@ -350,11 +408,19 @@ let spread = vecmax(delay) - vecmin(delay)
 let dmax = vecmax(delay)
 let step = slope*1000
 let first = level[0]*1000
-echo "delta_mv = $&step"
-echo "level0_mv = $&first"
-echo "delay_ns = $&dmax"
-echo "delay_spread_ns = $&spread"
-echo "inl_mv = $&inl"
+if fixed > 0
+  let shift = (level[31] - level31_trim)*1000
+  echo "delta_fixed_mv = $&step"
+  echo "inl_fixed_mv = $&inl"
+  echo "level31_shift_mv = $&shift"
+  echo "level0_fixed_mv = $&first"
+else
+  echo "delta_mv = $&step"
+  echo "level0_mv = $&first"
+  echo "delay_ns = $&dmax"
+  echo "delay_spread_ns = $&spread"
+  echo "inl_mv = $&inl"
+end
 
 * report the run time for the bench guide
 rusage totalcputime

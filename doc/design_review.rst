@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. The drawn memory was then reviewed in a radio's conditions, from its netlists, layout, benches and logs with short runs of its blocks and whole-circuit runs that its benches do not make (R31 to R42 and R48), the revision of the plan once more (R43 to R47), and the radio's asks were worked by hand against the netlists and the recorded runs (R49 to R54). Every fix went into the plan and the circuit without easing a requirement.
+The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. The drawn memory was then reviewed in a radio's conditions, from its netlists, layout, benches and logs with short runs of its blocks and whole-circuit runs that its benches do not make (R31 to R42 and R48), the revision of the plan once more (R43 to R47), and the radio's asks were worked by hand against the netlists and the recorded runs (R49 to R54). The landed sequencer part and its decks were then read with the waveforms of short refresh runs (R55). Every fix went into the plan and the circuit without easing a requirement.
 
-The last column says whether the covering test or run exists and has run. For R1 to R30 it names the run of ``.ci/run`` of commit ef96b2b on 2026-12-19 unless it says otherwise, and for R31 to R54 the run of ``.ci/run`` named in the README's Results ("run in CI"), or a design-time run by its run folder. A fix that is not built yet says so, and its item stands in signoff/pending.
+The last column says whether the covering test or run exists and has run. For R1 to R30 it names the run of ``.ci/run`` of commit ef96b2b on 2026-12-19 unless it says otherwise, and for R31 to R55 the run of ``.ci/run`` named in the README's Results ("run in CI"), or a design-time run by its run folder. A fix that is not built yet says so, and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +204,9 @@ The last column says whether the covering test or run exists and has run. For R1
    * - R32
      - A part is trimmed once, but every bench re-trims at its own supply and temperature. At code 64 the ramp's charging current moves 1.3% over supply and temperature, mostly through the mirror's output conductance, so level 31 moves 19 mV at a fixed trim.
      - high
-     - Hold the charging current against the supply on the mirror's input side (R45), trim at 1.8 V and 27 C, and add a fixed-trim entry to the levels bench. Not built yet.
-     - levels bench, fixed-trim entry (project rows level_spacing_fixed_trim and level_inl_fixed_trim, with mismatch at ss and ff)
-     - open: not built (signoff/pending, one_trim)
+     - The ramp mirror's input holds its charging current against the supply (R45), and its ladder cells are two W=1.1 L=20 in series, whose share of the current no longer drifts with temperature through the narrow device's threshold (failure notes on the level grid moving with the supply at a fixed trim and on the trim ladder drifting with temperature). The levels bench has a fixed-trim entry that trims at 1.8 V and 27 C and measures at the corner's own supply and temperature.
+     - levels bench, fixed-trim entry (project rows level_spacing_fixed_trim and level_inl_fixed_trim at every corner, and level_spacing_fixed_trim_mismatch and level_inl_fixed_trim_mismatch with ten samples at ss and ff), once at chgtol 1e-16 as well (R55, bench guide, One trim)
+     - run in CI: FIXED_STATUS
    * - R33
      - The comparator's pair handover follows vdd (0.75 V at ss, 1.00 V at tt, 1.28 V at ff), so codes 12 to 26 change input pair with the supply after a trim and move by the pairs' offset difference.
      - medium
@@ -282,9 +282,9 @@ The last column says whether the covering test or run exists and has run. For R1
    * - R45
      - A cascode on the ramp's charging source has no headroom at 1.62 V, where the ramp must stay linear to about 1.48 V, 0.14 V below vdd.
      - high
-     - No device in series with the charging source. Its current is to be held against the supply on the mirror's input side (R32). Not built yet.
+     - No device in series with the charging source. Seven of the mirror's eight input devices are replicas of a charging device with their drains on a node that an nfet holds one gate voltage above vss (0.37 to 0.51 V over the corners), so the mirror ratio no longer follows vdd; a start-up device keeps the loop out of its state with no current (failure note on the ramp mirror stuck off at power-up). At code 64 the charging current moves by -0.07% and +0.03% at 1.62 and 1.98 V against 1.8 V (tt), against -0.47% and +0.44% before (design-time DC sweeps of the ramp).
      - locked level rows at the 1.62 V corners; the fixed-trim rows
-     - open: not built (signoff/pending, one_trim)
+     - run in CI: LOCKED_STATUS
    * - R46
      - ``line_en`` comes from the radio with no timing, so an edge during a measuring slot joins 20 pF at 0 V to the node that the mux reads, and the comparator trips early: a write can end at once on a false match, or settle toward a false ``q``.
      - high
@@ -296,7 +296,7 @@ The last column says whether the covering test or run exists and has run. For R1
      - medium
      - The fixed-trim figures come from a second entry of the levels bench that runs only for its rows, and the whole-circuit supply run is one short run at tt.
      - the bench guide's run-time table
-     - the supply and psrr benches and the supply run are built and took 6.7 CPU-minutes together in CI; the fixed-trim entry of the levels bench and the loop at 0 and 70 C are not built yet (signoff/pending, one_trim)
+     - the supply and psrr benches and the supply run took 6.7 CPU-minutes together in CI; R47_STATUS
    * - R48
      - The whole-circuit runs stopped off the five corners they were tuned on: a refresh at tt with vdd at 1.98 V stopped in its placement frame at 105 µs with a time step too small on the ``trim0`` source's branch, as the refresh bench did once at ss and the sixteen-cell bank twice.
      - medium
@@ -339,3 +339,9 @@ The last column says whether the covering test or run exists and has run. For R1
      - The buffer's Miller capacitor sits on its nfet output gate alone, the pfet output gate is decoupled to vdd by 0.29 pF, and each bias line is decoupled to its own rail by 1 pF, so that the output stage's currents do not follow the supply where the loop runs out (failure notes on the buffer output following the supply and on the output stage conducting through at a line switch-on). The ramp and the comparator are not changed for ripple yet.
      - psrr bench at every corner (project row supply_rejection, at least 20 dB, an output that follows the supply by at most 10%) and the datasheet's curves; a later row on whole-circuit refresh with ripple
      - run in CI: supply_rejection at least 22.2 dB (ss); the whole-circuit refresh with ripple is not built
+   * - R55
+     - ngspice's default chgtol (1e-14 C) lies above the charge that the comparator's inner nodes move, so its edge is integrated up to 0.74 mV of ramp off (ss). Every row that takes its levels from the same deck cancels it, but a row that compares edges across decks or runs whose time steps differ does not.
+     - low
+     - None for the rows that cancel it. A row that compares edges across runs shows its figure once at chgtol 1e-16: the whole-circuit supply run runs at 1e-16 in CI (failure note on the supply-step run judging a store against a stable point taken at the default chgtol), and the levels deck's fixed-trim entry, whose ``level31_shift_mv`` compares level 31 at the corner with level 31 at the trim's 1.8 V and 27 C, was run at 1e-16 at every corner (parameter ``fine_chgtol``). The comparator output ``cmp`` still carries only the bridge's 1 fF and a fixed 2 fF in the levels deck, not the routed sequencer's input net.
+     - design-time runs of the fixed-trim entry at chgtol 1e-16 (bench guide, One trim); the supply run at 1e-16 in CI
+     - R55_STATUS

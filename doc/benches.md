@@ -32,6 +32,14 @@ The levels bench searches the code on free ramps, with the cell parked above the
 
 The whole-circuit benches run the same deck up to the end of its free ramp (isolevelstore/trim.py) and take the code and the free ramp's levels from its log.
 
+## One trim
+
+A part is trimmed once, so the levels deck has a second entry, the parameter `fixed_trim` (set by the rows' `at = {fixed_trim = 1}`), which runs only for its own rows. It moves the deck to 1.8 V and 27 C (`option temp` and the supply and pulse sources), searches the code there as above, and keeps it. It then moves to the corner's own supply and temperature and measures the free ramp and the 32 levels at that code. It prints `fixed_trim_code`, `ramp_reach_fixed_mv`, `delta_fixed_mv` (project rows level_spacing_fixed_trim, at every corner, and level_spacing_fixed_trim_mismatch, ten samples at ss and ff), `inl_fixed_mv` (level_inl_fixed_trim and level_inl_fixed_trim_mismatch, the same), `level0_fixed_mv` and `level31_shift_mv`, level 31 at the corner less level 31 at the trim's 1.8 V and 27 C, both stable levels of the same run and sample. Two more parameters serve design-time runs: `iref_error` moves the reference by that fraction after the trim, and `fine_chgtol` integrates the whole run at chgtol 1e-16 C.
+
+`level31_shift_mv` compares comparator edges across runs at different supplies and temperatures, so the entry was run once at chgtol 1e-16 at every corner as well (design review R55, design-time runs of `signoff sim signoff/isolevelstore.toml levels --corner C --samples 0 --at fixed_trim=1 --at fine_chgtol=1`):
+
+FINE_TABLE
+
 ## Whole-circuit benches
 
 The refresh, write and powerup benches run the analog top with the sequencer in Icarus through d_cosim. Every sequencer output that drives the analog top (`sel`, `ramp_reset`, `inc`, `dec`, `line_on` and `line_clamp`) passes a bridge with 200 ps edges and a kit buffer (sky130_fd_sc_hd__buf_1) on its way to an analog pin. Every `line_en` is high from the start, so reset leaves every line off and the first frame turns each on at slot clock 47 of the next cell's slot. The comparator output reaches the sequencer through a non-inverting kit buffer. Each bias line output carries the radio's 20 pF.
