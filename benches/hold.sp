@@ -27,6 +27,10 @@ Vhold store 0 DC 0.25 AC 1
 .control
 set noaskquit
 
+* Hold the run to one thread and rebuild the circuit under that setting, to spare CPU time.
+set num_threads=1
+reset
+
 * choose the top level
 let top = 1.46
 if vsupply > 1.9

@@ -83,6 +83,11 @@ Ccmp cmp 0 2f
 
 .control
 set noaskquit
+
+* Hold the run to one thread and rebuild the circuit under that setting. With the default
+* thread pool a run at tt took 116 s of CPU for 59 s of wall time.
+set num_threads=1
+reset
 save v(clk) v(ramp) v(cmp)
 let k = vector(32)
 let lv = vector(32)

@@ -27,6 +27,10 @@ Xdec dec_drive 0 0 vdd vdd dec sky130_fd_sc_hd__buf_1
 
 .control
 set noaskquit
+
+* Hold the run to one thread and rebuild the circuit under that setting, to spare CPU time.
+set num_threads=1
+reset
 save v(store)
 
 * choose the top level

@@ -314,6 +314,10 @@ def deck(header, netlist, vdd, stimulus, columns):
         + (f" {top.options}" if top.options else "")
         + (f" chgtol={stimulus.chgtol:g}" if stimulus.chgtol is not None else ""),
         ".control",
+        "* one thread, and the circuit rebuilt under that setting: the thread pool took a",
+        "* placement frame at tt from 39 to 54 s of CPU, for 30 s of wall time on an idle machine",
+        "set num_threads=1",
+        "reset",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 10n {stimulus.stop_us:g}u 0 200n",
