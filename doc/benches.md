@@ -38,7 +38,15 @@ A part is trimmed once, so the levels deck has a second entry, the parameter `fi
 
 `level31_shift_mv` compares comparator edges across runs at different supplies and temperatures, so the entry was run once at chgtol 1e-16 at every corner as well (design review R55, design-time runs of `signoff sim signoff/isolevelstore.toml levels --corner C --samples 0 --at fixed_trim=1 --at fine_chgtol=1`):
 
-FINE_TABLE
+| corner | Δ, default chgtol | Δ, 1e-16 | INL, default | INL, 1e-16 | level 31 shift, default | level 31 shift, 1e-16 | run time, default and 1e-16 |
+|---|---|---|---|---|---|---|---|
+| tt | 37.500 mV | 37.499 mV | 3.74 mV | 3.74 mV | 0 | 0 | 83, 159 s |
+| ss | 37.372 mV | 37.372 mV | 3.08 mV | 3.07 mV | -5.76 mV | -5.80 mV | 85, 165 s |
+| ff | 37.646 mV | 37.645 mV | 4.53 mV | 4.40 mV | +3.32 mV | +3.61 mV | 65, 120 s |
+| sf | 37.277 mV | 37.280 mV | 4.05 mV | 4.18 mV | -9.07 mV | -8.61 mV | 80, 167 s |
+| fs | 37.303 mV | 37.304 mV | 3.22 mV | 3.21 mV | -6.10 mV | -6.11 mV | 77, 154 s |
+
+The trim code was the same at both tolerances at every corner (66, 93, 42, 63 and 68). Δ moved by at most 0.003 mV, INL by at most 0.13 mV and the shift of level 31 by at most 0.46 mV (sf), so the rows at the default chgtol stand. The run times are ngspice's elapsed times of these design-time runs, made with its default thread pool beside seven other runs, before the levels deck was held to one thread.
 
 ## Whole-circuit benches
 
