@@ -206,7 +206,7 @@ The last column says whether the covering test or run exists and has run. For R1
      - high
      - The ramp mirror's input holds its charging current against the supply (R45), and its ladder cells are two W=1.1 L=20 in series, whose share of the current no longer drifts with temperature through the narrow device's threshold (failure notes on the level grid moving with the supply at a fixed trim and on the trim ladder drifting with temperature). The levels bench has a fixed-trim entry that trims at 1.8 V and 27 C and measures at the corner's own supply and temperature.
      - levels bench, fixed-trim entry (project rows level_spacing_fixed_trim and level_inl_fixed_trim at every corner, and level_spacing_fixed_trim_mismatch and level_inl_fixed_trim_mismatch with ten samples at ss and ff), once at chgtol 1e-16 as well (R55, bench guide, One trim)
-     - run in CI: FIXED_STATUS
+     - run in CI: level_spacing_fixed_trim 37.28 (sf) to 37.65 mV (ff), its mismatch row 37.22 to 37.73 mV, level_inl_fixed_trim at most 4.53 mV and its mismatch row 6.39 mV; level 31 moves by -9.07 (sf) to +3.32 mV (ff) against 1.8 V and 27 C, where the old ramp moved it by -19.9 and +11.4 mV (design-time runs); at chgtol 1e-16 the rows moved by at most 0.13 mV and the shift by 0.46 mV
    * - R33
      - The comparator's pair handover follows vdd (0.75 V at ss, 1.00 V at tt, 1.28 V at ff), so codes 12 to 26 change input pair with the supply after a trim and move by the pairs' offset difference.
      - medium
@@ -224,7 +224,7 @@ The last column says whether the covering test or run exists and has run. For R1
      - high
      - Two clock gates (the kit's sky130_fd_sc_hd__dlclkp_1 through the flow's OPENROAD_CLKGATE) clock the slot state and the registered controls only where they can change, and the codes, the write state, the waiting request and the line states only at decisions, requests, frame ends, in write mode and where a line output moves. The flow's estimate takes its activities from a recording of normal refresh on the routed netlist.
      - flow bench ``power_uw`` at 1 MHz (project row logic_power, at most 4 µW); the README's total; logic bench and reset test with the gates' model
-     - run in CI: logic_power 2.81 µW (8863.5 µm², setup and hold slack 93.42 and 0.148 ns, no route violation), and 10.99 µW for the IP at tt with the analog top's 8.18 µW over the refresh bench's five frames, of which the lines' switch-on costs 2.04 µW (8.95 µW once the lines are on; signoff/pending, line_switch_on); logic_bench and logic_reset met
+     - run in CI: logic_power 2.81 µW (8863.5 µm², setup and hold slack 93.42 and 0.148 ns, no route violation), and 10.997 µW for the IP at tt with the analog top's 8.19 µW over the refresh bench's five frames, of which the lines' switch-on costs 2.04 µW (8.96 µW once the lines are on; signoff/pending, line_switch_on); logic_bench and logic_reset met
    * - R36
      - A supply step moves every store. Across the rated range (1.98 to 1.62 V in 20 µs) the stores fell 10.5 to 18.9 mV, because about 65 fF of the store, the gate of the buffer's input pfet pair, couples to its well on vdd, and the node that the mux reads sagged 43 to 58 mV during the step.
      - high
@@ -284,7 +284,7 @@ The last column says whether the covering test or run exists and has run. For R1
      - high
      - No device in series with the charging source. Seven of the mirror's eight input devices are replicas of a charging device with their drains on a node that an nfet holds one gate voltage above vss (0.37 to 0.51 V over the corners), so the mirror ratio no longer follows vdd; a start-up device keeps the loop out of its state with no current (failure note on the ramp mirror stuck off at power-up). At code 64 the charging current moves by -0.07% and +0.03% at 1.62 and 1.98 V against 1.8 V (tt), against -0.47% and +0.44% before (design-time DC sweeps of the ramp).
      - locked level rows at the 1.62 V corners; the fixed-trim rows
-     - run in CI: LOCKED_STATUS
+     - run in CI: every locked level row met at the 1.62 V corners (level_inl at most 4.42 mV at sf, level_spacing_mismatch 37.39 to 37.63 mV), and the fixed-trim rows (R32)
    * - R46
      - ``line_en`` comes from the radio with no timing, so an edge during a measuring slot joins 20 pF at 0 V to the node that the mux reads, and the comparator trips early: a write can end at once on a false match, or settle toward a false ``q``.
      - high
@@ -296,13 +296,13 @@ The last column says whether the covering test or run exists and has run. For R1
      - medium
      - The fixed-trim figures come from a second entry of the levels bench that runs only for its rows, and the whole-circuit supply run is one short run at tt.
      - the bench guide's run-time table
-     - the supply and psrr benches and the supply run took 6.7 CPU-minutes together in CI; R47_STATUS
+     - the supply and psrr benches and the supply run took 6.7 CPU-minutes together in CI; the fixed-trim entry's 25 runs took 26 minutes and the loop at 0 and 70 C 15.5 minutes, and the whole run took 30.9 minutes and 218 CPU-minutes on 8 cores (bench guide, Run times)
    * - R48
      - The whole-circuit runs stopped off the five corners they were tuned on: a refresh at tt with vdd at 1.98 V stopped in its placement frame at 105 µs with a time step too small on the ``trim0`` source's branch, as the refresh bench did once at ss and the sixteen-cell bank twice.
      - medium
      - The cause was the abstol of 1e-15 A that every bench shared, which the trim sources' femtoamp branches cannot meet beside a clock edge's milliamps. The whole-circuit decks set abstol to 1e-12 A in their own options and keep gmin at 1e-15 S.
      - whole-circuit refresh runs at tt with 1.62 and 1.98 V and at 0 and 70 C (bench guide, Whole-circuit runs off the corners)
-     - design-time runs final_refresh_vdd1.62, final_refresh_vdd1.98, final_refresh_temp0 and final_refresh_temp70: all four went through the placement frame and the five frames with no wrong move
+     - design-time runs off_vdd_1.62, off_vdd_1.98, off_temp_0 and off_temp_70 on the sources of commit d4e413b, with the line switches and the ramp held against the supply: all four went through the placement frame and the five frames with no wrong move (before the line switches, final_refresh_vdd1.62 to final_refresh_temp70 had too)
    * - R49
      - No proposed way meets line_kick. The select's charge, about 104 fC, must not come from the pin, which may give only 20 fC for 1 mV, and a switch in series refills the inner node from the pin unless it is above about 11 MΩ.
      - high
@@ -344,4 +344,4 @@ The last column says whether the covering test or run exists and has run. For R1
      - low
      - None for the rows that cancel it. A row that compares edges across runs shows its figure once at chgtol 1e-16: the whole-circuit supply run runs at 1e-16 in CI (failure note on the supply-step run judging a store against a stable point taken at the default chgtol), and the levels deck's fixed-trim entry, whose ``level31_shift_mv`` compares level 31 at the corner with level 31 at the trim's 1.8 V and 27 C, was run at 1e-16 at every corner (parameter ``fine_chgtol``). The comparator output ``cmp`` still carries only the bridge's 1 fF and a fixed 2 fF in the levels deck, not the routed sequencer's input net.
      - design-time runs of the fixed-trim entry at chgtol 1e-16 (bench guide, One trim); the supply run at 1e-16 in CI
-     - R55_STATUS
+     - run in CI for the supply run; the fixed-trim entry at 1e-16 in design-time runs; ``cmp``'s load not changed yet

@@ -82,16 +82,16 @@ The storage cell, the mux and the comparator are drawn with klayout.db (layout/d
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 56b0246 on 2026-12-22, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (37 of 37 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux and comparator configurations, with 180 tests passed. It took 29.5 minutes and 205 CPU-minutes on 8 cores (`time` of `.ci/run`), with nothing else on the machine. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers, the line switches, the park and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 65469d3 on 2026-12-22, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (42 of 42 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux and comparator configurations, with 180 tests passed. It took 30.9 minutes and 218 CPU-minutes on 8 cores (`time` of `.ci/run`), with nothing else on the machine. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers, the line switches, the park and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
-| refresh_error_tt | at most 2.5 mV | 0.45 mV | tt | met |
-| refresh_error | at most 2.5 mV | 0.76 mV (0.45 to 0.76) | ss | met |
+| refresh_error_tt | at most 2.5 mV | 0.50 mV | tt | met |
+| refresh_error | at most 2.5 mV | 0.86 mV (0.46 to 0.86) | ss | met |
 | write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
-| power, refresh running (analog top) | at most 11 µW | 8.18 µW | tt | met |
-| model_agreement: model against transistors | at most 1 mV | 0.58 mV (0.21 to 0.58) | fs | met |
+| power, refresh running (analog top) | at most 11 µW | 8.19 µW | tt | met |
+| model_agreement: model against transistors | at most 1 mV | 0.59 mV (0.23 to 0.59) | fs | met |
 | step: every step up and down | 0.5 to 2.0 mV | 0.83 to 1.16 mV | ss, ff | met |
 | step_ratio: up over down | 0.67 to 1.5 | 0.93 to 1.14 | ss, ff | met |
 | step_mismatch | 0.5 to 2.0 mV | 0.82 to 1.23 mV | tt samples | met |
@@ -99,38 +99,43 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | droop at 70 C | at most 200 mV/s | 12.5 mV/s | fs | met |
 | droop_mismatch at 70 C | at most 200 mV/s | 90.3 mV/s | sf samples | met |
 | droop_stretch at 70 C | at most 20 mV/s | 12.5 mV/s | fs | met (stretch) |
-| level_inl | at most 9 mV | 4.56 mV | sf | met |
+| level_inl | at most 9 mV | 4.42 mV | sf | met |
 | phase_margin: line on and in hold | at least 55 degrees | 65.3 degrees | ff | met |
-| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 75.8 | ff | met |
-| slip_mismatch (model) | at least 9 | 75.0 | tt samples | met |
+| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 77.7 | ff | met |
+| slip_mismatch (model) | at least 9 | 77.7 | tt samples | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 | 4 and 16 cells | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | 4 and 16 cells | met |
 | setup_slack, routed sequencer | at least 0 ns | 93.42 ns | slow and fast | met |
 | hold_slack, routed sequencer | at least 0 ns | 0.148 ns | slow and fast | met |
 | route_violations | 0 | 0 |  | met |
 | powerup_directions (project row) | 0 | 0 | every corner | met |
-| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.049 mV (0.039 to 0.049) | ff | met |
+| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.051 mV (0.040 to 0.051) | ff | met |
 | clamped_droop (project row): store drift, line off, pin forced to vss or vdd, 70 C | at most 200 mV/s | 12.6 mV/s | fs | met |
 | line_edge_move (project row): store move as the line switches on onto 0 V, 70 C | at most 0.1 mV | 0.026 mV | sf | met |
 | supply_step (project row): store move across a supply step to the other end of 1.62 to 1.98 V | at most 1.0 mV | 0.951 mV (0.23 to 0.95) | ff | met |
 | supply_rejection (project row): least rejection of the supply at the buffer output, 10 Hz to 1 MHz | at least 20 dB | 22.2 dB | ss | met |
 | supply_wrong_moves (project row): refresh pulses away from the level, supply stepped 1.98 to 1.62 V and back | 0 | 0 | tt | met |
 | supply_code_errors (project row): codes read back wrong after the steps and a write across the second | 0 | 0 | tt | met |
-| level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.47 to 37.54 mV | every corner | met |
-| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.27 to 37.60 mV | ss, sf, fs samples | met |
-| level_inl_mismatch (project row) | at most 9 mV | 6.88 mV | ff samples | met |
-| write_loss (project row, model): −log10 of writes lost | at least 9 | 28.7 | ss | met |
+| level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.42 to 37.54 mV | every corner | met |
+| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.39 to 37.63 mV | ss, sf, fs samples | met |
+| level_inl_mismatch (project row) | at most 9 mV | 6.68 mV | ff samples | met |
+| level_spacing_fixed_trim (project row): Δ at the corner's supply and temperature, trimmed at 1.8 V and 27 C | 37.125 to 37.875 mV | 37.28 to 37.65 mV | sf, ff | met |
+| level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.22 to 37.73 mV | ss, ff samples | met |
+| level_inl_fixed_trim (project row) | at most 9 mV | 4.53 mV | ff | met |
+| level_inl_fixed_trim_mismatch (project row) | at most 9 mV | 6.39 mV | ff samples | met |
+| phase_margin_range (project row): the loop at 0 and 70 C at every corner | at least 55 degrees | 65.3 degrees | ff, 70 C | met |
+| write_loss (project row, model): −log10 of writes lost | at least 9 | 29.8 | ss | met |
 | phase_margin16 (project row): buffer into the sixteen-input mux, line on and in hold | at least 55 degrees | 65.3 degrees | ff | met |
 | logic_power (project row): routed sequencer at 1 MHz | at most 4 µW | 2.81 µW | typical | met |
 | storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 12.5 mV/s | fs | met, SIGNOFF PASS |
-| comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 4.51 mV | sf | met, SIGNOFF PASS |
+| comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 4.61 mV | sf | met, SIGNOFF PASS |
 | mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 65.4 degrees | ff | met, SIGNOFF PASS |
 
-Against the CI run of commit 1ffb678, before this supply-step work, the buffer's pfet input pair moved into a well of its own tied to its tail, its Miller capacitor onto the nfet output gate alone, and the storage cell's pump pfet to L=8 with a longer drain, redrawn. A supply step across the rated range now moves a store by at most 0.951 mV (ff), where the design review's held-out runs saw 10.5 to 18.9 mV, and the node that the mux reads stays within 1.9 mV of its store during a step, where it sagged 43 to 58 mV. The redrawn pump drains cancel each other's leakage, so the droop at 70 C fell from 29.4 to 12.5 mV/s and meets the stretch goal of 20 mV/s at every corner, and droop_mismatch fell from 93.6 to 90.3 mV/s. The phase margin rose from 62.5 to 65.3 degrees. The mismatch rows moved because the new devices change each sample's draws: level_inl_mismatch from 7.52 to 6.88 mV. The supply-step run is judged at chgtol 1e-16 (failure note on the supply-step run judging a store against a stable point taken at the default chgtol). The trim codes found by the refresh bench were 66 (tt), 100 (ss), 38 (ff), 60 (sf) and 78 (fs). The planted faults are three circuit slips (one of which moves the model's write_loss, and one that ties the idle pump sources back to the pin, caught by clamped_droop), one layout slip and two sequencer slips, one of them a select held through the ramp's reset.
+Against the CI run of commit 56b0246, before the ramp held its current against the supply, the ramp mirror's input is now seven replicas of a charging device with their drains held from vss and one diode, and its trim ladder's cells are two W=1.1 L=20 in series. A part trimmed once at 1.8 V and 27 C keeps Δ within 37.22 to 37.73 mV at every corner's supply and temperature, with mismatch at ss and ff, where the old ramp gave 36.89 mV at sf (design-time run, failure note on the level grid moving with the supply at a fixed trim), and level 31 moves by -9.07 (sf) to +3.32 mV (ff), where it moved by -19.9 to +11.4 mV. In the supply-step run the stable point of code 31 lay 10.5 mV lower at 1.62 V than at 1.98 V, where it lay 21.8 mV lower; the rest is the comparator, whose pair handover still follows the supply (signoff/pending, one_trim). The levels, pump, hold and whole-circuit decks now run ngspice on one thread, which cut a levels run from 116 to 67 CPU-seconds with identical results, so the run added 35 simulations for 13 more CPU-minutes. The mismatch rows moved because the new ramp devices change each sample's draws: level_inl_mismatch from 6.88 to 6.68 mV. The trim codes found by the refresh bench were 66 (tt), 94 (ss), 41 (ff), 65 (sf) and 69 (fs). The planted faults are three circuit slips (one of which moves the model's write_loss, and one that ties the idle pump sources back to the pin, caught by clamped_droop), one layout slip and two sequencer slips, one of them a select held through the ramp's reset.
 
 ### Power of the IP
 
-The analog top draws 8.18 µW at tt averaged over the refresh bench's five frames (reference included), and 5.49 (ss) to 13.38 µW (ff) over the corners. The five frames include the first, in which all four lines switch on onto pins at 0 V. At tt that frame drew 15.9 µW and the next 6.6 µW, because after each switch-on the buffer's output stage conducts through for some tens of microseconds while its pfet gate recovers, about 0.5 nJ a switch-on (failure note on the buffer output stage conducting through at a line switch-on), and the three frames after them drew 6.14 µW each. The sequencer, routed by the stock OpenROAD flow, has 8863.5 µm² of standard cells and draws 2.81 µW at 1 MHz in the flow's estimate from a recording of normal refresh on the routed netlist, where its two clock gates pass 20% and 4% of the clock edges (7.30 µW with every clock net at full rate). The memory with its logic therefore draws 10.99 µW at tt over the refresh bench's five frames, within the 11 µW of the whole IP by 0.01 µW, and 8.95 µW with refresh running once the lines are on.
+The analog top draws 8.19 µW at tt averaged over the refresh bench's five frames (reference included), and 5.50 (ss) to 13.34 µW (ff) over the corners. The five frames include the first, in which all four lines switch on onto pins at 0 V. At tt that frame drew 15.9 µW and the next 6.6 µW, because after each switch-on the buffer's output stage conducts through for some tens of microseconds while its pfet gate recovers, about 0.5 nJ a switch-on (failure note on the buffer output stage conducting through at a line switch-on), and the three frames after them drew 6.15 µW each. The sequencer, routed by the stock OpenROAD flow, has 8863.5 µm² of standard cells and draws 2.81 µW at 1 MHz in the flow's estimate from a recording of normal refresh on the routed netlist, where its two clock gates pass 20% and 4% of the clock edges (7.30 µW with every clock net at full rate). The memory with its logic therefore draws 10.997 µW at tt over the refresh bench's five frames, within the 11 µW of the whole IP by 0.003 µW, which leaves no margin for the lines' switch-on, and 8.96 µW with refresh running once the lines are on.
 
 The four cells of the refresh bench at every corner, transistors against the model, drawn by isolevelstore/datasheet.py from that run's logs:
 

@@ -16,8 +16,8 @@ Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by
 | pump | deck (benches/pump.sp) | bias, storage cell, buffer, closed line switch | step_mv for every step, ratio at every cell voltage |
 | hold | deck (benches/hold.sp) | bias, storage cell, buffer, closed line switch | droop_mv_s at every cell voltage |
 | clamp | deck (benches/clamp.sp) | bias, one storage channel (storage cell, buffer, line switch) | droop_mv_s with the line off and the pin forced, clamp_pin_mv, edge_store_move_mv, edge_recovery_mv, line_settle_us, hold_kick_mv, forced_on_drift_mv_s, forced_on_supply_ua, forced_error_mv |
-| levels | deck (benches/levels.sp) | bias, ramp, mux, comparator | trim_code, delta_mv, level0_mv, inl_mv, delay_ns, delay_spread_ns, level24_untrimmed_mv, delta_untrimmed_mv |
-| loop | deck (benches/loop.sp) | bias, buffer, line switch, mux, park, comparator | pm_deg at every output voltage, line switch on and in hold; park_move_mv, select_settle_us |
+| levels | deck (benches/levels.sp) | bias, ramp, mux, comparator | trim_code, delta_mv, level0_mv, inl_mv, delay_ns, delay_spread_ns, level24_untrimmed_mv, delta_untrimmed_mv; in its fixed-trim entry fixed_trim_code, ramp_reach_fixed_mv, delta_fixed_mv, inl_fixed_mv, level0_fixed_mv, level31_shift_mv |
+| loop | deck (benches/loop.sp) | bias, buffer, line switch, mux, park, comparator | pm_deg at every output voltage, line switch on and in hold, at the corners and at 0 and 70 C; park_move_mv, select_settle_us |
 | supply | deck (benches/supply.sp) | bias, one storage channel (storage cell, buffer, closed line switch onto 20 pF) | store_move_mv, store_edge_mv and read_sag_mv at every cell voltage and step, supply_coupling_ff |
 | psrr | deck (benches/psrr.sp) | bias, buffer | psrr_db at three outputs, with and without the 20 pF line; offset_mv; the rejection curves (psrr_curve.txt) |
 | supply_run | command (isolevelstore.supply_run), tt only | whole circuit, sequencer in Icarus | wrong_moves, code_errors, trim_code |
@@ -156,42 +156,45 @@ Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, s
 
 ## Run times
 
-The table gives the run time of each bench in the CI run of commit 56b0246 on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, the elapsed time of a single-thread run, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, and for the logic and flow benches the wall time of their command. The block configurations ran beside the memory's, and nothing else ran on the 8 cores, so these times are close to the CPU time of each run. A mismatch sample costs as much as a corner. The last column repeats the times of the CI run of commit 1ffb678, before the supply-step work.
+The table gives the run time of each bench in the CI run of commit 65469d3 on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, and for the logic and flow benches the wall time of their command. Every deck runs ngspice on one thread, so these times are close to the CPU time of each run; the block configurations ran beside the memory's, and nothing else ran on the 8 cores. A mismatch sample costs as much as a corner. The last column repeats the times of the CI run of commit 56b0246, before the ramp held its current against the supply, when the levels, pump, hold and whole-circuit decks still ran ngspice's default thread pool, which took more CPU time than the elapsed time shown (116 against 59 s for a levels run at tt on an idle machine).
 
-| bench | configuration | runs | a run | all runs | before the supply-step work, a run |
+| bench | configuration | runs | a run | all runs | before, a run |
 |---|---|---|---|---|---|
-| refresh (trim search, placement frame, five frames, model pump and hold) | isolevelstore | 5 | 487 to 519 s | 42 min | 443 to 502 s |
-| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 192 to 390 s | 26 min | 204 to 345 s |
-| powerup (trim search, two frames) | isolevelstore | 5 | 82 to 103 s | 8 min | 86 to 112 s |
-| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 355 s | 6 min | new |
-| levels | isolevelstore | 5 corners, 50 samples | 48 to 76 s | 57 min | 50 to 88 s |
-| pump | isolevelstore | 5 corners, 10 samples | 39 to 46 s | 10 min | 40 to 53 s |
-| hold (70 C) | isolevelstore | 5 corners, 10 samples | 13 to 19 s | 4 min | 15 to 19 s |
-| clamp (70 C) | isolevelstore | 5 | 55 to 66 s | 5 min | 65 to 73 s |
-| supply (two runs at tt) | isolevelstore | 5 | 6 to 12 s | 0.6 min | new |
-| psrr | isolevelstore | 5 | 2 s | 0.2 min | new |
-| loop (line on and in hold, two transients) | isolevelstore | 5 | 85 to 104 s | 8 min | 102 to 135 s |
-| loop16 (line on and in hold) | isolevelstore | 5 | 59 to 86 s | 6 min | 65 to 107 s |
-| model (its ngspice runs; the error model adds some seconds of Python a run) | isolevelstore | 5 corners, 10 samples | 37 to 42 s | 10 min | 41 to 50 s |
-| logic (Icarus, 4 and 16 cells and the reset tests; wall time from its log's start and end) | isolevelstore | 1 | 138 s | | 143 s |
-| flow (OpenROAD on 2 cores and the refresh recording of the routed netlist; the same) | isolevelstore | 1 | 155 s | | 160 s |
-| levels | comparator | 5 | 88 to 164 s | 11 min | 89 to 131 s |
-| loop | mux | 5 | 116 to 238 s | 14 min | 134 to 194 s |
-| hold (70 C) | storage_cell | 5 | 33 to 49 s | 3 min | 24 to 35 s |
+| refresh (trim search, placement frame, five frames, model pump and hold) | isolevelstore | 5 | 338 to 372 s | 30 min | 487 to 519 s |
+| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 180 to 257 s | 18 min | 192 to 390 s |
+| powerup (trim search, two frames) | isolevelstore | 5 | 70 to 85 s | 6.5 min | 82 to 103 s |
+| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 323 s | 5.4 min | 355 s |
+| levels | isolevelstore | 5 corners, 50 samples | 45 to 73 s | 54 min | 48 to 76 s |
+| levels, fixed-trim entry (trim at 1.8 V and 27 C, levels at the corner's) | isolevelstore | 5 corners, 20 samples | 52 to 71 s | 26 min | new |
+| pump | isolevelstore | 5 corners, 10 samples | 36 to 43 s | 9.6 min | 39 to 46 s |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 12 to 17 s | 3.3 min | 13 to 19 s |
+| clamp (70 C) | isolevelstore | 5 | 52 to 65 s | 4.8 min | 55 to 66 s |
+| supply (two runs at tt) | isolevelstore | 5 | 6 to 11 s | 0.6 min | 6 to 12 s |
+| psrr | isolevelstore | 5 | 2 s | 0.2 min | 2 s |
+| loop (line on and in hold, two transients) | isolevelstore | 5 | 80 to 99 s | 7.3 min | 85 to 104 s |
+| loop at 0 and 70 C (phase_margin_range; four of the ten repeat a corner's own temperature) | isolevelstore | 10 | 83 to 117 s | 15.5 min | new |
+| loop16 (line on and in hold) | isolevelstore | 5 | 63 to 97 s | 6.5 min | 59 to 86 s |
+| model (its ngspice runs; the error model adds some seconds of Python a run) | isolevelstore | 5 corners, 10 samples | 36 to 40 s | 9.4 min | 37 to 42 s |
+| logic (Icarus, 4 and 16 cells and the reset tests; wall time from its log's start and end) | isolevelstore | 1 | 136 s | | 138 s |
+| flow (OpenROAD on 2 cores and the refresh recording of the routed netlist; the same) | isolevelstore | 1 | 146 s | | 155 s |
+| levels | comparator | 5 | 80 to 118 s | 7.9 min | 88 to 164 s |
+| loop | mux | 5 | 103 to 184 s | 12 min | 116 to 238 s |
+| hold (70 C) | storage_cell | 5 | 22 to 28 s | 2.1 min | 33 to 49 s |
 
-The rows took 23.8 minutes and the five planted faults of the memory's configuration 5.2 more (309 s: the pump bench, the clamp bench, the model bench and the logic bench twice, at their corners). The whole run took 29.5 minutes and 205 CPU-minutes (`time` of `.ci/run`). The supply and psrr benches add under a CPU-minute, and the supply run 6 CPU-minutes. The levels bench holds 28% of the runs' time, because its 55 runs each measure 32 levels from an operating point of their own.
+The rows took 25.8 minutes and the five planted faults of the memory's configuration 4.7 more (284 s: the pump bench, the clamp bench, the model bench and the logic bench twice, at their corners). The whole run took 30.9 minutes and 218 CPU-minutes (`time` of `.ci/run`), against 29.5 minutes and 205 CPU-minutes for commit 56b0246: the fixed-trim entry and the loop at 0 and 70 C added 35 runs and about 41 minutes of run time, and one thread a run took back most of it in CPU time. The levels bench holds 37% of the runs' time, because its 80 runs each measure 32 levels from an operating point of their own. A 2-core machine would need about 110 minutes.
 
 ## Whole-circuit runs off the corners
 
-The five corners pair each process with one supply and temperature, so the refresh bench was also run at tt with vdd at 1.62 and 1.98 V and at 0 and 70 C, to show that the whole-circuit decks go through across the rated range (design review, R48). These are design-time runs of `signoff sim signoff/isolevelstore.toml refresh --corner tt --at vdd=1.62` (and `vdd=1.98`, `temp=0`, `temp=70`), run folders final_refresh_vdd1.62, final_refresh_vdd1.98, final_refresh_temp0 and final_refresh_temp70, on the sources of commit 21413a0, before the line switches were built, with the storage cell, the mux and the comparator extracted, nine runs sharing the 8 cores. They have not been repeated with the line switches. All four went through the trim search, the placement frame, which at 1.98 V had stopped at 105 us before the decks' abstol was raised, and the five frames.
+The five corners pair each process with one supply and temperature, so the refresh bench was also run at tt with vdd at 1.62 and 1.98 V and at 0 and 70 C, to show that the whole-circuit decks go through across the rated range (design review, R48). These are design-time runs of `signoff sim signoff/isolevelstore.toml refresh --corner tt --samples 0 --at vdd=1.62` (and `vdd=1.98`, `temp=0`, `temp=70`), run folders off_vdd_1.62, off_vdd_1.98, off_temp_0 and off_temp_70, on the sources of commit d4e413b (line switches, the supply-step buffer and the ramp held against the supply, every deck on one thread), with the storage cell, the mux and the comparator extracted, four runs side by side on the 8 cores. Each bench re-trims at its own supply and temperature. All four went through the trim search, the placement frame and the five frames. The power is the analog top's over the five frames, the four lines' switch-on included.
 
-| condition | trim code | wrong moves | error after four frames | power | model error | run time (trim, placement, frames) | time points (placement, frames) |
-|---|---|---|---|---|---|---|---|
-| 1.8 V, 27 C (final_refresh) | 66 | 0 | 0.708 mV | 5.97 µW | 0.205 mV | 145, 135, 528 s | 4021, 28984 |
-| 1.62 V, 27 C | 68 | 0 | 0.669 mV | 5.18 µW | 0.301 mV | 148, 131, 528 s | 3957, 28754 |
-| 1.98 V, 27 C | 64 | 0 | 0.727 mV | 6.83 µW | 0.208 mV | 88, 144, 553 s | 4094, 29507 |
-| 1.8 V, 0 C | 66 | 0 | 0.600 mV | 5.81 µW | 0.188 mV | 156, 130, 537 s | 4066, 29239 |
-| 1.8 V, 70 C | 66 | 0 | 1.031 mV | 6.31 µW | 0.370 mV | 144, 128, 516 s | 4013, 28510 |
+| condition | trim code | wrong moves | error after four frames | power | model error | kick_mv | run time (trim, placement, frames) | time points (placement, frames) |
+|---|---|---|---|---|---|---|---|---|
+| 1.62 V, 27 C | 67 | 0 | 0.473 mV | 5.88 µW | 0.261 mV | 0.047 mV | 40, 36, 188 s | 4135, 26164 |
+| 1.98 V, 27 C | 65 | 0 | 0.493 mV | 11.43 µW | 0.233 mV | 0.051 mV | 31, 34, 194 s | 4185, 26613 |
+| 1.8 V, 0 C | 66 | 0 | 0.498 mV | 7.41 µW | 0.251 mV | 0.050 mV | 37, 34, 186 s | 4183, 26580 |
+| 1.8 V, 70 C | 66 | 0 | 0.576 mV | 9.59 µW | 0.209 mV | 0.050 mV | 34, 31, 177 s | 4121, 26065 |
+
+The same four conditions on the sources of commit 21413a0, before the line switches, had gone through as well (run folders final_refresh_vdd1.62 to final_refresh_temp70), the 1.98 V run's placement frame included, which had stopped at 105 us before the decks' abstol was raised.
 
 ## Known limits
 
@@ -203,6 +206,6 @@ Each item names the run that showed it. No row of the specification judges them.
 - Buffer offset. Ten design-time mismatch samples of the loop bench, on the buffer before its nfet input pair went to W=1 L=16 (half the gate area) and its pfet pair into its own well, gave an output error of -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V. That meets the 3 mV (3 sigma) budget near the top levels, where the offset leaks through the idle pump pfet, but not below about 0.6 V.
 - Numerical resolution. The write and powerup benches run at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Their codes and directions are not affected, because every cell lies far from a code boundary when it is read.
 - First frame. In the refresh bench of the CI run of commit ef96b2b, one cell at ss and one at fs moved by almost two steps between the first and second frame (cell 1 at fs from −4.03 to −2.25 mV), and once a step after that. The model starts from the placed offsets and moves one step a frame, so it differs from the transistors by 0.73 mV at fs, the largest model_error_mv of the run. The first ramp follows the operating point at the start of the run, and the cause of the extra move has not been found.
-- Decision noise. In the model bench of the CI run of commit 56b0246 the ramp's own current noise, integrated up to the clock edge of level 31, is 614 to 640 µV rms, against 160 to 356 µV from the comparator and 219 to 251 µV from the buffer (all estimates from `.noise`). The buffer's share rose from 140 to 162 µV when its nfet input pair went to W=1 L=16 for supply steps. The ramp sets the slip and the write loss, and a larger ramp capacitor with a proportionally larger current would lower it as the square root of the capacitance.
+- Decision noise. In the model bench of the CI run of commit 65469d3 the ramp's own current noise, integrated up to the clock edge of level 31, is 594 to 629 µV rms (614 to 640 µV before the ramp's mirror input became replicas, CI run of commit 56b0246), against 160 to 356 µV from the comparator and 219 to 251 µV from the buffer (all estimates from `.noise`). The buffer's share rose from 140 to 162 µV when its nfet input pair went to W=1 L=16 for supply steps. The ramp sets the slip and the write loss, and a larger ramp capacitor with a proportionally larger current would lower it as the square root of the capacitance.
 - Sequencer power. The flow bench of the CI run of commit ef96b2b estimated 8.3 µW for the ungated sequencer at 1 MHz. With its two clock gates the design-time run final_flow estimates 2.81 µW from a recording of normal refresh, which the project row logic_power holds to 4 µW.
 

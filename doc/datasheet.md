@@ -56,16 +56,23 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| level spacing Δ after trim | corners | 37.47 | 37.52 | 37.54 | mV | extracted |
-| level spacing Δ after trim | mismatch, ss, sf, fs | 37.27 | | 37.60 | mV | extracted |
-| level 0 | corners | 295.6 | 297.3 | 298.5 | mV | extracted |
-| level 0 | mismatch, every corner | 289.3 | | 309.6 | mV | extracted |
-| level 31, from level 0 and Δ | corners | 1459 | 1460 | 1461 | mV | extracted |
-| level 31, from level 0 and Δ | mismatch, every corner | 1450 | | 1473 | mV | extracted |
-| largest level distance from the best-fit line | corners | 3.21 | 3.75 | 4.56 | mV | extracted |
-| largest level distance from the best-fit line | mismatch, every corner | 2.63 | | 6.88 | mV | extracted |
-| trim code found | corners | 38 | 66 | 100 | | extracted |
-| trim code found | mismatch | 35 | | 103 | | extracted |
+| level spacing Δ after trim | corners | 37.42 | 37.50 | 37.54 | mV | extracted |
+| level spacing Δ after trim | mismatch, ss, sf, fs | 37.39 | | 37.63 | mV | extracted |
+| level 0 | corners | 294.7 | 297.1 | 298.1 | mV | extracted |
+| level 0 | mismatch, every corner | 289.4 | | 306.7 | mV | extracted |
+| level 31, from level 0 and Δ | corners | 1455 | 1460 | 1462 | mV | extracted |
+| level 31, from level 0 and Δ | mismatch, every corner | 1450 | | 1469 | mV | extracted |
+| largest level distance from the best-fit line | corners | 3.09 | 3.74 | 4.42 | mV | extracted |
+| largest level distance from the best-fit line | mismatch, every corner | 2.07 | | 6.68 | mV | extracted |
+| trim code found | corners | 41 | 66 | 94 | | extracted |
+| trim code found | mismatch | 39 | | 97 | | extracted |
+| level spacing Δ, trimmed once at 1.8 V and 27 C | corners, at their own supply and temperature | 37.28 | 37.50 | 37.65 | mV | extracted |
+| level spacing Δ, trimmed once at 1.8 V and 27 C | mismatch, ss and ff | 37.22 | | 37.73 | mV | extracted |
+| largest level distance from the best-fit line, trimmed once | corners | 3.08 | 3.74 | 4.53 | mV | extracted |
+| largest level distance from the best-fit line, trimmed once | mismatch, ss and ff | 2.15 | | 6.39 | mV | extracted |
+| level 31 against its place at 1.8 V and 27 C, trimmed once | corners | -9.07 | 0 | +3.32 | mV | extracted |
+| level 31 against its place at 1.8 V and 27 C, trimmed once | mismatch, ss and ff | -7.13 | | +5.16 | mV | extracted |
+| level 31 for 1% more reference after trim | tt | | +14.4 | | mV | extracted, design-time run |
 | pump step δ, up and down | 0.25 V to the top level, corners | 0.83 | 0.93 to 1.05 | 1.16 | mV | extracted |
 | pump step δ | mismatch, tt | 0.82 | | 1.23 | mV | extracted |
 | up step over down step | corners | 0.93 | 0.97 to 1.13 | 1.14 | | extracted |
@@ -77,23 +84,24 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 | pin within 0.1 mV of the inner node after the line switches on | the same | 33.7 | 42.3 to 89.4 | 89.5 | us | extracted |
 | pin move within 10 us of a hold edge | the same | 0.009 | 0.011 to 0.030 | 0.035 | mV | extracted |
 | pin with the line off, about 2 uA pulled in from vdd | 70 C, corners | 19.3 | 22.1 | 26.2 | mV | extracted |
-| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.039 | 0.049 | 0.049 | mV | extracted |
+| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.040 | 0.050 | 0.051 | mV | extracted |
 | read node within 0.1 mV after a select from the park, line in hold (12 us to level 0) | 0.3 V, corners | 5.4 | 6.2 | 7.1 | us | extracted |
 | read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 29.1 | 30.2 | 31.0 | us | extracted |
-| distance from the level after four frames | ±4 mV starts, corners | 0.45 | 0.45 | 0.76 | mV | extracted |
-| model against transistors, mean of the last two frames | corners | 0.21 | 0.21 | 0.58 | mV | model |
-| supply power, analog top, refresh bench's five frames with the lines' switch-on | corners | 5.49 | 8.18 | 13.38 | uW | extracted |
+| distance from the level after four frames | ±4 mV starts, corners | 0.46 | 0.50 | 0.86 | mV | extracted |
+| model against transistors, mean of the last two frames | corners | 0.23 | 0.23 | 0.59 | mV | model |
+| supply power, analog top, refresh bench's five frames with the lines' switch-on | corners | 5.50 | 8.19 | 13.34 | uW | extracted |
 | buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 65.3 | 69.8 | 110.6 | degrees | extracted |
 | buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 65.3 | 69.8 | 110.6 | degrees | extracted |
+| buffer phase margin, 20 pF and the mux, line on and in hold | 0 and 70 C at every corner's process and supply | 65.3 | 68.8 to 70.5 | 111.4 | degrees | extracted |
 | comparator delay from its trip point on the ramp | corners | 281 | 308 to 326 | 352 | ns | extracted |
 | comparator input noise at the trip point | 1 kHz to 10 GHz, corners | 160 | 209 | 356 | uV rms | estimate |
-| ramp noise at level 31 | corners | 614 | 621 | 640 | uV rms | estimate |
+| ramp noise at level 31 | corners | 594 | 604 | 629 | uV rms | estimate |
 | buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 219 | 226 | 251 | uV rms | estimate |
-| decision noise, the three in power | worst level, corners | 693 | 693 | 747 | uV rms | estimate |
-| slip per refresh, noise at twice the estimate | worst level, corners | 10^-84.1 | 10^-81.3 | 10^-75.8 | | model |
-| slip per refresh | mismatch, tt | 10^-90.2 | | 10^-75.0 | | model |
-| slip per refresh with the 800 us frame | corners | 10^-83.7 | 10^-81.3 | 10^-75.4 | | model |
-| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-33.3 | 10^-33.3 | 10^-28.7 | | model |
+| decision noise, the three in power | worst level, corners | 678 | 678 | 731 | uV rms | estimate |
+| slip per refresh, noise at twice the estimate | worst level, corners | 10^-85.8 | 10^-84.3 | 10^-77.7 | | model |
+| slip per refresh | mismatch, tt | 10^-94.3 | | 10^-77.7 | | model |
+| slip per refresh with the 800 us frame | corners | 10^-85.4 | 10^-84.3 | 10^-77.2 | | model |
+| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-34.5 | 10^-34.5 | 10^-29.8 | | model |
 | near-vdd store move | one pulse, 50 mV below vdd | 0.85 | 0.89 | 0.95 | mV | extracted |
 | store move across a supply step in 20 us to the other end of 1.62 to 1.98 V, read 100 us after it and after its return | 0.3 to 1.46 V, corners | 0.23 | 0.23 to 0.47 | 0.95 | mV | extracted |
 | store's largest excursion during such a supply edge | the same | 0.27 | 0.27 to 0.51 | 1.07 | mV | extracted |
@@ -133,9 +141,9 @@ Each cell's buffer drives an inner node, which holds the cell's idle pump source
 
 With `line_on` and `line_clamp` both high the switch stays open and the pin is clamped. The sequencer never drives that combination.
 
-The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.039 (fs) to 0.049 mV (ff) in the refresh bench, where the pins moved by up to 5.1 mV before the line switches were built. In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. The switch itself moves the pin by at most 0.035 mV within 10 us of a hold edge (clamp bench at 70 C).
+The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.040 (fs) to 0.051 mV (ff) in the refresh bench, where the pins moved by up to 5.1 mV before the line switches were built. In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. The switch itself moves the pin by at most 0.035 mV within 10 us of a hold edge (clamp bench at 70 C).
 
-When a line turns on, the switch joins a pin at 0 V to the inner node, which falls to 3.5 to 4.1 mV with the cell at 0.3 V and to 0.10 (ff) to 0.14 V (ss) with the cell at 1.46 V. The buffer recharges the pin to within 0.1 mV of the inner node in 34 to 90 us, the store moves by at most 0.026 mV, and the inner node is back within 0.071 mV of its place 100 us after the edge (clamp bench at 70 C). The sequencer changes a line only at slot clock 47 of another cell's refresh slot, so the inner node has most of a frame to recover before its own cell is measured. The pin overshoots its final voltage while it charges, because the switch-on kicks the buffer's pfet output gate down and only the fold's tens of nA bring it back, and the output stage conducts through meanwhile (failure note on the buffer output stage conducting through at a line switch-on). In the first frame of the refresh bench the pins rose above their stores by 42 to 378 mV as their lines came on, most at ff (174, 312, 379 and 197 mV for the cells at codes 0, 11, 20 and 31) and least at ss (54 to 120 mV). The buffer before the supply-step work, with a Miller capacitor on each output gate, overshot by 62 to 199 mV at level 0 and by at most 13 mV at the other levels. The overshoot is open (signoff/pending, line_switch_on).
+When a line turns on, the switch joins a pin at 0 V to the inner node, which falls to 3.5 to 4.1 mV with the cell at 0.3 V and to 0.10 (ff) to 0.14 V (ss) with the cell at 1.46 V. The buffer recharges the pin to within 0.1 mV of the inner node in 34 to 90 us, the store moves by at most 0.026 mV, and the inner node is back within 0.071 mV of its place 100 us after the edge (clamp bench at 70 C). The sequencer changes a line only at slot clock 47 of another cell's refresh slot, so the inner node has most of a frame to recover before its own cell is measured. The pin overshoots its final voltage while it charges, because the switch-on kicks the buffer's pfet output gate down and only the fold's tens of nA bring it back, and the output stage conducts through meanwhile (failure note on the buffer output stage conducting through at a line switch-on). In the first frame of the refresh bench the pins rose above their stores by 43 to 378 mV as their lines came on, most at ff (173, 311, 378 and 200 mV for the cells at codes 0, 11, 20 and 31) and least at ss (53 to 120 mV). The buffer before the supply-step work, with a Miller capacitor on each output gate, overshot by 62 to 199 mV at level 0 and by at most 13 mV at the other levels. The overshoot is open (signoff/pending, line_switch_on).
 
 With the line off, the clamp holds the pin at 19 mV (ff) to 26 mV (ss) against about 2 uA pulled into it from vdd through 1 MΩ, about 10 to 16 kΩ to vss (clamp bench at 70 C). A pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, at most 12.6 mV/s at 70 C (fs, project row clamped_droop). A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 765 uA from vdd (pin at vss, ff). The store drifts by no more than 12 mV/s at tt and ff, but at the 1.62 V corners a cell at 1.46 V with its pin forced to vss pulls its inner node 0.18 V below the store, and the store then drifts by up to 0.90 V/s (fs).
 
@@ -149,7 +157,7 @@ The store is the gate of the buffer's input pairs. The pfet pair sits in a well 
 
 A supply step in 20 us from the corner's vdd to the other end of the rated range (1.62 to 1.98 V, both ends at tt), held for 100 us and returned, moves a store by 0.23 to 0.95 mV (project row supply_step, at most 1.0 mV, worst at ff at 1.46 V). During the edge the store moves by up to 1.07 mV and comes back, and the node that the mux reads stays within 1.87 mV of its store through the step and the 100 us after it.
 
-In one whole-circuit run at tt, a part trimmed once at 1.8 V and placed at 1.98 V had its supply stepped to 1.62 V at a frame's start and back inside the first measuring slot of a one-code write. Refresh made no wrong move, and all four codes, the written one included, read back right (project rows supply_wrong_moves and supply_code_errors). At that fixed trim the stable points of codes 0, 11, 20 and 31 lay 3.1, 8.6, 18.3 and 21.8 mV lower at 1.62 V than at 1.98 V, because the level grid still follows the supply (see Known limits), so the radio's bias lines move with the supply by that much, although the stores no longer do.
+In one whole-circuit run at tt, a part trimmed once at 1.8 V and placed at 1.98 V had its supply stepped to 1.62 V at a frame's start and back inside the first measuring slot of a one-code write. Refresh made no wrong move, and all four codes, the written one included, read back right (project rows supply_wrong_moves and supply_code_errors). At that fixed trim the stable points of codes 0, 11, 20 and 31 lay 0.8, 2.9, 9.9 and 10.5 mV lower at 1.62 V than at 1.98 V (3.1, 8.6, 18.3 and 21.8 mV before the ramp held its current against the supply, CI run of commit 56b0246), so the radio's bias lines still move with the supply by that much, although the stores do not. The step from code 11 to code 20 is the comparator's pair handover, which still follows the supply (see One trim and Known limits).
 
 The pins follow the supply by the buffer's rejection, drawn against frequency under Curves. The buffer alone, with its input held and the supply as the ac source, rejects the supply by at least 22.2 dB (ss) to 27.4 dB (tt) from 10 Hz to 1 MHz at outputs of 0.3, 0.9 and 1.4 V, with the 20 pF line and with the inner node alone (project row supply_rejection, at least 20 dB), so 10 mV of ripple moves a pin by at most about 0.8 mV. The least rejection lies at 50 to 160 kHz, above the loop's crossing near 30 kHz. The ramp and the comparator are not yet designed for ripple, and no whole-circuit run with ripple has been made.
 
@@ -166,7 +174,13 @@ To trim a part in production:
 
 The ladder's major carry can step backwards under mismatch (see Known limits), so a part whose second reading does not move toward 1.2 V is corrected by one code at a time.
 
-The levels bench of the CI run read level 24 on the untrimmed free ramp at 1.040 (ss) to 1.399 (ff) V over the five corners, and its trim search found codes from 38 (ff) to 100 (ss). A cell's stable point lies about 8 mV below the free ramp, and with that step 3 gives 65 (tt), 95 (ss) and 38 (ff), against the 66, 100 and 38 that the bench's own search found, so the second correction of step 4 is needed at the slow corner.
+The levels bench of the CI run read level 24 on the untrimmed free ramp at 1.057 (ss) to 1.368 (ff) V over the five corners, and its trim search found codes from 41 (ff) to 94 (ss). A cell's stable point lies about 8 mV below the free ramp, and with that step 3 gives 64 (tt), 90 (ss) and 41 (ff), against the 66, 94 and 41 that the bench's own search found, so the second correction of step 4 is needed at the typical and slow corners.
+
+## One trim
+
+A part is trimmed once, at 1.8 V and 27 C, and keeps its code at every supply and temperature of its ratings. The ramp's mirror holds its charging current against the supply (seven of its eight input devices see a drain voltage set from vss, as the charging devices do) and its trim ladder against temperature, with no device in series with the charging source, whose headroom at level 31 on 1.62 V is 0.14 V. With the code found at 1.8 V and 27 C, the levels bench at each corner's own supply and temperature gives Δ of 37.28 (sf) to 37.65 (ff) mV over the five corners and 37.22 to 37.73 mV over ten mismatch samples each at ss and ff (project rows level_spacing_fixed_trim and level_spacing_fixed_trim_mismatch, 37.125 to 37.875 mV), and keeps every level within 6.39 mV of a line (level_inl_fixed_trim and its mismatch row, at most 9 mV). Level 31 lies -9.07 (sf) to +3.32 (ff) mV from its place at 1.8 V and 27 C over the corners, and -7.13 to +5.16 mV over the mismatch samples; the largest move is at sf (1.62 V, 70 C), from the ramp's remaining temperature drift and from the comparator, whose delay and pair handover still follow the supply (the handover's steering from a vss-referenced voltage is not built yet, signoff/pending, one_trim).
+
+The levels follow `iref` one to one after trim. In a design-time run of the fixed-trim entry at tt (`--at fixed_trim=1 --at iref_error=0.01`), 1% more reference after the trim moved Δ by 0.37 mV (0.98%), level 0 by 3.1 mV and level 31 by 14.4 mV. A level accuracy of Δ/4 (9.4 mV) at level 31 therefore needs the reference within ±0.65% of its value at the trim, at the trim's own supply and temperature; over the rated range the grid's own move at a fixed trim adds to it, and at sf, where level 31 moves by 9.07 mV, it leaves only 0.3 mV of the Δ/4, about ±0.02% of the reference.
 
 ## Power-up
 
@@ -176,7 +190,7 @@ Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store 
 
 ## Level range after trim
 
-After trim the 32 levels lie from 295.6 to 298.5 mV (level 0) to 1459 to 1461 mV (level 31) over the five corners, with Δ of 37.47 to 37.54 mV. Over the mismatch samples of the levels bench, level 0 lies from 289.3 to 309.6 mV and Δ from 37.27 to 37.67 mV. The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
+After trim the 32 levels lie from 294.7 to 298.1 mV (level 0) to 1455 to 1462 mV (level 31) over the five corners, with Δ of 37.42 to 37.54 mV. Over the mismatch samples of the levels bench, level 0 lies from 289.4 to 306.7 mV and Δ from 37.39 to 37.63 mV (37.22 to 37.73 mV at a trim found at 1.8 V and 27 C, see One trim). The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
 
 ## Sequencer
 
@@ -203,13 +217,13 @@ The four-cell sequencer, routed by the stock OpenROAD flow on sky130hd, has 8863
 
 | part | condition | power | run |
 |---|---|---|---|
-| analog top, refresh bench's five frames, the four lines' switch-on included, reference included | tt | 8.18 uW | CI run of commit 56b0246 |
-| analog top, refresh running once the lines are on (the bench's last three frames) | tt | 6.14 uW | the same run's waveform |
-| sequencer at 1 MHz, normal refresh | typical | 2.81 uW | CI run of commit 56b0246 |
-| whole IP, five frames with the switch-on | tt | 10.99 uW | sum |
-| whole IP, refresh running | tt | 8.95 uW | sum |
+| analog top, refresh bench's five frames, the four lines' switch-on included, reference included | tt | 8.19 uW | CI run of commit 65469d3 |
+| analog top, refresh running once the lines are on (the bench's last three frames) | tt | 6.15 uW | the same run's waveform |
+| sequencer at 1 MHz, normal refresh | typical | 2.81 uW | CI run of commit 65469d3 |
+| whole IP, five frames with the switch-on | tt | 11.00 uW (10.997) | sum |
+| whole IP, refresh running | tt | 8.96 uW | sum |
 
-The whole IP stays within the specification's 11 uW at tt, by 0.01 uW over the refresh bench's five frames. The analog top drew 5.49 (ss) to 13.38 uW (ff) over those frames in the same run, largest at ff, where vdd is 1.98 V. The first frame, in which the four lines switch on onto pins at 0 V, drew 15.9 uW at tt and the second 6.6 uW: after each switch-on the buffer's output stage conducts through for some tens of microseconds, about 0.5 nJ a switch-on at tt (failure note on the buffer output stage conducting through at a line switch-on; signoff/pending, line_switch_on). A radio that switches a line on and off once a millisecond would add about 0.5 uW for that line. The two 50 nA legs that give the comparator its own bias lines account for 0.18 uW. The sequencer's estimate is made at the typical corner only.
+The whole IP stays within the specification's 11 uW at tt, by 0.003 uW over the refresh bench's five frames, which is no margin: the line switch-on costs that frame 9.8 uW more than a steady one. The analog top drew 5.50 (ss) to 13.34 uW (ff) over those frames in the same run, largest at ff, where vdd is 1.98 V. The first frame, in which the four lines switch on onto pins at 0 V, drew 15.9 uW at tt and the second 6.6 uW (per-frame means of the same waveform): after each switch-on the buffer's output stage conducts through for some tens of microseconds, about 0.5 nJ a switch-on at tt (failure note on the buffer output stage conducting through at a line switch-on; signoff/pending, line_switch_on). A radio that switches a line on and off once a millisecond would add about 0.5 uW for that line. The two 50 nA legs that give the comparator its own bias lines account for 0.18 uW. The sequencer's estimate is made at the typical corner only.
 
 ## Layout
 
@@ -229,15 +243,15 @@ The bias generator, the buffers, the line switches, the park and the ramp are no
 
 ## Sixteen-cell bank
 
-`isolevelstore16` shares one bias generator, ramp and comparator among sixteen storage cells and buffers through a sixteen-input mux of two levels of four transmission gates, and the sequencer runs with `Cells` = 16, so a frame is 800 us. The loop bench with the sixteen-input mux as load holds a phase margin of 65.3 degrees at the worst corner, the logic bench's longest gap from one refresh frame's start to the next is 1970 us with sixteen cells, and the error model gives slip of 10^-75.4 per refresh with the 800 us frame. The whole-circuit run of the bank at tt is recorded in doc/bank16.md.
+`isolevelstore16` shares one bias generator, ramp and comparator among sixteen storage cells and buffers through a sixteen-input mux of two levels of four transmission gates, and the sequencer runs with `Cells` = 16, so a frame is 800 us. The loop bench with the sixteen-input mux as load holds a phase margin of 65.3 degrees at the worst corner, the logic bench's longest gap from one refresh frame's start to the next is 1970 us with sixteen cells, and the error model gives slip of 10^-77.2 per refresh with the 800 us frame. The whole-circuit run of the bank at tt is recorded in doc/bank16.md.
 
 ## Known limits
 
 - Droop. The pump pfet's drain is drawn longer than the nfet's so that their junction leakages cancel at 70 C, which meets the stretch goal of 20 mV/s there (12.5 mV/s at fs). The cancellation is set for 70 C, where the droop rows are judged; at lower temperatures both leakages are orders of magnitude smaller. The worst mismatch sample at sf reaches 90.3 mV/s, through the buffer's offset and the idle pfet.
 - Line switch-on. A line switched on onto its pin at 0 V kicks the buffer's pfet output gate down, and the output stage conducts through for some tens of microseconds while it recovers: about 0.5 nJ a switch-on at tt, and pins that overshoot their stores by up to 378 mV (ff) as they come on (see Bias line and Power; signoff/pending, line_switch_on).
-- Decision noise. The ramp's own current noise, 0.62 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.36 mV) and the buffer's (0.22 to 0.25 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
-- Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 6.88 mV of a line.
-- One trim. Every bench trims at its own supply and temperature, and the level grid at one trim follows the supply: in the supply-step run the stable point of code 31 lay 21.8 mV lower at 1.62 V than at 1.98 V. The ramp's hold of its current against the supply, the comparator's steering and the fixed-trim rows are not built yet (signoff/pending, one_trim).
+- Decision noise. The ramp's own current noise, 0.59 to 0.63 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.36 mV) and the buffer's (0.22 to 0.25 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
+- Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 6.68 mV of a line.
+- One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -9.07 (sf) to +3.32 (ff) mV with the supply and temperature over the corners (see One trim), because the comparator's pair handover and delay follow the supply (signoff/pending, one_trim). The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
 - Trim carry. Under mismatch the trim ladder's major carry can step backwards (in one design-time sf sample, code 62 gave a larger spacing than code 64), so the production trim must correct one code at a time where a correction moves the wrong way.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples of the loop bench on the buffer before the supply-step work, the buffer's offset reached 2.6 mV at 1σ at 0.30 V, against the plan's 3 mV at 3σ. Its nfet input pair is now W=1 L=16, half the old gate area, which raises that pair's offset; the samples have not been repeated. It moves the cell's bias line, not its level, because the comparator sees the same line.
@@ -247,4 +261,4 @@ The bias generator, the buffers, the line switches, the park and the ramp are no
 
 ## Source of the figures
 
-Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 56b0246 on 2026-12-22 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. The supply rejection comes from the buffer's and the bias generator's schematics alone. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
+Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 65469d3 on 2026-12-22 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. The supply rejection comes from the buffer's and the bias generator's schematics alone. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
