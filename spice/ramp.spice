@@ -12,11 +12,11 @@ XMb4 x nref b3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4
 * trim ladder, one unit split into halves from trim6 down to trim0
 * An M-2M ladder divides by W/L ratios in every region of operation, so its steps hold
 * without strong inversion. Each rung is two cells in series to its output, and one cell
-* leads on to the next node. A cell is two W=1.1 L=20 in series, which carries 0.93 (ss) to
-* 1.03 (ff) of a unit, so the ladder spans about one unit. Cells of one W=0.5 L=20 lost 2% of
-* their share against the unit from 0 to 70 C through their narrow-width threshold, 0.8% of
-* the ramp current at sf and code 64. Cells of the unit's own four W=2 devices track it
-* exactly but made the levels bench take three quarters longer.
+* leads on to the next node. A cell is two W=1.1 L=20 in series, so the ladder carries 0.92
+* (ss) to 1.02 (ff) of a unit and codes 0 and 127 give 0.66 to 0.68 and 1.32 to 1.34 times
+* the current of code 64. With cells of one W=0.5 L=20, whose narrow-width threshold is not
+* the unit's, the current at code 64 fell by 1.4% from 0 to 70 C at sf, against 0.4% now.
+* Cells of the unit's own four W=2 devices would track it exactly, at 69 more devices.
 XMl6a1 l6a1 nref vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMl6a2 l6 nref l6a1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMl6b1 l6b1 nref l6 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
@@ -84,7 +84,8 @@ XMd0 o0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 * voltage below vb. Seven eighths of the input then see a drain voltage set from vss, as
 * the charging devices do, so the mirror ratio no longer follows vdd (0.9% over 1.62 to
 * 1.98 V with a diode of all eight). The loop through XMa has a gain of seven and is
-* damped by the 3 pF of the gate line against about 30 fF on x.
+* damped by the 2 pF of the gate line against about 30 fF on x: a 10% step of the reference
+* settles in about 40 us without overshoot at tt, ss and ff.
 XMi g g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMy1 x g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMy2 x g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -10,4 +10,4 @@ Each ladder cell was one W=0.5 L=20, the W/L of the W=2 reference unit at a quar
 
 ## Fix
 
-Each cell is now two W=1.1 L=20 in series, where the narrow-width threshold is smaller, and the series pair keeps about the unit's W/L (0.93 of a unit at ss to 1.03 at ff), so the trim range stays about two thirds of the untrimmed current. In the same sweep the current at code 64 then moves by +0.21% (0 C, 1.98 V) and -0.29% (70 C, 1.62 V) at sf, and by +0.10% and -0.13% at ss. Cells of the unit's own four W=2 L=20 would track it exactly, at 69 more devices in a deck that every level bench run simulates 47 times.
+Each cell is now two W=1.1 L=20 in series, where the narrow-width threshold is smaller, and the series pair keeps about the unit's W/L (0.92 of a unit at ss to 1.02 at ff, 27 C), so codes 0 and 127 still give about 0.67 and 1.33 times the current of code 64. In the same sweep the current at code 64 then moves by +0.21% (0 C, 1.98 V) and -0.29% (70 C, 1.62 V) at sf, and by +0.10% and -0.13% at ss. Cells of the unit's own four W=2 L=20 would track it exactly, at 69 more devices in a deck that every level bench run simulates 47 times.
