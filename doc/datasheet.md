@@ -178,7 +178,7 @@ The levels bench of the CI run read level 24 on the untrimmed free ramp at 1.057
 
 ## One trim
 
-A part is trimmed once, at 1.8 V and 27 C, and keeps its code at every supply and temperature of its ratings. The ramp's mirror holds its charging current against the supply (seven of its eight input devices see a drain voltage set from vss, as the charging devices do) and its trim ladder against temperature, with no device in series with the charging source, whose headroom at level 31 on 1.62 V is 0.14 V. With the code found at 1.8 V and 27 C, the levels bench at each corner's own supply and temperature gives Δ of 37.28 (sf) to 37.65 (ff) mV over the five corners and 37.22 to 37.73 mV over ten mismatch samples each at ss and ff (project rows level_spacing_fixed_trim and level_spacing_fixed_trim_mismatch, 37.125 to 37.875 mV), and keeps every level within 6.39 mV of a line (level_inl_fixed_trim and its mismatch row, at most 9 mV). Level 31 lies -9.07 (sf) to +3.32 (ff) mV from its place at 1.8 V and 27 C over the corners, and -7.13 to +5.16 mV over the mismatch samples; the largest move is at sf (1.62 V, 70 C), from the ramp's remaining temperature drift and from the comparator, whose delay and pair handover still follow the supply (the handover's steering from a vss-referenced voltage is not built yet, signoff/pending, one_trim).
+A part is trimmed once, at 1.8 V and 27 C, and keeps its code at every supply and temperature of its ratings. The ramp's mirror holds its charging current against the supply (seven of its eight input devices see a drain voltage set from vss, as the charging devices do) and its trim ladder against temperature, with no device in series with the charging source, whose headroom at level 31 on 1.62 V is 0.14 V. With the code found at 1.8 V and 27 C, the levels bench at each corner's own supply and temperature gives Δ of 37.28 (sf) to 37.65 (ff) mV over the five corners and 37.22 to 37.73 mV over ten mismatch samples each at ss and ff (project rows level_spacing_fixed_trim and level_spacing_fixed_trim_mismatch, 37.125 to 37.875 mV), and keeps every level within 6.39 mV of a line (level_inl_fixed_trim and its mismatch row, at most 9 mV). Level 31 lies -9.07 (sf) to +3.32 (ff) mV from its place at 1.8 V and 27 C over the corners, and -7.13 to +5.16 mV over the mismatch samples; the largest move is at sf (1.62 V, 70 C). About 4 mV of it is the ramp's charging current, which falls by 0.29% at code 64 from 1.8 V and 27 C to 1.62 V and 70 C (DC sweep of the ramp, design-time); the rest lies in the comparator, whose delay and pair handover still follow the supply and temperature, and in the ramp capacitor, which no run here separates (the handover's steering from a vss-referenced voltage is not built yet, signoff/pending, one_trim).
 
 The levels follow `iref` one to one after trim. In a design-time run of the fixed-trim entry at tt (`--at fixed_trim=1 --at iref_error=0.01`), 1% more reference after the trim moved Δ by 0.37 mV (0.98%), level 0 by 3.1 mV and level 31 by 14.4 mV. A level accuracy of Δ/4 (9.4 mV) at level 31 therefore needs the reference within ±0.65% of its value at the trim, at the trim's own supply and temperature; over the rated range the grid's own move at a fixed trim adds to it, and at sf, where level 31 moves by 9.07 mV, it leaves only 0.3 mV of the Δ/4, about ±0.02% of the reference.
 

@@ -22,4 +22,4 @@ Seven of the eight input devices are now replicas of a charging device with thei
 
 Ten mismatch samples each gave Δ from 37.22 to 37.44 mV at ss and from 37.56 to 37.73 mV at ff, and INL at most 5.22 mV (ss) and 6.39 mV (ff) (design-time runs with `--samples 10`).
 
-What still moves level 31 at sf is mostly the ramp's own temperature drift (-0.29% of the current at code 64 from 27 to 70 C) and the comparator, whose delay and handover follow the supply and temperature.
+Of the -9.07 mV that level 31 still moves at sf, about 4 mV is the ramp's charging current, -0.29% at code 64 from 1.8 V and 27 C to 1.62 V and 70 C; the rest lies in the comparator, whose delay and pair handover follow the supply and temperature, and in the ramp capacitor, which these runs do not separate.
