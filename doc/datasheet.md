@@ -252,7 +252,7 @@ The bias generator, the buffers, the line switches, the park and the ramp are no
 - Decision noise. The ramp's own current noise, 0.59 to 0.63 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.36 mV) and the buffer's (0.22 to 0.25 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
 - Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 6.68 mV of a line.
 - One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -9.07 (sf) to +3.32 (ff) mV with the supply and temperature over the corners (see One trim), because the comparator's pair handover and delay follow the supply (signoff/pending, one_trim). The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
-- Trim carry. Under mismatch the trim ladder's major carry can step backwards (in one design-time sf sample, code 62 gave a larger spacing than code 64), so the production trim must correct one code at a time where a correction moves the wrong way.
+- Trim carry. Under mismatch the trim ladder's major carry can step backwards (code 64 below code 63 in 28 of 50 design-time mismatch draws of the bias generator and ramp, by up to 0.72 of a code step), so the production trim must correct one code at a time where a correction moves the wrong way. A backward step leaves no gap in the currents that the codes reach.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples of the loop bench on the buffer before the supply-step work, the buffer's offset reached 2.6 mV at 1σ at 0.30 V, against the plan's 3 mV at 3σ. Its nfet input pair is now W=1 L=16, half the old gate area, which raises that pair's offset; the samples have not been repeated. It moves the cell's bias line, not its level, because the comparator sees the same line.
 - First frame. The refresh bench places its cells at ±4 mV, but its first frame reads some of them further off, as the lines switch on during it: at ss cell 1 read −6.30 mV in the first frame and −3.13 mV in the second, and at fs cell 1 moved by 1.7 mV between them, about two steps. The model, which does not model the first frame's ramp, differs from the transistors there by up to 0.58 mV (fs), within the 1 mV limit.
