@@ -203,7 +203,7 @@ Each item names the run that showed it. No row of the specification judges them.
 - Comparator budget. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV a pair, the comparator draws 0.70 to 0.78 µA against 0.6 µA, and one mismatch sample of the drawn comparator had a longest delay of 431 ns against 400 ns in the CI runs of commits e2f65ae and ef96b2b (the offsets are from a sensitivity analysis and a DC sweep over 20 seeds of the schematic). Larger pairs load the ramp with more gate charge above the handover and bend the top levels. Every mismatch sample still meets level_inl at every corner, and the item stays in signoff/pending.
 - Trim carry. Under mismatch the major carry of the trim ladder can step backwards. In one sf sample of the CI run of commit e2f65ae, code 62 gave a free-ramp spacing of 37.97 mV against 37.95 mV at code 64. With the present ladder cells (two W=1.1 L=20 in series), a design-time DC survey of the bias generator and the ramp alone, with ten mismatch seeds at each corner and the ramp held at 0.9 V, found code 64 below code 63 in 28 of the 50 draws, by up to 0.72 of a mean code step (in all 50, by up to 1.48 steps, with the earlier cells of one W=0.5 L=20). A backward step leaves no gap in the currents that the codes reach. The trim search therefore steps by the ladder's law from the last spacing rather than by a secant, and checks its last correction on four stable levels before it keeps it.
 - Level 0 stable point. The stable point of a cell lies a comparator delay below the ramp's clock-edge voltage, about 8 mV for the drawn comparator's 213 to 225 ns, so level 0 sat at 295.6 to 298.5 mV at the five corners of the CI run of commit ef96b2b, and at 289.4 to 309.8 mV over its mismatch samples, where the comparator offset moves every level alike.
-- Buffer offset. Ten design-time mismatch samples of the loop bench, on the buffer before its nfet input pair went to W=1 L=16 (half the gate area) and its pfet pair into its own well, gave an output error of -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V. That meets the 3 mV (3 sigma) budget near the top levels, where the offset leaks through the idle pump pfet, but not below about 0.6 V.
+- Buffer offset. The loop bench's offset sweep (output minus input from 0.25 V to the top level) with mismatch on and seeds 1 to 10 at each corner gave an output error of -5.30 to +3.54 mV, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level (design-time runs of the loop decks of the CI run of commit 65469d3, the sweep alone). The plan's budget is 3 mV at 3 sigma, offset included, so the buffer misses it at every level: 4.2 mV at 3 sigma at the top, where the offset leaks through the idle pump pfet, and about 9 mV at 0.30 V (signoff/pending, buffer_offset_budget). Before its nfet input pair went to W=1 L=16 (half the gate area, a quarter of the width) and its pfet pair into its own well, ten samples had given -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V.
 - Numerical resolution. The write and powerup benches run at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Their codes and directions are not affected, because every cell lies far from a code boundary when it is read.
 - First frame. In the refresh bench of the CI run of commit ef96b2b, one cell at ss and one at fs moved by almost two steps between the first and second frame (cell 1 at fs from −4.03 to −2.25 mV), and once a step after that. The model starts from the placed offsets and moves one step a frame, so it differs from the transistors by 0.73 mV at fs, the largest model_error_mv of the run. The first ramp follows the operating point at the start of the run, and the cause of the extra move has not been found.
 - Decision noise. In the model bench of the CI run of commit 65469d3 the ramp's own current noise, integrated up to the clock edge of level 31, is 594 to 629 µV rms (614 to 640 µV before the ramp's mirror input became replicas, CI run of commit 56b0246), against 160 to 356 µV from the comparator and 219 to 251 µV from the buffer (all estimates from `.noise`). The buffer's share rose from 140 to 162 µV when its nfet input pair went to W=1 L=16 for supply steps. The ramp sets the slip and the write loss, and a larger ramp capacitor with a proportionally larger current would lower it as the square root of the capacitance.

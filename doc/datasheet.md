@@ -149,7 +149,7 @@ With the line off, the clamp holds the pin at 19 mV (ff) to 26 mV (ss) against a
 
 A cell on its level is stepped up and down by δ in alternate frames, so its bias line carries a square dither of δ peak to peak (0.8 to 1.1 mV) at half the frame rate, 2.5 kHz with four cells and 625 Hz with sixteen. Its spectrum holds the odd harmonics of that frequency, the fundamental at 4/π × δ/2 peak (about 0.64 δ) and the nth at 1/n of it. The buffer follows the store within some tens of microseconds, so the edges of the dither are slow and the upper harmonics fall below this.
 
-The buffer's output noise on the inner node, which the closed switch passes to the 20 pF line, integrated from 1 kHz to 10 GHz, is 219 to 251 uV rms over the corners, 226 uV at tt (an estimate from `.noise`, model bench). It was 140 to 162 uV before the supply-step work, whose nfet input pair at W=1 L=16 has a quarter of the old gate area.
+The buffer's output noise on the inner node, which the closed switch passes to the 20 pF line, integrated from 1 kHz to 10 GHz, is 219 to 251 uV rms over the corners, 226 uV at tt (an estimate from `.noise`, model bench). It was 140 to 162 uV before the supply-step work, whose nfet input pair at W=1 L=16 has half the old gate area and a quarter of its width.
 
 ## Supply steps and ripple
 
@@ -254,7 +254,7 @@ The bias generator, the buffers, the line switches, the park and the ramp are no
 - One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -9.07 (sf) to +3.32 (ff) mV with the supply and temperature over the corners (see One trim), because the comparator's pair handover and delay follow the supply (signoff/pending, one_trim). The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
 - Trim carry. Under mismatch the trim ladder's major carry can step backwards (code 64 below code 63 in 28 of 50 design-time mismatch draws of the bias generator and ramp, by up to 0.72 of a code step), so the production trim must correct one code at a time where a correction moves the wrong way. A backward step leaves no gap in the currents that the codes reach.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
-- Buffer offset. In ten design-time mismatch samples of the loop bench on the buffer before the supply-step work, the buffer's offset reached 2.6 mV at 1σ at 0.30 V, against the plan's 3 mV at 3σ. Its nfet input pair is now W=1 L=16, half the old gate area, which raises that pair's offset; the samples have not been repeated. It moves the cell's bias line, not its level, because the comparator sees the same line.
+- Buffer offset. In ten design-time mismatch samples at each corner, the buffer's output lay -5.30 to +3.54 mV from its store, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level, against the plan's 3 mV at 3σ (bench guide, Known limits; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (90.3 mV/s in the worst sample at sf).
 - First frame. The refresh bench places its cells at ±4 mV, but its first frame reads some of them further off, as the lines switch on during it: at ss cell 1 read −6.30 mV in the first frame and −3.13 mV in the second, and at fs cell 1 moved by 1.7 mV between them, about two steps. The model, which does not model the first frame's ramp, differs from the transistors there by up to 0.58 mV (fs), within the 1 mV limit.
 - Layout. Only the storage cell, the mux and the comparator are drawn. The bias generator, the buffers, the line switches, the park and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for those blocks.
 - Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in doc/bank16.md.
