@@ -92,14 +92,17 @@ def judged_pulses(table, vdd, write_start, write_end, stop):
     """Refresh pulses of every cell as (cell, start s, end s, +1 or -1), write-mode pulses left out.
 
     Only pulses that start before stop count, so that one cut off by the end of
-    the run is left out.
+    the run is left out; a pulse that starts before stop and never ends fails.
     """
+    end_of_run = float(table["time"][-1])
     judged = []
     for cell in range(4):
         for name, sign in ((f"inc{cell}", 1), (f"dec{cell}", -1)):
             for start, end in measure.pulses(table, name, vdd, cut_at_end=True):
                 if start >= stop or (cell == WRITTEN_CELL and write_start <= start <= write_end):
                     continue
+                if end >= end_of_run:
+                    raise measure.MeasurementError(f"pulse on {name} at {start:.4e} s never ends")
                 judged.append((cell, start, end, sign))
     return sorted(judged, key=lambda pulse: pulse[1])
 

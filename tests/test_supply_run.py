@@ -59,3 +59,14 @@ def test_pulses_after_the_reads_and_in_the_write_are_left_out():
     pulses = supply_run.judged_pulses(table, 1.8, 2.5e-6, 4.5e-6, 8e-6)
     assert [(cell, sign) for cell, _, _, sign in pulses] == [(0, 1), (2, 1)]
     assert pulses[0][1] == pytest.approx(1e-6, abs=2e-8) and pulses[1][2] == pytest.approx(6e-6, abs=2e-8)
+
+
+def test_a_judged_pulse_that_never_ends_fails():
+    time = np.linspace(0.0, 10e-6, 1001)
+    table = {"time": time}
+    for cell in range(4):
+        table[f"inc{cell}"] = np.zeros_like(time)
+        table[f"dec{cell}"] = np.zeros_like(time)
+    table["dec3"] = np.where(time >= 7e-6, 1.8, 0.0)
+    with pytest.raises(supply_run.measure.MeasurementError, match="never ends"):
+        supply_run.judged_pulses(table, 1.8, 2.5e-6, 4.5e-6, 8e-6)
