@@ -11,7 +11,7 @@ Iref vdd iref 100n
 Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p nbias_cmp pbias_cmp bias
 Xcell vdd 0 pump_n pump_p inc dec follow store storage_cell
 Xbuffer vdd 0 store follow nbias pbias ncas pcas buffer
-Xline vdd 0 vdd 0 follow pin line_switch
+Xline vdd 0 vdd 0 0 follow pin line_switch
 Cline pin 0 20p
 
 * hold the pump controls low through kit buffers

@@ -22,7 +22,7 @@ Vinject inject 0 dc 0 ac 1
 * radio bias line behind its switch, closed (on) or open (hold)
 .param line_state=1
 Von on 0 {line_state*vdd}
-Xline vdd 0 on 0 out pin line_switch
+Xline vdd 0 on 0 0 out pin line_switch
 Cline pin 0 20p
 
 * the selected mux input, its select through a kit buffer
@@ -37,7 +37,7 @@ Xpark vdd 0 sel0 sel1 sel2 sel3 cell park
 * another cell's buffer on the idle mux inputs
 Vstore other_store 0 0.9
 Xother vdd 0 other_store other_inner nbias pbias ncas pcas buffer
-Xotherline vdd 0 vdd 0 other_inner other line_switch
+Xotherline vdd 0 vdd 0 0 other_inner other line_switch
 Cother other 0 20p
 
 * The ramp sits 5 mV above the cell, so the comparator input is biased next to its trip point.

@@ -18,7 +18,7 @@ Cw_ncas ncas 0 15f
 Cw_pcas pcas 0 15f
 
 * one storage channel, its line switch closed onto the radio's 20 pF line
-Xchannel vdd 0 pump_n pump_p nbias pbias ncas pcas inc dec vdd 0 store inner pin channel
+Xchannel vdd 0 pump_n pump_p nbias pbias ncas pcas inc dec vdd 0 0 store inner pin channel
 Cline pin 0 20p
 
 * hold the pump controls low through kit buffers

@@ -18,7 +18,7 @@ module activity;
     logic [Cells-1:0]       line_en = '0;
     wire                    cmp;
 
-    wire [Cells-1:0] sel, inc, dec, line_on, line_clamp;
+    wire [Cells-1:0] sel, inc, dec, line_on, line_clamp, line_soft;
     wire             ramp_reset, wr_done, wr_error, wr_busy, wr_refused, frame;
     wire [4:0]       rd_code;
 
@@ -26,15 +26,16 @@ module activity;
 
     sequencer dut (
         .clk, .rst_n, .cmp, .refresh_en, .wr_en, .wr_addr, .wr_code, .rd_addr, .line_en,
-        .sel, .ramp_reset, .inc, .dec, .line_on, .line_clamp, .rd_code, .wr_done, .wr_error,
-        .wr_busy, .wr_refused, .frame
+        .sel, .ramp_reset, .inc, .dec, .line_on, .line_clamp, .line_soft, .rd_code, .wr_done,
+        .wr_error, .wr_busy, .wr_refused, .frame
     );
 
-    stand_in #(.Cells(Cells)) cells (.clk, .sel, .ramp_reset, .inc, .dec, .line_clamp, .cmp);
+    stand_in #(.Cells(Cells)) cells (.clk, .sel, .ramp_reset, .inc, .dec, .line_clamp, .line_soft, .line_on, .cmp);
 
     // Count the frames and the pump pulses, so that the log shows refresh running
-    int frames_seen = 0;
-    int pulses = 0;
+    int   frames_seen = 0;
+    int   pulses = 0;
+    logic lines_on;
 
     always @(posedge frame) frames_seen++;
     always @(posedge (|inc || |dec)) pulses++;
@@ -52,11 +53,12 @@ module activity;
             cells.volts[index] = cells.level_volts(3 + 9 * index) + (index % 2 == 0 ? 0.3e-3 : -0.3e-3);
         line_en = '1;
 
-        // Reset, then two frames for the lines to switch on and the cells to settle
+        // Reset, then two frames for the lines to rise and come on and the cells to settle
         #100 rst_n = 1'b0;
         #200 rst_n = 1'b1;
         repeat (2 * FrameClocks) @(posedge clk);
         #250;
+        lines_on = line_clamp == '0 && line_soft == '0;
 
         // Record whole frames of refresh, starting between clock edges
         $dumpfile(vcd);
@@ -68,6 +70,8 @@ module activity;
         $dumpflush;
         $display("activity: %0d frames and %0d pump pulses recorded in %0.1f us", frames_seen, pulses,
                  Frames * FrameClocks * 1.0);
+        if (!lines_on)
+            $display("activity: a line was not on when the recording began");
         if (frames_seen != Frames || pulses != Frames * Cells)
             $display("activity: refresh did not run as expected");
         $finish;

@@ -58,7 +58,7 @@ vvp -n "$work/activity.vvp" +vcd="$reports/refresh.vcd" < /dev/null > "$work/act
 cat "$work/activity.log" >> "$log"
 grep "^activity:" "$work/activity.log"
 if ! grep -q "^activity: .* frames and .* pump pulses recorded" "$work/activity.log" \
-    || grep -q "did not run" "$work/activity.log" || [ ! -s "$reports/refresh.vcd" ]; then
+    || grep -q -e "did not run" -e "not on" "$work/activity.log" || [ ! -s "$reports/refresh.vcd" ]; then
   echo "flow: the refresh simulation of the routed netlist failed, see $work/activity.log" >&2
   exit 1
 fi

@@ -50,7 +50,7 @@ def cell_lines(vdd):
         "* cell, its buffer and the radio's bias line through its closed switch",
         "Xcell vdd 0 pump_n pump_p inc dec follow store storage_cell",
         "Xbuffer vdd 0 store follow nbias pbias ncas pcas buffer",
-        "Xline vdd 0 vdd 0 follow pin line_switch",
+        "Xline vdd 0 vdd 0 0 follow pin line_switch",
         "Cline pin 0 20p",
     ]
 
@@ -265,7 +265,7 @@ def buffer_noise(environment, volts, name="buffer"):
         "* buffer from a held store onto its inner node, and through the closed switch the radio's line",
         "Vstore store 0 DC 0.3 AC 1",
         "Xbuffer vdd 0 store out nbias pbias ncas pcas buffer",
-        "Xline vdd 0 vdd 0 out pin line_switch",
+        "Xline vdd 0 vdd 0 0 out pin line_switch",
         "Cline pin 0 20p",
         ".control",
         "set num_threads=1",

@@ -72,8 +72,8 @@ def clock_edges(stop_s):
 
 
 def line_controls(cells):
-    """Sequencer outputs for the line switches and the pins' clamps."""
-    return [*bus("line_on", cells), *bus("line_clamp", cells)]
+    """Sequencer outputs for the line switches, the pins' clamps and the soft paths."""
+    return [*bus("line_on", cells), *bus("line_clamp", cells), *bus("line_soft", cells)]
 
 
 def sequencer_outputs(cells):
@@ -125,7 +125,7 @@ class Stimulus:
     events: dict = field(default_factory=dict)
     cells: int = 4
     # Supply moves as (time in us, volts) breakpoints, both supplies alike; none keeps the
-    # corner's vdd
+    # corner's vdd, and a point at 0 us sets the start
     supply: list = field(default_factory=list)
     # ngspice's chgtol, for a check of the comparator edges; None keeps its default
     chgtol: float | None = None
@@ -163,10 +163,16 @@ def pwl(points, vdd, edge_ns=2.0):
 
 
 def supply_source(points, vdd, scale=1):
-    """DC or PWL text of a supply that starts at vdd and moves through points (us, V), times scale."""
+    """DC or PWL text of a supply that moves through points (us, V), times scale.
+
+    The supply starts at vdd, or at the first point's volts where that point lies at 0 us.
+    """
     if not points or scale == 0:
         return f"{vdd * scale:g}"
-    text = [f"0 {vdd * scale:g}"] + [f"{at_us * 1e3:.3f}n {volts * scale:g}" for at_us, volts in points]
+    start = vdd
+    if points[0][0] == 0:
+        (_, start), *points = points
+    text = [f"0 {start * scale:g}"] + [f"{at_us * 1e3:.3f}n {volts * scale:g}" for at_us, volts in points]
     return "PWL(" + " ".join(text) + ")"
 
 
@@ -176,7 +182,8 @@ def deck(header, netlist, vdd, stimulus, columns):
     cells = range(top.cells)
     if len(stimulus.stores) != top.cells:
         raise SimulationError(f"{len(stimulus.stores)} store voltages for {top.cells} cells")
-    pins = [f"{name}{cell}" for name in ("out", "line_on", "line_clamp", "inc", "dec", "sel") for cell in cells]
+    pins = [f"{name}{cell}" for name in ("out", "line_on", "line_clamp", "line_soft", "inc", "dec", "sel")
+            for cell in cells]
     lines = [
         "IsoLevelStore whole circuit",
         f'.include "{header}"',

@@ -301,13 +301,14 @@ def wrong_directions(directions, toward, frames):
     return wrong
 
 
-def line_kicks(table, vdd, start, window=10e-6, settle=20e-6, before=50e-9):
+def line_kicks(table, vdd, start, window=10e-6, settle=20e-6, before=50e-9, switching=()):
     """Largest move (V) of any pin within window after a select or ramp-reset edge.
 
     Each move is taken from the pin's value just before the edge. A pin's own
     pump pulses move it on purpose, so for that pin a window ends where its
     next pulse starts, and an edge from a pulse's start until settle after its
-    end is left out.
+    end is left out. A pin whose line the radio switches is left out from each
+    (cell, start, stop) of switching, until settle after its stop.
     """
     time = column(table, "time")
     controls = ["ramp_reset", *(f"sel{cell}" for cell in range(CELLS))]
@@ -321,6 +322,7 @@ def line_kicks(table, vdd, start, window=10e-6, settle=20e-6, before=50e-9):
     for cell in range(CELLS):
         pin = column(table, f"out{cell}")
         own = pulses(table, f"inc{cell}", vdd, cut_at_end=True) + pulses(table, f"dec{cell}", vdd, cut_at_end=True)
+        own += [(begin, end) for switched, begin, end in switching if switched == cell]
         for edge in edges:
             if any(rise <= edge <= fall + settle for rise, fall in own):
                 continue
@@ -329,4 +331,52 @@ def line_kicks(table, vdd, start, window=10e-6, settle=20e-6, before=50e-9):
             inside = (time >= edge) & (time <= stop)
             if np.any(inside):
                 largest = max(largest, float(np.max(np.abs(pin[inside] - reference))))
+    return largest
+
+
+def line_switching(table, vdd, cell, start=0.0):
+    """Times at which a line opens and clamps, closes its soft path, and closes its switch.
+
+    The line is the one that the radio switches off and on again once after start:
+    line_clamp rises, then line_soft rises, then line_on rises.
+    """
+    time = column(table, "time")
+    half = vdd / 2
+    clamps = crossings(time, column(table, f"line_clamp{cell}"), half, rising=True)
+    clamps = clamps[clamps > start]
+    if len(clamps) != 1:
+        raise MeasurementError(f"line {cell} was clamped {len(clamps)} times, expected once")
+    softs = crossings(time, column(table, f"line_soft{cell}"), half, rising=True)
+    softs = softs[softs > clamps[0]]
+    if len(softs) == 0:
+        raise MeasurementError(f"line {cell} never closed its soft path after it opened")
+    closes = crossings(time, column(table, f"line_on{cell}"), half, rising=True)
+    closes = closes[closes > softs[0]]
+    if len(closes) == 0:
+        raise MeasurementError(f"line {cell} never closed its switch after its soft path")
+    return float(clamps[0]), float(softs[0]), float(closes[0])
+
+
+def reading_shifts(table, ramps, codes, cells, before, after):
+    """Largest move (V) of a reading against its store, from the last ramp before a time to ramps after another.
+
+    A reading moves with its store, by the pump's steps and the droop, so the
+    reading less the store at the comparator edge stays put unless something
+    else moves the reading.
+    """
+    time = column(table, "time")
+    largest = 0.0
+    for cell in cells:
+        store = column(table, f"store{cell}")
+        own = [ramp for ramp in ramps if ramp.cell == cell and ramp.compare is not None]
+        earlier = [ramp for ramp in own if ramp.stop < before]
+        later = [ramp for ramp in own if ramp.start > after]
+        if not earlier or not later:
+            raise MeasurementError(f"cell {cell} has no reading before {before:.4e} s or after {after:.4e} s")
+
+        def offset(ramp):
+            return level_error(table, ramp, codes[cell]) - sample(time, store, ramp.compare)
+
+        reference = offset(earlier[-1])
+        largest = max(largest, max(abs(offset(ramp) - reference) for ramp in later))
     return largest

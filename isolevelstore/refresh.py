@@ -16,7 +16,12 @@ FRAMES = 5
 # where the time step falls at the default reltol (up to 1 mV at ss).
 RELTOL = 1e-4
 POWER_UP_FRAMES = 2
-COLUMNS = RAMP_COLUMNS + ["supply"] + [f"{name}{cell}" for name in ("store", "out", "inc", "dec") for cell in range(4)]
+# One line goes off in the second frame and on again in the third
+SWITCHED_CELL = 1
+LINE_OFF_US = 360.0
+LINE_ON_US = 500.0
+COLUMNS = (RAMP_COLUMNS + ["supply"] + [f"{name}{cell}" for name in ("store", "out", "inc", "dec") for cell in range(4)]
+           + [f"{name}{SWITCHED_CELL}" for name in ("line_on", "line_soft", "line_clamp")])
 
 
 def main():
@@ -31,6 +36,8 @@ def main():
         # with a time step too small at 196 us, where cell 3's ramp tops out.
         stimulus = Stimulus(stop_us=stop, trim=trim.code, refresh_en=1, stores=list(starts), reltol=RELTOL,
                             method="gear")
+        stimulus.set(LINE_OFF_US, f"line_en{SWITCHED_CELL}", 0)
+        stimulus.set(LINE_ON_US, f"line_en{SWITCHED_CELL}", 1)
         table = run(environment, "refresh", stimulus, COLUMNS)
         ramps = measure.find_ramps(table, vdd)
         errors = measure.errors_by_cell(table, ramps, CODES)
@@ -79,10 +86,20 @@ def main():
         print(f"power_uw = {1e6 * power:.4f}")
         print(f"model_error_mv = {1e3 * abs(difference):.4f}")
         print(f"model_recorded_decisions = {borrowed}")
-        # Judge the pins after power-up. Reset leaves every line off, each closes at the end
-        # of the next cell's slot in the first frame, and the buffers charge their 20 pF
-        # lines into the second.
-        kick = measure.line_kicks(table, vdd, start=1e-6 * (CLOCK_START_US + POWER_UP_FRAMES * FRAME_US))
+        # Read the other cells against their stores across the switched line's switch-on
+        opened, softened, closed = measure.line_switching(table, vdd, SWITCHED_CELL,
+                                                               start=1e-6 * CLOCK_START_US)
+        others = [cell for cell in range(4) if cell != SWITCHED_CELL]
+        shift = measure.reading_shifts(table, ramps, CODES, others, before=softened, after=softened)
+        print(f"line {SWITCHED_CELL} opened at {1e6 * opened:.1f} us, came up through its soft path at "
+              f"{1e6 * softened:.1f} us and closed at {1e6 * closed:.1f} us")
+        print(f"line_switch_on_shift_mv = {1e3 * shift:.4f}")
+
+        # Judge the pins after power-up. Reset leaves every line off, each comes up through
+        # its soft path at the end of the next cell's slot in the first frame, and its
+        # switch closes a frame later. The switched line is judged by the clamp bench.
+        kick = measure.line_kicks(table, vdd, start=1e-6 * (CLOCK_START_US + POWER_UP_FRAMES * FRAME_US),
+                                  switching=[(SWITCHED_CELL, opened, closed)])
         print(f"kick_mv = {1e3 * kick:.4f}")
     except (SimulationError, measure.MeasurementError, model.ModelError) as error:
         fail(str(error))

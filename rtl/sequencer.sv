@@ -20,6 +20,7 @@ module sequencer #(
     output logic [Cells-1:0]       dec,
     output logic [Cells-1:0]       line_on,
     output logic [Cells-1:0]       line_clamp,
+    output logic [Cells-1:0]       line_soft,
     output logic [4:0]             rd_code,
     output logic                   wr_done,
     output logic                   wr_error,
@@ -189,9 +190,12 @@ module sequencer #(
     logic [Cells-1:0] line_second;
     logic [Cells-1:0] line_window;
     logic [Cells-1:0] line_hold;
+    logic [Cells-1:0] line_risen;
     logic [Cells-1:0] line_clamp_next;
+    logic [Cells-1:0] line_risen_next;
+    logic [Cells-1:0] line_soft_next;
     logic [Cells-1:0] line_on_next;
-    logic [Cells-1:0] line_change;
+    logic [Cells-1:0] line_closing;
     logic [Cells-1:0] line_moves;
     logic [Cells-1:0] remeasure;
 
@@ -299,9 +303,12 @@ module sequencer #(
     end
 
     // Bias line states and holds
-    // A line state follows its synchronised enable only at the ramp reset of a
-    // refresh slot of the next cell, so the inner node has the rest of the frame to
-    // recover before the cell is measured again. The hold is decoded from next-state
+    // A line is off (clamped), rising (through the soft switch) or on. It closes one
+    // step only at the ramp reset of a refresh slot of the next cell, so the inner node
+    // has the rest of the frame to recover before the cell is measured again. A low
+    // synchronised enable opens and clamps the line at once, because a radio may
+    // ground the pin as it drops line_en. The state lives in line_clamp and line_risen,
+    // since the hold hides it on the switch outputs. The hold is decoded from next-state
     // values, because the write cell is loaded on the edge that starts its first slot.
     wire   window_open   = mode_next == REFRESH && tick_next == ResetTick;
     wire   hold_open     = mode_next != WRITE && tick_next < DecideTick;
@@ -312,16 +319,21 @@ module sequencer #(
             line_window[index] = window_open && slot_next == cell_t'((index + 1) % Cells);
             line_hold[index]   = hold_open && measured == cell_t'(index);
         end
-        line_clamp_next = (line_window & ~line_second) | (~line_window & line_clamp);
-        line_on_next    = ~line_clamp_next & ~line_hold;
-        line_change     = line_clamp_next ^ line_clamp;
-        line_moves      = line_change | (line_on_next ^ line_on);
+        line_clamp_next = ~line_second | (line_clamp & ~line_window);
+        line_risen_next = line_second & (line_risen | (line_window & ~line_clamp));
+        line_soft_next  = ~line_clamp_next & ~line_risen_next & ~line_hold;
+        line_on_next    = line_risen_next & ~line_hold;
+        line_closing    = (line_clamp & ~line_clamp_next) | (line_risen_next & ~line_risen);
+        line_moves      = (line_clamp_next ^ line_clamp) | (line_risen_next ^ line_risen)
+                        | (line_soft_next ^ line_soft) | (line_on_next ^ line_on);
     end
 
     // Clock enables
     // Each gated group sees a clock at every edge where one of its registers
     // can change. The slot group changes at the ends of slots and pulses, at the
-    // decision, and at the select, ramp release and ramp reset clocks.
+    // decision, and at the select, ramp release and ramp reset clocks. The hold
+    // group also sees every edge where a line moves, so an opening takes effect at
+    // any slot clock and not only at a decision.
     wire slot_enable = slot_end || write_end || deciding || pulse_left != 0
                     || tick_next == SelectTick || tick_next == RampTick || tick_next == ResetTick;
     wire hold_enable = deciding || request || frame_end || write_end || mode != REFRESH
@@ -405,7 +417,9 @@ module sequencer #(
             wr_busy       <= 1'b0;
             wr_refused    <= 1'b0;
             line_on       <= '0;
+            line_soft     <= '0;
             line_clamp    <= '1;
+            line_risen    <= '0;
             remeasure     <= '0;
             for (int index = 0; index < Cells; index++)
                 codes[index] <= '0;
@@ -490,12 +504,15 @@ module sequencer #(
             // Busy from a latched request to the end of the last write
             wr_busy <= pending_next || writing_next;
 
-            // Move the line switches and mark the write slots they spoil
-            // Any decision of the cell, refresh or write, clears its mark.
+            // Move the line switches and mark the write slots that a closing spoils
+            // An opening needs no mark, because the cell's own hold opens the switch
+            // for its measuring slot anyway. Any decision of the cell clears its mark.
             line_on    <= line_on_next;
+            line_soft  <= line_soft_next;
             line_clamp <= line_clamp_next;
+            line_risen <= line_risen_next;
             for (int index = 0; index < Cells; index++)
-                if (line_change[index])
+                if (line_closing[index])
                     remeasure[index] <= 1'b1;
                 else if (deciding && active_cell == cell_t'(index))
                     remeasure[index] <= 1'b0;

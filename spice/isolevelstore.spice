@@ -1,19 +1,19 @@
 * IsoLevelStore analog top
 .subckt isolevelstore vdd vss iref out0 out1 out2 out3 line_on0 line_on1 line_on2 line_on3
-+ line_clamp0 line_clamp1 line_clamp2 line_clamp3 inc0 inc1 inc2 inc3 dec0 dec1 dec2 dec3
++ line_clamp0 line_clamp1 line_clamp2 line_clamp3 line_soft0 line_soft1 line_soft2 line_soft3 inc0 inc1 inc2 inc3 dec0 dec1 dec2 dec3
 + sel0 sel1 sel2 sel3 ramp_reset trim6 trim5 trim4 trim3 trim2 trim1 trim0 cmp
 
 * bias
 Xbias vdd vss iref nbias pbias ncas pcas pump_n pump_p nbias_cmp pbias_cmp bias
 
 * storage channels
-Xchannel0 vdd vss pump_n pump_p nbias pbias ncas pcas inc0 dec0 line_on0 line_clamp0 store0 inner0 out0
+Xchannel0 vdd vss pump_n pump_p nbias pbias ncas pcas inc0 dec0 line_on0 line_soft0 line_clamp0 store0 inner0 out0
 + channel
-Xchannel1 vdd vss pump_n pump_p nbias pbias ncas pcas inc1 dec1 line_on1 line_clamp1 store1 inner1 out1
+Xchannel1 vdd vss pump_n pump_p nbias pbias ncas pcas inc1 dec1 line_on1 line_soft1 line_clamp1 store1 inner1 out1
 + channel
-Xchannel2 vdd vss pump_n pump_p nbias pbias ncas pcas inc2 dec2 line_on2 line_clamp2 store2 inner2 out2
+Xchannel2 vdd vss pump_n pump_p nbias pbias ncas pcas inc2 dec2 line_on2 line_soft2 line_clamp2 store2 inner2 out2
 + channel
-Xchannel3 vdd vss pump_n pump_p nbias pbias ncas pcas inc3 dec3 line_on3 line_clamp3 store3 inner3 out3
+Xchannel3 vdd vss pump_n pump_p nbias pbias ncas pcas inc3 dec3 line_on3 line_soft3 line_clamp3 store3 inner3 out3
 + channel
 
 * shared quantizer

@@ -1,5 +1,5 @@
 * Bias line switch
-.subckt line_switch vdd vss on clamp inner out
+.subckt line_switch vdd vss on soft clamp inner out
 
 * control complements
 XMonn on_b on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -35,6 +35,32 @@ XMlsp starve_lp vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.06 as=0.12 p
 XMsn inner gate_n out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsp inner gate_p out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* drive the soft path, open while clamped
+XMsfn soft_b soft vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsfp soft_b soft vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMse1 soft_h soft_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMse2 soft_h clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMse3 soft_mid soft_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
+XMse4 soft_h clamp soft_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
+XMsln soft_l soft_h vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMslp soft_l soft_h vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* soft path, closed for the frame in which the line comes up
+* A pin at 0 V joined straight to the inner node took gate_n 0.7 V below vss and both
+* output devices on for tens of us. Through these long devices the buffer sources a few
+* uA at most and stays in class AB. Low-Vt devices keep the path below about 1 MOhm at
+* mid-range on 1.62 V and 0 C, where both standard devices sit near threshold.
+XMrn inner soft_h out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrp inner soft_l out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* half-size soft path dummies on both sides
+* The soft path opens as the switch closes. Its 90 fC of channel charge otherwise
+* pulled the pin 4 mV down at that edge.
+XMrxn out soft_l out vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMryn inner soft_l inner vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMrxp out soft_h out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMryp inner soft_h inner vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * half-size dummies on both sides
 * Each takes back half of the channel charge that the switch leaves or draws at an edge.
 * Both sides need them: with dummies on the pin alone, the closing edge left 0.6 fC on
@@ -69,4 +95,8 @@ Cw_starve_ln starve_ln vss 0.2f
 Cw_starve_lp starve_lp vss 0.2f
 Cw_hold hold vss 0.5f
 Cw_hold_mid hold_mid vss 0.2f
+Cw_soft_b soft_b vss 0.5f
+Cw_soft_mid soft_mid vss 0.2f
+Cw_soft_h soft_h vss 1f
+Cw_soft_l soft_l vss 1f
 .ends

@@ -55,9 +55,10 @@ def test_line_controls_reach_the_sequencer_only():
     monitors = next(line for line in text.splitlines() if line.startswith("Amonitors"))
     outputs = sequencer.split("] [")[1]
     assert "d_line_on3" in outputs and "d_line_clamp0" in outputs and "d_wr_busy" in outputs
-    assert "line_on" not in monitors and "line_clamp" not in monitors
+    assert "line_on" not in monitors and "line_clamp" not in monitors and "line_soft" not in monitors
     assert "d_wr_refused" in monitors
-    assert outputs.index("d_dec0") < outputs.index("d_line_on3") < outputs.index("d_line_clamp0") < outputs.index("d_rd_code4")
+    assert (outputs.index("d_dec0") < outputs.index("d_line_on3") < outputs.index("d_line_clamp0")
+            < outputs.index("d_line_soft3") < outputs.index("d_rd_code4"))
 
 
 def test_lines_are_enabled_unless_set():
@@ -96,3 +97,11 @@ def test_supply_steps_move_both_supplies_and_the_high_trim_pins():
     assert f"Vtrim6 trim6 0 {step}" in text and "Vtrim5 trim5 0 0\n" in text
     options = next(line for line in text.splitlines() if line.startswith(".options"))
     assert options.endswith(" chgtol=1e-16")
+
+
+def test_a_supply_ramp_starts_at_its_first_point():
+    stimulus = circuit.Stimulus(stop_us=10, trim=64, supply=[(0, 0.0), (50, 1.62)])
+    text = circuit.deck("header.spice", "cells.spice", 1.62, stimulus, place.ramp_columns(4))
+    ramp = "PWL(0 0 50000.000n 1.62)"
+    assert f"Vdd vdd 0 {ramp}\n" in text and f"Vlogic vlogic 0 {ramp}\n" in text
+    assert f"Vtrim6 trim6 0 {ramp}\n" in text and "Vtrim0 trim0 0 0\n" in text

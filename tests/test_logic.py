@@ -65,7 +65,8 @@ def test_cases_match_the_bench():
     assert len(set(started)) == len(started)
 
 
-@pytest.mark.parametrize("name", ["line_refresh", "line_write", "line_confirm"])
+@pytest.mark.parametrize("name", ["line_refresh", "line_write", "line_confirm", "line_rising", "line_off_refresh",
+                                  "line_off_write"])
 def test_failed_line_case_is_read(name):
     result = logic.parse_bench(bench_output(4, {name: (2, 5)}), 4)
     assert result.cases[name] == (2, 5)

@@ -270,3 +270,75 @@ def test_pulse_cut_by_the_run_end():
     assert measure.pulses(table, "inc2", VDD, cut_at_end=True)[-1][1] == pytest.approx(table["time"][-1])
     table["sel2"] = np.where((table["time"] >= 101e-6) & (table["time"] < 109e-6), VDD, 0.0)
     assert measure.line_kicks(table, VDD, start=0.0) == pytest.approx(3e-3, abs=1e-9)
+
+
+def test_kick_on_a_switched_line_is_left_out():
+    table = kick_table(((2, 52e-6, 5e-3), (3, 98e-6, 2e-3)))
+    assert measure.line_kicks(table, VDD, start=0.0, switching=[(2, 40e-6, 60e-6)]) == pytest.approx(2e-3, abs=1e-9)
+    assert measure.line_kicks(table, VDD, start=0.0, switching=[(3, 40e-6, 60e-6)]) == pytest.approx(5e-3, abs=1e-9)
+
+
+def switching_table(edges):
+    """One line's controls over 100 us, each high between the pairs of times in edges."""
+    time = np.arange(0.0, 100e-6, 0.1e-6)
+    table = {"time": time}
+    for name in ("line_clamp", "line_soft", "line_on"):
+        table[f"{name}1"] = make_cases.logic(time, edges.get(name, []))
+    return table
+
+
+def test_line_switching_times_in_order():
+    table = switching_table({"line_clamp": [20e-6, 40e-6], "line_soft": [40e-6, 60e-6],
+                             "line_on": [0.0, 20e-6, 60e-6, 99.9e-6]})
+    opened, softened, closed = measure.line_switching(table, VDD, 1)
+    assert opened == pytest.approx(20e-6, abs=0.1e-6)
+    assert softened == pytest.approx(40e-6, abs=0.1e-6)
+    assert closed == pytest.approx(60e-6, abs=0.1e-6)
+
+
+@pytest.mark.parametrize("edges, message", [
+    ({"line_clamp": [20e-6, 30e-6, 50e-6, 60e-6]}, "clamped 2 times"),
+    ({"line_clamp": [20e-6, 40e-6], "line_on": [60e-6, 80e-6]}, "soft path"),
+    ({"line_clamp": [20e-6, 40e-6], "line_soft": [40e-6, 60e-6], "line_on": [0.0, 20e-6]}, "never closed its switch"),
+])
+def test_line_switching_needs_each_edge(edges, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.line_switching(switching_table(edges), VDD, 1)
+
+
+def shifted_readings(monkeypatch, moved):
+    """Two cells read four times, their stores falling 1 mV a frame, cell 1 read moved after 250 us."""
+    time = np.arange(0.0, 400e-6, 1e-6)
+    table = {"time": time, "store0": 0.5 - 10.0 * time, "store1": 0.9 - 10.0 * time}
+    ramps = [measure.Ramp(cell=cell, start=start, stop=start + 40e-6, edges=np.array([]), falls=np.array([]),
+                          compare=start + 20e-6)
+             for start in (0.0, 100e-6, 200e-6, 300e-6) for cell in (0, 1)]
+    readings = {(ramp.cell, ramp.start): -10.0 * ramp.compare + (moved if ramp.cell == 1 and ramp.start > 250e-6 else 0.0)
+                for ramp in ramps}
+    monkeypatch.setattr(measure, "level_error", lambda table, ramp, code: readings[(ramp.cell, ramp.start)])
+    return table, ramps
+
+
+def test_readings_that_follow_their_stores_do_not_shift(monkeypatch):
+    table, ramps = shifted_readings(monkeypatch, 0.0)
+    assert measure.reading_shifts(table, ramps, [0, 11], [0, 1], before=150e-6, after=150e-6) == pytest.approx(
+        0.0, abs=1e-12)
+
+
+def test_reading_moved_against_its_store_shifts(monkeypatch):
+    table, ramps = shifted_readings(monkeypatch, -0.3e-3)
+    assert measure.reading_shifts(table, ramps, [0, 11], [0, 1], before=150e-6, after=150e-6) == pytest.approx(
+        0.3e-3, abs=1e-12)
+
+
+def test_reading_shift_needs_a_reading_on_each_side(monkeypatch):
+    table, ramps = shifted_readings(monkeypatch, 0.0)
+    with pytest.raises(MeasurementError, match="no reading"):
+        measure.reading_shifts(table, ramps, [0, 11], [0, 1], before=10e-6, after=10e-6)
+
+
+def test_line_switching_leaves_out_the_reset():
+    table = switching_table({"line_clamp": [0.05e-6, 10e-6, 20e-6, 40e-6], "line_soft": [40e-6, 60e-6],
+                             "line_on": [60e-6, 99.9e-6]})
+    opened, _, _ = measure.line_switching(table, VDD, 1, start=1e-6)
+    assert opened == pytest.approx(20e-6, abs=0.1e-6)

@@ -25,18 +25,18 @@ module bench;
     always #500 clk = ~clk;
 
     // Sequencer under test
-    wire [Cells-1:0] sel, inc, dec, line_on, line_clamp;
+    wire [Cells-1:0] sel, inc, dec, line_on, line_clamp, line_soft;
     wire             ramp_reset, wr_done, wr_error, wr_busy, wr_refused, frame;
     wire [4:0]       rd_code;
 
     sequencer #(.Cells(Cells)) dut (
         .clk, .rst_n, .cmp, .refresh_en, .wr_en, .wr_addr, .wr_code, .rd_addr, .line_en,
-        .sel, .ramp_reset, .inc, .dec, .line_on, .line_clamp, .rd_code, .wr_done, .wr_error,
-        .wr_busy, .wr_refused, .frame
+        .sel, .ramp_reset, .inc, .dec, .line_on, .line_clamp, .line_soft, .rd_code, .wr_done,
+        .wr_error, .wr_busy, .wr_refused, .frame
     );
 
     // Reference model on the same inputs
-    wire [Cells-1:0] model_sel, model_inc, model_dec, model_line_on, model_line_clamp;
+    wire [Cells-1:0] model_sel, model_inc, model_dec, model_line_on, model_line_clamp, model_line_soft;
     wire             model_ramp_reset, model_wr_done, model_wr_error, model_wr_busy;
     wire             model_wr_refused, model_frame;
     wire [4:0]       model_rd_code;
@@ -44,13 +44,13 @@ module bench;
     reference #(.Cells(Cells)) model (
         .clk, .rst_n, .cmp, .refresh_en, .wr_en, .wr_addr, .wr_code, .rd_addr, .line_en,
         .sel(model_sel), .ramp_reset(model_ramp_reset), .inc(model_inc), .dec(model_dec),
-        .line_on(model_line_on), .line_clamp(model_line_clamp), .rd_code(model_rd_code), .wr_done(model_wr_done),
-        .wr_error(model_wr_error), .wr_busy(model_wr_busy), .wr_refused(model_wr_refused),
-        .frame(model_frame)
+        .line_on(model_line_on), .line_clamp(model_line_clamp), .line_soft(model_line_soft),
+        .rd_code(model_rd_code), .wr_done(model_wr_done), .wr_error(model_wr_error), .wr_busy(model_wr_busy),
+        .wr_refused(model_wr_refused), .frame(model_frame)
     );
 
     // Cells and quantizer, driven by the sequencer under test
-    stand_in #(.Cells(Cells)) cells (.clk, .sel, .ramp_reset, .inc, .dec, .line_clamp, .cmp);
+    stand_in #(.Cells(Cells)) cells (.clk, .sel, .ramp_reset, .inc, .dec, .line_clamp, .line_soft, .line_on, .cmp);
 
     // Case bookkeeping
     string case_name;
@@ -59,6 +59,11 @@ module bench;
     int    case_mismatches;
     int    case_failures;
     int    case_resets;
+    int    case_openings;
+    real   case_longest_opening_ns;
+    int    case_samples;
+    int    case_clamped_closed;
+    int    case_both_closed;
     logic  comparing = 1'b0;
 
     // Start each case from reset, so that a mismatch in one case does not run on into the next
@@ -67,6 +72,11 @@ module bench;
         case_mismatches = 0;
         case_failures   = 0;
         case_resets     = 0;
+        case_openings   = 0;
+        case_longest_opening_ns = 0.0;
+        case_samples            = 0;
+        case_clamped_closed     = 0;
+        case_both_closed        = 0;
         $display("case %s", name);
         @(posedge clk);
         #200;
@@ -75,6 +85,12 @@ module bench;
         rst_n     = 1'b1;
         comparing = 1'b1;
         clocks(1);
+    endtask
+
+    // Report the switch rules, which compare checks at every sample
+    task automatic report_switches();
+        $display("  %0d samples: %0d with a switch closed and the pin clamped, %0d with both switches closed",
+                 case_samples, case_clamped_closed, case_both_closed);
     endtask
 
     task automatic end_case();
@@ -96,24 +112,25 @@ module bench;
     endtask
 
     // Compare with the reference model twice a clock
-    wire [5 * Cells + 10:0] outputs = {sel, ramp_reset, inc, dec, line_on, line_clamp, rd_code, wr_done,
-                                       wr_error, wr_busy, wr_refused, frame};
-    wire [5 * Cells + 10:0] expected = {model_sel, model_ramp_reset, model_inc, model_dec, model_line_on,
-                                        model_line_clamp, model_rd_code, model_wr_done, model_wr_error,
-                                        model_wr_busy, model_wr_refused, model_frame};
+    wire [6 * Cells + 10:0] outputs = {sel, ramp_reset, inc, dec, line_on, line_clamp, line_soft, rd_code,
+                                       wr_done, wr_error, wr_busy, wr_refused, frame};
+    wire [6 * Cells + 10:0] expected = {model_sel, model_ramp_reset, model_inc, model_dec, model_line_on,
+                                        model_line_clamp, model_line_soft, model_rd_code, model_wr_done,
+                                        model_wr_error, model_wr_busy, model_wr_refused, model_frame};
 
     task automatic compare();
         if (!comparing)
             return;
+        case_samples++;
         if (outputs !== expected) begin
             mismatches++;
             case_mismatches++;
             if (case_mismatches <= 4)
-                $display("  mismatch at %0.1f us: sel %b/%b ramp_reset %b/%b inc %b/%b dec %b/%b line_on %b/%b line_clamp %b/%b rd_code %0d/%0d done %b/%b error %b/%b busy %b/%b refused %b/%b frame %b/%b",
+                $display("  mismatch at %0.1f us: sel %b/%b ramp_reset %b/%b inc %b/%b dec %b/%b line_on %b/%b line_clamp %b/%b line_soft %b/%b rd_code %0d/%0d done %b/%b error %b/%b busy %b/%b refused %b/%b frame %b/%b",
                          $realtime / 1000.0, sel, model_sel, ramp_reset, model_ramp_reset, inc, model_inc,
-                         dec, model_dec, line_on, model_line_on, line_clamp, model_line_clamp, rd_code,
-                         model_rd_code, wr_done, model_wr_done, wr_error, model_wr_error, wr_busy,
-                         model_wr_busy, wr_refused, model_wr_refused, frame, model_frame);
+                         dec, model_dec, line_on, model_line_on, line_clamp, model_line_clamp, line_soft,
+                         model_line_soft, rd_code, model_rd_code, wr_done, model_wr_done, wr_error,
+                         model_wr_error, wr_busy, model_wr_busy, wr_refused, model_wr_refused, frame, model_frame);
         end
 
         // Rules that hold whatever the model says
@@ -125,37 +142,113 @@ module bench;
             check(1'b0, $sformatf("inc and dec together %b", inc & dec));
         if (!ramp_reset && sel != '0 && (inc != '0 || dec != '0))
             check(1'b0, "pump pulse in a measuring window");
-        if ((line_on & sel) != '0)
-            check(1'b0, $sformatf("line_on %b high while its cell is selected %b", line_on, sel));
-        if ((line_on & line_clamp) != '0)
-            check(1'b0, $sformatf("line_on %b and line_clamp %b both high", line_on, line_clamp));
+        if (((line_on | line_soft) & sel) != '0)
+            check(1'b0, $sformatf("line_on %b or line_soft %b high while its cell is selected %b",
+                                  line_on, line_soft, sel));
+        if (((line_on | line_soft) & line_clamp) != '0) begin
+            check(1'b0, $sformatf("line_on %b or line_soft %b high with line_clamp %b", line_on, line_soft,
+                                  line_clamp));
+            case_clamped_closed++;
+        end
+        if ((line_on & line_soft) != '0) begin
+            check(1'b0, $sformatf("line_on %b and line_soft %b both high", line_on, line_soft));
+            case_both_closed++;
+        end
     endtask
 
-    // Line state changes, allowed only at slot clock 47 of a refresh slot of the next cell
-    // Refresh slots follow the frame pulse in cell order, so the clock of each is known
-    // from the last rise of frame.
-    realtime frame_rose_at = 0;
-    realtime line_changed_at [Cells];
-    int      line_changes [Cells];
-    logic [Cells-1:0] clamp_before = '1;
+    // Line states as the outputs show them, read 50 ns after each change
+    // A cell in its hold shows neither switch closed and keeps its state. A line closes
+    // one step at a time (off to rising, rising to on), only at clock 47 of a refresh
+    // slot of the next cell, and comes on in the refresh frame after the one in which
+    // it began rising. It opens two to three clocks after its line_en fell. Refresh
+    // slots follow the frame pulse in cell order, so the clock of each is known from
+    // the last rise of frame.
+    localparam int LineOff = 0;
+    localparam int LineRising = 1;
+    localparam int LineOn = 2;
 
+    realtime frame_rose_at = 0;
     int      frames_seen = 0;
+    int      line_state [Cells];
+    realtime line_rising_at [Cells];
+    realtime line_on_at [Cells];
+    int      line_rising_frame [Cells];
+    realtime line_en_fell_at [Cells];
+
+    initial
+        for (int index = 0; index < Cells; index++) begin
+            line_state[index]      = LineOff;
+            line_rising_at[index]  = 0;
+            line_on_at[index]      = 0;
+            line_en_fell_at[index] = 0;
+        end
 
     always @(posedge frame) begin
         frame_rose_at = $realtime;
         frames_seen++;
     end
 
-    always @(line_clamp) begin
-        for (int index = 0; index < Cells; index++)
-            if (line_clamp[index] !== clamp_before[index] && rst_n === 1'b1) begin
-                line_changed_at[index] = $realtime;
-                line_changes[index]++;
-                if (comparing && $realtime - frame_rose_at != 1000.0 * (50 * ((index + 1) % Cells) + 47))
-                    check(1'b0, $sformatf("line_clamp[%0d] changed %0.1f clocks after the frame pulse, not at clock 47 of the refresh slot of cell %0d",
-                                          index, ($realtime - frame_rose_at) / 1000.0, (index + 1) % Cells));
+    function automatic int shown_state(int index);
+        if (line_clamp[index] === 1'b1)
+            return LineOff;
+        if (line_on[index] === 1'b1)
+            return LineOn;
+        if (line_soft[index] === 1'b1)
+            return LineRising;
+        return line_state[index];
+    endfunction
+
+    always @(line_clamp, line_soft, line_on) begin
+        int      shown;
+        realtime edge_at;
+        real     after_frame;
+        real     opening_ns;
+
+        #50;
+        edge_at = $realtime - 50.0;
+        for (int index = 0; index < Cells; index++) begin
+            shown       = shown_state(index);
+            after_frame = edge_at - frame_rose_at;
+            if (comparing && rst_n === 1'b1 && shown != line_state[index]) begin
+                if (shown == LineOff) begin
+                    opening_ns = edge_at - line_en_fell_at[index];
+                    case_openings++;
+                    if (opening_ns > case_longest_opening_ns)
+                        case_longest_opening_ns = opening_ns;
+                    check(opening_ns > 2000.0 && opening_ns <= 3000.0,
+                          $sformatf("line %0d opened %0.1f clocks after its line_en fell", index, opening_ns / 1000.0));
+                end else if (shown != line_state[index] + 1
+                             || after_frame != 1000.0 * (50 * ((index + 1) % Cells) + 47)) begin
+                    check(1'b0, $sformatf("line %0d went from state %0d to %0d %0.1f clocks after the frame pulse, not one step at clock 47 of the refresh slot of cell %0d",
+                                          index, line_state[index], shown, after_frame / 1000.0, (index + 1) % Cells));
+                end else if (shown == LineRising) begin
+                    line_rising_at[index]    = edge_at;
+                    line_rising_frame[index] = frames_seen;
+                end else begin
+                    line_on_at[index] = edge_at;
+                    check(frames_seen == line_rising_frame[index] + 1,
+                          $sformatf("line %0d came on %0d frames after it began rising", index,
+                                    frames_seen - line_rising_frame[index]));
+                end
             end
-        clamp_before = line_clamp;
+            line_state[index] = (rst_n === 1'b1) ? shown : LineOff;
+        end
+    end
+
+    // Open every line at reset, between clock edges too
+    always @(negedge rst_n)
+        for (int index = 0; index < Cells; index++)
+            line_state[index] = LineOff;
+
+    // Check that a falling line_en opens its line within three clocks, at any clock and in any mode
+    for (genvar index = 0; index < Cells; index++) begin : opening
+        always @(negedge line_en[index]) begin
+            line_en_fell_at[index] = $realtime;
+            #3000;
+            if (comparing && rst_n === 1'b1 && line_en[index] === 1'b0)
+                check(line_clamp[index] === 1'b1 && line_soft[index] === 1'b0 && line_on[index] === 1'b0,
+                      $sformatf("line %0d not open and clamped three clocks after its line_en fell", index));
+        end
     end
 
     // Select before ramp reset
@@ -712,8 +805,7 @@ module bench;
         rst_n = 1'b0;
         #(hold_ns / 2);
         check(sel == '0 && ramp_reset && inc == '0 && dec == '0 && line_on == '0 && line_clamp == '1
-              && !wr_done && !wr_error
-              && !wr_busy && !wr_refused && !frame && rd_code == 0,
+              && line_soft == '0 && !wr_done && !wr_error && !wr_busy && !wr_refused && !frame && rd_code == 0,
               $sformatf("outputs not at their reset values: %b", outputs));
         #(hold_ns / 2);
         rst_n    = 1'b1;
@@ -975,6 +1067,8 @@ module bench;
     endtask
 
     // A line_en edge at every slot clock of a refresh slot, in the cell's own slot and in the next
+    // A rising edge starts the line rising at the cell's next window, and a falling one
+    // opens it on the third clock edge after it.
     task automatic line_refresh();
         int      probe;
         int      slots [2];
@@ -987,6 +1081,8 @@ module bench;
         int      first_frame_seen;
         int      frame_count;
         int      wrong_pulses;
+        int      rising_lines;
+        int      on_lines;
         logic    rising;
         realtime frame_at;
         realtime edge_at;
@@ -1003,9 +1099,19 @@ module bench;
         for (int index = 0; index < Cells; index++)
             if (refresh_ups[index] + refresh_downs[index] != 1)
                 wrong_pulses++;
-        $display("  every line_en high through reset: line_clamp %b after the first frame, %0d of %0d cells without a refresh pulse in it",
-                 line_clamp, wrong_pulses, Cells);
-        check(line_clamp == '0, "a line still off after the first frame");
+        rising_lines = 0;
+        for (int index = 0; index < Cells; index++)
+            if (line_state[index] == LineRising)
+                rising_lines++;
+        frames(1);
+        on_lines = 0;
+        for (int index = 0; index < Cells; index++)
+            if (line_state[index] == LineOn)
+                on_lines++;
+        $display("  every line_en high through reset: %0d of %0d lines rising after the first frame and %0d on after the second, %0d cells without a refresh pulse in the first",
+                 rising_lines, Cells, on_lines, wrong_pulses);
+        check(rising_lines == Cells, "a line not rising after the first frame");
+        check(on_lines == Cells, "a line not on after the second frame");
         check(wrong_pulses == 0, "a cell gave no refresh pulse in the first frame after reset");
         line_en = '0;
         frames(2);
@@ -1040,7 +1146,7 @@ module bench;
                     to_clock(clock);
                 edge_at        = $realtime - 300;
                 line_en[probe] = rising;
-                expected_at    = window_after(probe, frame_at, edge_at);
+                expected_at    = rising ? window_after(probe, frame_at, edge_at) : edge_at + 3000.0;
                 await_line(probe, 2.0 * FrameUs, changed_at);
                 edges++;
                 if (changed_at == 0 || line_clamp[probe] !== !rising) begin
@@ -1083,20 +1189,24 @@ module bench;
         end_case();
     endtask
 
-    // A line_en edge at every slot clock of a write's measuring slots
-    // The change waits for the next refresh frame. The probe's line moves in the frame's
-    // last slot, so the write's next measuring slot reads it during its recovery and
-    // must be repeated with no pulse.
+    // A line_en edge at every slot clock of a write's measuring slots, each way
+    // A rising edge waits for the next refresh frame. The probe's line starts rising in
+    // the frame's last slot, so the write's next measuring slot reads it during its
+    // recovery and must be repeated with no pulse. A falling edge opens the line
+    // within three clocks. A write that ends with the line rising has it dropped, and
+    // the next write repeats that clock's pair of edges, so that no line comes on.
     task automatic line_write();
         logic    done, error;
         int      probe;
         int      target;
         int      clock;
         int      edges;
+        int      made;
         int      writes;
         int      wrong_ends;
         int      wrong_frames;
         int      unchanged;
+        int      late_openings;
         int      spoilt;
         int      unrepeated;
         int      shifted_before;
@@ -1105,20 +1215,23 @@ module bench;
         logic    rising;
         logic    ended;
         realtime slot_at;
+        realtime edge_at;
         realtime changed_at;
         realtime select_at;
 
         start_case("line_write");
-        probe        = Cells - 2;
-        rd_addr      = probe;
-        edges        = 0;
-        writes       = 0;
-        wrong_ends   = 0;
-        wrong_frames = 0;
-        unchanged    = 0;
-        spoilt       = 0;
-        unrepeated   = 0;
-        target       = 31;
+        probe         = Cells - 2;
+        rd_addr       = probe;
+        edges         = 0;
+        made          = 0;
+        writes        = 0;
+        wrong_ends    = 0;
+        wrong_frames  = 0;
+        unchanged     = 0;
+        late_openings = 0;
+        spoilt        = 0;
+        unrepeated    = 0;
+        target        = 31;
         shifted_before = cells.shifted_selections[probe];
         set_steps(probe, 0.5e-3);
         cells.set_cell(probe, level(31));
@@ -1149,19 +1262,32 @@ module bench;
                 if (clock > 0)
                     to_clock(clock);
                 line_en[probe] = rising;
+                edge_at        = $realtime;
                 frames_at_edge = frames_seen;
                 edges++;
+                made++;
 
-                // Change in the next refresh frame
+                // Expect the opening within three clocks
+                if (!rising) begin
+                    await_line(probe, 4.0, changed_at);
+                    if (changed_at == 0 || line_clamp[probe] !== 1'b1 || changed_at - edge_at > 3000.0) begin
+                        late_openings++;
+                        $display("  falling edge at clock %0d of a measuring slot: line not open and clamped within three clocks",
+                                 clock);
+                    end
+                    continue;
+                end
+
+                // Expect the closing in the next refresh frame
                 await_line(probe, BoundUs + 2.0 * FrameUs, changed_at);
-                if (changed_at == 0 || line_clamp[probe] !== !rising) begin
+                if (changed_at == 0 || line_clamp[probe] !== 1'b0) begin
                     unchanged++;
-                    $display("  edge at clock %0d of a measuring slot: line state did not change", clock);
+                    $display("  rising edge at clock %0d of a measuring slot: line did not start rising", clock);
                     continue;
                 end
                 if (frames_seen != frames_at_edge + 1) begin
                     wrong_frames++;
-                    $display("  edge at clock %0d of a measuring slot: line state changed %0d frames later",
+                    $display("  rising edge at clock %0d of a measuring slot: line started rising %0d frames later",
                              clock, frames_seen - frames_at_edge);
                 end
 
@@ -1175,11 +1301,19 @@ module bench;
                     if (select_at - changed_at != 4000.0 || $realtime - select_at != 50_000.0
                         || pulse_starts[probe] != pulses_before) begin
                         unrepeated++;
-                        $display("  edge at clock %0d of a measuring slot: slot %0.1f us after the change, next one %0.1f us later, %0d pulses between",
+                        $display("  rising edge at clock %0d of a measuring slot: slot %0.1f us after the closing, next one %0.1f us later, %0d pulses between",
                                  clock, (select_at - changed_at) / 1000.0, ($realtime - select_at) / 1000.0,
                                  pulse_starts[probe] - pulses_before);
                     end
                 end
+            end
+
+            // Drop a line that the ended write left rising, and repeat its pair of edges
+            // The write ends on a clock edge, so the drop waits until after it.
+            if (edges % 2 == 1) begin
+                #300;
+                line_en[probe] = 1'b0;
+                edges--;
             end
 
             // The write ends on its code
@@ -1190,13 +1324,14 @@ module bench;
                 wrong_ends++;
         end
 
-        $display("  %0d line_en edges in the measuring slots of %0d writes: %0d changes outside the next refresh frame, %0d missing",
-                 edges, writes, wrong_frames, unchanged);
-        $display("  %0d measuring slots after a change, %0d of them not repeated without a pulse, %0d selections read during a line's recovery",
+        $display("  %0d line_en edges in the measuring slots of %0d writes: %0d closings outside the next refresh frame, %0d missing, %0d openings later than three clocks",
+                 made, writes, wrong_frames, unchanged, late_openings);
+        $display("  %0d measuring slots after a closing, %0d of them not repeated without a pulse, %0d selections read during a line's recovery",
                  spoilt, unrepeated, cells.shifted_selections[probe] - shifted_before);
         check(wrong_ends == 0, "a write did not end on its code");
-        check(wrong_frames == 0 && unchanged == 0, "a line state did not change in the next refresh frame");
-        check(spoilt > 0 && unrepeated == 0, "a measuring slot after a line change was not repeated without a pulse");
+        check(wrong_frames == 0 && unchanged == 0, "a line did not start rising in the next refresh frame");
+        check(late_openings == 0, "a line did not open within three clocks in write mode");
+        check(spoilt > 0 && unrepeated == 0, "a measuring slot after a closing was not repeated without a pulse");
         check(cells.shifted_selections[probe] - shifted_before == spoilt,
               "a selection other than a spoilt measuring slot read the cell during a line's recovery");
 
@@ -1349,13 +1484,15 @@ module bench;
     endtask
 
     // A write whose first measuring slot follows a change of its own cell's line
-    // A line_en edge at every clock of the frame's last refresh slot, with the write
-    // waiting for the frame's end. Up to clock 44 the line moves at clock 47 of that
-    // slot and spoils the first measuring slot, which is repeated, and two readings
-    // of the present code then end the write. Later edges move the line only in the
-    // next frame, after the write.
+    // A line_en edge at every clock of the frame's last refresh slot, each way, with the
+    // write waiting for the frame's end. A rising edge up to clock 44 starts the line
+    // rising at clock 47 of that slot, which spoils the first measuring slot, so it is
+    // repeated and two readings of the present code then end the write. Later rising
+    // edges close the line only in the next frame, after the write. A falling edge
+    // opens the line, which spoils nothing.
     task automatic line_confirm();
         logic    done, error;
+        logic    rising;
         int      probe;
         int      target;
         int      selects;
@@ -1379,20 +1516,24 @@ module bench;
         pulsed          = 0;
         for (int direction = 0; direction < 2; direction++)
             for (int clock = 0; clock < 50; clock++) begin
-                // Leave a frame for a change that the last edge left waiting
+                // Settle the line off before a rising edge and on before a falling one
+                rising         = direction == 0;
+                line_en[probe] = !rising;
+                while (line_state[probe] != (rising ? LineOff : LineOn))
+                    @(posedge clk);
                 @(posedge frame);
                 cells.set_cell(probe, level(target) + 0.3e-3);
                 @(posedge frame);
                 #200;
                 clear_pulses();
-                expected = (clock <= 44) ? 3 : 2;
+                expected = (rising && clock <= 44) ? 3 : 2;
                 if (expected == 3)
                     expected_spoilt++;
 
                 // Request in slot 0, edge in the last slot
                 request_write(probe, target);
                 #(frame_rose_at + 1000.0 * (50 * (Cells - 1) + clock) + 300.0 - $realtime);
-                line_en[probe] = !line_en[probe];
+                line_en[probe] = rising;
                 @(model.write_slot_start);
                 first_at = $realtime;
                 selects  = selections[probe];
@@ -1405,25 +1546,317 @@ module bench;
                     spoilt++;
                 if (selects != expected) begin
                     wrong_slots++;
-                    $display("  line %0s at clock %0d of the last slot: %0d measuring slots, expected %0d",
-                             direction == 0 ? "on" : "off", clock, selects, expected);
+                    $display("  %0s edge at clock %0d of the last slot: %0d measuring slots, expected %0d",
+                             rising ? "rising" : "falling", clock, selects, expected);
                 end
                 if (!done || error || rd_code != target
                     || done_clocks < 50.0 * (selects - 1) + 45.5 || done_clocks > 50.0 * (selects - 1) + 46.5) begin
                     wrong_ends++;
-                    $display("  line %0s at clock %0d of the last slot: done %b, error %b, rd_code %0d, wr_done %0.1f clocks after the write began",
-                             direction == 0 ? "on" : "off", clock, done, error, rd_code, done_clocks);
+                    $display("  %0s edge at clock %0d of the last slot: done %b, error %b, rd_code %0d, wr_done %0.1f clocks after the write began",
+                             rising ? "rising" : "falling", clock, done, error, rd_code, done_clocks);
                 end
                 if (write_pulses(probe) != 0)
                     pulsed++;
             end
-        $display("  100 writes of code %0d to a cell on it, a line_en edge at each clock of the frame's last slot: %0d with the first slot spoilt (expected %0d), %0d with the wrong number of slots, %0d ended wrongly, %0d pulsed",
+        $display("  100 writes of code %0d to a cell on it, a rising and a falling line_en edge at each clock of the frame's last slot: %0d with the first slot spoilt (expected %0d), %0d with the wrong number of slots, %0d ended wrongly, %0d pulsed",
                  target, spoilt, expected_spoilt, wrong_slots, wrong_ends, pulsed);
         check(wrong_slots == 0, "a write measured a wrong number of slots after a line change");
         check(wrong_ends == 0, "a write did not end in wr_done on its code at the decision of its last slot");
         check(pulsed == 0, "a write to the present code pulsed the cell");
         line_en = '0;
         frames(2);
+        end_case();
+    endtask
+
+    // A line comes on through the rising state, for exactly one frame
+    // Every line is raised at one slot clock and read after every clock edge until it is
+    // on. It starts rising at its first window, shows line_soft at every clock of the
+    // next frame but those of its hold, and comes on at the window after, where line_soft
+    // falls on the edge that raises line_on. A write waiting for the frame in which the
+    // probe's line comes on measures its first slot again, unless the line is dropped
+    // early enough for the synchroniser to open it before that window.
+    task automatic line_rising();
+        logic             done, error;
+        int               raise_clocks [9] = '{0, 1, 23, 44, 45, 46, 47, 48, 49};
+        int               drop_clocks [3] = '{-1, 44, 45};
+        int               expected_slots [3] = '{3, 2, 3};
+        int               soft_clocks [Cells];
+        int               slot;
+        int               wrong_starts;
+        int               wrong_lengths;
+        int               wrong_soft;
+        int               wrong_handovers;
+        int               not_on;
+        int               probe;
+        int               target;
+        int               selects;
+        logic [Cells-1:0] soft_before;
+        realtime          frame_at;
+        realtime          edge_at;
+        realtime          first_at;
+
+        start_case("line_rising");
+        wrong_starts    = 0;
+        wrong_lengths   = 0;
+        wrong_soft      = 0;
+        wrong_handovers = 0;
+        not_on          = 0;
+        for (int round = 0; round < 9; round++) begin
+            // Raise every line at a slot clock, and read the lines after each edge
+            slot = round % Cells;
+            @(posedge frame);
+            frame_at = frame_rose_at;
+            to_clock(50 * slot + raise_clocks[round]);
+            edge_at = $realtime - 300.0;
+            for (int index = 0; index < Cells; index++)
+                soft_clocks[index] = 0;
+            soft_before = '0;
+            line_en     = '1;
+            repeat (100 * Cells + 60) begin
+                @(posedge clk);
+                #100;
+                for (int index = 0; index < Cells; index++) begin
+                    if (line_soft[index] === 1'b1)
+                        soft_clocks[index]++;
+                    if (line_on[index] === 1'b1 && line_on_at[index] == $realtime - 100.0
+                        && (soft_before[index] !== 1'b1 || line_soft[index] !== 1'b0))
+                        wrong_handovers++;
+                end
+                soft_before = line_soft;
+            end
+
+            // Check one frame rising, from the first window on
+            for (int index = 0; index < Cells; index++) begin
+                if (line_rising_at[index] != window_after(index, frame_at, edge_at))
+                    wrong_starts++;
+                if (line_on_at[index] - line_rising_at[index] != 1000.0 * FrameUs)
+                    wrong_lengths++;
+                if (soft_clocks[index] != 50 * Cells - 46)
+                    wrong_soft++;
+                if (line_state[index] != LineOn)
+                    not_on++;
+            end
+            $display("  raised at clock %0d of slot %0d: line 0 rising %0.1f clocks after the raise, on %0.1f clocks after that, line_soft high for %0d clocks",
+                     raise_clocks[round], slot, (line_rising_at[0] - edge_at) / 1000.0,
+                     (line_on_at[0] - line_rising_at[0]) / 1000.0, soft_clocks[0]);
+            line_en = '0;
+            clocks(4);
+        end
+        $display("  %0d lines raised in 9 rounds: %0d not rising at their first window, %0d not on one frame later, %0d with line_soft high for other than %0d clocks, %0d handovers not on one edge, %0d not on at the end",
+                 9 * Cells, wrong_starts, wrong_lengths, wrong_soft, 50 * Cells - 46, wrong_handovers, not_on);
+        check(wrong_starts == 0, "a line did not start rising at its first window");
+        check(wrong_lengths == 0, "a line did not come on one frame after it began rising");
+        check(wrong_soft == 0, "line_soft not high at every clock of the rising frame outside the hold");
+        check(wrong_handovers == 0, "line_soft did not fall on the edge that raised line_on");
+        check(not_on == 0, "a line not on two frames after its raise");
+        report_switches();
+
+        // Wait with a write for the frame in which the probe's line would come on
+        probe   = Cells - 2;
+        target  = 14;
+        rd_addr = probe;
+        for (int variant = 0; variant < 3; variant++) begin
+            @(posedge frame);
+            cells.set_cell(probe, level(target) + 0.3e-3);
+            to_clock(10);
+            line_en[probe] = 1'b1;
+            @(posedge frame);
+            #200;
+            clear_pulses();
+            check(line_state[probe] == LineRising, "probe line not rising in the frame before the write");
+            request_write(probe, target);
+            if (drop_clocks[variant] >= 0) begin
+                #(frame_rose_at + 1000.0 * (50 * (Cells - 1) + drop_clocks[variant]) + 300.0 - $realtime);
+                line_en[probe] = 1'b0;
+            end
+            @(model.write_slot_start);
+            first_at = $realtime;
+            selects  = selections[probe];
+            #300;
+            await_end(done, error);
+            selects = selections[probe] - selects;
+            if (drop_clocks[variant] < 0)
+                $display("  rising line kept on: %0d measuring slots, line %0s, done %b, rd_code %0d",
+                         selects, line_state[probe] == LineOn ? "on" : "not on", done, rd_code);
+            else
+                $display("  rising line dropped at clock %0d of the last slot: %0d measuring slots, line %0s, done %b, rd_code %0d",
+                         drop_clocks[variant], selects, line_state[probe] == LineOff ? "off" : "not off", done, rd_code);
+            check(selects == expected_slots[variant],
+                  $sformatf("%0d measuring slots, expected %0d", selects, expected_slots[variant]));
+            check(line_state[probe] == (drop_clocks[variant] < 0 ? LineOn : LineOff), "probe line in the wrong state");
+            check(done && !error && rd_code == target && write_pulses(probe) == 0,
+                  "write to the present code did not end in wr_done without a pulse");
+            line_en[probe] = 1'b0;
+            clocks(4);
+        end
+        end_case();
+    endtask
+
+    // A falling line_en at every slot clock of a refresh frame, from rising and from on
+    // Each round raises half the lines at one slot clock, the other half one frame later
+    // at the same clock, and drops every line there one more frame later, when the first
+    // half is on and the second rising. The drop falls in the hold of one cell and in the
+    // window slot of the cell before it.
+    task automatic line_off_refresh();
+        int slot;
+        int from_rising;
+        int from_on;
+        int rising_here;
+        int on_here;
+        int without_both;
+        int not_open;
+
+        start_case("line_off_refresh");
+        from_rising  = 0;
+        from_on      = 0;
+        without_both = 0;
+        not_open     = 0;
+        for (int clock = 0; clock < 50; clock++) begin
+            // Raise the two halves a frame apart
+            slot = clock % Cells;
+            for (int half = 0; half < 2; half++) begin
+                @(posedge frame);
+                to_clock(50 * slot + clock);
+                for (int index = 0; index < Cells; index++)
+                    if ((index + clock) % 2 == half)
+                        line_en[index] = 1'b1;
+            end
+
+            // Drop every line, and read them three clocks later
+            @(posedge frame);
+            to_clock(50 * slot + clock);
+            rising_here = 0;
+            on_here     = 0;
+            for (int index = 0; index < Cells; index++)
+                if (line_state[index] == LineRising)
+                    rising_here++;
+                else if (line_state[index] == LineOn)
+                    on_here++;
+            line_en = '0;
+            to_clock(3);
+            for (int index = 0; index < Cells; index++)
+                if (line_clamp[index] !== 1'b1 || line_soft[index] !== 1'b0 || line_on[index] !== 1'b0)
+                    not_open++;
+            from_rising += rising_here;
+            from_on     += on_here;
+            if (rising_here == 0 || on_here == 0)
+                without_both++;
+        end
+        $display("  %0d lines dropped at every clock of a refresh slot: %0d rising and %0d on, %0d clocks without both, %0d not open and clamped three clocks later, %0d openings, the longest %0.1f clocks after line_en fell",
+                 50 * Cells, from_rising, from_on, without_both, not_open, case_openings,
+                 case_longest_opening_ns / 1000.0);
+        check(not_open == 0, "a line not open and clamped three clocks after line_en fell");
+        check(without_both == 0, "a slot clock at which no line was dropped rising, or none on");
+        check(case_longest_opening_ns <= 3000.0, "an opening later than three clocks");
+        report_switches();
+        end_case();
+    endtask
+
+    // A falling line_en at every clock of a write's measuring slot and of its writing pulse
+    // An unreachable write holds write mode between refresh frames. Each round raises the
+    // even lines, the odd ones after the next frame, and after one more frame drops each
+    // line at its own clock of the second measuring slot after that frame or of the
+    // writing pulse that follows, when the even lines are on and the odd ones rising.
+    // Each of the 130 clocks is taken once on and once rising. The measuring slot still
+    // gives its writing pulse, because an opening spoils nothing.
+    localparam int WriteStepClocks = 130;
+
+    task automatic line_off_write();
+        logic done, error;
+        logic tested_on [WriteStepClocks];
+        logic tested_rising [WriteStepClocks];
+        int   drop_clock [Cells];
+        int   probe;
+        int   pair;
+        int   rounds;
+        int   wrong_states;
+        int   not_open;
+        int   unpulsed;
+        int   left_write;
+        int   missing;
+        int   pulses_before;
+        int   frames_before;
+
+        start_case("line_off_write");
+        probe = Cells - 2;
+        cells.ceiling[probe] = 1.2;
+        cells.set_cell(probe, level(10));
+        for (int clock = 0; clock < WriteStepClocks; clock++) begin
+            tested_on[clock]     = 1'b0;
+            tested_rising[clock] = 1'b0;
+        end
+        pair         = 0;
+        rounds       = 0;
+        wrong_states = 0;
+        not_open     = 0;
+        unpulsed     = 0;
+        left_write   = 0;
+        while (pair < 2 * WriteStepClocks) begin
+            // Keep an unreachable write running with pulses to spare
+            if (wr_busy === 1'b1 && write_pulses(probe) > 330)
+                await_end(done, error);
+            if (wr_busy !== 1'b1) begin
+                clear_pulses();
+                request_write(probe, 31);
+            end
+
+            // Bring the even lines on and the odd ones rising
+            for (int index = 0; index < Cells; index += 2)
+                line_en[index] = 1'b1;
+            @(posedge frame);
+            frames(1);
+            line_en = '1;
+            @(posedge frame);
+            @(model.write_slot_start);
+            @(model.write_slot_start);
+            pulses_before = pulse_starts[probe];
+            frames_before = frames_seen;
+            for (int index = 0; index < Cells; index++)
+                drop_clock[index] = (pair + index) / 2;
+            #300;
+
+            // Drop each line at its clock of the step
+            for (int clock = 0; clock < WriteStepClocks; clock++) begin
+                for (int index = 0; index < Cells; index++)
+                    if (drop_clock[index] == clock) begin
+                        if (line_state[index] == LineOn && index % 2 == 0)
+                            tested_on[clock] = 1'b1;
+                        else if (line_state[index] == LineRising && index % 2 == 1)
+                            tested_rising[clock] = 1'b1;
+                        else
+                            wrong_states++;
+                        line_en[index] = 1'b0;
+                    end
+                to_clock(1);
+            end
+            line_en = '0;
+            to_clock(3);
+            for (int index = 0; index < Cells; index++)
+                if (line_clamp[index] !== 1'b1 || line_soft[index] !== 1'b0 || line_on[index] !== 1'b0)
+                    not_open++;
+            if (frames_seen != frames_before)
+                left_write++;
+            if (pulse_starts[probe] == pulses_before)
+                unpulsed++;
+            pair += Cells;
+            rounds++;
+        end
+
+        missing = 0;
+        for (int clock = 0; clock < WriteStepClocks; clock++)
+            if (!tested_on[clock] || !tested_rising[clock])
+                missing++;
+        $display("  %0d rounds in write mode, a line dropped on and one rising at each clock of a measuring slot and its writing pulse: %0d clocks missed, %0d lines in another state, %0d not open and clamped three clocks after the last drop, %0d rounds that met a refresh frame, %0d measuring slots without their writing pulse",
+                 rounds, missing, wrong_states, not_open, left_write, unpulsed);
+        $display("  %0d openings, the longest %0.1f clocks after line_en fell", case_openings,
+                 case_longest_opening_ns / 1000.0);
+        check(missing == 0 && wrong_states == 0, "a clock of the write step was not dropped both on and rising");
+        check(not_open == 0, "a line not open and clamped after line_en fell");
+        check(left_write == 0, "a round of drops met a refresh frame");
+        check(unpulsed == 0, "a measuring slot with an opening gave no writing pulse");
+        check(case_longest_opening_ns <= 3000.0, "an opening later than three clocks");
+        report_switches();
+        cells.ceiling[probe] = 1.8;
         end_case();
     endtask
 
@@ -1519,6 +1952,9 @@ module bench;
         confirm_same();
         false_match();
         line_confirm();
+        line_rising();
+        line_off_refresh();
+        line_off_write();
         random_sequence(RandomEvents);
 
         $display("mismatches: %0d", mismatches);

@@ -20,6 +20,7 @@ module reference #(
     output logic [Cells-1:0]       dec,
     output logic [Cells-1:0]       line_on,
     output logic [Cells-1:0]       line_clamp,
+    output logic [Cells-1:0]       line_soft,
     output logic [4:0]             rd_code,
     output logic                   wr_done,
     output logic                   wr_error,
@@ -42,6 +43,9 @@ module reference #(
     localparam int PulseLimit = 400;
     localparam int FrameBound = 2000;
     localparam int StepClocks = SlotClocks + WriteClocks;
+    localparam int LineOff = 0;
+    localparam int LineRising = 1;
+    localparam int LineOn = 2;
 
     // Last code read from each cell
     logic [4:0] codes [Cells];
@@ -96,12 +100,14 @@ module reference #(
     // Clocks since the start of the last refresh frame
     int   since_frame;
 
-    // Bias lines: synchroniser stages, cells held for their own slot, the line
-    // that the ramp reset of this clock may move, and cells whose next write
-    // measurement is spoilt
+    // Bias lines: synchroniser stages, line states, cells held for their own slot,
+    // the line that the ramp reset of this clock may close, and cells whose next
+    // write measurement is spoilt
     logic [Cells-1:0] line_first;
     logic [Cells-1:0] line_second;
     logic [Cells-1:0] line_synced;
+    int               line_state [Cells];
+    logic [Cells-1:0] line_rising;
     logic [Cells-1:0] held;
     int               line_moving;
     logic [Cells-1:0] remeasure;
@@ -123,7 +129,9 @@ module reference #(
         inc          = '0;
         dec          = '0;
         line_on      = '0;
+        line_soft    = '0;
         line_clamp   = '1;
+        line_rising  = '0;
         wr_done      = 1'b0;
         wr_error     = 1'b0;
         wr_busy      = 1'b0;
@@ -142,8 +150,10 @@ module reference #(
         write_final  = 1'b0;
         pulse_clocks = 0;
         since_frame  = 0;
-        for (int index = 0; index < Cells; index++)
-            codes[index] = '0;
+        for (int index = 0; index < Cells; index++) begin
+            codes[index]      = '0;
+            line_state[index] = LineOff;
+        end
     endtask
 
     // Wait for the next clock and do what every clock does
@@ -246,9 +256,9 @@ module reference #(
     // One slot of 50 clocks on a cell, entered on the edge of its clock 0
     // The cell's line is held from that edge until the select falls at the decision,
     // one clock before the ramp is reset. The ramp reset of a refresh slot lets the
-    // line of the cell before it take its synchronised enable. A write measuring
-    // slot after a change of its cell's line state leaves the code, the pulses and
-    // the write as they were, and is repeated. Any decision of the cell clears its mark.
+    // line of the cell before it close one step. A write measuring slot after a
+    // closing of its cell's line leaves the code, the pulses and the write as they
+    // were, and is repeated. Any decision of the cell clears its mark.
     task automatic run_slot(int index, logic refresh, output logic again);
         logic    early;
         logic    spoilt;
@@ -364,7 +374,9 @@ module reference #(
     endtask
 
     // Bias lines and busy flag, settled after what each clock edge did
-    // A line whose state changes spoils its cell's next write measurement.
+    // A low synchronised enable opens a line at once. With the enable high, the line's
+    // window steps it from off to rising and from rising to on, and each of these
+    // closings spoils its cell's next write measurement.
     always @(posedge clk) begin
         if (rst_n === 1'b1) begin
             line_synced = line_second;
@@ -372,12 +384,20 @@ module reference #(
             line_first  = line_en;
             #1;
             if (rst_n === 1'b1) begin
-                if (line_moving >= 0 && line_clamp[line_moving] !== !line_synced[line_moving]) begin
-                    line_clamp[line_moving] = !line_synced[line_moving];
-                    remeasure[line_moving]  = 1'b1;
-                end
+                if (line_moving >= 0 || (~line_synced & ~line_clamp) != '0)
+                    for (int index = 0; index < Cells; index++) begin
+                        if (line_synced[index] !== 1'b1) begin
+                            line_state[index] = LineOff;
+                        end else if (index == line_moving && line_state[index] != LineOn) begin
+                            line_state[index] = line_state[index] + 1;
+                            remeasure[index]  = 1'b1;
+                        end
+                        line_clamp[index]  = line_state[index] == LineOff;
+                        line_rising[index] = line_state[index] == LineRising;
+                    end
+                line_soft   = line_rising & ~held;
+                line_on     = ~line_clamp & ~line_rising & ~held;
                 line_moving = -1;
-                line_on     = ~line_clamp & ~held;
                 wr_busy     = waiting || writing;
             end
         end

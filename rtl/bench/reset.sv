@@ -5,7 +5,7 @@ module reset_test;
 
     parameter int Cells = 4;
     localparam int AddressBits = $clog2(Cells);
-    localparam int Outputs = 5 * Cells + 11;
+    localparam int Outputs = 6 * Cells + 11;
 
     logic                   clk;
     logic                   rst_n;
@@ -19,24 +19,25 @@ module reset_test;
     wire                    cmp_stand_in;
     logic                   cmp_unknown;
 
-    wire [Cells-1:0] sel, inc, dec, line_on, line_clamp;
+    wire [Cells-1:0] sel, inc, dec, line_on, line_clamp, line_soft;
     wire             ramp_reset, wr_done, wr_error, wr_busy, wr_refused, frame;
     wire [4:0]       rd_code;
 
     sequencer #(.Cells(Cells)) dut (
         .clk, .rst_n, .cmp, .refresh_en, .wr_en, .wr_addr, .wr_code, .rd_addr, .line_en,
-        .sel, .ramp_reset, .inc, .dec, .line_on, .line_clamp, .rd_code, .wr_done, .wr_error,
-        .wr_busy, .wr_refused, .frame
+        .sel, .ramp_reset, .inc, .dec, .line_on, .line_clamp, .line_soft, .rd_code, .wr_done,
+        .wr_error, .wr_busy, .wr_refused, .frame
     );
 
     // The comparator input is X until the inputs go known
-    stand_in #(.Cells(Cells)) cells (.clk, .sel, .ramp_reset, .inc, .dec, .line_clamp, .cmp(cmp_stand_in));
+    stand_in #(.Cells(Cells)) cells (.clk, .sel, .ramp_reset, .inc, .dec, .line_clamp, .line_soft, .line_on,
+                                     .cmp(cmp_stand_in));
 
     assign cmp = cmp_unknown ? 1'bx : cmp_stand_in;
 
     // rd_code sits at bits 5 to 9, below the four write flags and frame
-    wire [Outputs-1:0] outputs = {sel, ramp_reset, inc, dec, line_on, line_clamp, rd_code, wr_done, wr_error,
-                                  wr_busy, wr_refused, frame};
+    wire [Outputs-1:0] outputs = {sel, ramp_reset, inc, dec, line_on, line_clamp, line_soft, rd_code, wr_done,
+                                  wr_error, wr_busy, wr_refused, frame};
 
     int samples = 0;
     int unknowns = 0;

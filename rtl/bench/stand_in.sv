@@ -10,6 +10,8 @@ module stand_in #(
     input  logic [Cells-1:0] inc,
     input  logic [Cells-1:0] dec,
     input  logic [Cells-1:0] line_clamp,
+    input  logic [Cells-1:0] line_soft,
+    input  logic [Cells-1:0] line_on,
     output logic             cmp
 );
 
@@ -107,39 +109,40 @@ module stand_in #(
     endfunction
 
     // Line switch disturbance
-    // A change of a line state drags the node that the mux reads, down by three
-    // quarters of a level when the line goes on and up by as much when it goes off,
-    // and the node recovers in 20 us. A selection that rises within that time reads
-    // shifted until it ends, and later ones read true.
-    localparam real LineShift = 0.75 * Level;
+    // A closing, of the soft switch from off or of the line switch from rising, drags
+    // the node that the mux reads down by three quarters of a level, and the node
+    // recovers in 20 us. A selection that rises within that time reads shifted until
+    // it ends, and later ones read true. An opening moves nothing, because the cell's
+    // hold opens the switch before each of its measuring slots anyway.
+    localparam real LineShift = -0.75 * Level;
     localparam real RecoveryNs = 20_000.0;
 
-    real              line_shift [Cells];
     realtime          line_changed_at [Cells];
     real              shift [Cells];
     real              supply_shift [Cells];
     logic [Cells-1:0] supply_pending = '0;
     logic [Cells-1:0] clamp_seen = '1;
+    logic [Cells-1:0] soft_seen = '0;
     logic [Cells-1:0] sel_seen = '0;
     int               shifted_selections [Cells];
 
     initial
         for (int index = 0; index < Cells; index++) begin
-            line_shift[index]         = 0.0;
             line_changed_at[index]    = -1.0e9;
             shift[index]              = 0.0;
             supply_shift[index]       = 0.0;
             shifted_selections[index] = 0;
         end
 
-    always @(line_clamp) begin
+    // Compare the line outputs once they have all changed
+    always @(line_clamp, line_soft, line_on) begin
+        #1;
         for (int index = 0; index < Cells; index++)
-            if (line_clamp[index] !== clamp_seen[index]) begin
-                line_shift[index]      = (line_clamp[index] === 1'b1) ? LineShift : -LineShift;
+            if ((clamp_seen[index] === 1'b1 && line_clamp[index] === 1'b0)
+                || (soft_seen[index] === 1'b1 && line_on[index] === 1'b1))
                 line_changed_at[index] = $realtime;
-            end
         clamp_seen = line_clamp;
-        pokes++;
+        soft_seen  = line_soft;
     end
 
     // Shift one reading of a cell, as a supply step during its slot does
@@ -158,7 +161,7 @@ module stand_in #(
             if (sel[index] === 1'b1 && sel_seen[index] !== 1'b1) begin
                 shift[index] = supply_pending[index] ? supply_shift[index] : 0.0;
                 if ($realtime - line_changed_at[index] < RecoveryNs) begin
-                    shift[index] = shift[index] + line_shift[index];
+                    shift[index] = shift[index] + LineShift;
                     shifted_selections[index]++;
                 end
             end else if (sel[index] !== 1'b1 && sel_seen[index] === 1'b1) begin
