@@ -76,10 +76,11 @@ XMno out gate_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.5
 * Keep gate_p off the Miller capacitor. Held to out, it lets XMpo's current follow the
 * supply above a few kHz, and the output follows by half. It is decoupled to vdd instead.
 XCmn gate_n out sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-* 0.29 pF holds the least rejection near 22 dB at ss. A line switched on onto a pin at
-* 0 V kicks gate_p down, and only the fold's tens of nA bring it back, so a larger XCgp
-* left both output devices on for tens of us (0.65 pF drew 0.9 nC at each switch-on).
-XCgp gate_p vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 0.8 pF holds the least rejection above 25 dB at every corner, and it relies on the line
+* coming up through the switch's soft path. A line closed straight onto a pin at 0 V kicks
+* gate_p down, only the fold's tens of nA bring it back, and both output devices stay on
+* for tens of us (1.27 nC from the supply at 1.2 V at ff with this size).
+XCgp gate_p vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire estimates
 Cw_tail_p tail_p vss 3f

@@ -20,3 +20,5 @@ XCgp is 0.29 pF. The trade between the switch-on charge (design-time deck at tt,
 | none | 0.25 nC | 19.5 dB |
 
 Three other changes were tried in the same deck and dropped. A Miller capacitor of 0.13 to 0.58 pF on gate_p beside XCgp cut the charge to 0.89 to 0.29 nC but lowered the rejection to 17.9 to 10.9 dB in the deck's own ss run (3.1 dB above the psrr bench's figure). XMabn and its replica at L=8 raised the charge to 1.71 nC. XMpo at W=20 L=0.5 with XMdp1 halved alike gave 0.27 nC with 0.16 pF and 0.39 nC with 0.29 pF, with 22.8 and 24.0 dB in the deck, no better a trade than XCgp alone on the larger device. With 0.29 pF the psrr bench gives 22.2 (ss) to 27.4 dB (tt) at the five corners, the loop bench a phase margin of 66.0 degrees at sf and 73.9 at ss, and the supply bench the same largest moves as before (0.951 mV at ff, 0.897 mV at sf) (design-time runs).
+
+Once the line came up through the line switch's soft path (failure note on a line switched on onto a pin at 0 V), the kick was gone, and XCgp went up to 0.8 pF, which gives a least rejection of 26.95 dB (sf) to 29.56 dB (fs) in the psrr bench with the switch in hold on the inner node. Closed straight onto a pin at 0 V, the buffer with 0.8 pF would draw 1.27 nC at 1.2 V at ff (design-time runs).
