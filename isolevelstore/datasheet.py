@@ -93,15 +93,15 @@ def margins(spec, corner, state):
     return chosen[:, 0], chosen[:, 2]
 
 
-def rejection(spec, corner):
-    """Frequency (Hz) and the buffer's least supply rejection (dB) over its outputs and loads, from the psrr bench."""
-    path = Path(spec) / "psrr" / corner / "psrr_curve.txt"
+def curves(path, scale):
+    """Column names and rows of a table that ngspice's wrdata wrote with one scale."""
+    path = Path(path)
     if not path.is_file():
         raise DataError(f"{path} is missing")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "frequency":
-        raise DataError(f"{path}: no header of frequency and curves")
+    if len(names) < 2 or names[0] != scale:
+        raise DataError(f"{path}: no header of {scale} and curves")
     rows = [line.split() for line in lines[1:] if line.strip()]
     try:
         table = np.array(rows, dtype=float)
@@ -109,7 +109,22 @@ def rejection(spec, corner):
         raise DataError(f"{path}: a row that is not numbers") from None
     if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 2:
         raise DataError(f"{path}: rows do not match the header's {len(names)} columns")
+    return names, table
+
+
+def rejection(spec, corner):
+    """Frequency (Hz) and the buffer's least supply rejection (dB) over its outputs and loads, from the psrr bench."""
+    _, table = curves(Path(spec) / "psrr" / corner / "psrr_curve.txt", "frequency")
     return table[:, 0], table[:, 1:].min(axis=1)
+
+
+def switch_on(spec, corner, name):
+    """Time (s) and the pin, inner node and gate_n (V) of a line switch-on at 1.2 V, from the clamp bench."""
+    names, table = curves(Path(spec) / "clamp" / f"{corner}_switch_on_1" / name, "time")
+    wanted = ["pin_v", "inner_v", "gate_n_v"]
+    if any(column not in names for column in wanted):
+        raise DataError(f"clamp {corner} {name}: columns {names}, expected {wanted}")
+    return table[:, 0], {column: table[:, names.index(column)] for column in wanted}
 
 
 def convergence(spec, corner):
@@ -226,6 +241,24 @@ def plot_rejection(spec, folder, run):
                 mark=20, log_x=True)
 
 
+def plot_switch_on(spec, folder, run, corner="ff"):
+    figure, axes = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]), sharey=True)
+    cases = (("direct_on.txt", "switch closed straight onto the pin"),
+             ("switch_on.txt", "soft path for a frame, then the switch"))
+    for panel, (name, title) in zip(axes, cases):
+        time, nodes = switch_on(spec, corner, name)
+        for column, label in (("pin_v", "pin"), ("inner_v", "inner node"), ("gate_n_v", "buffer gate_n")):
+            panel.plot(1e6 * time, nodes[column], label=label)
+        panel.axhline(0, color="0.4", linewidth=0.8, linestyle=":")
+        panel.set_xlim(0, 250)
+        panel.set_xlabel("time (us)")
+        panel.set_title(title, fontsize=8)
+    axes[0].set_ylabel("voltage (V)")
+    axes[0].legend(fontsize=7)
+    figure.suptitle(f"Line coming up onto a 20 pF pin at 0 V with the cell at 1.2 V, {corner}", fontsize=9)
+    save(figure, folder, "switch_on.png", run)
+
+
 def plot_slips(spec, folder, run):
     def reader(spec, corner):
         points = slips(spec, corner)
@@ -281,7 +314,8 @@ def main(arguments):
     if not (Path(spec) / "values.csv").is_file():
         sys.exit(f"error: {spec} holds no values.csv, so it is not the spec folder of a signoff run")
     try:
-        for plot in (plot_levels, plot_steps, plot_droop, plot_margins, plot_rejection, plot_convergence, plot_slips):
+        for plot in (plot_levels, plot_steps, plot_droop, plot_margins, plot_rejection, plot_convergence, plot_slips,
+                     plot_switch_on):
             plot(spec, folder, run)
         summary(spec)
     except (DataError, MeasurementError) as error:

@@ -89,3 +89,26 @@ def test_rejection_fails_on_a_broken_curve(tmp_path, text):
 def test_rejection_fails_without_a_curve(tmp_path):
     with pytest.raises(datasheet.DataError):
         datasheet.rejection(tmp_path, "tt")
+
+
+SWITCH_ON = """ time pin_v inner_v gate_n_v supply_a
+ 0.0e+00 0.0e+00 1.2e+00 5.0e-01 1.0e-06
+ 2.0e-05 1.0e-01 1.1e+00 4.0e-01 3.0e-06
+"""
+
+
+def test_switch_on_reads_its_nodes(tmp_path):
+    folder = tmp_path / "clamp" / "ff_switch_on_1"
+    folder.mkdir(parents=True)
+    (folder / "switch_on.txt").write_text(SWITCH_ON)
+    time, nodes = datasheet.switch_on(tmp_path, "ff", "switch_on.txt")
+    assert time.tolist() == [0.0, 2e-5]
+    assert nodes["pin_v"].tolist() == [0.0, 0.1] and nodes["gate_n_v"].tolist() == [0.5, 0.4]
+
+
+def test_switch_on_needs_every_node(tmp_path):
+    folder = tmp_path / "clamp" / "ff_switch_on_1"
+    folder.mkdir(parents=True)
+    (folder / "switch_on.txt").write_text(SWITCH_ON.replace("gate_n_v", "gate_p_v"))
+    with pytest.raises(datasheet.DataError, match="columns"):
+        datasheet.switch_on(tmp_path, "ff", "switch_on.txt")
