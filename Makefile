@@ -78,6 +78,14 @@ BANK16_FRAMES ?= 5
 bank16: rtl venv layout
 	signoff sim benches/bank16.toml bank16 --corner tt -D frames=$(BANK16_FRAMES) --out build/bank16
 
+# The power-up from discharged stores at one corner, outside CI, for the datasheet.
+# DISCHARGED_CORNER sets the corner.
+DISCHARGED_CORNER ?= tt
+.PHONY: discharged
+
+discharged: rtl venv layout
+	signoff sim benches/discharged.toml discharged --corner $(DISCHARGED_CORNER) --out build/discharged
+
 .PHONY: flow
 flow: venv
 	$(PYTHON) -m isolevelstore.flow
