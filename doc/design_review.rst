@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. The drawn memory was then reviewed in a radio's conditions, from its netlists, layout, benches and logs with short runs of its blocks and whole-circuit runs that its benches do not make (R31 to R42 and R48), the revision of the plan once more (R43 to R47), and the radio's asks were worked by hand against the netlists and the recorded runs (R49 to R54). The sequencer with its line controls and the whole-circuit decks were then read with the waveforms of short refresh runs (R55). Every fix went into the plan and the circuit without easing a requirement.
+The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. The drawn memory was then reviewed in a radio's conditions, from its netlists, layout, benches and logs with short runs of its blocks and whole-circuit runs that its benches do not make (R31 to R42 and R48), the revision of the plan once more (R43 to R47), and the radio's asks were worked by hand against the netlists and the recorded runs (R49 to R54). The sequencer with its line controls and the whole-circuit decks were then read with the waveforms of short refresh runs (R55), and the landed line switches, input well and ramp hold were worked through the radio's operation and mode changes by hand and with held-out runs (R56 to R60 and R62). Every fix went into the plan and the circuit without easing a requirement.
 
-The last column says whether the covering test or run exists and has run. For R1 to R30 it names the run of ``.ci/run`` of commit ef96b2b on 2026-12-19 unless it says otherwise, and for R31 to R55 the run of ``.ci/run`` named in the README's Results ("run in CI"), or a design-time run by its run folder. A fix that is not built yet says so, and its item stands in signoff/pending.
+The last column says whether the covering test or run exists and has run. For R1 to R30 it names the run of ``.ci/run`` of commit ef96b2b on 2026-12-19 unless it says otherwise, and for R31 to R62 the run of ``.ci/run`` named in the README's Results ("run in CI"), or a design-time run by its run folder. A fix that is not built yet says so, and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -345,3 +345,39 @@ The last column says whether the covering test or run exists and has run. For R1
      - None for the rows that cancel it. A row that compares edges across runs shows its figure once at chgtol 1e-16: the whole-circuit supply run runs at 1e-16 in CI (failure note on the supply-step run judging a store against a stable point taken at the default chgtol), and the levels deck's fixed-trim entry, whose ``level31_shift_mv`` compares level 31 at the corner with level 31 at the trim's 1.8 V and 27 C, was run at 1e-16 at every corner (parameter ``fine_chgtol``). The comparator output ``cmp`` still carries only the bridge's 1 fF and a fixed 2 fF in the levels deck, not the routed sequencer's input net.
      - design-time runs of the fixed-trim entry at chgtol 1e-16 (bench guide, One trim); the supply run at 1e-16 in CI
      - run in CI for the supply run; the fixed-trim entry at 1e-16 in design-time runs; ``cmp``'s load not changed yet
+   * - R56
+     - A line switched on onto its pin at 0 V drives the buffer out of class AB: gate_n falls to -0.77 V, which forward-biases the n+ drains on it, both output devices conduct for tens of microseconds, the pin overshoots its final value by up to 365 mV (ff), and a switch-on draws up to 1.47 nC against the line's own 29 pC.
+     - high
+     - The line switch gains a soft path, a low-Vt nfet W=0.42 L=20 and pfet W=0.42 L=8 with half-size dummies on both sides, closed by a new sequencer output ``line_soft``. A line comes up through it for one frame, and the switch itself closes at the next line window, once the pin has followed (failure note on a line switched on onto a pin at 0 V).
+     - clamp bench at every corner at 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V (project rows line_on_overshoot, line_on_charge, line_on_junction and line_on_settle); logic bench case line_rising; refresh bench's switched line (project row line_switch_on_shift)
+     - run in CI: at worst 2.97 mV, 0.039 nC, -0.033 V (ff) and 200 us; the other cells' readings within 0.049 mV of their stores across the switch-on (sf)
+   * - R57
+     - The clamp bench closed the line at 0.3, 0.9 and 1.46 V only, and the overshoot lifts the inner node, the idle pump pfet's source, at the levels between.
+     - low
+     - None to the circuit beyond R56. The store's move at a switch-on is taken in 50 mV steps from 0.3 to 1.46 V at the 1.62 V corners, at 70 C.
+     - clamp bench (project row line_edge_move)
+     - run in CI: at most 0.0033 mV (ff)
+   * - R58
+     - A radio that grounds its line as it drops ``line_en`` found the switch closed until the line window, about 200 us in refresh and up to 2 ms in a write, with the buffer driving the short (765 uA at ff).
+     - medium
+     - A falling ``line_en`` opens the switch and clamps the pin within three clocks, in refresh and in write. Only closings wait for a line window and mark a write slot for a second measurement. A ``line_en`` that falls within the two clocks before a window can still let that window close the line, which then opens within three clocks of the fall.
+     - logic bench cases line_off_refresh and line_off_write at 4 and 16 cells; clamp bench with the pin grounded 3 us after the line opens (project row clamped_droop, and ``opened_supply_ua``)
+     - run in CI: no logic bench failure; the grounded pin moved its store by at most 20 mV/s, the transient's resolution, and the supply drew 0.81 to 1.15 uA 5 us after the short
+   * - R59
+     - In hold the pin rests on its own load, and a load partly to vdd follows the supply (5 mV on the pin for 10 mV of ripple with half the load to vdd).
+     - medium
+     - None to the circuit. The psrr bench gives the pin's ripple in hold with 10 pF to vss and 10 pF to vdd, and the share of the load to vdd that keeps 10 mV of ripple below 1 mV on the pin, which the datasheet states.
+     - psrr bench (``hold_ripple_db``, ``hold_vdd_share_pct``)
+     - run in CI: -6.01 dB from 10 Hz to 1 MHz, and a share of at most 9.86% to vdd
+   * - R60
+     - Supply ripple of 30 mV still scatters the readings by up to 6.3 mV; 10 mV scatters them by about 1 mV, within the specification's 2.5 mV.
+     - low
+     - None to the circuit. The datasheet states the ripple for which the review's held-out runs kept a cell within 2.5 mV. The buffer's least supply rejection rose from 22.2 to about 27 dB since those runs, which were not repeated.
+     - whole-circuit refresh with 10 mV of ripple (later row)
+     - not built
+   * - R62
+     - Power-up from a discharged store is slow at first (a store at 0 V rose 0.55, 0.24 and 0.12 mV in its first frames) and draws more than the rated power while cells lie below level 0 (8.1 uA at tt against 3.4 uA on the levels).
+     - low
+     - None to the circuit. The datasheet gives the time to level 0 at each corner and the supply current meanwhile, from design-time runs of benches/discharged.toml.
+     - ``make discharged`` at each corner, outside CI
+     - design-time runs of the sources of commit 005e67e at the five corners (datasheet, Power-up): level 0 after 42 (ff) to 56 ms (ss) from a supply ramp, and 2.69 to 3.86 uA below level 0 against 3.26 to 4.34 uA on the levels, so the review's 8.1 uA did not appear

@@ -12,7 +12,7 @@ Each cell is a 1 pF MIM capacitor with a subthreshold charge pump and a rail-to-
 
  inc0 --> storage_cell0 --store0--> buffer0 --inner0--> line switch0 --> out0 (20 pF bias line)
  dec0 -->      ^                                 |          ^
-               +---------- idle sources ---------+          | line_on0 line_clamp0
+               +---------- idle sources ---------+          | line_on0 line_soft0 line_clamp0
    channels 1 to 3 alike                         |
                                                  v
                         inner0..inner3 --> mux --cell--> comparator inn
@@ -21,7 +21,7 @@ Each cell is a 1 pF MIM capacitor with a subthreshold charge pump and a rail-to-
                                   comparator out --> kit buffer --> cmp
 
  clk cmp refresh_en wr_* rd_addr line_en[3:0] --> sequencer
-     --> sel[3:0] ramp_reset inc[3:0] dec[3:0] line_on[3:0] line_clamp[3:0]
+     --> sel[3:0] ramp_reset inc[3:0] dec[3:0] line_on[3:0] line_soft[3:0] line_clamp[3:0]
      --> rd_code wr_done wr_error wr_busy wr_refused frame
 ```
 The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias generator, four storage channels, the mux with its park, the ramp and the comparator. A channel (spice/channel.spice) is a storage cell, its buffer and its line switch. The buffer drives the channel's inner node, which holds the cell's idle pump sources and feeds the mux, and the pin `out[i]` is reached only through the line switch, so whatever the radio does to its line never reaches the store. The sequencer (rtl/sequencer.sv) runs in ngspice through d_cosim and Icarus, and every control it drives into the analog top passes through a kit standard cell (sky130_fd_sc_hd__buf_1, as transistors) before it reaches an analog pin.
@@ -31,7 +31,7 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 | bias | spice/bias.spice | 100 nA strong-inversion reference diode, mirrors to every gate bias, pump gate lines and buffer bias lines decoupled to their own rails, the comparator's own bias lines |
 | storage_cell | spice/storage_cell.spice | 1 pF cap_mim_m3_1, source-switched subthreshold pump, pfet drain sized so that the drains' leakages cancel |
 | buffer | spice/buffer.spice | rail-to-rail class-AB unity-gain buffer, its pfet input pair in a well tied to its tail, Miller capacitor on the nfet output gate |
-| line_switch | spice/line_switch.spice | transmission gate to the pin with half-size dummies on both sides, slow matched gate edges, clamp of the pin to vss |
+| line_switch | spice/line_switch.spice | transmission gate to the pin with half-size dummies on both sides, slow matched gate edges, a soft path of long low-Vt devices for a line coming up, clamp of the pin to vss |
 | channel | spice/channel.spice | one storage cell, its buffer and its line switch |
 | ramp | spice/ramp.spice | about 37.5 nA into a MIM capacitor, trimmed by a 7-bit M-2M ladder, nmos reset |
 | comparator | spice/comparator.spice | folded-cascode continuous-time comparator, complementary input pair |
@@ -44,16 +44,17 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 
 ## Radio interface
 
-The radio switches each bias line with its own `line_en[i]`, which the sequencer takes at any time. Two synchroniser stages bring it onto the clock, and the line's state then changes only at slot clock 47 of a refresh slot of the next cell, in that cell's ramp-reset window, so a change never falls in a measuring slot and the cell's inner node has the rest of the frame to settle before it is measured again. In write mode no line changes, and a change waits for the next refresh frame, at most about 2 ms. The line switch has three states, which `line_on[i]` and `line_clamp[i]` select: on; hold, open with the pin resting on its own 20 pF, from the start of the cell's own measuring slot until its `sel` falls; and off, open with the pin held at vss. A write measuring slot that follows a change of its own cell's line is measured again.
+The radio switches each bias line with its own `line_en[i]`, which the sequencer takes at any time. Two synchroniser stages bring it onto the clock. A falling `line_en` opens the switch and clamps the pin within three clocks, in refresh and in write. A line comes on in two steps, each only at slot clock 47 of a refresh slot of the next cell, in that cell's ramp-reset window: first its soft path closes (`line_soft[i]`), a pair of long low-Vt devices through which the buffer brings the pin up with a few microamps, and one frame later the switch itself closes (`line_on[i]`), once the pin has followed. A closing therefore never falls in a measuring slot, and the cell's inner node has the rest of the frame to settle before it is measured again. In write mode no line closes, and a closing waits for the next refresh frame, at most about 2 ms. The line switch has four states: on; rising, with the soft path alone closed; hold, open with the pin resting on its own load, from the start of the cell's own measuring slot until its `sel` falls; and off, open with the pin held at vss. A write measuring slot that follows a closing of its own cell's line is measured again.
 
-The stores ride out the radio's supply: a step across the rated range moves a store by at most 0.95 mV, and the pins pass supply ripple up to 1 MHz attenuated by at least 22 dB at the worst corner (datasheet, Supply steps and ripple). A line switched on onto its pin at 0 V overshoots its level by up to 0.38 V for some microseconds (signoff/pending, line_switch_on).
+The stores ride out the radio's supply: a step across the rated range moves a store by at most 0.95 mV, and the pins pass supply ripple up to 1 MHz attenuated by at least 26.9 dB at the worst corner (datasheet, Supply steps and ripple). A line that comes up onto its pin at 0 V overshoots its final value by at most 2.97 mV, draws at most 0.039 nC from the supply beyond the quiescent current, and settles within 1 mV 200 us after its soft path closes (datasheet, Bias line).
 
 A write request is latched at the rising edge of `wr_en`. One request can wait while a write runs, and a further one is refused rather than replacing it. `frame` rises at the start of every refresh frame, the first one after reset included.
 
 | pin | block | direction | function |
 |---|---|---|---|
 | line_en[3:0] | sequencer | in | the radio's line enables, asynchronous |
-| line_on[3:0] | sequencer | out | line switch closed (low in the cell's own slot and while the line is off) |
+| line_on[3:0] | sequencer | out | line switch closed (low in the cell's own slot, while the line comes up and while it is off) |
+| line_soft[3:0] | sequencer | out | soft path closed, for the frame in which a line comes up (low in the cell's own slot) |
 | line_clamp[3:0] | sequencer | out | pin held at vss while the line is off |
 | wr_busy | sequencer | out | a write runs or waits |
 | wr_refused | sequencer | out | a request was refused because one was already waiting, high until the next accepted request |
@@ -82,16 +83,16 @@ The storage cell, the mux and the comparator are drawn with klayout.db (layout/d
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 65469d3 on 2026-12-22, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (42 of 42 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux and comparator configurations, with 180 tests passed. It took 30.9 minutes and 218 CPU-minutes on 8 cores (`time` of `.ci/run`), with nothing else on the machine. The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers, the line switches, the park and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 005e67e on 2026-12-22, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (47 of 47 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux and comparator configurations. It took 50.9 minutes and 265.6 CPU-minutes on 8 cores (`time` of `.ci/run`), beside other simulations that kept the machine's load near 11, so its times are longer than the machine alone would give (bench guide, Run times). The storage cell, the mux and the comparator were simulated from their extracted layouts, and the bias generator, the buffers, the line switches, the park and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
-| refresh_error_tt | at most 2.5 mV | 0.50 mV | tt | met |
-| refresh_error | at most 2.5 mV | 0.86 mV (0.46 to 0.86) | ss | met |
+| refresh_error_tt | at most 2.5 mV | 0.56 mV | tt | met |
+| refresh_error | at most 2.5 mV | 0.90 mV (0.46 to 0.90) | ss | met |
 | write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
-| power, refresh running (analog top) | at most 11 µW | 8.19 µW | tt | met |
-| model_agreement: model against transistors | at most 1 mV | 0.59 mV (0.23 to 0.59) | fs | met |
+| power, refresh running (analog top) | at most 11 µW | 6.31 µW | tt | met |
+| model_agreement: model against transistors | at most 1 mV | 0.57 mV (0.25 to 0.57) | fs | met |
 | step: every step up and down | 0.5 to 2.0 mV | 0.83 to 1.16 mV | ss, ff | met |
 | step_ratio: up over down | 0.67 to 1.5 | 0.93 to 1.14 | ss, ff | met |
 | step_mismatch | 0.5 to 2.0 mV | 0.82 to 1.23 mV | tt samples | met |
@@ -100,20 +101,25 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | droop_mismatch at 70 C | at most 200 mV/s | 90.3 mV/s | sf samples | met |
 | droop_stretch at 70 C | at most 20 mV/s | 12.5 mV/s | fs | met (stretch) |
 | level_inl | at most 9 mV | 4.42 mV | sf | met |
-| phase_margin: line on and in hold | at least 55 degrees | 65.3 degrees | ff | met |
-| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 77.7 | ff | met |
-| slip_mismatch (model) | at least 9 | 77.7 | tt samples | met |
+| phase_margin: line on and in hold | at least 55 degrees | 61.4 degrees | sf | met |
+| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 80.1 | ff | met |
+| slip_mismatch (model) | at least 9 | 79.9 | tt samples | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 | 4 and 16 cells | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | 4 and 16 cells | met |
-| setup_slack, routed sequencer | at least 0 ns | 93.42 ns | slow and fast | met |
-| hold_slack, routed sequencer | at least 0 ns | 0.148 ns | slow and fast | met |
+| setup_slack, routed sequencer | at least 0 ns | 93.02 ns | slow and fast | met |
+| hold_slack, routed sequencer | at least 0 ns | 0.156 ns | slow and fast | met |
 | route_violations | 0 | 0 |  | met |
 | powerup_directions (project row) | 0 | 0 | every corner | met |
-| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.051 mV (0.040 to 0.051) | ff | met |
-| clamped_droop (project row): store drift, line off, pin forced to vss or vdd, 70 C | at most 200 mV/s | 12.6 mV/s | fs | met |
-| line_edge_move (project row): store move as the line switches on onto 0 V, 70 C | at most 0.1 mV | 0.026 mV | sf | met |
+| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.093 mV (0.052 to 0.093) | ff | met |
+| line_switch_on_shift (project row): another cell's reading against its store across a line's switch-on | at most 0.2 mV | 0.049 mV (0.035 to 0.049) | sf | met |
+| clamped_droop (project row): store drift, line off, pin forced to vss or vdd or grounded 3 us after the line opens, 70 C | at most 200 mV/s | 20 mV/s (the transient's resolution, about 1 uV in 100 us) | fs | met |
+| line_edge_move (project row): store move as the line comes up onto 0 V, 70 C, 50 mV steps at 1.62 V | at most 0.1 mV | 0.0033 mV | ff | met |
+| line_on_overshoot (project row): pin above its final value as the line comes up onto 0 V | at most 5 mV | 2.97 mV | ff | met |
+| line_on_charge (project row): supply charge of a switch-on, quiescent removed | at most 0.06 nC | 0.039 nC | ff | met |
+| line_on_junction (project row): lowest of gate_n and the inner node during a switch-on | at least -0.1 V | -0.033 V | ff | met |
+| line_on_settle (project row): soft path's closing to the pin within 1 mV for good | at most 400 us | 200 us | every corner | met |
 | supply_step (project row): store move across a supply step to the other end of 1.62 to 1.98 V | at most 1.0 mV | 0.951 mV (0.23 to 0.95) | ff | met |
-| supply_rejection (project row): least rejection of the supply at the buffer output, 10 Hz to 1 MHz | at least 20 dB | 22.2 dB | ss | met |
+| supply_rejection (project row): least rejection of the supply at the buffer output, 10 Hz to 1 MHz | at least 20 dB | 26.95 dB | sf | met |
 | supply_wrong_moves (project row): refresh pulses away from the level, supply stepped 1.98 to 1.62 V and back | 0 | 0 | tt | met |
 | supply_code_errors (project row): codes read back wrong after the steps and a write across the second | 0 | 0 | tt | met |
 | level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.42 to 37.54 mV | every corner | met |
@@ -123,19 +129,19 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.22 to 37.73 mV | ss, ff samples | met |
 | level_inl_fixed_trim (project row) | at most 9 mV | 4.53 mV | ff | met |
 | level_inl_fixed_trim_mismatch (project row) | at most 9 mV | 6.39 mV | ff samples | met |
-| phase_margin_range (project row): the loop at 0 and 70 C at every corner | at least 55 degrees | 65.3 degrees | ff, 70 C | met |
-| write_loss (project row, model): −log10 of writes lost | at least 9 | 29.8 | ss | met |
-| phase_margin16 (project row): buffer into the sixteen-input mux, line on and in hold | at least 55 degrees | 65.3 degrees | ff | met |
-| logic_power (project row): routed sequencer at 1 MHz | at most 4 µW | 2.81 µW | typical | met |
+| phase_margin_range (project row): the loop at 0 and 70 C at every corner | at least 55 degrees | 61.4 degrees | sf, 70 C | met |
+| write_loss (project row, model): −log10 of writes lost | at least 9 | 30.4 | ss | met |
+| phase_margin16 (project row): buffer into the sixteen-input mux, line on and in hold | at least 55 degrees | 61.4 degrees | sf | met |
+| logic_power (project row): routed sequencer at 1 MHz | at most 4 µW | 2.82 µW | typical | met |
 | storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 12.5 mV/s | fs | met, SIGNOFF PASS |
 | comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 4.61 mV | sf | met, SIGNOFF PASS |
-| mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 65.4 degrees | ff | met, SIGNOFF PASS |
+| mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 61.4 degrees | sf | met, SIGNOFF PASS |
 
-Against the CI run of commit 56b0246, before the ramp held its current against the supply, the ramp mirror's input is now seven replicas of a charging device with their drains held from vss and one diode, and its trim ladder's cells are two W=1.1 L=20 in series. A part trimmed once at 1.8 V and 27 C keeps Δ within 37.22 to 37.73 mV at every corner's supply and temperature, with mismatch at ss and ff, where the old ramp gave 36.89 mV at sf (design-time run, failure note on the level grid moving with the supply at a fixed trim), and level 31 moves by -9.07 (sf) to +3.32 mV (ff), where it moved by -19.9 to +11.4 mV. In the supply-step run the stable point of code 31 lay 10.5 mV lower at 1.62 V than at 1.98 V, where it lay 21.8 mV lower; the rest is the comparator, whose pair handover still follows the supply (signoff/pending, one_trim). The levels, pump, hold and whole-circuit decks now run ngspice on one thread, which cut a levels run from 116 to 67 CPU-seconds with identical results, so the run added 35 simulations for 13 more CPU-minutes. The mismatch rows moved because the new ramp devices change each sample's draws: level_inl_mismatch from 6.88 to 6.68 mV. The trim codes found by the refresh bench were 66 (tt), 94 (ss), 41 (ff), 65 (sf) and 69 (fs). The planted faults are three circuit slips (one of which moves the model's write_loss, and one that ties the idle pump sources back to the pin, caught by clamped_droop), one layout slip and two sequencer slips, one of them a select held through the ramp's reset.
+Against the CI run of commit 65469d3, before the soft path, a line now comes up through the line switch's soft path for a frame, and the switch closes at the next line window. Closing straight onto a pin at 0 V had taken gate_n to -0.77 V and overshot the pin by up to 0.37 V (design review, sixth round), and the same switch closed straight onto the pin at 1.2 V in the clamp bench's comparison case still overshoots by 72 (ss) to 202 mV (tt) with the present buffer. A falling `line_en` opens the line and clamps the pin within three clocks. The buffer's gate_p decoupling went back from 0.29 to 0.8 pF, which raised the least supply rejection from 22.2 to 26.95 dB and lowered the least phase margin from 65.3 to 61.4 degrees (sf). The supply step moved no store differently (0.951 mV at ff), so that row does not reach the 0.8 mV aimed at; the charge that reaches the store there comes about 60% from the storage cell and 40% from the buffer's input pairs (design-time split at ff). The refresh bench now switches cell 1's line off in the second frame and on in the third, and the other cells' readings moved by at most 0.049 mV against their stores across that switch-on (project row line_switch_on_shift). The trim codes found by the refresh bench were 66 (tt), 94 (ss), 41 (ff), 65 (sf) and 69 (fs). The planted faults are three circuit slips (one of which moves the model's write_loss, and one that ties the idle pump sources back to the pin, caught by clamped_droop), one layout slip and two sequencer slips, one of them a select held through the ramp's reset.
 
 ### Power of the IP
 
-The analog top draws 8.19 µW at tt averaged over the refresh bench's five frames (reference included), and 5.50 (ss) to 13.34 µW (ff) over the corners. The five frames include the first, in which all four lines switch on onto pins at 0 V. At tt that frame drew 15.9 µW and the next 6.6 µW, because after each switch-on the buffer's output stage conducts through for some tens of microseconds while its pfet gate recovers, about 0.5 nJ a switch-on (failure note on the buffer output stage conducting through at a line switch-on), and the three frames after them drew 6.15 µW each. The sequencer, routed by the stock OpenROAD flow, has 8863.5 µm² of standard cells and draws 2.81 µW at 1 MHz in the flow's estimate from a recording of normal refresh on the routed netlist, where its two clock gates pass 20% and 4% of the clock edges (7.30 µW with every clock net at full rate). The memory with its logic therefore draws 10.997 µW at tt over the refresh bench's five frames, within the 11 µW of the whole IP by 0.003 µW, which leaves no margin for the lines' switch-on, and 8.96 µW with refresh running once the lines are on.
+The analog top draws 6.31 µW at tt averaged over the refresh bench's five frames (reference included), and 5.42 (ss) to 8.80 µW (ff) over the corners. The five frames include the first, in which all four lines come up through their soft paths onto pins at 0 V, the second, in which their switches close, and cell 1's line coming up again in the third and fourth. At tt the five frames drew 6.72, 6.28, 6.28, 6.15 and 6.15 µW (per-frame means of the same waveform), so the first frame's four switch-ons cost 0.57 µW over a steady frame, about 28 pJ each, where they cost 9.8 µW in the CI run of commit 65469d3. The sequencer, routed by the stock OpenROAD flow, has 9366.5 µm² of standard cells and draws 2.82 µW at 1 MHz in the flow's estimate from a recording of normal refresh on the routed netlist, where its two clock gates pass 20% and 4% of the clock edges. The memory with its logic therefore draws 9.13 µW at tt over the refresh bench's five frames, within the 10 µW that keeps a tenth of the specification's 11 µW as margin, and 8.97 µW with refresh running once the lines are on.
 
 The four cells of the refresh bench at every corner, transistors against the model, drawn by isolevelstore/datasheet.py from that run's logs:
 

@@ -15,11 +15,11 @@ Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by
 | powerup | command (isolevelstore.powerup) | whole circuit, sequencer in Icarus | wrong_directions, vdd_cell_move_mv, trim_code |
 | pump | deck (benches/pump.sp) | bias, storage cell, buffer, closed line switch | step_mv for every step, ratio at every cell voltage |
 | hold | deck (benches/hold.sp) | bias, storage cell, buffer, closed line switch | droop_mv_s at every cell voltage |
-| clamp | deck (benches/clamp.sp) | bias, one storage channel (storage cell, buffer, line switch) | droop_mv_s with the line off and the pin forced, clamp_pin_mv, edge_store_move_mv, edge_recovery_mv, line_settle_us, hold_kick_mv, forced_on_drift_mv_s, forced_on_supply_ua, forced_error_mv |
+| clamp | deck (benches/clamp.sp) | bias, one storage channel (storage cell, buffer, line switch) | droop_mv_s with the line off and the pin forced and with the pin grounded after the line opens, opened_supply_ua, clamp_pin_mv, line_on_overshoot_mv, line_on_charge_nc, line_on_low_v, line_on_settle_us, edge_store_move_mv, edge_recovery_mv, hold_kick_mv, direct_on_overshoot_mv, forced_on_drift_mv_s, forced_on_supply_ua, forced_error_mv |
 | levels | deck (benches/levels.sp) | bias, ramp, mux, comparator | trim_code, delta_mv, level0_mv, inl_mv, delay_ns, delay_spread_ns, level24_untrimmed_mv, delta_untrimmed_mv; in its fixed-trim entry fixed_trim_code, ramp_reach_fixed_mv, delta_fixed_mv, inl_fixed_mv, level0_fixed_mv, level31_shift_mv |
 | loop | deck (benches/loop.sp) | bias, buffer, line switch, mux, park, comparator | pm_deg at every output voltage, line switch on and in hold, at the corners and at 0 and 70 C; park_move_mv, select_settle_us |
 | supply | deck (benches/supply.sp) | bias, one storage channel (storage cell, buffer, closed line switch onto 20 pF) | store_move_mv, store_edge_mv and read_sag_mv at every cell voltage and step, supply_coupling_ff |
-| psrr | deck (benches/psrr.sp) | bias, buffer | psrr_db at three outputs, with and without the 20 pF line; offset_mv; the rejection curves (psrr_curve.txt) |
+| psrr | deck (benches/psrr.sp) | bias, buffer, line switch | psrr_db at three outputs, with and without the 20 pF line; offset_mv; the rejection curves (psrr_curve.txt); hold_ripple_db and hold_vdd_share_pct of a pin in hold, with its curves (hold_curve.txt) |
 | supply_run | command (isolevelstore.supply_run), tt only | whole circuit, sequencer in Icarus | wrong_moves, code_errors, trim_code |
 
 The drawn blocks have configurations of their own (signoff/storage_cell.toml, comparator.toml and mux.toml), which run DRC, LVS and extraction on the layout and hold the extracted block to its own rows with the pump, hold, levels and loop benches.
@@ -50,7 +50,7 @@ The trim code was the same at both tolerances at every corner (66, 93, 42, 63 an
 
 ## Whole-circuit benches
 
-The refresh, write and powerup benches run the analog top with the sequencer in Icarus through d_cosim. Every sequencer output that drives the analog top (`sel`, `ramp_reset`, `inc`, `dec`, `line_on` and `line_clamp`) passes a bridge with 200 ps edges and a kit buffer (sky130_fd_sc_hd__buf_1) on its way to an analog pin. Every `line_en` is high from the start, so reset leaves every line off and the first frame turns each on at slot clock 47 of the next cell's slot. The comparator output reaches the sequencer through a non-inverting kit buffer. Each bias line output carries the radio's 20 pF.
+The refresh, write and powerup benches run the analog top with the sequencer in Icarus through d_cosim. Every sequencer output that drives the analog top (`sel`, `ramp_reset`, `inc`, `dec`, `line_on`, `line_soft` and `line_clamp`) passes a bridge with 200 ps edges and a kit buffer (sky130_fd_sc_hd__buf_1) on its way to an analog pin. Every `line_en` is high from the start, so reset leaves every line off, the first frame brings each up through its soft path at slot clock 47 of the next cell's slot, and the second closes its switch. In the refresh bench the radio also drops cell 1's `line_en` at 360 us, in the second frame, and raises it again at 500 us, in the third: the line opens at 362.5 us, comes up through its soft path at 547.5 us and closes at 747.5 us. `line_switch_on_shift_mv` is the largest move of any other cell's reading against its own store (the ramp at the comparator edge less the level's clock-edge voltage, less the store there), from that cell's last reading before 547.5 us to each later one (project row line_switch_on_shift, at most 0.2 mV), and `kick_mv` leaves cell 1's pin out from its opening until 20 us after its closing. The comparator output reaches the sequencer through a non-inverting kit buffer. Each bias line output carries the radio's 20 pF.
 
 The 1 MHz bench clock reaches only the sequencer, so it is an XSPICE digital oscillator (d_osc) straight into d_cosim and never an analog node. An AND gate holds it low until 0.3 µs, after reset and before its first rising edge at 0.5 µs, so that the sequencer and its clock gates see a defined low level through reset. A repeated PWL source into 1 MΩ puts an analog breakpoint at every rising edge, where the sequencer's outputs change, because d_cosim cannot take back a time step that Icarus has already run (failure note on the digital bench clock). The benches take the clock edges from the oscillator's timing instead of from a waveform column, and a deck refuses a `clk` column.
 
@@ -68,7 +68,9 @@ The powerup bench starts the four stores at 0 V, at the buffer floor (0.20 V), 5
 
 The clamp bench places one storage channel (spice/channel.spice, the cell, its buffer and its line switch, as the analog top has them) with its bias at 70 C, the line controls driven through kit buffers. At each cell voltage from 0.3 to 1.46 V in 50 mV steps an ideal source holds the store through 1 Ω, so that its current in an operating point is the net leakage into the store. With the line off the radio forces the pin to vss and then to vdd through 100 Ω, and `droop_mv_s` is that leakage over the store's capacitance, taken at 1 Hz from the same source (project row clamped_droop, at most 200 mV/s). The bench also prints `clamp_pin_mv`, the pin's voltage with the line off and the pin pulled to vdd through 1 MΩ (about 2 uA), which shows that the clamp holds it. With the line on, a forced pin is outside the ratings, so the bench only prints the store's drift (`forced_on_drift_mv_s`), the supply current (`forced_on_supply_ua`) and the inner node's error.
 
-The bench then frees the store at 0.3, 0.9 and 1.46 V, closes the line at 20 us onto a pin at 0 V with 20 pF, opens it for a hold at 130 us and closes it again at 170 us. `edge_store_move_mv` is the store's move from 1 us before the first edge to 100 us after it (project row line_edge_move, at most 0.1 mV), `edge_recovery_mv` the inner node's, `line_settle_us` the time until the pin lies within 0.1 mV of the inner node, and `hold_kick_mv` the largest pin move within 10 us of each hold edge. The deck runs at reltol 1e-5, because a store's move at an edge is some microvolts on 1.5 V.
+The bench then frees the store at 0.3, 0.9 and 1.46 V with the line on, opens the line and clamps the pin at 5 us, as a falling `line_en` does within three clocks, and grounds the pin through 100 Ω at 8 us. `droop_mv_s` is also the store's slope from 20 to 120 us there, and `opened_supply_ua` the supply current 5 us after the pin is grounded. These are the bench's runs at 70 C for the row clamped_droop.
+
+With `switch_on = 1` (a row's `at`) the bench brings a line up onto a pin at 0 V with 20 pF at each of 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V, with the store free: the soft path closes at 20 us, the switch takes over at 220 us, a frame later as in the sequencer, a hold opens the line at 250 us, and the line closes again at 290 us. Up to the hold it prints `line_on_overshoot_mv` (the pin's highest point above its value at 249 us), `line_on_charge_nc` (the supply charge from 19.9 to 249 us, less the quiescent current before the edge), `line_on_low_v` (the lowest of the buffer's gate_n and the inner node), `line_on_settle_us` (from 20 us to the last time the pin lies 1 mV from its final value), `edge_store_move_mv` (the store's move from 19 to 249 us) and `edge_recovery_mv` (the inner node's); then `hold_kick_mv`, the largest pin move within 10 us of each hold edge. The rows line_on_overshoot, line_on_charge, line_on_junction and line_on_settle take these at each corner's own temperature. With `fine_steps = 1` as well the bench steps the cell in 50 mV steps from 0.3 to 1.46 V on the 1.62 V corners, and the row line_edge_move takes its store moves at 70 C. Each switch-on run ends with one comparison case, the switch closed straight onto the pin at 1.2 V without the soft path (`direct_on_overshoot_mv`, `direct_on_charge_nc`, `direct_on_low_v`), and writes both waveforms for the datasheet. The ns-long step of about 1 mV that the handover leaves on the pin at the low levels sets `line_on_settle_us` to 200 us there. The deck runs at reltol 1e-5 with a 200 ns step limit: 50 ns gave the same figures within 0.04 mV and 0.001 nC in design-time runs of one channel, at twice the run time.
 
 The loop bench measures the return ratio with the line switch closed and then open (the hold state, in which the buffer drives only its inner node and the mux), and the phase margin row takes the lowest of both. It then closes the loop for two transients, at 0.3 and 1.46 V, with the line in hold: the ramp falls at 2 us as at a ramp reset, and a select through a kit buffer joins the parked comparator input at 6 us. `park_move_mv` is the parked node's move across the ramp's fall, and `select_settle_us` the time from the select until the read node lies within 0.1 mV of its final value, which must stay below the 12 us (level 0) to 43 us (level 31) from the select to the comparison. The loop16 bench measures the return ratio in both switch states too.
 
@@ -76,7 +78,7 @@ The loop bench measures the return ratio with the line switch closed and then op
 
 The supply bench places one storage channel with its bias, the pump idle and the line closed onto 20 pF, and sets the store free at 0.3, 0.59, 0.88, 1.17 and 1.46 V. The supply (vdd, which also feeds the kit buffers that hold the pump controls) steps in 20 us from the corner's vdd to the other end of the rated range, 1.62 to 1.98 V (from 1.98 to 1.62 V at ff, and to both ends in two runs at tt), holds there for 100 us and returns in 20 us. `store_move_mv` is the store's move across each step, read 100 us after it, and after its return (project row supply_step, at most 1.0 mV). The bench prints the store's largest excursion during each edge apart (`store_edge_mv`), so that a move at the edge that a return would cancel is seen, and the read node's largest distance from its store over the step and its hold (`read_sag_mv`). An ac run then holds the store through 1 Ω at each voltage and gives `supply_coupling_ff`, the store's charge per volt of supply at 10 kHz, which counts every path from the supply to the store, the idle pump pfet's and the buffer's input pairs' included. The deck integrates with Gear at reltol 1e-5.
 
-The psrr bench drives the buffer's input from an ideal source at 0.3, 0.9 and 1.4 V and makes the supply itself the ac source. The supply feeds the bias generator and the reference too, so the bias lines move as they do in the top. `psrr_db` is the least rejection, in dB of the supply over the output, from 10 Hz to 1 MHz, with the 20 pF line on the output and with the inner node's 0.35 pF alone (project row supply_rejection, at least 20 dB, an output that follows the supply by at most 10%). Each sweep is written to psrr_curve.txt in the run folder, from which the datasheet draws the curves.
+The psrr bench drives the buffer's input from an ideal source at 0.3, 0.9 and 1.4 V and makes the supply itself the ac source. The supply feeds the bias generator and the reference too, so the bias lines move as they do in the top. `psrr_db` is the least rejection, in dB of the supply over the output, from 10 Hz to 1 MHz, with the 20 pF line on the output and with the inner node's 0.35 pF alone, a line switch in hold on the inner node in both (project row supply_rejection, at least 20 dB, an output that follows the supply by at most 10%). Each sweep is written to psrr_curve.txt in the run folder, from which the datasheet draws the curves. The bench then loads the switch's pin with 10 pF to vss and 10 pF to vdd and prints `hold_ripple_db`, the pin's largest gain from the supply over the band with the line in hold, and `hold_vdd_share_pct`, the largest share of the pin's 20 pF to vdd for which 10 mV of ripple stays below 1 mV on the pin, found by a secant search of ac sweeps. A 1e13 H inductor from the inner node to the pin sets the pin's DC level and is open at every frequency of the sweep.
 
 The supply_run bench is one whole-circuit run at tt. The part is trimmed once at 1.8 V. A placement frame at 1.98 V puts the cells 0.5 mV from the stable points of codes 0, 11, 20 and 31 at that trim, and a second placement frame at 1.62 V gives the same codes' stable points there. The run starts at 1.98 V with refresh on. The supply and the logic supply fall to 1.62 V in 20 us at the second frame's start, a request to write cell 1 from code 11 to 12 comes 10 us before the fourth frame, and the supply rises back to 1.98 V in 20 us from 10 us into the write's first measuring slot, so the step lies across its ramp. The static trim pins follow the logic supply. All four codes are read back at 1560 us. Every refresh pulse outside the write is judged at the supply in force against the stable points of its cell's code and of the two codes beside it, which are taken from that code's stable point and the level spacing of a ramp of the same cell at the same supply. A pulse is a wrong move (`wrong_moves`, project row supply_wrong_moves, 0) where the store, 2 us before the pulse, lies more than one step from its nearest level and the pulse takes it further away, unless the store lies within one step of the midpoint between two levels, where the quantizer may rightly take either. `code_errors` counts the codes read back wrong, and one more for a write that did not end once with `wr_done` and no `wr_error` (project row supply_code_errors, 0). A step in the middle of a pulse would leave the judge without a supply, so the bench stops with an error if a pulse starts during an edge.
 
@@ -112,9 +114,9 @@ The refresh bench also runs short pump and hold simulations at the four cells' l
 
 ## Sequencer bench and reset test
 
-The logic bench (rtl/bench/) runs the sequencer in Icarus against a reference model written from the timing of the architecture, with a behavioural stand-in for the cells and the quantizer. The stand-in holds each cell's voltage, raises the ramp by one level a clock from its release at slot clock 5, makes the rising `cmp` edge where the ramp crosses the selected cell, and moves a cell by δ for each 8-clock pulse, with slower `dec` steps near vdd. A change of a line state (an edge of `line_clamp`) drags the node that the quantizer reads by three quarters of a level for 20 µs, down as the line goes on and up as it goes off, so a selection that starts within that time reads wrong and a later one reads true. A second disturbance shifts one reading of a cell wherever it comes, as a supply step during a slot can.
+The logic bench (rtl/bench/) runs the sequencer in Icarus against a reference model written from the timing of the architecture, with a behavioural stand-in for the cells and the quantizer. The stand-in holds each cell's voltage, raises the ramp by one level a clock from its release at slot clock 5, makes the rising `cmp` edge where the ramp crosses the selected cell, and moves a cell by δ for each 8-clock pulse, with slower `dec` steps near vdd. A closing of a line (`line_clamp` falling as the soft path closes, or `line_on` rising as the switch takes over) drags the node that the quantizer reads by three quarters of a level for 20 µs, so a selection that starts within that time reads wrong and a later one reads true. An opening does not disturb it. A second disturbance shifts one reading of a cell wherever it comes, as a supply step during a slot can.
 
-Every output of the RTL is compared with the reference model's twice a clock. Each comparison also fails on an unknown output, more than one select, `inc` and `dec` together, a pump pulse in a measuring window, `line_on` high while its cell is selected, or `line_on` and `line_clamp` high together. A change of `line_clamp[i]` anywhere but at slot clock 47 of a refresh slot of cell i + 1 fails, and at every ramp reset the bench checks that no cell is selected, that the select fell one clock (1000 ns) before, and that the ramp was still released when it fell. Each case also checks its own outcome.
+Every output of the RTL is compared with the reference model's twice a clock. Each comparison also fails on an unknown output, more than one select, `inc` and `dec` together, a pump pulse in a measuring window, `line_on` or `line_soft` high while its cell is selected, either of them high with `line_clamp`, or `line_on` and `line_soft` high together. A closing of line i anywhere but at slot clock 47 of a refresh slot of cell i + 1 fails, as does an opening later than three clocks after its `line_en` falls, and at every ramp reset the bench checks that no cell is selected, that the select fell one clock (1000 ns) before, and that the ramp was still released when it fell. Each case also checks its own outcome.
 
 | case | what it checks |
 |---|---|
@@ -131,11 +133,14 @@ Every output of the RTL is compared with the reference model's twice a clock. Ea
 | write_from_vdd | a write from near vdd to code 31, with the slow `dec` steps there, ends in `wr_done` |
 | reset_mid_frame | a reset during a writing pulse and one in mid-frame stop the write and restart refresh, and a write after reset works |
 | first_frame | for three phases of the reset's release against the clock, `frame` rises on the first clock edge after reset and the next `frame` follows 50 clocks a cell later |
-| line_refresh | with every `line_en` high through reset, the lines go on in the first frame; then a `line_en` edge, rising and falling, at every slot clock 0 to 49 of the cell's own refresh slot and of the next cell's: the line state changes only at clock 47 of the next cell's slot, within a frame and the synchroniser, and no refresh slot loses its pulse |
-| line_write | the same edges at every slot clock of the measuring slots of writes: the line state changes only in the next refresh frame, a measuring slot that follows a change of its own cell's line within the recovery time is repeated with no pulse, and every write ends on its code within 400 pulses |
+| line_refresh | with every `line_en` high through reset, the lines come up in the first frame and are on after the second; then a `line_en` edge, rising and falling, at every slot clock 0 to 49 of the cell's own refresh slot and of the next cell's: a closing comes only at clock 47 of the next cell's slot, an opening on the third clock edge after the fall, and no refresh slot loses its pulse |
+| line_write | the same edges at every slot clock of the measuring slots of writes: a falling edge opens the line at once, a closing waits for the next refresh frame, a measuring slot that follows a closing of its own cell's line within the recovery time is repeated with no pulse, and every write ends on its code within 400 pulses |
 | confirm_same | a write of codes 0, 14 and 31 to a cell already on that code takes two measuring slots and no pulse, and raises `wr_done` at slot clock 46 of the second slot (96 clocks after the write begins) |
 | false_match | a first slot whose reading is shifted onto the target (21 or 19 from a cell on code 20) gives no end: the first writing pulse follows the second slot and goes toward the target, and the write ends on the target; the same false reading in a write that cannot reach code 31 ends in `wr_error` after exactly 400 writing pulses |
-| line_confirm | a `line_en` edge at every clock of the last refresh slot of a frame, before a write to the present code of the cell whose line moves there: an edge up to clock 44 moves the line at clock 47, the write's first measuring slot is repeated, and every write ends in `wr_done` with no pulse |
+| line_confirm | a rising `line_en` from off and a falling one from on at every clock of the last refresh slot of a frame, before a write to the present code of the cell whose line moves there: a rising edge up to clock 44 closes the soft path at clock 47 and the write's first measuring slot is repeated, a falling edge opens the line within three clocks and spoils nothing, and every write ends in `wr_done` with no pulse |
+| line_rising | every line raised at slot clocks 0, 1, 23 and 44 to 49 and read after every edge: it starts rising (`line_soft`) at its first window and comes on exactly one frame later, `line_soft` is high for a frame less the 46-clock hold and falls on the edge that raises `line_on`, and a write that waits for the frame in which its line comes on measures its first slot again |
+| line_off_refresh | at every slot clock 0 to 49, half the lines dropped while on and half while rising: three clocks later each is open (`line_on` and `line_soft` low) with `line_clamp` high |
+| line_off_write | one line dropped while on and one while rising at each of the 130 clocks of a write's measuring slot and writing pulse: each opens within three clocks, and the measuring slot keeps its writing pulse, because an opening spoils no measurement |
 | random | 200 random writes, reads, `refresh_en` changes, cell moves, step changes, `line_en` toggles and short resets from a fixed seed, with 30 ns of comparator delay spread |
 
 The whole bench runs for 4 and for 16 cells, and `failures` counts mismatches and failed checks of both. The reset test drives X on every input, resets, and counts every output bit that is X or Z in any sample after reset (`reset_unknowns`).
@@ -154,34 +159,40 @@ The loop16 bench is the loop bench with the sixteen-input mux (spice/mux16.spice
 
 Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, so a store left near vdd at power-up comes down by much less than one step a frame. The powerup bench of the CI run of commit 21413a0 measured a move of 0.92 mV a pulse at tt, 1.02 mV at ff and 0.83 to 0.91 mV at the 1.62 V corners. One pulse comes every 200 us frame, and the move grows as the store comes away from vdd, so a store 50 mV below vdd reads code 31 (Δ/2 above level 31) within about 60 ms at tt, 90 ms at ff (1.98 V) and 22 ms at 1.62 V, as worked out from the moves of the CI run of commit ef96b2b, which were within 0.03 mV of these.
 
+## Power-up from discharged stores
+
+`make discharged` (DISCHARGED_CORNER, tt by default) runs benches/discharged.toml, a configuration outside signoff/ so that CI does not run it. Its command (isolevelstore/discharged.py) finds its trim and makes four whole-circuit runs at Gear and reltol 1e-4: the supply ramped from 0 V to the corner's vdd in 50 us with every store at 0 V, for six frames; the supply steady with the stores at 0 V, for four frames; a write of code 0 to cell 0 from 0 V, for eight write steps; and the cells on the levels of codes 0, 11, 20 and 31, for four frames. It samples each store 2 us before each of its pulses, takes the rise a frame from the last whole frame, extrapolates the time to level 0 at that pace from the trim search's level 0, and averages the supply current over the last two frames. Its row discharged_rise holds the ramped run's last rise to the step row's 0.5 to 2.0 mV. The figures in the datasheet (Power-up) come from its design-time runs at the five corners on the sources of commit 005e67e, which took 740 to 827 s of ngspice time a corner (run folders build/discharged_tt to build/discharged_fs).
+
 ## Run times
 
-The table gives the run time of each bench in the CI run of commit 65469d3 on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, and for the logic and flow benches the wall time of their command. Every deck runs ngspice on one thread, so these times are close to the CPU time of each run; the block configurations ran beside the memory's, and nothing else ran on the 8 cores. A mismatch sample costs as much as a corner. The last column repeats the times of the CI run of commit 56b0246, before the ramp held its current against the supply, when the levels, pump, hold and whole-circuit decks still ran ngspice's default thread pool, which took more CPU time than the elapsed time shown (116 against 59 s for a levels run at tt on an idle machine).
+The table gives the run time of each bench in the CI run of commit 005e67e on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/. Every deck runs ngspice on one thread. That CI run shared the machine with other simulations, which kept its load near 11 on 8 cores, so its times are about twice what the machine alone gives: its refresh run at tt took 614 s for 26,760 accepted time points, where a design-time run of the same sources took 235 s for the same 26,760 points. The last column repeats the times of the CI run of commit 65469d3, which had the machine to itself. Time points are the better measure of what a change costs, and the whole-circuit runs kept theirs (26,760 against 26,164 accepted points in the refresh run at tt).
 
-| bench | configuration | runs | a run | all runs | before, a run |
+| bench | configuration | runs | a run | all runs | 65469d3, a run |
 |---|---|---|---|---|---|
-| refresh (trim search, placement frame, five frames, model pump and hold) | isolevelstore | 5 | 338 to 372 s | 30 min | 487 to 519 s |
-| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 180 to 257 s | 18 min | 192 to 390 s |
-| powerup (trim search, two frames) | isolevelstore | 5 | 70 to 85 s | 6.5 min | 82 to 103 s |
-| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 323 s | 5.4 min | 355 s |
-| levels | isolevelstore | 5 corners, 50 samples | 45 to 73 s | 54 min | 48 to 76 s |
-| levels, fixed-trim entry (trim at 1.8 V and 27 C, levels at the corner's) | isolevelstore | 5 corners, 20 samples | 52 to 71 s | 26 min | new |
-| pump | isolevelstore | 5 corners, 10 samples | 36 to 43 s | 9.6 min | 39 to 46 s |
-| hold (70 C) | isolevelstore | 5 corners, 10 samples | 12 to 17 s | 3.3 min | 13 to 19 s |
-| clamp (70 C) | isolevelstore | 5 | 52 to 65 s | 4.8 min | 55 to 66 s |
-| supply (two runs at tt) | isolevelstore | 5 | 6 to 11 s | 0.6 min | 6 to 12 s |
-| psrr | isolevelstore | 5 | 2 s | 0.2 min | 2 s |
-| loop (line on and in hold, two transients) | isolevelstore | 5 | 80 to 99 s | 7.3 min | 85 to 104 s |
-| loop at 0 and 70 C (phase_margin_range; four of the ten repeat a corner's own temperature) | isolevelstore | 10 | 83 to 117 s | 15.5 min | new |
-| loop16 (line on and in hold) | isolevelstore | 5 | 63 to 97 s | 6.5 min | 59 to 86 s |
-| model (its ngspice runs; the error model adds some seconds of Python a run) | isolevelstore | 5 corners, 10 samples | 36 to 40 s | 9.4 min | 37 to 42 s |
-| logic (Icarus, 4 and 16 cells and the reset tests; wall time from its log's start and end) | isolevelstore | 1 | 136 s | | 138 s |
-| flow (OpenROAD on 2 cores and the refresh recording of the routed netlist; the same) | isolevelstore | 1 | 146 s | | 155 s |
-| levels | comparator | 5 | 80 to 118 s | 7.9 min | 88 to 164 s |
-| loop | mux | 5 | 103 to 184 s | 12 min | 116 to 238 s |
-| hold (70 C) | storage_cell | 5 | 22 to 28 s | 2.1 min | 33 to 49 s |
+| refresh (trim search, placement frame, five frames with a line switched off and on, model pump and hold) | isolevelstore | 5 | 770 to 790 s | 65 min | 338 to 372 s |
+| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 355 to 554 s | 39 min | 180 to 257 s |
+| powerup (trim search, two frames) | isolevelstore | 5 | 95 to 122 s | 9.2 min | 70 to 85 s |
+| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 664 s | 11 min | 323 s |
+| levels | isolevelstore | 5 corners, 50 samples | 64 to 145 s | 108 min | 45 to 73 s |
+| levels, fixed-trim entry | isolevelstore | 5 corners, 20 samples | 68 to 145 s | 36 min | 52 to 71 s |
+| pump | isolevelstore | 5 corners, 10 samples | 55 to 88 s | 17 min | 36 to 43 s |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 16 to 23 s | 4.7 min | 12 to 17 s |
+| clamp at 70 C (operating points, and the pin grounded after the line opens) | isolevelstore | 5 | 76 to 87 s | 6.7 min | 52 to 65 s, with the old switch-on transients |
+| clamp, switch-on at six cell voltages (`switch_on = 1`, the corners' own temperatures) | isolevelstore | 5 | 27 to 34 s | 2.6 min | new |
+| clamp, switch-on at 70 C, 24 cell voltages on the 1.62 V corners (`fine_steps = 1`) | isolevelstore | 5 | 29 to 106 s | 6.1 min | new |
+| supply (two runs at tt) | isolevelstore | 5 | 7 to 18 s | 0.9 min | 6 to 11 s |
+| psrr (with the line in hold) | isolevelstore | 5 | 7 to 10 s | 0.7 min | 2 s |
+| loop (line on and in hold, two transients) | isolevelstore | 5 | 124 to 182 s | 13 min | 80 to 99 s |
+| loop at 0 and 70 C | isolevelstore | 10 | 145 to 319 s | 34 min | 83 to 117 s |
+| loop16 (line on and in hold) | isolevelstore | 5 | 117 to 162 s | 11.5 min | 63 to 97 s |
+| model (its ngspice runs) | isolevelstore | 5 corners, 10 samples | 42 to 62 s | 12.5 min | 36 to 40 s |
+| logic (Icarus, 4 and 16 cells and the reset tests, three more cases) | isolevelstore | 1 | 192 s (design-time wall time) | | 136 s |
+| flow (OpenROAD on 2 cores and the refresh recording of the routed netlist) | isolevelstore | 1 | 242 s (design-time wall time) | | 146 s |
+| levels | comparator | 5 | 134 to 178 s | 12.6 min | 80 to 118 s |
+| loop | mux | 5 | 213 to 312 s | 20.5 min | 103 to 184 s |
+| hold (70 C) | storage_cell | 5 | 25 to 40 s | 3.0 min | 22 to 28 s |
 
-The rows took 25.8 minutes and the five planted faults of the memory's configuration 4.7 more (284 s: the pump bench, the clamp bench, the model bench and the logic bench twice, at their corners). The whole run took 30.9 minutes and 218 CPU-minutes (`time` of `.ci/run`), against 29.5 minutes and 205 CPU-minutes for commit 56b0246: the fixed-trim entry and the loop at 0 and 70 C added 35 runs and about 41 minutes of run time, and one thread a run took back most of it in CPU time. The levels bench holds 37% of the runs' time, because its 80 runs each measure 32 levels from an operating point of their own. A 2-core machine would need about 110 minutes.
+The rows took 45.1 minutes and the five planted faults 5.4 more (322 s). The whole run took 50.9 minutes and 265.6 CPU-minutes (`time` of `.ci/run`), against 30.9 minutes and 218 CPU-minutes for commit 65469d3 on a machine of its own, so this run does not show the CPU time that a machine alone would take. The new runs are the clamp bench's switch-on runs, about 9 minutes in this run (roughly 4 to 5 on a free machine), and a few seconds a corner in the psrr bench. The refresh bench's switched line is part of its own run and added no run.
 
 ## Whole-circuit runs off the corners
 

@@ -12,6 +12,7 @@ Unless a line says otherwise, every figure below comes from the CI run named in 
 | iref | in | 100 nA reference current into the bias generator |
 | out0 to out3 | out | bias lines, each loaded by the radio with up to 20 pF, reached through the line switches |
 | line_on0 to line_on3 | in | line switch closed, from the sequencer through kit buffers |
+| line_soft0 to line_soft3 | in | soft path closed while a line comes up, from the sequencer through kit buffers |
 | line_clamp0 to line_clamp3 | in | pin held at vss while the line is off, from the sequencer through kit buffers |
 | inc0 to inc3, dec0 to dec3 | in | pump pulses, from the sequencer through kit buffers |
 | sel0 to sel3 | in | one-hot cell select of the quantizer's mux |
@@ -30,7 +31,8 @@ The sequencer (rtl/sequencer.sv, parameter `Cells` of 4 or 16) drives the analog
 | rd_addr | in | cell whose last code is read |
 | line_en | in | the radio's line enables, one bit a cell, asynchronous |
 | sel, ramp_reset, inc, dec | out | analog controls, one bit a cell for `sel`, `inc` and `dec` |
-| line_on | out | line switch closed, one bit a cell: low through the cell's own measuring slot (hold) and while its line is off |
+| line_on | out | line switch closed, one bit a cell: low through the cell's own measuring slot (hold), while its line comes up and while it is off |
+| line_soft | out | soft path closed, one bit a cell: high for the frame in which a line comes up, low through the cell's own measuring slot |
 | line_clamp | out | pin held at vss while the line is off, one bit a cell |
 | rd_code[4:0] | out | last code of the cell at `rd_addr`, clipped to 0 and 31 |
 | wr_done, wr_error | out | write ended on its code, write gave up after 400 pulses |
@@ -80,34 +82,40 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 | hold droop at 70 C | 0.25 V to the top level, corners | 8.5 | 9.3 to 10.8 | 12.5 | mV/s | extracted |
 | hold droop at 70 C | mismatch, sf | 0.7 | | 90.3 | mV/s | extracted |
 | store drift with the line off, pin forced to vss or vdd through 100 Ω | 0.3 to 1.46 V, 70 C, corners | 8.7 | 9.5 to 10.7 | 12.6 | mV/s | extracted |
-| store move as the line switches on, pin at 0 V with 20 pF | 0.3, 0.9 and 1.46 V, 70 C, corners | 0.001 | 0.001 to 0.016 | 0.026 | mV | extracted |
-| pin within 0.1 mV of the inner node after the line switches on | the same | 33.7 | 42.3 to 89.4 | 89.5 | us | extracted |
-| pin move within 10 us of a hold edge | the same | 0.009 | 0.011 to 0.030 | 0.035 | mV | extracted |
+| pin above its final value as the line comes up, pin at 0 V with 20 pF | 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V, corners | 0.003 | 0.08 to 1.63 | 2.97 | mV | extracted |
+| supply charge of a switch-on, quiescent removed | the same | 0.006 | 0.007 to 0.033 | 0.039 | nC | extracted |
+| lowest of gate_n and the inner node during a switch-on | the same | -0.033 | 0.060 | | V | extracted |
+| pin within 1 mV of its final value for good, from the soft path's closing | the same | 30.4 | 36.7 to 200 | 200 | us | extracted |
+| store move as the line comes up | 0.3 to 1.46 V, 50 mV steps at 1.62 V, 70 C, corners | 0.001 | 0.003 | 0.0033 | mV | extracted |
+| pin move within 10 us of a hold edge | six cell voltages, corners | | 0.032 | 0.036 | mV | extracted |
+| pin's ripple in hold with half its load to vdd | 10 Hz to 1 MHz, 0.3, 0.9 and 1.4 V, corners | | -6.01 | -6.01 | dB | schematic |
+| share of the line's capacitance to vdd that keeps 10 mV of ripple below 1 mV in hold | the same | 9.86 | 9.86 to 9.94 | | % | schematic |
 | pin with the line off, about 2 uA pulled in from vdd | 70 C, corners | 19.3 | 22.1 | 26.2 | mV | extracted |
-| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.040 | 0.050 | 0.051 | mV | extracted |
-| read node within 0.1 mV after a select from the park, line in hold (12 us to level 0) | 0.3 V, corners | 5.4 | 6.2 | 7.1 | us | extracted |
-| read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 29.1 | 30.2 | 31.0 | us | extracted |
-| distance from the level after four frames | ±4 mV starts, corners | 0.46 | 0.50 | 0.86 | mV | extracted |
-| model against transistors, mean of the last two frames | corners | 0.23 | 0.23 | 0.59 | mV | model |
-| supply power, analog top, refresh bench's five frames with the lines' switch-on | corners | 5.50 | 8.19 | 13.34 | uW | extracted |
-| buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 65.3 | 69.8 | 110.6 | degrees | extracted |
-| buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 65.3 | 69.8 | 110.6 | degrees | extracted |
-| buffer phase margin, 20 pF and the mux, line on and in hold | 0 and 70 C at every corner's process and supply | 65.3 | 68.8 to 70.5 | 111.4 | degrees | extracted |
+| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.052 | 0.074 | 0.093 | mV | extracted |
+| another cell's reading against its store across a line's switch-on | refresh, corners | 0.035 | 0.035 | 0.049 | mV | extracted |
+| read node within 0.1 mV after a select from the park, line in hold (12 us to level 0) | 0.3 V, corners | 8.8 | 9.4 | 10.1 | us | extracted |
+| read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 27.9 | 29.4 | 30.6 | us | extracted |
+| distance from the level after four frames | ±4 mV starts, corners | 0.46 | 0.56 | 0.90 | mV | extracted |
+| model against transistors, mean of the last two frames | corners | 0.25 | 0.28 | 0.57 | mV | model |
+| supply power, analog top, refresh bench's five frames with the lines' switch-on | corners | 5.42 | 6.31 | 8.80 | uW | extracted |
+| buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 61.4 | 65.3 | 97.0 | degrees | extracted |
+| buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 61.4 | 65.3 | 97.0 | degrees | extracted |
+| buffer phase margin, 20 pF and the mux, line on and in hold | 0 and 70 C at every corner's process and supply | 61.4 | 64.7 to 65.7 | 98.0 | degrees | extracted |
 | comparator delay from its trip point on the ramp | corners | 281 | 308 to 326 | 352 | ns | extracted |
 | comparator input noise at the trip point | 1 kHz to 10 GHz, corners | 160 | 209 | 356 | uV rms | estimate |
 | ramp noise at level 31 | corners | 594 | 604 | 629 | uV rms | estimate |
-| buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 219 | 226 | 251 | uV rms | estimate |
-| decision noise, the three in power | worst level, corners | 678 | 678 | 731 | uV rms | estimate |
-| slip per refresh, noise at twice the estimate | worst level, corners | 10^-85.8 | 10^-84.3 | 10^-77.7 | | model |
-| slip per refresh | mismatch, tt | 10^-94.3 | | 10^-77.7 | | model |
-| slip per refresh with the 800 us frame | corners | 10^-85.4 | 10^-84.3 | 10^-77.2 | | model |
-| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-34.5 | 10^-34.5 | 10^-29.8 | | model |
+| buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 182 | 190 | 212 | uV rms | estimate |
+| decision noise, the three in power | worst level, corners | 667 | 667 | 721 | uV rms | estimate |
+| slip per refresh, noise at twice the estimate | worst level, corners | 10^-88.1 | 10^-86.7 | 10^-80.1 | | model |
+| slip per refresh | mismatch, tt | 10^-96.8 | | 10^-79.9 | | model |
+| slip per refresh with the 800 us frame | corners | 10^-87.7 | 10^-86.7 | 10^-79.6 | | model |
+| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-35.5 | 10^-35.5 | 10^-30.4 | | model |
 | near-vdd store move | one pulse, 50 mV below vdd | 0.85 | 0.89 | 0.95 | mV | extracted |
 | store move across a supply step in 20 us to the other end of 1.62 to 1.98 V, read 100 us after it and after its return | 0.3 to 1.46 V, corners | 0.23 | 0.23 to 0.47 | 0.95 | mV | extracted |
 | store's largest excursion during such a supply edge | the same | 0.27 | 0.27 to 0.51 | 1.07 | mV | extracted |
 | read node off its store during a supply step and the 100 us after it | the same | 0.57 | 0.57 to 0.84 | 1.87 | mV | extracted |
 | store's charge per volt of supply at 10 kHz (capacitance to the supply) | the same | 1.36 | 1.40 to 2.51 | 5.49 | fF | extracted |
-| pin and read node, least supply rejection from 10 Hz to 1 MHz | 0.3, 0.9 and 1.4 V, with and without 20 pF, corners | 22.2 | 27.4 | 27.4 | dB | schematic |
+| pin and read node, least supply rejection from 10 Hz to 1 MHz | 0.3, 0.9 and 1.4 V, with and without 20 pF, line switch in hold on the inner node, corners | 26.95 | 28.82 | 29.56 | dB | schematic |
 
 The supply power is largest at ff, where vdd is 1.98 V, and its five frames include each line's switch-on (see Power). The supply rejection is the least over the sweep at each corner, so its max is the best corner's least. The buffer alone is simulated for it, from its schematic, with the supply as the ac source. Each slip line gives the probability, so the least probable is under min.
 
@@ -131,25 +139,32 @@ The plots are drawn by isolevelstore/datasheet.py (`make datasheet`) from the lo
 
 ## Bias line
 
-Each cell's buffer drives an inner node, which holds the cell's idle pump sources and feeds the quantizer's mux, and the pin `out[i]` is reached through a line switch. Whatever the radio does to a pin therefore never reaches the store. The sequencer sets each switch to one of three states with `line_on[i]` and `line_clamp[i]`.
+Each cell's buffer drives an inner node, which holds the cell's idle pump sources and feeds the quantizer's mux, and the pin `out[i]` is reached through a line switch. Whatever the radio does to a pin therefore never reaches the store. The sequencer sets each switch to one of four states with `line_on[i]`, `line_soft[i]` and `line_clamp[i]`.
 
-| state | line_on | line_clamp | pin |
-|---|---|---|---|
-| on | high | low | joined to the inner node through a transmission gate of 1 to 140 kΩ over corners and levels |
-| hold | low | low | open and resting on the radio's load, from the cell's own slot start until its `sel` falls (46 us a frame) |
-| off | low | high | open and held at vss |
+| state | line_on | line_soft | line_clamp | pin |
+|---|---|---|---|---|
+| on | high | low | low | joined to the inner node through a transmission gate of 1 to 140 kΩ over corners and levels |
+| rising | low | high | low | joined to the inner node through the soft path, a low-Vt nfet W=0.42 L=20 beside a low-Vt pfet W=0.42 L=8, for the frame in which the line comes up |
+| hold | low | low | low | open and resting on the radio's load, from the cell's own slot start until its `sel` falls (46 us a frame) |
+| off | low | low | high | open and held at vss |
 
-With `line_on` and `line_clamp` both high the switch stays open and the pin is clamped. The sequencer never drives that combination.
+The switch closes neither path while `line_clamp` is high, and the sequencer never drives `line_on` and `line_soft` together or either with `line_clamp`.
 
-The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.040 (fs) to 0.051 mV (ff) in the refresh bench, where the pins moved by up to 5.1 mV before the line switches were built. In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. The switch itself moves the pin by at most 0.035 mV within 10 us of a hold edge (clamp bench at 70 C).
+A line comes up in two steps. At its first line window after `line_en` rises, the soft path closes onto the pin at 0 V, and the buffer charges the 20 pF line through it with a few microamps, which it sources without leaving class AB. At the next window, one frame later, the switch closes and the soft path opens, and half-size dummies on both sides of the soft path take back its channel charge. Brought up onto a pin at 0 V at 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V, the pin overshoots its final value by at most 0.56 (ss) to 2.97 mV (ff), a switch-on draws 0.031 (ss) to 0.039 nC (ff) from the supply beyond the quiescent current, the buffer's gate_n and the inner node stay above -0.033 V (ff), and the pin lies within 1 mV of its final value 200 us after the soft path closes, when the switch takes over (project rows line_on_overshoot, line_on_charge, line_on_junction and line_on_settle, clamp bench at each corner's own temperature). The overshoot is largest at the low levels, where the soft path's nfet conducts best and passes the buffer's recovery from its first dip. At the handover the switch leaves a step of about 1 mV on the pin for some nanoseconds. The store moves by at most 0.0033 mV (project row line_edge_move, at 70 C, in 50 mV steps from 0.3 to 1.46 V on the 1.62 V corners). Closed straight onto the pin at 1.2 V without the soft path, the same switch overshoots by 72 (ss) to 202 mV (tt), takes gate_n to -0.55 to -0.65 V and draws up to 1.27 nC (ff), as the plot shows.
 
-When a line turns on, the switch joins a pin at 0 V to the inner node, which falls to 3.5 to 4.1 mV with the cell at 0.3 V and to 0.10 (ff) to 0.14 V (ss) with the cell at 1.46 V. The buffer recharges the pin to within 0.1 mV of the inner node in 34 to 90 us, the store moves by at most 0.026 mV, and the inner node is back within 0.071 mV of its place 100 us after the edge (clamp bench at 70 C). The sequencer changes a line only at slot clock 47 of another cell's refresh slot, so the inner node has most of a frame to recover before its own cell is measured. The pin overshoots its final voltage while it charges, because the switch-on kicks the buffer's pfet output gate down and only the fold's tens of nA bring it back, and the output stage conducts through meanwhile (failure note on the buffer output stage conducting through at a line switch-on). In the first frame of the refresh bench the pins rose above their stores by 43 to 378 mV as their lines came on, most at ff (173, 311, 378 and 200 mV for the cells at codes 0, 11, 20 and 31) and least at ss (53 to 120 mV). The buffer before the supply-step work, with a Miller capacitor on each output gate, overshot by 62 to 199 mV at level 0 and by at most 13 mV at the other levels. The overshoot is open (signoff/pending, line_switch_on).
+One switch-on costs the supply at most 51 (ss) to 78 pJ (ff) at the top level, 59 pJ at tt (the charge above times vdd), and an opening costs nothing, because the clamp discharges the line to vss. A line switched on every 400 us, which the sequencer allows, therefore adds at most 0.15 uW at tt and 0.20 uW at ff, and four such lines 0.6 and 0.8 uW.
 
-With the line off, the clamp holds the pin at 19 mV (ff) to 26 mV (ss) against about 2 uA pulled into it from vdd through 1 MΩ, about 10 to 16 kΩ to vss (clamp bench at 70 C). A pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, at most 12.6 mV/s at 70 C (fs, project row clamped_droop). A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 765 uA from vdd (pin at vss, ff). The store drifts by no more than 12 mV/s at tt and ff, but at the 1.62 V corners a cell at 1.46 V with its pin forced to vss pulls its inner node 0.18 V below the store, and the store then drifts by up to 0.90 V/s (fs).
+![Line coming up onto a 20 pF pin at 0 V at ff, closed straight onto the pin and through the soft path](switch_on.png)
+
+A falling `line_en` opens the line and clamps the pin within three clocks, in refresh and in write. A radio that grounds its line as it drops `line_en` therefore loads the buffer for at most about 3 us, and a pin grounded 3 us after its line opens moves its store by no more than the clamped droop below. A `line_en` that falls within the two clocks before the cell's line window can still let that window close the line, which then opens within three clocks of the fall. A rising `line_en` takes effect at the next line window of the cell, slot clock 47 of the next cell's refresh slot, after the two synchroniser stages, so the soft path closes within a frame and three clocks of the edge and the switch one frame after that, within two frames and three clocks (400 us and 3 us with four cells). In write mode a closing waits for the next refresh frame.
+
+The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.052 (fs) to 0.093 mV (ff) in the refresh bench, where the pins moved by up to 5.1 mV before the line switches were built. The switch itself moves the pin by at most 0.036 mV within 10 us of a hold edge (clamp bench). In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. A radio load that lies partly to vdd follows the supply while the line is in hold: with 10 pF of the line to vss and 10 pF to vdd the pin carries the supply's ripple at -6.01 dB, flat from 10 Hz to 1 MHz, and a share of at most 9.86% of the line's capacitance to vdd keeps 10 mV of supply ripple below 1 mV on the pin (psrr bench at every corner, at 0.3, 0.9 and 1.4 V). The soft path's pin-side dummy adds about 36 fF from the pin to vdd, which is why the share lies just below 10%.
+
+With the line off, the clamp holds the pin at 19 mV (ff) to 26 mV (ss) against about 2 uA pulled into it from vdd through 1 MΩ, about 10 to 16 kΩ to vss (clamp bench at 70 C). A pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, at most 12.6 mV/s at 70 C (fs, project row clamped_droop). A pin grounded 3 us after its line opens, as by a radio that grounds its line as it drops `line_en`, moves its store by at most 20 mV/s, the resolution of that transient (about 1 uV in 100 us), and 5 us after the short the supply draws 0.81 to 1.15 uA, the quiescent current, so the buffer no longer drives the short. A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 765 uA from vdd (pin at vss, ff). The store drifts by no more than 12 mV/s at tt and ff, but at the 1.62 V corners a cell at 1.46 V with its pin forced to vss pulls its inner node below the store, and the store then drifts by up to 0.90 V/s (fs).
 
 A cell on its level is stepped up and down by δ in alternate frames, so its bias line carries a square dither of δ peak to peak (0.8 to 1.1 mV) at half the frame rate, 2.5 kHz with four cells and 625 Hz with sixteen. Its spectrum holds the odd harmonics of that frequency, the fundamental at 4/π × δ/2 peak (about 0.64 δ) and the nth at 1/n of it. The buffer follows the store within some tens of microseconds, so the edges of the dither are slow and the upper harmonics fall below this.
 
-The buffer's output noise on the inner node, which the closed switch passes to the 20 pF line, integrated from 1 kHz to 10 GHz, is 219 to 251 uV rms over the corners, 226 uV at tt (an estimate from `.noise`, model bench). It was 140 to 162 uV before the supply-step work, whose nfet input pair at W=1 L=16 has half the old gate area and a quarter of its width.
+The buffer's output noise on the inner node, which the closed switch passes to the 20 pF line, integrated from 1 kHz to 10 GHz, is 182 to 212 uV rms over the corners, 190 uV at tt (an estimate from `.noise`, model bench). It was 219 to 251 uV with the pfet output gate decoupled by 0.29 pF instead of 0.8 pF.
 
 ## Supply steps and ripple
 
@@ -159,32 +174,23 @@ A supply step in 20 us from the corner's vdd to the other end of the rated range
 
 In one whole-circuit run at tt, a part trimmed once at 1.8 V and placed at 1.98 V had its supply stepped to 1.62 V at a frame's start and back inside the first measuring slot of a one-code write. Refresh made no wrong move, and all four codes, the written one included, read back right (project rows supply_wrong_moves and supply_code_errors). At that fixed trim the stable points of codes 0, 11, 20 and 31 lay 0.8, 2.9, 9.9 and 10.5 mV lower at 1.62 V than at 1.98 V (3.1, 8.6, 18.3 and 21.8 mV before the ramp held its current against the supply, CI run of commit 56b0246), so the radio's bias lines still move with the supply by that much, although the stores do not. The step from code 11 to code 20 is the comparator's pair handover, which still follows the supply (see One trim and Known limits).
 
-The pins follow the supply by the buffer's rejection, drawn against frequency under Curves. The buffer alone, with its input held and the supply as the ac source, rejects the supply by at least 22.2 dB (ss) to 27.4 dB (tt) from 10 Hz to 1 MHz at outputs of 0.3, 0.9 and 1.4 V, with the 20 pF line and with the inner node alone (project row supply_rejection, at least 20 dB), so 10 mV of ripple moves a pin by at most about 0.8 mV. The least rejection lies at 50 to 160 kHz, above the loop's crossing near 30 kHz. The ramp and the comparator are not yet designed for ripple, and no whole-circuit run with ripple has been made.
-
-## Ramp trim
-
-The ramp current, and with it Δ and every level, follows the MIM density and the corner, so each part is trimmed on the static pins `trim6` to `trim0`. The level spacing grows as 128 + code, so code 64 is the untrimmed ramp, and codes 0 and 127 give 0.67 and 1.33 times its current. One code moves Δ by 0.52%.
-
-To trim a part in production:
-
-1. Tie the trim pins to code 64 and write a cell to code 24. Code 24 is used because every untrimmed part reaches it at 1.62 V, where untrimmed level 31 can lie above the buffer's ceiling.
-2. Read the cell's bias line, V24. Level k lies near (8 + k) Δ above vss less the comparator's lead of about 8 mV, and trimmed level 24 lies at 1.2 V.
-3. Set the code to the nearest integer of (128 + 64) × (1.2 V + 8 mV) / (V24 + 8 mV) − 128.
-4. Write code 24 again at the new code, read it, and correct once more by the same law with 128 plus the new code in place of 192.
-
-The ladder's major carry can step backwards under mismatch (see Known limits), so a part whose second reading does not move toward 1.2 V is corrected by one code at a time.
-
-The levels bench of the CI run read level 24 on the untrimmed free ramp at 1.057 (ss) to 1.368 (ff) V over the five corners, and its trim search found codes from 41 (ff) to 94 (ss). A cell's stable point lies about 8 mV below the free ramp, and with that step 3 gives 64 (tt), 90 (ss) and 41 (ff), against the 66, 94 and 41 that the bench's own search found, so the second correction of step 4 is needed at the typical and slow corners.
-
-## One trim
-
-A part is trimmed once, at 1.8 V and 27 C, and keeps its code at every supply and temperature of its ratings. The ramp's mirror holds its charging current against the supply (seven of its eight input devices see a drain voltage set from vss, as the charging devices do) and its trim ladder against temperature, with no device in series with the charging source, whose headroom at level 31 on 1.62 V is 0.14 V. With the code found at 1.8 V and 27 C, the levels bench at each corner's own supply and temperature gives Δ of 37.28 (sf) to 37.65 (ff) mV over the five corners and 37.22 to 37.73 mV over ten mismatch samples each at ss and ff (project rows level_spacing_fixed_trim and level_spacing_fixed_trim_mismatch, 37.125 to 37.875 mV), and keeps every level within 6.39 mV of a line (level_inl_fixed_trim and its mismatch row, at most 9 mV). Level 31 lies -9.07 (sf) to +3.32 (ff) mV from its place at 1.8 V and 27 C over the corners, and -7.13 to +5.16 mV over the mismatch samples; the largest move is at sf (1.62 V, 70 C). About 4 mV of it is the ramp's charging current, which falls by 0.29% at code 64 from 1.8 V and 27 C to 1.62 V and 70 C (DC sweep of the ramp, design-time); the rest lies in the comparator, whose delay and pair handover still follow the supply and temperature, and in the ramp capacitor, which no run here separates (the handover's steering from a vss-referenced voltage is not built yet, signoff/pending, one_trim).
-
-The levels follow `iref` one to one after trim. In a design-time run of the fixed-trim entry at tt (`--at fixed_trim=1 --at iref_error=0.01`), 1% more reference after the trim moved Δ by 0.37 mV (0.98%), level 0 by 3.1 mV and level 31 by 14.4 mV. A level accuracy of Δ/4 (9.4 mV) at level 31 therefore needs the reference within ±0.65% of its value at the trim, at the trim's own supply and temperature; over the rated range the grid's own move at a fixed trim adds to it, and at sf, where level 31 moves by 9.07 mV, it leaves only 0.3 mV of the Δ/4, about ±0.02% of the reference.
+The pins follow the supply by the buffer's rejection, drawn against frequency under Curves. The buffer alone, with its input held, the line switch in hold on its inner node and the supply as the ac source, rejects the supply by at least 26.95 dB (sf) to 29.56 dB (fs) from 10 Hz to 1 MHz at outputs of 0.3, 0.9 and 1.4 V, with the 20 pF line and with the inner node alone (project row supply_rejection, at least 20 dB), so 10 mV of ripple moves a pin by at most about 0.45 mV. The least rejection lies at the top of the band, where the soft path's dummy on the inner side couples the inner node to a gate line at vdd (failure note on the inner node following the supply through the soft path). The ramp and the comparator are not yet designed for ripple. In held-out whole-circuit refresh runs of the design review at tt, made before the buffer's rejection rose from 22 to 27 dB, 10 mV of ripple on both supplies at 28.7 or 287 kHz scattered the readings by about 1 mV and left every cell within 0.74 mV of its level after four frames, within the specification's 2.5 mV, while 30 mV left cells 3.0 to 4.2 mV off. Keep the supply ripple below 10 mV. No run with ripple has been made here.
 
 ## Power-up
 
 At power-up the stores sit near 0 V or anywhere up to vdd. A cell below level 0, including one whose comparator is already high when the ramp is released, counts as below code 0 and is pulsed up once a frame. A cell above level 31 counts as above code 31 (or as a timeout) and is pulsed down once a frame. The powerup bench of the CI run started stores at 0 V, at 0.20 V, above level 31 and 50 mV below vdd at every corner, and every cell was pulsed toward the level range in every frame.
+
+From discharged stores, `make discharged` (benches/discharged.toml, outside CI) ramps the supply from 0 V to the corner's vdd in 50 us with every store at 0 V. The ramp lifts the stores to 112 to 144 mV, and some 30 us after it they fall back to 54 to 58 mV. The pulses then move them by under 0.2 mV until the pumps come up, 0.6 to 0.9 ms after the ramp, and from there each store rises by one step a frame. One cell took one step down during the ramp at tt and at ss.
+
+| corner | stores once the pumps work | rise a frame | time to level 0 | supply current below level 0 | supply current on the levels |
+|---|---|---|---|---|---|
+| tt | 57.5 to 57.7 mV | 1.04 mV | 48 ms | 2.89 uA | 3.42 uA |
+| ss | 56.3 to 56.8 mV | 0.90 mV | 56 ms | 2.69 uA | 3.26 uA |
+| ff | 56.9 to 57.0 mV | 1.17 mV | 42 ms | 3.86 uA | 4.34 uA |
+| sf | 54.4 to 54.9 mV | 0.99 mV | 51 ms | 2.74 uA | 3.28 uA |
+| fs | 58.0 to 58.1 mV | 1.01 mV | 50 ms | 2.87 uA | 3.43 uA |
+
+These are design-time runs of the sources of commit 005e67e, five frames after the ramp with the time to level 0 extrapolated at the last frame's pace; the currents include the reference and are the means of the last two frames, after the lines are on. Below level 0 the memory draws less than on its levels, so power-up stays within the rated power. A store at 0 V on a steady supply rises far more slowly at first (0.45, 0.20 and 0.10 mV in its first frames at tt), because the idle nfet's source, the inner node, then sits at its active bias and pulls the store back toward the buffer's output; at that pace level 0 would take over 0.5 s. A write from a discharged store reads its cell as below code 0, so it never matches early and drives 80-clock writing pulses upward: from 0 V on a steady supply the first three pulses lose part of their charge, every later one moves the store by 8.9 to 11.7 mV, and level 0 comes after 27 to 35 pulses, about 4 to 5 ms, far inside the 400-pulse limit.
 
 Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store left near vdd comes down by only 0.85 to 0.95 mV a pulse. A store 50 mV below vdd reaches code 31 within about 60 ms at tt, 90 ms at ff and 22 ms at 1.62 V, as the bench guide works out from these moves. A write to code 31 from near vdd ends in `wr_done` (logic bench case write_from_vdd).
 
@@ -198,32 +204,32 @@ A frame has one slot of 50 clocks a cell. In a refresh slot the sequencer drives
 
 | slot clock | action |
 |---|---|
-| 0 | every `sel` low, `ramp_reset` high, `line_on` of the slot's cell low (hold) |
+| 0 | every `sel` low, `ramp_reset` high, `line_on` and `line_soft` of the slot's cell low (hold) |
 | 1 | `sel` of the slot's cell high |
 | 5, rising edge | `cmp` sampled, `ramp_reset` low, and the ramp rises by one level a clock |
 | first rising `cmp` | `q` takes the level of `clk`, and the count of falling clock edges since clock 5 gives the code |
-| 46 | `sel` low, `line_on` of the cell back high if its line is on, decision, and an `inc` or `dec` pulse of 8 clocks (clocks 46 to 53) unless `refresh_en` is low |
-| 47 | `ramp_reset` high; the line state of the previous slot's cell takes its synchronised `line_en` |
+| 46 | `sel` low, `line_on` (or `line_soft` while the line comes up) of the cell back high, decision, and an `inc` or `dec` pulse of 8 clocks (clocks 46 to 53) unless `refresh_en` is low |
+| 47 | `ramp_reset` high; the line of the previous slot's cell closes one step (off to rising, rising to on) if its synchronised `line_en` is high |
 
-`sel` therefore falls one clock before `ramp_reset` rises in every slot. `line_en` passes two synchroniser stages, and a line state changes only at slot clock 47 of a refresh slot of the next cell, so a change takes effect within a frame and three clocks of the edge in refresh. Write mode changes no line, and a change made during a write waits for the next refresh frame. Reset leaves every line off (`line_clamp` high, `line_on` low), and the first frame after reset turns on the lines whose `line_en` is high.
+`sel` therefore falls one clock before `ramp_reset` rises in every slot. `line_en` passes two synchroniser stages. A falling `line_en` opens the line and clamps its pin on the third clock edge after the fall, at any slot clock, in refresh and in write. A line closes only at slot clock 47 of a refresh slot of the next cell, one step at a time: its soft path closes within a frame and three clocks of the rising edge, and its switch one frame later. Write mode closes no line, and a closing waits for the next refresh frame. Reset leaves every line off (`line_clamp` high, `line_on` and `line_soft` low), the first frame after reset brings up the lines whose `line_en` is high, and the second closes their switches.
 
-Write mode gives the slots to one cell. A write starts at the end of a refresh frame and alternates a measuring slot, as above without a pulse, with a writing pulse of 80 clocks (ten steps) toward `wr_code`, with every `sel` low and the ramp at rest. From the first measuring slot that reads `wr_code`, four settling pulses of 64, 48, 32 and 16 clocks (8, 6, 4 and 2 steps) follow, each toward the level as the `q` of the measuring slot before it says, and `wr_done` rises after the last. Eight steps at 2 mV stay inside half the smallest trimmed level spacing, so no settling pulse leaves the code at any step of the specification. A write whose first measuring slot already reads `wr_code` reads it again in the next slot and raises `wr_done` with no pulse only if that slot agrees, so a write to the code that a cell holds ends 96 us after the write begins. If the second slot reads another code, the write goes on from that reading with writing pulses toward `wr_code`. After 400 writing pulses the write ends with `wr_error`. A write step runs only while the next refresh frame can still start within 2 ms of the last, and otherwise yields to a whole frame. A measuring slot that follows a change of its own cell's line state is repeated, and counts neither as a reading nor toward the 400 pulses.
+Write mode gives the slots to one cell. A write starts at the end of a refresh frame and alternates a measuring slot, as above without a pulse, with a writing pulse of 80 clocks (ten steps) toward `wr_code`, with every `sel` low and the ramp at rest. From the first measuring slot that reads `wr_code`, four settling pulses of 64, 48, 32 and 16 clocks (8, 6, 4 and 2 steps) follow, each toward the level as the `q` of the measuring slot before it says, and `wr_done` rises after the last. Eight steps at 2 mV stay inside half the smallest trimmed level spacing, so no settling pulse leaves the code at any step of the specification. A write whose first measuring slot already reads `wr_code` reads it again in the next slot and raises `wr_done` with no pulse only if that slot agrees, so a write to the code that a cell holds ends 96 us after the write begins. If the second slot reads another code, the write goes on from that reading with writing pulses toward `wr_code`. After 400 writing pulses the write ends with `wr_error`. A write step runs only while the next refresh frame can still start within 2 ms of the last, and otherwise yields to a whole frame. A measuring slot that follows a closing of its own cell's line is repeated, and counts neither as a reading nor toward the 400 pulses. An opening spoils no measurement, because the line is already open through its own cell's measuring slot.
 
 `wr_busy` is high from the clock that latches a request to the end of the last write. One request can wait while a write runs. A further request while one is waiting is refused, the waiting request is kept unchanged, and `wr_refused` stays high until the next request that is accepted.
 
-The four-cell sequencer, routed by the stock OpenROAD flow on sky130hd, has 8863.5 µm² of standard cells. Two clock gates (the kit's sky130_fd_sc_hd__dlclkp_1) clock the slot state and the registered controls only where they can change, and the codes, the write state, the waiting request and the line states only at decisions, requests, frame ends, in write mode and where a line output moves. In a recording of normal refresh on the routed netlist the gates passed 20% and 4% of the clock edges, and the flow's estimate from that recording is 2.81 uW at 1 MHz (7.30 uW with every clock net at full rate, as OpenSTA's default activities count it). Its worst setup slack is 93.42 ns and its worst hold slack 0.148 ns over the slow and fast corners with a 5% derate, and detailed routing leaves no violation.
+The four-cell sequencer, routed by the stock OpenROAD flow on sky130hd, has 9366.5 µm² of standard cells. Two clock gates (the kit's sky130_fd_sc_hd__dlclkp_1) clock the slot state and the registered controls only where they can change, and the codes, the write state, the waiting request and the line states only at decisions, requests, frame ends, in write mode and where a line output moves. In a recording of normal refresh on the routed netlist the gates passed 20% and 4% of the clock edges, and the flow's estimate from that recording is 2.82 uW at 1 MHz. Its worst setup slack is 93.02 ns and its worst hold slack 0.156 ns over the slow and fast corners with a 5% derate, and detailed routing leaves no violation.
 
 ## Power
 
 | part | condition | power | run |
 |---|---|---|---|
-| analog top, refresh bench's five frames, the four lines' switch-on included, reference included | tt | 8.19 uW | CI run of commit 65469d3 |
-| analog top, refresh running once the lines are on (the bench's last three frames) | tt | 6.15 uW | the same run's waveform |
-| sequencer at 1 MHz, normal refresh | typical | 2.81 uW | CI run of commit 65469d3 |
-| whole IP, five frames with the switch-on | tt | 11.00 uW (10.997) | sum |
-| whole IP, refresh running | tt | 8.96 uW | sum |
+| analog top, refresh bench's five frames, every line's switch-on included, reference included | tt | 6.31 uW | CI run of commit 005e67e |
+| analog top, refresh running once the lines are on (the bench's last two frames) | tt | 6.15 uW | the same run's waveform |
+| sequencer at 1 MHz, normal refresh | typical | 2.82 uW | CI run of commit 005e67e |
+| whole IP, five frames with the switch-ons | tt | 9.13 uW | sum |
+| whole IP, refresh running | tt | 8.97 uW | sum |
 
-The whole IP stays within the specification's 11 uW at tt, by 0.003 uW over the refresh bench's five frames, which is no margin: the line switch-on costs that frame 9.8 uW more than a steady one. The analog top drew 5.50 (ss) to 13.34 uW (ff) over those frames in the same run, largest at ff, where vdd is 1.98 V. The first frame, in which the four lines switch on onto pins at 0 V, drew 15.9 uW at tt and the second 6.6 uW (per-frame means of the same waveform): after each switch-on the buffer's output stage conducts through for some tens of microseconds, about 0.5 nJ a switch-on at tt (failure note on the buffer output stage conducting through at a line switch-on; signoff/pending, line_switch_on). A radio that switches a line on and off once a millisecond would add about 0.5 uW for that line. The two 50 nA legs that give the comparator its own bias lines account for 0.18 uW. The sequencer's estimate is made at the typical corner only.
+The whole IP stays within 10 uW at tt over the refresh bench's five frames, so a tenth of the specification's 11 uW is left for the lines' switching. The analog top drew 5.42 (ss) to 8.80 uW (ff) over those frames in the same run, largest at ff, where vdd is 1.98 V. The first frame, in which the four lines come up through their soft paths onto pins at 0 V, drew 6.72 uW at tt against 6.15 uW for a steady frame, about 28 pJ a switch-on, where it drew 15.9 uW when the lines closed straight onto their pins (CI run of commit 65469d3). A line switched on every 400 us adds at most 0.15 uW at tt (see Bias line). The two 50 nA legs that give the comparator its own bias lines account for 0.18 uW. The sequencer's estimate is made at the typical corner only.
 
 ## Layout
 
@@ -248,17 +254,16 @@ The bias generator, the buffers, the line switches, the park and the ramp are no
 ## Known limits
 
 - Droop. The pump pfet's drain is drawn longer than the nfet's so that their junction leakages cancel at 70 C, which meets the stretch goal of 20 mV/s there (12.5 mV/s at fs). The cancellation is set for 70 C, where the droop rows are judged; at lower temperatures both leakages are orders of magnitude smaller. The worst mismatch sample at sf reaches 90.3 mV/s, through the buffer's offset and the idle pfet.
-- Line switch-on. A line switched on onto its pin at 0 V kicks the buffer's pfet output gate down, and the output stage conducts through for some tens of microseconds while it recovers: about 0.5 nJ a switch-on at tt, and pins that overshoot their stores by up to 378 mV (ff) as they come on (see Bias line and Power; signoff/pending, line_switch_on).
 - Decision noise. The ramp's own current noise, 0.59 to 0.63 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.36 mV) and the buffer's (0.22 to 0.25 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
 - Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 431 ns against 400 ns. The handover between the pairs shows as a step of up to 4 mV in the level line (see the levels plot), and every mismatch sample still keeps its levels within 6.68 mV of a line.
 - One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -9.07 (sf) to +3.32 (ff) mV with the supply and temperature over the corners (see One trim), because the comparator's pair handover and delay follow the supply (signoff/pending, one_trim). The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
 - Trim carry. Under mismatch the trim ladder's major carry can step backwards (code 64 below code 63 in 28 of 50 design-time mismatch draws of the bias generator and ramp, by up to 0.72 of a code step), so the production trim must correct one code at a time where a correction moves the wrong way. A backward step leaves no gap in the currents that the codes reach.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples at each corner, the buffer's output lay -5.30 to +3.54 mV from its store, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level, against the plan's 3 mV at 3σ (bench guide, Known limits; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (90.3 mV/s in the worst sample at sf).
-- First frame. The refresh bench places its cells at ±4 mV, but its first frame reads some of them further off, as the lines switch on during it: at ss cell 1 read −6.30 mV in the first frame and −3.13 mV in the second, and at fs cell 1 moved by 1.7 mV between them, about two steps. The model, which does not model the first frame's ramp, differs from the transistors there by up to 0.58 mV (fs), within the 1 mV limit.
+- First frame. The refresh bench places its cells at ±4 mV, but its first frame reads some of them further off: at ss cell 1 (code 11, near the comparator's pair handover at ss) read −5.84 mV in the first frame and −3.09 mV in the second, and at fs cell 1 moved by 1.68 mV between them, about two steps. Every later frame moves each cell by one step. The model, which does not model the first frame, differs from the transistors there by up to 0.57 mV (fs), within the 1 mV limit. The cause has not been found; it is the shift that the sixth round of the design review lists at the pair handover (R61, R63).
 - Layout. Only the storage cell, the mux and the comparator are drawn. The bias generator, the buffers, the line switches, the park and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for those blocks.
 - Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in doc/bank16.md.
 
 ## Source of the figures
 
-Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 65469d3 on 2026-12-22 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. The supply rejection comes from the buffer's and the bias generator's schematics alone. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
+Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 005e67e on 2026-12-22 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. The supply rejection and the hold ripple come from the schematics of the buffer, the bias generator and the line switch alone. Lines marked extracted simulate the storage cell, the mux and the comparator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
