@@ -24,10 +24,11 @@ venv: build/venv/.done
 
 build/venv/.done:
 	python3 -m venv build/venv
-	build/venv/bin/pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
+	build/venv/bin/pip install --quiet --no-cache-dir numpy scipy matplotlib pytest klayout
 	touch $@
 
-test: rtl venv
+# The comparator's layout test reads the drawn GDS.
+test: rtl venv layout
 	$(PYTHON) -m pytest -v tests
 
 # The benches simulate the drawn blocks from their GDS, so every target that calls signoff builds the layouts.

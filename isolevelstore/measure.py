@@ -357,6 +357,25 @@ def line_switching(table, vdd, cell, start=0.0):
     return float(clamps[0]), float(softs[0]), float(closes[0])
 
 
+def reading_offset(table, ramp, code):
+    """A ramp's reading less its cell's store at the comparator edge (V)."""
+    return level_error(table, ramp, code) - sample(column(table, "time"), column(table, f"store{ramp.cell}"), ramp.compare)
+
+
+def placement_moves(table, ramps, codes, stables):
+    """Each cell's reading against its store in every ramp, from where the stable point puts it (V).
+
+    A store at its stable point reads zero, so a reading that follows its store
+    keeps reading minus store equal to minus the stable point.
+    """
+    moves = {cell: [] for cell in range(len(codes))}
+    for ramp in ramps:
+        if ramp.compare is None:
+            raise MeasurementError(f"cell {ramp.cell} never tripped the comparator in the ramp at {ramp.start:.4e} s")
+        moves[ramp.cell].append(reading_offset(table, ramp, codes[ramp.cell]) + stables[ramp.cell])
+    return {cell: np.array(values) for cell, values in moves.items()}
+
+
 def reading_shifts(table, ramps, codes, cells, before, after):
     """Largest move (V) of a reading against its store, from the last ramp before a time to ramps after another.
 
@@ -364,19 +383,13 @@ def reading_shifts(table, ramps, codes, cells, before, after):
     reading less the store at the comparator edge stays put unless something
     else moves the reading.
     """
-    time = column(table, "time")
     largest = 0.0
     for cell in cells:
-        store = column(table, f"store{cell}")
         own = [ramp for ramp in ramps if ramp.cell == cell and ramp.compare is not None]
-        earlier = [ramp for ramp in own if ramp.stop < before]
+        earlier = [ramp for ramp in own if ramp.compare < before]
         later = [ramp for ramp in own if ramp.start > after]
         if not earlier or not later:
             raise MeasurementError(f"cell {cell} has no reading before {before:.4e} s or after {after:.4e} s")
-
-        def offset(ramp):
-            return level_error(table, ramp, codes[cell]) - sample(time, store, ramp.compare)
-
-        reference = offset(earlier[-1])
-        largest = max(largest, max(abs(offset(ramp) - reference) for ramp in later))
+        reference = reading_offset(table, earlier[-1], codes[cell])
+        largest = max(largest, max(abs(reading_offset(table, ramp, codes[cell]) - reference) for ramp in later))
     return largest

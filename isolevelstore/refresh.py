@@ -47,6 +47,16 @@ def main():
             print(f"cell {cell} errors: " + " ".join(f"{1e3 * error:+.3f}" for error in errors[cell]) + " mV",
                   flush=True)
 
+        # Read each cell against the stable point that the placement frame found
+        # A reading that moves against its store between the placement frame, which reads
+        # with refresh off, and the refresh frames no longer starts the cell where it was placed.
+        stables = [start - 1e-3 * offset for start, offset in zip(starts, OFFSETS_MV)]
+        moves = measure.placement_moves(table, ramps, CODES, stables)
+        for cell in range(4):
+            print(f"cell {cell} reading moves from the placement frame: "
+                  + " ".join(f"{1e3 * move:+.3f}" for move in moves[cell]) + " mV", flush=True)
+        print(f"placement_move_mv = {1e3 * max(np.max(np.abs(values)) for values in moves.values()):.4f}")
+
         # Record every decision for the error model
         decisions = [{
             "cell": ramp.cell, "start_s": ramp.start, "code": ramp.code, "q": ramp.q,

@@ -701,7 +701,7 @@ CMP_RIGHT = 23.2
 # spine of each net, the differential ones in the middle
 SPINES = {"y1": -0.35, "y2": 0.35, "fa1": -1.05, "fa2": 1.05, "fb1": -1.75, "fb2": 1.75,
           "tn": 0.0, "inp": -8.4, "inn": 8.4, "nc": -5.8, "pc": -14.59, "pt": -19.15,
-          "sd": -21.23, "vq": 8.03, "z": 18.2}
+          "sd": 20.9, "vq": 8.03, "z": 18.2, "qm": 15.5}
 BD_X = 12.0
 PBIAS_X = (-20.5, 22.0)
 INVERTER_X = 18.5
@@ -998,30 +998,32 @@ def input_buses(cell, wiring, pair):
 
 
 def comparator_sinks(cell, wiring, bottom):
-    """The fb sinks in three rows of four fingers on the bd bars, two a side on a shared vss
-    column, with the bd diode in the second row. Each row runs fb1 on its lower track and
-    fb2 on its upper one."""
+    """The fb sinks in three rows of two diffusions, each diffusion two fingers on a shared vss
+    column, all on the bd bars. Each row runs fb1 on its lower track and fb2 on its upper one.
+
+    The bd diode and a dummy unit share the inner left column, in the first and last rows, so
+    the five fb1 and five fb2 units have one centroid. The rows keep one pitch, because that
+    centroid needs the middle row halfway between the others."""
     size = 2 * SD_END + 2 * 10 + SD_INNER
-    rows = [("fb1", "fb2", "fb1", "fb2"), ("fb2", "bd", None, "fb1"), ("fb2", "fb1", "fb2", "fb1")]
+    pitch = 1 + 2 * RAIL_GAP + RAIL
+    rows = [("fb1", "bd", "fb2", "fb1"), ("fb2", "fb2", "fb1", "fb2"), ("fb1", "vss", "fb2", "fb1")]
     none = [None, None]
     placed = []
+    low = grid(bottom.top + RAIL_GAP)
+
+    # Run fb2 further along the first and last rows, where fb1 reaches both outer columns and
+    # fb2 only one inner column. The lengths match the extracted fb1 and fb2 within 1 fF.
+    outer = grid(-CHANNEL - size + SD_END - CONTACT_TO_GATE - 0.085)
+    longer = {0: [outer, -outer], 2: [-9.8]}
+    middle = rail(cell, "ptap", grid(low + pitch + 1 + RAIL_GAP))
     for index, nets in enumerate(rows):
-        if index == 0:
-            y = grid(bottom.top + RAIL_GAP)
-        elif index == 1:
-            y = grid(y + 1 + BAR_STEP)
-        else:
-            middle = rail(cell, "ptap", grid(y + 1 + RAIL_GAP))
-            y = grid(middle.top + RAIL_GAP)
-        left = fingers(cell, "nfet_01v8", -CHANNEL - size, y, 1, 10, [nets[0], "vss", nets[1]], sides=none)
-        if nets[2]:
-            right = fingers(cell, "nfet_01v8", CHANNEL, y, 1, 10, [nets[2], "vss", nets[3]], sides=none)
-        else:
-            right = fingers(cell, "nfet_01v8", CHANNEL + size - 2 * SD_END - 10, y, 1, 10, ["vss", nets[3]],
-                            sides=[None])
-        placed.append((left, right, y))
+        row_y = grid(low + index * pitch)
+        left = fingers(cell, "nfet_01v8", -CHANNEL - size, row_y, 1, 10, [nets[0], "vss", nets[1]], sides=none)
+        right = fingers(cell, "nfet_01v8", CHANNEL, row_y, 1, 10, [nets[2], "vss", nets[3]], sides=none)
+        placed.append((left, right, row_y))
         for net, height in (("fb1", 0.25), ("fb2", 0.75)):
-            connect_rows(cell, wiring, [left, right], net, grid(y + height))
+            connect_rows(cell, wiring, [left, right], net, grid(row_y + height),
+                         extend=longer.get(index, []) if net == "fb2" else [])
     top = rail(cell, "ptap", grid(placed[2][2] + 1 + BAR_STEP + BUS_GAP))
     for row in placed[0][:2]:
         to_rail(cell, row, "vss", bottom)
@@ -1039,31 +1041,30 @@ def comparator_sinks(cell, wiring, bottom):
         rect(cell, "li", -BD_X - 0.1, level, BD_X + 0.1, grid(level + 0.17))
         for x in (-BD_X, BD_X):
             wiring.land("bd", x, grid(level + 0.085), bottom="li")
-    bd = columns(placed[1][0], "bd")[0]
-    rect(cell, "m1", bd.left, grid(levels[0] + 0.085), bd.right, bd.top)
+    bd = columns(placed[0][0], "bd")[0]
+    rect(cell, "m1", bd.left, bd.bottom, bd.right, grid(levels[0] + 0.17))
     via(cell, "li", "m1", grid(bd.center().x), grid(levels[0] + 0.085), long="x")
     band_implant(cell, "nsdm", bottom, middle)
     band_implant(cell, "nsdm", middle, top)
 
     # lay the kick filters over the array
-    low = grid(bottom.top + RAIL_GAP)
     for side, net in ((-1, "fb1"), (1, "fb2")):
         kick_filter(cell, wiring, side * 3.4, low, 5.0, net, bottom, side)
     return top
 
 
 def comparator_p_pair(cell, wiring, bottom):
-    """The p input pair in one row (AABBBBAA) between dummies, inp gates above and inn
-    gates below, with two rows of tail units at each side. The steering device and the
-    bd sources sit at the outer ends of the tail rows."""
+    """The p input pair in one row (AABBAABB) between dummies on its own diffusion, inp gates
+    above and inn gates below, with two rows of tail units at each side. The steering device
+    and the bd sources sit at the outer ends of the tail rows on the right."""
     base = grid(bottom.top + BUS_GAP + 0.17 + GATE_CONTACT_GAP)
     a, b = "top", "bottom"
-    pair = fingers(cell, "pfet_01v8_lvt", -9.27, base, 4, 2,
-                   ["tp", "fb1", "tp", "fb2", "tp", "fb2", "tp", "fb1", "tp"],
-                   sides=[a, a, b, b, b, b, a, a])
+    pair = fingers(cell, "pfet_01v8_lvt", -11.55, base, 4, 2,
+                   ["tp", "tp", "fb1", "tp", "fb2", "tp", "fb1", "tp", "fb2", "tp", "tp"],
+                   sides=[None, a, a, b, b, a, a, b, b, None])
     top = rail(cell, "ntap", grid(pair["gates"]["top"][0].top + BUS_GAP))
-    dummy(cell, "pfet_01v8_lvt", -12.12, base, 4, 2, "bottom", bottom)
-    dummy(cell, "pfet_01v8_lvt", 9.54, base, 4, 2, "top", top)
+    for side, index in ((b, 0), (a, -1)):
+        tie_dummy(cell, pair, side, index)
 
     input_buses(cell, wiring, pair)
 
@@ -1071,12 +1072,12 @@ def comparator_p_pair(cell, wiring, bottom):
     lower, upper = grid(base - 0.32), grid(base + 2.32)
     none = [None] * 4
     rows = [fingers(cell, "pfet_01v8", -19.53, lower, 2, 2, ["vdd", "tp", "vdd", "tp"], sides=none),
-            fingers(cell, "pfet_01v8", 12.39, lower, 2, 2, ["tp", "vdd", "tp", "vdd"], sides=none),
+            fingers(cell, "pfet_01v8", 11.82, lower, 2, 2, ["tp", "vdd", "tp", "vdd"], sides=none),
             fingers(cell, "pfet_01v8", -21.81, upper, 2, 2, ["bd", "vdd", "tp", "vdd", "tp"], sides=none),
             fingers(cell, "pfet_01v8", 12.39, upper, 2, 2, ["tp", "vdd", "tp", "vdd", "bd"], sides=none)]
-    steer = fingers(cell, "pfet_01v8_lvt", -21.38, lower, 2, 1, ["sd", "tp"], sides=none)
+    steer = fingers(cell, "pfet_01v8_lvt", 19.23, lower, 0.42, 2, ["tp", "sd"], bar="top")
     level = grid(lower + 2 + GATE_CONTACT_GAP)
-    bars = [common_bar(cell, [steer, rows[0], rows[2]], level), common_bar(cell, [rows[1], rows[3]], level)]
+    bars = [common_bar(cell, [rows[0], rows[2]], level), common_bar(cell, [rows[1], rows[3]], level)]
     for row in rows[:2]:
         to_rail(cell, row, "vdd", bottom)
     for row in rows[2:]:
@@ -1084,7 +1085,7 @@ def comparator_p_pair(cell, wiring, bottom):
 
     # join the drains of the pair and the tail
     connect(cell, wiring, pair, "fb1", grid(base + 0.85))
-    connect(cell, wiring, pair, "fb2", grid(base + 3.15), extend=[-6.84, 6.84])
+    connect(cell, wiring, pair, "fb2", grid(base + 3.15))
     xs = drop(cell, pair, "tp", grid(base + 1.35)) + drop(cell, steer, "tp", grid(base + 1.35))
     for row in rows[:2]:
         xs += drop(cell, row, "tp", grid(base + 1.35))
@@ -1096,6 +1097,16 @@ def comparator_p_pair(cell, wiring, bottom):
     connect(cell, wiring, steer, "sd", grid(base + 0.35))
     connect(cell, wiring, rows[2], "bd", grid(base + 3.65), x=-BD_X)
     connect(cell, wiring, rows[3], "bd", grid(base + 3.65), x=BD_X)
+
+    # take the steering gate up to the qm spine
+    pad = steer["gates"]["top"][0]
+    x = grid(pad.center().x)
+    via(cell, "li", "m1", x, grid(pad.center().y), long="x")
+    level = grid(base + 0.85)
+    rect(cell, "m1", grid(x - 0.13), grid(pad.center().y - 0.1), grid(x + 0.13), grid(level + 0.16))
+    via(cell, "m1", "m2", x, level, long="x")
+    track(cell, level, [x, SPINES["qm"]])
+    wiring.land("qm", SPINES["qm"], level)
 
     # take the pbias bars out to the spines at the edges
     level = grid(bars[0].center().y)
@@ -1110,21 +1121,34 @@ def comparator_p_pair(cell, wiring, bottom):
     return top
 
 
+def tie_dummy(cell, row, side, index):
+    """Contact the dummy finger at index on side and tie its gate on li to its outer column,
+    so that gate, source and drain share one net."""
+    poly = row["poly"][index]
+    pad = gate_contact(cell, poly, row["diff"].bottom, row["diff"].height(), side)
+    column = row["columns"][0 if index == 0 else -1][1]
+    low, high = (column.top - 0.1, pad.top) if side == "top" else (pad.bottom, column.bottom + 0.1)
+    rect(cell, "li", column.left, grid(low), column.right, grid(high))
+    rect(cell, "li", min(column.left, pad.left), pad.bottom, max(column.right, pad.right), pad.top)
+
+
 def comparator_n_pair(cell, wiring, bottom):
-    """The n input pair in one row (ABBA) between dummies, inp gates above and inn below."""
+    """The n input pair in one row (AABB) between dummies on its own diffusion, inp gates
+    above and inn below."""
     base = grid(bottom.top + BUS_GAP + 0.17 + GATE_CONTACT_GAP)
     a, b = "top", "bottom"
-    pair = fingers(cell, "nfet_01v8", -4.71, base, 2, 2, ["fa1", "tn", "fa2", "tn", "fa1"], sides=[a, b, b, a])
+    pair = fingers(cell, "nfet_01v8", -6.99, base, 2, 2, ["tn", "tn", "fa1", "tn", "fa2", "tn", "tn"],
+                   sides=[None, a, a, b, b, None])
     top = rail(cell, "ptap", grid(pair["gates"]["top"][0].top + BUS_GAP))
-    dummy(cell, "nfet_01v8", -7.56, base, 2, 2, "bottom", bottom)
-    dummy(cell, "nfet_01v8", 4.98, base, 2, 2, "top", top)
+    for side, index in ((b, 0), (a, -1)):
+        tie_dummy(cell, pair, side, index)
 
     input_buses(cell, wiring, pair)
 
     # join the drains and sources
     connect(cell, wiring, pair, "fa1", grid(base + 0.4))
     connect(cell, wiring, pair, "tn", grid(base + 1.0))
-    connect(cell, wiring, pair, "fa2", grid(base + 1.6), extend=[-4.56, 4.56])
+    connect(cell, wiring, pair, "fa2", grid(base + 1.6))
     band_implant(cell, "nsdm", bottom, top)
     return top
 
@@ -1146,19 +1170,30 @@ def comparator_n_tail(cell, wiring, bottom):
 
 
 def comparator_mirror(cell, wiring, bottom):
-    """The fb mirror in one row (ABBA) on the y1 bar, between dummies."""
+    """The fb mirror in one row (AABB) on the y1 bar, between dummies on its own diffusion."""
     base = grid(bottom.top + RAIL_GAP)
-    row = fingers(cell, "nfet_01v8", -8.71, base, 1, 4, ["fb1", "vss", "fb2", "vss", "fb1"], bar="top")
-    bar = row["gates"]["top"][0]
+    row = fingers(cell, "nfet_01v8", -12.99, base, 1, 4, ["vss", "vss", "fb1", "vss", "fb2", "vss", "vss"],
+                  sides=[None] * 6)
+    bar = mirror_bar(cell, row["poly"][1:-1], grid(base + 1 + GATE_CONTACT_GAP))
     top = rail(cell, "ptap", grid(bar.top + BUS_GAP))
-    dummy(cell, "nfet_01v8", -13.56, base, 1, 4, "top", bottom)
-    dummy(cell, "nfet_01v8", 8.98, base, 1, 4, "top", bottom)
+    for index in (0, -1):
+        tie_dummy(cell, row, "top", index)
     to_rail(cell, row, "vss", bottom)
     connect(cell, wiring, row, "fb1", grid(base + 0.25))
-    connect(cell, wiring, row, "fb2", grid(base + 0.75), extend=[-8.56, 8.56])
+    connect(cell, wiring, row, "fb2", grid(base + 0.75))
     wiring.land("y1", SPINES["y1"], grid(bar.center().y), bottom="li")
     band_implant(cell, "nsdm", bottom, top)
     return top
+
+
+def mirror_bar(cell, polys, y):
+    """A gate bar over polys whose contact pad stays within the outer fingers, so that it
+    keeps the poly spacing to the dummies' contacts at the row's own pitch."""
+    bar = rect(cell, "poly", polys[0].left, y, polys[-1].right, grid(y + 0.17))
+    for poly in polys:
+        rect(cell, "poly", poly.left, poly.top, poly.right, bar.top)
+    inner = db.DBox(grid(bar.left + 0.1), bar.bottom, grid(bar.right - 0.1), bar.top)
+    return stack(cell, "poly", "li", inner, long="x")["li"]
 
 
 def cascode_rows(cell, model, base, source, bar, rail_box):
@@ -1227,6 +1262,7 @@ def comparator_n_cascodes(cell, wiring, bottom):
     wiring.land("vq", SPINES["vq"], level)
     xs = drop(cell, replica, "qm", grid(side_y + 0.5)) + drop(cell, mirror, "qm", grid(side_y + 0.5))
     track(cell, grid(side_y + 0.5), xs)
+    wiring.land("qm", SPINES["qm"], grid(side_y + 0.5))
     level = grid(y2 + 1.0)
     connect(cell, wiring, gain, "z", level)
 
@@ -1314,8 +1350,10 @@ def comparator(layout):
     """The folded-cascode comparator in bands of rows between tap rails, symmetric about
     its middle.
 
-    Every matched pair lies in rows centred on the middle, its halves common-centroid, and
-    the rows of gates up to 4 um long end in dummies. Source and drain columns are on met1,
+    Every matched pair lies in rows centred on the middle. The input pairs and the mirror are
+    interdigitated on one diffusion a row, with a dummy finger at each end at the row's pitch,
+    so that both halves see the same distances to the diffusion edges. The loads and sinks are
+    common-centroid, each unit alike on its diffusion. Source and drain columns are on met1,
     met2 tracks run along the rows and met3 spines up the block, those of fa, fb and y in
     pairs mirrored about the middle. The kick filter MIMs lie over the load and sink
     arrays."""

@@ -16,9 +16,11 @@ XMptk tp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XMptl tp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail steering
-* W=2 L=1 is weaker than the input pair, so the handover sits about 70 mV above pbias
-* and the n pair already has its headroom there at ss.
-XMs sd pbias tp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The gate sits on qm, a diode voltage to vss, so the handover does not follow vdd. Half the
+* tail moves at 0.68 V (ff) to 0.80 V (ss), where both tails stay saturated at 1.62 V and 0 C.
+* W/L is 1/76 of the pair's, which puts the handover about 0.22 V above qm, and that offset
+* rises with temperature against the fall of qm. L=2 as in the pair, so both roll off alike.
+XMs sd qm tp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsda sd sd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsdb sd sd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsdc sd sd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -87,6 +89,8 @@ XMk2b fb2 bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps
 XMk2c fb2 bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMk2d fb2 bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMk2e fb2 bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummy unit, with the bd diode in one column so that both halves share a centroid
+XMkd vss bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * folded cascodes
 XMc1 y1 pc fa1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -112,7 +116,7 @@ XMm2b fb2 y1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 * y2 clamp
 * Holds y2 about 0.15 V below the gain stage trip while the output is low, so the crossing
 * needs little swing. The 0.42/1 clamp sees the gate of a W/L=16 replica and passes only a
-* few nA at the trip.
+* few nA at the trip. The replica's lower diode qm also sets the tail steering gate.
 XMqfa vq pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMqfb vq pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMqd vq vq qm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6

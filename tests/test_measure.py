@@ -342,3 +342,11 @@ def test_line_switching_leaves_out_the_reset():
                              "line_on": [60e-6, 99.9e-6]})
     opened, _, _ = measure.line_switching(table, VDD, 1, start=1e-6)
     assert opened == pytest.approx(20e-6, abs=0.1e-6)
+
+
+def test_placement_moves_follow_the_store(monkeypatch):
+    table, ramps = shifted_readings(monkeypatch, -0.3e-3)
+    stables = [0.5, 0.9]
+    moves = measure.placement_moves(table, ramps, [0, 11], stables)
+    assert np.allclose(moves[0], [0.0] * 4, atol=1e-12)
+    assert np.allclose(moves[1], [0.0, 0.0, 0.0, -0.3e-3], atol=1e-12)

@@ -153,7 +153,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 
 ## Getting started
 
-You need ngspice 45 with d_cosim and Icarus support (ivlng), Icarus Verilog 13, the sky130A PDK in `$PDK_ROOT`, Magic and Netgen (which signoff runs for DRC, LVS and extraction), KLayout with a Python that imports klayout.db (`$PYTHON_EXE`, by default /opt/eda/bin/python3), `signoff`, GNU make and Python 3. The Makefile builds the sequencer, the layouts and a Python environment in build/ with numpy, scipy, matplotlib and pytest.
+You need ngspice 45 with d_cosim and Icarus support (ivlng), Icarus Verilog 13, the sky130A PDK in `$PDK_ROOT`, Magic and Netgen (which signoff runs for DRC, LVS and extraction), KLayout with a Python that imports klayout.db (`$PYTHON_EXE`, by default /opt/eda/bin/python3), `signoff`, GNU make and Python 3. The Makefile builds the sequencer, the layouts and a Python environment in build/ with numpy, scipy, matplotlib, pytest and klayout (the comparator's layout test reads the drawn GDS).
 
 Run the main job, the refresh bench at the typical corner. It builds the sequencer, the Python environment and the layouts first, and plots its decisions in build/refresh_tt.png under a title that names the blocks that ran extracted and those that ran from their schematics:
 
