@@ -1,22 +1,15 @@
 """Small layouts for the comparator's diffusion-edge test"""
 
-import importlib.util
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT))
 
+from layout import comparator, kit  # noqa: E402
 
-def drawing():
-    spec = importlib.util.spec_from_file_location("draw", ROOT / "layout" / "draw.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-DRAW = drawing()
 P_MODEL = "pfet_01v8_lvt"
 N_MODEL = "nfet_01v8"
 
@@ -24,12 +17,12 @@ N_MODEL = "nfet_01v8"
 def labelled_row(cell, model, x, y, w, l, columns, gates):
     """A row of fingers with every column and every gate contact labelled by its net.
     gates gives each finger's gate net and contact side as (net, side)."""
-    row = DRAW.fingers(cell, model, x, y, w, l, columns, sides=[None] * (len(columns) - 1))
+    row = comparator.fingers(cell, model, x, y, w, l, columns, sides=[None] * (len(columns) - 1))
     for net, pad in row["columns"]:
-        DRAW.label(cell, "m1", net, pad)
+        kit.label(cell, "m1", net, pad)
     for poly, (net, side) in zip(row["poly"], gates):
-        pad = DRAW.gate_contact(cell, poly, y, w, side)
-        DRAW.label(cell, "li", net, pad)
+        pad = comparator.gate_contact(cell, poly, y, w, side)
+        kit.label(cell, "li", net, pad)
     return row
 
 
@@ -67,10 +60,10 @@ def n_pair_swapped_dummy(cell):
 
 def sink_rows(cell, rows, pitch):
     """Sink diffusions of two fingers on bd, left and right of the middle, one row a pitch."""
-    size = 2 * DRAW.SD_END + 2 * 10 + DRAW.SD_INNER
+    size = 2 * kit.SD_END + 2 * 10 + kit.SD_INNER
     for index, (left, right) in enumerate(rows):
         y = index * pitch
-        for x, nets in ((-DRAW.CHANNEL - size, left), (DRAW.CHANNEL, right)):
+        for x, nets in ((-comparator.CHANNEL - size, left), (comparator.CHANNEL, right)):
             if nets:
                 labelled_row(cell, N_MODEL, x, y, 1, 10, list(nets), [("bd", "top")] * (len(nets) - 1))
 
