@@ -18,9 +18,4 @@ XMr3 park sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * select then charges it from vss, from the cell's own inner node.
 XMpark node park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire estimates
-Cw_park park vss 1f
-Cw_park_a park_a vss 0.3f
-Cw_park_b park_b vss 0.3f
-Cw_park_c park_c vss 0.3f
 .ends
