@@ -80,23 +80,4 @@ XMkp2 hold gate_n hold_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.06 as=0
 * L=1 keeps its leakage onto a pin in hold near 1 pA at ff and 70 C
 XMpull out hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* wire estimates
-Cw_on_b on_b vss 0.5f
-Cw_clamp_b clamp_b vss 0.5f
-Cw_close close vss 0.5f
-Cw_close_mid close_mid vss 0.2f
-Cw_gate_n gate_n vss 1f
-Cw_gate_p gate_p vss 1f
-Cw_open_h open_h vss 0.5f
-Cw_open_l open_l vss 0.5f
-Cw_starve_hn starve_hn vss 0.2f
-Cw_starve_hp starve_hp vss 0.2f
-Cw_starve_ln starve_ln vss 0.2f
-Cw_starve_lp starve_lp vss 0.2f
-Cw_hold hold vss 0.5f
-Cw_hold_mid hold_mid vss 0.2f
-Cw_soft_b soft_b vss 0.5f
-Cw_soft_mid soft_mid vss 0.2f
-Cw_soft_h soft_h vss 1f
-Cw_soft_l soft_l vss 1f
 .ends
