@@ -32,6 +32,21 @@ class Device:
     def l(self):
         return self.parameter("l")
 
+    @property
+    def copies(self):
+        """The copy count m, 1 where the line gives none."""
+        count = self.parameters.get("m", 1)
+        if count < 1 or count != int(count):
+            raise SizeError(f"{self.where}: {self.name} has m={count:g}, which is not a whole number of copies")
+        return int(count)
+
+    def drawn_as(self, fingers):
+        """The copy count, which must be the number of fingers that the layout draws of this device."""
+        if fingers != self.copies:
+            raise SizeError(f"{self.where}: {self.name} has m={self.copies}, but the layout draws "
+                            f"{fingers} finger{'s' if fingers != 1 else ''} of it")
+        return self.copies
+
     def parameter(self, key):
         if key not in self.parameters:
             raise SizeError(f"{self.where}: {self.name} has no {key}")

@@ -59,7 +59,7 @@ def test_device_splits_into_fingers():
 
 
 def test_project_schematics_read():
-    for block in ("storage_cell", "mux", "comparator"):
+    for block in ("storage_cell", "mux", "comparator", "bias"):
         devices = schematic(block).devices
         print(f"{block}: {len(devices)} devices")
         assert devices
@@ -103,3 +103,32 @@ def test_missing_subcircuit_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SizeError, match="is missing"):
         Subcircuit(tmp_path / "cell.spice", "cell")
+
+
+# Copy counts
+
+def read_copies():
+    path = CASES / "copies.spice"
+    print(f"reading {path.name}")
+    return Subcircuit(path, "cell")
+
+
+def test_copies_read_back():
+    cell = read_copies()
+    counts = {name: cell.device(name, "nfet_01v8").copies for name in ("XMd", "XMm", "XMs")}
+    print(counts)
+    assert counts == {"XMd": 4, "XMm": 2, "XMs": 1}
+
+
+def test_matching_finger_count_passes():
+    assert read_copies().device("XMd", "nfet_01v8").drawn_as(4) == 4
+
+
+def test_other_finger_count_fails():
+    with pytest.raises(SizeError, match=r"copies.spice:5: XMd has m=4, but the layout draws 2 fingers of it"):
+        read_copies().device("XMd", "nfet_01v8").drawn_as(2)
+
+
+def test_fractional_copies_fail():
+    with pytest.raises(SizeError, match="XMh has m=2.5, which is not a whole number of copies"):
+        read_copies().device("XMh", "pfet_01v8").copies
