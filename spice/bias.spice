@@ -80,30 +80,4 @@ XCdpb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XCdpc pcas vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XCdnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 XCdnc ncas vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-
-* wire loads of the reference stacks
-Cw_r01 r01 vss 0.5f
-Cw_r02 r02 vss 0.5f
-Cw_r03 r03 vss 0.5f
-Cw_r11 r11 vss 0.5f
-Cw_r12 r12 vss 0.5f
-Cw_r13 r13 vss 0.5f
-Cw_r21 r21 vss 0.5f
-Cw_r22 r22 vss 0.5f
-Cw_r23 r23 vss 0.5f
-Cw_r31 r31 vss 0.5f
-Cw_r32 r32 vss 0.5f
-Cw_r33 r33 vss 0.5f
-Cw_p01 p01 vss 0.5f
-Cw_p02 p02 vss 0.5f
-Cw_p03 p03 vss 0.5f
-Cw_p11 p11 vss 0.5f
-Cw_p12 p12 vss 0.5f
-Cw_p13 p13 vss 0.5f
-Cw_q01 q01 vss 0.5f
-Cw_q02 q02 vss 0.5f
-Cw_q03 q03 vss 0.5f
-Cw_q11 q11 vss 0.5f
-Cw_q12 q12 vss 0.5f
-Cw_q13 q13 vss 0.5f
 .ends
