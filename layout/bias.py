@@ -28,6 +28,7 @@ TRACKS = {2: [0.25, 0.75, 1.25, 1.75], 1: [0.25, 0.75]}
 # and pcas MIMs follow their mirrors in the pfet rows below them.
 MIM_GAP = 3.0
 MIM_CLEAR = 1.6
+FEED_PITCH = 2.0
 MIMS = [("XCpp", "vdd", "pump_p"), ("XCdpb", "pbias", "vdd"), ("XCdnc", "ncas", "vss"),
         ("XCpn", "pump_n", "vss"), ("XCdpc", "pcas", "vdd"), ("XCdnb", "nbias", "vss")]
 
@@ -272,7 +273,7 @@ def decoupling(block, devices, bottom):
             via(cell, "m1", "m4", middle, grid(bottom.center().y), long="x")
             rect(cell, "m4", middle - 0.4, grid(bottom.center().y - 0.2), middle + 0.4, cap["top"].bottom + 0.4)
         else:
-            level = grid(bottom.bottom - 0.8 - feeds)
+            level = grid(bottom.bottom - 0.8 - FEED_PITCH * feeds)
             feeds += 1
             spine = SPINES[top]
             via(cell, "m3", "m4", spine, level)
