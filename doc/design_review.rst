@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. The drawn memory was then reviewed in a radio's conditions, from its netlists, layout, benches and logs with short runs of its blocks and whole-circuit runs that its benches do not make (R31 to R42 and R48), the revision of the plan once more (R43 to R47), and the radio's asks were worked by hand against the netlists and the recorded runs (R49 to R54). The sequencer with its line controls and the whole-circuit decks were then read with the waveforms of short refresh runs (R55), and the landed line switches, input well and ramp hold were worked through the radio's operation and mode changes by hand and with held-out runs (R56 to R60 and R62). Every fix went into the plan and the circuit without easing a requirement.
+The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. The drawn memory was then reviewed in a radio's conditions, from its netlists, layout, benches and logs with short runs of its blocks and whole-circuit runs that its benches do not make (R31 to R42 and R48), the revision of the plan once more (R43 to R47), and the radio's asks were worked by hand against the netlists and the recorded runs (R49 to R54). The sequencer with its line controls and the whole-circuit decks were then read with the waveforms of short refresh runs (R55), and the landed line switches, input well and ramp hold were worked through the radio's operation and mode changes by hand and with held-out runs (R56 to R63). Every fix went into the plan and the circuit without easing a requirement.
 
 The last column says whether the covering test or run exists and has run. For R1 to R30 it names the run of ``.ci/run`` of commit ef96b2b on 2026-12-19 unless it says otherwise, and for R31 to R62 the run of ``.ci/run`` named in the README's Results ("run in CI"), or a design-time run by its run folder. A fix that is not built yet says so, and its item stands in signoff/pending.
 
@@ -210,9 +210,9 @@ The last column says whether the covering test or run exists and has run. For R1
    * - R33
      - The comparator's pair handover follows vdd (0.75 V at ss, 1.00 V at tt, 1.28 V at ff), so codes 12 to 26 change input pair with the supply after a trim and move by the pairs' offset difference.
      - medium
-     - Steer the handover from a vss-referenced voltage, which changes the comparator's schematic and so its layout (R37, R38). Not built yet.
-     - levels bench, fixed-trim entry with mismatch (R32)
-     - open: not built (signoff/pending, one_trim and comparator_redraw)
+     - The tail steering pfet's gate sits on ``qm``, the lower diode of the y2 clamp's replica, a diode voltage to vss, and the device is a W=0.42 L=2 low-Vt pfet, so the handover lies near code 11 at every corner and does not follow the supply (failure note on the comparator handover that followed the supply). The comparator was redrawn with it (R37, R38).
+     - levels bench, fixed-trim entry with mismatch (R32); project rows refresh_error_cold and refresh_moves_cold (R63)
+     - run in CI
    * - R34
      - The radio's lines are kicked once a frame. At a select the comparator input and mux output, still at the previous cell's voltage, share their charge with the pin (up to 5.3 mV), and the ramp's reset with ``sel`` still high kicked the selected pin by 3.1 mV (refresh bench at tt).
      - high
@@ -234,15 +234,15 @@ The last column says whether the covering test or run exists and has run. For R1
    * - R37
      - The comparator's dummies are separate diffusions, so only the end fingers, all in one half of each row, lie at a diffusion edge: 4.87, 3.95 and 2.10 mV of systematic offset in the p pair, the n pair and the mirror under the kit's length-of-diffusion stress, which the extracted netlist cannot carry.
      - high
-     - Dummies as extra fingers on each matched row's diffusion at the row's own pitch, with a test of the drawn layout in place of the extraction. Comes with the comparator's redraw (R33). Not built yet.
-     - a test reading the drawn comparator: equal diffusion-edge distances on both halves of every matched pair
-     - open: not built (signoff/pending, comparator_redraw)
+     - One dummy finger at each end of every matched row, on the row's own diffusion at its pitch, in a pattern that turns into the other half when mirrored, so every finger has a twin in the other half at the same two distances (failure note on matched halves at different distances from their diffusion edges). The extraction cannot carry sa and sb, so the layout test stands in (signoff/pending, comparator_diffusion_stress, a 'tool:' item).
+     - the comparator's layout test (tests/test_comparator_layout.py): equal diffusion-edge distances on both halves of every matched group, run on the drawn comparator and on small cases with a planted difference
+     - run in CI
    * - R38
      - The comparator's fb sink array is not common-centroid. Its halves' centroids lie 6.47 µm apart and one unit sits alone on a single-finger diffusion, so fb1 sinks 0.4% less than fb2, all of it in the handover step.
      - medium
-     - The bias device and a dummy unit in one column, every unit on a two-finger diffusion, in the comparator's redraw. Not built yet.
-     - the same layout test; levels bench with mismatch
-     - open: not built (signoff/pending, comparator_redraw)
+     - The bias device and a dummy unit in one column, every unit on a two-finger diffusion, so the five fb1 and five fb2 units share one centroid, with the fb2 tracks lengthened so that both nodes carry the same wiring (failure note on unequal wiring on fb1 and fb2).
+     - the same layout test (centroids 0.000 um apart); levels bench with mismatch
+     - run in CI
    * - R39
      - The storage plates are open from above, and a met5 wire across a plate couples about 2.4 fF, 4 mV on 1 pF for each 1.8 V edge. The comparator's input spines have no cover either.
      - medium
@@ -375,9 +375,21 @@ The last column says whether the covering test or run exists and has run. For R1
      - None to the circuit. The datasheet states the ripple for which the review's held-out runs kept a cell within 2.5 mV. The buffer's least supply rejection rose from 22.2 to about 27 dB since those runs, which were not repeated.
      - whole-circuit refresh with 10 mV of ripple (later row)
      - not built
+   * - R61
+     - A cell's first refresh reading can lie 2 to 3 mV off its later ones, with the lines on or off (cell 2 at code 24 on an unseen mismatch draw at ff read +12.62 then +15.34 mV), so one wrong move was counted although every pulse went the right way.
+     - medium
+     - As R63.
+     - the rows of R63; the refresh bench's switched line (project row line_switch_on_shift), which shows that a switch-on does not move another cell's reading
+     - run in CI
    * - R62
      - Power-up from a discharged store is slow at first (a store at 0 V rose 0.55, 0.24 and 0.12 mV in its first frames) and draws more than the rated power while cells lie below level 0 (8.1 uA at tt against 3.4 uA on the levels).
      - low
      - None to the circuit. The datasheet gives the time to level 0 at each corner and the supply current meanwhile, from design-time runs of benches/discharged.toml.
      - ``make discharged`` at each corner, outside CI
      - design-time runs of the sources of commit 005e67e at the five corners (datasheet, Power-up): level 0 after 42 (ff) to 56 ms (ss) from a supply ramp, and 2.69 to 3.86 uA below level 0 against 3.26 to 4.34 uA on the levels, so the review's 8.1 uA did not appear
+   * - R63
+     - The refresh bench fails inside the rated range at corners that no row runs: at tt with 1.98 V and 0 C, cell 2 at code 20 read +6.00, +8.02, +7.04, +6.07 and +5.08 mV (refresh_error 5.08 mV, model_agreement 5.05 mV, one wrong move), and the comparator's pair handover lay at code 20 there.
+     - high
+     - The handover is steered from a diode voltage to vss (R33). With it, the refresh bench at tt with 1.98 V and 0 C gave error_mv 0.28 mV and no wrong move, cell 2 converging from +4.19 to +0.28 mV, and at ff with 0 C 0.64 mV (design-time runs of ``signoff sim signoff/isolevelstore.toml refresh --corner tt --at vdd=1.98 --at temp=0`` and ``--corner ff --at temp=0``). The handover now lies near code 11 at every corner, and there the first refresh reading still moves against its store: cell 1 read 1.88 mV below where the placement frame put it in the first frame at tt with 1.98 V and 0 C, and within 0.13 mV from the second frame on. The rows hold, and the cause of that first-frame move has not been found. The refresh bench prints each reading's move from the placement frame (``placement_move_mv``).
+     - project rows refresh_error_cold and refresh_moves_cold (the refresh bench at tt and ff with 1.98 V and 0 C)
+     - run in CI

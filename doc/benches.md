@@ -60,6 +60,8 @@ Neither the refresh nor the write bench assumes a nominal level voltage. The tri
 
 The refresh bench runs at reltol 1e-4, because at the default the comparator edges land where the time step falls and the measured distances carry up to 1 mV of numerical error. Its five frames are integrated with Gear, because with the trapezoidal rule the ss run stopped with a time step too small at 196 us. It starts the cells at codes 0, 11, 20 and 31, at +4, -4, +4 and -4 mV, and runs five frames. A wrong move is a frame in which a cell further than one step from its level did not move toward it, where a cell's step is the median of its moves. The error is the largest distance after four frames. The power is the mean supply power of the analog top, reference included, over the five frames, the first frame's line switch-on included. `kick_mv` is the largest move of any pin within 10 us after any select or ramp-reset edge, taken from the pin's value 50 ns before the edge, over the last three frames, once every line is on and its 20 pF charged. A pin's own pump pulses move it by a step on purpose, so for that pin a window ends where its next pulse starts, and an edge from its pulse's start until 20 us after its end is left out. Every decision is written to decisions.json in the run folder.
 
+Each cell's reading less its store at the comparator edge stays put while nothing but the pump and the droop moves the cell, and the placement frame fixes it: a store at its stable point reads zero. The refresh bench prints, for every cell and frame, the reading's move from where the placement frame put it, and `placement_move_mv`, the largest of them, so that a reading that differs between the placement frame, which reads with refresh off, and the refresh frames shows. The rows refresh_error_cold and refresh_moves_cold run the whole refresh bench once more at tt with vdd at 1.98 V and 0 C and at ff with 0 C (`at = {vdd = 1.98, temp = 0}`), two runs of the refresh bench's own cost. In design-time runs of the comparator steered from `qm` (`signoff sim signoff/isolevelstore.toml refresh --corner tt --at vdd=1.98 --at temp=0`, and `--corner ff --at temp=0`) they gave 0.28 and 0.64 mV with no wrong move, and cell 1 (code 11, at the handover) read 1.88 mV below its placement in the first frame at tt and within 0.13 mV of it after.
+
 The write bench places the cells on codes 1, 11, 20 and 30, cells 0 and 3 each 6 mV inside the boundary toward its target, so that one whole writing pulse takes each across. It reads all four codes through `rd_addr` and `rd_code`, writes cell 0 to code 0 and cell 3 to code 31, and reads all four codes again at 1640 us, in the refresh frame that follows the second write, once cells 0 and 1 have been read again. The second request arrives during the first write, so the sequencer holds it until the first write has ended and one whole frame has run. Each write ends with the four settling pulses of 64, 48, 32 and 16 clocks that follow its first match, and a write step runs only while the next refresh frame can still start within 2 ms of the last. In the CI run of commit 21413a0 the two writes ended at 740.5 and 1430.5 us at tt and ff and at 870.5 and 1560.5 us at the 1.62 V corners. Every code that differs from the pattern counts.
 
 The powerup bench starts the four stores at 0 V, at the buffer floor (0.20 V), 5 mV above level 31 plus Δ/2, and 50 mV below vdd, and runs two frames. The first two cells lie below the level range and must get one `inc` pulse a frame, the other two one `dec` pulse a frame. Every frame of a cell that has no pulse, more than one, or a pulse away from the range counts in `wrong_directions`. The bench also prints `vdd_cell_move_mv`, the mean move of the store near vdd in one pulse.
@@ -111,6 +113,10 @@ The write loss runs the write sequence of the sequencer through the same model, 
 ## Model against transistors
 
 The refresh bench also runs short pump and hold simulations at the four cells' level voltages at its own corner, and runs the model from the bench's own starts (+4, −4, +4 and −4 mV from the stable points found in the placement frame). `model_error_mv` is the largest difference, over the four cells, between the model's mean distance from the level over the last two frames and the transistors'. Where the model's cell lies within 0.1 mV of its level, it takes that frame's direction from the transistor run's recorded decision, and `model_recorded_decisions` counts how often it did.
+
+## Comparator diffusion edges
+
+Magic's extraction writes no sa and sb, so no bench simulates the kit's length-of-diffusion stress on the drawn comparator. The comparator's layout test (tests/test_comparator_layout.py) reads build/gds/comparator.gds with klayout.db instead, extracts the connectivity from diffusion to met4, and measures every gate's distances to the two ends of its own diffusion. It sorts the gates into the matched groups by their nets (the p and n input pairs by gate, the fb mirror, the fb sinks and the n pair's loads by the drain that each half feeds, dummies left out) and fails where the two halves of a group differ in those distances by more than the 5 nm grid, or where the fb sinks' centroids part. It also runs on six small layouts that its case generator (tests/cases/comparator_layout/generate.py) writes, with the faults it must find: separate dummies, a missing dummy and a single-finger sink, beside the rows as drawn now. It stands in for the missing extraction (signoff/pending, comparator_diffusion_stress) and takes under a second.
 
 ## Sequencer bench and reset test
 
