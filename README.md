@@ -65,21 +65,30 @@ The level spacing follows the ramp current, which moves with the MIM density and
 
 ## Layout
 
-The storage cell, the mux and the comparator are drawn with klayout.db (layout/draw.py), and `make layout` writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction, and every bench of the whole memory simulates the three from their extracted netlists. The bias generator, the buffer and the ramp are not drawn yet.
+Six blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.py, mux.py, comparator.py, line_switch.py, park.py, bias.py), with the kit's rules and the few drawing helpers in layout/kit.py. Each block's file reads the W, L, model and copy count of every device it draws from its own subcircuit in spice/ through layout/sizes.py, so a size lives only in the schematic, and drawing stops with the file, line and device where a device is missing, has changed its model or cannot be read. `make layout` (layout/draw.py) writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction and its locked row. Every bench of the whole memory simulates five of them from their extracted netlists, and the bias generator from its schematic, because with its extraction the levels bench's fixed-trim entry found no operating point at one level at fs (signoff/pending, bias_extracted). The buffer and the ramp are not drawn yet.
 
-| block | area | wiring capacitance | source |
-|---|---|---|---|
-| storage_cell | 643.67 µm² | 122.2 fF | CI run of e2f65ae, SIGNOFF PASS |
-| mux | 58.99 µm² | 20.5 fF | CI run of e2f65ae, SIGNOFF PASS |
-| comparator | 1998.5 µm² | 431.2 fF | CI run of e2f65ae, SIGNOFF PASS |
+| block | area | wiring capacitance | matching drawn | source |
+|---|---|---|---|---|
+| storage_cell | 643.67 µm² | 121.4 fF | pump drains drawn so that their leakages cancel | CI run of 5e31215, SIGNOFF PASS |
+| mux | 58.99 µm² | 20.5 fF | four alike slices | CI run of 5e31215, SIGNOFF PASS |
+| comparator | 2009.7 µm² | 436.0 fF | dummies on each matched row's diffusion, common-centroid fb sinks | CI run of 5e31215, SIGNOFF PASS |
+| line_switch | 459.14 µm² | 84.8 fF | half-size dummies alike on both sides of the switch and of the soft path, the two starved drivers side by side | CI run of 5e31215, SIGNOFF PASS |
+| park | 34.42 µm² | 8.3 fF | none needed | CI run of 5e31215, SIGNOFF PASS |
+| bias | 16655 µm² | 1855.0 fF | reference and mirrors common-centroid or interdigitated with end dummies, each line's MIM beside its mirror, pump gate lines between guard spines | CI run of 5e31215, SIGNOFF PASS |
 
-`make pictures` draws the PNG views below from the GDS (layout/picture.py).
+The extraction carries no gradient and no sa or sb, so a misplaced finger of a matched row changes no simulated figure: the matching is judged by reading the drawing, and for the comparator by its layout test. `make pictures` draws the PNG views below from the GDS (layout/picture.py).
 
 ![Storage cell](doc/storage_cell_layout.png)
 
 ![Comparator](doc/comparator_layout.png)
 
 ![Mux](doc/mux_layout.png)
+
+![Line switch](doc/line_switch_layout.png)
+
+![Park](doc/park_layout.png)
+
+![Bias generator](doc/bias_layout.png)
 
 ## Results
 
@@ -149,7 +158,7 @@ The four cells of the refresh bench at every corner, transistors against the mod
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help` describes it). It runs every bench of signoff/isolevelstore.toml at the corners of the specification and holds each figure to its limit, and for each drawn block (signoff/storage_cell.toml, comparator.toml and mux.toml) it also runs DRC, LVS and extraction. The last line of each run gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run. Rows that are not met yet, and parts that are not built yet, stay in that list with their reason. `make signoff` runs the block configurations beside the memory's and prints their verdicts after it.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help` describes it). It runs every bench of signoff/isolevelstore.toml at the corners of the specification and holds each figure to its limit, and for each drawn block (signoff/storage_cell.toml, mux.toml, comparator.toml, line_switch.toml, park.toml and bias.toml) it also runs DRC, LVS, extraction and the block's own locked row. The last line of each run gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run. Rows that are not met yet, and parts that are not built yet, stay in that list with their reason. `make signoff` runs the block configurations beside the memory's and prints their verdicts after it.
 
 ## Getting started
 
@@ -165,7 +174,7 @@ Run the tests and the whole sign-off (this is what CI runs):
 
 Take the sequencer through the OpenROAD flow alone with `make flow`, and run the sixteen-cell bank at tt, which takes hours and is not part of CI, with `make bank16`. `make datasheet` redraws the datasheet's plots from the run folders of the last `make check`, and stops with a message if there is none.
 
-While designing, build the sequencer, the Python environment and the layouts once with `make rtl venv layout`, then run one bench at one corner with `signoff sim signoff/isolevelstore.toml BENCH --corner tt`, and match a drawn block against its schematic with `signoff extract signoff/BLOCK.toml BLOCK`. The benches simulate the drawn blocks from build/gds, so run `make layout` again after any change to layout/draw.py.
+While designing, build the sequencer, the Python environment and the layouts once with `make rtl venv layout`, then run one bench at one corner with `signoff sim signoff/isolevelstore.toml BENCH --corner tt`, and match a drawn block against its schematic with `signoff extract signoff/BLOCK.toml BLOCK`. The benches simulate the drawn blocks from build/gds, so run `make layout` again after any change in layout/ or to a drawn block's schematic.
 
 The targets read these variables, which you can set in the environment or on the make command line:
 
@@ -188,7 +197,7 @@ The targets read these variables, which you can set in the environment or on the
 | benches/ | ngspice decks of the pump, hold, clamp, supply, psrr, levels, loop and loop16 benches, and the configuration of the sixteen-cell run |
 | isolevelstore/ | waveform measurements, whole-circuit runs, the trim search, the error model, the refresh, write, powerup, supply-step, model, logic and flow benches, the bank run and the datasheet plots |
 | flow/ | the OpenROAD flow script, its configuration, the sequencer's constraints, the refresh recording of the routed netlist and the flow's guide |
-| layout/ | the klayout.db drawing of the storage cell, the mux and the comparator, and their PNG views |
+| layout/ | the klayout.db drawing of each drawn block, one file a block, the shared kit helpers and the size reader |
 | tests/ | pytest tests of the measurements, the trim search, the error model, the logic and flow benches' readers and the datasheet readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations of the memory and of each drawn block, the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the bench guide, the record of the sixteen-cell run and notes on design failures |

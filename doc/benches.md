@@ -1,6 +1,6 @@
 # Bench guide
 
-Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux and the comparator are drawn, and every bench simulates them from the netlist that signoff extracts from their layouts. The bias generator, the buffer, the line switch, the park and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
+Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux, the comparator, the line switch, the park and the bias generator are drawn, and every bench simulates the first five from the netlist that signoff extracts from their layouts. The bias generator runs extracted in its own configuration only (signoff/pending, bias_extracted), and the buffer and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
 
 ## Benches
 
@@ -168,6 +168,21 @@ Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, s
 ## Power-up from discharged stores
 
 `make discharged` (DISCHARGED_CORNER, tt by default) runs benches/discharged.toml, a configuration outside signoff/ so that CI does not run it. Its command (isolevelstore/discharged.py) finds its trim and makes four whole-circuit runs at Gear and reltol 1e-4: the supply ramped from 0 V to the corner's vdd in 50 us with every store at 0 V, for six frames; the supply steady with the stores at 0 V, for four frames; a write of code 0 to cell 0 from 0 V, for eight write steps; and the cells on the levels of codes 0, 11, 20 and 31, for four frames. It samples each store 2 us before each of its pulses, takes the rise a frame from the last whole frame, extrapolates the time to level 0 at that pace from the trim search's level 0, and averages the supply current over the last two frames. Its row discharged_rise holds the ramped run's last rise to the step row's 0.5 to 2.0 mV. The figures in the datasheet (Power-up) come from its design-time runs at the five corners on the sources of commit 005e67e, which took 740 to 827 s of ngspice time a corner (run folders build/discharged_tt to build/discharged_fs).
+
+## Drawn blocks
+
+Each drawn block's configuration (signoff/BLOCK.toml, kind analog) lists that block alone, includes its locked limits, and runs DRC, LVS, extraction and one bench at the five corners: the hold bench for the storage cell, the loop bench for the mux, the line switch and the park, the levels bench for the comparator and the pump bench for the bias generator. The benches' decks include the schematics of the other blocks they use, and signoff drops a deck's copy of the block that a configuration lists. The layout code was split into one file a block with its sizes read from the schematics, which left the storage cell's, the mux's and the comparator's GDS identical in every shape and text and their extractions identical (design-time comparison with KLayout's layout diff and the extracted netlists). Between the CI runs of commits 005e67e and 5e31215 the figures moved as follows.
+
+| block | area | wiring capacitance | its row | 005e67e | 5e31215 |
+|---|---|---|---|---|---|
+| storage_cell | 643.67 µm², unchanged | 121.4 fF, unchanged | droop at 70 C, worst | 12.49 mV/s (fs) | 12.49 mV/s (fs) |
+| mux | 58.99 µm², unchanged | 20.5 fF, unchanged | phase_margin, least | 61.40 degrees (sf) | 61.40 degrees (sf) |
+| comparator | 1998.5 to 2009.7 µm² | 431.2 to 436.0 fF | level_inl, worst | 4.61 mV (sf) | 3.33 mV (ss) |
+| line_switch | 459.14 µm², new | 84.8 fF, new | phase_margin, least | 61.38 degrees (sf, schematic) | 61.39 degrees (sf) |
+| park | 34.42 µm², new | 8.3 fF, new | phase_margin, least | 61.38 degrees (sf, schematic) | 61.40 degrees (sf) |
+| bias | 16655 µm², new | 1855.0 fF, new | step, range | 0.83 to 1.16 mV (schematic) | 0.86 to 1.23 mV |
+
+The comparator moved because it was redrawn with its tail steered from `qm` (design review R33, R37, R38): the handover now lies near code 11 at every corner instead of following the supply, which lowers the worst distance from the level line, and the dummy fingers and the common-centroid sink array added 11 µm² and 4.8 fF. The bias generator's extraction adds its wiring to the pump gate lines, which the pump's step follows. Its configuration's pump bench took 6.7 CPU-minutes on two cores alone, and the line switch's and the park's loop benches 8.5 and 8.6 CPU-minutes (design-time runs of `signoff run signoff/BLOCK.toml -j 2`); in the CI run of commit 5e31215, beside the memory's run, their benches took 19.2, 22.8 and 23.0 minutes of ngspice time.
 
 ## Run times
 
