@@ -3,6 +3,7 @@ Levels of the shared quantizer
 .include "$ROOT/spice/bias.spice"
 .include "$ROOT/spice/ramp.spice"
 .include "$ROOT/spice/mux.spice"
+.include "$ROOT/spice/park.spice"
 
 * clock and slot timing
 .param tclk=1u
@@ -75,6 +76,10 @@ Rin3 other3 in3 10k
 * quantizer under test
 Xramp vdd 0 iref ramp_reset trim6 trim5 trim4 trim3 trim2 trim1 trim0 ramp ramp
 Xmux vdd 0 in0 in1 in2 in3 sel0 sel1 sel2 sel3 cell mux
+* the park holds the comparator input at vss between selects, as in the memory
+* Without it that node floats before sel0 rises, set by femtoamp leakages at gmin 1e-15, and
+* the operating point of a level transient near the top failed at fs (gmin and source stepping).
+Xpark vdd 0 sel0 sel1 sel2 sel3 cell park
 Xcmp vdd 0 ramp cell nbias_cmp pbias_cmp out comparator
 
 * comparator load, a kit buffer and the sequencer input
@@ -325,7 +330,16 @@ while phase < 3
     let tcmp = -1
     let tcross = -1
     meas tran edge when v(clk)=half rise=1
-    meas tran tcmp when v(cmp)=half rise=1
+    * Read the comparator from the ramp's release on, as the sequencer does. The select
+    * moves the parked input by the cell's voltage within nanoseconds, which can lift the
+    * output for a moment 4 us before the ramp starts.
+    let vrelease = -1
+    meas tran vrelease find v(cmp) at=$&tramp_c
+    if vrelease > half
+      echo "levels: comparator high at the ramp's release at level $&idx"
+      quit 1
+    end
+    meas tran tcmp when v(cmp)=half rise=1 td=$&tramp_c
     meas tran tcross when v(ramp)=$&vin rise=1
     if edge < 0
       echo "levels: clock edge missing at level $&idx"
