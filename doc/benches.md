@@ -1,6 +1,6 @@
 # Bench guide
 
-Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux, the comparator, the line switch, the park and the bias generator are drawn, and every bench simulates the first five from the netlist that signoff extracts from their layouts. The bias generator runs extracted in its own configuration only (signoff/pending, bias_extracted), and the buffer and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
+Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux, the comparator, the line switch, the park and the bias generator are drawn, and every bench simulates them from the netlist that signoff extracts from their layouts. The buffer and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
 
 ## Benches
 
@@ -16,7 +16,7 @@ Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by
 | pump | deck (benches/pump.sp) | bias, storage cell, buffer, closed line switch | step_mv for every step, ratio at every cell voltage |
 | hold | deck (benches/hold.sp) | bias, storage cell, buffer, closed line switch | droop_mv_s at every cell voltage |
 | clamp | deck (benches/clamp.sp) | bias, one storage channel (storage cell, buffer, line switch) | droop_mv_s with the line off and the pin forced and with the pin grounded after the line opens, opened_supply_ua, clamp_pin_mv, line_on_overshoot_mv, line_on_charge_nc, line_on_low_v, line_on_settle_us, edge_store_move_mv, edge_recovery_mv, hold_kick_mv, direct_on_overshoot_mv, forced_on_drift_mv_s, forced_on_supply_ua, forced_error_mv |
-| levels | deck (benches/levels.sp) | bias, ramp, mux, comparator | trim_code, delta_mv, level0_mv, inl_mv, delay_ns, delay_spread_ns, level24_untrimmed_mv, delta_untrimmed_mv; in its fixed-trim entry fixed_trim_code, ramp_reach_fixed_mv, delta_fixed_mv, inl_fixed_mv, level0_fixed_mv, level31_shift_mv |
+| levels | deck (benches/levels.sp) | bias, ramp, mux, park, comparator | trim_code, delta_mv, level0_mv, inl_mv, delay_ns, delay_spread_ns, level24_untrimmed_mv, delta_untrimmed_mv; in its fixed-trim entry fixed_trim_code, ramp_reach_fixed_mv, delta_fixed_mv, inl_fixed_mv, level0_fixed_mv, level31_shift_mv |
 | loop | deck (benches/loop.sp) | bias, buffer, line switch, mux, park, comparator | pm_deg at every output voltage, line switch on and in hold, at the corners and at 0 and 70 C; park_move_mv, select_settle_us |
 | supply | deck (benches/supply.sp) | bias, one storage channel (storage cell, buffer, closed line switch onto 20 pF) | store_move_mv, store_edge_mv and read_sag_mv at every cell voltage and step, supply_coupling_ff |
 | psrr | deck (benches/psrr.sp) | bias, buffer, line switch | psrr_db at three outputs, with and without the 20 pF line; offset_mv; the rejection curves (psrr_curve.txt); hold_ripple_db and hold_vdd_share_pct of a pin in hold, with its curves (hold_curve.txt) |
@@ -28,7 +28,7 @@ The drawn blocks have configurations of their own (signoff/storage_cell.toml, co
 
 The ramp current is set by a 7-bit code on the pins `trim6` to `trim0`. The level spacing grows as 128 + code, so code 64 is the untrimmed ramp, codes 0 and 127 give 0.67 and 1.33 times its current, and one code moves Δ by 0.52%. Every bench that uses the ramp finds its own code in its own run, at its own corner and mismatch sample, and prints it as `trim_code`.
 
-The levels bench searches the code on free ramps, with the cell parked above the ramp's reach. The first ramp runs at code 64, and its voltages at the clock edges of levels 0 and 31 give Δ untrimmed (`delta_untrimmed_mv`) and level 24 untrimmed (`level24_untrimmed_mv`), which the production trim reads from a cell written to code 24. Three more codes follow, each from the last spacing by the ladder's law (spacing in proportion to 128 + code). The closest of the four is then checked on the stable levels 0, 10, 21 and 31, because the comparator delay changes along the level range and the stable levels can lie up to 1% apart from the free ramp's clock-edge voltages. The slope of those four levels corrects the code once, the corrected code is measured on the same four levels, and all 32 levels are measured at whichever of the two codes came closer. The bench stops with an error where the free ramp at that code does not rise at least 0.9 Δ/2 past level 31, since the top level would then lie in the ramp's bend.
+The levels bench searches the code on free ramps, with the cell parked above the ramp's reach. The first ramp runs at code 64, and its voltages at the clock edges of levels 0 and 31 give Δ untrimmed (`delta_untrimmed_mv`) and level 24 untrimmed (`level24_untrimmed_mv`), which the production trim reads from a cell written to code 24. Three more codes follow, each from the last spacing by the ladder's law (spacing in proportion to 128 + code). The closest of the four is then checked on the stable levels 0, 10, 21 and 31, because the comparator delay changes along the level range and the stable levels can lie up to 1% apart from the free ramp's clock-edge voltages. The slope of those four levels corrects the code once, the corrected code is measured on the same four levels, and all 32 levels are measured at whichever of the two codes came closer. The bench stops with an error where the free ramp at that code does not rise at least 0.9 Δ/2 past level 31, since the top level would then lie in the ramp's bend. The park holds the comparator input at vss until the select rises, as in the memory; without it that node floated at the start of each level transient, and one operating point at fs failed (failure note on the levels bench's operating point with the comparator input floating). Each level's comparator edge is read from the ramp's release on, as the sequencer arms its capture, because the select can lift the comparator output for a moment as it joins the parked input to the cell (failure note on the comparator glitch at the select).
 
 The whole-circuit benches run the same deck up to the end of its free ramp (isolevelstore/trim.py) and take the code and the free ramp's levels from its log.
 
