@@ -31,6 +31,7 @@ SLOT_US = 50
 FRAME_US = 200
 LINE_LOAD = "20p"
 WHOLE_CIRCUIT_ABSTOL = 1e-12
+WHOLE_CIRCUIT_ITL1 = 1000
 TRIM_PINS = [f"trim{bit}" for bit in range(6, -1, -1)]
 # Name of the sequencer's Icarus image in each run folder
 IMAGE = "sequencer.vvp"
@@ -317,7 +318,11 @@ def deck(header, netlist, vdd, stimulus, columns):
         "* abstol 1e-12: the configuration's 1e-15 A serves the droop benches, and here it held the",
         "* femtoamp branches of the trim sources against the milliamps of a clock edge, so that runs",
         "* stopped with a time step too small and every time point took twice the Newton iterations.",
+        "* itl1 1000: with the default 100, the last gmin step to 1e-15 S failed on some operating",
+        "* points at fs, whose comparator n tail and line switch stack nodes are held only by leakage,",
+        "* and the transient operating point that followed left the stores and the comparator wrong.",
         f".options klu reltol={stimulus.reltol:g} method={stimulus.method} abstol={WHOLE_CIRCUIT_ABSTOL:g}"
+        f" itl1={WHOLE_CIRCUIT_ITL1}"
         + (f" {top.options}" if top.options else "")
         + (f" chgtol={stimulus.chgtol:g}" if stimulus.chgtol is not None else ""),
         ".control",

@@ -72,6 +72,7 @@ def test_whole_circuit_tolerance_is_its_own():
     text = make_deck(4)
     options = next(line for line in text.splitlines() if line.startswith(".options"))
     assert "abstol=1e-12" in options
+    assert "itl1=1000" in options
 
 
 def test_sequencer_image_is_named_in_the_run_folder():
