@@ -380,7 +380,7 @@ The last column says whether the covering test or run exists and has run. For R1
      - medium
      - As R63.
      - the rows of R63; the refresh bench's switched line (project row line_switch_on_shift), which shows that a switch-on does not move another cell's reading
-     - run in CI
+     - run in CI (CI run of commit 4494626): line_switch_on_shift 0.071 mV at most; at fs the first reading at code 11 moved 1.94 mV from the placement frame and 0.42 mV at most from the second frame on
    * - R62
      - Power-up from a discharged store is slow at first (a store at 0 V rose 0.55, 0.24 and 0.12 mV in its first frames) and draws more than the rated power while cells lie below level 0 (8.1 uA at tt against 3.4 uA on the levels).
      - low
@@ -392,4 +392,4 @@ The last column says whether the covering test or run exists and has run. For R1
      - high
      - The handover is steered from a diode voltage to vss (R33). With it, the refresh bench at tt with 1.98 V and 0 C gave error_mv 0.28 mV and no wrong move, cell 2 converging from +4.19 to +0.28 mV, and at ff with 0 C 0.64 mV (design-time runs of ``signoff sim signoff/isolevelstore.toml refresh --corner tt --at vdd=1.98 --at temp=0`` and ``--corner ff --at temp=0``). The handover now lies near code 11 at every corner, and there the first refresh reading still moves against its store: cell 1 read 1.88 mV below where the placement frame put it in the first frame at tt with 1.98 V and 0 C, and within 0.13 mV from the second frame on. The rows hold, and the cause of that first-frame move has not been found. The refresh bench prints each reading's move from the placement frame (``placement_move_mv``).
      - project rows refresh_error_cold and refresh_moves_cold (the refresh bench at tt and ff with 1.98 V and 0 C)
-     - run in CI
+     - run in CI (CI run of commit 4494626): refresh_error_cold 0.28 (tt) and 0.65 mV (ff), no wrong move; the first reading at code 11 moved 1.88 mV (tt) from the placement frame and 0.13 mV at most from the second frame on

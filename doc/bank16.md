@@ -14,9 +14,9 @@ The sixteen-cell bank `isolevelstore16` (spice/isolevelstore16.spice) shares one
 | 6 | 07:19 on 2026-12-20 | commit f93845d, clean, `make bank16 BANK16_FRAMES=2` | ran through: trim search 75 s, placement frame 3811 s, two frames (1600.5 us) 11157 s, ended at 11:30; no wrong move in either frame, and the four offset cells moved from +4.01, −3.95, +4.13 and −3.84 mV to +3.30, −2.98, +3.16 and −2.89 mV in one frame; error_mv 3.29 mV after that single frame, which the row bank16_error (2.5 mV after four frames) does not judge |
 | 7 | 22:17 on 2026-12-20 | a revision with the digital bench clock, the whole-circuit abstol and the line switches that was not merged, `make bank16 BANK16_FRAMES=5`, at lower priority (`nice`) beside a CI run until 23:43 | trim search 23 s (code 65); placement frame done at 23:50 in 5504 s, with every one of the sixteen cells measured on its level (stable store voltages from 0.29349 V, cell 0 at code 0, to 1.44863 V, cell 15 at code 31); the five frames had not ended at 01:45 on 2026-12-21, after 114 CPU-minutes, when it was last looked at |
 | 8 | 05:57 on 2026-12-21 | commit acb38dc, clean, `make bank16 BANK16_FRAMES=2`, at the lowest priority (`nice -n 19`) beside a CI run | stopped in its trim search after the 10 minutes that a whole-circuit bench allows one ngspice run, because the CI run left it almost no CPU time |
-| 9 | 09:12 on 2026-12-22 | commit 58821d6, clean (the comparator steered from `qm` and redrawn; the line switch, park and bias generator still schematics), `make bank16 BANK16_FRAMES=5`, at normal priority beside CI runs | ran through: trim search 55 s (code 66), placement frame 905 s, five frames (4000.5 us) 5083 s, 6043 s of ngspice time in all and 101 minutes of wall time, ended at 10:53; wrong_moves 0 and error_mv 0.358 mV after four frames (rows bank16_moves and bank16_error met), the four offset cells moving from +4.04, −3.88, +4.22 and −3.73 mV to −0.03, +0.06, +0.36 and −0.02 mV, and power_uw 18.3 |
+| 9 | 09:12 on 2026-12-22 | commit 58821d6, clean, an earlier copy of commit 44811fe with the same circuits, benches, sequencer and bank deck (only the discharged bench, outside the bank's run, is missing from it) (the comparator steered from `qm` and redrawn; the line switch, park and bias generator still schematics), `make bank16 BANK16_FRAMES=5`, at normal priority beside CI runs | ran through: trim search 55 s (code 66), placement frame 905 s, five frames (4000.5 us) 5083 s, 6043 s of ngspice time in all and 101 minutes of wall time, ended at 10:53; wrong_moves 0 and error_mv 0.358 mV after four frames (rows bank16_moves and bank16_error met), the four offset cells moving from +4.04, −3.88, +4.22 and −3.73 mV to −0.03, +0.06, +0.36 and −0.02 mV, and power_uw 18.3 |
 
-Run 9 is the first to go through five frames. Every one of the sixteen cells moved toward its level in every frame, the twelve on their levels dithered by one step, and after four frames no cell lay more than 0.358 mV from its level. It ran on the sources of commit 58821d6, whose comparator is the one drawn now, with the line switches, the park and the bias generator from their schematics, which are drawn since; no run of the bank with them drawn has been made. Its `share_error_mv` of 1417 mV is the largest input error of the charge-sharing probe at level 0 in the first slot, where the comparator input still held the park's vss, and is not judged. Run 6 was the first to go through its frames. It ran two frames, because five would not have ended in the time it had, so it shows that the bank's whole circuit moves every one of its sixteen cells toward its level frame by frame, but not where the offset cells lie after four frames. Run 7 showed that the bank's deck runs with the digital bench clock through its placement frame. Before run 9 no run had gone through five frames. The bank's deck in the present tree takes the digital bench clock and the whole-circuit abstol of the four-cell runs, and its only run on this tree (run 8) stopped in its trim search. The placement frames of runs 1 and 2 measured every one of the sixteen cells on its level, so the shared quantizer, the sixteen-input mux and the sixteen-cell sequencer read all sixteen codes in a frame of 800 us. The loop bench with the sixteen-input mux (row phase_margin16), the logic bench at 16 cells and the error model with the 800 us frame are in CI, and their figures are in the datasheet.
+Run 9 is the first to go through five frames. Every one of the sixteen cells moved toward its level in every frame, the twelve on their levels dithered by one step, and after four frames no cell lay more than 0.358 mV from its level. It ran on the sources of commit 58821d6 (those of commit 44811fe), whose comparator is the one drawn now, with the line switches, the park and the bias generator from their schematics, which are drawn since; no run of the bank with them drawn has been made. Its `share_error_mv` of 1417 mV is the largest input error of the charge-sharing probe at level 0 in the first slot, where the comparator input still held the park's vss, and is not judged. Run 6 was the first to go through its frames. It ran two frames, because five would not have ended in the time it had, so it shows that the bank's whole circuit moves every one of its sixteen cells toward its level frame by frame, but not where the offset cells lie after four frames. Run 7 showed that the bank's deck runs with the digital bench clock through its placement frame. Before run 9 no run had gone through five frames. The bank's deck in the present tree takes the digital bench clock and the whole-circuit abstol of the four-cell runs, and its only run on this tree (run 8) stopped in its trim search. The placement frames of runs 1 and 2 measured every one of the sixteen cells on its level, so the shared quantizer, the sixteen-input mux and the sixteen-cell sequencer read all sixteen codes in a frame of 800 us. The loop bench with the sixteen-input mux (row phase_margin16), the logic bench at 16 cells and the error model with the 800 us frame are in CI, and their figures are in the datasheet.
 
 The placement frames of runs 1, 2 and 3 gave the same stable store voltages within 0.02 mV, from 0.29565 V (cell 0, code 0) to 1.45465 V (cell 15, code 31).
 

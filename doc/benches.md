@@ -171,49 +171,51 @@ Near vdd the idle pump pfet of a cell is nearly on and opposes the `dec` nfet, s
 
 ## Drawn blocks
 
-Each drawn block's configuration (signoff/BLOCK.toml, kind analog) lists that block alone, includes its locked limits, and runs DRC, LVS, extraction and one bench at the five corners: the hold bench for the storage cell, the loop bench for the mux, the line switch and the park, the levels bench for the comparator and the pump bench for the bias generator. The benches' decks include the schematics of the other blocks they use, and signoff drops a deck's copy of the block that a configuration lists. The layout code was split into one file a block with its sizes read from the schematics, which left the storage cell's, the mux's and the comparator's GDS identical in every shape and text and their extractions identical (design-time comparison with KLayout's layout diff and the extracted netlists). Between the CI runs of commits 005e67e and 5e31215 the figures moved as follows.
+Each drawn block's configuration (signoff/BLOCK.toml, kind analog) lists that block alone, includes its locked limits, and runs DRC, LVS, extraction and one bench at the five corners: the hold bench for the storage cell, the loop bench for the mux, the line switch and the park, the levels bench for the comparator and the pump bench for the bias generator. The benches' decks include the schematics of the other blocks they use, and signoff drops a deck's copy of the block that a configuration lists. The layout code was split into one file a block with its sizes read from the schematics, which left the storage cell's, the mux's and the comparator's GDS identical in every shape and text and their extractions identical (design-time comparison with KLayout's layout diff and the extracted netlists). Between the CI runs of commits 005e67e and 4494626 the figures moved as follows.
 
-| block | area | wiring capacitance | its row | 005e67e | 5e31215 |
+| block | area | wiring capacitance | its row | 005e67e | 4494626 |
 |---|---|---|---|---|---|
 | storage_cell | 643.67 µm², unchanged | 121.4 fF, unchanged | droop at 70 C, worst | 12.49 mV/s (fs) | 12.49 mV/s (fs) |
 | mux | 58.99 µm², unchanged | 20.5 fF, unchanged | phase_margin, least | 61.40 degrees (sf) | 61.40 degrees (sf) |
-| comparator | 1998.5 to 2009.7 µm² | 431.2 to 436.0 fF | level_inl, worst | 4.61 mV (sf) | 3.33 mV (ss) |
+| comparator | 1998.5 to 2009.7 µm² | 431.2 to 436.0 fF | level_inl, worst | 4.61 mV (sf) | 3.37 mV (ss) |
 | line_switch | 459.14 µm², new | 84.8 fF, new | phase_margin, least | 61.38 degrees (sf, schematic) | 61.39 degrees (sf) |
 | park | 34.42 µm², new | 8.3 fF, new | phase_margin, least | 61.38 degrees (sf, schematic) | 61.40 degrees (sf) |
 | bias | 16655 µm², new | 1855.0 fF, new | step, range | 0.83 to 1.16 mV (schematic) | 0.86 to 1.23 mV |
 
-The comparator moved because it was redrawn with its tail steered from `qm` (design review R33, R37, R38): the handover now lies near code 11 at every corner instead of following the supply, which lowers the worst distance from the level line, and the dummy fingers and the common-centroid sink array added 11 µm² and 4.8 fF. The bias generator's extraction adds its wiring to the pump gate lines, which the pump's step follows. Its configuration's pump bench took 6.7 CPU-minutes on two cores alone, and the line switch's and the park's loop benches 8.5 and 8.6 CPU-minutes (design-time runs of `signoff run signoff/BLOCK.toml -j 2`); in the CI run of commit 5e31215, beside the memory's run, their benches took 19.2, 22.8 and 23.0 minutes of ngspice time.
+The comparator moved because it was redrawn with its tail steered from `qm` (design review R33, R37, R38): the handover now lies between codes 8 and 12 at every corner instead of following the supply, which lowers the worst distance from the level line, and the dummy fingers and the common-centroid sink array added 11 µm² and 4.8 fF. The bias generator's extraction adds its wiring to the pump gate lines, which the pump's step follows. Its configuration's pump bench took 6.7 CPU-minutes on two cores alone, and the line switch's and the park's loop benches 8.5 and 8.6 CPU-minutes (design-time runs of `signoff run signoff/BLOCK.toml -j 2`); in the CI run of commit 4494626, beside the memory's run, their benches took 24.6, 29.6 and 30.6 minutes of ngspice time.
 
 ## Run times
 
-The table gives the run time of each bench in the CI run of commit 005e67e on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/. Every deck runs ngspice on one thread. That CI run shared the machine with other simulations, which kept its load near 11 on 8 cores, so its times are about twice what the machine alone gives: its refresh run at tt took 614 s for 26,760 accepted time points, where a design-time run of the same sources took 235 s for the same 26,760 points. The last column repeats the times of the CI run of commit 65469d3, which had the machine to itself. Time points are the better measure of what a change costs, and the whole-circuit runs kept theirs (26,760 against 26,164 accepted points in the refresh run at tt).
+The table gives the run time of each bench in the CI run of commit 4494626 on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/. Every deck runs ngspice on one thread. That CI run shared the machine with one design-time refresh run on one core for its first 21 minutes, and `make signoff` runs the six block configurations beside the memory's, two cores each, which kept the load near 11 on 8 cores, so a run took longer than alone: its refresh runs took 1146 to 1166 s against 770 to 790 s in the CI run of commit 005e67e, which had the same refresh deck. The last column repeats the times of the CI run of commit 005e67e.
 
-| bench | configuration | runs | a run | all runs | 65469d3, a run |
+| bench | configuration | runs | a run | all runs | 005e67e, a run |
 |---|---|---|---|---|---|
-| refresh (trim search, placement frame, five frames with a line switched off and on, model pump and hold) | isolevelstore | 5 | 770 to 790 s | 65 min | 338 to 372 s |
-| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 355 to 554 s | 39 min | 180 to 257 s |
-| powerup (trim search, two frames) | isolevelstore | 5 | 95 to 122 s | 9.2 min | 70 to 85 s |
-| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 664 s | 11 min | 323 s |
-| levels | isolevelstore | 5 corners, 50 samples | 64 to 145 s | 108 min | 45 to 73 s |
-| levels, fixed-trim entry | isolevelstore | 5 corners, 20 samples | 68 to 145 s | 36 min | 52 to 71 s |
-| pump | isolevelstore | 5 corners, 10 samples | 55 to 88 s | 17 min | 36 to 43 s |
-| hold (70 C) | isolevelstore | 5 corners, 10 samples | 16 to 23 s | 4.7 min | 12 to 17 s |
-| clamp at 70 C (operating points, and the pin grounded after the line opens) | isolevelstore | 5 | 76 to 87 s | 6.7 min | 52 to 65 s, with the old switch-on transients |
-| clamp, switch-on at six cell voltages (`switch_on = 1`, the corners' own temperatures) | isolevelstore | 5 | 27 to 34 s | 2.6 min | new |
-| clamp, switch-on at 70 C, 24 cell voltages on the 1.62 V corners (`fine_steps = 1`) | isolevelstore | 5 | 29 to 106 s | 6.1 min | new |
-| supply (two runs at tt) | isolevelstore | 5 | 7 to 18 s | 0.9 min | 6 to 11 s |
-| psrr (with the line in hold) | isolevelstore | 5 | 7 to 10 s | 0.7 min | 2 s |
-| loop (line on and in hold, two transients) | isolevelstore | 5 | 124 to 182 s | 13 min | 80 to 99 s |
-| loop at 0 and 70 C | isolevelstore | 10 | 145 to 319 s | 34 min | 83 to 117 s |
-| loop16 (line on and in hold) | isolevelstore | 5 | 117 to 162 s | 11.5 min | 63 to 97 s |
-| model (its ngspice runs) | isolevelstore | 5 corners, 10 samples | 42 to 62 s | 12.5 min | 36 to 40 s |
-| logic (Icarus, 4 and 16 cells and the reset tests, three more cases) | isolevelstore | 1 | 192 s (design-time wall time) | | 136 s |
-| flow (OpenROAD on 2 cores and the refresh recording of the routed netlist) | isolevelstore | 1 | 242 s (design-time wall time) | | 146 s |
-| levels | comparator | 5 | 134 to 178 s | 12.6 min | 80 to 118 s |
-| loop | mux | 5 | 213 to 312 s | 20.5 min | 103 to 184 s |
-| hold (70 C) | storage_cell | 5 | 25 to 40 s | 3.0 min | 22 to 28 s |
+| refresh (trim search, placement frame, five frames with a line switched off and on, model pump and hold) | isolevelstore | 5 | 1146 to 1166 s | 96 min | 770 to 790 s |
+| refresh at 1.98 V and 0 C (rows refresh_error_cold and refresh_moves_cold, tt and ff) | isolevelstore | 2 | 457 to 467 s | 15.4 min | new |
+| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 392 to 899 s | 58 min | 355 to 554 s |
+| powerup (trim search, two frames) | isolevelstore | 5 | 108 to 119 s | 9.5 min | 95 to 122 s |
+| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 484 s | 8.1 min | 664 s |
+| levels | isolevelstore | 5 corners, 50 samples | 58 to 92 s | 68 min | 64 to 145 s |
+| levels, fixed-trim entry | isolevelstore | 5 corners, 20 samples | 67 to 98 s | 35 min | 68 to 145 s |
+| pump | isolevelstore | 5 corners, 10 samples | 48 to 84 s | 14 min | 55 to 88 s |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 17 to 23 s | 4.7 min | 16 to 23 s |
+| clamp at 70 C (operating points, and the pin grounded after the line opens) | isolevelstore | 5 | 60 to 76 s | 5.4 min | 76 to 87 s |
+| clamp, switch-on at six cell voltages (`switch_on = 1`, the corners' own temperatures) | isolevelstore | 5 | 22 to 23 s | 1.9 min | 27 to 34 s |
+| clamp, switch-on at 70 C, 24 cell voltages on the 1.62 V corners (`fine_steps = 1`) | isolevelstore | 5 | 24 to 80 s | 4.6 min | 29 to 106 s |
+| supply (two runs at tt) | isolevelstore | 5 | 6 to 12 s | 0.7 min | 7 to 18 s |
+| psrr (with the line in hold) | isolevelstore | 5 | 6 to 9 s | 0.6 min | 7 to 10 s |
+| loop (line on and in hold, two transients) | isolevelstore | 5 | 112 to 135 s | 10 min | 124 to 182 s |
+| loop at 0 and 70 C | isolevelstore | 10 | 106 to 158 s | 21 min | 145 to 319 s |
+| loop16 (line on and in hold) | isolevelstore | 5 | 77 to 97 s | 7.3 min | 117 to 162 s |
+| model (its ngspice runs) | isolevelstore | 5 corners, 10 samples | 46 to 51 s | 12 min | 42 to 62 s |
+| levels | comparator | 5 | 225 to 287 s | 22 min | 134 to 178 s |
+| loop | mux | 5 | 221 to 415 s | 29 min | 213 to 312 s |
+| loop | line_switch | 5 | 221 to 440 s | 30 min | new |
+| loop | park | 5 | 296 to 433 s | 31 min | new |
+| pump | bias | 5 | 226 to 329 s | 25 min | new |
+| hold (70 C) | storage_cell | 5 | 57 to 73 s | 5.2 min | 25 to 40 s |
 
-The rows took 45.1 minutes and the five planted faults 5.4 more (322 s). The whole run took 50.9 minutes and 265.6 CPU-minutes (`time` of `.ci/run`), against 30.9 minutes and 218 CPU-minutes for commit 65469d3 on a machine of its own, so this run does not show the CPU time that a machine alone would take. The new runs are the clamp bench's switch-on runs, about 9 minutes in this run (roughly 4 to 5 on a free machine), and a few seconds a corner in the psrr bench. The refresh bench's switched line is part of its own run and added no run.
+The memory's rows took 48.3 minutes (2898 s) and the five planted faults 5.2 more (309 s). The whole run took 54.0 minutes and 371.0 CPU-minutes (`time` of `.ci/run`), against 36.9 minutes and 253.8 CPU-minutes for commit 43240c0 on the same machine, which had three block configurations. The new runs are the three block configurations of the line switch, the park and the bias generator (about 85 minutes of ngspice time in this run, under the load of the others; 8.5, 8.6 and 6.7 CPU-minutes on two cores alone in design-time runs of `signoff run signoff/BLOCK.toml -j 2`) and the two refresh runs at 1.98 V and 0 C (15.4 minutes). The whole CI therefore lies above the 230 CPU-minutes below which a 2-core machine would carry it inside 120 minutes (signoff/pending, whole_circuit_cpu). With the bias generator extracted in every bench as well, the CI run of commit ea5065b took 464.8 CPU-minutes (signoff/pending, bias_extracted).
 
 ## Whole-circuit runs off the corners
 
