@@ -248,6 +248,17 @@ def storage_driver(cell, devices, x, side):
         nets.setdefault(net, []).append(pads["m1"])
         return pads["m1"]
 
+    def inverter(x, stage, input_net, output_net):
+        """An inverter with its output on the left pads and both sources on their rails;
+        returns the nfet."""
+        n, p, device = pair(x, stage)
+        strip(n[0], p[0])
+        to_rail(n[1])
+        to_rail(p[1])
+        reach(n[0], output_net)
+        gate(device, 1, input_net)
+        return device
+
     start = x
 
     # transmission gate to follow, follow at left
@@ -271,12 +282,7 @@ def storage_driver(cell, devices, x, side):
 
     # sink inverter
     if dec:
-        n, p, device = pair(x, names["sink"])
-        strip(n[0], p[0])
-        to_rail(n[1])
-        to_rail(p[1])
-        reach(n[0], "switch")
-        gate(device, 1, "enable")
+        inverter(x, names["sink"], "enable", "switch")
         x += STORE_PITCH
 
     # enable NAND, output at left
@@ -293,22 +299,12 @@ def storage_driver(cell, devices, x, side):
     x += 2 * STORE_PITCH
 
     # delay inverter
-    n, p, device = pair(x, names["delay"])
-    strip(n[0], p[0])
-    to_rail(n[1])
-    to_rail(p[1])
-    reach(n[0], "late")
-    gate(device, 1, "bar")
+    device = inverter(x, names["delay"], "bar", "late")
     pin = snap(device["poly"][0].center().x)
     x = round(device["diff"].right + 0.27, 3)
 
     # edge inverter
-    n, p, device = pair(x, names["edge"])
-    strip(n[0], p[0])
-    to_rail(n[1])
-    to_rail(p[1])
-    reach(n[0], "bar")
-    gate(device, 1, "edge")
+    inverter(x, names["edge"], "edge", "bar")
     x += STORE_PITCH
 
     # hold NOR, output at right
