@@ -1,0 +1,13 @@
+# Bias generator extracted: two planted faults no longer caught
+
+## Seen
+
+With the bias generator's `layout` key in the memory's configuration, so that every bench simulated its extraction (CI run of commit ea5065b), the planted faults pump_diode_multiplier (the pump gate diode with 8 copies instead of 32) and pump_mirror_length (the pfet pump gate mirror at L=1.6 instead of 16) were not caught: "no item of spec:step went from pass to fail" and "no item of spec:write_loss went from pass to fail". The same run lost the refresh bench's operating point at fs (see the note on that operating point) and took 464.8 CPU-minutes against 253.8 for commit 43240c0.
+
+## Cause
+
+Both faults patch spice/bias.spice. Once the block is drawn, the benches simulate the netlist extracted from build/gds/bias.gds, which the patch does not touch, so the slip never reaches a simulation. Rebuilding the layout with the patch does not help either: layout/bias.py draws XMpnd and XMppm as one interdigitated array of equal fingers, 32 of each, and stops with a size error on 8 copies or on unequal lengths. The extraction has 211 devices (48 dummies, 96 pump-gate fingers) against 55 instances in the schematic, where each m=32 device is evaluated once, which is where the run time went.
+
+## Fix
+
+Not made yet. The memory's benches simulate the bias generator from its schematic again, which catches both faults (CI run of commit 4494626), and the bias generator is signed off extracted in its own configuration. Extracting it in every bench waits for faults that reach the drawn block (signoff/pending, bias_extracted).
