@@ -68,15 +68,17 @@ class Block:
              self.right + IMPLANT, top.bottom - IMPLANT)
         return top
 
-    def row(self, unit, x, bottom, nets, gate, supply, diodes=(), tracks=(), gate_track=None):
+    def row(self, unit, x, bottom, nets, gate, supply, diodes=(), tracks=(), gate_track=None, lengths=None):
         """One row on its own diffusion from x over the rail bottom, with a dummy finger at each
         end tied to its outer column and every other finger on one gate bar of net gate.
         Columns of diodes tie to the bar, each net of tracks runs on its own met2 track to its
         spine, and the supply columns go down to the rail. The bar runs to its spine at its own
         height, or down over the first finger to the track at gate_track where a row to its
-        left holds that height."""
+        left holds that height. lengths gives each finger its own gate length where the row
+        holds two devices of different lengths."""
         base = grid(bottom.top + RAIL_GAP)
-        placed = fingers(self.cell, unit.model, x, base, unit.w, unit.l, nets, sides=[None] * (len(nets) - 1))
+        placed = fingers(self.cell, unit.model, x, base, unit.w, unit.l if lengths is None else lengths, nets,
+                         sides=[None] * (len(nets) - 1))
         bar = mirror_bar(self.cell, placed["poly"][1:-1], grid(base + unit.w + GATE_CONTACT_GAP))
         for index in (0, -1):
             tie_dummy(self.cell, placed, "top", index)
@@ -178,19 +180,47 @@ def small_nfets(block, devices, bottom):
     return block.band("ptap", bottom, comparator.w)
 
 
+def pump_order(units, per_row):
+    """Rows of the pump nfet units, each next unit of the device furthest behind its share,
+    ties to n in even rows and to p in odd ones, so that equal counts give a checkerboard."""
+    placed = {key: 0 for key in units}
+    rows = []
+    for index in range(sum(units.values())):
+        if index % per_row == 0:
+            rows.append("")
+        first = "n" if len(rows) % 2 == 1 else "p"
+        open_keys = [key for key in units if placed[key] < units[key]]
+        key = min(open_keys, key=lambda key: (placed[key] / units[key], key != first))
+        placed[key] += 1
+        rows[-1] += key
+    return rows
+
+
 def pump_nfets(block, devices, bottom):
-    """The pump_n diode and the pump_p mirror interdigitated AABBAABB in rows between dummies,
-    the order turned over from row to row."""
-    unit = devices.unit(["XMpnd", "XMppm"], "nfet_01v8")
-    rows = 8
-    pattern = "nnppnnpp"
-    for name, key in (("XMpnd", "n"), ("XMppm", "p")):
-        devices.device(name, "nfet_01v8").drawn_as(rows * pattern.count(key))
-    for index in range(rows):
-        order = pattern if index % 2 == 0 else pattern.translate(str.maketrans("np", "pn"))
-        nets = pairs(order[::2], {"n": "pump_n", "p": "pump_p"}, "vss")
-        block.row(unit, DEVICE_X, bottom, nets, "pump_n", "vss", diodes=["pump_n"], tracks=["pump_p"])
-        bottom = block.band("ptap", bottom, unit.w)
+    """The pump_n diode and the pump_p mirror interdigitated in rows of four two-finger units
+    between dummies, the order turned over from row to row (NPNP over PNPN for equal counts).
+    Each finger takes its own device's length, and a dummy its neighbour's."""
+    diode = devices.device("XMpnd", "nfet_01v8")
+    mirror = devices.device("XMppm", "nfet_01v8")
+    if diode.w != mirror.w:
+        raise ValueError(f"the pump nfet rows draw XMpnd and XMppm at one width, not w={diode.w:g} and "
+                         f"w={mirror.w:g}")
+    sizes = {"n": diode, "p": mirror}
+    units = {}
+    for key, device in sizes.items():
+        if device.copies % 2:
+            raise ValueError(f"the pump nfet rows draw {device.name} in two-finger units, not m={device.copies}")
+        units[key] = device.copies // 2
+    rows = pump_order(units, 4)
+    for key, device in sizes.items():
+        device.drawn_as(2 * sum(row.count(key) for row in rows))
+    for order in rows:
+        nets = pairs(order, {"n": "pump_n", "p": "pump_p"}, "vss")
+        lengths = [sizes[key].l for key in order for _ in range(2)]
+        lengths = [lengths[0]] + lengths + [lengths[-1]]
+        block.row(diode, DEVICE_X, bottom, nets, "pump_n", "vss", diodes=["pump_n"], tracks=["pump_p"],
+                  lengths=lengths)
+        bottom = block.band("ptap", bottom, diode.w)
     return bottom
 
 

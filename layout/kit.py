@@ -169,21 +169,30 @@ def stack(cell, bottom, top, box, long=None):
     return pads
 
 
+def lengths_of(l, fingers=1):
+    """The gate length of each finger, from one length or a list of one per finger."""
+    if isinstance(l, (list, tuple)):
+        if len(l) != fingers:
+            raise ValueError(f"{len(l)} gate lengths for {fingers} fingers")
+        return list(l)
+    return [l] * fingers
+
+
 def diffusion_length(l, fingers=1):
-    """Length along L of a diffusion holding fingers gates of length l."""
-    return 2 * SD_END + fingers * l + (fingers - 1) * SD_INNER
+    """Length along L of a diffusion holding fingers gates of length l (or of the lengths in l)."""
+    return 2 * SD_END + sum(lengths_of(l, fingers)) + (fingers - 1) * SD_INNER
 
 
 def mosfet(cell, model, x, y, w, l, fingers=1, gate="top", gate_layer="li", sd_layer="li", well=True):
     """A MOSFET with its diffusion's lower-left corner at (x, y), gates vertical, W along y.
 
     model is nfet_01v8, pfet_01v8 or their _lvt variant (the sky130_fd_pr__ prefix is
-    optional), w is the width of one finger and l the gate length, in um. Every source
-    and drain column is contacted up to sd_layer. gate is "top", "bottom", "both" or
-    None, and a gate contact joins all fingers in a poly bar 0.235 um from the
-    diffusion, contacted up to gate_layer. The implant is drawn 0.125 um around the
-    diffusion, and a pfet gets nwell 0.18 um around it unless well is False (draw one
-    well over neighbouring pfets instead). Returns diff, poly (the gates), sd (the
+    optional), w is the width of one finger and l the gate length, or a list of one
+    length a finger, in um. Every source and drain column is contacted up to sd_layer.
+    gate is "top", "bottom", "both" or None, and a gate contact joins all fingers in a
+    poly bar 0.235 um from the diffusion, contacted up to gate_layer. The implant is
+    drawn 0.125 um around the diffusion, and a pfet gets nwell 0.18 um around it unless
+    well is False (draw one well over neighbouring pfets instead). Returns diff, poly (the gates), sd (the
     column pads at sd_layer, left to right, so source and drain alternate) and gate
     (the pads at gate_layer by side)."""
     kind = model.replace("sky130_fd_pr__", "")
@@ -205,9 +214,9 @@ def mosfet(cell, model, x, y, w, l, fingers=1, gate="top", gate_layer="li", sd_l
     gates = []
     columns = []
     left = x + SD_END
-    for _ in range(fingers):
-        gates.append(rect(cell, "poly", left, poly_low, left + l, poly_high))
-        left += l + SD_INNER
+    for length in lengths_of(l, fingers):
+        gates.append(rect(cell, "poly", left, poly_low, left + length, poly_high))
+        left += length + SD_INNER
     columns.append(x + SD_END - CONTACT_TO_GATE - 0.17)
     for poly in gates:
         columns.append(poly.right + CONTACT_TO_GATE)

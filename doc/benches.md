@@ -1,6 +1,6 @@
 # Bench guide
 
-Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux, the comparator, the line switch, the park and the bias generator are drawn, and every bench simulates the first five from the netlist that signoff extracts from their layouts. The bias generator runs extracted in its own configuration only (signoff/pending, bias_extracted), and the buffer and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
+Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux, the comparator, the line switch, the park and the bias generator are drawn, and every bench simulates them from the netlist that signoff extracts from their layouts. The buffer and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
 
 ## Benches
 

@@ -2,7 +2,7 @@
 
 IsoLevelStore is a four-cell refreshed analog memory for SKY130 that holds the bias voltages of a low-power radio receiver on 32 levels from 0.3 V to 1.4625 V, 37.5 mV apart. Each cell keeps its voltage on a 1 pF MIM capacitor and drives its own 20 pF bias line through a rail-to-rail buffer. A shared ramp quantizer tells each cell once a frame whether it lies below or above its nearest level, and a subthreshold charge pump then moves it by one step δ of about 1 mV toward that level (partial incremental refresh, after Cauwenberghs and Yariv, Fault-Tolerant Dynamic Multilevel Storage in Analog VLSI, section II). A wrong decision costs one step, which later frames undo. A sixteen-cell bank (`isolevelstore16`) shares the same quantizer among sixteen cells.
 
-Unless a line says otherwise, every figure below comes from the CI run named in the section "Source of the figures", and a design-time run is named by its run folder. The storage cell, the mux, the comparator, the line switches and the park are simulated from their extracted layouts, the bias generator from its schematic with junction areas (it is drawn and runs extracted in its own configuration), and the buffers and the ramp from their schematics with junction areas and estimated wire loads. Figures from the error model say so.
+Unless a line says otherwise, every figure below comes from the CI run named in the section "Source of the figures", and a design-time run is named by its run folder. The storage cell, the mux, the comparator, the line switches, the park and the bias generator are simulated from their extracted layouts, and the buffers and the ramp from their schematics with junction areas and estimated wire loads. Figures from the error model say so.
 
 ## Pins
 
@@ -242,7 +242,7 @@ The whole IP stays within 10 uW at tt over the refresh bench's five frames, so a
 | park | 34.42 µm² | 8.3 fF |
 | bias | 16655 µm² | 1855.0 fF |
 
-The memory has four storage cells, four line switches, one mux, one park, one comparator and one bias generator drawn, 23 169 µm² in all before placement. The buffers and the ramp are not drawn, so no area of the whole memory is given. Each drawn block passes DRC and LVS in its own configuration, and every bench simulates it extracted (capacitance only), but for the bias generator, which the memory's benches still simulate from its schematic (see Known limits). Most of the bias generator's wiring capacitance lies on the pump gate lines and the bias lines, which carry their decoupling MIMs to their rails, and on vdd to vss. The extraction carries neither a gradient nor the distances of a gate to its diffusion edges, so the matching of a drawn row changes no simulated figure and is judged by reading the drawing: the comparator's by its layout test, the others by their files and views.
+The memory has four storage cells, four line switches, one mux, one park, one comparator and one bias generator drawn, 23 169 µm² in all before placement. The buffers and the ramp are not drawn, so no area of the whole memory is given. Each drawn block passes DRC and LVS in its own configuration, and every bench simulates it extracted (capacitance only). Most of the bias generator's wiring capacitance lies on the pump gate lines and the bias lines, which carry their decoupling MIMs to their rails, and on vdd to vss. The extraction carries neither a gradient nor the distances of a gate to its diffusion edges, so the matching of a drawn row changes no simulated figure and is judged by reading the drawing: the comparator's by its layout test, the others by their files and views.
 
 ![Storage cell](storage_cell_layout.png)
 
@@ -270,7 +270,7 @@ The memory has four storage cells, four line switches, one mux, one park, one co
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples at each corner, the buffer's output lay -5.30 to +3.54 mV from its store, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level, against the plan's 3 mV at 3σ (bench guide, Known limits; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (90.3 mV/s in the worst sample at sf).
 - First frame. The refresh bench places its cells at ±4 mV, but a cell's first refresh reading can lie up to 1.94 mV (fs) from where the placement frame read it, and 1.88 mV at tt with 1.98 V and 0 C, at code 11, where the comparator's pairs now hand over; from the second frame on the readings stay within 0.42 mV of the placement frame's (the refresh bench's `placement_move_mv` and its log). Every later frame moves each cell by one step, and the rows hold (refresh_error 0.69 mV at most, refresh_error_cold 0.65 mV). The model, which does not model the first frame, differs from the transistors by up to 0.70 mV (ss), within the 1 mV limit. The cause of the first frame's move has not been found (design review R61, R63).
-- Layout. The buffers and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for them. The bias generator is drawn and meets its step row extracted in its own configuration, but the memory's benches simulate its schematic (signoff/pending, bias_extracted).
+- Layout. The buffers and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for them.
 - Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in doc/bank16.md. It has run through five frames once, before the line switches, the park and the bias generator were drawn.
 
 ## Source of the figures

@@ -10,4 +10,4 @@ Both faults patch spice/bias.spice. Once the block is drawn, the benches simulat
 
 ## Fix
 
-Not made yet. The memory's benches simulate the bias generator from its schematic again, which catches both faults (CI run of commit 4494626), and the bias generator is signed off extracted in its own configuration. Extracting it in every bench waits for faults that reach the drawn block (signoff/pending, bias_extracted).
+The pump nfet rows now follow the schematic's copy counts and lengths. layout/bias.py lays the two-finger units of XMpnd and XMppm in rows of four, each next unit of the device furthest behind its share, which gives the same checkerboard as before for 32 and 32 (KLayout's LayoutDiff found the drawing unchanged), and every finger is drawn at its own device's length. Both fault entries rebuild the layout (`build = "make layout"`), so the slip reaches the drawing and the extraction. With the patches applied, the drawn bias generator passed DRC and LVS against the patched schematic (15173 um2 with 8 copies), and `signoff run signoff/isolevelstore.toml --only faults` caught both with the bias generator extracted: step 3.26 to 4.58 mV against at most 2 mV, and write_loss 1.6 against at least 9 (-log10 per write) at ff (design-time run in build/t_faults). The memory's benches simulate the extraction again.
