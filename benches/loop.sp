@@ -63,9 +63,7 @@ if supply > 1.9
 end
 let steps = ceil((top - 0.25)/0.05)
 let pitch = (top - 0.25)/steps
-let point = 0
 let index = 0
-let value = 0
 
 * keep the loop variables in the constant plot, which every analysis can read
 let level = 0
@@ -80,15 +78,6 @@ let settle_us = 0
 let cells = vector(2)
 let cells[0] = 0.3
 let cells[1] = 1.46
-
-* follow the offset along the grid in one sweep
-dc vin 0.25 $&top $&pitch
-let offset = 1000*(v(out) - v(in))
-while point < length(offset)
-  let value = offset[point]
-  echo "offset_mv = $&value"
-  let point = point + 1
-end
 
 * measure the return ratio at every level, line closed and then open
 while switch_state > -0.5

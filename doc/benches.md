@@ -74,7 +74,7 @@ The bench then frees the store at 0.3, 0.9 and 1.46 V with the line on, opens th
 
 With `switch_on = 1` (a row's `at`) the bench brings a line up onto a pin at 0 V with 20 pF at each of 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V, with the store free: the soft path closes at 20 us, the switch takes over at 220 us, a frame later as in the sequencer, a hold opens the line at 250 us, and the line closes again at 290 us. Up to the hold it prints `line_on_overshoot_mv` (the pin's highest point above its value at 249 us), `line_on_charge_nc` (the supply charge from 19.9 to 249 us, less the quiescent current before the edge), `line_on_low_v` (the lowest of the buffer's gate_n and the inner node), `line_on_settle_us` (from 20 us to the last time the pin lies 1 mV from its final value), `edge_store_move_mv` (the store's move from 19 to 249 us) and `edge_recovery_mv` (the inner node's); then `hold_kick_mv`, the largest pin move within 10 us of each hold edge. The rows line_on_overshoot, line_on_charge, line_on_junction and line_on_settle take these at each corner's own temperature. With `fine_steps = 1` as well the bench steps the cell in 50 mV steps from 0.3 to 1.46 V on the 1.62 V corners, and the row line_edge_move takes its store moves at 70 C. Each switch-on run ends with one comparison case, the switch closed straight onto the pin at 1.2 V without the soft path (`direct_on_overshoot_mv`, `direct_on_charge_nc`, `direct_on_low_v`), and writes both waveforms for the datasheet. The ns-long step of about 1 mV that the handover leaves on the pin at the low levels sets `line_on_settle_us` to 200 us there. The deck runs at reltol 1e-5 with a 200 ns step limit: 50 ns gave the same figures within 0.04 mV and 0.001 nC in design-time runs of one channel, at twice the run time.
 
-The loop bench measures the return ratio with the line switch closed and then open (the hold state, in which the buffer drives only its inner node and the mux), and the phase margin row takes the lowest of both. It then closes the loop for two transients, at 0.3 and 1.46 V, with the line in hold: the ramp falls at 2 us as at a ramp reset, and a select through a kit buffer joins the parked comparator input at 6 us. `park_move_mv` is the parked node's move across the ramp's fall, and `select_settle_us` the time from the select until the read node lies within 0.1 mV of its final value, which must stay below the 12 us (level 0) to 43 us (level 31) from the select to the comparison. The loop16 bench measures the return ratio in both switch states too.
+The loop bench measures the return ratio with the line switch closed and then open (the hold state, in which the buffer drives only its inner node and the mux), and the phase margin row takes the lowest of both. It then closes the loop for two transients, at 0.3 and 1.46 V, with the line in hold: the ramp falls at 2 us as at a ramp reset, and a select through a kit buffer joins the parked comparator input at 6 us. `park_move_mv` is the parked node's move across the ramp's fall, and `select_settle_us` the time from the select until the read node lies within 0.1 mV of its final value, which must stay below the 12 us (level 0) to 43 us (level 31) from the select to the comparison. The loop16 bench measures the return ratio in both switch states too. Neither sweeps the offset: the psrr bench prints it at 0.3, 0.9 and 1.46 V. The loop bench's offset sweep, which judged no row, was left out, because signoff runs ngspice in its HSPICE-compatible mode (`ngbehavior=hsa`), where every point of a DC sweep is solved from scratch like a separate operating point, and each operating point of the buffer takes about 1,000 Newton iterations of gmin stepping (see Run times).
 
 ## Supply steps
 
@@ -237,7 +237,7 @@ Each item names the run that showed it. No row of the specification judges them.
 - Comparator budget. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV a pair, the comparator draws 0.70 to 0.78 µA against 0.6 µA, and one mismatch sample of the drawn comparator had a longest delay of 431 ns against 400 ns in the CI runs of commits e2f65ae and ef96b2b (the offsets are from a sensitivity analysis and a DC sweep over 20 seeds of the schematic). Larger pairs load the ramp with more gate charge above the handover and bend the top levels. Every mismatch sample still meets level_inl at every corner, and the item stays in signoff/pending.
 - Trim carry. Under mismatch the major carry of the trim ladder can step backwards. In one sf sample of the CI run of commit e2f65ae, code 62 gave a free-ramp spacing of 37.97 mV against 37.95 mV at code 64. With the present ladder cells (two W=1.1 L=20 in series), a design-time DC survey of the bias generator and the ramp alone, with ten mismatch seeds at each corner and the ramp held at 0.9 V, found code 64 below code 63 in 28 of the 50 draws, by up to 0.72 of a mean code step (in all 50, by up to 1.48 steps, with the earlier cells of one W=0.5 L=20). A backward step leaves no gap in the currents that the codes reach. The trim search therefore steps by the ladder's law from the last spacing rather than by a secant, and checks its last correction on four stable levels before it keeps it.
 - Level 0 stable point. The stable point of a cell lies a comparator delay below the ramp's clock-edge voltage, about 8 mV for the drawn comparator's 213 to 225 ns, so level 0 sat at 295.6 to 298.5 mV at the five corners of the CI run of commit ef96b2b, and at 289.4 to 309.8 mV over its mismatch samples, where the comparator offset moves every level alike.
-- Buffer offset. The loop bench's offset sweep (output minus input from 0.25 V to the top level) with mismatch on and seeds 1 to 10 at each corner gave an output error of -5.30 to +3.54 mV, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level (design-time runs of the loop decks of the CI run of commit 65469d3, the sweep alone). The plan's budget is 3 mV at 3 sigma, offset included, so the buffer misses it at every level: 4.2 mV at 3 sigma at the top, where the offset leaks through the idle pump pfet, and about 9 mV at 0.30 V (signoff/pending, buffer_offset_budget). Before its nfet input pair went to W=1 L=16 (half the gate area, a quarter of the width) and its pfet pair into its own well, ten samples had given -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V.
+- Buffer offset. The loop bench's offset sweep of that time (output minus input from 0.25 V to the top level, since left out of the deck) with mismatch on and seeds 1 to 10 at each corner gave an output error of -5.30 to +3.54 mV, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level (design-time runs of the loop decks of the CI run of commit 65469d3, the sweep alone). The plan's budget is 3 mV at 3 sigma, offset included, so the buffer misses it at every level: 4.2 mV at 3 sigma at the top, where the offset leaks through the idle pump pfet, and about 9 mV at 0.30 V (signoff/pending, buffer_offset_budget). Before its nfet input pair went to W=1 L=16 (half the gate area, a quarter of the width) and its pfet pair into its own well, ten samples had given -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V.
 - Numerical resolution. The write and powerup benches run at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Their codes and directions are not affected, because every cell lies far from a code boundary when it is read.
 - First frame. In the refresh bench of the CI run of commit ef96b2b, one cell at ss and one at fs moved by almost two steps between the first and second frame (cell 1 at fs from −4.03 to −2.25 mV), and once a step after that. The model starts from the placed offsets and moves one step a frame, so it differs from the transistors by 0.73 mV at fs, the largest model_error_mv of the run. The first ramp follows the operating point at the start of the run, and the cause of the extra move has not been found.
 - Decision noise. In the model bench of the CI run of commit 65469d3 the ramp's own current noise, integrated up to the clock edge of level 31, is 594 to 629 µV rms (614 to 640 µV before the ramp's mirror input became replicas, CI run of commit 56b0246), against 160 to 356 µV from the comparator and 219 to 251 µV from the buffer (all estimates from `.noise`). The buffer's share rose from 140 to 162 µV when its nfet input pair went to W=1 L=16 for supply steps. The ramp sets the slip and the write loss, and a larger ramp capacitor with a proportionally larger current would lower it as the square root of the capacitance.
