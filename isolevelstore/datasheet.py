@@ -174,7 +174,7 @@ def plot_levels(spec, folder, run):
     right.set_ylabel("distance from best-fit line (mV)")
     right.axhspan(-9, 9, color="0.92", zorder=0)
     left.legend(fontsize=7)
-    figure.suptitle("Levels after trim, comparator and mux extracted", fontsize=9)
+    figure.suptitle("Levels after trim, drawn blocks extracted", fontsize=9)
     save(figure, folder, "levels.png", run)
 
 
@@ -188,7 +188,7 @@ def plot_steps(spec, folder, run):
     axes.axhspan(0.5, 2.0, color="0.94", zorder=0)
     axes.set_xlabel("cell voltage (V)")
     axes.set_ylabel("step (mV)")
-    axes.set_title("Pump step of one 8 us pulse, storage cell extracted", fontsize=9)
+    axes.set_title("Pump step of one 8 us pulse, drawn blocks extracted", fontsize=9)
     axes.legend(fontsize=6, ncol=5)
     save(figure, folder, "steps.png", run)
 
@@ -215,7 +215,7 @@ def plot_curves(spec, folder, run, reader, name, labels, mark=None, logarithmic=
 
 def plot_droop(spec, folder, run):
     plot_curves(spec, folder, run, droop, "droop.png",
-                ("cell voltage (V)", "drift at 70 C (mV/s, up positive)", "Hold drift at 70 C, storage cell extracted"),
+                ("cell voltage (V)", "drift at 70 C (mV/s, up positive)", "Hold drift at 70 C, drawn blocks extracted"),
                 mark=0)
 
 
@@ -228,7 +228,7 @@ def plot_margins(spec, folder, run):
     axes.axhline(55, color="0.4", linewidth=0.8, linestyle=":")
     axes.set_xlabel("output voltage (V)")
     axes.set_ylabel("phase margin (degrees)")
-    axes.set_title("Buffer loop into the mux and 20 pF (solid) or with the line in hold (dashed), mux extracted",
+    axes.set_title("Buffer loop into the mux and 20 pF (solid) or with the line in hold (dashed), drawn blocks extracted",
                    fontsize=8)
     axes.legend(fontsize=7)
     save(figure, folder, "phase_margin.png", run)

@@ -69,12 +69,12 @@ Six blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.
 
 | block | area | wiring capacitance | matching drawn | source |
 |---|---|---|---|---|
-| storage_cell | 643.67 µm² | 121.4 fF | pump drains drawn so that their leakages cancel | CI run of 4494626, SIGNOFF PASS |
-| mux | 58.99 µm² | 20.5 fF | four alike slices | CI run of 4494626, SIGNOFF PASS |
-| comparator | 2009.7 µm² | 436.0 fF | dummies on each matched row's diffusion, common-centroid fb sinks | CI run of 4494626, SIGNOFF PASS |
-| line_switch | 459.14 µm² | 84.8 fF | half-size dummies alike on both sides of the switch and of the soft path, the two starved drivers side by side | CI run of 4494626, SIGNOFF PASS |
-| park | 34.42 µm² | 8.3 fF | none needed | CI run of 4494626, SIGNOFF PASS |
-| bias | 16655 µm² | 1855.0 fF | reference and mirrors common-centroid or interdigitated with end dummies, each line's MIM beside its mirror, pump gate lines between guard spines | CI run of 4494626, SIGNOFF PASS |
+| storage_cell | 643.67 µm² | 121.4 fF | pump drains drawn so that their leakages cancel | CI run of a9cc80f, SIGNOFF PASS |
+| mux | 58.99 µm² | 20.5 fF | four alike slices | CI run of a9cc80f, SIGNOFF PASS |
+| comparator | 2009.7 µm² | 436.0 fF | dummies on each matched row's diffusion, common-centroid fb sinks | CI run of a9cc80f, SIGNOFF PASS |
+| line_switch | 459.14 µm² | 84.8 fF | half-size dummies alike on both sides of the switch and of the soft path, the two starved drivers side by side | CI run of a9cc80f, SIGNOFF PASS |
+| park | 34.42 µm² | 8.3 fF | none needed | CI run of a9cc80f, SIGNOFF PASS |
+| bias | 16655 µm² | 1855.0 fF | reference and mirrors common-centroid or interdigitated with end dummies, each line's MIM beside its mirror, pump gate lines between guard spines | CI run of a9cc80f, SIGNOFF PASS |
 
 The extraction carries no gradient and no sa or sb, so a misplaced finger of a matched row changes no simulated figure: the matching is judged by reading the drawing, and for the comparator by its layout test. `make pictures` draws the PNG views below from the GDS (layout/picture.py).
 
@@ -92,36 +92,36 @@ The extraction carries no gradient and no sa or sb, so a misplaced finger of a m
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 4494626 on 2026-12-22, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (49 of 49 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux, comparator, line_switch, park and bias configurations. It took 54.0 minutes and 371.0 CPU-minutes on 8 cores (`time` of `.ci/run`), with the six block configurations running beside the memory's, which kept the load near 11 (bench guide, Run times). The storage cell, the mux, the comparator, the line switches and the park were simulated from their extracted layouts, and the bias generator, the buffers and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit a9cc80f on 2026-12-22, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (49 of 49 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux, comparator, line_switch, park and bias configurations. It took 65.0 minutes and 464.9 CPU-minutes on 8 cores (`time` of `.ci/run`), with the six block configurations running beside the memory's, which loaded all 8 cores for most of the run (bench guide, Run times). The storage cell, the mux, the comparator, the line switches, the park and the bias generator were simulated from their extracted layouts, and the buffers and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
-| refresh_error_tt | at most 2.5 mV | 0.33 mV | tt | met |
-| refresh_error | at most 2.5 mV | 0.69 mV (0.33 to 0.69) | ss | met |
+| refresh_error_tt | at most 2.5 mV | 0.32 mV | tt | met |
+| refresh_error | at most 2.5 mV | 0.68 mV (0.32 to 0.68) | ss | met |
 | write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
 | power, refresh running (analog top) | at most 11 µW | 6.31 µW | tt | met |
 | model_agreement: model against transistors | at most 1 mV | 0.70 mV (0.27 to 0.70) | ss | met |
-| step: every step up and down | 0.5 to 2.0 mV | 0.83 to 1.16 mV | ss, ff | met |
-| step_ratio: up over down | 0.67 to 1.5 | 0.93 to 1.14 | ss, ff | met |
-| step_mismatch | 0.5 to 2.0 mV | 0.82 to 1.23 mV | tt samples | met |
-| step_ratio_mismatch | 0.67 to 1.5 | 0.87 to 1.18 | tt samples | met |
+| step: every step up and down | 0.5 to 2.0 mV | 0.83 to 1.17 mV | ss, ff | met |
+| step_ratio: up over down | 0.67 to 1.5 | 0.92 to 1.14 | ss, ff | met |
+| step_mismatch | 0.5 to 2.0 mV | 0.84 to 1.08 mV | tt samples | met |
+| step_ratio_mismatch | 0.67 to 1.5 | 0.90 to 1.16 | tt samples | met |
 | droop at 70 C | at most 200 mV/s | 12.5 mV/s | fs | met |
-| droop_mismatch at 70 C | at most 200 mV/s | 90.3 mV/s | sf samples | met |
+| droop_mismatch at 70 C | at most 200 mV/s | 113.4 mV/s | sf samples | met |
 | droop_stretch at 70 C | at most 20 mV/s | 12.5 mV/s | fs | met (stretch) |
-| level_inl | at most 9 mV | 3.47 mV | sf | met |
+| level_inl | at most 9 mV | 3.44 mV | sf | met |
 | phase_margin: line on and in hold | at least 55 degrees | 61.4 degrees | sf | met |
-| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 78.1 | ss | met |
-| slip_mismatch (model) | at least 9 | 75.8 | tt samples | met |
+| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 77.5 | ss | met |
+| slip_mismatch (model) | at least 9 | 80.4 | tt samples | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 | 4 and 16 cells | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | 4 and 16 cells | met |
 | setup_slack, routed sequencer | at least 0 ns | 93.02 ns | slow and fast | met |
 | hold_slack, routed sequencer | at least 0 ns | 0.156 ns | slow and fast | met |
 | route_violations | 0 | 0 |  | met |
 | powerup_directions (project row) | 0 | 0 | every corner | met |
-| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.112 mV (0.067 to 0.112) | ff | met |
-| line_switch_on_shift (project row): another cell's reading against its store across a line's switch-on | at most 0.2 mV | 0.071 mV (0.053 to 0.071) | fs | met |
-| refresh_error_cold (project row): the refresh bench at 1.98 V and 0 C | at most 2.5 mV | 0.65 mV (0.28 to 0.65) | tt, ff | met |
+| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.112 mV (0.066 to 0.112) | ff | met |
+| line_switch_on_shift (project row): another cell's reading against its store across a line's switch-on | at most 0.2 mV | 0.068 mV (0.055 to 0.068) | fs | met |
+| refresh_error_cold (project row): the refresh bench at 1.98 V and 0 C | at most 2.5 mV | 0.66 mV (0.27 to 0.66) | tt, ff | met |
 | refresh_moves_cold (project row): wrong moves at 1.98 V and 0 C | 0 | 0 | tt, ff | met |
 | clamped_droop (project row): store drift, line off, pin forced to vss or vdd or grounded 3 us after the line opens, 70 C | at most 200 mV/s | 20 mV/s (the transient's resolution, about 1 uV in 100 us) | fs | met |
 | line_edge_move (project row): store move as the line comes up onto 0 V, 70 C, 50 mV steps at 1.62 V | at most 0.1 mV | 0.0032 mV | ff | met |
@@ -129,19 +129,19 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | line_on_charge (project row): supply charge of a switch-on, quiescent removed | at most 0.06 nC | 0.040 nC | ff | met |
 | line_on_junction (project row): lowest of gate_n and the inner node during a switch-on | at least -0.1 V | -0.031 V | ff | met |
 | line_on_settle (project row): soft path's closing to the pin within 1 mV for good | at most 400 us | 200 us | every corner | met |
-| supply_step (project row): store move across a supply step to the other end of 1.62 to 1.98 V | at most 1.0 mV | 0.951 mV (0.23 to 0.95) | ff | met |
-| supply_rejection (project row): least rejection of the supply at the buffer output, 10 Hz to 1 MHz | at least 20 dB | 26.46 dB | sf | met |
+| supply_step (project row): store move across a supply step to the other end of 1.62 to 1.98 V | at most 1.0 mV | 0.949 mV (0.23 to 0.95) | ff | met |
+| supply_rejection (project row): least rejection of the supply at the buffer output, 10 Hz to 1 MHz | at least 20 dB | 25.88 dB | ss | met |
 | supply_wrong_moves (project row): refresh pulses away from the level, supply stepped 1.98 to 1.62 V and back | 0 | 0 | tt | met |
 | supply_code_errors (project row): codes read back wrong after the steps and a write across the second | 0 | 0 | tt | met |
 | level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.39 to 37.57 mV | every corner | met |
-| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.41 to 37.61 mV | ss, sf, fs samples | met |
-| level_inl_mismatch (project row) | at most 9 mV | 4.91 mV | ss samples | met |
-| level_spacing_fixed_trim (project row): Δ at the corner's supply and temperature, trimmed at 1.8 V and 27 C | 37.125 to 37.875 mV | 37.17 to 37.64 mV | sf, ff | met |
-| level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.25 to 37.63 mV | ss, ff samples | met |
-| level_inl_fixed_trim (project row) | at most 9 mV | 3.27 mV | ss | met |
-| level_inl_fixed_trim_mismatch (project row) | at most 9 mV | 4.84 mV | ss samples | met |
+| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.31 to 37.61 mV | ss, sf, fs samples | met |
+| level_inl_mismatch (project row) | at most 9 mV | 5.18 mV | ss samples | met |
+| level_spacing_fixed_trim (project row): Δ at the corner's supply and temperature, trimmed at 1.8 V and 27 C | 37.125 to 37.875 mV | 37.17 to 37.63 mV | sf, ff | met |
+| level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.25 to 37.68 mV | ss, ff samples | met |
+| level_inl_fixed_trim (project row) | at most 9 mV | 3.29 mV | ss | met |
+| level_inl_fixed_trim_mismatch (project row) | at most 9 mV | 5.18 mV | ss samples | met |
 | phase_margin_range (project row): the loop at 0 and 70 C at every corner | at least 55 degrees | 61.4 degrees | sf, 70 C | met |
-| write_loss (project row, model): −log10 of writes lost | at least 9 | 28.8 | ss | met |
+| write_loss (project row, model): −log10 of writes lost | at least 9 | 28.7 | ss | met |
 | phase_margin16 (project row): buffer into the sixteen-input mux, line on and in hold | at least 55 degrees | 61.4 degrees | sf | met |
 | logic_power (project row): routed sequencer at 1 MHz | at most 4 µW | 2.82 µW | typical | met |
 | storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 12.5 mV/s | fs | met, SIGNOFF PASS |
@@ -151,7 +151,9 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | park phase_margin, drawn block (park configuration) | at least 55 degrees | 61.4 degrees | sf | met, SIGNOFF PASS |
 | bias generator step, drawn block (bias configuration) | 0.5 to 2.0 mV | 0.86 to 1.23 mV | ss, ff | met, SIGNOFF PASS |
 
-Against the CI run of commit 005e67e, the comparator's tail is steered from `qm`, a diode voltage to vss, instead of from `pbias`, so its pair handover no longer follows the supply and now lies between codes 8 and 12 at every corner, and the comparator is redrawn with dummies on each matched row's diffusion and a common-centroid sink array (design review R33, R37, R38). The worst distance of a level from its line fell from 4.42 to 3.47 mV, and under mismatch from 6.68 to 4.91 mV. The refresh bench at 1.98 V and 0 C, where the handover had sat at code 20 and a cell read 5.08 mV off (R63), now meets its rows (refresh_error_cold, refresh_moves_cold). The line switch, the park and the bias generator are drawn, and the line switches and the park are simulated extracted, which moved line_kick from 0.093 to 0.112 mV and supply_rejection from 26.95 to 26.46 dB. The levels bench now parks the comparator input as the memory does, and the whole-circuit decks allow 1000 Newton iterations for an operating point, after two operating points at fs failed (failure notes on the levels bench's operating point with the comparator input floating and on the refresh bench's operating point at fs). The trim codes found by the refresh bench were 65 (tt), 93 (ss), 41 (ff), 65 (sf) and 69 (fs). The planted faults are three circuit slips (one of which moves the model's write_loss, and one that ties the idle pump sources back to the pin, caught by clamped_droop), one layout slip and two sequencer slips, one of them a select held through the ramp's reset, and the line switch's configuration catches one more layout slip, its inner dummies left off.
+Against the CI run of commit 4494626, the bias generator is simulated from its extracted layout in every bench, and the loop bench no longer sweeps the offset. Most corner figures moved by less than 1%. The supply rejection fell from 26.46 dB (sf) to 25.88 dB (ss), and the slip at ss from 10^-78.1 to 10^-77.5. The mismatch samples are new draws, because each of the bias generator's 211 drawn devices now takes its own draw, where an m=32 device of the schematic took one. The worst droop_mismatch sample rose from 90.3 to 113.4 mV/s (sf), level_inl_mismatch from 4.91 to 5.18 mV, and step_mismatch narrowed from 0.82 to 1.23 mV to 0.84 to 1.08 mV.
+
+Against the CI run of commit 005e67e, the comparator's tail is steered from `qm`, a diode voltage to vss, instead of from `pbias`, so its pair handover no longer follows the supply and now lies between codes 8 and 12 at every corner, and the comparator is redrawn with dummies on each matched row's diffusion and a common-centroid sink array (design review R33, R37, R38). The worst distance of a level from its line fell from 4.42 to 3.47 mV, and under mismatch from 6.68 to 4.91 mV, in the CI run of commit 4494626. The refresh bench at 1.98 V and 0 C, where the handover had sat at code 20 and a cell read 5.08 mV off (R63), now meets its rows (refresh_error_cold, refresh_moves_cold). The line switch, the park and the bias generator are drawn, and the line switches and the park are simulated extracted, which moved line_kick from 0.093 to 0.112 mV and supply_rejection from 26.95 to 26.46 dB. The levels bench now parks the comparator input as the memory does, and the whole-circuit decks allow 1000 Newton iterations for an operating point, after two operating points at fs failed (failure notes on the levels bench's operating point with the comparator input floating and on the refresh bench's operating point at fs). The trim codes found by the refresh bench were 65 (tt), 93 (ss), 41 (ff), 65 (sf) and 69 (fs). The planted faults are three circuit slips (one of which moves the model's write_loss, and one that ties the idle pump sources back to the pin, caught by clamped_droop), one layout slip and two sequencer slips, one of them a select held through the ramp's reset, and the line switch's configuration catches one more layout slip, its inner dummies left off.
 
 ### Power of the IP
 

@@ -184,38 +184,50 @@ Each drawn block's configuration (signoff/BLOCK.toml, kind analog) lists that bl
 
 The comparator moved because it was redrawn with its tail steered from `qm` (design review R33, R37, R38): the handover now lies between codes 8 and 12 at every corner instead of following the supply, which lowers the worst distance from the level line, and the dummy fingers and the common-centroid sink array added 11 µm² and 4.8 fF. The bias generator's extraction adds its wiring to the pump gate lines, which the pump's step follows. Its configuration's pump bench took 6.7 CPU-minutes on two cores alone, and the line switch's and the park's loop benches 8.5 and 8.6 CPU-minutes (design-time runs of `signoff run signoff/BLOCK.toml -j 2`); in the CI run of commit 4494626, beside the memory's run, their benches took 24.6, 29.6 and 30.6 minutes of ngspice time.
 
+With the bias generator extracted in the memory's benches as well (CI run of commit a9cc80f), the block configurations gave the same figures as in the CI run of commit 4494626, and most of the memory's corner figures moved by less than 1%. The supply rejection fell from 26.46 dB (sf) to 25.88 dB (ss), and the read node's largest distance from its store through a supply step rose from 1.33 to 1.51 mV. Both depend on how the bias lines follow the supply, which the drawn bias generator's wiring changes, and which line carries the change was not analysed. The mismatch samples are other draws than before, because every drawn finger of the bias generator takes its own draw where an m=32 device of the schematic took one, so droop_mismatch (90.3 to 113.4 mV/s at sf), level_inl_mismatch (4.91 to 5.18 mV) and the other sample rows moved by their sample spread.
+
 ## Run times
 
-The table gives the run time of each bench in the CI run of commit 4494626 on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/. Every deck runs ngspice on one thread. That CI run shared the machine with one design-time refresh run on one core for its first 21 minutes, and `make signoff` runs the six block configurations beside the memory's, two cores each, which kept the load near 11 on 8 cores, so a run took longer than alone: its refresh runs took 1146 to 1166 s against 770 to 790 s in the CI run of commit 005e67e, which had the same refresh deck. The last column repeats the times of the CI run of commit 005e67e.
+The table gives the run time of each bench in the CI run of commit a9cc80f on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/. Every deck runs ngspice on one thread. That CI run had the machine to itself, but `make signoff` runs the six block configurations beside the memory's, two cores each, so every core was busy for most of the run and a run took longer than alone. The last column repeats the times of the CI run of commit 4494626, in which the bias generator ran from its schematic and the loop bench swept the offset.
 
-| bench | configuration | runs | a run | all runs | 005e67e, a run |
+| bench | configuration | runs | a run | all runs | 4494626, a run |
 |---|---|---|---|---|---|
-| refresh (trim search, placement frame, five frames with a line switched off and on, model pump and hold) | isolevelstore | 5 | 1146 to 1166 s | 96 min | 770 to 790 s |
-| refresh at 1.98 V and 0 C (rows refresh_error_cold and refresh_moves_cold, tt and ff) | isolevelstore | 2 | 457 to 467 s | 15.4 min | new |
-| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 392 to 899 s | 58 min | 355 to 554 s |
-| powerup (trim search, two frames) | isolevelstore | 5 | 108 to 119 s | 9.5 min | 95 to 122 s |
-| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 484 s | 8.1 min | 664 s |
-| levels | isolevelstore | 5 corners, 50 samples | 58 to 92 s | 68 min | 64 to 145 s |
-| levels, fixed-trim entry | isolevelstore | 5 corners, 20 samples | 67 to 98 s | 35 min | 68 to 145 s |
-| pump | isolevelstore | 5 corners, 10 samples | 48 to 84 s | 14 min | 55 to 88 s |
-| hold (70 C) | isolevelstore | 5 corners, 10 samples | 17 to 23 s | 4.7 min | 16 to 23 s |
-| clamp at 70 C (operating points, and the pin grounded after the line opens) | isolevelstore | 5 | 60 to 76 s | 5.4 min | 76 to 87 s |
-| clamp, switch-on at six cell voltages (`switch_on = 1`, the corners' own temperatures) | isolevelstore | 5 | 22 to 23 s | 1.9 min | 27 to 34 s |
-| clamp, switch-on at 70 C, 24 cell voltages on the 1.62 V corners (`fine_steps = 1`) | isolevelstore | 5 | 24 to 80 s | 4.6 min | 29 to 106 s |
-| supply (two runs at tt) | isolevelstore | 5 | 6 to 12 s | 0.7 min | 7 to 18 s |
-| psrr (with the line in hold) | isolevelstore | 5 | 6 to 9 s | 0.6 min | 7 to 10 s |
-| loop (line on and in hold, two transients) | isolevelstore | 5 | 112 to 135 s | 10 min | 124 to 182 s |
-| loop at 0 and 70 C | isolevelstore | 10 | 106 to 158 s | 21 min | 145 to 319 s |
-| loop16 (line on and in hold) | isolevelstore | 5 | 77 to 97 s | 7.3 min | 117 to 162 s |
-| model (its ngspice runs) | isolevelstore | 5 corners, 10 samples | 46 to 51 s | 12 min | 42 to 62 s |
-| levels | comparator | 5 | 225 to 287 s | 22 min | 134 to 178 s |
-| loop | mux | 5 | 221 to 415 s | 29 min | 213 to 312 s |
-| loop | line_switch | 5 | 221 to 440 s | 30 min | new |
-| loop | park | 5 | 296 to 433 s | 31 min | new |
-| pump | bias | 5 | 226 to 329 s | 25 min | new |
-| hold (70 C) | storage_cell | 5 | 57 to 73 s | 5.2 min | 25 to 40 s |
+| refresh (trim search, placement frame, five frames with a line switched off and on, model pump and hold) | isolevelstore | 5 | 952 to 1002 s | 81.6 min | 1146 to 1166 s |
+| refresh at 1.98 V and 0 C (rows refresh_error_cold and refresh_moves_cold, tt and ff) | isolevelstore | 2 | 542 to 547 s | 18.1 min | 457 to 467 s |
+| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 378 to 743 s | 49.4 min | 392 to 899 s |
+| powerup (trim search, two frames) | isolevelstore | 5 | 128 to 150 s | 11.5 min | 108 to 119 s |
+| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 505 s | 8.4 min | 484 s |
+| levels | isolevelstore | 5 corners, 50 samples | 74 to 145 s | 98.6 min | 58 to 92 s |
+| levels, fixed-trim entry | isolevelstore | 5 corners, 20 samples | 94 to 136 s | 49.6 min | 67 to 98 s |
+| pump | isolevelstore | 5 corners, 10 samples | 86 to 111 s | 23.6 min | 48 to 84 s |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 29 to 39 s | 8.1 min | 17 to 23 s |
+| clamp at 70 C (operating points, and the pin grounded after the line opens) | isolevelstore | 5 | 102 to 118 s | 9.0 min | 60 to 76 s |
+| clamp, switch-on at six cell voltages (`switch_on = 1`, the corners' own temperatures) | isolevelstore | 5 | 40 to 42 s | 3.4 min | 22 to 23 s |
+| clamp, switch-on at 70 C, 24 cell voltages on the 1.62 V corners (`fine_steps = 1`) | isolevelstore | 5 | 40 to 139 s | 8.2 min | 24 to 80 s |
+| supply (two runs at tt) | isolevelstore | 5 | 12 to 24 s | 1.3 min | 6 to 12 s |
+| psrr (with the line in hold) | isolevelstore | 5 | 15 to 19 s | 1.4 min | 6 to 9 s |
+| loop (line on and in hold, two transients) | isolevelstore | 5 | 96 to 139 s | 9.9 min | 112 to 135 s |
+| loop at 0 and 70 C | isolevelstore | 10 | 90 to 181 s | 19.4 min | 106 to 158 s |
+| loop16 (line on and in hold) | isolevelstore | 5 | 91 to 117 s | 8.7 min | 77 to 97 s |
+| model (its ngspice runs) | isolevelstore | 5 corners, 10 samples | 73 to 87 s | 19.8 min | 46 to 51 s |
+| levels | comparator | 5 | 164 to 222 s | 16.5 min | 225 to 287 s |
+| loop | mux | 5 | 149 to 238 s | 17.2 min | 221 to 415 s |
+| loop | line_switch | 5 | 157 to 249 s | 17.7 min | 221 to 440 s |
+| loop | park | 5 | 189 to 231 s | 17.6 min | 296 to 433 s |
+| pump | bias | 5 | 136 to 282 s | 19.2 min | 226 to 329 s |
+| hold (70 C) | storage_cell | 5 | 44 to 63 s | 4.3 min | 57 to 73 s |
 
-The memory's rows took 48.3 minutes (2898 s) and the five planted faults 5.2 more (309 s). The whole run took 54.0 minutes and 371.0 CPU-minutes (`time` of `.ci/run`), against 36.9 minutes and 253.8 CPU-minutes for commit 43240c0 on the same machine, which had three block configurations. The new runs are the three block configurations of the line switch, the park and the bias generator (about 85 minutes of ngspice time in this run, under the load of the others; 8.5, 8.6 and 6.7 CPU-minutes on two cores alone in design-time runs of `signoff run signoff/BLOCK.toml -j 2`) and the two refresh runs at 1.98 V and 0 C (15.4 minutes). The whole CI therefore lies above the 230 CPU-minutes below which a 2-core machine would carry it inside 120 minutes (signoff/pending, whole_circuit_cpu). With the bias generator extracted in every bench as well, the CI run of commit ea5065b took 464.8 CPU-minutes (signoff/pending, bias_extracted).
+The memory's rows took 55.8 minutes (3345 s) and the five planted faults 8.4 more (504 s), two of which now rebuild the layout. The whole run took 65.0 minutes and 464.9 CPU-minutes (`time` of `.ci/run`), against 54.0 minutes and 371.0 CPU-minutes for commit 4494626 on the same machine. The rise is the bias generator's extraction, which every bench of the memory but the logic and flow benches simulates: it has 211 devices (48 dummies and 96 pump-gate fingers) where the schematic has 55 instances, and each m=32 device of the schematic is evaluated once. The benches with few other devices slowed most, the levels bench by about half, the pump, hold, clamp and model benches by about 1.6 times and the supply and psrr benches by about twice. In design-time runs at tt, each beside other runs, the levels deck took 105 s with the bias generator extracted against 70 s from its schematic (run folders t_lvb and t_lv), and the loop deck without its offset sweep and with the bias generator extracted took 98 to 117 s against 115 to 120 s with the sweep and the schematic (t_loop2 and t_loop). The whole CI therefore lies further above the 230 CPU-minutes below which a 2-core machine would carry it inside 120 minutes (signoff/pending, whole_circuit_cpu). The block configurations' benches took less time than in the CI run of commit 4494626, which shared the machine with a design-time run for its first 21 minutes. Alone on two cores, the bias generator's configuration took 6.7 CPU-minutes and the line switch's and the park's 8.5 and 8.6 (design-time runs of `signoff run signoff/BLOCK.toml -j 2`).
+
+Three ways to cut the run time were tried at design time and not taken, on copies of the levels deck at tt with the bias generator extracted (each beside one other run):
+
+| change | run time | effect on the figures |
+|---|---|---|
+| none (reference) | 99.8 to 105.4 s | |
+| ngspice's device bypass (`bypass=1`), which skips a device whose terminal voltages moved by less than reltol, 0.1 mV at 1 V | 70.6 s | levels moved by up to 0.32 mV, level_inl 2.46 to 2.49 mV |
+| a longest step of 500 ns in the level transients instead of 200 ns | 95.2 s | levels moved by up to 0.21 mV, level_inl 2.46 to 2.64 mV |
+
+Both move single levels by more than the 0.15 mV that the 200 ns step was chosen for. The third was a study of the operating points, which each bench repeats at every analysis. Every operating point studied of a deck with a buffer failed direct Newton iteration and took about 1,000 iterations of dynamic gmin stepping (1,034 for the buffer core alone with ideal biases at tt, 2.4 s a point in the loop deck). Newton's first guess drives the buffer's output and inverting input to vdd, the left fold then carries no current, and its nodes fall below ground onto forward-biased drain junctions, from which they recover by some tens of millivolts an iteration. A nodeset of every node at its solution converges in 6 iterations, but one rounded to 0.1 V does not, and no single node, device or option tried (gmin, abstol, reltol, vntol, itl1, itl2, KLU, rshunt, gminfactor, node damping, source stepping, and taking the operating point from a transient ramp, which erred by up to 1.44 V in a sweep) made the operating point converge directly at every level. signoff runs ngspice in its HSPICE-compatible mode (`ngbehavior=hsa`), in which every point of a DC sweep is solved from scratch like a separate operating point (68,376 iterations for 59 points of a sweep of the buffer core at tt, against 2,273 without that mode), which is why the loop bench's offset sweep cost as much as its ac points and was left out.
 
 ## Whole-circuit runs off the corners
 
