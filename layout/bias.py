@@ -2,7 +2,7 @@
 
 from layout.comparator import Wiring, columns, drop, fingers, mirror_bar, tie_dummy, to_rail, track, via
 from layout.kit import GATE_CONTACT_GAP, IMPLANT, WELL, diffusion_length, grid, label, mim, rect, tap
-from layout.sizes import schematic
+from layout.sizes import SizeError, schematic
 
 # bias rows and rails
 RAIL = 0.34
@@ -203,13 +203,13 @@ def pump_nfets(block, devices, bottom):
     diode = devices.device("XMpnd", "nfet_01v8")
     mirror = devices.device("XMppm", "nfet_01v8")
     if diode.w != mirror.w:
-        raise ValueError(f"the pump nfet rows draw XMpnd and XMppm at one width, not w={diode.w:g} and "
+        raise SizeError(f"the pump nfet rows draw XMpnd and XMppm at one width, not w={diode.w:g} and "
                          f"w={mirror.w:g}")
     sizes = {"n": diode, "p": mirror}
     units = {}
     for key, device in sizes.items():
         if device.copies % 2:
-            raise ValueError(f"the pump nfet rows draw {device.name} in two-finger units, not m={device.copies}")
+            raise SizeError(f"the pump nfet rows draw {device.name} in two-finger units, not m={device.copies}")
         units[key] = device.copies // 2
     rows = pump_order(units, 4)
     for key, device in sizes.items():

@@ -9,8 +9,23 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout.bias import pump_order  # noqa: E402
+from layout.bias import Block, pump_nfets, pump_order  # noqa: E402
 from layout.kit import diffusion_length, mosfet  # noqa: E402
+from layout.sizes import SizeError, Subcircuit  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "bias_layout"
+
+
+def draw_pump_rows(name):
+    print(f"drawing the pump nfet rows of {name}.spice")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("bias")
+    block = Block(cell)
+    block.right = 200.0
+    bottom = block.rail("ptap", 0.0)
+    pump_nfets(block, Subcircuit(CASES / f"{name}.spice", "bias"), bottom)
+    return layout, cell
 
 
 # Unit orders
@@ -56,3 +71,25 @@ def test_fingers_take_their_own_lengths():
 def test_a_length_list_of_the_wrong_size_fails():
     with pytest.raises(ValueError, match="3 gate lengths for 4 fingers"):
         diffusion_length([1, 2, 3], 4)
+
+
+# Rows that follow the schematic
+
+def test_rows_follow_unequal_counts_and_lengths():
+    layout, cell = draw_pump_rows("quarter_diode")
+    poly = layout.layer(66, 20)
+    widths = sorted(round(shape.dbox.width(), 3) for shape in cell.shapes(poly).each()
+                    if shape.dbox.height() < 5)
+    print("gate lengths drawn:", sorted(set(widths)))
+    assert widths.count(1.6) >= 32
+    assert 16.0 in widths
+
+
+def test_an_odd_copy_count_fails():
+    with pytest.raises(SizeError, match="XMpnd in two-finger units, not m=7"):
+        draw_pump_rows("odd_copies")
+
+
+def test_unequal_widths_fail():
+    with pytest.raises(SizeError, match="at one width, not w=1 and w=2"):
+        draw_pump_rows("unequal_widths")
