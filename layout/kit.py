@@ -192,9 +192,9 @@ def mosfet(cell, model, x, y, w, l, fingers=1, gate="top", gate_layer="li", sd_l
     gate is "top", "bottom", "both" or None, and a gate contact joins all fingers in a
     poly bar 0.235 um from the diffusion, contacted up to gate_layer. The implant is
     drawn 0.125 um around the diffusion, and a pfet gets nwell 0.18 um around it unless
-    well is False (draw one well over neighbouring pfets instead). Returns diff, poly (the gates), sd (the
-    column pads at sd_layer, left to right, so source and drain alternate) and gate
-    (the pads at gate_layer by side)."""
+    well is False (draw one well over neighbouring pfets instead). Returns diff, poly
+    (the gates), sd (the column pads at sd_layer, left to right, so source and drain
+    alternate) and gate (the pads at gate_layer by side)."""
     kind = model.replace("sky130_fd_pr__", "")
     if kind not in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"):
         raise ValueError(f"no layout for {model}")
