@@ -269,7 +269,7 @@ The memory has four storage cells, four line switches, one mux, one park, one co
 - Trim carry. Under mismatch the trim ladder's major carry can step backwards (code 64 below code 63 in 28 of 50 design-time mismatch draws of the bias generator and ramp, by up to 0.72 of a code step), so the production trim must correct one code at a time where a correction moves the wrong way. A backward step leaves no gap in the currents that the codes reach.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples at each corner, the buffer's output lay -5.30 to +3.54 mV from its store, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level, against the plan's 3 mV at 3σ (bench guide, Known limits; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (113.4 mV/s in the worst sample at sf).
-- First frame. The refresh bench places its cells at ±4 mV, but a cell's first refresh reading can lie up to 1.92 mV (fs) from where the placement frame read it, and 1.89 mV at tt with 1.98 V and 0 C, at code 11, where the comparator's pairs now hand over; from the second frame on the readings stay within 0.42 mV of the placement frame's (the refresh bench's `placement_move_mv` and its log). Every later frame moves each cell by one step, and the rows hold (refresh_error 0.68 mV at most, refresh_error_cold 0.66 mV). The model, which does not model the first frame, differs from the transistors by up to 0.70 mV (ss), within the 1 mV limit. The cause of the first frame's move has not been found (design review R61, R63).
+- First frame. The refresh bench places its cells at ±4 mV, but a cell's first refresh reading can lie up to 1.92 mV (fs) from where the placement frame read it, and 1.89 mV at tt with 1.98 V and 0 C, at code 11, where the comparator's pairs now hand over; from the second frame on the readings stay within 0.46 mV of the placement frame's at fs and 0.76 mV at ss, where the cell at code 11 reads steadily off from the second frame on (the refresh bench's `placement_move_mv` and its log). Every later frame moves each cell by one step, and the rows hold (refresh_error 0.68 mV at most, refresh_error_cold 0.66 mV). The model, which does not model the first frame, differs from the transistors by up to 0.70 mV (ss), within the 1 mV limit. The cause of the first frame's move has not been found (design review R61, R63).
 - Layout. The buffers and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for them.
 - Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in doc/bank16.md. It has run through five frames once, before the line switches, the park and the bias generator were drawn.
 
