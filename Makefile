@@ -36,8 +36,17 @@ refresh: rtl venv layout
 	signoff sim signoff/isolevelstore.toml refresh --corner tt
 	$(PYTHON) -m isolevelstore.plot build/signoff/isolevelstore.sim.refresh/spec/refresh/tt build/refresh_tt.png
 
+# The blocks with parallel fingers are simulated from their extraction with the fingers merged,
+# so a change of their schematic or drawing reaches the benches through this step. Their
+# configurations name the reduced netlist, so layout/extraction.toml lists them for Magic.
+REDUCED := bias comparator
+
 layout:
 	$(PYTHON_EXE) layout/draw.py build/gds
+	signoff extract layout/extraction.toml $(REDUCED)
+	for cell in $(REDUCED); do \
+	  $(PYTHON_EXE) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
 pictures: layout
 	klayout -zz -r layout/picture.py

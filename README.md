@@ -65,7 +65,7 @@ The level spacing follows the ramp current, which moves with the MIM density and
 
 ## Layout
 
-Six blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.py, mux.py, comparator.py, line_switch.py, park.py, bias.py), with the kit's rules and the few drawing helpers in layout/kit.py. Each block's file reads the W, L, model and copy count of every device it draws from its own subcircuit in spice/ through layout/sizes.py, so a size lives only in the schematic, and drawing stops with the file, line and device where a device is missing, has changed its model or cannot be read. `make layout` (layout/draw.py) writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction and its locked row. Every bench of the whole memory simulates all six from their extracted netlists. The bias generator's pump nfet rows follow the copy counts and lengths of their schematic, so the two circuit faults planted there reach the extraction, since their entries rebuild the layout. The buffer and the ramp are not drawn yet.
+Six blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.py, mux.py, comparator.py, line_switch.py, park.py, bias.py), with the kit's rules and the few drawing helpers in layout/kit.py. Each block's file reads the W, L, model and copy count of every device it draws from its own subcircuit in spice/ through layout/sizes.py, so a size lives only in the schematic, and drawing stops with the file, line and device where a device is missing, has changed its model or cannot be read. `make layout` (layout/draw.py) writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction and its locked row. Every bench of the whole memory simulates all six from their extracted netlists. The bias generator and the comparator are drawn as rows of parallel fingers, and `make layout` also writes their extraction with each row's fingers merged into one device with `m` and `mult` set to the count (layout/reduce.py), which the benches simulate, so they carry the fingers' current and mismatch with fewer devices (bench guide, Reduced extraction). The bias generator's pump nfet rows follow the copy counts and lengths of their schematic, so the two circuit faults planted there reach the extraction, since their entries rebuild the layout. The buffer and the ramp are not drawn yet.
 
 | block | area | wiring capacitance | matching drawn | source |
 |---|---|---|---|---|

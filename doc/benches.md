@@ -186,6 +186,12 @@ The comparator moved because it was redrawn with its tail steered from `qm` (des
 
 With the bias generator extracted in the memory's benches as well (CI run of commit a9cc80f), the block configurations gave the same figures as in the CI run of commit 4494626, and most of the memory's corner figures moved by less than 1%. The supply rejection fell from 26.46 dB (sf) to 25.88 dB (ss), and the read node's largest distance from its store through a supply step rose from 1.33 to 1.51 mV. Both depend on how the bias lines follow the supply, which the drawn bias generator's wiring changes, and which line carries the change was not analysed. The mismatch samples are other draws than before, because every drawn finger of the bias generator takes its own draw where an m=32 device of the schematic took one, so droop_mismatch (90.3 to 113.4 mV/s at sf), level_inl_mismatch (4.91 to 5.18 mV) and the other sample rows moved by their sample spread.
 
+### Reduced extraction
+
+The bias generator and the comparator are drawn as rows of parallel fingers, with dummies at the ends of each row, and every bench simulates them from their extraction with those fingers merged. `make layout` runs `signoff extract` on layout/extraction.toml, which lists the two blocks without the `extracted` key that their configurations carry, and layout/reduce.py then merges every group of transistors of one model, W and L whose gate and bulk share nets and whose source and drain share the same two nets, in either order, into one device with `m` and `mult` both equal to the number of fingers. The kit scales a device's mismatch by 1/sqrt(l w mult), and `m` multiplies the device, so the merged device carries the fingers' current and their combined spread. Its junction areas and perimeters are the fingers' totals divided by the count, each on the terminal it lies on. Shorted dummies merge like any other device, and every capacitor of Magic's extraction is kept. The configurations give signoff the reduced netlist through their `extracted` key, and signoff matches it against the schematic and checks its capacitance against Magic's. The bias generator goes from 205 transistors to 60 and the comparator from 113 to 47. A change of either block's schematic reaches the benches through `make layout`, so the two circuit faults planted in the bias generator's schematic still rebuild what is simulated.
+
+A merged device takes one mismatch draw where the fingers took one each, so every mismatch sample of a reduced block is a new draw, and the sample rows are judged by their spread over the samples. The reducer's test (tests/test_reduce.py) runs eight separate fingers, the merged device and a device with `m` of 8 and `mult` of 1 over 300 seeds: the spreads of the first two agree within the F-test's bounds at the 0.1% level, and the third's variance is about eight times larger, which the test also requires.
+
 ## Run times
 
 The table gives the run time of each bench in the CI run of commit a9cc80f on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/. Every deck runs ngspice on one thread. That CI run had the machine to itself, but `make signoff` runs the six block configurations beside the memory's, two cores each, so every core was busy for most of the run and a run took longer than alone. The last column repeats the times of the CI run of commit 4494626, in which the bias generator ran from its schematic and the loop bench swept the offset.

@@ -17,3 +17,14 @@ model_cells.json holds cells that the model bench built, with the figure the err
 | design at tt | slip at levels 0 and 31, at the worst level with the noise at one and six times the estimate, and write loss at levels 0 and 31 |
 | design at ss | slip at the worst level with the noise at one and six times the estimate, and write loss at level 31 |
 | pump mirror fault at tt | slip at the worst level and with the noise at six times the estimate, and write loss at level 31 |
+
+The netlists in reduce/ are written by hand for the tests of layout/reduce.py, in the form that Magic's extraction takes (flat, one subcircuit, the kit's transistors with their junction areas, wiring capacitors).
+
+| file | contents |
+|---|---|
+| fingers.spice | parallel fingers of one device, one with source and drain swapped, shorted dummies over continuation lines, a capacitor and a MIM |
+| apart.spice | devices that differ from a first one in one net, one length, one width or the model |
+| copies.spice | a device written with m and mult both 3, and two more fingers of it |
+| shared_draw.spice | a device with m=2 and mult=1, which shares one mismatch draw and must be refused |
+| eight_fingers.spice | eight parallel fingers for the mismatch test |
+| garbled.spice, truncated.spice, three_nets.spice, bad_capacitor.spice, no_ends.spice, stray_continuation.spice | damaged netlists that must stop the reducer with their file and line |
