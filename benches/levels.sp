@@ -38,7 +38,8 @@ Iref vdd iref 100n
 Xbias vdd 0 iref nbias pbias ncas pcas pump_n pump_p nbias_cmp pbias_cmp bias
 
 * bench clock through 1 kOhm and a kit buffer
-* The level runs replace it by the one rising edge that they measure, to save CPU time.
+* Every run replaces it by one rising edge, because each clock edge costs some tens of time
+* points and the clock drives nothing. A free ramp takes its later edges one period apart.
 Vclk clk_src 0 PULSE(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
 Rclk clk_src clk_in 1k
 Xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
@@ -115,7 +116,6 @@ let best = 0
 let slope4 = 0
 let kc = 0
 let yc = 0
-let clock_high = 0
 let repeat = 0
 let m = 0
 let supply = vdd_c
@@ -124,6 +124,7 @@ let corner_temp = $temp
 let level31_trim = 0
 let level31_first = 0
 let reference = 100e-9
+let first_edge = 13*tclk_c
 
 if fine_c > 0
   option chgtol=1e-16
@@ -137,8 +138,6 @@ if fixed > 0
   alter vdd dc = $&supply
   alter @vrst[pulse] = [ $&supply 0 $&tramp_c 2n 2n 1 2 ]
   alter @vsel[pulse] = [ 0 $&supply $&trelease_c 2n 2n 1 2 ]
-  let clock_high = tclk_c/2 - 2e-9
-  alter @vclk[pulse] = [ 0 $&supply 0 2n 2n $&clock_high $&tclk_c ]
   let half = supply/2
   echo "levels: trimming at 1.8 V and 27 C for the corner's $&corner_supply V and $&corner_temp C"
 end
@@ -176,17 +175,16 @@ while n < 4
       alter vtrim$&bit dc = $&bitv
       let bit = bit + 1
     end
+    alter @vclk[pulse] = [ 0 $&supply $&first_edge 2n 2n 1 2 ]
     tran 200n $&tstop
     let e8 = -1
-    let e32 = -1
-    let e39 = -1
-    meas tran e8 when v(clk)=half rise=14
-    meas tran e32 when v(clk)=half rise=38
-    meas tran e39 when v(clk)=half rise=45
-    if e39 < 0
-      echo "levels: clock edges missing in the trim search"
+    meas tran e8 when v(clk)=half rise=1
+    if e8 < 0
+      echo "levels: clock edge missing in the trim search"
       quit 1
     end
+    let e32 = e8 + 24*tclk_c
+    let e39 = e8 + 31*tclk_c
     meas tran v8 find v(ramp) at=$&e8
     meas tran v32 find v(ramp) at=$&e32
     meas tran v39 find v(ramp) at=$&e39
@@ -231,7 +229,6 @@ let checks = vector(4)
 let checks[1] = 10
 let checks[2] = 21
 let checks[3] = 31
-let clock_high = tclk_c/2 - 2e-9
 let phase = 0
 let count = 0
 let j = 0
@@ -262,18 +259,18 @@ while phase < 3
 
   * run the free ramp at the trim with the cell above reach
   alter vlevel dc = $&supply
-  alter @vclk[pulse] = [ 0 $&supply 0 2n 2n $&clock_high $&tclk_c ]
+  alter @vclk[pulse] = [ 0 $&supply $&first_edge 2n 2n 1 2 ]
   let tstop = tramp_c + 40*tclk_c
   tran 100n $&tstop
+  let edge0 = -1
+  meas tran edge0 when v(clk)=half rise=1
+  if edge0 < 0
+    echo "levels: clock edge of level 0 not found"
+    quit 1
+  end
   let i = 0
   while i < 32
-    let edge = -1
-    let rises = 14 + i
-    meas tran edge when v(clk)=half rise=$&rises
-    if edge < 0
-      echo "levels: clock edge $&rises not found"
-      quit 1
-    end
+    let edge = edge0 + i*tclk_c
     let vk = -1
     meas tran vk find v(ramp) at=$&edge
     let lv[i] = vk
