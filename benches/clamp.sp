@@ -187,8 +187,9 @@ if switching = 0
 end
 
 * bring the line up onto a pin at 0 V, then hold it
-* The soft path closes at 20 us and hands over to the switch a frame later, at 220 us,
-* as the sequencer does. A hold opens the line at 250 us and closes it at 290 us.
+* The soft path follows the sequencer's frame. It closes at 20 us, opens for the cell's
+* own measuring slot from 123 to 169 us, and hands over to the switch at 220 us. A hold
+* opens the line at 250 us and closes it at 290 us.
 if switching = 1
   let count = 6
   let edges = vector(24)
@@ -218,7 +219,7 @@ if switching = 1
     alter rhold = 1e15
     alter rforce = 1e15
     alter @von[pwl] = [ 0 0 220u 0 220.002u $&vsupply 250u $&vsupply 250.002u 0 290u 0 290.002u $&vsupply ]
-    alter @vsoft[pwl] = [ 0 0 20u 0 20.002u $&vsupply 220u $&vsupply 220.002u 0 ]
+    alter @vsoft[pwl] = [ 0 0 20u 0 20.002u $&vsupply 123u $&vsupply 123.002u 0 169u 0 169.002u $&vsupply 220u $&vsupply 220.002u 0 ]
     alter @vclamp[pwl] = [ 0 $&vsupply 20u $&vsupply 20.002u 0 ]
     alter @vgrab[pwl] = [ 0 0 1 0 ]
     tran 10n 305u 0 200n
@@ -328,6 +329,28 @@ if switching = 1
     let supply_a = -i(vdd)
     wrdata direct_on.txt pin_v inner_v gate_n_v supply_a
     destroy all
+
+    * bring the line up at the lowest level from a pin that the radio held at vdd
+    * The radio drives the pin high through 100 Ohm against the clamp and lets it go
+    * 10 ns before the soft path closes, the worst case for the soft path's pull-down.
+    alterparam vstart = 0.3
+    reset
+    alter rhold = 1e15
+    alter rforce = 1e15
+    alter vforce dc = $&vsupply
+    alter @von[pwl] = [ 0 0 220u 0 220.002u $&vsupply ]
+    alter @vsoft[pwl] = [ 0 0 20u 0 20.002u $&vsupply 123u $&vsupply 123.002u 0 169u 0 169.002u $&vsupply 220u $&vsupply 220.002u 0 ]
+    alter @vclamp[pwl] = [ 0 $&vsupply 20u $&vsupply 20.002u 0 ]
+    alter @vgrab[pwl] = [ 0 $&vsupply 19.99u $&vsupply 19.992u 0 ]
+    tran 10n 249u 0 200n
+    meas tran high_released find v(pin) at=19.99u
+    meas tran high_final find v(pin) at=249u
+    meas tran high_low min v(pin) from=20u to=249u
+    let high_undershoot_mv = (high_final - high_low)*1e3
+    echo "line brought up at 0.3 V from a pin held at $&high_released V"
+    echo "from_vdd_undershoot_mv = $&high_undershoot_mv"
+    destroy all
+    alter vforce dc = 0
   end
 end
 
