@@ -21,7 +21,7 @@ TIMEOUT_S = 1800
 CASES = ("comparator_edges", "early_cmp", "extra_pulse", "largest_step", "write_latch", "write_busy",
          "full_range_write", "unreachable_write", "refresh_gap", "same_code", "write_from_vdd",
          "reset_mid_frame", "first_frame", "line_refresh", "line_write", "confirm_same", "false_match",
-         "line_confirm", "line_rising", "line_off_refresh", "line_off_write", "random")
+         "line_confirm", "line_rising", "line_off_refresh", "line_off_write", "line_write_latency", "random")
 
 CASE_LINE = re.compile(r"^case (\w+): (?:(pass)|FAIL \((\d+) mismatches, (\d+) failed checks\))$")
 

@@ -66,7 +66,7 @@ def test_cases_match_the_bench():
 
 
 @pytest.mark.parametrize("name", ["line_refresh", "line_write", "line_confirm", "line_rising", "line_off_refresh",
-                                  "line_off_write"])
+                                  "line_off_write", "line_write_latency"])
 def test_failed_line_case_is_read(name):
     result = logic.parse_bench(bench_output(4, {name: (2, 5)}), 4)
     assert result.cases[name] == (2, 5)

@@ -637,6 +637,66 @@ module bench;
         end_case();
     endtask
 
+    // A line raised while a long write runs
+    // Both closings wait for a refresh frame's line window, so the soft path can wait
+    // through one write stretch and the switch through the next. Refresh frames start
+    // at most RefreshBound clocks apart, so each wait is at most that and three clocks.
+    task automatic line_write_latency();
+        logic    done, error;
+        int      probe;
+        int      line;
+        real     raise_delays_us [3] = '{0.3, 60.3, 180.3};
+        realtime raised_at;
+        real     soft_us;
+        real     on_us;
+        real     longest_soft_us;
+        real     longest_on_us;
+
+        start_case("line_write_latency");
+        probe           = Cells - 3;
+        line            = Cells - 1;
+        longest_soft_us = 0;
+        longest_on_us   = 0;
+        for (int round = 0; round < 3; round++) begin
+            // Start a full-range write with the line off
+            line_en[line] = 1'b0;
+            clocks(4);
+            set_steps(probe, 0.5e-3);
+            cells.set_cell(probe, 0.0);
+            clear_pulses();
+            request_write(probe, 31);
+
+            // Raise the line inside the write's first stretch
+            @(model.write_slot_start);
+            #(1000.0 * raise_delays_us[round]);
+            line_rising_at[line] = 0;
+            line_on_at[line]     = 0;
+            line_en[line]        = 1'b1;
+            raised_at            = $realtime;
+            fork
+                wait (line_on_at[line] != 0);
+                #(1000.0 * 3.0 * 2000.0);
+            join_any
+            disable fork;
+            soft_us = line_rising_at[line] == 0 ? -1.0 : (line_rising_at[line] - raised_at) / 1000.0;
+            on_us   = line_on_at[line] == 0 ? -1.0 : (line_on_at[line] - raised_at) / 1000.0;
+            if (soft_us > longest_soft_us)
+                longest_soft_us = soft_us;
+            if (on_us > longest_on_us)
+                longest_on_us = on_us;
+            $display("  line %0d raised %0.1f us into a write: soft path closed %0.1f us later, switch %0.1f us later",
+                     line, raise_delays_us[round], soft_us, on_us);
+            check(soft_us > 0 && soft_us <= 2003.0, "soft path not closed within a refresh gap of the raise");
+            check(on_us > 0 && on_us <= 4003.0, "switch not closed within two refresh gaps of the raise");
+            await_end(done, error);
+            check(done && !error, "write did not end in wr_done");
+        end
+        $display("  longest wait in write mode: %0.1f us to the soft path, %0.1f us to the switch",
+                 longest_soft_us, longest_on_us);
+        set_steps(probe, 1.0e-3);
+        end_case();
+    endtask
+
     // Write to a code above the cell's ceiling, with line_en edges that spoil some of its slots
     task automatic unreachable_write();
         logic done, error;
@@ -1955,6 +2015,7 @@ module bench;
         line_rising();
         line_off_refresh();
         line_off_write();
+        line_write_latency();
         random_sequence(RandomEvents);
 
         $display("mismatches: %0d", mismatches);
