@@ -32,10 +32,7 @@ def main():
 
         # Run five frames with refresh on
         stop = CLOCK_START_US + FRAMES * FRAME_US
-        # Integrate with Gear, because with the trapezoidal rule the ss run stopped
-        # with a time step too small at 196 us, where cell 3's ramp tops out.
-        stimulus = Stimulus(stop_us=stop, trim=trim.code, refresh_en=1, stores=list(starts), reltol=RELTOL,
-                            method="gear")
+        stimulus = Stimulus(stop_us=stop, trim=trim.code, refresh_en=1, stores=list(starts), reltol=RELTOL)
         stimulus.set(LINE_OFF_US, f"line_en{SWITCHED_CELL}", 0)
         stimulus.set(LINE_ON_US, f"line_en{SWITCHED_CELL}", 1)
         table = run(environment, "refresh", stimulus, COLUMNS)

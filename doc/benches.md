@@ -58,7 +58,7 @@ The whole-circuit decks set abstol to 1e-12 A in their own `.options` line, whic
 
 Neither the refresh nor the write bench assumes a nominal level voltage. The trim search gives the ramp voltage at each level's clock edge at the run's own corner. A frame with refresh off then measures every cell against its level, and the cell is started at its measured stable point plus the wanted offset. A cell's distance from its level in a frame is the ramp voltage at its comparator edge less the ramp voltage at the rising clock edge of its level, so comparator delay and offset cancel.
 
-The refresh bench runs at reltol 1e-4, because at the default the comparator edges land where the time step falls and the measured distances carry up to 1 mV of numerical error. Its five frames are integrated with Gear, because with the trapezoidal rule the ss run stopped with a time step too small at 196 us. It starts the cells at codes 0, 11, 20 and 31, at +4, -4, +4 and -4 mV, and runs five frames. A wrong move is a frame in which a cell further than one step from its level did not move toward it, where a cell's step is the median of its moves. The error is the largest distance after four frames. The power is the mean supply power of the analog top, reference included, over the five frames, the first frame's line switch-on included. `kick_mv` is the largest move of any pin within 10 us after any select or ramp-reset edge, taken from the pin's value 50 ns before the edge, over the last three frames, once every line is on and its 20 pF charged. A pin's own pump pulses move it by a step on purpose, so for that pin a window ends where its next pulse starts, and an edge from its pulse's start until 20 us after its end is left out. Every decision is written to decisions.json in the run folder.
+The refresh bench runs at reltol 1e-4, because at the default the comparator edges land where the time step falls and the measured distances carry up to 1 mV of numerical error. Its five frames are integrated with the trapezoidal rule, as every other whole-circuit run is. They ran with Gear while a time step too small stopped the ss run at 196 us under the trapezoidal rule, a stop later traced to the decks' abstol (failure note on the whole-circuit run stopped by a time step too small). With the trapezoidal rule the frames at tt took 20% fewer Newton iterations and about a third less time (87,873 against 106,930 iterations, 193 against 288 s, design-time runs beside other runs), and every corner ran through, at its own supply and at 1.98 V and 0 C. It starts the cells at codes 0, 11, 20 and 31, at +4, -4, +4 and -4 mV, and runs five frames. A wrong move is a frame in which a cell further than one step from its level did not move toward it, where a cell's step is the median of its moves. The error is the largest distance after four frames. The power is the mean supply power of the analog top, reference included, over the five frames, the first frame's line switch-on included. `kick_mv` is the largest move of any pin within 10 us after any select or ramp-reset edge, taken from the pin's value 50 ns before the edge, over the last three frames, once every line is on and its 20 pF charged. A pin's own pump pulses move it by a step on purpose, so for that pin a window ends where its next pulse starts, and an edge from its pulse's start until 20 us after its end is left out. Every decision is written to decisions.json in the run folder.
 
 Each cell's reading less its store at the comparator edge stays put while nothing but the pump and the droop moves the cell, and the placement frame fixes it: a store at its stable point reads zero. The refresh bench prints, for every cell and frame, the reading's move from where the placement frame put it, and `placement_move_mv`, the largest of them, so that a reading that differs between the placement frame, which reads with refresh off, and the refresh frames shows. The rows refresh_error_cold and refresh_moves_cold run the whole refresh bench once more at tt with vdd at 1.98 V and 0 C and at ff with 0 C (`at = {vdd = 1.98, temp = 0}`), two runs of the refresh bench's own cost. In design-time runs of the comparator steered from `qm` (`signoff sim signoff/isolevelstore.toml refresh --corner tt --at vdd=1.98 --at temp=0`, and `--corner ff --at temp=0`) they gave 0.28 and 0.64 mV with no wrong move, and cell 1 (code 11, at the handover) read 1.88 mV below its placement in the first frame at tt and within 0.13 mV of it after.
 

@@ -11,3 +11,5 @@ Not found at the time, and later traced to the abstol of 1e-15 A that every benc
 ## Fix
 
 The refresh bench integrates its five frames with Gear, which took 18% more iterations on the 55 us probe of the bench clock and moved no comparator edge by more than 1 ns. A first fix repeated any run that stopped this way once with Gear, and in the CI run of commit e2f65ae the repeat of the ss run went through its five frames with no wrong move and 0.85 mV of final error. That fix was dropped, because a run whose log holds an ngspice error is void whatever follows it, so the bench must not stop at all. The trim search and the placement frame of the refresh bench, and the write and powerup benches, which never stopped, keep the trapezoidal rule. With Gear, `signoff sim signoff/isolevelstore.toml refresh` at all five corners ran through with no wrong move and a final error of 0.61 to 0.96 mV, and its five frames took 1395 to 1455 s against 1428 to 1451 s with the trapezoidal rule in the CI run.
+
+Once every whole-circuit deck carried its own abstol of 1e-12 A, the five frames went back to the trapezoidal rule. The refresh bench then ran through at all five corners and at each of them with 1.98 V and 0 C, with no wrong move and a final error of 0.24 to 0.71 mV (design-time runs of `signoff sim signoff/isolevelstore.toml refresh --corner C` on the sources with the reduced extraction), and at ss the frames took 195 s against 272 s with Gear.
