@@ -57,17 +57,28 @@ DATASHEET_RUN ?= signoff run in build/signoff/isolevelstore
 datasheet: venv
 	$(PYTHON) -m isolevelstore.datasheet build/signoff/isolevelstore/spec doc "$(DATASHEET_RUN)"
 
-# Run the drawn blocks' configurations beside the whole memory's, two cores each, because the
-# whole-circuit runs leave cores idle near their end.
+# Run the drawn blocks' configurations one after another on two cores beside the whole
+# memory's, which takes the others, so that no core carries two simulations. On four cores
+# or fewer they follow the memory's on every core.
 BLOCK_CONFIGS := $(filter-out signoff/isolevelstore.toml %.limits.toml,$(CONFIGS))
+CORES := $(shell nproc)
+BESIDE := $(shell [ $(CORES) -gt 4 ] && echo yes)
 
 signoff: rtl venv layout
 	mkdir -p build/logs
-	for config in $(BLOCK_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  (signoff run $$config -j 2 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc) & \
-	done; \
-	status=0; signoff run signoff/isolevelstore.toml || status=1; wait; \
+	blocks() { \
+	  for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j $(if $(BESIDE),2,$(CORES)) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc; \
+	  done; \
+	}; \
+	status=0; \
+	if [ -n "$(BESIDE)" ]; then \
+	  blocks & \
+	  signoff run signoff/isolevelstore.toml -j $$(($(CORES) - 2)) || status=1; wait; \
+	else \
+	  signoff run signoff/isolevelstore.toml -j $(CORES) || status=1; blocks; \
+	fi; \
 	for config in $(BLOCK_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff of $$name:"; cat build/logs/$$name.log; \

@@ -165,7 +165,7 @@ The four cells of the refresh bench at every corner, transistors against the mod
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine (`signoff help` describes it). It runs every bench of signoff/isolevelstore.toml at the corners of the specification and holds each figure to its limit, and for each drawn block (signoff/storage_cell.toml, mux.toml, comparator.toml, line_switch.toml, park.toml and bias.toml) it also runs DRC, LVS, extraction and the block's own locked row. The last line of each run gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run. Rows that are not met yet, and parts that are not built yet, stay in that list with their reason. `make signoff` runs the block configurations beside the memory's and prints their verdicts after it.
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help` describes it). It runs every bench of signoff/isolevelstore.toml at the corners of the specification and holds each figure to its limit, and for each drawn block (signoff/storage_cell.toml, mux.toml, comparator.toml, line_switch.toml, park.toml and bias.toml) it also runs DRC, LVS, extraction and the block's own locked row. The last line of each run gives its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints at the end of every run. Rows that are not met yet, and parts that are not built yet, stay in that list with their reason. `make signoff` runs the block configurations one after another on two cores beside the memory's, which takes the other cores, or after it on every core on a machine of four cores or fewer, so that no core carries two simulations, and prints their verdicts after the memory's.
 
 ## Getting started
 
