@@ -17,8 +17,16 @@ XMsd switch switch vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 XMtn tail_n switch vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nfet input pair
-XMin1 fold_pr inp tail_n vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and narrow: gm close to that of the pfet pair, and little overlap to the folding node, which follows vdd
-XMin2 fold_pl inn tail_n vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XMin1
+XMin1 drain_nr inp tail_n vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and narrow: gm close to that of the pfet pair
+XMin2 drain_nl inn tail_n vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of XMin1
+
+* nfet pair cascodes
+* Bias the cascodes from the inputs, so that the pair's drains sit a low-Vt Vgs below the
+* input and no longer follow vdd through fold_pr. ncas is too low for an input at 1.46 V.
+* XMcin1 takes inp rather than inn. With both gates on inn the operating point often failed
+* to converge, because the non-inverting branch stays cut off while inn starts from 0 V.
+XMcin1 fold_pr inp drain_nr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ narrowest, as its gate overlap to fold_pr lies on the store
+XMcin2 fold_pl inn drain_nl vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of XMcin1
 
 * tracking sources, half the nfet pair current into each fold
 XMtc track switch vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of XMtn
@@ -90,6 +98,8 @@ Cw_fold_pl fold_pl vss 2f
 Cw_fold_pr fold_pr vss 2f
 Cw_fold_nl fold_nl vss 2f
 Cw_fold_nr fold_nr vss 2f
+Cw_drain_nr drain_nr vss 1f
+Cw_drain_nl drain_nl vss 1f
 Cw_source_bias source_bias vss 3f
 Cw_sink_mid sink_mid vss 1f
 Cw_track track vss 3f

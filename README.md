@@ -30,7 +30,7 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 |---|---|---|
 | bias | spice/bias.spice | 100 nA strong-inversion reference diode, mirrors to every gate bias, pump gate lines and buffer bias lines decoupled to their own rails, the comparator's own bias lines |
 | storage_cell | spice/storage_cell.spice | 1 pF cap_mim_m3_1, source-switched subthreshold pump, pfet drain sized so that the drains' leakages cancel |
-| buffer | spice/buffer.spice | rail-to-rail class-AB unity-gain buffer, its pfet input pair in a well tied to its tail, Miller capacitor on the nfet output gate |
+| buffer | spice/buffer.spice | rail-to-rail class-AB unity-gain buffer, its pfet input pair in a well tied to its tail, its nfet input pair cascoded from the inputs so that its drains do not follow vdd, Miller capacitor on the nfet output gate |
 | line_switch | spice/line_switch.spice | transmission gate to the pin with half-size dummies on both sides, slow matched gate edges, a soft path of long low-Vt devices for a line coming up, clamp of the pin to vss |
 | channel | spice/channel.spice | one storage cell, its buffer and its line switch |
 | ramp | spice/ramp.spice | about 37.5 nA into a MIM capacitor, trimmed by a 7-bit M-2M ladder, nmos reset |
