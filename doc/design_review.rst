@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. The drawn memory was then reviewed in a radio's conditions, from its netlists, layout, benches and logs with short runs of its blocks and whole-circuit runs that its benches do not make (R31 to R42 and R48), the revision of the plan once more (R43 to R47), and the radio's asks were worked by hand against the netlists and the recorded runs (R49 to R54). The sequencer with its line controls and the whole-circuit decks were then read with the waveforms of short refresh runs (R55), and the landed line switches, input well and ramp hold were worked through the radio's operation and mode changes by hand and with held-out runs (R56 to R63). Every fix went into the plan and the circuit without easing a requirement.
+The plan of IsoLevelStore was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and reported faults R1 to R13, each with the case that fails. The first whole circuit was then reviewed from its netlists, benches and logs with short runs at single corners (R14 to R21), and the revised plan was read once more (R22 to R26). The error model, the sequencer's bench and its flow found R27 to R30, each in the runs that its row names. The drawn memory was then reviewed in a radio's conditions, from its netlists, layout, benches and logs with short runs of its blocks and whole-circuit runs that its benches do not make (R31 to R42 and R48), the revision of the plan once more (R43 to R47), and the radio's asks were worked by hand against the netlists and the recorded runs (R49 to R54). The sequencer with its line controls and the whole-circuit decks were then read with the waveforms of short refresh runs (R55), and the landed line switches, input well and ramp hold were worked through the radio's operation and mode changes by hand and with held-out runs (R56 to R63). The landed switch-on, the comparator's steering and the bias generator's layout were read with held-out runs, and the plan's sections on the macro and on the sign-off cost by one reviewer (R64 to R70). Every fix went into the plan and the circuit without easing a requirement.
 
-The last column says whether the covering test or run exists and has run. For R1 to R30 it names the run of ``.ci/run`` of commit ef96b2b on 2026-12-19 unless it says otherwise, and for R31 to R62 the run of ``.ci/run`` named in the README's Results ("run in CI"), or a design-time run by its run folder. A fix that is not built yet says so, and its item stands in signoff/pending.
+The last column says whether the covering test or run exists and has run. For R1 to R30 it names the run of ``.ci/run`` of commit ef96b2b on 2026-12-19 unless it says otherwise, and for R31 to R70 the run of ``.ci/run`` named in the README's Results ("run in CI"), or a design-time run by its run folder. A fix that is not built yet says so, and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

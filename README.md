@@ -44,9 +44,9 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 
 ## Radio interface
 
-The radio switches each bias line with its own `line_en[i]`, which the sequencer takes at any time. Two synchroniser stages bring it onto the clock. A falling `line_en` opens the switch and clamps the pin within three clocks, in refresh and in write. A line comes on in two steps, each only at slot clock 47 of a refresh slot of the next cell, in that cell's ramp-reset window: first its soft path closes (`line_soft[i]`), a pair of long low-Vt devices through which the buffer brings the pin up with a few microamps, and one frame later the switch itself closes (`line_on[i]`), once the pin has followed. A closing therefore never falls in a measuring slot, and the cell's inner node has the rest of the frame to settle before it is measured again. In write mode no line closes, and a closing waits for the next refresh frame, at most about 2 ms. The line switch has four states: on; rising, with the soft path alone closed; hold, open with the pin resting on its own load, from the start of the cell's own measuring slot until its `sel` falls; and off, open with the pin held at vss. A write measuring slot that follows a closing of its own cell's line is measured again.
+The radio switches each bias line with its own `line_en[i]`, which the sequencer takes at any time. Two synchroniser stages bring it onto the clock. A falling `line_en` opens the switch and clamps the pin within three clocks, in refresh and in write. A line comes on in two steps, each only at slot clock 47 of a refresh slot of the next cell, in that cell's ramp-reset window: first its soft path closes (`line_soft[i]`), a pair of long low-Vt devices through which the buffer brings the pin up with a few microamps, and one frame later the switch itself closes (`line_on[i]`), once the pin has followed. A closing therefore never falls in a measuring slot, and the cell's inner node has the rest of the frame to settle before it is measured again. In write mode no line closes, and each closing waits for a refresh frame's window, so a line raised during a long write can wait through one write stretch for its soft path and through the next for its switch: at most 2.0 and 4.0 ms by design, and 1.74 and 3.63 ms with four cells in the sequencer bench (datasheet, Bias line). The line switch has four states: on; rising, with the soft path alone closed; hold, open with the pin resting on its own load, from the start of the cell's own measuring slot until its `sel` falls; and off, open with the pin held at vss. A write measuring slot that follows a closing of its own cell's line is measured again.
 
-The stores ride out the radio's supply: a step across the rated range moves a store by at most 0.95 mV, and the pins pass supply ripple up to 1 MHz attenuated by at least 26.9 dB at the worst corner (datasheet, Supply steps and ripple). A line that comes up onto its pin at 0 V overshoots its final value by at most 2.97 mV, draws at most 0.039 nC from the supply beyond the quiescent current, and settles within 1 mV 200 us after its soft path closes (datasheet, Bias line).
+The stores ride out the radio's supply: a step across the rated range moves a store by at most 0.77 mV, and the pins pass supply ripple up to 1 MHz attenuated by at least 25.9 dB at the worst corner (datasheet, Supply steps and ripple). A line that comes up onto its pin at 0 V overshoots its final value by at most 2.98 mV, draws at most 0.038 nC from the supply beyond the quiescent current, and settles within 1 mV 200 us after its soft path closes (datasheet, Bias line). A line brought up from a pin that the radio held at vdd undershoots its level by at most 13.9 mV, at the lowest level at ff.
 
 A write request is latched at the rising edge of `wr_en`. One request can wait while a write runs, and a further one is refused rather than replacing it. `frame` rises at the start of every refresh frame, the first one after reset included.
 
@@ -69,12 +69,12 @@ Six blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.
 
 | block | area | wiring capacitance | matching drawn | source |
 |---|---|---|---|---|
-| storage_cell | 643.67 µm² | 121.4 fF | pump drains drawn so that their leakages cancel | CI run of a9cc80f, SIGNOFF PASS |
-| mux | 58.99 µm² | 20.5 fF | four alike slices | CI run of a9cc80f, SIGNOFF PASS |
-| comparator | 2009.7 µm² | 436.0 fF | dummies on each matched row's diffusion, common-centroid fb sinks | CI run of a9cc80f, SIGNOFF PASS |
-| line_switch | 459.14 µm² | 84.8 fF | half-size dummies alike on both sides of the switch and of the soft path, the two starved drivers side by side | CI run of a9cc80f, SIGNOFF PASS |
-| park | 34.42 µm² | 8.3 fF | none needed | CI run of a9cc80f, SIGNOFF PASS |
-| bias | 16655 µm² | 1855.0 fF | reference and mirrors common-centroid or interdigitated with end dummies, each line's MIM beside its mirror, pump gate lines between guard spines | CI run of a9cc80f, SIGNOFF PASS |
+| storage_cell | 643.67 µm² | 121.4 fF | pump drains drawn so that their leakages cancel | CI run of 2546c54, SIGNOFF PASS |
+| mux | 58.99 µm² | 20.5 fF | four alike slices | CI run of 2546c54, SIGNOFF PASS |
+| comparator | 2009.7 µm² | 436.0 fF | dummies on each matched row's diffusion, common-centroid fb sinks | CI run of 2546c54, SIGNOFF PASS |
+| line_switch | 459.14 µm² | 84.8 fF | half-size dummies alike on both sides of the switch and of the soft path, the two starved drivers side by side | CI run of 2546c54, SIGNOFF PASS |
+| park | 34.42 µm² | 8.3 fF | none needed | CI run of 2546c54, SIGNOFF PASS |
+| bias | 16655 µm² | 1855.0 fF | reference and mirrors common-centroid or interdigitated with end dummies, each line's MIM beside its mirror, pump gate lines between guard spines | CI run of 2546c54, SIGNOFF PASS |
 
 The extraction carries no gradient and no sa or sb, so a misplaced finger of a matched row changes no simulated figure: the matching is judged by reading the drawing, and for the comparator by its layout test. `make pictures` draws the PNG views below from the GDS (layout/picture.py).
 
@@ -92,54 +92,54 @@ The extraction carries no gradient and no sa or sb, so a misplaced finger of a m
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit a9cc80f on 2026-12-22, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (49 of 49 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux, comparator, line_switch, park and bias configurations. It took 65.0 minutes and 464.9 CPU-minutes on 8 cores (`time` of `.ci/run`), with the six block configurations running beside the memory's, which loaded all 8 cores for most of the run (bench guide, Run times). The storage cell, the mux, the comparator, the line switches, the park and the bias generator were simulated from their extracted layouts, and the buffers and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 2546c54 on 2026-12-23, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (49 of 49 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux, comparator, line_switch, park and bias configurations. It took 33.9 minutes and 204.3 CPU-minutes on 8 cores (`time` of `.ci/run`, the machine otherwise idle), with the memory's configuration on six cores and the six block configurations one after another on the other two (bench guide, Run times). The storage cell, the mux, the comparator, the line switches, the park and the bias generator were simulated from their extracted layouts, the comparator and the bias generator with their parallel fingers merged, and the buffers and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
-| refresh_error_tt | at most 2.5 mV | 0.32 mV | tt | met |
-| refresh_error | at most 2.5 mV | 0.68 mV (0.32 to 0.68) | ss | met |
+| refresh_error_tt | at most 2.5 mV | 0.35 mV | tt | met |
+| refresh_error | at most 2.5 mV | 0.72 mV (0.35 to 0.72) | ss | met |
 | write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
 | power, refresh running (analog top) | at most 11 µW | 6.31 µW | tt | met |
-| model_agreement: model against transistors | at most 1 mV | 0.70 mV (0.27 to 0.70) | ss | met |
-| step: every step up and down | 0.5 to 2.0 mV | 0.83 to 1.17 mV | ss, ff | met |
+| model_agreement: model against transistors | at most 1 mV | 0.72 mV (0.26 to 0.72) | ss | met |
+| step: every step up and down | 0.5 to 2.0 mV | 0.83 to 1.16 mV | ss, ff | met |
 | step_ratio: up over down | 0.67 to 1.5 | 0.92 to 1.14 | ss, ff | met |
-| step_mismatch | 0.5 to 2.0 mV | 0.84 to 1.08 mV | tt samples | met |
-| step_ratio_mismatch | 0.67 to 1.5 | 0.90 to 1.16 | tt samples | met |
+| step_mismatch | 0.5 to 2.0 mV | 0.87 to 1.14 mV | tt samples | met |
+| step_ratio_mismatch | 0.67 to 1.5 | 0.90 to 1.21 | tt samples | met |
 | droop at 70 C | at most 200 mV/s | 12.5 mV/s | fs | met |
-| droop_mismatch at 70 C | at most 200 mV/s | 113.4 mV/s | sf samples | met |
+| droop_mismatch at 70 C | at most 200 mV/s | 103.1 mV/s | sf samples | met |
 | droop_stretch at 70 C | at most 20 mV/s | 12.5 mV/s | fs | met (stretch) |
-| level_inl | at most 9 mV | 3.44 mV | sf | met |
+| level_inl | at most 9 mV | 3.46 mV | sf | met |
 | phase_margin: line on and in hold | at least 55 degrees | 61.4 degrees | sf | met |
 | slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 77.5 | ss | met |
-| slip_mismatch (model) | at least 9 | 80.4 | tt samples | met |
+| slip_mismatch (model) | at least 9 | 76.8 | tt samples | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 | 4 and 16 cells | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | 4 and 16 cells | met |
 | setup_slack, routed sequencer | at least 0 ns | 93.02 ns | slow and fast | met |
 | hold_slack, routed sequencer | at least 0 ns | 0.156 ns | slow and fast | met |
 | route_violations | 0 | 0 |  | met |
 | powerup_directions (project row) | 0 | 0 | every corner | met |
-| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.112 mV (0.066 to 0.112) | ff | met |
-| line_switch_on_shift (project row): another cell's reading against its store across a line's switch-on | at most 0.2 mV | 0.068 mV (0.055 to 0.068) | fs | met |
-| refresh_error_cold (project row): the refresh bench at 1.98 V and 0 C | at most 2.5 mV | 0.66 mV (0.27 to 0.66) | tt, ff | met |
+| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.114 mV (0.068 to 0.114) | ff | met |
+| line_switch_on_shift (project row): another cell's reading against its store across a line's switch-on | at most 0.2 mV | 0.062 mV (0.026 to 0.062) | ff | met |
+| refresh_error_cold (project row): the refresh bench at 1.98 V and 0 C | at most 2.5 mV | 0.68 mV (0.28 to 0.68) | tt, ff | met |
 | refresh_moves_cold (project row): wrong moves at 1.98 V and 0 C | 0 | 0 | tt, ff | met |
 | clamped_droop (project row): store drift, line off, pin forced to vss or vdd or grounded 3 us after the line opens, 70 C | at most 200 mV/s | 20 mV/s (the transient's resolution, about 1 uV in 100 us) | fs | met |
-| line_edge_move (project row): store move as the line comes up onto 0 V, 70 C, 50 mV steps at 1.62 V | at most 0.1 mV | 0.0032 mV | ff | met |
-| line_on_overshoot (project row): pin above its final value as the line comes up onto 0 V | at most 5 mV | 2.97 mV | ff | met |
-| line_on_charge (project row): supply charge of a switch-on, quiescent removed | at most 0.06 nC | 0.040 nC | ff | met |
+| line_edge_move (project row): store move as the line comes up onto 0 V, 70 C, 50 mV steps at 1.62 V | at most 0.1 mV | 0.0032 mV | fs | met |
+| line_on_overshoot (project row): pin above its final value as the line comes up onto 0 V | at most 5 mV | 2.98 mV | ff | met |
+| line_on_charge (project row): supply charge of a switch-on, quiescent removed | at most 0.06 nC | 0.038 nC | ff | met |
 | line_on_junction (project row): lowest of gate_n and the inner node during a switch-on | at least -0.1 V | -0.031 V | ff | met |
 | line_on_settle (project row): soft path's closing to the pin within 1 mV for good | at most 400 us | 200 us | every corner | met |
-| supply_step (project row): store move across a supply step to the other end of 1.62 to 1.98 V | at most 1.0 mV | 0.949 mV (0.23 to 0.95) | ff | met |
+| supply_step (project row): store move across a supply step to the other end of 1.62 to 1.98 V | at most 1.0 mV | 0.765 mV (0.20 to 0.77) | ff | met |
 | supply_rejection (project row): least rejection of the supply at the buffer output, 10 Hz to 1 MHz | at least 20 dB | 25.88 dB | ss | met |
 | supply_wrong_moves (project row): refresh pulses away from the level, supply stepped 1.98 to 1.62 V and back | 0 | 0 | tt | met |
 | supply_code_errors (project row): codes read back wrong after the steps and a write across the second | 0 | 0 | tt | met |
 | level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.39 to 37.57 mV | every corner | met |
-| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.31 to 37.61 mV | ss, sf, fs samples | met |
-| level_inl_mismatch (project row) | at most 9 mV | 5.18 mV | ss samples | met |
-| level_spacing_fixed_trim (project row): Δ at the corner's supply and temperature, trimmed at 1.8 V and 27 C | 37.125 to 37.875 mV | 37.17 to 37.63 mV | sf, ff | met |
-| level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.25 to 37.68 mV | ss, ff samples | met |
-| level_inl_fixed_trim (project row) | at most 9 mV | 3.29 mV | ss | met |
-| level_inl_fixed_trim_mismatch (project row) | at most 9 mV | 5.18 mV | ss samples | met |
+| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.41 to 37.61 mV | samples, fs the highest | met |
+| level_inl_mismatch (project row) | at most 9 mV | 4.49 mV | sf samples | met |
+| level_spacing_fixed_trim (project row): Δ at the corner's supply and temperature, trimmed at 1.8 V and 27 C | 37.125 to 37.875 mV | 37.17 to 37.64 mV | sf, ff | met |
+| level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.28 to 37.74 mV | samples, ff the highest | met |
+| level_inl_fixed_trim (project row) | at most 9 mV | 3.31 mV | ss | met |
+| level_inl_fixed_trim_mismatch (project row) | at most 9 mV | 4.89 mV | ss samples | met |
 | phase_margin_range (project row): the loop at 0 and 70 C at every corner | at least 55 degrees | 61.4 degrees | sf, 70 C | met |
 | write_loss (project row, model): −log10 of writes lost | at least 9 | 28.7 | ss | met |
 | phase_margin16 (project row): buffer into the sixteen-input mux, line on and in hold | at least 55 degrees | 61.4 degrees | sf | met |
@@ -150,6 +150,8 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | line switch phase_margin, drawn block (line_switch configuration) | at least 55 degrees | 61.4 degrees | sf | met, SIGNOFF PASS |
 | park phase_margin, drawn block (park configuration) | at least 55 degrees | 61.4 degrees | sf | met, SIGNOFF PASS |
 | bias generator step, drawn block (bias configuration) | 0.5 to 2.0 mV | 0.86 to 1.23 mV | ss, ff | met, SIGNOFF PASS |
+
+Against the CI run of commit a9cc80f, the bias generator and the comparator are simulated with their parallel fingers merged, the loop decks start each operating point from the last level's solution, the levels deck's free ramps run one clock edge, the refresh bench's frames are integrated with the trapezoidal rule instead of Gear, and the buffer's nfet input pair is cascoded from the inputs. The whole run fell from 465 to 204 CPU-minutes and from 65 to 34 minutes. The cascodes brought the largest store move across a supply step from 0.949 to 0.765 mV (ff), and every other corner figure moved by less than a tenth of its margin. The mismatch samples are new draws, because a merged device takes one draw where its fingers took one each and the cascodes add devices to every buffer, so droop_mismatch fell from 113.4 to 103.1 mV/s, level_inl_mismatch from 5.18 to 4.49 mV and slip_mismatch from 80.4 to 76.8, each within its sample spread (bench guide, Run times). line_switch_on_shift moved from 0.068 mV (fs) to 0.062 mV (ff), and at ss from 0.055 to 0.026 mV, because the readings at the default charge tolerance carry some hundredths of a millivolt of integration error, which the trapezoidal rule places differently. At chgtol 1e-16 the two rules gave the same figure within 0.004 mV at ss.
 
 Against the CI run of commit 4494626, the bias generator is simulated from its extracted layout in every bench, and the loop bench no longer sweeps the offset. Most corner figures moved by less than 1%. The supply rejection fell from 26.46 dB (sf) to 25.88 dB (ss), and the slip at ss from 10^-78.1 to 10^-77.5. The mismatch samples are new draws, because each of the bias generator's 211 drawn devices now takes its own draw, where an m=32 device of the schematic took one. The worst droop_mismatch sample rose from 90.3 to 113.4 mV/s (sf), level_inl_mismatch from 4.91 to 5.18 mV, and step_mismatch narrowed from 0.82 to 1.23 mV to 0.84 to 1.08 mV.
 
