@@ -194,46 +194,117 @@ A merged device takes one mismatch draw where the fingers took one each, so ever
 
 ## Run times
 
-The table gives the run time of each bench in the CI run of commit a9cc80f on 2026-12-22, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/. Every deck runs ngspice on one thread. That CI run had the machine to itself, but `make signoff` runs the six block configurations beside the memory's, two cores each, so every core was busy for most of the run and a run took longer than alone. The last column repeats the times of the CI run of commit 4494626, in which the bias generator ran from its schematic and the loop bench swept the offset.
+The table gives the run time of each bench in the CI run of commit 2546c54 on 2026-12-23, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, beside the CI run of commit a9cc80f. Every deck runs ngspice on one thread. The CI run of commit 2546c54 had the machine to itself, and `make signoff` ran the memory's configuration on six cores and the six block configurations one after another on the other two, so no core carried two simulations. In the CI run of commit a9cc80f the six block configurations ran beside the memory's on two cores each, some twenty simulations on 8 cores, so each of its runs took longer than its work alone.
 
-| bench | configuration | runs | a run | all runs | 4494626, a run |
-|---|---|---|---|---|---|
-| refresh (trim search, placement frame, five frames with a line switched off and on, model pump and hold) | isolevelstore | 5 | 952 to 1002 s | 81.6 min | 1146 to 1166 s |
-| refresh at 1.98 V and 0 C (rows refresh_error_cold and refresh_moves_cold, tt and ff) | isolevelstore | 2 | 542 to 547 s | 18.1 min | 457 to 467 s |
-| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 378 to 743 s | 49.4 min | 392 to 899 s |
-| powerup (trim search, two frames) | isolevelstore | 5 | 128 to 150 s | 11.5 min | 108 to 119 s |
-| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 505 s | 8.4 min | 484 s |
-| levels | isolevelstore | 5 corners, 50 samples | 74 to 145 s | 98.6 min | 58 to 92 s |
-| levels, fixed-trim entry | isolevelstore | 5 corners, 20 samples | 94 to 136 s | 49.6 min | 67 to 98 s |
-| pump | isolevelstore | 5 corners, 10 samples | 86 to 111 s | 23.6 min | 48 to 84 s |
-| hold (70 C) | isolevelstore | 5 corners, 10 samples | 29 to 39 s | 8.1 min | 17 to 23 s |
-| clamp at 70 C (operating points, and the pin grounded after the line opens) | isolevelstore | 5 | 102 to 118 s | 9.0 min | 60 to 76 s |
-| clamp, switch-on at six cell voltages (`switch_on = 1`, the corners' own temperatures) | isolevelstore | 5 | 40 to 42 s | 3.4 min | 22 to 23 s |
-| clamp, switch-on at 70 C, 24 cell voltages on the 1.62 V corners (`fine_steps = 1`) | isolevelstore | 5 | 40 to 139 s | 8.2 min | 24 to 80 s |
-| supply (two runs at tt) | isolevelstore | 5 | 12 to 24 s | 1.3 min | 6 to 12 s |
-| psrr (with the line in hold) | isolevelstore | 5 | 15 to 19 s | 1.4 min | 6 to 9 s |
-| loop (line on and in hold, two transients) | isolevelstore | 5 | 96 to 139 s | 9.9 min | 112 to 135 s |
-| loop at 0 and 70 C | isolevelstore | 10 | 90 to 181 s | 19.4 min | 106 to 158 s |
-| loop16 (line on and in hold) | isolevelstore | 5 | 91 to 117 s | 8.7 min | 77 to 97 s |
-| model (its ngspice runs) | isolevelstore | 5 corners, 10 samples | 73 to 87 s | 19.8 min | 46 to 51 s |
-| levels | comparator | 5 | 164 to 222 s | 16.5 min | 225 to 287 s |
-| loop | mux | 5 | 149 to 238 s | 17.2 min | 221 to 415 s |
-| loop | line_switch | 5 | 157 to 249 s | 17.7 min | 221 to 440 s |
-| loop | park | 5 | 189 to 231 s | 17.6 min | 296 to 433 s |
-| pump | bias | 5 | 136 to 282 s | 19.2 min | 226 to 329 s |
-| hold (70 C) | storage_cell | 5 | 44 to 63 s | 4.3 min | 57 to 73 s |
+| bench | configuration | runs | a run, 2546c54 | all runs, 2546c54 | a run, a9cc80f | all runs, a9cc80f |
+|---|---|---|---|---|---|---|
+| refresh (trim search, placement frame, five frames with a line switched off and on, model pump and hold) | isolevelstore | 5 | 308 to 318 s | 26.2 min | 952 to 1002 s | 81.6 min |
+| refresh at 1.98 V and 0 C (rows refresh_error_cold and refresh_moves_cold, tt and ff) | isolevelstore | 2 | 254 to 262 s | 8.6 min | 542 to 547 s | 18.1 min |
+| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 188 to 223 s | 16.7 min | 378 to 743 s | 49.4 min |
+| powerup (trim search, two frames) | isolevelstore | 5 | 52 to 60 s | 4.7 min | 128 to 150 s | 11.5 min |
+| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 430 s | 7.2 min | 505 s | 8.4 min |
+| levels | isolevelstore | 5 corners, 50 samples | 30 to 51 s | 34.1 min | 74 to 145 s | 98.6 min |
+| levels, fixed-trim entry | isolevelstore | 5 corners, 20 samples | 33 to 51 s | 17.0 min | 94 to 136 s | 49.6 min |
+| pump | isolevelstore | 5 corners, 10 samples | 40 to 49 s | 11.0 min | 86 to 111 s | 23.6 min |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 16 to 20 s | 4.0 min | 29 to 39 s | 8.1 min |
+| clamp at 70 C (operating points, and the pin grounded after the line opens) | isolevelstore | 5 | 54 to 63 s | 4.8 min | 102 to 118 s | 9.0 min |
+| clamp, switch-on at six cell voltages and from a pin held at vdd (`switch_on = 1`, the corners' own temperatures) | isolevelstore | 5 | 25 to 27 s | 2.2 min | 40 to 42 s | 3.4 min |
+| clamp, switch-on at 70 C, 24 cell voltages on the 1.62 V corners (`fine_steps = 1`) | isolevelstore | 5 | 26 to 81 s | 4.8 min | 40 to 139 s | 8.2 min |
+| supply (two runs at tt) | isolevelstore | 5 | 6 to 12 s | 0.6 min | 12 to 24 s | 1.3 min |
+| psrr (with the line in hold) | isolevelstore | 5 | 6 to 9 s | 0.6 min | 15 to 19 s | 1.4 min |
+| loop (line on and in hold, two transients) | isolevelstore | 5 | 23 to 24 s | 2.0 min | 96 to 139 s | 9.9 min |
+| loop at 0 and 70 C | isolevelstore | 10 | 25 to 32 s | 4.6 min | 90 to 181 s | 19.4 min |
+| loop16 (line on and in hold) | isolevelstore | 5 | 18 to 30 s | 1.8 min | 91 to 117 s | 8.7 min |
+| model (its ngspice runs) | isolevelstore | 5 corners, 10 samples | 33 to 38 s | 8.8 min | 73 to 87 s | 19.8 min |
+| levels | comparator | 5 | 30 to 38 s | 2.7 min | 164 to 222 s | 16.5 min |
+| loop | mux | 5 | 24 to 26 s | 2.1 min | 149 to 238 s | 17.2 min |
+| loop | line_switch | 5 | 25 to 32 s | 2.4 min | 157 to 249 s | 17.7 min |
+| loop | park | 5 | 25 to 31 s | 2.2 min | 189 to 231 s | 17.6 min |
+| pump | bias | 5 | 39 to 46 s | 3.5 min | 136 to 282 s | 19.2 min |
+| hold (70 C) | storage_cell | 5 | 14 to 18 s | 1.3 min | 44 to 63 s | 4.3 min |
 
-The memory's rows took 55.8 minutes (3345 s) and the five planted faults 8.4 more (504 s), two of which now rebuild the layout. The whole run took 65.0 minutes and 464.9 CPU-minutes (`time` of `.ci/run`), against 54.0 minutes and 371.0 CPU-minutes for commit 4494626 on the same machine. The rise is the bias generator's extraction, which every bench of the memory but the logic and flow benches simulates: it has 211 devices (48 dummies and 96 pump-gate fingers) where the schematic has 55 instances, and each m=32 device of the schematic is evaluated once. The benches with few other devices slowed most, the levels bench by about half, the pump, hold, clamp and model benches by about 1.6 times and the supply and psrr benches by about twice. In design-time runs at tt, each beside other runs, the levels deck took 105 s with the bias generator extracted against 70 s from its schematic (run folders t_lvb and t_lv), and the loop deck without its offset sweep and with the bias generator extracted took 98 to 117 s against 115 to 120 s with the sweep and the schematic (t_loop2 and t_loop). The whole CI therefore lies further above the 230 CPU-minutes below which a 2-core machine would carry it inside 120 minutes (signoff/pending, whole_circuit_cpu). The block configurations' benches took less time than in the CI run of commit 4494626, which shared the machine with a design-time run for its first 21 minutes. Alone on two cores, the bias generator's configuration took 6.7 CPU-minutes and the line switch's and the park's 8.5 and 8.6 (design-time runs of `signoff run signoff/BLOCK.toml -j 2`).
+The memory's rows took 28.1 minutes (1685 s) and the five planted faults 5.2 more (310 s). The whole run took 33.9 minutes and 204.3 CPU-minutes (`time` of `.ci/run`: 202.9 minutes of user time and 1.4 of system time), against 65.0 minutes and 464.9 CPU-minutes for commit a9cc80f on the same kind of machine. That is still above the 200 CPU-minutes on 8 cores that the sign-off cost allows, so whole_circuit_cpu stays in signoff/pending with this figure.
 
-Three ways to cut the run time were tried at design time and not taken, on copies of the levels deck at tt with the bias generator extracted (each beside one other run):
+Five changes made the cut, each kept only where every corner figure moved by less than a tenth of its margin or the move is explained. Their design-time effects at tt, each run beside other runs on this machine, were:
+
+| change | deck at tt, before and after | effect on the figures |
+|---|---|---|
+| the bias generator and the comparator simulated with their parallel fingers merged (Reduced extraction) | levels 90.4 to 46.9 s; refresh 494 to 402 s (trim search 43 to 22 s, placement frame 62 to 48 s, five frames 371 to 320 s) | levels within 0.048 mV, level_inl 2.462 to 2.453 mV; refresh error_mv 0.321 to 0.333 mV, every reading within 0.02 mV |
+| each operating point of the loop decks after the first started from nodesets at the last level's solution, which the control loop sets by `alterparam` and `reset` (101,544 Newton iterations for the sweep's 52 operating points before, about 5,800 after) | loop 112.9 to 36.7 s on the landed sources, 23.0 s with the reduced extraction; loop16 95.5 to 25.2 s | every pm_deg within 0.002 degrees at tt, ss and fs; select_settle_us within 27 ns |
+| the levels deck's free ramps run one rising clock edge and take the later ones a period apart, since the bench clock drives nothing | levels 46.9 to 32.1 s; the whole-circuit trim search 22 to 7 s | levels within 0.12 mV at the default chgtol and within 0.010 mV at chgtol 1e-16, the trim codes unchanged |
+| the refresh bench's five frames under the trapezoidal rule instead of Gear | five frames 288 to 193 s and 106,930 to 87,873 Newton iterations on the landed sources | error_mv 0.333 to 0.340 mV with the reduced extraction; line_switch_on_shift_mv at ss 0.055 to 0.026 mV, the same figure within 0.004 mV at chgtol 1e-16 |
+| `make signoff` runs no more simulations at once than the machine has cores | | none |
+
+Each row's worst value over the corners in the two CI runs is below. The CI run of commit a9cc80f left no values by corner, so a value at a single corner is compared only where a design-time run gave one (the table above and the refresh bench at tt and ss). The sample rows are new draws in the later run, because a merged device takes one draw where its fingers took one each and the buffer's nfet cascodes add devices, and they are judged by their spread. supply_step moved because the buffer's nfet pair was cascoded for it (failure note on the buffer's cascode operating point).
+
+| row | limit | a9cc80f: worst, where | 2546c54: worst, where |
+|---|---|---|---|
+| refresh_moves_tt, refresh_moves | 0 | 0, every corner | 0, every corner |
+| refresh_error_tt | at most 2.5 mV | 0.32 mV, tt | 0.35 mV, tt |
+| refresh_error | at most 2.5 mV | 0.68 mV (0.32 to 0.68), ss | 0.72 mV (0.35 to 0.72), ss |
+| write_read_tt, write_read | 0 | 0, every corner | 0, every corner |
+| power, refresh running (analog top) | at most 11 µW | 6.31 µW, tt | 6.31 µW, tt |
+| model_agreement | at most 1 mV | 0.70 mV (0.27 to 0.70), ss | 0.72 mV (0.26 to 0.72), ss |
+| step | 0.5 to 2.0 mV | 0.83 to 1.17 mV, ss, ff | 0.83 to 1.16 mV, ss, ff |
+| step_ratio | 0.67 to 1.5 | 0.92 to 1.14, ss, ff | 0.92 to 1.14, ss, ff |
+| step_mismatch | 0.5 to 2.0 mV | 0.84 to 1.08 mV, tt samples | 0.87 to 1.14 mV, tt samples |
+| step_ratio_mismatch | 0.67 to 1.5 | 0.90 to 1.16, tt samples | 0.90 to 1.21, tt samples |
+| droop at 70 C | at most 200 mV/s | 12.5 mV/s, fs | 12.5 mV/s, fs |
+| droop_mismatch at 70 C | at most 200 mV/s | 113.4 mV/s, sf samples | 103.1 mV/s, sf samples |
+| droop_stretch at 70 C | at most 20 mV/s | 12.5 mV/s, fs | 12.5 mV/s, fs |
+| level_inl | at most 9 mV | 3.44 mV, sf | 3.46 mV, sf |
+| phase_margin | at least 55 degrees | 61.4 degrees, sf | 61.4 degrees, sf |
+| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 77.5, ss | 77.5, ss |
+| slip_mismatch (model) | at least 9 | 80.4, tt samples | 76.8, tt samples |
+| logic_bench | 0 | 0, 4 and 16 cells | 0, 4 and 16 cells |
+| logic_reset | 0 | 0, 4 and 16 cells | 0, 4 and 16 cells |
+| setup_slack, routed sequencer | at least 0 ns | 93.02 ns, slow and fast | 93.02 ns, slow and fast |
+| hold_slack, routed sequencer | at least 0 ns | 0.156 ns, slow and fast | 0.156 ns, slow and fast |
+| route_violations | 0 | 0,  | 0,  |
+| powerup_directions | 0 | 0, every corner | 0, every corner |
+| line_kick | at most 1 mV | 0.112 mV (0.066 to 0.112), ff | 0.114 mV (0.068 to 0.114), ff |
+| line_switch_on_shift | at most 0.2 mV | 0.068 mV (0.055 to 0.068), fs | 0.062 mV (0.026 to 0.062), ff |
+| refresh_error_cold | at most 2.5 mV | 0.66 mV (0.27 to 0.66), tt, ff | 0.68 mV (0.28 to 0.68), tt, ff |
+| refresh_moves_cold | 0 | 0, tt, ff | 0, tt, ff |
+| clamped_droop | at most 200 mV/s | 20 mV/s (the transient's resolution, about 1 uV in 100 us), fs | 20 mV/s (the transient's resolution, about 1 uV in 100 us), fs |
+| line_edge_move | at most 0.1 mV | 0.0032 mV, ff | 0.0032 mV, fs |
+| line_on_overshoot | at most 5 mV | 2.97 mV, ff | 2.98 mV, ff |
+| line_on_charge | at most 0.06 nC | 0.040 nC, ff | 0.038 nC, ff |
+| line_on_junction | at least -0.1 V | -0.031 V, ff | -0.031 V, ff |
+| line_on_settle | at most 400 us | 200 us, every corner | 200 us, every corner |
+| supply_step | at most 1.0 mV | 0.949 mV (0.23 to 0.95), ff | 0.765 mV (0.20 to 0.77), ff |
+| supply_rejection | at least 20 dB | 25.88 dB, ss | 25.88 dB, ss |
+| supply_wrong_moves | 0 | 0, tt | 0, tt |
+| supply_code_errors | 0 | 0, tt | 0, tt |
+| level_spacing | 37.125 to 37.875 mV | 37.39 to 37.57 mV, every corner | 37.39 to 37.57 mV, every corner |
+| level_spacing_mismatch | 37.125 to 37.875 mV | 37.31 to 37.61 mV, ss, sf, fs samples | 37.41 to 37.61 mV, samples, fs the highest |
+| level_inl_mismatch | at most 9 mV | 5.18 mV, ss samples | 4.49 mV, sf samples |
+| level_spacing_fixed_trim | 37.125 to 37.875 mV | 37.17 to 37.63 mV, sf, ff | 37.17 to 37.64 mV, sf, ff |
+| level_spacing_fixed_trim_mismatch | 37.125 to 37.875 mV | 37.25 to 37.68 mV, ss, ff samples | 37.28 to 37.74 mV, samples, ff the highest |
+| level_inl_fixed_trim | at most 9 mV | 3.29 mV, ss | 3.31 mV, ss |
+| level_inl_fixed_trim_mismatch | at most 9 mV | 5.18 mV, ss samples | 4.89 mV, ss samples |
+| phase_margin_range | at least 55 degrees | 61.4 degrees, sf, 70 C | 61.4 degrees, sf, 70 C |
+| write_loss | at least 9 | 28.7, ss | 28.7, ss |
+| phase_margin16 | at least 55 degrees | 61.4 degrees, sf | 61.4 degrees, sf |
+| logic_power | at most 4 µW | 2.82 µW, typical | 2.82 µW, typical |
+| storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 12.5 mV/s, fs | 12.5 mV/s, fs |
+| comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 3.37 mV, ss | 3.37 mV, ss |
+| mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 61.4 degrees, sf | 61.4 degrees, sf |
+| line switch phase_margin, drawn block (line_switch configuration) | at least 55 degrees | 61.4 degrees, sf | 61.4 degrees, sf |
+| park phase_margin, drawn block (park configuration) | at least 55 degrees | 61.4 degrees, sf | 61.4 degrees, sf |
+| bias generator step, drawn block (bias configuration) | 0.5 to 2.0 mV | 0.86 to 1.23 mV, ss, ff | 0.86 to 1.23 mV, ss, ff |
+
+Tried at design time and not taken, on the levels deck and the refresh bench at tt (each beside other runs):
 
 | change | run time | effect on the figures |
 |---|---|---|
-| none (reference) | 99.8 to 105.4 s | |
-| ngspice's device bypass (`bypass=1`), which skips a device whose terminal voltages moved by less than reltol, 0.1 mV at 1 V | 70.6 s | levels moved by up to 0.32 mV, level_inl 2.46 to 2.49 mV |
-| a longest step of 500 ns in the level transients instead of 200 ns | 95.2 s | levels moved by up to 0.21 mV, level_inl 2.46 to 2.64 mV |
+| ngspice's device bypass (`bypass=1`) in the levels deck | 29% less | levels moved by up to 0.32 mV, level_inl 2.46 to 2.49 mV |
+| a longest step of 500 ns in the level transients instead of 200 ns | 10% less | levels moved by up to 0.21 mV, level_inl 2.46 to 2.64 mV |
+| KLU in the levels deck | 46.9 to 43.2 s | levels within 0.004 mV, but KLU once failed an operating point at fs |
+| each level transient with its clock edge taken from the free ramp's buffer delay and no edge of its own | 32.1 to 31.0 s | levels moved by up to 0.41 mV, level_inl 2.44 to 2.59 mV |
+| the refresh frames with breakpoints only at the slot clocks where an output can move (0, 1, 4, 5, 46 and 47) | 5% less | readings within 0.036 mV, the same at chgtol 1e-16 |
 
-Both move single levels by more than the 0.15 mV that the 200 ns step was chosen for. The third was a study of the operating points, which each bench repeats at every analysis. Every operating point studied of a deck with a buffer failed direct Newton iteration and took about 1,000 iterations of dynamic gmin stepping (1,034 for the buffer core alone with ideal biases at tt, 2.4 s a point in the loop deck). Newton's first guess drives the buffer's output and inverting input to vdd, the left fold then carries no current, and its nodes fall below ground onto forward-biased drain junctions, from which they recover by some tens of millivolts an iteration. A nodeset of every node at its solution converges in 6 iterations, but one rounded to 0.1 V does not, and no single node, device or option tried (gmin, abstol, reltol, vntol, itl1, itl2, KLU, rshunt, gminfactor, node damping, source stepping, and taking the operating point from a transient ramp, which erred by up to 1.44 V in a sweep) made the operating point converge directly at every level. signoff runs ngspice in its HSPICE-compatible mode (`ngbehavior=hsa`), in which every point of a DC sweep is solved from scratch like a separate operating point (68,376 iterations for 59 points of a sweep of the buffer core at tt, against 2,273 without that mode), which is why the loop bench's offset sweep cost as much as its ac points and was left out.
+The hold deck still spends 25 of its 26 s in its 52 operating points, each taken by dynamic gmin stepping (1,127 Newton iterations each at tt). Seeding them as the loop decks do cut its run time to 9 s but moved the buffer's output less its store by up to 0.7 mV at 1.46 V, because the droop is read from femtoamps at the edge of the operating point's tolerance, so the hold deck was left as it was.
 
 ## Whole-circuit runs off the corners
 
