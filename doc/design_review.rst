@@ -393,3 +393,45 @@ The last column says whether the covering test or run exists and has run. For R1
      - The handover is steered from a diode voltage to vss (R33). With it, the refresh bench at tt with 1.98 V and 0 C gave error_mv 0.28 mV and no wrong move, cell 2 converging from +4.19 to +0.28 mV, and at ff with 0 C 0.64 mV (design-time runs of ``signoff sim signoff/isolevelstore.toml refresh --corner tt --at vdd=1.98 --at temp=0`` and ``--corner ff --at temp=0``). The handover now lies near code 11 at every corner, and there the first refresh reading still moves against its store: cell 1 read 1.88 mV below where the placement frame put it in the first frame at tt with 1.98 V and 0 C, and within 0.13 mV from the second frame on. The rows hold, and the cause of that first-frame move has not been found. The refresh bench prints each reading's move from the placement frame (``placement_move_mv``).
      - project rows refresh_error_cold and refresh_moves_cold (the refresh bench at tt and ff with 1.98 V and 0 C)
      - run in CI (CI run of commit 4494626): refresh_error_cold 0.28 (tt) and 0.65 mV (ff), no wrong move; the first reading at code 11 moved 1.88 mV (tt) from the placement frame and 0.13 mV at most from the second frame on
+   * - R64
+     - Sign-off did not fit a 2-core machine: the whole ``.ci/run`` of commit a9cc80f took 465 CPU-minutes on 8 cores (65 minutes), well over three hours on 2 cores against CI's 120 minutes. The loop deck spent 136 of its 163 s in 52 operating points of about 2,000 Newton iterations each, the levels deck 127 of its 142 s in transient, and a whole-circuit refresh run 619 of its 647 s in transient.
+     - medium
+     - The bias generator and the comparator are simulated from their extraction with parallel fingers merged (layout/reduce.py, 205 transistors into 60 and 113 into 47), each operating point of the loop decks starts from nodesets at the last level's solution, the levels deck's free ramps run one clock edge and take the later ones a period apart, and the refresh bench's five frames went back to the trapezoidal rule. At tt the levels deck fell from 90 to 32 s, the loop deck from 113 to 23 s and the refresh bench from 494 to about 400 s (design-time runs, bench guide, Run times). Every corner figure moved by less than a tenth of its margin or is explained in the bench guide.
+     - the whole ``.ci/run``'s CPU time (``time``) and each bench's run time in the bench guide
+     - run in CI (CI run of commit 2546c54): 33.9 minutes and 204.3 CPU-minutes on 8 cores, against 465 for commit a9cc80f, still above the 200 of the sign-off cost, so whole_circuit_cpu stands in signoff/pending
+   * - R65
+     - The drawn buffer can break supply_step with 0.14 fF of coupling from its store route to a net that follows vdd, because the row holds at 0.949 of 1.0 mV (ff, 1.46 V) and most of the coupling is through devices that no capacitance report shows.
+     - medium
+     - Bring supply_step to at most 0.8 mV on the schematic buffer, then draw the store route between vss shields and judge it by the supply bench on the drawn buffer's extraction.
+     - supply bench with the buffer core extracted, supply_step at every corner
+     - not built: the buffer is not drawn yet, and signoff/pending lists buffer_core
+   * - R66
+     - A reduced extraction changes every mismatch draw, so a before-and-after comparison cannot judge it on the sample rows, and a reducer that set m without mult would give a spread √N too large while moving a corner figure by only a few percent.
+     - low
+     - The reduction is judged on the corner rows with mismatch off and the sample rows by their spread. The reducer's test runs eight separate fingers, the merged device and a device with ``m`` of 8 and ``mult`` of 1 over 300 seeds: the first two spreads agree within the F-test's bounds at the 0.1% level (1.221e-7 and 1.213e-7 A), and the third's variance is 8.7 times larger, which the test requires to fail.
+     - tests/test_reduce.py; the corner rows before and after (bench guide, Run times)
+     - run in CI (CI run of commit 2546c54): the reducer's 18 tests passed, and every corner row moved by less than a tenth of its margin or is explained (bench guide, Run times)
+   * - R67
+     - Seven of the macro's 33 control nets, ``trim6`` to ``trim0``, are static straps that a radio ties, not sequencer nets, while the plan said that every control input enters through a kit buffer.
+     - low
+     - The macro's pins are 26 sequencer nets through kit buffers inside the macro and seven static trim pins.
+     - the macro's LEF pin list
+     - not built: the macro comes after the buffer and the ramp are drawn
+   * - R68
+     - The clamp bench held the soft path closed for 200 us, while the sequencer closes it at slot clock 47, opens it through the cell's own measuring slot and closes it again until the next window.
+     - low
+     - The clamp bench's switch-on follows the sequencer's soft frame: closed at 20 us, open from 123 to 169 us (the cell's own measuring slot, 46 us), closed again until the switch closes at 220 us.
+     - clamp bench with ``switch_on = 1`` (project rows line_on_overshoot, line_on_charge, line_on_junction, line_on_settle)
+     - run in CI (CI run of commit 2546c54): overshoot at most 2.98 mV (ff), at most 0.038 nC, lowest node -0.031 V, the pin within 1 mV of its final value 200 us after the soft path closed
+   * - R69
+     - A line brought up onto a pin that the radio held at vdd until the soft path closed undershoots its level by up to 13.2 mV (ff, 0.45 V) as the soft path pulls it down.
+     - low
+     - None to the circuit. The clamp bench brings a line up at 0.3 V from a pin that the radio drives to vdd through 100 Ω against the clamp and lets go 10 ns before the soft path closes (``from_vdd_undershoot_mv``), and the datasheet gives it.
+     - clamp bench with ``switch_on = 1``
+     - run in CI (CI run of commit 2546c54): 8.3 (sf) to 13.9 mV (ff), 12.9 mV at tt, at 0.3 V
+   * - R70
+     - A line whose enable rises during a long write takes up to 3.4 ms (four cells) and 3.6 ms (sixteen) to be on, against the two frames and three clocks that the datasheet gave, because both closings wait for a refresh frame's line window.
+     - low
+     - None to the logic. The sequencer bench raises a line 0.3, 60.3 and 180.3 us into a full-range write and checks that the soft path closes within one refresh gap (2,003 us) and the switch within two (case line_write_latency), and the datasheet gives the worst waits.
+     - logic bench, case line_write_latency, at 4 and 16 cells
+     - run in CI (CI run of commit 2546c54): at most 1,737 us to the soft path and 3,627 us to the switch with four cells, 1,217 and 3,187 us with sixteen
