@@ -206,7 +206,7 @@ The targets read these variables, which you can set in the environment or on the
 | benches/ | ngspice decks of the pump, hold, clamp, supply, psrr, levels, loop and loop16 benches, and the configuration of the sixteen-cell run |
 | isolevelstore/ | waveform measurements, whole-circuit runs, the trim search, the error model, the refresh, write, powerup, supply-step, model, logic and flow benches, the bank run and the datasheet plots |
 | flow/ | the OpenROAD flow script, its configuration, the sequencer's constraints, the refresh recording of the routed netlist and the flow's guide |
-| layout/ | the klayout.db drawing of each drawn block, one file a block, the shared kit helpers and the size reader |
-| tests/ | pytest tests of the measurements, the trim search, the error model, the logic and flow benches' readers and the datasheet readers, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| layout/ | the klayout.db drawing of each drawn block, one file a block, the shared kit helpers, the size reader, and the reducer that merges an extraction's parallel fingers with the configuration that extracts those blocks for it |
+| tests/ | pytest tests of the measurements, the trim search, the error model, the logic and flow benches' readers, the datasheet readers and the reducer, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations of the memory and of each drawn block, the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the bench guide, the record of the sixteen-cell run and notes on design failures |
