@@ -134,7 +134,7 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | supply_wrong_moves (project row): refresh pulses away from the level, supply stepped 1.98 to 1.62 V and back | 0 | 0 | tt | met |
 | supply_code_errors (project row): codes read back wrong after the steps and a write across the second | 0 | 0 | tt | met |
 | level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.39 to 37.57 mV | every corner | met |
-| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.41 to 37.61 mV | samples, fs the highest | met |
+| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.41 to 37.60 mV | samples, fs the highest | met |
 | level_inl_mismatch (project row) | at most 9 mV | 4.49 mV | sf samples | met |
 | level_spacing_fixed_trim (project row): Δ at the corner's supply and temperature, trimmed at 1.8 V and 27 C | 37.125 to 37.875 mV | 37.17 to 37.64 mV | sf, ff | met |
 | level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.28 to 37.74 mV | samples, ff the highest | met |

@@ -277,7 +277,7 @@ Each row's worst value over the corners in the two CI runs is below. The CI run 
 | supply_wrong_moves | 0 | 0, tt | 0, tt |
 | supply_code_errors | 0 | 0, tt | 0, tt |
 | level_spacing | 37.125 to 37.875 mV | 37.39 to 37.57 mV, every corner | 37.39 to 37.57 mV, every corner |
-| level_spacing_mismatch | 37.125 to 37.875 mV | 37.31 to 37.61 mV, ss, sf, fs samples | 37.41 to 37.61 mV, samples, fs the highest |
+| level_spacing_mismatch | 37.125 to 37.875 mV | 37.31 to 37.61 mV, ss, sf, fs samples | 37.41 to 37.60 mV, samples, fs the highest |
 | level_inl_mismatch | at most 9 mV | 5.18 mV, ss samples | 4.49 mV, sf samples |
 | level_spacing_fixed_trim | 37.125 to 37.875 mV | 37.17 to 37.63 mV, sf, ff | 37.17 to 37.64 mV, sf, ff |
 | level_spacing_fixed_trim_mismatch | 37.125 to 37.875 mV | 37.25 to 37.68 mV, ss, ff samples | 37.28 to 37.74 mV, samples, ff the highest |

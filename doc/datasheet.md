@@ -59,63 +59,64 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | level spacing Δ after trim | corners | 37.39 | 37.39 | 37.57 | mV | extracted |
-| level spacing Δ after trim | mismatch, ss, sf, fs | 37.31 | | 37.61 | mV | extracted |
-| level 0 | corners | 294.9 | 295.7 | 298.0 | mV | extracted |
-| level 0 | mismatch, every corner | 289.6 | | 307.4 | mV | extracted |
+| level spacing Δ after trim | mismatch, ss, sf, fs | 37.41 | | 37.60 | mV | extracted |
+| level 0 | corners | 294.9 | 295.8 | 298.0 | mV | extracted |
+| level 0 | mismatch, every corner | 289.6 | | 304.5 | mV | extracted |
 | level 31, from level 0 and Δ | corners | 1454 | 1455 | 1463 | mV | extracted |
-| level 31, from level 0 and Δ | mismatch, every corner | 1451 | | 1472 | mV | extracted |
-| largest level distance from the best-fit line | corners | 2.07 | 2.46 | 3.44 | mV | extracted |
-| largest level distance from the best-fit line | mismatch, every corner | 1.58 | | 5.18 | mV | extracted |
+| level 31, from level 0 and Δ | mismatch, every corner | 1449 | | 1468 | mV | extracted |
+| largest level distance from the best-fit line | corners | 2.06 | 2.44 | 3.46 | mV | extracted |
+| largest level distance from the best-fit line | mismatch, every corner | 1.68 | | 4.49 | mV | extracted |
 | trim code found | corners | 41 | 65 | 93 | | extracted |
-| trim code found | mismatch | 37 | | 96 | | extracted |
-| level spacing Δ, trimmed once at 1.8 V and 27 C | corners, at their own supply and temperature | 37.17 | 37.39 | 37.63 | mV | extracted |
-| level spacing Δ, trimmed once at 1.8 V and 27 C | mismatch, ss and ff | 37.25 | | 37.68 | mV | extracted |
-| largest level distance from the best-fit line, trimmed once | corners | 2.00 | 2.46 | 3.29 | mV | extracted |
-| largest level distance from the best-fit line, trimmed once | mismatch, ss and ff | 1.55 | | 5.18 | mV | extracted |
-| level 31 against its place at 1.8 V and 27 C, trimmed once | corners | -8.77 | 0 | +3.10 | mV | extracted |
-| level 31 against its place at 1.8 V and 27 C, trimmed once | mismatch, ss and ff | -6.50 | | +4.57 | mV | extracted |
+| trim code found | mismatch | 39 | | 96 | | extracted |
+| level spacing Δ, trimmed once at 1.8 V and 27 C | corners, at their own supply and temperature | 37.17 | 37.39 | 37.64 | mV | extracted |
+| level spacing Δ, trimmed once at 1.8 V and 27 C | mismatch, ss and ff | 37.28 | | 37.74 | mV | extracted |
+| largest level distance from the best-fit line, trimmed once | corners | 1.99 | 2.44 | 3.31 | mV | extracted |
+| largest level distance from the best-fit line, trimmed once | mismatch, ss and ff | 1.69 | | 4.89 | mV | extracted |
+| level 31 against its place at 1.8 V and 27 C, trimmed once | corners | -8.77 | 0 | +3.12 | mV | extracted |
+| level 31 against its place at 1.8 V and 27 C, trimmed once | mismatch, ss and ff | -6.31 | | +3.64 | mV | extracted |
 | level 31 for 1% more reference after trim | tt | | +14.4 | | mV | extracted, design-time run |
-| pump step δ, up and down | 0.25 V to the top level, corners | 0.83 | 0.93 to 1.05 | 1.17 | mV | extracted |
-| pump step δ | mismatch, tt | 0.84 | | 1.08 | mV | extracted |
+| pump step δ, up and down | 0.25 V to the top level, corners | 0.83 | 0.93 to 1.05 | 1.16 | mV | extracted |
+| pump step δ | mismatch, tt | 0.87 | | 1.14 | mV | extracted |
 | up step over down step | corners | 0.92 | 0.97 to 1.12 | 1.14 | | extracted |
-| up step over down step | mismatch, tt | 0.90 | | 1.16 | | extracted |
+| up step over down step | mismatch, tt | 0.90 | | 1.21 | | extracted |
 | hold droop at 70 C | 0.25 V to the top level, corners | 8.5 | 9.3 to 10.8 | 12.5 | mV/s | extracted |
-| hold droop at 70 C | mismatch, sf | 1.1 | | 113.4 | mV/s | extracted |
-| store drift with the line off, pin forced to vss or vdd through 100 Ω | 0.3 to 1.46 V, 70 C, corners | 8.7 | 9.5 to 10.7 | 12.6 | mV/s | extracted |
-| pin above its final value as the line comes up, pin at 0 V with 20 pF | 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V, corners | 0.003 | 0.08 to 1.63 | 2.97 | mV | extracted |
-| supply charge of a switch-on, quiescent removed | the same | 0.006 | 0.007 to 0.033 | 0.040 | nC | extracted |
+| hold droop at 70 C | mismatch, sf | 0.6 | | 103.1 | mV/s | extracted |
+| store drift with the line off, pin forced to vss or vdd through 100 Ω | 0.3 to 1.46 V, 70 C, corners | 8.7 | 9.4 to 10.7 | 12.5 | mV/s | extracted |
+| pin above its final value as the line comes up, pin at 0 V with 20 pF | 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V, corners | 0.032 | 0.17 to 1.64 | 2.98 | mV | extracted |
+| supply charge of a switch-on, quiescent removed | the same | 0.006 | 0.007 to 0.033 | 0.038 | nC | extracted |
 | lowest of gate_n and the inner node during a switch-on | the same | -0.031 | 0.062 | | V | extracted |
-| pin within 1 mV of its final value for good, from the soft path's closing | the same | 30.4 | 36.7 to 200 | 200 | us | extracted |
-| store move as the line comes up | 0.3 to 1.46 V, 50 mV steps at 1.62 V, 70 C, corners | 0.001 | 0.003 | 0.0033 | mV | extracted |
-| pin move within 10 us of a hold edge | six cell voltages, corners | | 0.045 | 0.048 | mV | extracted |
-| pin's ripple in hold with half its load to vdd | 10 Hz to 1 MHz, 0.3, 0.9 and 1.4 V, corners | | -6.02 | -6.01 | dB | extracted |
+| pin within 1 mV of its final value for good, from the soft path's closing | the same | 30.7 | 36.8 to 200 | 200 | us | extracted |
+| pin below its final value as the line comes up from a pin held at vdd through 100 Ω until 10 ns before the soft path closes | 0.3 V, corners | 8.3 | 12.9 | 13.9 | mV | extracted |
+| store move as the line comes up | 0.3 to 1.46 V, 50 mV steps at 1.62 V, 70 C, corners | 0.001 | 0.003 | 0.0032 | mV | extracted |
+| pin move within 10 us of a hold edge | six cell voltages, corners | | 0.045 | 0.049 | mV | extracted |
+| pin's ripple in hold with half its load to vdd | 10 Hz to 1 MHz, 0.3, 0.9 and 1.4 V, corners | | -6.01 | -6.01 | dB | extracted |
 | share of the line's capacitance to vdd that keeps 10 mV of ripple below 1 mV in hold | the same | 9.84 | 9.85 to 9.93 | | % | extracted |
 | pin with the line off, about 2 uA pulled in from vdd | 70 C, corners | 19.3 | 22.1 | 26.2 | mV | extracted |
-| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.066 | 0.092 | 0.112 | mV | extracted |
-| another cell's reading against its store across a line's switch-on | refresh, corners | 0.055 | 0.058 | 0.068 | mV | extracted |
+| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.068 | 0.095 | 0.114 | mV | extracted |
+| another cell's reading against its store across a line's switch-on | refresh, corners | 0.026 | 0.029 | 0.062 | mV | extracted |
 | read node within 0.1 mV after a select from the park, line in hold (12 us to level 0) | 0.3 V, corners | 8.8 | 9.4 | 10.1 | us | extracted |
-| read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 27.6 | 29.2 | 30.4 | us | extracted |
-| distance from the level after four frames | ±4 mV starts, corners | 0.32 | 0.32 | 0.68 | mV | extracted |
-| model against transistors, mean of the last two frames | corners | 0.27 | 0.27 | 0.70 | mV | model |
-| supply power, analog top, refresh bench's five frames with the lines' switch-on | corners | 5.42 | 6.31 | 8.80 | uW | extracted |
-| buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 61.4 | 65.3 | 97.0 | degrees | extracted |
-| buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 61.4 | 65.3 | 97.0 | degrees | extracted |
-| buffer phase margin, 20 pF and the mux, line on and in hold | 0 and 70 C at every corner's process and supply | 61.4 | 64.7 to 65.7 | 98.0 | degrees | extracted |
-| comparator delay from its trip point on the ramp | corners | 216 | 217 | 228 | ns | extracted |
+| read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 27.5 | 29.1 | 30.4 | us | extracted |
+| distance from the level after four frames | ±4 mV starts, corners | 0.35 | 0.35 | 0.72 | mV | extracted |
+| model against transistors, mean of the last two frames | corners | 0.26 | 0.26 | 0.72 | mV | model |
+| supply power, analog top, refresh bench's five frames with the lines' switch-on | corners | 5.41 | 6.31 | 8.80 | uW | extracted |
+| buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 61.4 | 65.2 | 96.8 | degrees | extracted |
+| buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 61.4 | 65.2 | 96.8 | degrees | extracted |
+| buffer phase margin, 20 pF and the mux, line on and in hold | 0 and 70 C at every corner's process and supply | 61.4 | 64.7 to 65.6 | 97.9 | degrees | extracted |
+| comparator delay from its trip point on the ramp | corners | 216 | 216 | 228 | ns | extracted |
 | comparator input noise at the trip point | 1 kHz to 10 GHz, corners | 161 | 220 | 409 | uV rms | estimate |
 | ramp noise at level 31 | corners | 594 | 604 | 628 | uV rms | estimate |
-| buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 180 | 188 | 210 | uV rms | estimate |
-| decision noise, the three in power | worst level, corners | 658 | 670 | 747 | uV rms | estimate |
-| slip per refresh, noise at twice the estimate | worst level, corners | 10^-88.0 | 10^-86.0 | 10^-77.5 | | model |
-| slip per refresh | mismatch, tt | 10^-97.3 | | 10^-80.4 | | model |
-| slip per refresh with the 800 us frame | corners | 10^-87.2 | 10^-86.0 | 10^-77.5 | | model |
-| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-35.3 | 10^-35.3 | 10^-28.7 | | model |
+| buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 181 | 189 | 211 | uV rms | estimate |
+| decision noise, the three in power | worst level, corners | 659 | 670 | 747 | uV rms | estimate |
+| slip per refresh, noise at twice the estimate | worst level, corners | 10^-87.9 | 10^-85.9 | 10^-77.5 | | model |
+| slip per refresh | mismatch, tt | 10^-92.9 | | 10^-76.8 | | model |
+| slip per refresh with the 800 us frame | corners | 10^-87.1 | 10^-85.9 | 10^-77.5 | | model |
+| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-35.4 | 10^-35.2 | 10^-28.7 | | model |
 | near-vdd store move | one pulse, 50 mV below vdd | 0.85 | 0.89 | 0.94 | mV | extracted |
-| store move across a supply step in 20 us to the other end of 1.62 to 1.98 V, read 100 us after it and after its return | 0.3 to 1.46 V, corners | 0.23 | 0.23 to 0.47 | 0.95 | mV | extracted |
-| store's largest excursion during such a supply edge | the same | 0.28 | 0.28 to 0.56 | 1.23 | mV | extracted |
-| read node off its store during a supply step and the 100 us after it | the same | 0.53 | 0.53 to 0.67 | 1.51 | mV | extracted |
-| store's charge per volt of supply at 10 kHz (capacitance to the supply) | the same | 1.41 | 1.44 to 2.57 | 5.50 | fF | extracted |
-| pin and read node, least supply rejection from 10 Hz to 1 MHz | 0.3, 0.9 and 1.4 V, with and without 20 pF, line switch in hold on the inner node, corners | 25.88 | 28.17 | 28.17 | dB | extracted |
+| store move across a supply step in 20 us to the other end of 1.62 to 1.98 V, read 100 us after it and after its return | 0.3 to 1.46 V, corners | 0.20 | 0.20 to 0.39 | 0.77 | mV | extracted |
+| store's largest excursion during such a supply edge | the same | 0.24 | 0.24 to 0.48 | 1.04 | mV | extracted |
+| read node off its store during a supply step and the 100 us after it | the same | 0.53 | 0.53 to 0.67 | 1.52 | mV | extracted |
+| store's charge per volt of supply at 10 kHz (capacitance to the supply) | the same | 1.22 | 1.28 to 2.02 | 4.87 | fF | extracted |
+| pin and read node, least supply rejection from 10 Hz to 1 MHz | 0.3, 0.9 and 1.4 V, with and without 20 pF, line switch in hold on the inner node, corners | 25.88 | 28.16 | 28.16 | dB | extracted |
 
 The supply power is largest at ff, where vdd is 1.98 V, and its five frames include each line's switch-on (see Power). The supply rejection is the least over the sweep at each corner, so its max is the best corner's least. The buffer is simulated for it from its schematic, with the drawn bias generator and line switch, and the supply as the ac source. Each slip line gives the probability, so the least probable is under min.
 
@@ -150,31 +151,33 @@ Each cell's buffer drives an inner node, which holds the cell's idle pump source
 
 The switch closes neither path while `line_clamp` is high, and the sequencer never drives `line_on` and `line_soft` together or either with `line_clamp`.
 
-A line comes up in two steps. At its first line window after `line_en` rises, the soft path closes onto the pin at 0 V, and the buffer charges the 20 pF line through it with a few microamps, which it sources without leaving class AB. At the next window, one frame later, the switch closes and the soft path opens, and half-size dummies on both sides of the soft path take back its channel charge. Brought up onto a pin at 0 V at 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V, the pin overshoots its final value by at most 0.56 (ss) to 2.97 mV (ff), a switch-on draws 0.031 (ss) to 0.040 nC (ff) from the supply beyond the quiescent current, the buffer's gate_n and the inner node stay above -0.031 V (ff), and the pin lies within 1 mV of its final value 200 us after the soft path closes, when the switch takes over (project rows line_on_overshoot, line_on_charge, line_on_junction and line_on_settle, clamp bench at each corner's own temperature). The overshoot is largest at the low levels, where the soft path's nfet conducts best and passes the buffer's recovery from its first dip. At the handover the switch leaves a step of about 1 mV on the pin for some nanoseconds. The store moves by at most 0.0032 mV (project row line_edge_move, at 70 C, in 50 mV steps from 0.3 to 1.46 V on the 1.62 V corners). Closed straight onto the pin at 1.2 V without the soft path, the same switch overshoots by 72 (ss) to 202 mV (tt), takes gate_n to -0.55 to -0.65 V and draws up to 1.27 nC (ff), as the plot shows.
+A line comes up in two steps. At its first line window after `line_en` rises, the soft path closes onto the pin at 0 V, and the buffer charges the 20 pF line through it with a few microamps, which it sources without leaving class AB. At the next window, one frame later, the switch closes and the soft path opens, and half-size dummies on both sides of the soft path take back its channel charge. Brought up onto a pin at 0 V at 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V in the sequencer's soft frame, which closes the soft path at 20 us, opens it from 123 to 169 us for the cell's own measuring slot and closes the switch at 220 us, the pin overshoots its final value by at most 0.56 (ss) to 2.98 mV (ff), a switch-on draws 0.031 (sf) to 0.038 nC (ff) from the supply beyond the quiescent current, the buffer's gate_n and the inner node stay above -0.031 V (ff), and the pin lies within 1 mV of its final value 200 us after the soft path closes, when the switch takes over (project rows line_on_overshoot, line_on_charge, line_on_junction and line_on_settle, clamp bench at each corner's own temperature). The overshoot is largest at the low levels, where the soft path's nfet conducts best and passes the buffer's recovery from its first dip. At the handover the switch leaves a step of about 1 mV on the pin for some nanoseconds. The store moves by at most 0.0032 mV (project row line_edge_move, at 70 C, in 50 mV steps from 0.3 to 1.46 V on the 1.62 V corners). Closed straight onto the pin at 1.2 V without the soft path, the same switch overshoots by 72 (ss) to 201 mV (tt), takes gate_n to -0.55 to -0.65 V and draws up to 1.26 nC (ff), as the plot shows.
 
-One switch-on costs the supply at most 51 (ss) to 78 pJ (ff) at the top level, 59 pJ at tt (the charge above times vdd), and an opening costs nothing, because the clamp discharges the line to vss. A line switched on every 400 us, which the sequencer allows, therefore adds at most 0.15 uW at tt and 0.20 uW at ff, and four such lines 0.6 and 0.8 uW.
+A line brought up at 0.3 V from a pin that the radio drove to vdd through 100 Ω against the clamp, and let go 10 ns before the soft path closed, undershoots its final value by 8.3 (sf) to 13.9 mV (ff), 12.9 mV at tt, because the soft path pulls the pin down (clamp bench, `from_vdd_undershoot_mv`, at each corner's own temperature). A line comes up from a pin at vss as specified, and only a radio that drives its line high against the clamp meets this case.
+
+One switch-on costs the supply at most 50 (sf) to 76 pJ (ff) at the top level, 60 pJ at tt (the charge above times vdd), and an opening costs nothing, because the clamp discharges the line to vss. A line switched on every 400 us, which the sequencer allows, therefore adds at most 0.15 uW at tt and 0.19 uW at ff, and four such lines 0.60 and 0.76 uW.
 
 ![Line coming up onto a 20 pF pin at 0 V at ff, closed straight onto the pin and through the soft path](switch_on.png)
 
-A falling `line_en` opens the line and clamps the pin within three clocks, in refresh and in write. A radio that grounds its line as it drops `line_en` therefore loads the buffer for at most about 3 us, and a pin grounded 3 us after its line opens moves its store by no more than the clamped droop below. A `line_en` that falls within the two clocks before the cell's line window can still let that window close the line, which then opens within three clocks of the fall. A rising `line_en` takes effect at the next line window of the cell, slot clock 47 of the next cell's refresh slot, after the two synchroniser stages, so the soft path closes within a frame and three clocks of the edge and the switch one frame after that, within two frames and three clocks (400 us and 3 us with four cells). In write mode a closing waits for the next refresh frame.
+A falling `line_en` opens the line and clamps the pin within three clocks, in refresh and in write. A radio that grounds its line as it drops `line_en` therefore loads the buffer for at most about 3 us, and a pin grounded 3 us after its line opens moves its store by no more than the clamped droop below. A `line_en` that falls within the two clocks before the cell's line window can still let that window close the line, which then opens within three clocks of the fall. A rising `line_en` takes effect at the next line window of the cell, slot clock 47 of the next cell's refresh slot, after the two synchroniser stages, so the soft path closes within a frame and three clocks of the edge and the switch one frame after that, within two frames and three clocks (400 us and 3 us with four cells). In write mode each closing waits for a refresh frame's line window, so the soft path can wait through one write stretch and the switch through the next. Refresh frames start at most 2,000 clocks apart, so the waits are at most about 2.0 and 4.0 ms by design. The sequencer bench's case line_write_latency raises a line 0.3, 60.3 and 180.3 us into a full-range write, and the longest waits were 1,737 us to the soft path and 3,627 us to the switch with four cells, and 1,217 and 3,187 us with sixteen.
 
-The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.066 (ss) to 0.112 mV (ff) in the refresh bench, where the pins moved by up to 5.1 mV before the line switches were built. The switch itself moves the pin by at most 0.048 mV within 10 us of a hold edge (clamp bench). In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. A radio load that lies partly to vdd follows the supply while the line is in hold: with 10 pF of the line to vss and 10 pF to vdd the pin carries the supply's ripple at -6.02 dB, flat from 10 Hz to 1 MHz, and a share of at most 9.84% of the line's capacitance to vdd keeps 10 mV of supply ripple below 1 mV on the pin (psrr bench at every corner, at 0.3, 0.9 and 1.4 V). The soft path's pin-side dummy adds about 36 fF from the pin to vdd, which is why the share lies just below 10%.
+The hold state keeps the charge that a select draws off the pin. At a select the comparator input, parked at vss between selects, is charged from the cell's inner node by the buffer alone. Within 10 us of any select or ramp-reset edge, no pin moved by more than 0.068 (ss) to 0.114 mV (ff) in the refresh bench, where the pins moved by up to 5.1 mV before the line switches were built. The switch itself moves the pin by at most 0.049 mV within 10 us of a hold edge (clamp bench). In hold the pin keeps its voltage on the radio's capacitance, so a DC load on the line droops it by the load current times 46 us over that capacitance. A 20 pF line stays within 1 mV for a load of up to 0.43 nA. A radio load that lies partly to vdd follows the supply while the line is in hold: with 10 pF of the line to vss and 10 pF to vdd the pin carries the supply's ripple at -6.01 dB, flat from 10 Hz to 1 MHz, and a share of at most 9.84% of the line's capacitance to vdd keeps 10 mV of supply ripple below 1 mV on the pin (psrr bench at every corner, at 0.3, 0.9 and 1.4 V). The soft path's pin-side dummy adds about 36 fF from the pin to vdd, which is why the share lies just below 10%.
 
-With the line off, the clamp holds the pin at 19 mV (ff) to 26 mV (ss) against about 2 uA pulled into it from vdd through 1 MΩ, about 10 to 16 kΩ to vss (clamp bench at 70 C). A pin forced to vss or to vdd through 100 Ω moves its store by no more than the hold droop, at most 12.6 mV/s at 70 C (fs, project row clamped_droop). A pin grounded 3 us after its line opens, as by a radio that grounds its line as it drops `line_en`, moves its store by at most 20 mV/s, the resolution of that transient (about 1 uV in 100 us), and 5 us after the short the supply draws 0.81 to 1.15 uA, the quiescent current, so the buffer no longer drives the short. A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 765 uA from vdd (pin at vss, ff). The store drifts by no more than 12 mV/s at tt and ff, but at the 1.62 V corners a cell at 1.46 V with its pin forced to vss pulls its inner node below the store, and the store then drifts by up to 0.90 V/s (fs).
+With the line off, the clamp holds the pin at 19 mV (ff) to 26 mV (ss) against about 2 uA pulled into it from vdd through 1 MΩ, about 10 to 16 kΩ to vss (clamp bench at 70 C). A pin forced to vss or to vdd through 100 Ω moves its store by about the hold droop, at most 12.5 mV/s at 70 C (sf, project row clamped_droop). A pin grounded 3 us after its line opens, as by a radio that grounds its line as it drops `line_en`, moves its store by at most 20 mV/s, the resolution of that transient (about 1 uV in 100 us), and 5 us after the short the supply draws 0.81 to 1.15 uA, the quiescent current, so the buffer no longer drives the short. A pin forced with its line on is outside the ratings. The buffer then drives the pin through the switch and draws up to 765 uA from vdd (pin at vss, ff). The store drifts by no more than 12 mV/s at tt and ff, but at the 1.62 V corners a cell at 1.46 V with its pin forced to vss pulls its inner node below the store, and the store then drifts by up to 0.90 V/s (fs).
 
 A cell on its level is stepped up and down by δ in alternate frames, so its bias line carries a square dither of δ peak to peak (0.8 to 1.1 mV) at half the frame rate, 2.5 kHz with four cells and 625 Hz with sixteen. Its spectrum holds the odd harmonics of that frequency, the fundamental at 4/π × δ/2 peak (about 0.64 δ) and the nth at 1/n of it. The buffer follows the store within some tens of microseconds, so the edges of the dither are slow and the upper harmonics fall below this.
 
-The buffer's output noise on the inner node, which the closed switch passes to the 20 pF line, integrated from 1 kHz to 10 GHz, is 180 to 210 uV rms over the corners, 188 uV at tt (an estimate from `.noise`, model bench). It was 219 to 251 uV with the pfet output gate decoupled by 0.29 pF instead of 0.8 pF.
+The buffer's output noise on the inner node, which the closed switch passes to the 20 pF line, integrated from 1 kHz to 10 GHz, is 181 to 211 uV rms over the corners, 189 uV at tt (an estimate from `.noise`, model bench). It was 219 to 251 uV with the pfet output gate decoupled by 0.29 pF instead of 0.8 pF.
 
 ## Supply steps and ripple
 
-The store is the gate of the buffer's input pairs. The pfet pair sits in a well of its own tied to its tail, so that its gate no longer couples to vdd through the well, and the storage cell's idle pump pfet is drawn at L=8, so that less of a step reaches the store through it. At 10 kHz a store couples 1.41 to 2.57 fF to the supply at the 1.8 and 1.98 V corners, and up to 5.50 fF at 1.46 V at the 1.62 V corners, where the idle pfet is nearer inversion; on the store's 1 pF that charge moves it by a few tenths of a millivolt for a step of 0.36 V. The storage cell's extraction gives 0.28 fF from the store to vdd and 0.15 fF to `pump_p`.
+The store is the gate of the buffer's input pairs. The pfet pair sits in a well of its own tied to its tail, so that its gate no longer couples to vdd through the well, and the storage cell's idle pump pfet is drawn at L=8, so that less of a step reaches the store through it. The nfet pair is cascoded from the inputs, so that its drains sit a Vgs below the input instead of following vdd. At 10 kHz a store couples 1.22 to 2.02 fF to the supply at the 1.8 and 1.98 V corners, and up to 4.87 fF at 1.46 V at the 1.62 V corners, where the idle pfet is nearer inversion; on the store's 1 pF that charge moves it by a few tenths of a millivolt for a step of 0.36 V. The storage cell's extraction gives 0.28 fF from the store to vdd and 0.15 fF to `pump_p`.
 
-A supply step in 20 us from the corner's vdd to the other end of the rated range (1.62 to 1.98 V, both ends at tt), held for 100 us and returned, moves a store by 0.23 to 0.95 mV (project row supply_step, at most 1.0 mV, worst at ff at 1.46 V). During the edge the store moves by up to 1.23 mV and comes back, and the node that the mux reads stays within 1.51 mV of its store through the step and the 100 us after it.
+A supply step in 20 us from the corner's vdd to the other end of the rated range (1.62 to 1.98 V, both ends at tt), held for 100 us and returned, moves a store by 0.20 to 0.77 mV (project row supply_step, at most 1.0 mV, worst at ff at 1.46 V). During the edge the store moves by up to 1.04 mV and comes back, and the node that the mux reads stays within 1.52 mV of its store through the step and the 100 us after it.
 
-In one whole-circuit run at tt, a part trimmed once at 1.8 V and placed at 1.98 V had its supply stepped to 1.62 V at a frame's start and back inside the first measuring slot of a one-code write. Refresh made no wrong move, and all four codes, the written one included, read back right (project rows supply_wrong_moves and supply_code_errors). At that fixed trim the stable points of codes 0, 11, 20 and 31 lay 0.8, 2.6, 5.0 and 9.8 mV lower at 1.62 V than at 1.98 V, so the radio's bias lines still move with the supply by that much, although the stores do not. With the comparator's tail steered from `pbias` they had lain 0.8, 2.9, 9.9 and 10.6 mV lower (CI run of commit 005e67e), and 3.1, 8.6, 18.3 and 21.8 mV before the ramp held its current against the supply (CI run of commit 56b0246): the step between codes 11 and 20, where the pairs hand over, shrank from 7.0 to 2.4 mV once the handover no longer followed the supply.
+In one whole-circuit run at tt, a part trimmed once at 1.8 V and placed at 1.98 V had its supply stepped to 1.62 V at a frame's start and back inside the first measuring slot of a one-code write. Refresh made no wrong move, and all four codes, the written one included, read back right (project rows supply_wrong_moves and supply_code_errors). At that fixed trim the stable points of codes 0, 11, 20 and 31 lay 0.8, 2.7, 5.0 and 9.8 mV lower at 1.62 V than at 1.98 V, so the radio's bias lines still move with the supply by that much, although the stores do not. With the comparator's tail steered from `pbias` they had lain 0.8, 2.9, 9.9 and 10.6 mV lower (CI run of commit 005e67e), and 3.1, 8.6, 18.3 and 21.8 mV before the ramp held its current against the supply (CI run of commit 56b0246): the step between codes 11 and 20, where the pairs hand over, shrank from 7.0 to 2.3 mV once the handover no longer followed the supply.
 
-The pins follow the supply by the buffer's rejection, drawn against frequency under Curves. The buffer alone, with its input held, the line switch in hold on its inner node and the supply as the ac source, rejects the supply by at least 25.88 dB (ss) to 28.17 dB (tt) from 10 Hz to 1 MHz at outputs of 0.3, 0.9 and 1.4 V, with the 20 pF line and with the inner node alone (project row supply_rejection, at least 20 dB), so 10 mV of ripple moves a pin by at most about 0.51 mV. The least rejection lies at the top of the band, where the soft path's dummy on the inner side couples the inner node to a gate line at vdd (failure note on the inner node following the supply through the soft path). The ramp and the comparator are not yet designed for ripple. In held-out whole-circuit refresh runs of the design review at tt, made before the buffer's rejection rose from 22 to 27 dB, 10 mV of ripple on both supplies at 28.7 or 287 kHz scattered the readings by about 1 mV and left every cell within 0.74 mV of its level after four frames, within the specification's 2.5 mV, while 30 mV left cells 3.0 to 4.2 mV off. Keep the supply ripple below 10 mV. No run with ripple has been made here.
+The pins follow the supply by the buffer's rejection, drawn against frequency under Curves. The buffer alone, with its input held, the line switch in hold on its inner node and the supply as the ac source, rejects the supply by at least 25.88 dB (ss) to 28.16 dB (tt) from 10 Hz to 1 MHz at outputs of 0.3, 0.9 and 1.4 V, with the 20 pF line and with the inner node alone (project row supply_rejection, at least 20 dB), so 10 mV of ripple moves a pin by at most about 0.51 mV. The least rejection lies at the top of the band, where the soft path's dummy on the inner side couples the inner node to a gate line at vdd (failure note on the inner node following the supply through the soft path). The ramp and the comparator are not yet designed for ripple. In held-out whole-circuit refresh runs of the design review at tt, made before the buffer's rejection rose from 22 to 27 dB, 10 mV of ripple on both supplies at 28.7 or 287 kHz scattered the readings by about 1 mV and left every cell within 0.74 mV of its level after four frames, within the specification's 2.5 mV, while 30 mV left cells 3.0 to 4.2 mV off. Keep the supply ripple below 10 mV. No run with ripple has been made here.
 
 ## Power-up
 
@@ -196,7 +199,7 @@ Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store 
 
 ## Level range after trim
 
-After trim the 32 levels lie from 294.9 to 298.0 mV (level 0) to 1454 to 1463 mV (level 31) over the five corners, with Δ of 37.39 to 37.57 mV. Over the mismatch samples of the levels bench, level 0 lies from 289.6 to 307.4 mV and Δ from 37.31 to 37.61 mV (37.25 to 37.68 mV at a trim found at 1.8 V and 27 C, see One trim). The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
+After trim the 32 levels lie from 294.9 to 298.0 mV (level 0) to 1454 to 1463 mV (level 31) over the five corners, with Δ of 37.39 to 37.57 mV. Over the mismatch samples of the levels bench, level 0 lies from 289.6 to 304.5 mV, and Δ from 37.41 to 37.60 mV at ss, sf and fs (37.28 to 37.74 mV at ss and ff at a trim found at 1.8 V and 27 C, see One trim). The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
 
 ## Sequencer
 
@@ -223,13 +226,13 @@ The four-cell sequencer, routed by the stock OpenROAD flow on sky130hd, has 9366
 
 | part | condition | power | run |
 |---|---|---|---|
-| analog top, refresh bench's five frames, every line's switch-on included, reference included | tt | 6.31 uW | CI run of commit a9cc80f |
+| analog top, refresh bench's five frames, every line's switch-on included, reference included | tt | 6.31 uW | CI run of commit 2546c54 |
 | analog top, refresh running once the lines are on (the bench's last two frames) | tt | 6.14 uW | the same run's waveform |
-| sequencer at 1 MHz, normal refresh | typical | 2.82 uW | CI run of commit a9cc80f |
+| sequencer at 1 MHz, normal refresh | typical | 2.82 uW | CI run of commit 2546c54 |
 | whole IP, five frames with the switch-ons | tt | 9.13 uW | sum |
 | whole IP, refresh running | tt | 8.96 uW | sum |
 
-The whole IP stays within 10 uW at tt over the refresh bench's five frames, so a tenth of the specification's 11 uW is left for the lines' switching. The analog top drew 5.42 (ss) to 8.80 uW (ff) over those frames in the same run, largest at ff, where vdd is 1.98 V. The first frame, in which the four lines come up through their soft paths onto pins at 0 V, drew 6.70 uW at tt against 6.14 uW for a steady frame, about 28 pJ a switch-on, where it drew 15.9 uW when the lines closed straight onto their pins (CI run of commit 65469d3). A line switched on every 400 us adds at most 0.15 uW at tt (see Bias line). The two 50 nA legs that give the comparator its own bias lines account for 0.18 uW. The sequencer's estimate is made at the typical corner only.
+The whole IP stays within 10 uW at tt over the refresh bench's five frames, so a tenth of the specification's 11 uW is left for the lines' switching. The analog top drew 5.41 (ss) to 8.80 uW (ff) over those frames in the same run, largest at ff, where vdd is 1.98 V. The first frame, in which the four lines come up through their soft paths onto pins at 0 V, drew 6.71 uW at tt against 6.14 uW for a steady frame, about 28 pJ a switch-on, where it drew 15.9 uW when the lines closed straight onto their pins (CI run of commit 65469d3). A line switched on every 400 us adds at most 0.15 uW at tt (see Bias line). The two 50 nA legs that give the comparator its own bias lines account for 0.18 uW. The sequencer's estimate is made at the typical corner only.
 
 ## Layout
 
@@ -258,21 +261,21 @@ The memory has four storage cells, four line switches, one mux, one park, one co
 
 ## Sixteen-cell bank
 
-`isolevelstore16` shares one bias generator, ramp and comparator among sixteen storage cells and buffers through a sixteen-input mux of two levels of four transmission gates, and the sequencer runs with `Cells` = 16, so a frame is 800 us. The loop bench with the sixteen-input mux as load holds a phase margin of 61.4 degrees at the worst corner, the logic bench's longest gap from one refresh frame's start to the next is 1970 us with sixteen cells, and the error model gives slip of 10^-77.5 per refresh with the 800 us frame. The bank's whole circuit ran through five frames at tt for the first time on 2026-12-22, outside CI: no wrong move, and every cell within 0.358 mV of its level after four frames from ±4 mV starts, with the line switches, the park and the bias generator from their schematics (doc/bank16.md, run 9).
+`isolevelstore16` shares one bias generator, ramp and comparator among sixteen storage cells and buffers through a sixteen-input mux of two levels of four transmission gates, and the sequencer runs with `Cells` = 16, so a frame is 800 us. The loop bench with the sixteen-input mux as load holds a phase margin of 61.4 degrees at the worst corner, the logic bench's longest gap from one refresh frame's start to the next is 1970 us with sixteen cells, and the error model gives slip of 10^-77.5 per refresh with the 800 us frame. The bank's whole circuit ran through five frames at tt for the first time on 2026-12-22, outside CI: no wrong move, and every cell within 0.358 mV of its level after four frames from ±4 mV starts, with the line switches, the park and the bias generator from their schematics (Sixteen-cell bank run, Runs, run 9).
 
 ## Known limits
 
-- Droop. The pump pfet's drain is drawn longer than the nfet's so that their junction leakages cancel at 70 C, which meets the stretch goal of 20 mV/s there (12.5 mV/s at fs). The cancellation is set for 70 C, where the droop rows are judged; at lower temperatures both leakages are orders of magnitude smaller. The worst mismatch sample at sf reaches 113.4 mV/s, through the buffer's offset and the idle pfet.
-- Decision noise. The ramp's own current noise, 0.59 to 0.63 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.36 mV) and the buffer's (0.22 to 0.25 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
-- Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 484 ns against 400 ns in the CI run of commit 4494626 (355 ns at most over the samples of this run, which are other draws). The handover between the pairs, between codes 8 and 12 at every corner since the tail is steered from `qm`, shows in the level line (see the levels plot), and every mismatch sample still keeps its levels within 5.18 mV of a line.
-- One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -8.77 (sf) to +3.10 (ff) mV with the supply and temperature over the corners (see One trim). The pair handover no longer follows the supply, and how the remaining move divides between the comparator's delay and the ramp has not been measured. The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
+- Droop. The pump pfet's drain is drawn longer than the nfet's so that their junction leakages cancel at 70 C, which meets the stretch goal of 20 mV/s there (12.5 mV/s at fs). The cancellation is set for 70 C, where the droop rows are judged; at lower temperatures both leakages are orders of magnitude smaller. The worst mismatch sample at sf reaches 103.1 mV/s, through the buffer's offset and the idle pfet.
+- Decision noise. The ramp's own current noise, 0.59 to 0.63 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.41 mV) and the buffer's (0.18 to 0.21 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
+- Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 484 ns against 400 ns in the CI run of commit 4494626 (in this run, whose samples are other draws, sample 5 took 406 to 422 ns at the five corners, the longest at sf). The handover between the pairs, between codes 8 and 12 at every corner since the tail is steered from `qm`, shows in the level line (see the levels plot), and every mismatch sample still keeps its levels within 4.89 mV of a line.
+- One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -8.77 (sf) to +3.12 (ff) mV with the supply and temperature over the corners (see One trim). The pair handover no longer follows the supply, and how the remaining move divides between the comparator's delay and the ramp has not been measured. The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
 - Trim carry. Under mismatch the trim ladder's major carry can step backwards (code 64 below code 63 in 28 of 50 design-time mismatch draws of the bias generator and ramp, by up to 0.72 of a code step), so the production trim must correct one code at a time where a correction moves the wrong way. A backward step leaves no gap in the currents that the codes reach.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
-- Buffer offset. In ten design-time mismatch samples at each corner, the buffer's output lay -5.30 to +3.54 mV from its store, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level, against the plan's 3 mV at 3σ (bench guide, Known limits; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (113.4 mV/s in the worst sample at sf).
-- First frame. The refresh bench places its cells at ±4 mV, but a cell's first refresh reading can lie up to 1.92 mV (fs) from where the placement frame read it, and 1.89 mV at tt with 1.98 V and 0 C, at code 11, where the comparator's pairs now hand over; from the second frame on the readings stay within 0.46 mV of the placement frame's at fs and 0.76 mV at ss, where the cell at code 11 reads steadily off from the second frame on (the refresh bench's `placement_move_mv` and its log). Every later frame moves each cell by one step, and the rows hold (refresh_error 0.68 mV at most, refresh_error_cold 0.66 mV). The model, which does not model the first frame, differs from the transistors by up to 0.70 mV (ss), within the 1 mV limit. The cause of the first frame's move has not been found (design review R61, R63).
+- Buffer offset. In ten design-time mismatch samples at each corner, the buffer's output lay -5.30 to +3.54 mV from its store, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level, against the plan's 3 mV at 3σ (bench guide, Known limits; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (103.1 mV/s in the worst sample at sf).
+- First frame. The refresh bench places its cells at ±4 mV, but a cell's first refresh reading can lie up to 1.92 mV (fs) from where the placement frame read it, and 1.86 mV at tt with 1.98 V and 0 C, at code 11, where the comparator's pairs now hand over. From the second frame on the readings stay within 0.45 mV of the placement frame's at fs and 0.76 mV at ss, where the cell at code 11 reads steadily off from the second frame on (the refresh bench's `placement_move_mv` and its log). Every later frame moves each cell by one step, and the rows hold (refresh_error 0.72 mV at most, refresh_error_cold 0.68 mV). The model, which does not model the first frame, differs from the transistors by up to 0.72 mV (ss), within the 1 mV limit. The cause of the first frame's move has not been found (design review R61, R63).
 - Layout. The buffers and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for them.
-- Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in doc/bank16.md. It has run through five frames once, before the line switches, the park and the bias generator were drawn.
+- Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in the sixteen-cell bank's run record. It has run through five frames once, before the line switches, the park and the bias generator were drawn.
 
 ## Source of the figures
 
-Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit a9cc80f on 2026-12-22 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise; it ended in SIGNOFF PASS for the memory and for the six drawn blocks' configurations. The supply rejection and the hold ripple come from the buffer's schematic with the drawn bias generator and line switch. Lines marked extracted simulate the storage cell, the mux, the comparator, the line switches, the park and the bias generator from their extracted layouts and the other blocks from their schematics. Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
+Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 2546c54 on 2026-12-23 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. That run ended in SIGNOFF PASS for the memory and for the six drawn blocks' configurations. The supply rejection and the hold ripple come from the buffer's schematic with the drawn bias generator and line switch. Lines marked extracted simulate the storage cell, the mux, the comparator, the line switches, the park and the bias generator from their extracted layouts and the other blocks from their schematics. The comparator and the bias generator were simulated from their extraction with their parallel fingers merged (bench guide, Reduced extraction). Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
