@@ -151,7 +151,7 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | park phase_margin, drawn block (park configuration) | at least 55 degrees | 61.4 degrees | sf | met, SIGNOFF PASS |
 | bias generator step, drawn block (bias configuration) | 0.5 to 2.0 mV | 0.86 to 1.23 mV | ss, ff | met, SIGNOFF PASS |
 
-Against the CI run of commit a9cc80f, the bias generator and the comparator are simulated with their parallel fingers merged, the loop decks start each operating point from the last level's solution, the levels deck's free ramps run one clock edge, the refresh bench's frames are integrated with the trapezoidal rule instead of Gear, and the buffer's nfet input pair is cascoded from the inputs. The whole run fell from 465 to 204 CPU-minutes and from 65 to 34 minutes. The cascodes brought the largest store move across a supply step from 0.949 to 0.765 mV (ff), and every other corner figure moved by less than a tenth of its margin. The mismatch samples are new draws, because a merged device takes one draw where its fingers took one each and the cascodes add devices to every buffer, so droop_mismatch fell from 113.4 to 103.1 mV/s, level_inl_mismatch from 5.18 to 4.49 mV and slip_mismatch from 80.4 to 76.8, each within its sample spread (bench guide, Run times). line_switch_on_shift moved from 0.068 mV (fs) to 0.062 mV (ff), and at ss from 0.055 to 0.026 mV, because the readings at the default charge tolerance carry some hundredths of a millivolt of integration error, which the trapezoidal rule places differently. At chgtol 1e-16 the two rules gave the same figure within 0.004 mV at ss.
+Against the CI run of commit a9cc80f, the bias generator and the comparator are simulated with their parallel fingers merged, the loop decks start each operating point from the last level's solution, the levels deck's free ramps run one clock edge, the refresh bench's frames are integrated with the trapezoidal rule instead of Gear, and the buffer's nfet input pair is cascoded from the inputs. The whole run fell from 465 to 204 CPU-minutes and from 65 to 34 minutes. The cascodes brought the largest store move across a supply step from 0.949 to 0.765 mV (ff). Every other corner figure moved by less than a tenth of its margin but line_switch_on_shift, below. The mismatch samples are new draws, because a merged device takes one draw where its fingers took one each and the cascodes add devices to every buffer, so droop_mismatch fell from 113.4 to 103.1 mV/s, level_inl_mismatch from 5.18 to 4.49 mV and slip_mismatch from 80.4 to 76.8, each within its sample spread (bench guide, Run times). line_switch_on_shift moved from 0.068 mV (fs) to 0.062 mV (ff), and at ss from 0.055 to 0.026 mV, because the readings at the default charge tolerance carry some hundredths of a millivolt of integration error, which the trapezoidal rule places differently. At chgtol 1e-16 the two rules gave the same figure within 0.004 mV at ss.
 
 Against the CI run of commit 4494626, the bias generator is simulated from its extracted layout in every bench, and the loop bench no longer sweeps the offset. Most corner figures moved by less than 1%. The supply rejection fell from 26.46 dB (sf) to 25.88 dB (ss), and the slip at ss from 10^-78.1 to 10^-77.5. The mismatch samples are new draws, because each of the bias generator's 211 drawn devices now takes its own draw, where an m=32 device of the schematic took one. The worst droop_mismatch sample rose from 90.3 to 113.4 mV/s (sf), level_inl_mismatch from 4.91 to 5.18 mV, and step_mismatch narrowed from 0.82 to 1.23 mV to 0.84 to 1.08 mV.
 
