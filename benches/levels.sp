@@ -233,6 +233,24 @@ let phase = 0
 let count = 0
 let j = 0
 let idx = 0
+
+* keep the free ramps and check levels of the first two phases by code
+* The last phase repeats one of those codes at the same supply unless the trim is kept for
+* another supply, and its free ramp and check levels are then the same runs.
+let ramp_codes = vector(2)
+let ramp_codes[0] = -1
+let ramp_codes[1] = -1
+let ramp_tops = vector(2)
+let lv_a = vector(32)
+let lv_b = vector(32)
+let level_a = vector(32)
+let level_b = vector(32)
+let delay_a = vector(32)
+let delay_b = vector(32)
+let reuse = -1
+let reused = 0
+let top = vector(2)
+let vtop = 0
 while phase < 3
   setplot const
 
@@ -257,28 +275,62 @@ while phase < 3
     let bit = bit + 1
   end
 
-  * run the free ramp at the trim with the cell above reach
-  alter vlevel dc = $&supply
-  alter @vclk[pulse] = [ 0 $&supply $&first_edge 2n 2n 1 2 ]
-  let tstop = tramp_c + 40*tclk_c
-  tran 100n $&tstop
-  let edge0 = -1
-  meas tran edge0 when v(clk)=half rise=1
-  if edge0 < 0
-    echo "levels: clock edge of level 0 not found"
-    quit 1
+  * find a free ramp of the same code that an earlier phase ran
+  let reuse = -1
+  if phase = 2 & fixed = 0
+    if ramp_codes[0] = found
+      let reuse = 0
+    end
+    if ramp_codes[1] = found
+      let reuse = 1
+    end
   end
-  let i = 0
-  while i < 32
-    let edge = edge0 + i*tclk_c
-    let vk = -1
-    meas tran vk find v(ramp) at=$&edge
-    let lv[i] = vk
-    let i = i + 1
+
+  * run the free ramp at the trim with the cell above reach
+  if reuse < 0
+    alter vlevel dc = $&supply
+    alter @vclk[pulse] = [ 0 $&supply $&first_edge 2n 2n 1 2 ]
+    let tstop = tramp_c + 40*tclk_c
+    tran 100n $&tstop
+    let edge0 = -1
+    meas tran edge0 when v(clk)=half rise=1
+    if edge0 < 0
+      echo "levels: clock edge of level 0 not found"
+      quit 1
+    end
+    let i = 0
+    while i < 32
+      let edge = edge0 + i*tclk_c
+      let vk = -1
+      meas tran vk find v(ramp) at=$&edge
+      let lv[i] = vk
+      let i = i + 1
+    end
+    let tlast = edge + 0.5*tclk_c
+    meas tran vtop find v(ramp) at=$&tlast
+    let top[0] = vtop
+    setplot const
+    let vtop = top[0]
+    if phase < 2
+      let ramp_codes[phase] = found
+      let ramp_tops[phase] = vtop
+      if phase = 0
+        let lv_a = lv
+      else
+        let lv_b = lv
+      end
+    end
+  else
+    echo "levels: free ramp at trim code $&found taken from phase $&reuse"
+    setplot const
+    if reuse = 0
+      let lv = lv_a
+    else
+      let lv = lv_b
+    end
+    let vtop = ramp_tops[reuse]
   end
   let half_step = (lv[31] - lv[0])/62
-  let tlast = edge + 0.5*tclk_c
-  meas tran vtop find v(ramp) at=$&tlast
   let reach = (vtop - lv[31])*1000
   if reach < 0.9*half_step*1000
     echo "levels: ramp stops short of level 31 at trim code $&found"
@@ -318,48 +370,64 @@ while phase < 3
       let idx = checks[j]
     end
     let vin = lv[idx]
-    let tedge = (13 + idx)*tclk_c
-    let tstop = tramp_c + (9 + idx)*tclk_c
-    alter vlevel dc = $&vin
-    alter @vclk[pulse] = [ 0 $&supply $&tedge 2n 2n 1 2 ]
-    tran 200n $&tstop
-    let edge = -1
-    let tcmp = -1
-    let tcross = -1
-    meas tran edge when v(clk)=half rise=1
-    * Read the comparator from the ramp's release on, as the sequencer does. The select
-    * moves the parked input by the cell's voltage within nanoseconds, which can lift the
-    * output for a moment 4 us before the ramp starts.
-    let vrelease = -1
-    meas tran vrelease find v(cmp) at=$&tramp_c
-    if vrelease > half
-      echo "levels: comparator high at the ramp's release at level $&idx"
-      quit 1
+    * take a check level that an earlier phase measured at this code
+    let reused = 0
+    if reuse >= 0
+      if idx = checks[0] | idx = checks[1] | idx = checks[2] | idx = checks[3]
+        let reused = 1
+        if reuse = 0
+          let level[idx] = level_a[idx]
+          let delay[idx] = delay_a[idx]
+        else
+          let level[idx] = level_b[idx]
+          let delay[idx] = delay_b[idx]
+        end
+      end
     end
-    meas tran tcmp when v(cmp)=half rise=1 td=$&tramp_c
-    meas tran tcross when v(ramp)=$&vin rise=1
-    if edge < 0
-      echo "levels: clock edge missing at level $&idx"
-      quit 1
+    if reused = 0
+      let tedge = (13 + idx)*tclk_c
+      let tstop = tramp_c + (9 + idx)*tclk_c
+      alter vlevel dc = $&vin
+      alter @vclk[pulse] = [ 0 $&supply $&tedge 2n 2n 1 2 ]
+      tran 200n $&tstop
+      let edge = -1
+      let tcmp = -1
+      let tcross = -1
+      meas tran edge when v(clk)=half rise=1
+      * Read the comparator from the ramp's release on, as the sequencer does. The select
+      * moves the parked input by the cell's voltage within nanoseconds, which can lift the
+      * output for a moment 4 us before the ramp starts.
+      let vrelease = -1
+      meas tran vrelease find v(cmp) at=$&tramp_c
+      if vrelease > half
+        echo "levels: comparator high at the ramp's release at level $&idx"
+        quit 1
+      end
+      meas tran tcmp when v(cmp)=half rise=1 td=$&tramp_c
+      meas tran tcross when v(ramp)=$&vin rise=1
+      if edge < 0
+        echo "levels: clock edge missing at level $&idx"
+        quit 1
+      end
+      if tcmp < 0
+        echo "levels: comparator never tripped at level $&idx"
+        quit 1
+      end
+      if tcross < 0
+        echo "levels: ramp never reached level $&idx"
+        quit 1
+      end
+      if abs(tcmp - edge) > 3*tclk_c
+        echo "levels: comparator edge at level $&idx lies more than three clocks from its clock edge"
+        quit 1
+      end
+      let vedge = -1
+      let vcmp = -1
+      meas tran vedge find v(ramp) at=$&edge
+      meas tran vcmp find v(ramp) at=$&tcmp
+      let level[idx] = vedge - (vcmp - vin)
+      let delay[idx] = (tcmp - tcross)*1e9
     end
-    if tcmp < 0
-      echo "levels: comparator never tripped at level $&idx"
-      quit 1
-    end
-    if tcross < 0
-      echo "levels: ramp never reached level $&idx"
-      quit 1
-    end
-    if abs(tcmp - edge) > 3*tclk_c
-      echo "levels: comparator edge at level $&idx lies more than three clocks from its clock edge"
-      quit 1
-    end
-    let vedge = -1
-    let vcmp = -1
-    meas tran vedge find v(ramp) at=$&edge
-    meas tran vcmp find v(ramp) at=$&tcmp
-    let level[idx] = vedge - (vcmp - vin)
-    let delay[idx] = (tcmp - tcross)*1e9
     let lmv = level[idx]*1000
     let dns = delay[idx]
     if phase = 2
@@ -367,6 +435,17 @@ while phase < 3
     end
     setplot const
     let j = j + 1
+  end
+
+  * keep this phase's check levels
+  setplot const
+  if phase = 0
+    let level_a = level
+    let delay_a = delay
+  end
+  if phase = 1
+    let level_b = level
+    let delay_b = delay
   end
 
   * correct the code from the slope of the four levels, and keep the better of the two codes
