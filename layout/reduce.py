@@ -61,12 +61,12 @@ def merge(group):
 
 def reduce(path):
     """The lines of the netlist at path with its parallel transistors merged, the numbers of
-    devices and transistors in it and the numbers of each left."""
+    devices and transistors in it, the numbers of each left and the transistors dropped."""
     path = Path(path)
     if not path.is_file():
         raise SizeError(f"{path} is missing")
     lines, groups = [], {}
-    subcircuit, found, devices, transistors, number = None, False, 0, 0, 0
+    subcircuit, found, devices, transistors, dropped, number = None, False, 0, 0, 0, 0
     for number, text, raw in entries(path):
         where = f"{path}:{number}"
         words = text.split()
@@ -98,6 +98,12 @@ def reduce(path):
         if len(device.nets) != 4:
             raise SizeError(f"{where}: {device.name} has {len(device.nets)} nets, but a transistor has 4")
         fingers(device)
+        transistors += 1
+
+        # drop a device with every terminal on one net, since it carries no current or charge
+        if len(set(device.nets)) == 1:
+            dropped += 1
+            continue
         drain, gate, source, bulk = device.nets
         sizes = tuple(sorted((key, value) for key, value in device.parameters.items()
                              if key not in JUNCTIONS + COUNTS))
@@ -106,7 +112,6 @@ def reduce(path):
             groups[key] = []
             lines.append(key)
         groups[key].append((device, raw))
-        transistors += 1
 
     if subcircuit:
         raise SizeError(f"{path}:{number}: the file ends inside subcircuit {subcircuit}, with no .ends")
@@ -122,7 +127,7 @@ def reduce(path):
         group = groups[line]
         written.extend([merge(group)] if len(group) > 1 else group[0][1])
     left = devices - transistors + len(groups)
-    return written, (devices, left), (transistors, len(groups))
+    return written, (devices, left), (transistors, len(groups), dropped)
 
 
 def main(arguments):
@@ -130,15 +135,15 @@ def main(arguments):
         sys.exit("usage: reduce.py IN.spice OUT.spice")
     source, target = (Path(argument) for argument in arguments)
     try:
-        lines, (devices, left), (transistors, merged) = reduce(source)
+        lines, (devices, left), (transistors, merged, dropped) = reduce(source)
     except SizeError as error:
         sys.exit(f"reduce: {error}")
 
     # write the reduced netlist
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
-    print(f"reduce: {source.stem}, {devices} devices into {left} ({transistors} transistors into {merged}), "
-          f"written to {target}")
+    print(f"reduce: {source.stem}, {devices} devices into {left} ({transistors} transistors into {merged}, "
+          f"{dropped} of them on one net dropped), written to {target}")
 
 
 if __name__ == "__main__":

@@ -72,10 +72,17 @@ def test_swapped_finger_junctions_on_their_terminals(tmp_path):
 
 def test_shorted_dummies_merge(tmp_path):
     dummy = reduced("fingers", tmp_path)[1]["XD1"]
-    assert dummy.nets == ("vss",) * 4
+    assert dummy.nets == ("out", "out", "out", "vss")
     assert (dummy.parameters["m"], dummy.parameters["mult"]) == (3, 3)
     assert junctions(dummy) == pytest.approx({"ad": (0.29 + 0.14 + 0.1) / 3, "as": 4.5 / 3,
                                               "pd": (2.58 + 1.28 + 1) / 3, "ps": 40 / 3})
+
+
+def test_device_on_one_net_dropped(tmp_path):
+    # XE1 has every terminal on vss, so it carries no current and no charge
+    lines, devices = reduced("fingers", tmp_path)
+    assert "XE1" not in devices
+    assert not [line for line in lines if line.startswith("XE1")]
 
 
 def test_merged_device_counts_its_copies(tmp_path):
@@ -88,7 +95,7 @@ def test_merged_device_counts_its_copies(tmp_path):
 
 def test_progress_line(tmp_path):
     result, _ = run_reduce("fingers", tmp_path)
-    assert result.stdout.startswith("reduce: fingers, 8 devices into 4 (7 transistors into 3)")
+    assert result.stdout.startswith("reduce: fingers, 9 devices into 4 (8 transistors into 3, 1 of them on one net dropped)")
 
 
 # Lines that are kept
@@ -96,7 +103,7 @@ def test_progress_line(tmp_path):
 def test_other_lines_kept_in_order(tmp_path):
     lines = reduced("fingers", tmp_path)[0]
     source = (CASES / "fingers.spice").read_text().splitlines()
-    kept = [line for line in source if not re.match(r"X[MD]|\+", line)]
+    kept = [line for line in source if not re.match(r"X[MDE]|\+", line)]
     assert [line for line in lines if not re.match(r"X[MD]", line)] == kept
     assert lines[-1] == ".ends cell"
 
