@@ -6,7 +6,7 @@ FLOW_HOME ?= /opt/orfs/flow
 export PYTHON_EXE FLOW_HOME
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all rtl venv test refresh layout pictures datasheet signoff check clean
+.PHONY: all rtl venv test refresh gds layout pictures datasheet signoff check clean
 
 all: rtl
 
@@ -39,10 +39,14 @@ refresh: rtl venv layout
 # The blocks with parallel fingers are simulated from their extraction with the fingers merged,
 # so a change of their schematic or drawing reaches the benches through this step. Their
 # configurations name the reduced netlist, so layout/extraction.toml lists them for Magic.
-REDUCED := bias comparator
+REDUCED := bias comparator buffer_core
 
-layout:
+# The GDS alone serves a planted layout fault in a reduced block, whose extraction
+# would stop make layout before LVS could judge it.
+gds:
 	$(PYTHON_EXE) layout/draw.py build/gds
+
+layout: gds
 	signoff extract layout/extraction.toml $(REDUCED)
 	for cell in $(REDUCED); do \
 	  $(PYTHON_EXE) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \

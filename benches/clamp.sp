@@ -1,6 +1,7 @@
 bias line switch, clamp and edges
 .include "$ROOT/spice/bias.spice"
 .include "$ROOT/spice/buffer.spice"
+.include "$ROOT/spice/buffer_core.spice"
 .include "$ROOT/spice/line_switch.spice"
 .include "$ROOT/spice/channel.spice"
 

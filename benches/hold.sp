@@ -1,6 +1,7 @@
 hold droop of the storage cell
 .include "$ROOT/spice/bias.spice"
 .include "$ROOT/spice/buffer.spice"
+.include "$ROOT/spice/buffer_core.spice"
 .include "$ROOT/spice/line_switch.spice"
 
 * supply and reference

@@ -2,6 +2,7 @@ Readout buffer loop gain over the output range
 
 .include "$ROOT/spice/bias.spice"
 .include "$ROOT/spice/buffer.spice"
+.include "$ROOT/spice/buffer_core.spice"
 .include "$ROOT/spice/comparator.spice"
 .include "$ROOT/spice/mux.spice"
 .include "$ROOT/spice/line_switch.spice"

@@ -2,6 +2,7 @@ Readout buffer loop gain with the sixteen-input mux as load
 
 .include "$ROOT/spice/bias.spice"
 .include "$ROOT/spice/buffer.spice"
+.include "$ROOT/spice/buffer_core.spice"
 .include "$ROOT/spice/comparator.spice"
 .include "$ROOT/spice/mux16.spice"
 .include "$ROOT/spice/line_switch.spice"

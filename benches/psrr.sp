@@ -1,6 +1,7 @@
 Buffer supply rejection
 .include "$ROOT/spice/bias.spice"
 .include "$ROOT/spice/buffer.spice"
+.include "$ROOT/spice/buffer_core.spice"
 .include "$ROOT/spice/line_switch.spice"
 
 * supply with the test signal, and reference

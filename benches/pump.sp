@@ -1,6 +1,7 @@
 pump steps of the storage cell
 .include "$ROOT/spice/storage_cell.spice"
 .include "$ROOT/spice/buffer.spice"
+.include "$ROOT/spice/buffer_core.spice"
 .include "$ROOT/spice/line_switch.spice"
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n

@@ -1,6 +1,7 @@
 Storage cell across a supply step
 .include "$ROOT/spice/bias.spice"
 .include "$ROOT/spice/buffer.spice"
+.include "$ROOT/spice/buffer_core.spice"
 .include "$ROOT/spice/line_switch.spice"
 .include "$ROOT/spice/channel.spice"
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .circuit import simulate
+from .circuit import BUFFER, simulate
 from .waveform import MeasurementError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -36,6 +36,7 @@ def header(environment, title):
         title,
         f'.include "{environment["header"]}"',
         f'.include "{environment["netlist"]}"',
+        f'.include "{BUFFER}"',
         "",
         "* supply and reference",
         f"Vdd vdd 0 {environment['vdd']}",

@@ -14,6 +14,7 @@ from .waveform import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "build" / "rtl" / "sequencer.vvp"
+BUFFER = ROOT / "spice" / "buffer.spice"
 CHANNEL = ROOT / "spice" / "channel.spice"
 TOP = ROOT / "spice" / "isolevelstore.spice"
 SEQUENCER16 = ROOT / "build" / "rtl" / "sequencer16.vvp"
@@ -97,8 +98,8 @@ class Bank:
 # The sixteen-cell bank allows 50 Newton iterations a time point (itl4) before a
 # step is cut.
 BANKS = {
-    4: Bank(4, "isolevelstore", (CHANNEL, TOP), SEQUENCER, saves_all=True, options=""),
-    16: Bank(16, "isolevelstore16", (CHANNEL, MUX16, TOP16), SEQUENCER16, saves_all=False, options="itl4=50"),
+    4: Bank(4, "isolevelstore", (BUFFER, CHANNEL, TOP), SEQUENCER, saves_all=True, options=""),
+    16: Bank(16, "isolevelstore16", (BUFFER, CHANNEL, MUX16, TOP16), SEQUENCER16, saves_all=False, options="itl4=50"),
 }
 
 

@@ -83,7 +83,7 @@ class Wiring:
         return spines
 
 
-def fingers(cell, model, x, y, w, l, columns, sides=None, bar=None):
+def fingers(cell, model, x, y, w, l, columns, sides=None, bar=None, widen=None):
     """Fingers on one diffusion from (x, y), every column contacted on met1.
 
     columns names the net of each column, left to right. bar ("top", "bottom" or "both")
@@ -91,7 +91,7 @@ def fingers(cell, model, x, y, w, l, columns, sides=None, bar=None):
     own gate contact. Returns the diffusion, the columns as (net, pad) and the gate pads
     on li by side."""
     device = mosfet(cell, model, x, y, w, l, len(columns) - 1, gate=bar, gate_layer="li",
-                    sd_layer="m1", well=False)
+                    sd_layer="m1", well=False, widen=widen)
     gates = {"top": [], "bottom": []}
     if bar:
         for side, pad in device["gate"].items():

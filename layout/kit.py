@@ -178,12 +178,13 @@ def lengths_of(l, fingers=1):
     return [l] * fingers
 
 
-def diffusion_length(l, fingers=1):
-    """Length along L of a diffusion holding fingers gates of length l (or of the lengths in l)."""
-    return 2 * SD_END + sum(lengths_of(l, fingers)) + (fingers - 1) * SD_INNER
+def diffusion_length(l, fingers=1, widen=None):
+    """Length along L of a diffusion holding fingers gates of length l (or of the lengths in l),
+    with the inner columns widened by the extra lengths in widen, keyed by column index."""
+    return 2 * SD_END + sum(lengths_of(l, fingers)) + (fingers - 1) * SD_INNER + sum((widen or {}).values())
 
 
-def mosfet(cell, model, x, y, w, l, fingers=1, gate="top", gate_layer="li", sd_layer="li", well=True):
+def mosfet(cell, model, x, y, w, l, fingers=1, gate="top", gate_layer="li", sd_layer="li", well=True, widen=None):
     """A MOSFET with its diffusion's lower-left corner at (x, y), gates vertical, W along y.
 
     model is nfet_01v8, pfet_01v8 or their _lvt variant (the sky130_fd_pr__ prefix is
@@ -192,7 +193,8 @@ def mosfet(cell, model, x, y, w, l, fingers=1, gate="top", gate_layer="li", sd_l
     gate is "top", "bottom", "both" or None, and a gate contact joins all fingers in a
     poly bar 0.235 um from the diffusion, contacted up to gate_layer. The implant is
     drawn 0.125 um around the diffusion, and a pfet gets nwell 0.18 um around it unless
-    well is False (draw one well over neighbouring pfets instead). Returns diff, poly
+    well is False (draw one well over neighbouring pfets instead). widen gives inner columns,
+    by index from the left, extra length with their contact centred. Returns diff, poly
     (the gates), sd (the column pads at sd_layer, left to right, so source and drain
     alternate) and gate (the pads at gate_layer by side)."""
     kind = model.replace("sky130_fd_pr__", "")
@@ -200,7 +202,8 @@ def mosfet(cell, model, x, y, w, l, fingers=1, gate="top", gate_layer="li", sd_l
         raise ValueError(f"no layout for {model}")
     pmos = kind.startswith("pfet")
 
-    diff = rect(cell, "diff", x, y, x + diffusion_length(l, fingers), y + w)
+    widen = widen or {}
+    diff = rect(cell, "diff", x, y, x + diffusion_length(l, fingers, widen), y + w)
     draw(cell, "psdm" if pmos else "nsdm", grow(diff, IMPLANT))
     if pmos and well:
         nwell(cell, grow(diff, WELL))
@@ -214,12 +217,12 @@ def mosfet(cell, model, x, y, w, l, fingers=1, gate="top", gate_layer="li", sd_l
     gates = []
     columns = []
     left = x + SD_END
-    for length in lengths_of(l, fingers):
+    for index, length in enumerate(lengths_of(l, fingers)):
         gates.append(rect(cell, "poly", left, poly_low, left + length, poly_high))
-        left += length + SD_INNER
+        left += length + SD_INNER + widen.get(index + 1, 0)
     columns.append(x + SD_END - CONTACT_TO_GATE - 0.17)
-    for poly in gates:
-        columns.append(poly.right + CONTACT_TO_GATE)
+    for index, poly in enumerate(gates):
+        columns.append(poly.right + CONTACT_TO_GATE + widen.get(index + 1, 0) / 2)
 
     sd = []
     for column in columns:

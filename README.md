@@ -30,7 +30,8 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 |---|---|---|
 | bias | spice/bias.spice | 100 nA strong-inversion reference diode, mirrors to every gate bias, pump gate lines and buffer bias lines decoupled to their own rails, the comparator's own bias lines |
 | storage_cell | spice/storage_cell.spice | 1 pF cap_mim_m3_1, source-switched subthreshold pump, pfet drain sized so that the drains' leakages cancel |
-| buffer | spice/buffer.spice | rail-to-rail class-AB unity-gain buffer, its pfet input pair in a well tied to its tail, its nfet input pair cascoded from the inputs so that its drains do not follow vdd, Miller capacitor on the nfet output gate |
+| buffer_core | spice/buffer_core.spice | rail-to-rail class-AB amplifier, its pfet input pair in a well tied to its tail, its nfet input pair cascoded from the inputs so that its drains do not follow vdd, Miller capacitor on the nfet output gate |
+| buffer | spice/buffer.spice | the core with its inverting input tied to its output, a unity-gain buffer |
 | line_switch | spice/line_switch.spice | transmission gate to the pin with half-size dummies on both sides, slow matched gate edges, a soft path of long low-Vt devices for a line coming up, clamp of the pin to vss |
 | channel | spice/channel.spice | one storage cell, its buffer and its line switch |
 | ramp | spice/ramp.spice | about 37.5 nA into a MIM capacitor, trimmed by a 7-bit M-2M ladder, nmos reset |
@@ -65,7 +66,7 @@ The level spacing follows the ramp current, which moves with the MIM density and
 
 ## Layout
 
-Six blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.py, mux.py, comparator.py, line_switch.py, park.py, bias.py), with the kit's rules and the few drawing helpers in layout/kit.py. Each block's file reads the W, L, model and copy count of every device it draws from its own subcircuit in spice/ through layout/sizes.py, so a size lives only in the schematic, and drawing stops with the file, line and device where a device is missing, has changed its model or cannot be read. `make layout` (layout/draw.py) writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction and its locked row. Every bench of the whole memory simulates all six from their extracted netlists. The bias generator and the comparator are drawn as rows of parallel fingers, and `make layout` also writes their extraction with each row's fingers merged into one device with `m` and `mult` set to the count (layout/reduce.py), which the benches simulate, so they carry the fingers' current and mismatch with fewer devices (bench guide, Reduced extraction). The bias generator's pump nfet rows follow the copy counts and lengths of their schematic, so the two circuit faults planted there reach the extraction, since their entries rebuild the layout. The buffer and the ramp are not drawn yet.
+Seven blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.py, mux.py, comparator.py, line_switch.py, park.py, bias.py, buffer_core.py), with the kit's rules and the few drawing helpers in layout/kit.py. Each block's file reads the W, L, model and copy count of every device it draws from its own subcircuit in spice/ through layout/sizes.py, so a size lives only in the schematic, and drawing stops with the file, line and device where a device is missing, has changed its model or cannot be read. `make layout` (layout/draw.py) writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction and its locked row. Every bench of the whole memory simulates all seven from their extracted netlists. The bias generator, the comparator and the buffer core are drawn as rows of parallel fingers, and `make layout` also writes their extraction with each row's fingers merged into one device with `m` and `mult` set to the count and every dummy whose terminals all lie on one net left out (layout/reduce.py), which the benches simulate, so they carry the fingers' current and mismatch with fewer devices (bench guide, Reduced extraction). The bias generator's pump nfet rows follow the copy counts and lengths of their schematic, so the two circuit faults planted there reach the extraction, since their entries rebuild the layout. The buffer core is drawn once and placed in all four channels, and `buffer` (spice/buffer.spice) is the level above it that ties its inverting input to its output. Its store input `inp` couples at most 0.081 fF to any net that follows vdd in the extraction (fold_nr), because XMip1's drains are contacted on a tongue of diffusion below the poly ends and the fold tracks under the pfet pair lie over met2 shields on the rails below them. The gate_p spine lies between spines that follow vdd, and the wells on inner nets start at their own spines, which keeps gate_p's coupling to out, gate_n and vss small, since each of those lowers the supply rejection. The ramp is not drawn yet.
 
 | block | area | wiring capacitance | matching drawn | source |
 |---|---|---|---|---|
@@ -75,6 +76,7 @@ Six blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.
 | line_switch | 459.14 µm² | 84.8 fF | half-size dummies alike on both sides of the switch and of the soft path, the two starved drivers side by side | CI run of 2546c54, SIGNOFF PASS |
 | park | 34.42 µm² | 8.3 fF | none needed | CI run of 2546c54, SIGNOFF PASS |
 | bias | 16655 µm² | 1855.0 fF | reference and mirrors common-centroid or interdigitated with end dummies, each line's MIM beside its mirror, pump gate lines between guard spines | CI run of 2546c54, SIGNOFF PASS |
+| buffer_core | 18202 µm² | 1411 fF | input pairs common-centroid (ABBA) with end dummies, the pfet pair in its own well on tail_p, XMsw between dummies, mirror interdigitated, cascodes and sources mirrored about their rows, inp on li and one met3 spine between vss guards | design-time run, DRC and LVS pass |
 
 The extraction carries no gradient and no sa or sb, so a misplaced finger of a matched row changes no simulated figure: the matching is judged by reading the drawing, and for the comparator by its layout test. `make pictures` draws the PNG views below from the GDS (layout/picture.py).
 
@@ -89,6 +91,8 @@ The extraction carries no gradient and no sa or sb, so a misplaced finger of a m
 ![Park](doc/park_layout.png)
 
 ![Bias generator](doc/bias_layout.png)
+
+![Buffer core](doc/buffer_core_layout.png)
 
 ## Results
 

@@ -306,6 +306,22 @@ Tried at design time and not taken, on the levels deck and the refresh bench at 
 
 The hold deck still spends 25 of its 26 s in its 52 operating points, each taken by dynamic gmin stepping (1,127 Newton iterations each at tt). Seeding them as the loop decks do cut its run time to 9 s but moved the buffer's output less its store by up to 0.7 mV at 1.46 V, because the droop is read from femtoamps at the edge of the operating point's tolerance, so the hold deck was left as it was.
 
+## Buffer offset
+
+The offset bench (benches/offset.sp) holds a store at 0.30, 0.90 and 1.46 V with an ideal source and prints the buffer's inner node less the store (`offset_mv`) from the operating point, with the line switch closed onto 20 pF. It belongs to its own configuration, benches/offset.toml, which is not part of CI and simulates the bias generator, the buffer core and the line switch extracted. Run it with `signoff sim benches/offset.toml offset --corner C --samples 10`. Ten samples at one corner take about 20 to 35 s of ngspice time (design-time runs at the five corners, one thread a run).
+
+With the buffer core of this tree, ten samples at each corner gave the following (design-time runs).
+
+| corner | sigma at 0.30 V | sigma at 0.90 V | sigma at 1.46 V | widest draws |
+|---|---|---|---|---|
+| tt | 1.95 mV | 1.02 mV | 1.05 mV | -3.57 to +2.77 mV |
+| ss | 1.99 mV | 1.04 mV | 1.06 mV | -3.58 to +2.87 mV |
+| ff | 1.87 mV | 1.01 mV | 1.04 mV | -3.52 to +2.55 mV |
+| sf | 1.86 mV | 1.02 mV | 1.05 mV | -3.51 to +2.53 mV |
+| fs | 1.99 mV | 1.05 mV | 1.07 mV | -3.58 to +2.87 mV |
+
+The means lie within 0.35 mV of zero. At 0.30 V only the pfet pair conducts, which sets the larger spread there. The plan's budget of 3 mV at 3 sigma is missed, as signoff/pending says.
+
 ## Whole-circuit runs off the corners
 
 The five corners pair each process with one supply and temperature, so the refresh bench was also run at tt with vdd at 1.62 and 1.98 V and at 0 and 70 C, to show that the whole-circuit decks go through across the rated range (design review, R48). These are design-time runs of `signoff sim signoff/isolevelstore.toml refresh --corner tt --samples 0 --at vdd=1.62` (and `vdd=1.98`, `temp=0`, `temp=70`), run folders off_vdd_1.62, off_vdd_1.98, off_temp_0 and off_temp_70, on the sources of commit d4e413b (line switches, the supply-step buffer and the ramp held against the supply, every deck on one thread), with the storage cell, the mux and the comparator extracted, four runs side by side on the 8 cores. Each bench re-trims at its own supply and temperature. All four went through the trim search, the placement frame and the five frames. The power is the analog top's over the five frames, the four lines' switch-on included.
