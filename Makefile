@@ -39,7 +39,12 @@ refresh: rtl venv layout
 # The blocks with parallel fingers are simulated from their extraction with the fingers merged,
 # so a change of their schematic or drawing reaches the benches through this step. Their
 # configurations name the reduced netlist, so layout/extraction.toml lists them for Magic.
-REDUCED := bias comparator buffer_core
+REDUCED := bias comparator buffer_core ramp
+
+# Nets of the ramp that move within a run. Its other nets (the ladder, its switches, the
+# decode and the trim pins) hold their level, so their couplings to each other are split to
+# vss, which cuts the levels deck by about a fifth (bench guide, Reduced extraction).
+SIGNALS_ramp := ramp,x,g,dump,vb,vs,nref,vdd,ramp_reset
 
 # The GDS alone serves a planted layout fault in a reduced block, whose extraction
 # would stop make layout before LVS could judge it.
@@ -49,7 +54,8 @@ gds:
 layout: gds
 	signoff extract layout/extraction.toml $(REDUCED)
 	for cell in $(REDUCED); do \
-	  $(PYTHON_EXE) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	  signals=""; [ $$cell = ramp ] && signals="--signals $(SIGNALS_ramp)"; \
+	  $(PYTHON_EXE) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice $$signals || exit 1; \
 	done
 
 pictures: layout

@@ -147,6 +147,16 @@ def slips(spec, corner):
 
 # Plots
 
+def trim_currents(spec, corner):
+    """Charging current (nA) at every trim code 0 to 127, from the trim bench."""
+    text = log_text(spec, "trim", corner, "run.log")
+    found = matches(rf"^trim: code (\d+) at ({NUMBER}) nA$", text, f"trim {corner}", 128)
+    values = {int(code): float(current) for code, current in found}
+    if sorted(values) != list(range(128)):
+        raise DataError(f"trim {corner}: codes {sorted(values)[:3]}... are not 0 to 127")
+    return np.array([values[code] for code in range(128)])
+
+
 def best_fit_residual(volts):
     codes = np.arange(len(volts))
     slope, offset = np.polyfit(codes, volts, 1)
@@ -176,6 +186,27 @@ def plot_levels(spec, folder, run):
     left.legend(fontsize=7)
     figure.suptitle("Levels after trim, drawn blocks extracted", fontsize=9)
     save(figure, folder, "levels.png", run)
+
+
+def plot_trim(spec, folder, run):
+    # The trim bench runs in the ramp's own configuration, whose spec folder lies beside the memory's.
+    trim_spec = Path(spec).parent.parent / "ramp" / "spec"
+    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
+    for corner in CORNERS:
+        current = trim_currents(trim_spec, corner)
+        mean_step = (current[-1] - current[0]) / 127
+        left.plot(np.arange(128), current, label=corner)
+        right.plot(np.arange(1, 128), np.diff(current) / mean_step, marker=".", markersize=2, linewidth=0.6,
+                   label=corner)
+    left.set_xlabel("trim code")
+    left.set_ylabel("charging current (nA)")
+    right.set_xlabel("trim code")
+    right.set_ylabel("step over the mean step")
+    right.axhline(0, color="0.5", linewidth=0.6)
+    right.axhspan(0, 1.5, color="0.94", zorder=0)
+    left.legend(fontsize=7)
+    figure.suptitle("Ramp current against trim code, ramp at 0.9 V, drawn ramp extracted", fontsize=9)
+    save(figure, folder, "trim.png", run)
 
 
 def plot_steps(spec, folder, run):
@@ -314,7 +345,7 @@ def main(arguments):
     if not (Path(spec) / "values.csv").is_file():
         sys.exit(f"error: {spec} holds no values.csv, so it is not the spec folder of a signoff run")
     try:
-        for plot in (plot_levels, plot_steps, plot_droop, plot_margins, plot_rejection, plot_convergence, plot_slips,
+        for plot in (plot_levels, plot_trim, plot_steps, plot_droop, plot_margins, plot_rejection, plot_convergence, plot_slips,
                      plot_switch_on):
             plot(spec, folder, run)
         summary(spec)

@@ -7,10 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import klayout.db as db  # noqa: E402
 
-from layout import bias, buffer_core, comparator, line_switch, mux, park, storage_cell  # noqa: E402
+from layout import bias, buffer_core, comparator, line_switch, mux, park, ramp, storage_cell  # noqa: E402
 from layout.sizes import SizeError  # noqa: E402
 
-BLOCKS = {"mux": mux.create, "storage_cell": storage_cell.create, "comparator": comparator.create, "park": park.create, "line_switch": line_switch.create, "bias": bias.create, "buffer_core": buffer_core.create}
+BLOCKS = {"mux": mux.create, "storage_cell": storage_cell.create, "comparator": comparator.create, "park": park.create, "line_switch": line_switch.create, "bias": bias.create, "buffer_core": buffer_core.create, "ramp": ramp.create}
 
 
 def main(arguments):

@@ -8,7 +8,7 @@ LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", 
 
 # sizes in pixels, near the blocks' aspect ratios
 VIEWS = {"mux": (800, 400), "storage_cell": (800, 900), "comparator": (800, 600), "park": (600, 420),
-         "line_switch": (1200, 300), "bias": (900, 330), "buffer_core": (900, 760)}
+         "line_switch": (1200, 300), "bias": (900, 330), "buffer_core": (900, 760), "ramp": (900, 700)}
 
 
 def main():

@@ -59,15 +59,37 @@ def merge(group):
     return " ".join(words)
 
 
-def reduce(path):
+def split_coupling(words, where, names):
+    """Two capacitors to vss in place of a coupling capacitor between two nets that hold their level."""
+    name, first, second, value = words
+    lines = []
+    for suffix, net in (("_a", first), ("_b", second)):
+        if name + suffix in names:
+            raise SizeError(f"{where}: {name}{suffix} is taken, so {name} can't be split to vss")
+        names.add(name + suffix)
+        lines.append(f"{name}{suffix} {net} vss {value}")
+    return lines
+
+
+def reduce(path, signals=None):
     """The lines of the netlist at path with its parallel transistors merged, the numbers of
-    devices and transistors in it, the numbers of each left and the transistors dropped."""
+    devices and transistors in it, the numbers of each left and the transistors dropped, and
+    the couplings split to vss.
+
+    With signals, a coupling capacitor between two nets that are neither in signals nor vss is
+    replaced by one capacitor from each net to vss, because both nets hold their DC level
+    through a run and the coupling then carries no current."""
     path = Path(path)
     if not path.is_file():
         raise SizeError(f"{path} is missing")
     lines, groups = [], {}
     subcircuit, found, devices, transistors, dropped, number = None, False, 0, 0, 0, 0
-    for number, text, raw in entries(path):
+    split, names = 0, set()
+    records = entries(path)
+    for _, text, _ in records:
+        if text.split():
+            names.add(text.split()[0])
+    for number, text, raw in records:
         where = f"{path}:{number}"
         words = text.split()
         keyword = words[0].lower() if words else ""
@@ -85,6 +107,10 @@ def reduce(path):
         # check capacitors, and keep them and every line but a transistor as it is
         if keyword[:1] == "c" and (len(words) != 4 or not NUMBER.fullmatch(words[3])):
             raise SizeError(f"{where}: can't parse '{text}' as a capacitor between two nets")
+        if keyword[:1] == "c" and signals is not None and not ({"vss", *signals} & set(words[1:3])):
+            lines.append(split_coupling(words, where, names))
+            split += 1
+            continue
         if keyword[:1] != "x":
             lines.append(raw)
             continue
@@ -127,23 +153,27 @@ def reduce(path):
         group = groups[line]
         written.extend([merge(group)] if len(group) > 1 else group[0][1])
     left = devices - transistors + len(groups)
-    return written, (devices, left), (transistors, len(groups), dropped)
+    return written, (devices, left), (transistors, len(groups), dropped), split
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        sys.exit("usage: reduce.py IN.spice OUT.spice")
-    source, target = (Path(argument) for argument in arguments)
+    signals = None
+    if len(arguments) == 4 and arguments[2] == "--signals":
+        signals = set(arguments[3].split(","))
+    elif len(arguments) != 2:
+        sys.exit("usage: reduce.py IN.spice OUT.spice [--signals NET,NET,...]")
+    source, target = (Path(argument) for argument in arguments[:2])
     try:
-        lines, (devices, left), (transistors, merged, dropped) = reduce(source)
+        lines, (devices, left), (transistors, merged, dropped), split = reduce(source, signals)
     except SizeError as error:
         sys.exit(f"reduce: {error}")
 
     # write the reduced netlist
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
+    couplings = f", {split} couplings between static nets split to vss" if signals is not None else ""
     print(f"reduce: {source.stem}, {devices} devices into {left} ({transistors} transistors into {merged}, "
-          f"{dropped} of them on one net dropped), written to {target}")
+          f"{dropped} of them on one net dropped){couplings}, written to {target}")
 
 
 if __name__ == "__main__":

@@ -9,75 +9,177 @@ XMb2 b2 nref b1 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=
 XMb3 b3 nref b2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb4 x nref b3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trim ladder, one unit split into halves from trim6 down to trim0
-* An M-2M ladder divides by W/L ratios in every region of operation, so its steps hold
-* without strong inversion. Each rung is two cells in series to its output, and one cell
-* leads on to the next node. A cell is two W=1.1 L=20 in series, so the ladder carries 0.92
-* (ss) to 1.02 (ff) of a unit and codes 0 and 127 give 0.66 to 0.68 and 1.32 to 1.34 times
-* the current of code 64. With cells of one W=0.5 L=20, whose narrow-width threshold is not
-* the unit's, the current at code 64 fell by 1.4% from 0 to 70 C at sf, against 0.4% now.
-* Cells of the unit's own four W=2 devices would track it exactly, at 69 more devices.
-XMl6a1 l6a1 nref vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl6a2 l6 nref l6a1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl6b1 l6b1 nref l6 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl6b2 o6 nref l6b1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh61 h61 nref vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh62 a5 nref h61 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl5a1 l5a1 nref a5 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl5a2 l5 nref l5a1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl5b1 l5b1 nref l5 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl5b2 o5 nref l5b1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh51 h51 nref a5 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh52 a4 nref h51 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl4a1 l4a1 nref a4 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl4a2 l4 nref l4a1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl4b1 l4b1 nref l4 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl4b2 o4 nref l4b1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh41 h41 nref a4 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh42 a3 nref h41 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl3a1 l3a1 nref a3 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl3a2 l3 nref l3a1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl3b1 l3b1 nref l3 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl3b2 o3 nref l3b1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh31 h31 nref a3 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh32 a2 nref h31 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl2a1 l2a1 nref a2 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl2a2 l2 nref l2a1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl2b1 l2b1 nref l2 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl2b2 o2 nref l2b1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh21 h21 nref a2 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh22 a1 nref h21 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl1a1 l1a1 nref a1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl1a2 l1 nref l1a1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl1b1 l1b1 nref l1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl1b2 o1 nref l1b1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh11 h11 nref a1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMh12 a0 nref h11 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl0a1 l0a1 nref a0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl0a2 l0 nref l0a1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl0b1 l0b1 nref l0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMl0b2 o0 nref l0b1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMta1 ta1 nref a0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMta2 lt nref ta1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMtb1 tb1 nref lt vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMtb2 vdd nref tb1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* trim ladder
+* The two upper bits are three equal units switched by a thermometer code, and the five lower
+* bits are an M-2M ladder, which divides by W/L ratios without strong inversion. A cell is
+* three W=1.5 L=20 in series, the W/L of the reference unit, so that the ladder carries about
+* one unit and codes 0 and 127 give about 0.66 and 1.33 times the current of code 64. Cells of
+* two W=1.1 L=20 matched too poorly across the carries, and the kit has no longer bin.
+* foot, two cells in parallel, so that the ladder stays one cell in all
+XMfa1 fa1 nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMfa2 fa2 nref fa1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMfa3 ac nref fa2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMfb1 fb1 nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMfb2 fb2 nref fb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMfb3 ac nref fb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* steer each rung into the mirror or to vdd
+* three units of 32 codes, one for each step of the thermometer code
+* A unit is one cell into two rungs of two cells, the first stage of the binary branch. A
+* plain rung of two cells carried 3% less than that branch, which left the carry at 64 a
+* tenth of a step with mismatch off.
+XMu1h1 u1h1 nref ac vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1h2 u1h2 nref u1h1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1h3 u1 nref u1h2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1pa1 u1pa1 nref u1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1pa2 u1pa2 nref u1pa1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1pa3 u1p nref u1pa2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1pb1 u1pb1 nref u1p vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1pb2 u1pb2 nref u1pb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1pb3 ou1 nref u1pb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1qa1 u1qa1 nref u1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1qa2 u1qa2 nref u1qa1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1qa3 u1q nref u1qa2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1qb1 u1qb1 nref u1q vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1qb2 u1qb2 nref u1qb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu1qb3 ou1 nref u1qb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2h1 u2h1 nref ac vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2h2 u2h2 nref u2h1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2h3 u2 nref u2h2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2pa1 u2pa1 nref u2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2pa2 u2pa2 nref u2pa1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2pa3 u2p nref u2pa2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2pb1 u2pb1 nref u2p vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2pb2 u2pb2 nref u2pb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2pb3 ou2 nref u2pb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2qa1 u2qa1 nref u2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2qa2 u2qa2 nref u2qa1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2qa3 u2q nref u2qa2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2qb1 u2qb1 nref u2q vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2qb2 u2qb2 nref u2qb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu2qb3 ou2 nref u2qb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3h1 u3h1 nref ac vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3h2 u3h2 nref u3h1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3h3 u3 nref u3h2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3pa1 u3pa1 nref u3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3pa2 u3pa2 nref u3pa1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3pa3 u3p nref u3pa2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3pb1 u3pb1 nref u3p vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3pb2 u3pb2 nref u3pb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3pb3 ou3 nref u3pb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3qa1 u3qa1 nref u3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3qa2 u3qa2 nref u3qa1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3qa3 u3q nref u3qa2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3qb1 u3qb1 nref u3q vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3qb2 u3qb2 nref u3qb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMu3qb3 ou3 nref u3qb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* binary branch into the lower five bits
+* Bit 4 is drawn as a unit for the same reason. The terminator always runs to the dump.
+XMh51 h51 nref ac vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh52 h52 nref h51 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh53 a4 nref h52 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4h1 l4h1 nref a4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4h2 l4h2 nref l4h1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4h3 l4 nref l4h2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4pa1 l4pa1 nref l4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4pa2 l4pa2 nref l4pa1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4pa3 l4p nref l4pa2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4pb1 l4pb1 nref l4p vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4pb2 l4pb2 nref l4pb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4pb3 o4 nref l4pb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4qa1 l4qa1 nref l4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4qa2 l4qa2 nref l4qa1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4qa3 l4q nref l4qa2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4qb1 l4qb1 nref l4q vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4qb2 l4qb2 nref l4qb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl4qb3 o4 nref l4qb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh41 h41 nref a4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh42 h42 nref h41 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh43 a3 nref h42 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl3a1 l3a1 nref a3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl3a2 l3a2 nref l3a1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl3a3 l3 nref l3a2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl3b1 l3b1 nref l3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl3b2 l3b2 nref l3b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl3b3 o3 nref l3b2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh31 h31 nref a3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh32 h32 nref h31 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh33 a2 nref h32 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl2a1 l2a1 nref a2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl2a2 l2a2 nref l2a1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl2a3 l2 nref l2a2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl2b1 l2b1 nref l2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl2b2 l2b2 nref l2b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl2b3 o2 nref l2b2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh21 h21 nref a2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh22 h22 nref h21 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh23 a1 nref h22 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl1a1 l1a1 nref a1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl1a2 l1a2 nref l1a1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl1a3 l1 nref l1a2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl1b1 l1b1 nref l1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl1b2 l1b2 nref l1b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl1b3 o1 nref l1b2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh11 h11 nref a1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh12 h12 nref h11 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMh13 a0 nref h12 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl0a1 l0a1 nref a0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl0a2 l0a2 nref l0a1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl0a3 l0 nref l0a2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl0b1 l0b1 nref l0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl0b2 l0b2 nref l0b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMl0b3 o0 nref l0b2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMta1 ta1 nref a0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMta2 ta2 nref ta1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMta3 t nref ta2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMtb1 tb1 nref t vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMtb2 tb2 nref tb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMtb3 dump nref tb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* steer each rung into the mirror or to the dump
 * L=1 keeps the off leakage at 70 C far below the 0.2 nA of the smallest rung.
-XMs6 x trim6 o6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd6 o6 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMs5 x trim5 o5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd5 o5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsu1 x seg1 ou1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdu1 dump segb1 ou1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsu2 x trim6 ou2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdu2 dump segb2 ou2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsu3 x seg3 ou3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMdu3 dump segb3 ou3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs4 x trim4 o4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd4 o4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd4 dump trimb4 o4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs3 x trim3 o3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd3 o3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd3 dump trimb3 o3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs2 x trim2 o2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd2 o2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd2 dump trimb2 o2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs1 x trim1 o1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd1 o1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd1 dump trimb1 o1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMs0 x trim0 o0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMd0 o0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMd0 dump trimb0 o0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* thermometer decode and complements
+XMnor1n segb1 trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnor2n segb1 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnor1p nor1 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnor2p segb1 trim5 nor1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinv1n seg1 segb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinv1p seg1 segb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinv2n segb2 trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinv2p segb2 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnand1n nand1 trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnand2n segb3 trim5 nand1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnand1p segb3 trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnand2p segb3 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinv3n seg3 segb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMinv3p seg3 segb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnot4n trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnot4p trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnot3n trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnot3p trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnot2n trimb2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnot2p trimb2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnot1n trimb1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnot1p trimb1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnot0n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMnot0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * mirror input, eight copies of a charging device
 * One copy is the diode. The other seven have their drains on x, which XMa holds a gate
@@ -127,58 +229,12 @@ XMc8 ramp g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=
 * reset switch, L=0.5 for low off leakage at 70 C
 XMr ramp ramp_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ramp capacitor, sized with the comparator input and the source drains for 37.5 mV a clock at mid code
-XC1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* ramp capacitor, sized with the comparator input, the source drains and the drawn ramp bus
+* (about 95 fF with its shields and the MIM's cover) for 37.5 mV a clock at mid code
+XC1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
 
-* wire loads
-Cw_b1 b1 vss 0.5f
-Cw_b2 b2 vss 0.5f
-Cw_b3 b3 vss 0.5f
-Cw_l0 l0 vss 0.5f
-Cw_l1 l1 vss 0.5f
-Cw_l2 l2 vss 0.5f
-Cw_l3 l3 vss 0.5f
-Cw_l4 l4 vss 0.5f
-Cw_l5 l5 vss 0.5f
-Cw_l6 l6 vss 0.5f
-Cw_a0 a0 vss 0.5f
-Cw_a1 a1 vss 0.5f
-Cw_a2 a2 vss 0.5f
-Cw_a3 a3 vss 0.5f
-Cw_a4 a4 vss 0.5f
-Cw_a5 a5 vss 0.5f
-Cw_lt lt vss 0.5f
-Cw_o0 o0 vss 0.5f
-Cw_o1 o1 vss 0.5f
-Cw_o2 o2 vss 0.5f
-Cw_o3 o3 vss 0.5f
-Cw_o4 o4 vss 0.5f
-Cw_o5 o5 vss 0.5f
-Cw_o6 o6 vss 0.5f
-Cw_l6a1 l6a1 vss 0.5f
-Cw_l6b1 l6b1 vss 0.5f
-Cw_h61 h61 vss 0.5f
-Cw_l5a1 l5a1 vss 0.5f
-Cw_l5b1 l5b1 vss 0.5f
-Cw_h51 h51 vss 0.5f
-Cw_l4a1 l4a1 vss 0.5f
-Cw_l4b1 l4b1 vss 0.5f
-Cw_h41 h41 vss 0.5f
-Cw_l3a1 l3a1 vss 0.5f
-Cw_l3b1 l3b1 vss 0.5f
-Cw_h31 h31 vss 0.5f
-Cw_l2a1 l2a1 vss 0.5f
-Cw_l2b1 l2b1 vss 0.5f
-Cw_h21 h21 vss 0.5f
-Cw_l1a1 l1a1 vss 0.5f
-Cw_l1b1 l1b1 vss 0.5f
-Cw_h11 h11 vss 0.5f
-Cw_l0a1 l0a1 vss 0.5f
-Cw_l0b1 l0b1 vss 0.5f
-Cw_ta1 ta1 vss 0.5f
-Cw_tb1 tb1 vss 0.5f
-Cw_vb vb vss 0.5f
-Cw_vs vs vss 0.5f
-Cw_x x vss 5f
-Cw_g g vss 5f
+* dump for the off rungs, a copy of XMa
+* It holds every off rung near x, so a rung sees the same drain voltage on or off. With off
+* rungs on vdd the bits did not add up (1 step of error at code 64).
+XMdump vdd vb dump vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -22,6 +22,24 @@ def test_following_fails_on_missing_or_extra_values(text):
         datasheet.following(text, r"^level ([0-9.]+) V$", r"^step_mv = ([0-9.]+)$", 2, "pump")
 
 
+def write_trim_log(spec, codes):
+    folder = spec / "trim" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("".join(f"trim: code {code} at {24.5 + 0.1 * code} nA\n" for code in codes))
+
+
+def test_trim_reads_every_code(tmp_path):
+    write_trim_log(tmp_path, range(128))
+    current = datasheet.trim_currents(tmp_path, "tt")
+    assert len(current) == 128 and current[0] == pytest.approx(24.5) and current[127] == pytest.approx(37.2)
+
+
+def test_trim_fails_with_a_code_missing(tmp_path):
+    write_trim_log(tmp_path, [code for code in range(128) if code != 64] + [63])
+    with pytest.raises(datasheet.DataError):
+        datasheet.trim_currents(tmp_path, "tt")
+
+
 def test_levels_fail_without_a_log(tmp_path):
     with pytest.raises(datasheet.DataError):
         datasheet.levels(tmp_path, "tt")

@@ -25,11 +25,11 @@ RUNS = 300
 LEVEL = 0.001
 
 
-def run_reduce(name, tmp_path, python=sys.executable):
+def run_reduce(name, tmp_path, python=sys.executable, options=()):
     source = CASES / f"{name}.spice"
     target = tmp_path / f"{name}.spice"
-    result = subprocess.run([python, str(SCRIPT), str(source), str(target)], capture_output=True, text=True,
-                            timeout=60)
+    result = subprocess.run([python, str(SCRIPT), str(source), str(target), *options], capture_output=True,
+                            text=True, timeout=60)
     print(result.stdout + result.stderr, end="")
     return result, target
 
@@ -96,6 +96,25 @@ def test_merged_device_counts_its_copies(tmp_path):
 def test_progress_line(tmp_path):
     result, _ = run_reduce("fingers", tmp_path)
     assert result.stdout.startswith("reduce: fingers, 9 devices into 4 (8 transistors into 3, 1 of them on one net dropped)")
+
+
+# Couplings between static nets
+
+def test_static_coupling_split_to_vss(tmp_path):
+    # mid and trim hold their levels, ramp and vdd are listed as signals
+    result, target = run_reduce("couplings", tmp_path, options=("--signals", "ramp,vdd"))
+    assert result.returncode == 0, result.stderr
+    lines = target.read_text().splitlines()
+    assert "Cw0_a mid vss 2e-16" in lines and "Cw0_b trim vss 2e-16" in lines
+    assert not [line for line in lines if line.startswith("Cw0 ")]
+    for kept in ("Cw1 mid ramp 3e-16", "Cw2 mid vss 4e-16", "Cw3 trim vdd 5e-16"):
+        assert kept in lines
+    assert "1 couplings between static nets split to vss" in result.stdout
+
+
+def test_couplings_kept_without_signals(tmp_path):
+    lines = reduced("couplings", tmp_path)[0]
+    assert "Cw0 mid trim 2e-16" in lines
 
 
 # Lines that are kept

@@ -34,7 +34,7 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 | buffer | spice/buffer.spice | the core with its inverting input tied to its output, a unity-gain buffer |
 | line_switch | spice/line_switch.spice | transmission gate to the pin with half-size dummies on both sides, slow matched gate edges, a soft path of long low-Vt devices for a line coming up, clamp of the pin to vss |
 | channel | spice/channel.spice | one storage cell, its buffer and its line switch |
-| ramp | spice/ramp.spice | about 37.5 nA into a MIM capacitor, trimmed by a 7-bit M-2M ladder, nmos reset |
+| ramp | spice/ramp.spice | about 37.5 nA into a MIM capacitor, trimmed by three thermometer-coded units and a 5-bit M-2M ladder whose off rungs run to a dump held near the mirror input, nmos reset |
 | comparator | spice/comparator.spice | folded-cascode continuous-time comparator, complementary input pair |
 | mux | spice/mux.spice | four transmission gates with one-hot selects |
 | park | spice/park.spice | holds the comparator input at vss while no cell is selected |
@@ -62,11 +62,11 @@ A write request is latched at the rising edge of `wr_en`. One request can wait w
 
 ## Ramp trim
 
-The level spacing follows the ramp current, which moves with the MIM density and the corner, so the ramp current is trimmed on the pins `trim6` to `trim0` (a 7-bit code, tied to vdd or vss). Code 64 is the untrimmed ramp, and each code moves Δ by 0.52% over a range of 0.67 to 1.33 times the untrimmed current. In production, write a cell to code 24 untrimmed, read its voltage, and scale the code from it. Code 24 is used rather than code 31, because untrimmed level 31 can lie above the buffer's ceiling at 1.62 V. Every bench finds its own code within its own run, as described in the bench guide.
+The level spacing follows the ramp current, which moves with the MIM density and the corner, so the ramp current is trimmed on the pins `trim6` to `trim0` (a 7-bit code, tied to vdd or vss). Code 64 is the untrimmed ramp, and each code moves Δ by 0.52% over a range of 0.67 to 1.33 times the untrimmed current. In production, write a cell to code 24 untrimmed, read its voltage, and scale the code from it. Code 24 is used rather than code 31, because untrimmed level 31 can lie above the buffer's ceiling at 1.62 V. Every bench finds its own code within its own run, as described in the bench guide. The two upper bits switch three equal units through a thermometer decode, so the current rises at every code, under mismatch too (bench guide, Trim ladder).
 
 ## Layout
 
-Seven blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.py, mux.py, comparator.py, line_switch.py, park.py, bias.py, buffer_core.py), with the kit's rules and the few drawing helpers in layout/kit.py. Each block's file reads the W, L, model and copy count of every device it draws from its own subcircuit in spice/ through layout/sizes.py, so a size lives only in the schematic, and drawing stops with the file, line and device where a device is missing, has changed its model or cannot be read. `make layout` (layout/draw.py) writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction and its locked row. Every bench of the whole memory simulates all seven from their extracted netlists. The bias generator, the comparator and the buffer core are drawn as rows of parallel fingers, and `make layout` also writes their extraction with each row's fingers merged into one device with `m` and `mult` set to the count and every dummy whose terminals all lie on one net left out (layout/reduce.py), which the benches simulate, so they carry the fingers' current and mismatch with fewer devices (bench guide, Reduced extraction). The bias generator's pump nfet rows follow the copy counts and lengths of their schematic, so the two circuit faults planted there reach the extraction, since their entries rebuild the layout. The buffer core is drawn once and placed in all four channels, and `buffer` (spice/buffer.spice) is the level above it that ties its inverting input to its output. Its store input `inp` couples at most 0.081 fF to any net that follows vdd in the extraction (fold_nr), because XMip1's drains are contacted on a tongue of diffusion below the poly ends and the fold tracks under the pfet pair lie over met2 shields on the rails below them. The gate_p spine lies between spines that follow vdd, and the wells on inner nets start at their own spines, which keeps gate_p's coupling to out, gate_n and vss small, since each of those lowers the supply rejection. The ramp is not drawn yet.
+Eight blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.py, mux.py, comparator.py, line_switch.py, park.py, bias.py, buffer_core.py, ramp.py), with the kit's rules and the few drawing helpers in layout/kit.py. Each block's file reads the W, L, model and copy count of every device it draws from its own subcircuit in spice/ through layout/sizes.py, so a size lives only in the schematic, and drawing stops with the file, line and device where a device is missing, has changed its model or cannot be read. `make layout` (layout/draw.py) writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction and its locked row. Every bench of the whole memory simulates the first seven from their extracted netlists, and the ramp from its schematic, while its own configuration simulates it extracted (signoff/pending, ramp_extracted). The bias generator, the comparator, the buffer core and the ramp are drawn as rows of parallel fingers, and `make layout` also writes their extraction with each row's fingers merged into one device with `m` and `mult` set to the count and every dummy whose terminals all lie on one net left out (layout/reduce.py), and for the ramp with the couplings between its static nets split to vss, which the benches simulate, so they carry the fingers' current and mismatch with fewer devices (bench guide, Reduced extraction). The bias generator's pump nfet rows follow the copy counts and lengths of their schematic, so the two circuit faults planted there reach the extraction, since their entries rebuild the layout. The buffer core is drawn once and placed in all four channels, and `buffer` (spice/buffer.spice) is the level above it that ties its inverting input to its output. Its store input `inp` couples at most 0.081 fF to any net that follows vdd in the extraction (fold_nr), because XMip1's drains are contacted on a tongue of diffusion below the poly ends and the fold tracks under the pfet pair lie over met2 shields on the rails below them. The gate_p spine lies between spines that follow vdd, and the wells on inner nets start at their own spines, which keeps gate_p's coupling to out, gate_n and vss small, since each of those lowers the supply rejection. In the ramp, the ladder's devices and the charging source with its mirror input are units on their own diffusions under gates that run across each row, so that every unit sees the same diffusion edges, and each ladder cell is one column over the ladder's rows. The ramp bus runs between vss shields under the ramp MIM, whose met5 cover is tied to vss, and it couples to no trim pin in the extraction.
 
 | block | area | wiring capacitance | matching drawn | source |
 |---|---|---|---|---|
@@ -207,7 +207,7 @@ The targets read these variables, which you can set in the environment or on the
 |---|---|
 | spice/ | one subcircuit a file, and the analog top |
 | rtl/ | the sequencer and the clock gate's model, and in rtl/bench/ the sequencer's self-checking bench, reference model, behavioural cells and reset test |
-| benches/ | ngspice decks of the pump, hold, clamp, supply, psrr, levels, loop and loop16 benches, and the configuration of the sixteen-cell run |
+| benches/ | ngspice decks of the pump, hold, clamp, supply, psrr, levels, trim, offset, loop and loop16 benches, and the configurations of the sixteen-cell run, the power-up from discharged stores and the buffer offset |
 | isolevelstore/ | waveform measurements, whole-circuit runs, the trim search, the error model, the refresh, write, powerup, supply-step, model, logic and flow benches, the bank run and the datasheet plots |
 | flow/ | the OpenROAD flow script, its configuration, the sequencer's constraints, the refresh recording of the routed netlist and the flow's guide |
 | layout/ | the klayout.db drawing of each drawn block, one file a block, the shared kit helpers, the size reader, and the reducer that merges an extraction's parallel fingers with the configuration that extracts those blocks for it |

@@ -17,6 +17,7 @@ Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by
 | hold | deck (benches/hold.sp) | bias, storage cell, buffer, closed line switch | droop_mv_s at every cell voltage |
 | clamp | deck (benches/clamp.sp) | bias, one storage channel (storage cell, buffer, line switch) | droop_mv_s with the line off and the pin forced and with the pin grounded after the line opens, opened_supply_ua, clamp_pin_mv, line_on_overshoot_mv, line_on_charge_nc, line_on_low_v, line_on_settle_us, edge_store_move_mv, edge_recovery_mv, hold_kick_mv, direct_on_overshoot_mv, forced_on_drift_mv_s, forced_on_supply_ua, forced_error_mv |
 | levels | deck (benches/levels.sp) | bias, ramp, mux, park, comparator | trim_code, delta_mv, level0_mv, inl_mv, delay_ns, delay_spread_ns, level24_untrimmed_mv, delta_untrimmed_mv; in its fixed-trim entry fixed_trim_code, ramp_reach_fixed_mv, delta_fixed_mv, inl_fixed_mv, level0_fixed_mv, level31_shift_mv |
+| trim | deck (benches/trim.sp) | bias, ramp | backward_steps, largest_step, smallest_step, carry_step, sum_error, current_64_na, low_ratio, high_ratio, and the current at every code in its log |
 | loop | deck (benches/loop.sp) | bias, buffer, line switch, mux, park, comparator | pm_deg at every output voltage, line switch on and in hold, at the corners and at 0 and 70 C; park_move_mv, select_settle_us |
 | supply | deck (benches/supply.sp) | bias, one storage channel (storage cell, buffer, closed line switch onto 20 pF) | store_move_mv, store_edge_mv and read_sag_mv at every cell voltage and step, supply_coupling_ff |
 | psrr | deck (benches/psrr.sp) | bias, buffer, line switch | psrr_db at three outputs, with and without the 20 pF line; offset_mv; the rejection curves (psrr_curve.txt); hold_ripple_db and hold_vdd_share_pct of a pin in hold, with its curves (hold_curve.txt) |
@@ -28,9 +29,75 @@ The drawn blocks have configurations of their own (signoff/storage_cell.toml, co
 
 The ramp current is set by a 7-bit code on the pins `trim6` to `trim0`. The level spacing grows as 128 + code, so code 64 is the untrimmed ramp, codes 0 and 127 give 0.67 and 1.33 times its current, and one code moves Δ by 0.52%. Every bench that uses the ramp finds its own code in its own run, at its own corner and mismatch sample, and prints it as `trim_code`.
 
+The two upper bits drive three equal units through a thermometer decode inside the ramp, and the five lower bits drive an M-2M ladder. A unit is built like the first stage of the binary branch beside it, one cell into two rungs, and so is bit 4, because a plain rung of two cells carries about 3% less than such a branch in the kit's models (failure note on the trim carry stepping back with mismatch off). Every rung that is off runs into a dump net that a copy of XMa holds near x, so a rung sees about the same drain voltage on and off, and the current of a code is the sum of its bits' currents within 0.1 of a mean code step.
+
 The levels bench searches the code on free ramps, with the cell parked above the ramp's reach. The first ramp runs at code 64, and its voltages at the clock edges of levels 0 and 31 give Δ untrimmed (`delta_untrimmed_mv`) and level 24 untrimmed (`level24_untrimmed_mv`), which the production trim reads from a cell written to code 24. Three more codes follow, each from the last spacing by the ladder's law (spacing in proportion to 128 + code). The closest of the four is then checked on the stable levels 0, 10, 21 and 31, because the comparator delay changes along the level range and the stable levels can lie up to 1% apart from the free ramp's clock-edge voltages. The slope of those four levels corrects the code once, the corrected code is measured on the same four levels, and all 32 levels are measured at whichever of the two codes came closer. The bench stops with an error where the free ramp at that code does not rise at least 0.9 Δ/2 past level 31, since the top level would then lie in the ramp's bend. The park holds the comparator input at vss until the select rises, as in the memory; without it that node floated at the start of each level transient, and one operating point at fs failed (failure note on the levels bench's operating point with the comparator input floating). Each level's comparator edge is read from the ramp's release on, as the sequencer arms its capture, because the select can lift the comparator output for a moment as it joins the parked input to the cell (failure note on the comparator glitch at the select).
 
 The whole-circuit benches run the same deck up to the end of its free ramp (isolevelstore/trim.py) and take the code and the free ramp's levels from its log.
+
+### Trim ladder
+
+The trim bench holds the ramp at 0.9 V by a source, with the reset released, and measures the charging current of the bias generator and the ramp alone in 14 operating points: code 0, each of the five lower bits alone, the three thermometer steps (codes 32, 64 and 96), and the codes just below the carries of bit 4 and of the units (15, 31, 63, 95 and 127). Every other code is built from its bits. The mean step is (I127 − I0)/127 of the same run. The bench prints these figures:
+
+| figure | meaning | project rows |
+|---|---|---|
+| `backward_steps` | codes whose current lies below that of the code before | trim_monotonic, trim_monotonic_mismatch, 0 |
+| `largest_step` | largest step from one code to the next, in mean steps | trim_step, trim_step_mismatch, at most 1.5 |
+| `smallest_step`, `carry_step` | smallest step, and the step from code 63 to 64, in mean steps | |
+| `sum_error` | largest difference between a code measured below a carry and the sum of its bits, in mean steps | trim_sum_check, at most 0.1 |
+| `current_64_na`, `low_ratio`, `high_ratio` | current at code 64, and codes 0 and 127 over code 64 | |
+
+The log also lists the current at every code (`trim: code N at X nA`) for the datasheet. The bench and its rows belong to the ramp's own configuration (signoff/ramp.toml), which simulates the drawn ramp extracted with the bias generator from its schematic. The sample rows run ten seeds at every corner, because the carries are set by mismatch between the rungs.
+
+A design-time DC survey of the same circuit measured all 128 codes directly, with the same ten seeds at each corner (a design-time deck of 128 operating points a draw, run by `signoff sim` in the same configuration). It found no backward step in any draw:
+
+| corner | draws | draws with a backward step | smallest step | largest step | step from 63 to 64, lowest |
+|---|---|---|---|---|---|
+| tt | mismatch off | 0 | 0.67 | 1.05 | 0.68 |
+| tt | ten seeds | 0 | 0.28 | 1.08 | 0.28 |
+| ss | mismatch off | 0 | 0.70 | 1.05 | 0.70 |
+| ss | ten seeds | 0 | 0.28 | 1.09 | 0.28 |
+| ff | mismatch off | 0 | 0.57 | 1.08 | 0.57 |
+| ff | ten seeds | 0 | 0.22 | 1.09 | 0.22 |
+| sf | mismatch off | 0 | 0.56 | 1.09 | 0.57 |
+| sf | ten seeds | 0 | 0.22 | 1.10 | 0.22 |
+| fs | mismatch off | 0 | 0.70 | 1.05 | 0.70 |
+| fs | ten seeds | 0 | 0.27 | 1.09 | 0.27 |
+
+The ladder before the units, surveyed the same way, stepped backwards at code 64 in 25 of the 50 seeded draws (by up to 0.35 of a mean step, at ff) and at ff and sf with mismatch off. Over the 55 draws the trim bench agreed with the survey within 0.072 mean steps at every code, within 0.024 on the smallest step and within 0.004 on the largest, and gave the same count of backward steps. Its 55 runs took 97 s of ngspice time, 1.7 CPU-minutes in all with signoff's own work (`signoff sim signoff/isolevelstore.toml trim -j 2`, design-time run with the ramp from its schematic), about 1.8 s a run.
+
+The ladder also follows the supply and temperature less than before. In runs of the trim bench at sf, the current at code 64 moved by +0.10% at 1.98 V and 0 C and by -0.06% at 1.62 V and 70 C against 1.8 V and 27 C (+0.20% and -0.24% with the ladder before the units), and at ss by +0.05% and +0.01% (+0.09% and -0.09%).
+
+The units and the three-device cells add 94 devices to the ramp, and with them about 545 circuit equations to the levels deck. In design-time runs of `signoff sim signoff/isolevelstore.toml levels --corner tt` (22 runs, one thread each), a level transient took 1.18 s against 0.87 s with the ladder before the units, and the whole entry 1137 against 747 s of ngspice time, the rest from trim searches that took one more correction.
+
+The levels bench, run at tt, ss and sf with the ladder before and after the units (`signoff sim signoff/isolevelstore.toml levels --corner C`, design-time runs on the sources of commit e7f8c9e, schematic ramp), gave these corner figures with mismatch off:
+
+| corner | trim code | Δ | INL | trim code, trimmed once | Δ, trimmed once | INL, trimmed once | level 31 shift |
+|---|---|---|---|---|---|---|---|
+| tt, before | 65 | 37.391 mV | 2.44 mV | 65 | 37.391 mV | 2.44 mV | 0 |
+| tt, after | 66 | 37.567 mV | 2.49 mV | 66 | 37.567 mV | 2.49 mV | 0 |
+| ss, before | 93 | 37.445 mV | 3.32 mV | 92 | 37.278 mV | 3.31 mV | -5.26 mV |
+| ss, after | 91 | 37.498 mV | 3.33 mV | 90 | 37.331 mV | 3.27 mV | -5.83 mV |
+| sf, before | 65 | 37.567 mV | 3.46 mV | 62 | 37.173 mV | 3.17 mV | -8.77 mV |
+| sf, after | 66 | 37.502 mV | 3.44 mV | 65 | 37.314 mV | 3.19 mV | -7.28 mV |
+
+Δ moves by up to 0.18 mV, within one code of the trim (0.19 mV), because the heavier ladder moves the code that the search finds. The INL moves by at most 0.05 mV. Every row held in these runs. The mismatch samples are other draws, because the ramp's new devices come before the comparator in the netlist: the worst sample's INL rose from 4.07 to 4.67 mV at tt, 4.42 to 5.93 mV at ss and 4.49 to 5.61 mV at sf, each time in sample 9, whose comparator had a longest delay of 568 ns at tt, and the lowest Δ trimmed once rose from 37.127 to 37.200 mV at sf and fell from 37.282 to 37.198 mV at ss.
+
+### Ramp start after the operating point
+
+A whole-circuit deck starts from an operating point with the ramp held at 0 V, so its first ramp follows no earlier ramp. Every later ramp follows a rise of about 1.5 V and a reset that falls in nanoseconds, and both kick the mirror gate line `g`, which the XMa loop brings back in about 40 us. The first ramp therefore differs a little from the later ones, and a refresh bench that places its cells from the first slot of its placement frame sees the difference as a move of the cell read in that slot (cell 0, at level 0).
+
+The table gives the ramp 8 us after its release at ss, trim code 87, first ramp against the later ones, from a design-time deck of the bias generator, the ramp and the comparator with the reset driven as the sequencer drives it (an ideal source, the deck not committed).
+
+| ramp | first ramp less the later ones |
+|---|---|
+| before the units, schematic | -0.11 mV |
+| with the units, schematic | +0.30 mV |
+| with the units, drawn and extracted | +1.87 mV |
+| drawn, without the 2.94 fF from g to the ramp bus | +1.05 mV |
+| drawn, without the couplings of the ramp bus to g, x and vb | +1.03 mV |
+
+In the memory's refresh bench at ss with the drawn ramp extracted, cell 0 read 1.69 to 1.74 mV higher from the second frame on than in the placement frame, took one wrong step and missed refresh_moves, refresh_error (2.51 mV) and model_agreement (1.75 mV). With the same ramp from its schematic the move was -0.23 mV and every row held, and with the ramp before the units -0.15 mV (design-time runs of `signoff sim signoff/isolevelstore.toml refresh --corner ss`). The couplings of g in the extraction (2.94 fF to the ramp bus, 20.5 fF to x, 8.3 fF to vb, 4.1 fF to dump) are what the drawing must lose before the memory's benches can simulate the drawn ramp, so until then they simulate its schematic (signoff/pending, ramp_extracted). A step of the reference by 10% on the drawn ramp settles to 90% in 41 to 47 us without overshoot at the five corners (design-time deck), so the XMa loop itself is as the schematic's comment gives it.
 
 ## One trim
 
@@ -340,7 +407,6 @@ The same four conditions on the sources of commit 21413a0, before the line switc
 Each item names the run that showed it. No row of the specification judges them.
 
 - Comparator budget. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV a pair, the comparator draws 0.70 to 0.78 µA against 0.6 µA, and one mismatch sample of the drawn comparator had a longest delay of 431 ns against 400 ns in the CI runs of commits e2f65ae and ef96b2b (the offsets are from a sensitivity analysis and a DC sweep over 20 seeds of the schematic). Larger pairs load the ramp with more gate charge above the handover and bend the top levels. Every mismatch sample still meets level_inl at every corner, and the item stays in signoff/pending.
-- Trim carry. Under mismatch the major carry of the trim ladder can step backwards. In one sf sample of the CI run of commit e2f65ae, code 62 gave a free-ramp spacing of 37.97 mV against 37.95 mV at code 64. With the present ladder cells (two W=1.1 L=20 in series), a design-time DC survey of the bias generator and the ramp alone, with ten mismatch seeds at each corner and the ramp held at 0.9 V, found code 64 below code 63 in 28 of the 50 draws, by up to 0.72 of a mean code step (in all 50, by up to 1.48 steps, with the earlier cells of one W=0.5 L=20). A backward step leaves no gap in the currents that the codes reach. The trim search therefore steps by the ladder's law from the last spacing rather than by a secant, and checks its last correction on four stable levels before it keeps it.
 - Level 0 stable point. The stable point of a cell lies a comparator delay below the ramp's clock-edge voltage, about 8 mV for the drawn comparator's 213 to 225 ns, so level 0 sat at 295.6 to 298.5 mV at the five corners of the CI run of commit ef96b2b, and at 289.4 to 309.8 mV over its mismatch samples, where the comparator offset moves every level alike.
 - Buffer offset. The loop bench's offset sweep of that time (output minus input from 0.25 V to the top level, since left out of the deck) with mismatch on and seeds 1 to 10 at each corner gave an output error of -5.30 to +3.54 mV, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level (design-time runs of the loop decks of the CI run of commit 65469d3, the sweep alone). The plan's budget is 3 mV at 3 sigma, offset included, so the buffer misses it at every level: 4.2 mV at 3 sigma at the top, where the offset leaks through the idle pump pfet, and about 9 mV at 0.30 V (signoff/pending, buffer_offset_budget). Before its nfet input pair went to W=1 L=16 (half the gate area, a quarter of the width) and its pfet pair into its own well, ten samples had given -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V.
 - Numerical resolution. The write and powerup benches run at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Their codes and directions are not affected, because every cell lies far from a code boundary when it is read.

@@ -75,6 +75,10 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 | level 31 against its place at 1.8 V and 27 C, trimmed once | corners | -8.77 | 0 | +3.12 | mV | extracted |
 | level 31 against its place at 1.8 V and 27 C, trimmed once | mismatch, ss and ff | -6.31 | | +3.64 | mV | extracted |
 | level 31 for 1% more reference after trim | tt | | +14.4 | | mV | extracted, design-time run |
+| ramp charging current at code 64, ramp at 0.9 V | corners | 36.62 | 36.86 | 37.10 | nA | schematic, design-time run |
+| current at code 0 over code 64 | corners and mismatch | 0.667 | 0.674 | 0.680 | | schematic, design-time run |
+| current at code 127 over code 64 | corners and mismatch | 1.316 | 1.323 | 1.330 | | schematic, design-time run |
+| trim step from one code to the next, in mean steps | corners and mismatch, every code | 0.22 | | 1.10 | | schematic, design-time run |
 | pump step δ, up and down | 0.25 V to the top level, corners | 0.83 | 0.93 to 1.05 | 1.16 | mV | extracted |
 | pump step δ | mismatch, tt | 0.87 | | 1.14 | mV | extracted |
 | up step over down step | corners | 0.92 | 0.97 to 1.12 | 1.14 | | extracted |
@@ -269,7 +273,6 @@ The memory has four storage cells, four line switches, one mux, one park, one co
 - Decision noise. The ramp's own current noise, 0.59 to 0.63 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.41 mV) and the buffer's (0.18 to 0.21 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
 - Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 484 ns against 400 ns in the CI run of commit 4494626 (in this run, whose samples are other draws, sample 5 took 406 to 422 ns at the five corners, the longest at sf). The handover between the pairs, between codes 8 and 12 at every corner since the tail is steered from `qm`, shows in the level line (see the levels plot), and every mismatch sample still keeps its levels within 4.89 mV of a line.
 - One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -8.77 (sf) to +3.12 (ff) mV with the supply and temperature over the corners (see One trim). The pair handover no longer follows the supply, and how the remaining move divides between the comparator's delay and the ramp has not been measured. The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
-- Trim carry. Under mismatch the trim ladder's major carry can step backwards (code 64 below code 63 in 28 of 50 design-time mismatch draws of the bias generator and ramp, by up to 0.72 of a code step), so the production trim must correct one code at a time where a correction moves the wrong way. A backward step leaves no gap in the currents that the codes reach.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples at each corner, the buffer's output lay -5.30 to +3.54 mV from its store, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level, against the plan's 3 mV at 3σ (bench guide, Known limits; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (103.1 mV/s in the worst sample at sf).
 - First frame. The refresh bench places its cells at ±4 mV, but a cell's first refresh reading can lie up to 1.92 mV (fs) from where the placement frame read it, and 1.86 mV at tt with 1.98 V and 0 C, at code 11, where the comparator's pairs now hand over. From the second frame on the readings stay within 0.45 mV of the placement frame's at fs and 0.76 mV at ss, where the cell at code 11 reads steadily off from the second frame on (the refresh bench's `placement_move_mv` and its log). Every later frame moves each cell by one step, and the rows hold (refresh_error 0.72 mV at most, refresh_error_cold 0.68 mV). The model, which does not model the first frame, differs from the transistors by up to 0.72 mV (ss), within the 1 mV limit. The cause of the first frame's move has not been found (design review R61, R63).
