@@ -404,7 +404,7 @@ The last column says whether the covering test or run exists and has run. For R1
      - medium
      - Bring supply_step to at most 0.8 mV on the schematic buffer, then draw the store route between vss shields and judge it by the supply bench on the drawn buffer's extraction.
      - supply bench with the buffer core extracted, supply_step at every corner
-     - not built: the buffer is not drawn yet, and signoff/pending lists buffer_core
+     - run in CI (CI run of commit 44f9818): supply_step at most 0.788 mV (ff) with the buffer core drawn and extracted, 0.765 mV on the schematic core; inp couples at most 0.081 fF to any net that follows vdd in the extraction
    * - R66
      - A reduced extraction changes every mismatch draw, so a before-and-after comparison cannot judge it on the sample rows, and a reducer that set m without mult would give a spread √N too large while moving a corner figure by only a few percent.
      - low

@@ -47,7 +47,7 @@ The analog top `isolevelstore` (spice/isolevelstore.spice) contains the bias gen
 
 The radio switches each bias line with its own `line_en[i]`, which the sequencer takes at any time. Two synchroniser stages bring it onto the clock. A falling `line_en` opens the switch and clamps the pin within three clocks, in refresh and in write. A line comes on in two steps, each only at slot clock 47 of a refresh slot of the next cell, in that cell's ramp-reset window: first its soft path closes (`line_soft[i]`), a pair of long low-Vt devices through which the buffer brings the pin up with a few microamps, and one frame later the switch itself closes (`line_on[i]`), once the pin has followed. A closing therefore never falls in a measuring slot, and the cell's inner node has the rest of the frame to settle before it is measured again. In write mode no line closes, and each closing waits for a refresh frame's window, so a line raised during a long write can wait through one write stretch for its soft path and through the next for its switch: at most 2.0 and 4.0 ms by design, and 1.74 and 3.63 ms with four cells in the sequencer bench (datasheet, Bias line). The line switch has four states: on; rising, with the soft path alone closed; hold, open with the pin resting on its own load, from the start of the cell's own measuring slot until its `sel` falls; and off, open with the pin held at vss. A write measuring slot that follows a closing of its own cell's line is measured again.
 
-The stores ride out the radio's supply: a step across the rated range moves a store by at most 0.77 mV, and the pins pass supply ripple up to 1 MHz attenuated by at least 25.9 dB at the worst corner (datasheet, Supply steps and ripple). A line that comes up onto its pin at 0 V overshoots its final value by at most 2.98 mV, draws at most 0.038 nC from the supply beyond the quiescent current, and settles within 1 mV 200 us after its soft path closes (datasheet, Bias line). A line brought up from a pin that the radio held at vdd undershoots its level by at most 13.9 mV, at the lowest level at ff.
+The stores ride out the radio's supply: a step across the rated range moves a store by at most 0.79 mV, and the pins pass supply ripple up to 1 MHz attenuated by at least 23.4 dB at the worst corner (datasheet, Supply steps and ripple). A line that comes up onto its pin at 0 V overshoots its final value by at most 3.65 mV, draws at most 0.039 nC from the supply beyond the quiescent current, and settles within 1 mV 200 us after its soft path closes (datasheet, Bias line). A line brought up from a pin that the radio held at vdd undershoots its level by at most 16.3 mV, at the lowest level at ff.
 
 A write request is latched at the rising edge of `wr_en`. One request can wait while a write runs, and a further one is refused rather than replacing it. `frame` rises at the start of every refresh frame, the first one after reset included.
 
@@ -70,13 +70,14 @@ Eight blocks are drawn with klayout.db, one file a block in layout/ (storage_cel
 
 | block | area | wiring capacitance | matching drawn | source |
 |---|---|---|---|---|
-| storage_cell | 643.67 µm² | 121.4 fF | pump drains drawn so that their leakages cancel | CI run of 2546c54, SIGNOFF PASS |
-| mux | 58.99 µm² | 20.5 fF | four alike slices | CI run of 2546c54, SIGNOFF PASS |
-| comparator | 2009.7 µm² | 436.0 fF | dummies on each matched row's diffusion, common-centroid fb sinks | CI run of 2546c54, SIGNOFF PASS |
-| line_switch | 459.14 µm² | 84.8 fF | half-size dummies alike on both sides of the switch and of the soft path, the two starved drivers side by side | CI run of 2546c54, SIGNOFF PASS |
-| park | 34.42 µm² | 8.3 fF | none needed | CI run of 2546c54, SIGNOFF PASS |
-| bias | 16655 µm² | 1855.0 fF | reference and mirrors common-centroid or interdigitated with end dummies, each line's MIM beside its mirror, pump gate lines between guard spines | CI run of 2546c54, SIGNOFF PASS |
-| buffer_core | 18202 µm² | 1411 fF | input pairs common-centroid (ABBA) with end dummies, the pfet pair in its own well on tail_p, XMsw between dummies, mirror interdigitated, cascodes and sources mirrored about their rows, inp on li and one met3 spine between vss guards | design-time run, DRC and LVS pass |
+| storage_cell | 643.67 µm² | 121.4 fF | pump drains drawn so that their leakages cancel | CI run of 44f9818, SIGNOFF PASS |
+| mux | 58.99 µm² | 20.5 fF | four alike slices | CI run of 44f9818, SIGNOFF PASS |
+| comparator | 2009.7 µm² | 436.0 fF | dummies on each matched row's diffusion, common-centroid fb sinks | CI run of 44f9818, SIGNOFF PASS |
+| line_switch | 459.14 µm² | 84.8 fF | half-size dummies alike on both sides of the switch and of the soft path, the two starved drivers side by side | CI run of 44f9818, SIGNOFF PASS |
+| park | 34.42 µm² | 8.3 fF | none needed | CI run of 44f9818, SIGNOFF PASS |
+| bias | 16655 µm² | 1855.0 fF | reference and mirrors common-centroid or interdigitated with end dummies, each line's MIM beside its mirror, pump gate lines between guard spines | CI run of 44f9818, SIGNOFF PASS |
+| buffer_core | 18202 µm² | 1410.5 fF | input pairs common-centroid (ABBA) with end dummies, the pfet pair in its own well on tail_p, XMsw between dummies, mirror interdigitated, cascodes and sources mirrored about their rows, inp on li and one met3 spine between vss guards | CI run of 44f9818, SIGNOFF PASS |
+| ramp | 21045 µm² | 1321 fF (Magic's extraction; 1615 fF in the reduced netlist, which counts each split coupling twice) | base sink and ladder cells in one row of units mirrored about its centre with end dummies, charging source and mirror input common-centroid with XMv at the centre, the supply hold beside them, the ramp bus between vss shields, the MIM under a met5 cover on vss | CI run of 44f9818, SIGNOFF PASS |
 
 The extraction carries no gradient and no sa or sb, so a misplaced finger of a matched row changes no simulated figure: the matching is judged by reading the drawing, and for the comparator by its layout test. `make pictures` draws the PNG views below from the GDS (layout/picture.py).
 
@@ -94,66 +95,75 @@ The extraction carries no gradient and no sa or sb, so a misplaced finger of a m
 
 ![Buffer core](doc/buffer_core_layout.png)
 
+![Ramp](doc/ramp_layout.png)
+
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 2546c54 on 2026-12-23, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (49 of 49 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux, comparator, line_switch, park and bias configurations. It took 33.9 minutes and 204.3 CPU-minutes on 8 cores (`time` of `.ci/run`, the machine otherwise idle), with the memory's configuration on six cores and the six block configurations one after another on the other two (bench guide, Run times). The storage cell, the mux, the comparator, the line switches, the park and the bias generator were simulated from their extracted layouts, the comparator and the bias generator with their parallel fingers merged, and the buffers and the ramp from their schematics (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 44f9818 on 2026-12-23, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (49 of 49 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux, comparator, line_switch, park, bias, buffer_core and ramp configurations. It took 39.2 minutes and 237.5 CPU-minutes on 8 cores (`time` of `.ci/run`), with the memory's configuration on six cores and the eight block configurations one after another on the other two (bench guide, Run times). The storage cell, the mux, the comparator, the line switches, the park, the bias generator and the buffer cores were simulated from their extracted layouts, the comparator, the bias generator and the buffer core with their parallel fingers merged, and the ramp from its schematic in the memory's benches and from its extracted layout in its own configuration (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
-| refresh_error_tt | at most 2.5 mV | 0.35 mV | tt | met |
-| refresh_error | at most 2.5 mV | 0.72 mV (0.35 to 0.72) | ss | met |
+| refresh_error_tt | at most 2.5 mV | 0.52 mV | tt | met |
+| refresh_error | at most 2.5 mV | 0.84 mV (0.34 to 0.84) | ss | met |
 | write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
-| power, refresh running (analog top) | at most 11 µW | 6.31 µW | tt | met |
-| model_agreement: model against transistors | at most 1 mV | 0.72 mV (0.26 to 0.72) | ss | met |
-| step: every step up and down | 0.5 to 2.0 mV | 0.83 to 1.16 mV | ss, ff | met |
+| power, refresh running (analog top) | at most 11 µW | 6.37 µW | tt | met |
+| model_agreement: model against transistors | at most 1 mV | 0.92 mV (0.28 to 0.92) | ss | met |
+| step: every step up and down | 0.5 to 2.0 mV | 0.81 to 1.12 mV | ss, ff | met |
 | step_ratio: up over down | 0.67 to 1.5 | 0.92 to 1.14 | ss, ff | met |
-| step_mismatch | 0.5 to 2.0 mV | 0.87 to 1.14 mV | tt samples | met |
-| step_ratio_mismatch | 0.67 to 1.5 | 0.90 to 1.21 | tt samples | met |
-| droop at 70 C | at most 200 mV/s | 12.5 mV/s | fs | met |
-| droop_mismatch at 70 C | at most 200 mV/s | 103.1 mV/s | sf samples | met |
-| droop_stretch at 70 C | at most 20 mV/s | 12.5 mV/s | fs | met (stretch) |
-| level_inl | at most 9 mV | 3.46 mV | sf | met |
-| phase_margin: line on and in hold | at least 55 degrees | 61.4 degrees | sf | met |
-| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 77.5 | ss | met |
-| slip_mismatch (model) | at least 9 | 76.8 | tt samples | met |
+| step_mismatch | 0.5 to 2.0 mV | 0.80 to 1.16 mV | tt samples | met |
+| step_ratio_mismatch | 0.67 to 1.5 | 0.91 to 1.24 | tt samples | met |
+| droop at 70 C | at most 200 mV/s | 12.1 mV/s | sf | met |
+| droop_mismatch at 70 C | at most 200 mV/s | 121.8 mV/s | sf samples | met |
+| droop_stretch at 70 C | at most 20 mV/s | 12.1 mV/s | sf | met (stretch) |
+| level_inl | at most 9 mV | 3.70 mV | sf | met |
+| phase_margin: line on and in hold | at least 55 degrees | 63.4 degrees | ff | met |
+| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 82.8 | ss | met |
+| slip_mismatch (model) | at least 9 | 45.4 | tt samples | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 | 4 and 16 cells | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | 4 and 16 cells | met |
 | setup_slack, routed sequencer | at least 0 ns | 93.02 ns | slow and fast | met |
 | hold_slack, routed sequencer | at least 0 ns | 0.156 ns | slow and fast | met |
 | route_violations | 0 | 0 |  | met |
 | powerup_directions (project row) | 0 | 0 | every corner | met |
-| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.114 mV (0.068 to 0.114) | ff | met |
-| line_switch_on_shift (project row): another cell's reading against its store across a line's switch-on | at most 0.2 mV | 0.062 mV (0.026 to 0.062) | ff | met |
-| refresh_error_cold (project row): the refresh bench at 1.98 V and 0 C | at most 2.5 mV | 0.68 mV (0.28 to 0.68) | tt, ff | met |
+| line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.084 mV (0.051 to 0.084) | ff | met |
+| line_switch_on_shift (project row): another cell's reading against its store across a line's switch-on | at most 0.2 mV | 0.065 mV (0.027 to 0.065) | ff | met |
+| refresh_error_cold (project row): the refresh bench at 1.98 V and 0 C | at most 2.5 mV | 0.51 mV (0.47 to 0.51) | tt, ff | met |
 | refresh_moves_cold (project row): wrong moves at 1.98 V and 0 C | 0 | 0 | tt, ff | met |
-| clamped_droop (project row): store drift, line off, pin forced to vss or vdd or grounded 3 us after the line opens, 70 C | at most 200 mV/s | 20 mV/s (the transient's resolution, about 1 uV in 100 us) | fs | met |
-| line_edge_move (project row): store move as the line comes up onto 0 V, 70 C, 50 mV steps at 1.62 V | at most 0.1 mV | 0.0032 mV | fs | met |
-| line_on_overshoot (project row): pin above its final value as the line comes up onto 0 V | at most 5 mV | 2.98 mV | ff | met |
-| line_on_charge (project row): supply charge of a switch-on, quiescent removed | at most 0.06 nC | 0.038 nC | ff | met |
-| line_on_junction (project row): lowest of gate_n and the inner node during a switch-on | at least -0.1 V | -0.031 V | ff | met |
+| clamped_droop (project row): store drift, line off, pin forced to vss or vdd or grounded 3 us after the line opens, 70 C | at most 200 mV/s | 12.1 mV/s | fs | met |
+| line_edge_move (project row): store move as the line comes up onto 0 V, 70 C, 50 mV steps at 1.62 V | at most 0.1 mV | 0.0029 mV | ff | met |
+| line_on_overshoot (project row): pin above its final value as the line comes up onto 0 V | at most 5 mV | 3.65 mV | ff | met |
+| line_on_charge (project row): supply charge of a switch-on, quiescent removed | at most 0.06 nC | 0.039 nC | ff | met |
+| line_on_junction (project row): lowest of gate_n and the inner node during a switch-on | at least -0.1 V | 0.040 V | ff | met |
 | line_on_settle (project row): soft path's closing to the pin within 1 mV for good | at most 400 us | 200 us | every corner | met |
-| supply_step (project row): store move across a supply step to the other end of 1.62 to 1.98 V | at most 1.0 mV | 0.765 mV (0.20 to 0.77) | ff | met |
-| supply_rejection (project row): least rejection of the supply at the buffer output, 10 Hz to 1 MHz | at least 20 dB | 25.88 dB | ss | met |
+| supply_step (project row): store move across a supply step to the other end of 1.62 to 1.98 V | at most 1.0 mV | 0.788 mV (0.21 to 0.79) | ff | met |
+| supply_rejection (project row): least rejection of the supply at the buffer output, 10 Hz to 1 MHz | at least 20 dB | 23.36 dB | sf | met |
 | supply_wrong_moves (project row): refresh pulses away from the level, supply stepped 1.98 to 1.62 V and back | 0 | 0 | tt | met |
 | supply_code_errors (project row): codes read back wrong after the steps and a write across the second | 0 | 0 | tt | met |
-| level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.39 to 37.57 mV | every corner | met |
-| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.41 to 37.60 mV | samples, fs the highest | met |
-| level_inl_mismatch (project row) | at most 9 mV | 4.49 mV | sf samples | met |
-| level_spacing_fixed_trim (project row): Δ at the corner's supply and temperature, trimmed at 1.8 V and 27 C | 37.125 to 37.875 mV | 37.17 to 37.64 mV | sf, ff | met |
-| level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.28 to 37.74 mV | samples, ff the highest | met |
-| level_inl_fixed_trim (project row) | at most 9 mV | 3.31 mV | ss | met |
-| level_inl_fixed_trim_mismatch (project row) | at most 9 mV | 4.89 mV | ss samples | met |
-| phase_margin_range (project row): the loop at 0 and 70 C at every corner | at least 55 degrees | 61.4 degrees | sf, 70 C | met |
-| write_loss (project row, model): −log10 of writes lost | at least 9 | 28.7 | ss | met |
-| phase_margin16 (project row): buffer into the sixteen-input mux, line on and in hold | at least 55 degrees | 61.4 degrees | sf | met |
+| level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.41 to 37.57 mV | every corner | met |
+| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.33 to 37.60 mV | samples, fs the lowest | met |
+| level_inl_mismatch (project row) | at most 9 mV | 5.12 mV | ss samples | met |
+| level_spacing_fixed_trim (project row): Δ at the corner's supply and temperature, trimmed at 1.8 V and 27 C | 37.125 to 37.875 mV | 37.21 to 37.68 mV | ss, ff | met |
+| level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.18 to 37.68 mV | samples, ss the lowest | met |
+| level_inl_fixed_trim (project row) | at most 9 mV | 3.70 mV | sf | met |
+| level_inl_fixed_trim_mismatch (project row) | at most 9 mV | 5.03 mV | ss samples | met |
+| phase_margin_range (project row): the loop at 0 and 70 C at every corner | at least 55 degrees | 63.0 degrees | sf, 0 C | met |
+| write_loss (project row, model): −log10 of writes lost | at least 9 | 28.6 | ss | met |
+| phase_margin16 (project row): buffer into the sixteen-input mux, line on and in hold | at least 55 degrees | 63.4 degrees | ff | met |
 | logic_power (project row): routed sequencer at 1 MHz | at most 4 µW | 2.82 µW | typical | met |
 | storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 12.5 mV/s | fs | met, SIGNOFF PASS |
-| comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 3.37 mV | ss | met, SIGNOFF PASS |
-| mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 61.4 degrees | sf | met, SIGNOFF PASS |
-| line switch phase_margin, drawn block (line_switch configuration) | at least 55 degrees | 61.4 degrees | sf | met, SIGNOFF PASS |
-| park phase_margin, drawn block (park configuration) | at least 55 degrees | 61.4 degrees | sf | met, SIGNOFF PASS |
+| comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 3.68 mV | ss | met, SIGNOFF PASS |
+| mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 61.5 degrees | sf | met, SIGNOFF PASS |
+| line switch phase_margin, drawn block (line_switch configuration) | at least 55 degrees | 61.5 degrees | sf | met, SIGNOFF PASS |
+| park phase_margin, drawn block (park configuration) | at least 55 degrees | 61.5 degrees | sf | met, SIGNOFF PASS |
+| buffer core phase_margin, drawn block (buffer_core configuration) | at least 55 degrees | 63.4 degrees | ff | met, SIGNOFF PASS |
+| ramp level_inl, drawn block (ramp configuration) | at most 9 mV | 3.43 mV | ss | met, SIGNOFF PASS |
+| trim_monotonic, trim_monotonic_mismatch (project rows, ramp configuration): codes below the code before | 0 | 0 | every corner and sample | met, SIGNOFF PASS |
+| trim_step, trim_step_mismatch (project rows, ramp configuration): largest step over the mean step | at most 1.5 | 1.09 (corners), 1.10 (samples) | sf | met, SIGNOFF PASS |
+| trim_sum_check (project row, ramp configuration): codes built from their bits against measured ones | at most 0.1 mean steps | 0.085 | sf samples | met, SIGNOFF PASS |
 | bias generator step, drawn block (bias configuration) | 0.5 to 2.0 mV | 0.86 to 1.23 mV | ss, ff | met, SIGNOFF PASS |
+
+Against the CI run of commit 2546c54, the buffer core is drawn and simulated extracted in every bench, and the ramp has its segmented trim ladder and is drawn, simulated extracted in its own configuration and from its schematic in the memory's benches. The whole run rose from 204 to 238 CPU-minutes and from 34 to 39 minutes (signoff/pending, whole_circuit_cpu). Corner figures that moved by more than a tenth of their margin: model_agreement from 0.72 to 0.92 mV (ss), because cell 1, at code 11, now reads 1.0 mV from its placement frame from the second frame on, against 0.76 mV before, the first-frame move that the model does not model and that the new ramp's start after the operating point enlarges (bench guide, Ramp start after the operating point); supply_rejection from 25.88 dB (ss) to 23.36 dB (sf), of which 1.5 dB come from gate_p's wiring to nets other than vdd in the drawn core (a design-time run without those couplings gave 24.84 dB); line_on_overshoot from 2.98 to 3.65 mV (ff, at 0.3 V, lower at every other level), of which gate_p's wiring is about half (3.29 mV without it), and the lowest node during a switch-on rose from -0.031 to +0.040 V; a line brought up from a pin held at vdd undershoots by up to 16.3 mV against 13.9 mV (ff, no row judges it), and the phase margin rose from 61.4 to 63.4 degrees, because the core's wiring adds 130 fF from gate_n to out beside the Miller MIM (61.85 degrees at ff without it). supply_step moved from 0.765 to 0.788 mV (ff), within a tenth of its margin, so the drawn store route keeps the margin that the cascodes won. The mismatch samples are new draws, because the buffer core's and the ramp's devices now take their own draws: droop_mismatch rose from 103.1 to 121.8 mV/s, level_inl_mismatch from 4.49 to 5.12 mV, the lowest Δ trimmed once to 37.18 mV (ss), and slip_mismatch fell from 76.8 to 45.4 in tt sample 9, whose comparator draw has a noise estimate of 727.5 uV at mid range against 134 to 277 uV in the other nine, each within the spread of its draws (bench guide, Run times).
 
 Against the CI run of commit a9cc80f, the bias generator and the comparator are simulated with their parallel fingers merged, the loop decks start each operating point from the last level's solution, the levels deck's free ramps run one clock edge, the refresh bench's frames are integrated with the trapezoidal rule instead of Gear, and the buffer's nfet input pair is cascoded from the inputs. The whole run fell from 465 to 204 CPU-minutes and from 65 to 34 minutes. The cascodes brought the largest store move across a supply step from 0.949 to 0.765 mV (ff). Every other corner figure moved by less than a tenth of its margin but line_switch_on_shift, below. The mismatch samples are new draws, because a merged device takes one draw where its fingers took one each and the cascodes add devices to every buffer, so droop_mismatch fell from 113.4 to 103.1 mV/s, level_inl_mismatch from 5.18 to 4.49 mV and slip_mismatch from 80.4 to 76.8, each within its sample spread (bench guide, Run times). line_switch_on_shift moved from 0.068 mV (fs) to 0.062 mV (ff), and at ss from 0.055 to 0.026 mV, because the readings at the default charge tolerance carry some hundredths of a millivolt of integration error, which the trapezoidal rule places differently. At chgtol 1e-16 the two rules gave the same figure within 0.004 mV at ss.
 

@@ -1,6 +1,6 @@
 # Bench guide
 
-Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). The storage cell, the mux, the comparator, the line switch, the park and the bias generator are drawn, and every bench simulates them from the netlist that signoff extracts from their layouts. The buffer and the ramp are not drawn yet, so they run from their schematics, with junction areas on every MOSFET and an estimated wire capacitance on every inner net. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
+Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). Every block is drawn. The storage cell, the mux, the comparator, the line switch, the park, the bias generator and the buffer core are simulated in every bench from the netlist that signoff extracts from their layouts. The ramp is simulated extracted in its own configuration and from its schematic, with junction areas on every MOSFET and no wire capacitance, in the memory's benches (signoff/pending, ramp_extracted). The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
 
 ## Benches
 
@@ -23,7 +23,7 @@ Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by
 | psrr | deck (benches/psrr.sp) | bias, buffer, line switch | psrr_db at three outputs, with and without the 20 pF line; offset_mv; the rejection curves (psrr_curve.txt); hold_ripple_db and hold_vdd_share_pct of a pin in hold, with its curves (hold_curve.txt) |
 | supply_run | command (isolevelstore.supply_run), tt only | whole circuit, sequencer in Icarus | wrong_moves, code_errors, trim_code |
 
-The drawn blocks have configurations of their own (signoff/storage_cell.toml, comparator.toml and mux.toml), which run DRC, LVS and extraction on the layout and hold the extracted block to its own rows with the pump, hold, levels and loop benches.
+The drawn blocks have configurations of their own (signoff/BLOCK.toml), which run DRC, LVS and extraction on the layout and hold the extracted block to its own rows with the pump, hold, levels, trim and loop benches.
 
 ## Ramp trim
 
@@ -63,6 +63,8 @@ A design-time DC survey of the same circuit measured all 128 codes directly, wit
 | sf | ten seeds | 0 | 0.22 | 1.10 | 0.22 |
 | fs | mismatch off | 0 | 0.70 | 1.05 | 0.70 |
 | fs | ten seeds | 0 | 0.27 | 1.09 | 0.27 |
+
+On the drawn ramp's extraction, in the ramp's configuration of the CI run of commit 44f9818, the trim bench found no backward step in any of its 55 draws, with steps from 0.19 to 1.10 mean steps (the smallest at a carry of the units in a mismatch sample, the largest at sf) and sum_error at most 0.085 mean steps (sf). The datasheet gives the step at each carry.
 
 The ladder before the units, surveyed the same way, stepped backwards at code 64 in 25 of the 50 seeded draws (by up to 0.35 of a mean step, at ff) and at ff and sf with mismatch off. Over the 55 draws the trim bench agreed with the survey within 0.072 mean steps at every code, within 0.024 on the smallest step and within 0.004 on the largest, and gave the same count of backward steps. Its 55 runs took 97 s of ngspice time, 1.7 CPU-minutes in all with signoff's own work (`signoff sim signoff/isolevelstore.toml trim -j 2`, design-time run with the ramp from its schematic), about 1.8 s a run.
 
@@ -253,46 +255,68 @@ The comparator moved because it was redrawn with its tail steered from `qm` (des
 
 With the bias generator extracted in the memory's benches as well (CI run of commit a9cc80f), the block configurations gave the same figures as in the CI run of commit 4494626, and most of the memory's corner figures moved by less than 1%. The supply rejection fell from 26.46 dB (sf) to 25.88 dB (ss), and the read node's largest distance from its store through a supply step rose from 1.33 to 1.51 mV. Both depend on how the bias lines follow the supply, which the drawn bias generator's wiring changes, and which line carries the change was not analysed. The mismatch samples are other draws than before, because every drawn finger of the bias generator takes its own draw where an m=32 device of the schematic took one, so droop_mismatch (90.3 to 113.4 mV/s at sf), level_inl_mismatch (4.91 to 5.18 mV) and the other sample rows moved by their sample spread.
 
+The buffer core's configuration (signoff/buffer_core.toml) runs the loop bench with the drawn core extracted and the other blocks from their schematics, and holds it to phase_margin; its planted fault draws the pfet input pair's row over a vdd rail, which LVS sees. The ramp's configuration (signoff/ramp.toml) runs the levels bench and the trim bench with the drawn ramp extracted, and holds it to level_inl and the trim rows; its planted fault joins one cell of the bit 3 rung, which LVS sees. In the CI run of commit 44f9818 they gave the following.
+
+| block | area | wiring capacitance | its rows | 44f9818 |
+|---|---|---|---|---|
+| buffer_core | 18202 µm² | 1410.5 fF | phase_margin, least | 63.40 degrees (ff) |
+| ramp | 21045 µm² | 1321 fF (Magic's) | level_inl, worst; trim_step, largest; trim_monotonic | 3.43 mV (ss); 1.10 mean steps (sf sample); 0 |
+
+With the buffer core extracted, the store input `inp` couples 0.081 fF to fold_nr, 0.065 fF to fold_pl, 0.058 fF to fold_pr, 0.006 fF to gate_p and nothing to vdd, pbias or pcas, within the 0.1 fF that the drawn store route may add to any net that follows vdd. The supply bench gave supply_step 0.788 mV (ff) against 0.765 mV on the schematic core, and supply_coupling_ff of 1.98 to 4.35 fF over the corners against 1.87 to 4.87 fF (the CI runs of commits 44f9818 and 2546c54). The ramp bus couples 82.8 fF to vss (its shields, the MIM's edge and its cover), 2.94 fF to g, 1.10 fF to vdd, 0.24 fF to x and nothing to any trim pin. Its drawn wiring adds about 95 fF to the ramp node, so the ramp MIM is 19.8 um square (failure note on the ramp trim off centre once drawn), and the drawn ramp's trim codes at the five corners are 41 (ff) to 85 (ss).
+
 ### Reduced extraction
 
-The bias generator and the comparator are drawn as rows of parallel fingers, with dummies at the ends of each row, and every bench simulates them from their extraction with those fingers merged. `make layout` runs `signoff extract` on layout/extraction.toml, which lists the two blocks without the `extracted` key that their configurations carry, and layout/reduce.py then merges every group of transistors of one model, W and L whose gate and bulk share nets and whose source and drain share the same two nets, in either order, into one device with `m` and `mult` both equal to the number of fingers. The kit scales a device's mismatch by 1/sqrt(l w mult), and `m` multiplies the device, so the merged device carries the fingers' current and their combined spread. Its junction areas and perimeters are the fingers' totals divided by the count, each on the terminal it lies on. Shorted dummies merge like any other device, and every capacitor of Magic's extraction is kept. The configurations give signoff the reduced netlist through their `extracted` key, and signoff matches it against the schematic and checks its capacitance against Magic's. The bias generator goes from 205 transistors to 60 and the comparator from 113 to 47. A change of either block's schematic reaches the benches through `make layout`, so the two circuit faults planted in the bias generator's schematic still rebuild what is simulated.
+The bias generator, the comparator, the buffer core and the ramp are drawn as rows of parallel fingers, with dummies at the ends of each row, and every bench simulates them from their extraction with those fingers merged. `make layout` runs `signoff extract` on layout/extraction.toml, which lists the four blocks without the `extracted` key that their configurations carry, and layout/reduce.py then merges every group of transistors of one model, W and L whose gate and bulk share nets and whose source and drain share the same two nets, in either order, into one device with `m` and `mult` both equal to the number of fingers. The kit scales a device's mismatch by 1/sqrt(l w mult), and `m` multiplies the device, so the merged device carries the fingers' current and their combined spread. Its junction areas and perimeters are the fingers' totals divided by the count, each on the terminal it lies on. A dummy whose four terminals all lie on one net carries no current and no charge, so it is left out, and shorted dummies with their bulk on another net merge like any other device. Every capacitor of Magic's extraction is kept. The configurations give signoff the reduced netlist through their `extracted` key, and signoff matches it against the schematic and checks its capacitance against Magic's. The bias generator goes from 205 transistors to 53, the comparator from 113 to 44 and the buffer core from 136 to 61. A change of a block's schematic reaches the benches through `make layout`, so the two circuit faults planted in the bias generator's schematic still rebuild what is simulated. A planted layout fault in a reduced block builds with `make gds`, which draws the GDS alone, because the extraction step of `make layout` stops on the mismatch before LVS could judge it.
+
+The ramp's extraction has 1127 coupling capacitors among its ladder, switch, decode and trim nets. Those nets hold their level through a run (the trim pins are static, and the ladder's nodes follow them), so for the ramp the reducer replaces each coupling between two such nets by one capacitor from each net to vss (`--signals`, which lists the nets that move: ramp, x, g, dump, vb, vs, nref, vdd and ramp_reset). That splits 743 couplings and cut a levels run of the ramp's configuration at tt from 68 to 55 s, with Δ within 0.001 mV, the INL 2.505 against 2.498 mV and the 32 levels within 0.13 mV (design-time runs side by side, the same deck). Each split coupling counts twice in the sum that signoff reports as the reduced netlist's wiring capacitance (1615 fF, against Magic's 1321 fF).
 
 A merged device takes one mismatch draw where the fingers took one each, so every mismatch sample of a reduced block is a new draw, and the sample rows are judged by their spread over the samples. The reducer's test (tests/test_reduce.py) runs eight separate fingers, the merged device and a device with `m` of 8 and `mult` of 1 over 300 seeds: the spreads of the first two agree within the F-test's bounds at the 0.1% level, and the third's variance is about eight times larger, which the test also requires.
 
 ## Run times
 
-The table gives the run time of each bench in the CI run of commit 2546c54 on 2026-12-23, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, beside the CI run of commit a9cc80f. Every deck runs ngspice on one thread. The CI run of commit 2546c54 had the machine to itself, and `make signoff` ran the memory's configuration on six cores and the six block configurations one after another on the other two, so no core carried two simulations. In the CI run of commit a9cc80f the six block configurations ran beside the memory's on two cores each, some twenty simulations on 8 cores, so each of its runs took longer than its work alone.
+The table gives the run time of each bench in the CI run of commit 44f9818 on 2026-12-23, as ngspice printed it at the end of each run (`Total elapsed time`, summed over the runs of a command bench) in the logs that signoff leaves under build/signoff/NAME/spec/, beside the CI run of commit 2546c54. Every deck runs ngspice on one thread. `make signoff` ran the memory's configuration on six cores and the block configurations one after another on the other two, so no core carried two simulations. In the run of commit 44f9818 other work shared the machine for its first minutes.
 
-| bench | configuration | runs | a run, 2546c54 | all runs, 2546c54 | a run, a9cc80f | all runs, a9cc80f |
+| bench | configuration | runs | a run, 2546c54 | all runs, 2546c54 | a run, 44f9818 | all runs, 44f9818 |
 |---|---|---|---|---|---|---|
-| refresh (trim search, placement frame, five frames with a line switched off and on, model pump and hold) | isolevelstore | 5 | 308 to 318 s | 26.2 min | 952 to 1002 s | 81.6 min |
-| refresh at 1.98 V and 0 C (rows refresh_error_cold and refresh_moves_cold, tt and ff) | isolevelstore | 2 | 254 to 262 s | 8.6 min | 542 to 547 s | 18.1 min |
-| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 188 to 223 s | 16.7 min | 378 to 743 s | 49.4 min |
-| powerup (trim search, two frames) | isolevelstore | 5 | 52 to 60 s | 4.7 min | 128 to 150 s | 11.5 min |
-| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 430 s | 7.2 min | 505 s | 8.4 min |
-| levels | isolevelstore | 5 corners, 50 samples | 30 to 51 s | 34.1 min | 74 to 145 s | 98.6 min |
-| levels, fixed-trim entry | isolevelstore | 5 corners, 20 samples | 33 to 51 s | 17.0 min | 94 to 136 s | 49.6 min |
-| pump | isolevelstore | 5 corners, 10 samples | 40 to 49 s | 11.0 min | 86 to 111 s | 23.6 min |
-| hold (70 C) | isolevelstore | 5 corners, 10 samples | 16 to 20 s | 4.0 min | 29 to 39 s | 8.1 min |
-| clamp at 70 C (operating points, and the pin grounded after the line opens) | isolevelstore | 5 | 54 to 63 s | 4.8 min | 102 to 118 s | 9.0 min |
-| clamp, switch-on at six cell voltages and from a pin held at vdd (`switch_on = 1`, the corners' own temperatures) | isolevelstore | 5 | 25 to 27 s | 2.2 min | 40 to 42 s | 3.4 min |
-| clamp, switch-on at 70 C, 24 cell voltages on the 1.62 V corners (`fine_steps = 1`) | isolevelstore | 5 | 26 to 81 s | 4.8 min | 40 to 139 s | 8.2 min |
-| supply (two runs at tt) | isolevelstore | 5 | 6 to 12 s | 0.6 min | 12 to 24 s | 1.3 min |
-| psrr (with the line in hold) | isolevelstore | 5 | 6 to 9 s | 0.6 min | 15 to 19 s | 1.4 min |
-| loop (line on and in hold, two transients) | isolevelstore | 5 | 23 to 24 s | 2.0 min | 96 to 139 s | 9.9 min |
-| loop at 0 and 70 C | isolevelstore | 10 | 25 to 32 s | 4.6 min | 90 to 181 s | 19.4 min |
-| loop16 (line on and in hold) | isolevelstore | 5 | 18 to 30 s | 1.8 min | 91 to 117 s | 8.7 min |
-| model (its ngspice runs) | isolevelstore | 5 corners, 10 samples | 33 to 38 s | 8.8 min | 73 to 87 s | 19.8 min |
-| levels | comparator | 5 | 30 to 38 s | 2.7 min | 164 to 222 s | 16.5 min |
-| loop | mux | 5 | 24 to 26 s | 2.1 min | 149 to 238 s | 17.2 min |
-| loop | line_switch | 5 | 25 to 32 s | 2.4 min | 157 to 249 s | 17.7 min |
-| loop | park | 5 | 25 to 31 s | 2.2 min | 189 to 231 s | 17.6 min |
-| pump | bias | 5 | 39 to 46 s | 3.5 min | 136 to 282 s | 19.2 min |
-| hold (70 C) | storage_cell | 5 | 14 to 18 s | 1.3 min | 44 to 63 s | 4.3 min |
+| refresh (trim search, placement frame, five frames with a line switched off and on, model pump and hold) | isolevelstore | 5 | 308 to 318 s | 26.2 min | 369 to 383 s | 31.4 min |
+| refresh at 1.98 V and 0 C (rows refresh_error_cold and refresh_moves_cold, tt and ff) | isolevelstore | 2 | 254 to 262 s | 8.6 min | 302 to 304 s | 10.1 min |
+| write (trim search, placement frame, reads and writes) | isolevelstore | 5 | 188 to 223 s | 16.7 min | 252 to 275 s | 21.8 min |
+| powerup (trim search, two frames) | isolevelstore | 5 | 52 to 60 s | 4.7 min | 64 to 85 s | 6.2 min |
+| supply_run (trim search, two placement frames, 1570 us, all at chgtol 1e-16) | isolevelstore | 1 | 430 s | 7.2 min | 433 s | 7.2 min |
+| levels | isolevelstore | 5 corners, 50 samples | 30 to 51 s | 34.1 min | 34 to 65 s | 40.6 min |
+| levels, fixed-trim entry | isolevelstore | 5 corners, 20 samples | 33 to 51 s | 17.0 min | 41 to 55 s | 20.1 min |
+| pump | isolevelstore | 5 corners, 10 samples | 40 to 49 s | 11.0 min | 48 to 56 s | 13.0 min |
+| hold (70 C) | isolevelstore | 5 corners, 10 samples | 16 to 20 s | 4.0 min | 18 to 24 s | 4.9 min |
+| clamp at 70 C (operating points, and the pin grounded after the line opens) | isolevelstore | 5 | 54 to 63 s | 4.8 min | 58 to 68 s | 5.4 min |
+| clamp, switch-on at six cell voltages and from a pin held at vdd (`switch_on = 1`) | isolevelstore | 5 | 25 to 27 s | 2.2 min | 27 to 29 s | 2.3 min |
+| clamp, switch-on at 70 C, 24 cell voltages on the 1.62 V corners (`fine_steps = 1`) | isolevelstore | 5 | 26 to 81 s | 4.8 min | 28 to 87 s | 5.3 min |
+| supply (two runs at tt) | isolevelstore | 5 | 6 to 12 s | 0.6 min | 7 to 13 s | 0.7 min |
+| psrr (with the line in hold) | isolevelstore | 5 | 6 to 9 s | 0.6 min | 7 to 10 s | 0.7 min |
+| loop (line on and in hold, two transients) | isolevelstore | 5 | 23 to 24 s | 2.0 min | 28 to 31 s | 2.5 min |
+| loop at 0 and 70 C | isolevelstore | 10 | 25 to 32 s | 4.6 min | 27 to 30 s | 4.8 min |
+| loop16 (line on and in hold) | isolevelstore | 5 | 18 to 30 s | 1.8 min | 19 to 24 s | 1.7 min |
+| model (its ngspice runs) | isolevelstore | 5 corners, 10 samples | 33 to 38 s | 8.8 min | 36 to 41 s | 9.7 min |
+| levels | comparator | 5 | 30 to 38 s | 2.7 min | 35 to 50 s | 3.7 min |
+| loop | mux | 5 | 24 to 26 s | 2.1 min | 26 to 27 s | 2.2 min |
+| loop | line_switch | 5 | 25 to 32 s | 2.4 min | 26 to 30 s | 2.3 min |
+| loop | park | 5 | 25 to 31 s | 2.2 min | 24 to 28 s | 2.2 min |
+| pump | bias | 5 | 39 to 46 s | 3.5 min | 41 to 55 s | 3.9 min |
+| hold (70 C) | storage_cell | 5 | 14 to 18 s | 1.3 min | 15 to 19 s | 1.3 min |
+| loop | buffer_core (new) | 5 | | | 39 to 161 s | 7.0 min |
+| levels | ramp (new) | 5 | | | 48 to 59 s | 4.4 min |
+| trim | ramp (new) | 5 corners, 50 samples | | | 1.0 to 2.7 s | 1.7 min |
 
-The memory's rows took 28.1 minutes (1685 s) and the five planted faults 5.2 more (310 s). The whole run took 33.9 minutes and 204.3 CPU-minutes (`time` of `.ci/run`: 202.9 minutes of user time and 1.4 of system time), against 65.0 minutes and 464.9 CPU-minutes for commit a9cc80f on the same kind of machine. That is still above the 200 CPU-minutes on 8 cores that the sign-off cost allows, so whole_circuit_cpu stays in signoff/pending with this figure.
+The memory's rows took 32.8 minutes (1970 s) and the five planted faults 5.7 more (340 s). The whole run took 39.2 minutes and 237.5 CPU-minutes (`time` of `.ci/run`: 235.9 minutes of user time and 1.6 of system time), against 33.9 minutes and 204.3 CPU-minutes for commit 2546c54, so whole_circuit_cpu stays in signoff/pending with this figure. The whole-circuit benches take about a fifth longer with the buffer core extracted in all four channels (a refresh run at tt repeats the same Newton iterations, 87,643 against 88,229, in 295 s against 246 s), and a level transient about a third longer with the segmented ladder's 94 more devices. The buffer core's loop bench runs with the other blocks from their schematics, and at ff and sf (70 C) every operating point after the first fails dynamic gmin stepping and falls back to true gmin stepping (157 and 124 s a run, design-time; 161 s in CI), while the memory's loop bench, with every block extracted, converges as before. Nodesets on seven more inner nets and itl1=1000 did not cure it (design-time runs at ff). The ramp's configuration took 6.1 CPU-minutes, the buffer core's 7.0.
 
-Five changes made the cut, each kept only where every corner figure moved by less than a tenth of its margin or the move is explained. Their design-time effects at tt, each run beside other runs on this machine, were:
+Three changes of this work cut the time, each with every corner figure unchanged or explained:
+
+| change | deck, before and after | effect on the figures |
+|---|---|---|
+| the levels deck's last phase takes its free ramp and four check levels from the earlier phase that ran the same code at the same supply | levels at tt 32.0 to 27.6 s (design-time) | printed figures and levels identical line for line at tt, tt fixed-trim, ff and two ff samples |
+| a dummy whose four terminals lie on one net is left out of the reduced netlists (Reduced extraction) | bias generator 60 to 53 transistors, comparator 47 to 44, buffer core 73 to 61 | none at all with mismatch off; new draws with it, because the instances that follow take other draws |
+| the ramp's couplings between static nets split to vss (Reduced extraction) | a levels run of the drawn ramp at tt 68 to 55 s (design-time, side by side) | Δ within 0.001 mV, INL 2.505 against 2.498 mV, levels within 0.13 mV |
+
+Five changes of the sign-off cost work before (CI run of commit 2546c54) made the cut, each kept only where every corner figure moved by less than a tenth of its margin or the move is explained. Their design-time effects at tt, each run beside other runs on this machine, were:
 
 | change | deck at tt, before and after | effect on the figures |
 |---|---|---|
@@ -302,64 +326,66 @@ Five changes made the cut, each kept only where every corner figure moved by les
 | the refresh bench's five frames under the trapezoidal rule instead of Gear | five frames 288 to 193 s and 106,930 to 87,873 Newton iterations on the landed sources | error_mv 0.333 to 0.340 mV with the reduced extraction; line_switch_on_shift_mv at ss 0.055 to 0.026 mV, the same figure within 0.004 mV at chgtol 1e-16 |
 | `make signoff` runs no more simulations at once than the machine has cores | | none |
 
-Each row's worst value over the corners in the two CI runs is below. The CI run of commit a9cc80f left no values by corner, so a value at a single corner is compared only where a design-time run gave one (the table above and the refresh bench at tt and ss). The sample rows are new draws in the later run, because a merged device takes one draw where its fingers took one each and the buffer's nfet cascodes add devices, and they are judged by their spread. supply_step moved because the buffer's nfet pair was cascoded for it (failure note on the buffer's cascode operating point).
+Each row's worst value over the corners in the two CI runs is below. The sample rows are new draws in the later run, because the buffer core's and the ramp's devices take draws of their own, and they are judged by their spread. The README's Results explain the corner figures that moved by more than a tenth of their margin (model_agreement, supply_rejection, line_on_overshoot).
 
-| row | limit | a9cc80f: worst, where | 2546c54: worst, where |
+| row | limit | 2546c54: worst, where | 44f9818: worst, where |
 |---|---|---|---|
 | refresh_moves_tt, refresh_moves | 0 | 0, every corner | 0, every corner |
-| refresh_error_tt | at most 2.5 mV | 0.32 mV, tt | 0.35 mV, tt |
-| refresh_error | at most 2.5 mV | 0.68 mV (0.32 to 0.68), ss | 0.72 mV (0.35 to 0.72), ss |
+| refresh_error_tt | at most 2.5 mV | 0.35 mV, tt | 0.52 mV, tt |
+| refresh_error | at most 2.5 mV | 0.72 mV, ss | 0.84 mV, ss |
 | write_read_tt, write_read | 0 | 0, every corner | 0, every corner |
-| power, refresh running (analog top) | at most 11 µW | 6.31 µW, tt | 6.31 µW, tt |
-| model_agreement | at most 1 mV | 0.70 mV (0.27 to 0.70), ss | 0.72 mV (0.26 to 0.72), ss |
-| step | 0.5 to 2.0 mV | 0.83 to 1.17 mV, ss, ff | 0.83 to 1.16 mV, ss, ff |
+| power, refresh running (analog top) | at most 11 µW | 6.31 µW, tt | 6.37 µW, tt |
+| model_agreement | at most 1 mV | 0.72 mV, ss | 0.92 mV, ss |
+| step | 0.5 to 2.0 mV | 0.83 to 1.16 mV, ss, ff | 0.81 to 1.12 mV, ss, ff |
 | step_ratio | 0.67 to 1.5 | 0.92 to 1.14, ss, ff | 0.92 to 1.14, ss, ff |
-| step_mismatch | 0.5 to 2.0 mV | 0.84 to 1.08 mV, tt samples | 0.87 to 1.14 mV, tt samples |
-| step_ratio_mismatch | 0.67 to 1.5 | 0.90 to 1.16, tt samples | 0.90 to 1.21, tt samples |
-| droop at 70 C | at most 200 mV/s | 12.5 mV/s, fs | 12.5 mV/s, fs |
-| droop_mismatch at 70 C | at most 200 mV/s | 113.4 mV/s, sf samples | 103.1 mV/s, sf samples |
-| droop_stretch at 70 C | at most 20 mV/s | 12.5 mV/s, fs | 12.5 mV/s, fs |
-| level_inl | at most 9 mV | 3.44 mV, sf | 3.46 mV, sf |
-| phase_margin | at least 55 degrees | 61.4 degrees, sf | 61.4 degrees, sf |
-| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 77.5, ss | 77.5, ss |
-| slip_mismatch (model) | at least 9 | 80.4, tt samples | 76.8, tt samples |
-| logic_bench | 0 | 0, 4 and 16 cells | 0, 4 and 16 cells |
-| logic_reset | 0 | 0, 4 and 16 cells | 0, 4 and 16 cells |
-| setup_slack, routed sequencer | at least 0 ns | 93.02 ns, slow and fast | 93.02 ns, slow and fast |
-| hold_slack, routed sequencer | at least 0 ns | 0.156 ns, slow and fast | 0.156 ns, slow and fast |
-| route_violations | 0 | 0,  | 0,  |
+| step_mismatch | 0.5 to 2.0 mV | 0.87 to 1.14 mV, tt samples | 0.80 to 1.16 mV, tt samples |
+| step_ratio_mismatch | 0.67 to 1.5 | 0.90 to 1.21, tt samples | 0.91 to 1.24, tt samples |
+| droop at 70 C | at most 200 mV/s | 12.5 mV/s, fs | 12.1 mV/s, sf |
+| droop_mismatch at 70 C | at most 200 mV/s | 103.1 mV/s, sf samples | 121.8 mV/s, sf samples |
+| droop_stretch at 70 C | at most 20 mV/s | 12.5 mV/s, fs | 12.1 mV/s, sf |
+| level_inl | at most 9 mV | 3.46 mV, sf | 3.70 mV, sf |
+| phase_margin | at least 55 degrees | 61.4 degrees, sf | 63.4 degrees, ff |
+| slip (model) | at least 9 | 77.5, ss | 82.8, ss |
+| slip_mismatch (model) | at least 9 | 76.8, tt samples | 45.4, tt samples |
+| logic_bench, logic_reset | 0 | 0 | 0 |
+| setup_slack, hold_slack, routed sequencer | at least 0 ns | 93.02 and 0.156 ns | 93.02 and 0.156 ns |
+| route_violations | 0 | 0 | 0 |
 | powerup_directions | 0 | 0, every corner | 0, every corner |
-| line_kick | at most 1 mV | 0.112 mV (0.066 to 0.112), ff | 0.114 mV (0.068 to 0.114), ff |
-| line_switch_on_shift | at most 0.2 mV | 0.068 mV (0.055 to 0.068), fs | 0.062 mV (0.026 to 0.062), ff |
-| refresh_error_cold | at most 2.5 mV | 0.66 mV (0.27 to 0.66), tt, ff | 0.68 mV (0.28 to 0.68), tt, ff |
+| line_kick | at most 1 mV | 0.114 mV, ff | 0.084 mV, ff |
+| line_switch_on_shift | at most 0.2 mV | 0.062 mV, ff | 0.065 mV, ff |
+| refresh_error_cold | at most 2.5 mV | 0.68 mV, ff | 0.51 mV, ff |
 | refresh_moves_cold | 0 | 0, tt, ff | 0, tt, ff |
-| clamped_droop | at most 200 mV/s | 20 mV/s (the transient's resolution, about 1 uV in 100 us), fs | 20 mV/s (the transient's resolution, about 1 uV in 100 us), fs |
-| line_edge_move | at most 0.1 mV | 0.0032 mV, ff | 0.0032 mV, fs |
-| line_on_overshoot | at most 5 mV | 2.97 mV, ff | 2.98 mV, ff |
-| line_on_charge | at most 0.06 nC | 0.040 nC, ff | 0.038 nC, ff |
-| line_on_junction | at least -0.1 V | -0.031 V, ff | -0.031 V, ff |
+| clamped_droop | at most 200 mV/s | 20 mV/s (the transient's resolution), fs | 12.1 mV/s, fs |
+| line_edge_move | at most 0.1 mV | 0.0032 mV, fs | 0.0029 mV, ff |
+| line_on_overshoot | at most 5 mV | 2.98 mV, ff | 3.65 mV, ff |
+| line_on_charge | at most 0.06 nC | 0.038 nC, ff | 0.039 nC, ff |
+| line_on_junction | at least -0.1 V | -0.031 V, ff | 0.040 V, ff |
 | line_on_settle | at most 400 us | 200 us, every corner | 200 us, every corner |
-| supply_step | at most 1.0 mV | 0.949 mV (0.23 to 0.95), ff | 0.765 mV (0.20 to 0.77), ff |
-| supply_rejection | at least 20 dB | 25.88 dB, ss | 25.88 dB, ss |
-| supply_wrong_moves | 0 | 0, tt | 0, tt |
-| supply_code_errors | 0 | 0, tt | 0, tt |
-| level_spacing | 37.125 to 37.875 mV | 37.39 to 37.57 mV, every corner | 37.39 to 37.57 mV, every corner |
-| level_spacing_mismatch | 37.125 to 37.875 mV | 37.31 to 37.61 mV, ss, sf, fs samples | 37.41 to 37.60 mV, samples, fs the highest |
-| level_inl_mismatch | at most 9 mV | 5.18 mV, ss samples | 4.49 mV, sf samples |
-| level_spacing_fixed_trim | 37.125 to 37.875 mV | 37.17 to 37.63 mV, sf, ff | 37.17 to 37.64 mV, sf, ff |
-| level_spacing_fixed_trim_mismatch | 37.125 to 37.875 mV | 37.25 to 37.68 mV, ss, ff samples | 37.28 to 37.74 mV, samples, ff the highest |
-| level_inl_fixed_trim | at most 9 mV | 3.29 mV, ss | 3.31 mV, ss |
-| level_inl_fixed_trim_mismatch | at most 9 mV | 5.18 mV, ss samples | 4.89 mV, ss samples |
-| phase_margin_range | at least 55 degrees | 61.4 degrees, sf, 70 C | 61.4 degrees, sf, 70 C |
-| write_loss | at least 9 | 28.7, ss | 28.7, ss |
-| phase_margin16 | at least 55 degrees | 61.4 degrees, sf | 61.4 degrees, sf |
-| logic_power | at most 4 µW | 2.82 µW, typical | 2.82 µW, typical |
-| storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 12.5 mV/s, fs | 12.5 mV/s, fs |
-| comparator level_inl, drawn block (comparator configuration) | at most 9 mV | 3.37 mV, ss | 3.37 mV, ss |
-| mux phase_margin, drawn block (mux configuration) | at least 55 degrees | 61.4 degrees, sf | 61.4 degrees, sf |
-| line switch phase_margin, drawn block (line_switch configuration) | at least 55 degrees | 61.4 degrees, sf | 61.4 degrees, sf |
-| park phase_margin, drawn block (park configuration) | at least 55 degrees | 61.4 degrees, sf | 61.4 degrees, sf |
-| bias generator step, drawn block (bias configuration) | 0.5 to 2.0 mV | 0.86 to 1.23 mV, ss, ff | 0.86 to 1.23 mV, ss, ff |
+| supply_step | at most 1.0 mV | 0.765 mV, ff | 0.788 mV, ff |
+| supply_rejection | at least 20 dB | 25.88 dB, ss | 23.36 dB, sf |
+| supply_wrong_moves, supply_code_errors | 0 | 0, tt | 0, tt |
+| level_spacing | 37.125 to 37.875 mV | 37.39 to 37.57 mV | 37.41 to 37.57 mV |
+| level_spacing_mismatch | 37.125 to 37.875 mV | 37.41 to 37.60 mV, samples | 37.33 to 37.60 mV, samples |
+| level_inl_mismatch | at most 9 mV | 4.49 mV, sf samples | 5.12 mV, ss samples |
+| level_spacing_fixed_trim | 37.125 to 37.875 mV | 37.17 to 37.64 mV, sf, ff | 37.21 to 37.68 mV, ss, ff |
+| level_spacing_fixed_trim_mismatch | 37.125 to 37.875 mV | 37.28 to 37.74 mV, samples | 37.18 to 37.68 mV, samples |
+| level_inl_fixed_trim | at most 9 mV | 3.31 mV, ss | 3.70 mV, sf |
+| level_inl_fixed_trim_mismatch | at most 9 mV | 4.89 mV, ss samples | 5.03 mV, ss samples |
+| phase_margin_range | at least 55 degrees | 61.4 degrees, sf, 70 C | 63.0 degrees, sf, 0 C |
+| write_loss | at least 9 | 28.7, ss | 28.6, ss |
+| phase_margin16 | at least 55 degrees | 61.4 degrees, sf | 63.4 degrees, ff |
+| logic_power | at most 4 µW | 2.82 µW | 2.82 µW |
+| storage cell droop (storage_cell configuration) | at most 200 mV/s | 12.5 mV/s, fs | 12.5 mV/s, fs |
+| comparator level_inl (comparator configuration) | at most 9 mV | 3.37 mV, ss | 3.68 mV, ss |
+| mux, line switch and park phase_margin (their configurations) | at least 55 degrees | 61.4 degrees, sf | 61.5 degrees, sf |
+| bias generator step (bias configuration) | 0.5 to 2.0 mV | 0.86 to 1.23 mV, ss, ff | 0.86 to 1.23 mV, ss, ff |
+| buffer core phase_margin (buffer_core configuration) | at least 55 degrees | new | 63.4 degrees, ff |
+| ramp level_inl (ramp configuration) | at most 9 mV | new | 3.43 mV, ss |
+| trim_monotonic, trim_monotonic_mismatch (ramp configuration) | 0 | new | 0, every corner and sample |
+| trim_step, trim_step_mismatch (ramp configuration) | at most 1.5 mean steps | new | 1.09, sf; 1.10, sf samples |
+| trim_sum_check (ramp configuration) | at most 0.1 mean steps | new | 0.085, sf samples |
+
+The comparator's configuration runs the levels bench with the ramp from its schematic, whose segmented ladder and smaller MIM moved its INL by 0.30 mV. The phase margins rose because the drawn core's wiring adds 130 fF from gate_n to out beside the Miller MIM: without that coupling the loop bench at ff gave 61.85 degrees against 63.37 (design-time run).
 
 Tried at design time and not taken, on the levels deck and the refresh bench at tt (each beside other runs):
 
@@ -408,7 +434,7 @@ Each item names the run that showed it. No row of the specification judges them.
 
 - Comparator budget. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV a pair, the comparator draws 0.70 to 0.78 µA against 0.6 µA, and one mismatch sample of the drawn comparator had a longest delay of 431 ns against 400 ns in the CI runs of commits e2f65ae and ef96b2b (the offsets are from a sensitivity analysis and a DC sweep over 20 seeds of the schematic). Larger pairs load the ramp with more gate charge above the handover and bend the top levels. Every mismatch sample still meets level_inl at every corner, and the item stays in signoff/pending.
 - Level 0 stable point. The stable point of a cell lies a comparator delay below the ramp's clock-edge voltage, about 8 mV for the drawn comparator's 213 to 225 ns, so level 0 sat at 295.6 to 298.5 mV at the five corners of the CI run of commit ef96b2b, and at 289.4 to 309.8 mV over its mismatch samples, where the comparator offset moves every level alike.
-- Buffer offset. The loop bench's offset sweep of that time (output minus input from 0.25 V to the top level, since left out of the deck) with mismatch on and seeds 1 to 10 at each corner gave an output error of -5.30 to +3.54 mV, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level (design-time runs of the loop decks of the CI run of commit 65469d3, the sweep alone). The plan's budget is 3 mV at 3 sigma, offset included, so the buffer misses it at every level: 4.2 mV at 3 sigma at the top, where the offset leaks through the idle pump pfet, and about 9 mV at 0.30 V (signoff/pending, buffer_offset_budget). Before its nfet input pair went to W=1 L=16 (half the gate area, a quarter of the width) and its pfet pair into its own well, ten samples had given -3.6 to +4.8 mV, with a sigma of 1.5 mV at 1.46 V and 2.6 mV at 0.30 V.
+- Buffer offset. On the drawn buffer core, ten mismatch samples at each corner of the offset bench gave a sigma of 1.86 to 1.99 mV at 0.30 V and 1.01 to 1.07 mV at 0.90 and 1.46 V, with single draws from -3.58 to +2.87 mV (design-time runs, Buffer offset). The plan's budget is 3 mV at 3 sigma, offset included, so the buffer misses it at every level, by the most at 0.30 V where the pfet pair alone conducts (signoff/pending, buffer_offset_budget). Before its nfet pair was cascoded, the loop bench's offset sweep of that time gave a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level.
 - Numerical resolution. The write and powerup benches run at the default reltol, where a comparator edge can move by some tens of nanoseconds with the time step (up to 1 mV of ramp). Their codes and directions are not affected, because every cell lies far from a code boundary when it is read.
 - First frame. In the refresh bench of the CI run of commit ef96b2b, one cell at ss and one at fs moved by almost two steps between the first and second frame (cell 1 at fs from −4.03 to −2.25 mV), and once a step after that. The model starts from the placed offsets and moves one step a frame, so it differs from the transistors by 0.73 mV at fs, the largest model_error_mv of the run. The first ramp follows the operating point at the start of the run, and the cause of the extra move has not been found.
 - Decision noise. In the model bench of the CI run of commit 65469d3 the ramp's own current noise, integrated up to the clock edge of level 31, is 594 to 629 µV rms (614 to 640 µV before the ramp's mirror input became replicas, CI run of commit 56b0246), against 160 to 356 µV from the comparator and 219 to 251 µV from the buffer (all estimates from `.noise`). The buffer's share rose from 140 to 162 µV when its nfet input pair went to W=1 L=16 for supply steps. The ramp sets the slip and the write loss, and a larger ramp capacitor with a proportionally larger current would lower it as the square root of the capacitance.

@@ -58,71 +58,72 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| level spacing Δ after trim | corners | 37.39 | 37.39 | 37.57 | mV | extracted |
-| level spacing Δ after trim | mismatch, ss, sf, fs | 37.41 | | 37.60 | mV | extracted |
-| level 0 | corners | 294.9 | 295.8 | 298.0 | mV | extracted |
-| level 0 | mismatch, every corner | 289.6 | | 304.5 | mV | extracted |
-| level 31, from level 0 and Δ | corners | 1454 | 1455 | 1463 | mV | extracted |
-| level 31, from level 0 and Δ | mismatch, every corner | 1449 | | 1468 | mV | extracted |
-| largest level distance from the best-fit line | corners | 2.06 | 2.44 | 3.46 | mV | extracted |
-| largest level distance from the best-fit line | mismatch, every corner | 1.68 | | 4.49 | mV | extracted |
-| trim code found | corners | 41 | 65 | 93 | | extracted |
-| trim code found | mismatch | 39 | | 96 | | extracted |
-| level spacing Δ, trimmed once at 1.8 V and 27 C | corners, at their own supply and temperature | 37.17 | 37.39 | 37.64 | mV | extracted |
-| level spacing Δ, trimmed once at 1.8 V and 27 C | mismatch, ss and ff | 37.28 | | 37.74 | mV | extracted |
-| largest level distance from the best-fit line, trimmed once | corners | 1.99 | 2.44 | 3.31 | mV | extracted |
-| largest level distance from the best-fit line, trimmed once | mismatch, ss and ff | 1.69 | | 4.89 | mV | extracted |
-| level 31 against its place at 1.8 V and 27 C, trimmed once | corners | -8.77 | 0 | +3.12 | mV | extracted |
-| level 31 against its place at 1.8 V and 27 C, trimmed once | mismatch, ss and ff | -6.31 | | +3.64 | mV | extracted |
-| level 31 for 1% more reference after trim | tt | | +14.4 | | mV | extracted, design-time run |
-| ramp charging current at code 64, ramp at 0.9 V | corners | 36.62 | 36.86 | 37.10 | nA | schematic, design-time run |
-| current at code 0 over code 64 | corners and mismatch | 0.667 | 0.674 | 0.680 | | schematic, design-time run |
-| current at code 127 over code 64 | corners and mismatch | 1.316 | 1.323 | 1.330 | | schematic, design-time run |
-| trim step from one code to the next, in mean steps | corners and mismatch, every code | 0.22 | | 1.10 | | schematic, design-time run |
-| pump step δ, up and down | 0.25 V to the top level, corners | 0.83 | 0.93 to 1.05 | 1.16 | mV | extracted |
-| pump step δ | mismatch, tt | 0.87 | | 1.14 | mV | extracted |
+| level spacing Δ after trim | corners | 37.41 | 37.53 | 37.57 | mV | extracted |
+| level spacing Δ after trim | mismatch, ss, sf, fs | 37.33 | | 37.60 | mV | extracted |
+| level 0 | corners | 295.0 | 297.0 | 298.2 | mV | extracted |
+| level 0 | mismatch, every corner | 294.7 | | 308.2 | mV | extracted |
+| level 31, from level 0 and Δ | corners | 1455 | 1461 | 1463 | mV | extracted |
+| level 31, from level 0 and Δ | mismatch, every corner | 1453 | | 1473 | mV | extracted |
+| largest level distance from the best-fit line | corners | 2.29 | 2.77 | 3.70 | mV | extracted |
+| largest level distance from the best-fit line | mismatch, every corner | 1.74 | | 5.12 | mV | extracted |
+| trim code found, ramp from its schematic | corners | 25 | 46 | 69 | | extracted |
+| trim code found, drawn ramp (ramp configuration) | corners | 41 | 62 | 85 | | extracted |
+| trim code found, ramp from its schematic | mismatch | 23 | | 73 | | extracted |
+| level spacing Δ, trimmed once at 1.8 V and 27 C | corners, at their own supply and temperature | 37.21 | 37.53 | 37.68 | mV | extracted |
+| level spacing Δ, trimmed once at 1.8 V and 27 C | mismatch, ss and ff | 37.18 | | 37.68 | mV | extracted |
+| largest level distance from the best-fit line, trimmed once | corners | 2.44 | 2.77 | 3.70 | mV | extracted |
+| largest level distance from the best-fit line, trimmed once | mismatch, ss and ff | 1.74 | | 5.03 | mV | extracted |
+| level 31 against its place at 1.8 V and 27 C, trimmed once | corners | -7.16 | 0 | +5.75 | mV | extracted |
+| level 31 against its place at 1.8 V and 27 C, trimmed once | mismatch, ss and ff | -8.28 | | +7.06 | mV | extracted |
+| level 31 for 1% more reference after trim | tt | | +14.4 | | mV | extracted, design-time run, CI run of 2546c54 |
+| ramp charging current at code 64, ramp at 0.9 V | corners | 36.62 | 36.86 | 37.09 | nA | extracted, ramp configuration |
+| current at code 0 over code 64 | corners and mismatch | 0.669 | | 0.681 | | extracted, ramp configuration |
+| current at code 127 over code 64 | corners and mismatch | 1.316 | | 1.331 | | extracted, ramp configuration |
+| trim step from one code to the next, in mean steps | corners and mismatch, every code | 0.19 | | 1.10 | | extracted, ramp configuration |
+| pump step δ, up and down | 0.25 V to the top level, corners | 0.81 | 0.89 to 1.02 | 1.12 | mV | extracted |
+| pump step δ | mismatch, tt | 0.80 | | 1.16 | mV | extracted |
 | up step over down step | corners | 0.92 | 0.97 to 1.12 | 1.14 | | extracted |
-| up step over down step | mismatch, tt | 0.90 | | 1.21 | | extracted |
-| hold droop at 70 C | 0.25 V to the top level, corners | 8.5 | 9.3 to 10.8 | 12.5 | mV/s | extracted |
-| hold droop at 70 C | mismatch, sf | 0.6 | | 103.1 | mV/s | extracted |
-| store drift with the line off, pin forced to vss or vdd through 100 Ω | 0.3 to 1.46 V, 70 C, corners | 8.7 | 9.4 to 10.7 | 12.5 | mV/s | extracted |
-| pin above its final value as the line comes up, pin at 0 V with 20 pF | 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V, corners | 0.032 | 0.17 to 1.64 | 2.98 | mV | extracted |
-| supply charge of a switch-on, quiescent removed | the same | 0.006 | 0.007 to 0.033 | 0.038 | nC | extracted |
-| lowest of gate_n and the inner node during a switch-on | the same | -0.031 | 0.062 | | V | extracted |
-| pin within 1 mV of its final value for good, from the soft path's closing | the same | 30.7 | 36.8 to 200 | 200 | us | extracted |
-| pin below its final value as the line comes up from a pin held at vdd through 100 Ω until 10 ns before the soft path closes | 0.3 V, corners | 8.3 | 12.9 | 13.9 | mV | extracted |
-| store move as the line comes up | 0.3 to 1.46 V, 50 mV steps at 1.62 V, 70 C, corners | 0.001 | 0.003 | 0.0032 | mV | extracted |
-| pin move within 10 us of a hold edge | six cell voltages, corners | | 0.045 | 0.049 | mV | extracted |
-| pin's ripple in hold with half its load to vdd | 10 Hz to 1 MHz, 0.3, 0.9 and 1.4 V, corners | | -6.01 | -6.01 | dB | extracted |
-| share of the line's capacitance to vdd that keeps 10 mV of ripple below 1 mV in hold | the same | 9.84 | 9.85 to 9.93 | | % | extracted |
-| pin with the line off, about 2 uA pulled in from vdd | 70 C, corners | 19.3 | 22.1 | 26.2 | mV | extracted |
-| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.068 | 0.095 | 0.114 | mV | extracted |
-| another cell's reading against its store across a line's switch-on | refresh, corners | 0.026 | 0.029 | 0.062 | mV | extracted |
-| read node within 0.1 mV after a select from the park, line in hold (12 us to level 0) | 0.3 V, corners | 8.8 | 9.4 | 10.1 | us | extracted |
-| read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 27.5 | 29.1 | 30.4 | us | extracted |
-| distance from the level after four frames | ±4 mV starts, corners | 0.35 | 0.35 | 0.72 | mV | extracted |
-| model against transistors, mean of the last two frames | corners | 0.26 | 0.26 | 0.72 | mV | model |
-| supply power, analog top, refresh bench's five frames with the lines' switch-on | corners | 5.41 | 6.31 | 8.80 | uW | extracted |
-| buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 61.4 | 65.2 | 96.8 | degrees | extracted |
-| buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 61.4 | 65.2 | 96.8 | degrees | extracted |
-| buffer phase margin, 20 pF and the mux, line on and in hold | 0 and 70 C at every corner's process and supply | 61.4 | 64.7 to 65.6 | 97.9 | degrees | extracted |
-| comparator delay from its trip point on the ramp | corners | 216 | 216 | 228 | ns | extracted |
-| comparator input noise at the trip point | 1 kHz to 10 GHz, corners | 161 | 220 | 409 | uV rms | estimate |
-| ramp noise at level 31 | corners | 594 | 604 | 628 | uV rms | estimate |
-| buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 181 | 189 | 211 | uV rms | estimate |
-| decision noise, the three in power | worst level, corners | 659 | 670 | 747 | uV rms | estimate |
-| slip per refresh, noise at twice the estimate | worst level, corners | 10^-87.9 | 10^-85.9 | 10^-77.5 | | model |
-| slip per refresh | mismatch, tt | 10^-92.9 | | 10^-76.8 | | model |
-| slip per refresh with the 800 us frame | corners | 10^-87.1 | 10^-85.9 | 10^-77.5 | | model |
-| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-35.4 | 10^-35.2 | 10^-28.7 | | model |
-| near-vdd store move | one pulse, 50 mV below vdd | 0.85 | 0.89 | 0.94 | mV | extracted |
-| store move across a supply step in 20 us to the other end of 1.62 to 1.98 V, read 100 us after it and after its return | 0.3 to 1.46 V, corners | 0.20 | 0.20 to 0.39 | 0.77 | mV | extracted |
-| store's largest excursion during such a supply edge | the same | 0.24 | 0.24 to 0.48 | 1.04 | mV | extracted |
-| read node off its store during a supply step and the 100 us after it | the same | 0.53 | 0.53 to 0.67 | 1.52 | mV | extracted |
-| store's charge per volt of supply at 10 kHz (capacitance to the supply) | the same | 1.22 | 1.28 to 2.02 | 4.87 | fF | extracted |
-| pin and read node, least supply rejection from 10 Hz to 1 MHz | 0.3, 0.9 and 1.4 V, with and without 20 pF, line switch in hold on the inner node, corners | 25.88 | 28.16 | 28.16 | dB | extracted |
+| up step over down step | mismatch, tt | 0.91 | | 1.24 | | extracted |
+| hold droop at 70 C | 0.25 V to the top level, corners | 8.2 | 9.0 to 10.4 | 12.1 | mV/s | extracted |
+| hold droop at 70 C | mismatch, sf | 0.8 | | 121.8 | mV/s | extracted |
+| store drift with the line off, pin forced to vss or vdd through 100 Ω | 0.3 to 1.46 V, 70 C, corners | 8.4 | 9.0 to 10.3 | 12.1 | mV/s | extracted |
+| pin above its final value as the line comes up, pin at 0 V with 20 pF | 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V, corners | 0.029 | 0.17 to 2.51 | 3.65 | mV | extracted |
+| supply charge of a switch-on, quiescent removed | the same | 0.006 | 0.007 to 0.033 | 0.039 | nC | extracted |
+| lowest of gate_n and the inner node during a switch-on | the same | 0.040 | 0.130 | | V | extracted |
+| pin within 1 mV of its final value for good, from the soft path's closing | the same | 32.9 | 36.8 to 200 | 200 | us | extracted |
+| pin below its final value as the line comes up from a pin held at vdd through 100 Ω until 10 ns before the soft path closes | 0.3 V, corners | 9.3 | 16.0 | 16.3 | mV | extracted |
+| store move as the line comes up | 0.3 to 1.46 V, 50 mV steps at 1.62 V, 70 C, corners | 0.0007 | 0.0014 to 0.0026 | 0.0029 | mV | extracted |
+| pin move within 10 us of a hold edge | six cell voltages, corners | | 0.045 | 0.049 | mV | extracted, CI run of 2546c54 |
+| pin's ripple in hold with half its load to vdd | 10 Hz to 1 MHz, 0.3, 0.9 and 1.4 V, corners | | -6.01 | -6.01 | dB | extracted, CI run of 2546c54 |
+| share of the line's capacitance to vdd that keeps 10 mV of ripple below 1 mV in hold | the same | 9.84 | 9.85 to 9.93 | | % | extracted, CI run of 2546c54 |
+| pin with the line off, about 2 uA pulled in from vdd | 70 C, corners | 19.3 | 22.1 | 26.2 | mV | extracted, CI run of 2546c54 |
+| largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.051 | 0.068 | 0.084 | mV | extracted |
+| another cell's reading against its store across a line's switch-on | refresh, corners | 0.027 | 0.031 | 0.065 | mV | extracted |
+| read node within 0.1 mV after a select from the park, line in hold (12 us to level 0) | 0.3 V, corners | 8.8 | 9.4 | 10.1 | us | extracted, CI run of 2546c54 |
+| read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 27.5 | 29.1 | 30.4 | us | extracted, CI run of 2546c54 |
+| distance from the level after four frames | ±4 mV starts, corners | 0.34 | 0.52 | 0.84 | mV | extracted |
+| model against transistors, mean of the last two frames | corners | 0.28 | 0.28 | 0.92 | mV | model |
+| supply power, analog top, refresh bench's five frames with the lines' switch-on | corners | 5.20 | 6.37 | 9.13 | uW | extracted |
+| buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 63.4 | 64.9 | 93.4 | degrees | extracted |
+| buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 63.4 | 64.9 | 93.4 | degrees | extracted |
+| buffer phase margin, 20 pF and the mux, line on and in hold | 0 and 70 C at every corner's process and supply | 63.0 | 64.7 | 94.5 | degrees | extracted |
+| comparator delay from its trip point on the ramp | corners | 216 | 216 | 228 | ns | extracted, CI run of 2546c54 |
+| comparator input noise at the trip point | 1 kHz to 10 GHz, corners | 161 | 220 | 409 | uV rms | estimate, CI run of 2546c54 |
+| ramp noise at level 31 | corners | 594 | 604 | 628 | uV rms | estimate, CI run of 2546c54 |
+| buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 181 | 189 | 211 | uV rms | estimate, CI run of 2546c54 |
+| decision noise, the three in power | worst level, corners | 659 | 670 | 747 | uV rms | estimate, CI run of 2546c54 |
+| slip per refresh, noise at twice the estimate | worst level, corners | 10^-93.5 | 10^-92.0 | 10^-82.8 | | model |
+| slip per refresh | mismatch, tt | 10^-97.9 | | 10^-45.4 | | model |
+| slip per refresh with the 800 us frame | corners | 10^-87.1 | 10^-85.9 | 10^-77.5 | | model, CI run of 2546c54 |
+| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-37.1 | 10^-36.9 | 10^-28.6 | | model |
+| near-vdd store move | one pulse, 50 mV below vdd | 0.85 | 0.89 | 0.94 | mV | extracted, CI run of 2546c54 |
+| store move across a supply step in 20 us to the other end of 1.62 to 1.98 V, read 100 us after it and after its return | 0.3 to 1.46 V, corners | 0.21 | 0.21 to 0.40 | 0.79 | mV | extracted |
+| store's largest excursion during such a supply edge | the same | 0.24 | 0.24 to 0.48 | 1.04 | mV | extracted, CI run of 2546c54 |
+| read node off its store during a supply step and the 100 us after it | the same | 0.53 | 0.53 to 0.67 | 1.52 | mV | extracted, CI run of 2546c54 |
+| store's charge per volt of supply at 10 kHz (capacitance to the supply) | the same | 1.25 | 1.47 to 2.15 | 4.35 | fF | extracted |
+| pin and read node, least supply rejection from 10 Hz to 1 MHz | 0.3, 0.9 and 1.4 V, with and without 20 pF, line switch in hold on the inner node, corners | 23.36 | 24.23 | 27.99 | dB | extracted |
 
-The supply power is largest at ff, where vdd is 1.98 V, and its five frames include each line's switch-on (see Power). The supply rejection is the least over the sweep at each corner, so its max is the best corner's least. The buffer is simulated for it from its schematic, with the drawn bias generator and line switch, and the supply as the ac source. Each slip line gives the probability, so the least probable is under min.
+The supply power is largest at ff, where vdd is 1.98 V, and its five frames include each line's switch-on (see Power). The supply rejection is the least over the sweep at each corner, so its max is the best corner's least. The buffer core, the bias generator and the line switch are simulated for it extracted, with the supply as the ac source. Each slip line gives the probability, so the least probable is under min.
 
 ## Curves
 
@@ -155,9 +156,9 @@ Each cell's buffer drives an inner node, which holds the cell's idle pump source
 
 The switch closes neither path while `line_clamp` is high, and the sequencer never drives `line_on` and `line_soft` together or either with `line_clamp`.
 
-A line comes up in two steps. At its first line window after `line_en` rises, the soft path closes onto the pin at 0 V, and the buffer charges the 20 pF line through it with a few microamps, which it sources without leaving class AB. At the next window, one frame later, the switch closes and the soft path opens, and half-size dummies on both sides of the soft path take back its channel charge. Brought up onto a pin at 0 V at 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V in the sequencer's soft frame, which closes the soft path at 20 us, opens it from 123 to 169 us for the cell's own measuring slot and closes the switch at 220 us, the pin overshoots its final value by at most 0.56 (ss) to 2.98 mV (ff), a switch-on draws 0.031 (sf) to 0.038 nC (ff) from the supply beyond the quiescent current, the buffer's gate_n and the inner node stay above -0.031 V (ff), and the pin lies within 1 mV of its final value 200 us after the soft path closes, when the switch takes over (project rows line_on_overshoot, line_on_charge, line_on_junction and line_on_settle, clamp bench at each corner's own temperature). The overshoot is largest at the low levels, where the soft path's nfet conducts best and passes the buffer's recovery from its first dip. At the handover the switch leaves a step of about 1 mV on the pin for some nanoseconds. The store moves by at most 0.0032 mV (project row line_edge_move, at 70 C, in 50 mV steps from 0.3 to 1.46 V on the 1.62 V corners). Closed straight onto the pin at 1.2 V without the soft path, the same switch overshoots by 72 (ss) to 201 mV (tt), takes gate_n to -0.55 to -0.65 V and draws up to 1.26 nC (ff), as the plot shows.
+A line comes up in two steps. At its first line window after `line_en` rises, the soft path closes onto the pin at 0 V, and the buffer charges the 20 pF line through it with a few microamps, which it sources without leaving class AB. At the next window, one frame later, the switch closes and the soft path opens, and half-size dummies on both sides of the soft path take back its channel charge. Brought up onto a pin at 0 V at 0.3, 0.6, 0.9, 1.2, 1.35 and 1.46 V in the sequencer's soft frame, which closes the soft path at 20 us, opens it from 123 to 169 us for the cell's own measuring slot and closes the switch at 220 us, the pin overshoots its final value by at most 1.20 (sf) to 3.65 mV (ff), a switch-on draws 0.031 (sf) to 0.039 nC (ff) from the supply beyond the quiescent current, the buffer's gate_n and the inner node stay above 0.040 V (ff), and the pin lies within 1 mV of its final value 200 us after the soft path closes, when the switch takes over (project rows line_on_overshoot, line_on_charge, line_on_junction and line_on_settle, clamp bench at each corner's own temperature). The overshoot is largest at the low levels, where the soft path's nfet conducts best and passes the buffer's recovery from its first dip. At the handover the switch leaves a step of about 1 mV on the pin for some nanoseconds. The store moves by at most 0.0029 mV (project row line_edge_move, at 70 C, in 50 mV steps from 0.3 to 1.46 V on the 1.62 V corners). Closed straight onto the pin at 1.2 V without the soft path, the same switch overshoots by 72 (ss) to 201 mV (tt), takes gate_n to -0.55 to -0.65 V and draws up to 1.26 nC (ff), as the plot shows.
 
-A line brought up at 0.3 V from a pin that the radio drove to vdd through 100 Ω against the clamp, and let go 10 ns before the soft path closed, undershoots its final value by 8.3 (sf) to 13.9 mV (ff), 12.9 mV at tt, because the soft path pulls the pin down (clamp bench, `from_vdd_undershoot_mv`, at each corner's own temperature). A line comes up from a pin at vss as specified, and only a radio that drives its line high against the clamp meets this case.
+A line brought up at 0.3 V from a pin that the radio drove to vdd through 100 Ω against the clamp, and let go 10 ns before the soft path closed, undershoots its final value by 9.3 (sf) to 16.3 mV (ff), 16.0 mV at tt, because the soft path pulls the pin down (clamp bench, `from_vdd_undershoot_mv`, at each corner's own temperature). A line comes up from a pin at vss as specified, and only a radio that drives its line high against the clamp meets this case.
 
 One switch-on costs the supply at most 50 (sf) to 76 pJ (ff) at the top level, 60 pJ at tt (the charge above times vdd), and an opening costs nothing, because the clamp discharges the line to vss. A line switched on every 400 us, which the sequencer allows, therefore adds at most 0.15 uW at tt and 0.19 uW at ff, and four such lines 0.60 and 0.76 uW.
 
@@ -177,11 +178,11 @@ The buffer's output noise on the inner node, which the closed switch passes to t
 
 The store is the gate of the buffer's input pairs. The pfet pair sits in a well of its own tied to its tail, so that its gate no longer couples to vdd through the well, and the storage cell's idle pump pfet is drawn at L=8, so that less of a step reaches the store through it. The nfet pair is cascoded from the inputs, so that its drains sit a Vgs below the input instead of following vdd. At 10 kHz a store couples 1.22 to 2.02 fF to the supply at the 1.8 and 1.98 V corners, and up to 4.87 fF at 1.46 V at the 1.62 V corners, where the idle pfet is nearer inversion; on the store's 1 pF that charge moves it by a few tenths of a millivolt for a step of 0.36 V. The storage cell's extraction gives 0.28 fF from the store to vdd and 0.15 fF to `pump_p`.
 
-A supply step in 20 us from the corner's vdd to the other end of the rated range (1.62 to 1.98 V, both ends at tt), held for 100 us and returned, moves a store by 0.20 to 0.77 mV (project row supply_step, at most 1.0 mV, worst at ff at 1.46 V). During the edge the store moves by up to 1.04 mV and comes back, and the node that the mux reads stays within 1.52 mV of its store through the step and the 100 us after it.
+A supply step in 20 us from the corner's vdd to the other end of the rated range (1.62 to 1.98 V, both ends at tt), held for 100 us and returned, moves a store by 0.21 to 0.79 mV (project row supply_step, at most 1.0 mV, worst at ff at 1.46 V), with the buffer core drawn and its store route between vss shields. The store's largest excursion during the edge and the read node's distance from its store were last read from the CI run of commit 2546c54, with the buffer from its schematic: up to 1.04 mV, which comes back, and within 1.52 mV through the step and the 100 us after it.
 
 In one whole-circuit run at tt, a part trimmed once at 1.8 V and placed at 1.98 V had its supply stepped to 1.62 V at a frame's start and back inside the first measuring slot of a one-code write. Refresh made no wrong move, and all four codes, the written one included, read back right (project rows supply_wrong_moves and supply_code_errors). At that fixed trim the stable points of codes 0, 11, 20 and 31 lay 0.8, 2.7, 5.0 and 9.8 mV lower at 1.62 V than at 1.98 V, so the radio's bias lines still move with the supply by that much, although the stores do not. With the comparator's tail steered from `pbias` they had lain 0.8, 2.9, 9.9 and 10.6 mV lower (CI run of commit 005e67e), and 3.1, 8.6, 18.3 and 21.8 mV before the ramp held its current against the supply (CI run of commit 56b0246): the step between codes 11 and 20, where the pairs hand over, shrank from 7.0 to 2.3 mV once the handover no longer followed the supply.
 
-The pins follow the supply by the buffer's rejection, drawn against frequency under Curves. The buffer alone, with its input held, the line switch in hold on its inner node and the supply as the ac source, rejects the supply by at least 25.88 dB (ss) to 28.16 dB (tt) from 10 Hz to 1 MHz at outputs of 0.3, 0.9 and 1.4 V, with the 20 pF line and with the inner node alone (project row supply_rejection, at least 20 dB), so 10 mV of ripple moves a pin by at most about 0.51 mV. The least rejection lies at the top of the band, where the soft path's dummy on the inner side couples the inner node to a gate line at vdd (failure note on the inner node following the supply through the soft path). The ramp and the comparator are not yet designed for ripple. In held-out whole-circuit refresh runs of the design review at tt, made before the buffer's rejection rose from 22 to 27 dB, 10 mV of ripple on both supplies at 28.7 or 287 kHz scattered the readings by about 1 mV and left every cell within 0.74 mV of its level after four frames, within the specification's 2.5 mV, while 30 mV left cells 3.0 to 4.2 mV off. Keep the supply ripple below 10 mV. No run with ripple has been made here.
+The pins follow the supply by the buffer's rejection, drawn against frequency under Curves. The buffer alone, with its input held, the line switch in hold on its inner node and the supply as the ac source, rejects the supply by at least 23.36 dB (sf) to 24.23 dB (tt) from 10 Hz to 1 MHz at outputs of 0.3, 0.9 and 1.4 V, with the 20 pF line and with the inner node alone (project row supply_rejection, at least 20 dB), so 10 mV of ripple moves a pin by at most about 0.68 mV. The drawn core's gate_p wiring to nets other than vdd costs about 1.5 dB of it (24.84 dB at sf without those couplings, design-time run). The least rejection lies at the top of the band, where the soft path's dummy on the inner side couples the inner node to a gate line at vdd (failure note on the inner node following the supply through the soft path). The ramp and the comparator are not yet designed for ripple. In held-out whole-circuit refresh runs of the design review at tt, made before the buffer's rejection rose from 22 to 27 dB, 10 mV of ripple on both supplies at 28.7 or 287 kHz scattered the readings by about 1 mV and left every cell within 0.74 mV of its level after four frames, within the specification's 2.5 mV, while 30 mV left cells 3.0 to 4.2 mV off. Keep the supply ripple below 10 mV. No run with ripple has been made here.
 
 ## Power-up
 
@@ -203,7 +204,23 @@ Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store 
 
 ## Level range after trim
 
-After trim the 32 levels lie from 294.9 to 298.0 mV (level 0) to 1454 to 1463 mV (level 31) over the five corners, with Δ of 37.39 to 37.57 mV. Over the mismatch samples of the levels bench, level 0 lies from 289.6 to 304.5 mV, and Δ from 37.41 to 37.60 mV at ss, sf and fs (37.28 to 37.74 mV at ss and ff at a trim found at 1.8 V and 27 C, see One trim). The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
+After trim the 32 levels lie from 295.0 to 298.2 mV (level 0) to 1455 to 1463 mV (level 31) over the five corners, with Δ of 37.41 to 37.57 mV. Over the mismatch samples of the levels bench, level 0 lies from 294.7 to 308.2 mV, and Δ from 37.33 to 37.60 mV at ss, sf and fs (37.18 to 37.68 mV at ss and ff at a trim found at 1.8 V and 27 C, see One trim). The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
+
+## Ramp trim
+
+The pins `trim6` to `trim0` set the ramp's charging current. The two upper bits switch three equal units through a thermometer decode inside the ramp, and the five lower bits drive an M-2M ladder, so the current rises at every code. On the drawn ramp, with the ramp held at 0.9 V, code 64 gives 36.62 to 37.09 nA over the corners (36.86 nA at tt), codes 0 and 127 give 0.669 to 0.681 and 1.316 to 1.331 times that over the corners and the mismatch samples, and no code gives less current than the code below it in any of the 55 draws (trim bench of the ramp's configuration).
+
+| step, in mean steps (I127 − I0)/127 | corners | mismatch, ten samples a corner |
+|---|---|---|
+| at the units' carries (codes 31 to 32, 63 to 64, 95 to 96) | 0.57 to 0.70 | 0.19 to 1.03 |
+| at bit 4's carries (15 to 16, 47 to 48, 79 to 80, 111 to 112) | 0.84 to 0.94 | 0.65 to 1.05 |
+| at bit 3's carries | 0.74 to 0.84 | 0.65 to 0.88 |
+| at bit 2's carries | 0.90 to 0.95 | 0.86 to 1.00 |
+| at bit 1's and bit 0's steps | 1.01 to 1.09 | 0.99 to 1.10 |
+
+The code that gives Δ = 37.5 mV lies from 41 (ff) to 85 (ss) on the drawn ramp at the five corners (the ramp configuration's levels bench), and from 25 (ff) to 69 (ss) over the corners and 23 to 73 over the mismatch samples in the memory's benches, which simulate the ramp from its schematic without the drawn bus's 95 fF. Every one of these lies inside the 0 to 127 range.
+
+![Ramp current against trim code](trim.png)
 
 ## Sequencer
 
@@ -248,8 +265,10 @@ The whole IP stays within 10 uW at tt over the refresh bench's five frames, so a
 | line_switch | 459.14 µm² | 84.8 fF |
 | park | 34.42 µm² | 8.3 fF |
 | bias | 16655 µm² | 1855.0 fF |
+| buffer_core | 18202 µm² | 1410.5 fF |
+| ramp | 21045 µm² | 1321 fF |
 
-The memory has four storage cells, four line switches, one mux, one park, one comparator and one bias generator drawn, 23 169 µm² in all before placement. The buffers and the ramp are not drawn, so no area of the whole memory is given. Each drawn block passes DRC and LVS in its own configuration, and every bench simulates it extracted (capacitance only). Most of the bias generator's wiring capacitance lies on the pump gate lines and the bias lines, which carry their decoupling MIMs to their rails, and on vdd to vss. The extraction carries neither a gradient nor the distances of a gate to its diffusion edges, so the matching of a drawn row changes no simulated figure and is judged by reading the drawing: the comparator's by its layout test, the others by their files and views.
+The memory has four storage cells, four buffer cores, four line switches, one mux, one park, one comparator, one ramp and one bias generator, every block drawn, 117 021 µm² in all before placement (areas and wiring from the CI run of commit 44f9818). Each drawn block passes DRC and LVS in its own configuration. Every bench of the memory simulates the blocks extracted (capacitance only) but the ramp, which its own configuration simulates extracted and the memory's benches from its schematic (Known limits). Most of the bias generator's wiring capacitance lies on the pump gate lines and the bias lines, which carry their decoupling MIMs to their rails, and on vdd to vss. The extraction carries neither a gradient nor the distances of a gate to its diffusion edges, so the matching of a drawn row changes no simulated figure and is judged by reading the drawing: the comparator's by its layout test, the others by their files and views.
 
 ![Storage cell](storage_cell_layout.png)
 
@@ -263,22 +282,27 @@ The memory has four storage cells, four line switches, one mux, one park, one co
 
 ![Bias generator](bias_layout.png)
 
+![Buffer core](buffer_core_layout.png)
+
+![Ramp](ramp_layout.png)
+
 ## Sixteen-cell bank
 
 `isolevelstore16` shares one bias generator, ramp and comparator among sixteen storage cells and buffers through a sixteen-input mux of two levels of four transmission gates, and the sequencer runs with `Cells` = 16, so a frame is 800 us. The loop bench with the sixteen-input mux as load holds a phase margin of 61.4 degrees at the worst corner, the logic bench's longest gap from one refresh frame's start to the next is 1970 us with sixteen cells, and the error model gives slip of 10^-77.5 per refresh with the 800 us frame. The bank's whole circuit ran through five frames at tt for the first time on 2026-12-22, outside CI: no wrong move, and every cell within 0.358 mV of its level after four frames from ±4 mV starts, with the line switches, the park and the bias generator from their schematics (Sixteen-cell bank run, Runs, run 9).
 
 ## Known limits
 
-- Droop. The pump pfet's drain is drawn longer than the nfet's so that their junction leakages cancel at 70 C, which meets the stretch goal of 20 mV/s there (12.5 mV/s at fs). The cancellation is set for 70 C, where the droop rows are judged; at lower temperatures both leakages are orders of magnitude smaller. The worst mismatch sample at sf reaches 103.1 mV/s, through the buffer's offset and the idle pfet.
+- Ramp in the memory's benches. The memory's benches simulate the ramp from its schematic, because with its extraction the first ramp after a whole-circuit operating point runs 1.9 mV faster at level 0 than every later ramp at ss, which moved the reading of the cell placed in the first slot and failed the refresh rows in a design-time run (signoff/pending, ramp_extracted). The drawn ramp meets its own rows extracted.
+- Droop. The pump pfet's drain is drawn longer than the nfet's so that their junction leakages cancel at 70 C, which meets the stretch goal of 20 mV/s there (12.1 mV/s at sf). The cancellation is set for 70 C, where the droop rows are judged; at lower temperatures both leakages are orders of magnitude smaller. The worst mismatch sample at sf reaches 103.1 mV/s, through the buffer's offset and the idle pfet.
 - Decision noise. The ramp's own current noise, 0.59 to 0.63 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.41 mV) and the buffer's (0.18 to 0.21 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
 - Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 484 ns against 400 ns in the CI run of commit 4494626 (in this run, whose samples are other draws, sample 5 took 406 to 422 ns at the five corners, the longest at sf). The handover between the pairs, between codes 8 and 12 at every corner since the tail is steered from `qm`, shows in the level line (see the levels plot), and every mismatch sample still keeps its levels within 4.89 mV of a line.
 - One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -8.77 (sf) to +3.12 (ff) mV with the supply and temperature over the corners (see One trim). The pair handover no longer follows the supply, and how the remaining move divides between the comparator's delay and the ramp has not been measured. The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
-- Buffer offset. In ten design-time mismatch samples at each corner, the buffer's output lay -5.30 to +3.54 mV from its store, with a sigma of 2.8 to 3.0 mV at 0.30 V and 1.4 mV at the top level, against the plan's 3 mV at 3σ (bench guide, Known limits; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (103.1 mV/s in the worst sample at sf).
-- First frame. The refresh bench places its cells at ±4 mV, but a cell's first refresh reading can lie up to 1.92 mV (fs) from where the placement frame read it, and 1.86 mV at tt with 1.98 V and 0 C, at code 11, where the comparator's pairs now hand over. From the second frame on the readings stay within 0.45 mV of the placement frame's at fs and 0.76 mV at ss, where the cell at code 11 reads steadily off from the second frame on (the refresh bench's `placement_move_mv` and its log). Every later frame moves each cell by one step, and the rows hold (refresh_error 0.72 mV at most, refresh_error_cold 0.68 mV). The model, which does not model the first frame, differs from the transistors by up to 0.72 mV (ss), within the 1 mV limit. The cause of the first frame's move has not been found (design review R61, R63).
+- Buffer offset. In ten design-time mismatch samples at each corner of the drawn buffer core, the buffer's output lay -3.58 to +2.87 mV from its store, with a sigma of 1.86 to 1.99 mV at 0.30 V and 1.01 to 1.07 mV at 0.90 and 1.46 V, against the plan's 3 mV at 3σ (bench guide, Buffer offset; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (121.8 mV/s in the worst sample at sf).
+- First frame. The refresh bench places its cells at ±4 mV, but a cell's reading can move from where the placement frame read it, by up to 1.93 mV at fs and 2.02 mV at tt with 1.98 V and 0 C (the refresh bench's `placement_move_mv`), and at ss the cell at code 11 reads 1.0 mV off from the second frame on. Every later frame moves each cell by one step, and the rows hold (refresh_error 0.84 mV at most, refresh_error_cold 0.51 mV). The model, which does not model the first frame, differs from the transistors by up to 0.92 mV (ss), within the 1 mV limit. Part of the move is the first ramp after the bench's operating point, which differs from the later ramps (bench guide, Ramp start after the operating point); the rest of its cause has not been found (design review R61, R63).
 - Layout. The buffers and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for them.
 - Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in the sixteen-cell bank's run record. It has run through five frames once, before the line switches, the park and the bias generator were drawn.
 
 ## Source of the figures
 
-Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 2546c54 on 2026-12-23 (its spec folder, build/signoff/isolevelstore/spec), unless its line says otherwise. That run ended in SIGNOFF PASS for the memory and for the six drawn blocks' configurations. The supply rejection and the hold ripple come from the buffer's schematic with the drawn bias generator and line switch. Lines marked extracted simulate the storage cell, the mux, the comparator, the line switches, the park and the bias generator from their extracted layouts and the other blocks from their schematics. The comparator and the bias generator were simulated from their extraction with their parallel fingers merged (bench guide, Reduced extraction). Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
+Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 44f9818 on 2026-12-23 (its spec folders, build/signoff/isolevelstore/spec and build/signoff/ramp/spec), unless its line says otherwise; lines marked with the CI run of commit 2546c54 were not read again from the later run, and come from the buffer from its schematic and the ramp before its units. The run of commit 44f9818 ended in SIGNOFF PASS for the memory and for the eight drawn blocks' configurations. Lines marked extracted simulate the storage cell, the mux, the comparator, the line switches, the park, the bias generator and the buffer cores from their extracted layouts and the ramp from its schematic, and lines marked ramp configuration the drawn ramp extracted with the bias generator from its schematic. The comparator, the bias generator and the buffer core were simulated from their extraction with their parallel fingers merged, and the ramp with its static couplings split to vss (bench guide, Reduced extraction). Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
