@@ -2,11 +2,11 @@
 
 ## Seen
 
-The first drawing of the buffer core passed DRC, LVS and extraction, but its extraction coupled the store input `inp` to fold_nr by 0.21 fF, above the 0.1 fF that the store route may add to any net that follows vdd. fold_nr follows vdd through the pfet cascode, so on a store of about 1 pF that coupling alone would have taken a fifth of supply_step's margin.
+The first drawing of the buffer core passed DRC, LVS and extraction, but its extraction coupled the store input `inp` to fold_nr by 0.21 fF, above the 0.1 fF that the store route may add to any net that follows vdd. fold_nr follows vdd through the pfet cascode, so over a 0.36 V supply step on a store of about 1 pF that coupling alone moves the store by about 0.075 mV, a third of supply_step's margin.
 
 ## Cause
 
-XMip1's drain columns were contacted across the whole width of the diffusion, right beside the inp poly, and their met1 and the fold tracks above them ran over the pair's gates.
+XMip1's drain columns, which carry fold_nr, were contacted across the whole width of the diffusion right beside the inp poly, and most of the coupling lay between those contacts and the gates.
 
 ## Fix
 
