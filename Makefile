@@ -41,9 +41,10 @@ refresh: rtl venv layout
 # configurations name the reduced netlist, so layout/extraction.toml lists them for Magic.
 REDUCED := bias comparator buffer_core ramp
 
-# Nets of the ramp that move within a run. Its other nets (the ladder, its switches, the
-# decode and the trim pins) hold their level, so their couplings to each other are split to
-# vss, which cuts the levels deck by about a fifth (bench guide, Reduced extraction).
+# Nets of a reduced block that move within a run, SIGNALS_<cell>. The ramp's other nets (the
+# ladder, its switches, the decode and the trim pins) hold their level, so their couplings to
+# each other are split to vss, which cuts the levels deck by about a fifth (bench guide,
+# Reduced extraction).
 SIGNALS_ramp := ramp,x,g,dump,vb,vs,nref,vdd,ramp_reset
 
 # The GDS alone serves a planted layout fault in a reduced block, whose extraction
@@ -53,10 +54,8 @@ gds:
 
 layout: gds
 	signoff extract layout/extraction.toml $(REDUCED)
-	for cell in $(REDUCED); do \
-	  signals=""; [ $$cell = ramp ] && signals="--signals $(SIGNALS_ramp)"; \
-	  $(PYTHON_EXE) layout/reduce.py build/extracted/$$cell.spice build/reduced/$$cell.spice $$signals || exit 1; \
-	done
+	$(foreach cell,$(REDUCED),$(PYTHON_EXE) layout/reduce.py build/extracted/$(cell).spice build/reduced/$(cell).spice \
+	  $(if $(SIGNALS_$(cell)),--signals $(SIGNALS_$(cell))) && ) true
 
 pictures: layout
 	klayout -zz -r layout/picture.py
