@@ -47,6 +47,14 @@ REDUCED := bias comparator buffer_core ramp
 # Reduced extraction).
 SIGNALS_ramp := ramp,x,g,dump,vb,vs,nref,vdd,ramp_reset
 
+# Blocks whose dummies (drain, gate and source on one net) are left out of the reduced netlist,
+# DUMMIES_<cell>. The ramp's end dummies sit on the gate line and on nref, which carry 2 pF and
+# the reference, and with them every homotopy of the whole-circuit operating point failed at
+# ss (failure note on the whole-circuit operating point with the ramp's dummies). The other
+# blocks keep theirs, because their junctions sit on fast inner nodes: without the
+# comparator's, a reading moved by 2 mV more.
+DUMMIES_ramp := yes
+
 # The GDS alone serves a planted layout fault in a reduced block, whose extraction
 # would stop make layout before LVS could judge it.
 gds:
@@ -55,7 +63,7 @@ gds:
 layout: gds
 	signoff extract layout/extraction.toml $(REDUCED)
 	$(foreach cell,$(REDUCED),$(PYTHON_EXE) layout/reduce.py build/extracted/$(cell).spice build/reduced/$(cell).spice \
-	  $(if $(SIGNALS_$(cell)),--signals $(SIGNALS_$(cell))) && ) true
+	  $(if $(SIGNALS_$(cell)),--signals $(SIGNALS_$(cell))) $(if $(DUMMIES_$(cell)),--dummies) && ) true
 
 pictures: layout
 	klayout -zz -r layout/picture.py

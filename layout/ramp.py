@@ -31,6 +31,10 @@ BAND_STRIP = 0.07
 HOLD = {"XMv2": (["vss", "vs"], "vs"), "XMv1": (["vs", "vb"], "vb"), "XMa": (["x", "g"], None),
         "XMst": (["vb", "vdd"], None), "XMdump": (["dump", "vdd"], None)}
 
+# Contact the pfet drains with one contact each, because a contact row along the whole width
+# lies beside the gate line and couples the ramp into it. The drains carry nA.
+DRAIN_CONTACT = 0.17
+
 # the ramp bus between its vss shields, and the MIM over it
 SHIELD_GAP = 0.5
 MIM_CLEAR = 1.5
@@ -161,7 +165,7 @@ def ladder_row(devices, gate):
 
 # rows of units under shared gates
 
-def unit_row(cell, model, x, y, units, lengths, gap, contact="left"):
+def unit_row(cell, model, x, y, units, lengths, gap, contact="left", drain=None):
     """Units side by side from (x, y), each on its own diffusion under gates that run across the
     whole row, W along x and L along y.
 
@@ -169,7 +173,8 @@ def unit_row(cell, model, x, y, units, lengths, gap, contact="left"):
     dummy of the given width, whose columns are joined on met1, or "empty" for a gap of that
     width. The outer columns are contacted up to met1 and the inner ones on li. The gates meet beyond the row's end given by contact
     ("left", "right" or "both") in one poly contact up to met1. Returns the units as dicts of
-    diff, columns (net and pad) and x, and the gate contacts by side."""
+    diff, columns (net and pad) and x, and the gate contacts by side. drain, where given, is the
+    length of the top column's contacts on every unit that is no dummy, centred on the unit."""
     pmos = kind(model).startswith("pfet")
     height = 2 * SD_END + sum(lengths) + (len(lengths) - 1) * SD_INNER
     gates, low = [], grid(y + SD_END)
@@ -188,7 +193,10 @@ def unit_row(cell, model, x, y, units, lengths, gap, contact="left"):
         pads = []
         for index, level in enumerate(levels):
             outer = index in (0, len(levels) - 1)
-            box = db.DBox(grid(left + 0.06), level, grid(left + width - 0.06), grid(level + 0.17))
+            inset = 0.06
+            if drain is not None and index == len(levels) - 1 and nets is not None:
+                inset = grid((width - drain) / 2)
+            box = db.DBox(grid(left + inset), level, grid(left + width - inset), grid(level + 0.17))
             layer = "m1" if outer or nets is None else "li"
             pads.append(stack(cell, "diff", layer, box, long="x")[layer])
         if nets is None:
@@ -258,13 +266,17 @@ def riser(cell, x, start, end):
 
 
 class Channel:
-    """Met2 tracks over a band, one a net, each drawn once its ends are known."""
+    """Met2 tracks over a band, each drawn once its ends are known. A lane is a net, or a tuple of
+    nets that share one height on parts of the band apart from each other."""
 
-    def __init__(self, cell, nets, bottom):
+    def __init__(self, cell, lanes, bottom):
         self.cell = cell
-        self.heights = {net: grid(bottom + CHANNEL_GAP + TRACK_PITCH * index) for index, net in enumerate(nets)}
-        self.xs = {net: [] for net in nets}
-        self.top = grid(bottom + 2 * CHANNEL_GAP + TRACK_PITCH * (len(nets) - 1)) if nets else bottom
+        self.heights, self.xs = {}, {}
+        for index, lane in enumerate(lanes):
+            for net in (lane,) if isinstance(lane, str) else lane:
+                self.heights[net] = grid(bottom + CHANNEL_GAP + TRACK_PITCH * index)
+                self.xs[net] = []
+        self.top = grid(bottom + 2 * CHANNEL_GAP + TRACK_PITCH * (len(lanes) - 1)) if lanes else bottom
 
     def reach(self, net, x):
         """Take net's track to x; returns its height."""
@@ -278,6 +290,13 @@ class Channel:
                 boxes[net] = track(self.cell, self.heights[net], xs)
                 if net in named:
                     name_net(self.cell, "m2", net, boxes[net])
+
+        # check that the nets of a shared lane keep apart
+        for net, box in boxes.items():
+            for other, near in boxes.items():
+                if net < other and self.heights[net] == self.heights[other] and box.left < near.right + 0.14 \
+                        and near.left < box.right + 0.14:
+                    raise ValueError(f"the tracks of {net} and {other} meet in one lane of the channel")
         return boxes
 
 
@@ -301,7 +320,8 @@ def band_rows(devices, names):
     """The gate band's devices as two rows of diffusions, each (devices, columns): the nfets that
     steer a ladder node into x, each with an nfet partner from the node on the same diffusion,
     then the other nfets, and in the upper row a pfet partner above its nfet, then the other
-    pfets. Returns the rows and the steering nodes."""
+    pfets. Every other steering diffusion is mirrored, so that x columns face x columns and the
+    partners' columns face each other. Returns the rows and the steering nodes."""
     band = [devices.devices[name] for name in names]
     steering = [device for device in band if kind(device.model) == "nfet_01v8" and "x" in (device.nets[0],
                                                                                           device.nets[2])]
@@ -316,7 +336,9 @@ def band_rows(devices, names):
         far = partner.nets[2] if partner.nets[0] == node else partner.nets[0]
         nodes.append(node)
         used.update((device.name, partner.name))
-        if kind(partner.model) == "nfet_01v8":
+        if kind(partner.model) == "nfet_01v8" and len(lower) % 2:
+            lower.append(([partner, device], [far, node, "x"]))
+        elif kind(partner.model) == "nfet_01v8":
             lower.append(([device, partner], ["x", node, far]))
         else:
             lower.append(([device], ["x", node]))
@@ -365,13 +387,15 @@ def band_row(cell, items, x, y, side, gap):
     return drawn
 
 
-def gate_band(cell, devices, names, left, y, ends, upper, drawn):
+def gate_band(cell, devices, names, left, y, ends, upper, drawn, fed=()):
     """The steering switches and the trim decode from (left, y) between a vss rail and a vdd rail of
     their own, which run to ends: the nfets in one row, the gate channel over them and the pfets
     above it. Every gate and every column of a net of neither a supply nor the upper channel runs
-    on met1 to the gate channel; columns of the upper channel's nets go up to it on met3. Returns
-    the channel and the two rails."""
+    on met1 to the gate channel; columns of the upper channel's nets go up to it on met3, except
+    those of the nets in fed, which are returned by net for the caller to join below the band.
+    Returns the channel, the two rails and those columns."""
     rail_box = band_rail(cell, "ptap", left, y, ends[0])
+    feeds = {net: [] for net in fed}
     lower_items, upper_items, _ = band_rows(devices, names)
     nets = []
     for items in (lower_items, upper_items):
@@ -409,6 +433,8 @@ def gate_band(cell, devices, names, left, y, ends, upper, drawn):
                     to_rail(cell, pad, rail_box)
                 elif net == "vdd":
                     rect(cell, "m1", pad.left, pad.bottom, pad.right, grid(top + 0.1))
+                elif net in feeds:
+                    feeds[net].append(pad)
                 elif net in upper.heights:
                     riser(cell, x, grid(pad.center().y), upper.reach(net, x))
                 else:
@@ -420,7 +446,21 @@ def gate_band(cell, devices, names, left, y, ends, upper, drawn):
                 strip(cell, box, channel.reach(device.nets[1], x), BAND_STRIP)
     vdd = band_rail(cell, "ntap", left, top, ends[1])
     rect(cell, "nwell", grid(left - 1.0 - WELL), grid(pfet_y - WELL), grid(ends[1] + WELL), grid(vdd.top + WELL))
-    return channel, rail_box, vdd
+    return channel, rail_box, vdd, feeds
+
+
+def feed(cell, pads, y, end, layer):
+    """Join column pads on a bus of layer (met3 or met4) at height y and run it to end, where a
+    met4 riser starts."""
+    xs = [end]
+    for pad in pads:
+        x, level = grid(pad.center().x), grid(pad.center().y)
+        via(cell, "m1", layer, x, level)
+        rect(cell, layer, grid(x - 0.15), grid(y - 0.15), grid(x + 0.15), grid(level + 0.15))
+        xs.append(x)
+    rect(cell, layer, grid(min(xs) - 0.15), grid(y - 0.15), grid(max(xs) + 0.15), grid(y + 0.15))
+    if layer == "m3":
+        via(cell, "m3", "m4", end, y)
 
 
 def band_rail(cell, kind_, left, y, end):
@@ -438,11 +478,15 @@ def gate_strip(cell, row, y):
     strip(cell, db.DBox(grid(x - 0.1), bar.bottom, grid(x + 0.1), bar.top), y)
 
 
-def supply_hold(cell, devices, x, y, channel, drawn, end):
+def supply_hold(cell, devices, x, y, channel, drawn, end, lifted):
     """The supply hold beside the pfet row from (x, y): XMv2 and XMv1 as diodes, XMa, the start-up
     device XMst and the dump's copy of XMa where the schematic has one, each on its own diffusion
-    under a tap rail of their own, which runs to end. Every other column and gate goes down to the
+    under a tap rail of their own, which runs to end. The columns and gates of the lifted net join
+    on met1 and go over the rail on met2 to the lifted pad, which keeps that net out of the channel.
+    A vss column also feeds the channel's vss lane. Every other column and gate goes down to the
     channel. Returns the rail."""
+    lifted_net, lifted_pad = lifted
+    lifted_columns, lifted_gates = [], []
     parts = [(name, *HOLD[name]) for name in HOLD if name in devices.devices]
     sizes = [devices.device(name, "nfet_01v8") for name, _, _ in parts]
     height = max(device.w for device in sizes)
@@ -462,16 +506,45 @@ def supply_hold(cell, devices, x, y, channel, drawn, end):
             if gate != tie:
                 raise SizeError(f"{device.where}: {name} is drawn as a diode on {tie}, but its gate is {gate}")
             diode(cell, row, tie)
+        elif gate == lifted_net:
+            bar = row["gates"]["top"][0]
+            lifted_gates.append((grid(row["poly"][0].center().x), grid(bar.center().y)))
+            via(cell, "li", "m1", *lifted_gates[-1], long="x")
         else:
             gate_strip(cell, row, channel.reach(gate, grid(row["poly"][0].center().x)))
         for net, pad in row["columns"]:
             if net == "vss":
                 to_rail(cell, pad, rail_box)
+                if "vss" in channel.heights:
+                    strip(cell, pad, channel.reach("vss", grid(pad.center().x)))
+            elif net == lifted_net:
+                lifted_columns.append(pad)
             else:
                 strip(cell, pad, channel.reach(net, grid(pad.center().x)))
         left = grid(row["diff"].right + 0.6)
     rect(cell, "nsdm", grid(x + 0.3 - IMPLANT), grid(y - IMPLANT), grid(left - 0.6 + IMPLANT),
          grid(y + height + IMPLANT))
+
+    # join the lifted columns to the gate bar on met1
+    if len(lifted_gates) != 1:
+        raise SizeError(f"the supply hold lifts {lifted_net} from one gate, not {len(lifted_gates)}")
+    gate_x, level = lifted_gates[0]
+    xs = [gate_x]
+    for pad in lifted_columns:
+        if not pad.bottom + 0.13 <= level <= pad.top - 0.13:
+            raise ValueError(f"a column of {lifted_net} in the supply hold ends below its gate bar")
+        xs.append(grid(pad.center().x))
+    rect(cell, "m1", grid(min(xs) - 0.13), grid(level - 0.13), grid(max(xs) + 0.13), grid(level + 0.13))
+
+    # take the net over the rail to the lifted pad
+    route = grid(rail_box.top + 1.0)
+    if not lifted_pad.bottom + 0.2 <= route <= lifted_pad.top - 0.2:
+        raise ValueError(f"the met2 route of {lifted_net} misses its pad")
+    pad_x = grid(lifted_pad.center().x)
+    via(cell, "m1", "m2", gate_x, level, long="x")
+    rect(cell, "m2", grid(gate_x - 0.14), level, grid(gate_x + 0.14), grid(route + 0.14))
+    track(cell, route, [pad_x, gate_x])
+    via(cell, "m1", "m2", pad_x, route, long="x")
     return rail_box
 
 
@@ -547,7 +620,7 @@ def create(layout):
     """The ramp generator in bands from the bottom: the ladder row between its channels, the gate
     band of the steering switches and the trim decode, the charging source and its replicas in
     one row with the supply hold beside it, and the ramp bus between vss shields under the ramp
-    MIM and its reset switch.
+    MIM and its reset switch, with vb's MIM beyond the bus's end.
 
     The ladder's devices and the base sink are units on their own diffusions, in rows under gates
     that run across each row, so every unit sees the same diffusion edges, and a cell's devices
@@ -585,9 +658,9 @@ def create(layout):
 
     # place the spines
     ladder_nets = {net for unit in units if unit for net in unit[2]}
-    crossing = [net for net in ("x", "dump") if net in hold_nets | {"x"} and net in ladder_nets | band_nets]
+    fed = [net for net in ("x", "dump") if net in hold_nets | {"x"} and net in ladder_nets | band_nets]
     trims = sorted((net for net in band_nets if net.startswith("trim") and net in PORTS), reverse=True)
-    spine_nets = ["nref"] + crossing + trims
+    spine_nets = ["nref"] + trims
     spines = {net: grid(-SPINE_PITCH * (len(spine_nets) - index)) for index, net in enumerate(spine_nets)}
     rail_left = grid(min(spines.values()) - 0.6)
 
@@ -635,13 +708,16 @@ def create(layout):
             if net not in ("vss", "x", "vdd") and net not in lower.heights and net not in upper_nets:
                 upper_nets.append(net)
     upper_nets += [node for node in nodes if node not in upper_nets]
-    upper_nets = ["x"] + [net for net in upper_nets if net != "dump"] + [net for net in ("dump", "vdd")
+
+    # Put the dump on the top lane under the vss rail, since the vdd lane reaches only the strap
+    # and so keeps the dump a lane away from the rung outputs.
+    upper_nets = ["x"] + [net for net in upper_nets if net != "dump"] + [net for net in ("vdd", "dump")
                                                                         if net in ladder_nets | band_nets]
     upper = Channel(cell, upper_nets, row["top"])
 
     # draw the gate band beside the ladder
-    channel, band_vss, band_vdd = gate_band(cell, devices, band, band_left, row["base"],
-                                            (rail_end, grid(vdd_strap + 0.4)), upper, drawn)
+    channel, band_vss, band_vdd, feeds = gate_band(cell, devices, band, band_left, row["base"],
+                                                   (rail_end, grid(vdd_strap + 0.4)), upper, drawn, fed)
     rails += [("vss", band_vss, "m1"), ("vdd", band_vdd, "m1")]
     if band_vdd.top + WELL > row["base"] + unit_device.l + 2 * SD_END:
         raise ValueError("the gate band is taller than the ladder's lowest row")
@@ -673,23 +749,43 @@ def create(layout):
     track(cell, level, [grid(pad.center().x), spines["nref"]])
     wiring.land("nref", spines["nref"], level)
 
-    for net in crossing:
-        upper.reach(net, spines[net])
-        wiring.land(net, spines[net], upper.heights[net])
+    # Join the steering columns of x and of the dump below the band, x on met3 and the dump on
+    # met4 under it, and take each net up on one met4 riser at its own end of the band, so that
+    # neither runs beside the rung outputs' risers. The first ramp after an operating point runs
+    # about 0.01 mV faster for every femtofarad on x, so x also keeps out of the upper channel
+    # and the base sink reaches the pfet channel on a riser of its own.
+    ends = [grid(pad.center().x) for pads in feeds.values() for pad in pads]
+    risers = {"x": grid(band_left - 0.8), "dump": grid(max(ends) + 1.2)}
+    buses = {"x": ("m3", grid(band_vss.bottom - 0.6)), "dump": ("m4", grid(band_vss.bottom - 3.6))}
+    for net in feeds:
+        layer, level = buses[net]
+        feed(cell, feeds[net], level, risers[net], layer)
+        if net != "x":
+            via(cell, "m2", "m4", risers[net], upper.reach(net, risers[net]), long="x")
+    base_riser = grid(max(upper.xs["x"]) + 0.6)
+    via(cell, "m2", "m4", base_riser, upper.reach("x", base_riser), long="x")
     if "vdd" in upper.heights:
         upper.reach("vdd", grid(vdd_strap + 0.2))
-    upper.draw(named=[net for net in upper.heights if net not in ("x", "vdd")])
+    upper.draw(named=[net for net in upper.heights if net != "vdd"])
     top = grid(middle.top + 0.6)
 
     # draw the well's vdd rail, the pfet channel and the pfet row
     well_rail = rail("ntap", top, grid(vdd_strap + 0.4))
     pfet_nets = ["x", "g"] + [devices.device(name, "pfet_01v8").nets[0] for name in order if name] + sorted(hold_nets)
-    pfet_nets = [net for net in dict.fromkeys(pfet_nets) if net not in ("ramp", "vss")]
-    pfet_channel = Channel(cell, pfet_nets, well_rail.top)
+    pfet_nets = [net for net in dict.fromkeys(pfet_nets) if net not in ("ramp", "vss", "g", "vdd", "vs")]
+    if set(pfet_nets) - {"x", "vb", "dump"}:
+        raise SizeError(f"the pfet channel has no lane for {' '.join(sorted(set(pfet_nets) - {'x', 'vb', 'dump'}))}")
+
+    # Run the gate line on the top lane over a vss lane, because the x, vb and dump tracks below it
+    # step with every ramp and would kick it. vdd reaches only the supply hold, so it shares the
+    # vss lane. The dump and vs reach only the hold too, so their lanes keep vb two lanes away
+    # from x along the row. A vss shield beside x would add more to x than it takes from vb.
+    pfet_channel = Channel(cell, ["x", "dump", "vs", "vb", ("vss", "vdd"), "g"], well_rail.top)
     pfet_y = grid(pfet_channel.top)
     row_units = [(pfet.w, None) if name is None else (pfet.w, ["vdd", devices.device(name, "pfet_01v8").nets[0]])
                  for name in order]
-    pfets = unit_row(cell, pfet.model, ROW_X, pfet_y, row_units, [pfet.l], UNIT_GAP, contact="both")
+    pfets = unit_row(cell, pfet.model, ROW_X, pfet_y, row_units, [pfet.l], UNIT_GAP, contact="both",
+                     drain=DRAIN_CONTACT)
     well_top = grid(pfets["top"] + WELL)
     nwell(cell, db.DBox(grid(rail_left - WELL), grid(well_rail.bottom - WELL), grid(vdd_strap + 0.4 + WELL),
                         grid(well_rail.top + WELL)))
@@ -705,22 +801,52 @@ def create(layout):
         if net == "ramp":
             ramp_pads.append(high_pad)
         else:
-            x = grid(unit["x"] + 0.6)
+            x = grid(unit["x"])
             riser(cell, x, grid(high_pad.center().y), pfet_channel.reach(net, x))
 
-    # join the mirror gate
-    for side in ("left", "right"):
-        pad = pfets["gates"][side]
-        strip(cell, pad, pfet_channel.reach("g", grid(pad.center().x)))
+    # Cover the gates of the row on met1 from the source pads, so that the risers and tracks over
+    # and beside the gate line see vdd instead. The dummies stay open, as their columns are g. The
+    # cover keeps 0.28 um from the drain pads, the spacing of wide met1.
+    copies = [unit for unit, name in zip(pfets["units"], order) if name is not None]
+    low_pads = [unit["columns"][0][1] for unit in copies]
+    high_pads = [unit["columns"][-1][1] for unit in copies]
+    rect(cell, "m1", grid(copies[0]["diff"].left - UNIT_GAP / 2), min(pad.bottom for pad in low_pads),
+         grid(copies[-1]["diff"].right + UNIT_GAP / 2), grid(min(pad.center().y for pad in high_pads) - 0.45))
+
+    # Join the mirror gate at the right end only, since its poly joins both ends. The vss lane
+    # starts a little left of the gate line's track.
+    pad = pfets["gates"]["right"]
+    strip(cell, pad, pfet_channel.reach("g", grid(pad.center().x)))
+    pfet_channel.reach("vss", grid(min(pfet_channel.xs["g"]) - 1.0))
 
     # draw the supply hold beside the row, clear of the well
-    hold_rail = supply_hold(cell, devices, hold_x, pfet_y, pfet_channel, drawn, rail_end)
+    hold_rail = supply_hold(cell, devices, hold_x, pfet_y, pfet_channel, drawn, rail_end, ("g", pad))
     rails.append(("vss", hold_rail, "m1"))
-    for net in crossing:
-        pfet_channel.reach(net, spines[net])
-        wiring.land(net, spines[net], pfet_channel.heights[net])
+
+    # finish the risers of x and the dump
+    for net in feeds:
+        level = pfet_channel.reach(net, risers[net])
+        via(cell, "m2", "m4", risers[net], level, long="x")
+        rect(cell, "m4", grid(risers[net] - 0.15), grid(buses[net][1] - 0.15), grid(risers[net] + 0.15),
+             grid(level + 0.15))
+    level = pfet_channel.reach("x", base_riser)
+    via(cell, "m2", "m4", base_riser, level, long="x")
+    rect(cell, "m4", grid(base_riser - 0.15), grid(upper.heights["x"] - 0.15), grid(base_riser + 0.15),
+         grid(level + 0.15))
     if pfet_channel.xs.get("vdd"):
         pfet_channel.reach("vdd", grid(vdd_strap + 0.2))
+
+    # Take vb up on a met4 riser beyond the ramp bus's end to its capacitor, which lies there
+    # beside the ramp MIM, so that vb crosses neither the bus nor its shields.
+    hold_capacitor = devices.device("XCvb", "cap_mim_m3_1")
+    if hold_capacitor.nets[:2] != ("vb", "vss"):
+        raise SizeError(f"{hold_capacitor.where}: XCvb joins {' '.join(hold_capacitor.nets[:2])}, but its layout has vb "
+                        f"on the top plate and vss below")
+    drawn.add("XCvb")
+    hold_left = grid(pfets["right"] + FEED_CLEAR + 8.0 + 1.5)
+    hold_riser = grid(hold_left + 1.0)
+    hold_level = pfet_channel.reach("vb", hold_riser)
+    via(cell, "m2", "m4", hold_riser, hold_level, long="x")
     pfet_channel.draw(named=[net for net in pfet_channel.heights if net not in ("x", "vdd")])
 
     # draw the ramp bus and its shields
@@ -767,6 +893,15 @@ def create(layout):
 
     reset_switch(cell, devices, grid(feed_x + 1.0), grid(shield.top + 0.6), feed_x, shield, drawn)
 
+    # draw the vb capacitor, its top plate on the riser and its bottom plate out to the vss strap
+    hold_cap = mim(cell, hold_left, grid(shield.top + MIM_CLEAR), hold_capacitor.w, hold_capacitor.l)
+    rect(cell, "m4", grid(hold_riser - 0.15), grid(hold_level - 0.15), grid(hold_riser + 0.15),
+         grid(hold_cap["top"].bottom + 0.5))
+    plate = hold_cap["bottom"]
+    tie_level = grid(plate.center().y)
+    rect(cell, "m3", grid(plate.right - 0.1), grid(tie_level - 0.3), grid(vss_strap + 0.4), grid(tie_level + 0.3))
+    via(cell, "m2", "m3", grid(vss_strap + 0.2), tie_level)
+
     # check that every device is drawn
     missing = sorted(name for name, device in devices.devices.items() if device.model.startswith("sky130")
                      and name not in drawn)
@@ -776,7 +911,8 @@ def create(layout):
     # draw the spines and straps
     spines_drawn = wiring.draw()
     for net, x in (("vdd", vdd_strap), ("vss", vss_strap)):
-        strap = rect(cell, "m2", x, 0.0, grid(x + 0.4), shield_rail.top)
+        strap_top = shield_rail.top if net == "vdd" else grid(tie_level + 0.5)
+        strap = rect(cell, "m2", x, 0.0, grid(x + 0.4), strap_top)
         for rail_net, box, layer in rails:
             if rail_net == net:
                 via(cell, layer, "m2", grid(x + 0.2), grid(box.center().y), long="x")

@@ -71,14 +71,17 @@ def split_coupling(words, where, names):
     return lines
 
 
-def reduce(path, signals=None):
+def reduce(path, signals=None, dummies=False):
     """The lines of the netlist at path with its parallel transistors merged, the numbers of
     devices and transistors in it, the numbers of each left and the transistors dropped, and
     the couplings split to vss.
 
     With signals, a coupling capacitor between two nets that are neither in signals nor vss is
     replaced by one capacitor from each net to vss, because both nets hold their DC level
-    through a run and the coupling then carries no current."""
+    through a run and the coupling then carries no current.
+
+    With dummies, a transistor whose drain, gate and source are one net is left out too: its
+    channel never conducts, and what it adds is its diffusion's junction to the bulk."""
     path = Path(path)
     if not path.is_file():
         raise SizeError(f"{path} is missing")
@@ -126,8 +129,9 @@ def reduce(path, signals=None):
         fingers(device)
         transistors += 1
 
-        # drop a device with every terminal on one net, since it carries no current or charge
-        if len(set(device.nets)) == 1:
+        # drop a device with every terminal on one net, since it carries no current or charge,
+        # and with dummies one whose drain, gate and source are one net
+        if len(set(device.nets)) == 1 or (dummies and len(set(device.nets[:3])) == 1):
             dropped += 1
             continue
         drain, gate, source, bulk = device.nets
@@ -157,14 +161,21 @@ def reduce(path, signals=None):
 
 
 def main(arguments):
-    signals = None
-    if len(arguments) == 4 and arguments[2] == "--signals":
-        signals = set(arguments[3].split(","))
-    elif len(arguments) != 2:
-        sys.exit("usage: reduce.py IN.spice OUT.spice [--signals NET,NET,...]")
+    usage = "usage: reduce.py IN.spice OUT.spice [--signals NET,NET,...] [--dummies]"
+    if len(arguments) < 2:
+        sys.exit(usage)
+    signals, dummies, rest = None, False, list(arguments[2:])
+    while rest:
+        option = rest.pop(0)
+        if option == "--signals" and rest and signals is None:
+            signals = set(rest.pop(0).split(","))
+        elif option == "--dummies" and not dummies:
+            dummies = True
+        else:
+            sys.exit(usage)
     source, target = (Path(argument) for argument in arguments[:2])
     try:
-        lines, (devices, left), (transistors, merged, dropped), split = reduce(source, signals)
+        lines, (devices, left), (transistors, merged, dropped), split = reduce(source, signals, dummies)
     except SizeError as error:
         sys.exit(f"reduce: {error}")
 
@@ -173,7 +184,7 @@ def main(arguments):
     target.write_text("\n".join(lines) + "\n")
     couplings = f", {split} couplings between static nets split to vss" if signals is not None else ""
     print(f"reduce: {source.stem}, {devices} devices into {left} ({transistors} transistors into {merged}, "
-          f"{dropped} of them on one net dropped){couplings}, written to {target}")
+          f"{dropped} of them {'dummies or ' if dummies else ''}on one net dropped){couplings}, written to {target}")
 
 
 if __name__ == "__main__":

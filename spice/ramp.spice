@@ -186,8 +186,9 @@ XMnot0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.1
 * voltage below vb. Seven eighths of the input then see a drain voltage set from vss, as
 * the charging devices do, so the mirror ratio no longer follows vdd (0.9% over 1.62 to
 * 1.98 V with a diode of all eight). The loop through XMa has a gain of seven and is
-* damped by the 2 pF of the gate line against about 30 fF on x: a 10% step of the reference
-* settles in about 40 us without overshoot at tt, ss and ff.
+* damped by the 2 pF of the gate line against the capacitance on x (about 43 fF of it wiring
+* in the drawing, which keeps x away from the dump and the rung outputs): a 10% step of the
+* reference settles in about 40 us without overshoot at tt, ss and ff.
 XMi g g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMy1 x g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMy2 x g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -205,6 +206,11 @@ XMa g vb x vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMv vb g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMv1 vb vb vs vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMv2 vs vs vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 1 pF on vb, so that XMa's gate stays put while the ramp's reset kicks the gate line
+* Without it vb followed each kick through XMv within about 2 us and slowed the loop's
+* recovery, so a ramp after a rest ran 0.29 to 0.89 mV faster at level 0 than a ramp of a
+* running train on the drawn ramp, against 0.06 to 0.45 mV with it; 3 pF gained nothing more.
+XCvb vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=16
 
 * start-up
 * With the gate line at vdd the mirror, vb and XMa are all off, a second stable state.

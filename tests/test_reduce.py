@@ -85,6 +85,31 @@ def test_device_on_one_net_dropped(tmp_path):
     assert not [line for line in lines if line.startswith("XE1")]
 
 
+def test_dummies_dropped_on_request(tmp_path):
+    # with --dummies, XD1 to XD3 (drain, gate and source on out, bulk on vss) are left out too
+    result, target = run_reduce("fingers", tmp_path, options=("--dummies",))
+    assert result.returncode == 0, result.stderr
+    lines = target.read_text().splitlines()
+    assert not [line for line in lines if line.startswith(("XD", "XE1"))]
+    assert [line.split()[0] for line in lines if line.startswith("X")] == ["XM1", "XC1", "XM4"]
+    expected = "reduce: fingers, 9 devices into 3 (8 transistors into 2, 4 of them dummies or on one net dropped)"
+    assert result.stdout.startswith(expected)
+
+
+def test_options_with_signals(tmp_path):
+    result, target = run_reduce("couplings", tmp_path, options=("--dummies", "--signals", "ramp,vdd"))
+    assert result.returncode == 0, result.stderr
+    assert "Cw0_a mid vss 2e-16" in target.read_text().splitlines()
+
+
+@pytest.mark.parametrize("options", [("--dummies", "--dummies"), ("--signals",), ("--other",)])
+def test_bad_options_refused(tmp_path, options):
+    result, target = run_reduce("fingers", tmp_path, options=options)
+    assert result.returncode != 0
+    assert "usage: reduce.py" in result.stderr
+    assert not target.exists()
+
+
 def test_merged_device_counts_its_copies(tmp_path):
     # XM1 stands for three fingers, and XM3 has its drain on vss
     merged = reduced("copies", tmp_path)[1]["XM1"]

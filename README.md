@@ -66,7 +66,7 @@ The level spacing follows the ramp current, which moves with the MIM density and
 
 ## Layout
 
-Eight blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.py, mux.py, comparator.py, line_switch.py, park.py, bias.py, buffer_core.py, ramp.py), with the kit's rules and the few drawing helpers in layout/kit.py. Each block's file reads the W, L, model and copy count of every device it draws from its own subcircuit in spice/ through layout/sizes.py, so a size lives only in the schematic, and drawing stops with the file, line and device where a device is missing, has changed its model or cannot be read. `make layout` (layout/draw.py) writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction and its locked row. Every bench of the whole memory simulates the first seven from their extracted netlists, and the ramp from its schematic, while its own configuration simulates it extracted (signoff/pending, ramp_extracted). The bias generator, the comparator, the buffer core and the ramp are drawn as rows of parallel fingers, and `make layout` also writes their extraction with each row's fingers merged into one device with `m` and `mult` set to the count and every dummy whose terminals all lie on one net left out (layout/reduce.py), and for the ramp with the couplings between its static nets split to vss, which the benches simulate, so they carry the fingers' current and mismatch with fewer devices (bench guide, Reduced extraction). The bias generator's pump nfet rows follow the copy counts and lengths of their schematic, so the two circuit faults planted there reach the extraction, since their entries rebuild the layout. The buffer core is drawn once and placed in all four channels, and `buffer` (spice/buffer.spice) is the level above it that ties its inverting input to its output. Its store input `inp` couples at most 0.081 fF to any net that follows vdd in the extraction (fold_nr), because XMip1's drains are contacted on a tongue of diffusion below the poly ends and the fold tracks under the pfet pair lie over met2 shields on the rails below them. The gate_p spine lies between spines that follow vdd, and the wells on inner nets start at their own spines, which keeps gate_p's coupling to out, gate_n and vss small, since each of those lowers the supply rejection. In the ramp, the ladder's devices and the charging source with its mirror input are units on their own diffusions under gates that run across each row, so that every unit sees the same diffusion edges, and each ladder cell is one column over the ladder's rows. The ramp bus runs between vss shields under the ramp MIM, whose met5 cover is tied to vss, and it couples to no trim pin in the extraction.
+Eight blocks are drawn with klayout.db, one file a block in layout/ (storage_cell.py, mux.py, comparator.py, line_switch.py, park.py, bias.py, buffer_core.py, ramp.py), with the kit's rules and the few drawing helpers in layout/kit.py. Each block's file reads the W, L, model and copy count of every device it draws from its own subcircuit in spice/ through layout/sizes.py, so a size lives only in the schematic, and drawing stops with the file, line and device where a device is missing, has changed its model or cannot be read. `make layout` (layout/draw.py) writes their GDS to build/gds. Each has its own configuration of kind analog that runs DRC, LVS and extraction and its locked row. Every bench of the whole memory simulates all eight from their extracted netlists. The bias generator, the comparator, the buffer core and the ramp are drawn as rows of parallel fingers, and `make layout` also writes their extraction with each row's fingers merged into one device with `m` and `mult` set to the count and every dummy whose terminals all lie on one net left out (layout/reduce.py), and for the ramp with its dummies on the gate line and nref left out as well and the couplings between its static nets split to vss, which the benches simulate, so they carry the fingers' current and mismatch with fewer devices (bench guide, Reduced extraction). The bias generator's pump nfet rows follow the copy counts and lengths of their schematic, so the two circuit faults planted there reach the extraction, since their entries rebuild the layout. The buffer core is drawn once and placed in all four channels, and `buffer` (spice/buffer.spice) is the level above it that ties its inverting input to its output. Its store input `inp` couples at most 0.081 fF to any net that follows vdd in the extraction (fold_nr), because XMip1's drains are contacted on a tongue of diffusion below the poly ends and the fold tracks under the pfet pair lie over met2 shields on the rails below them. The gate_p spine lies between spines that follow vdd, and the wells on inner nets start at their own spines, which keeps gate_p's coupling to out, gate_n and vss small, since each of those lowers the supply rejection. In the ramp, the ladder's devices and the charging source with its mirror input are units on their own diffusions under gates that run across each row, so that every unit sees the same diffusion edges, and each ladder cell is one column over the ladder's rows. The ramp bus runs between vss shields under the ramp MIM, whose met5 cover is tied to vss, and it couples to no trim pin in the extraction. The mirror gate line keeps away from the ramp bus, x, vb and the dump, and the steering switches are drawn with every other diffusion mirrored, so that x faces x and the dump faces the dump, each joined on its own bus with one riser at its own end: x carries about 43 fF of wiring, which keeps the XMa loop's recovery from each ramp reset short (bench guide, Ramp start after the operating point). vb's MIM lies beyond the ramp bus's end, reached on a met4 riser that crosses neither the bus nor its shields.
 
 | block | area | wiring capacitance | matching drawn | source |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Bench guide
 
-Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). Every block is drawn. The storage cell, the mux, the comparator, the line switch, the park, the bias generator and the buffer core are simulated in every bench from the netlist that signoff extracts from their layouts. The ramp is simulated extracted in its own configuration and from its schematic, with junction areas on every MOSFET and no wire capacitance, in the memory's benches (signoff/pending, ramp_extracted). The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
+Every figure of IsoLevelStore comes from an ngspice bench on transistors, run by `signoff` at the five corners of the specification (tt; ss at 1.62 V and 0 C; ff at 1.98 V and 70 C; sf at 1.62 V and 70 C; fs at 1.62 V and 0 C). Every block is drawn. The storage cell, the mux, the comparator, the line switch, the park, the bias generator, the buffer core and the ramp are simulated in every bench from the netlist that signoff extracts from their layouts. The configuration sets gmin to 1e-15 S and abstol to 1e-15 A for every bench, because ngspice's default gmin across the pump drain junctions alone would fake more than 1 V/s of droop. The whole-circuit decks raise abstol to 1e-12 A for themselves (see Whole-circuit benches).
 
 ## Benches
 
@@ -87,19 +87,21 @@ The levels bench, run at tt, ss and sf with the ladder before and after the unit
 
 ### Ramp start after the operating point
 
-A whole-circuit deck starts from an operating point with the ramp held at 0 V, so its first ramp follows no earlier ramp. Every later ramp follows a rise of about 1.5 V and a reset that falls in nanoseconds, and both kick the mirror gate line `g`, which the XMa loop brings back in about 40 us. The first ramp therefore differs a little from the later ones, and a refresh bench that places its cells from the first slot of its placement frame sees the difference as a move of the cell read in that slot (cell 0, at level 0).
+A whole-circuit deck starts from an operating point with the ramp held at 0 V, so its first ramp follows no earlier ramp, as does a write's measuring ramp after its 80-clock pulse. Every ramp of a running train follows a rise to the supply and a reset that falls in nanoseconds, and the reset kicks the mirror gate line `g` down by about 7 mV through the charging source's gate-drain capacitance, which the XMa loop brings back within the reset window only in part. A ramp after a rest therefore differs a little from a ramp of a running train, and a refresh bench that places its cells from the first slot of its placement frame sees the difference as a move of the cell read in that slot (cell 0, at level 0).
 
-The table gives the ramp 8 us after its release at ss, trim code 87, first ramp against the later ones, from a design-time deck of the bias generator, the ramp and the comparator with the reset driven as the sequencer drives it (an ideal source, the deck not committed).
+The table gives the ramp 8 us after its release, the first ramp less the later ones, from a design-time deck of the bias generator, the ramp and the comparator (the first two from their reductions of commit 44f9818) with the reset driven as the sequencer drives it (an ideal source, 42 us of ramp and 8 us of reset, the deck not committed), at each corner's trim code: 46, 69, 25, 46 and 47 (tt, ss, ff, sf, fs) for the schematic, whose ramp bus lacks the drawn wiring, and 62, 87 or 85, 39, 62 and 63 for the drawings, which give the same slope.
 
-| ramp | first ramp less the later ones |
-|---|---|
-| before the units, schematic | -0.11 mV |
-| with the units, schematic | +0.30 mV |
-| with the units, drawn and extracted | +1.87 mV |
-| drawn, without the 2.94 fF from g to the ramp bus | +1.05 mV |
-| drawn, without the couplings of the ramp bus to g, x and vb | +1.03 mV |
+| ramp | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| schematic, before XCvb | -0.24 mV | -0.20 mV | -0.37 mV | -0.36 mV | -0.27 mV |
+| schematic, with XCvb | -0.27 mV | -0.23 mV | -0.41 mV | -0.43 mV | -0.31 mV |
+| first drawing, extracted (ss at code 87) | +1.31 mV | +1.87 mV | +0.82 mV | +1.49 mV | +1.72 mV |
+| g, x and the dump drawn apart, before XCvb (ss at code 85) | +0.46 mV | +0.69 mV | +0.29 mV | +0.82 mV | +0.89 mV |
+| drawn with XCvb, as landed (ss at code 85) | +0.19 mV | +0.35 mV | +0.06 mV | +0.39 mV | +0.45 mV |
 
-In the memory's refresh bench at ss with the drawn ramp extracted, cell 0 read 1.69 to 1.74 mV higher from the second frame on than in the placement frame, took one wrong step and missed refresh_moves, refresh_error (2.51 mV) and model_agreement (1.75 mV). With the same ramp from its schematic the move was -0.23 mV and every row held, and with the ramp before the units -0.15 mV (design-time runs of `signoff sim signoff/isolevelstore.toml refresh --corner ss`). The couplings of g in the extraction (2.94 fF to the ramp bus, 20.5 fF to x, 8.3 fF to vb, 4.1 fF to dump) are what the drawing must lose before the memory's benches can simulate the drawn ramp, so until then they simulate its schematic (signoff/pending, ramp_extracted). A step of the reference by 10% on the drawn ramp settles to 90% in 41 to 47 us without overshoot at the five corners (design-time deck), so the XMa loop itself is as the schematic's comment gives it.
+In the first drawing g coupled 2.94 fF to the ramp bus and 20.5 fF to x, and x carried 130 fF of wiring, 36.8 fF of it to the dump beside it in the steering band; the landed drawing has g at 0.25 fF to the ramp bus and 0.88 fF to x, and x at 42.5 fF in all, 1.1 fF of it to the dump. At ss the first drawing's reset left g 0.2 mV above its resting value at the next release, and vb, which XMv copies from g, rose by 6 to 8 mV after each kick and pushed the loop the wrong way while it recovered; XCvb (about 1 pF from vb to vss) holds vb through the kick. Also tried and not taken: a capacitor of 1 to 4 pF from g to vdd on the first drawing (later ramps became the faster ones, by up to 2.2 mV at ss), and, on the drawing with g, x and the dump apart, 0.5 to 2 pF on g beside XCvb (later ramps faster by up to 1.4 mV), 3 pF on vb instead of 1 pF (no better), and 4 to 8 fF from g to ramp_reset, which cancels the reset's kick at ss but overcorrected at ff by 1.4 to 3.3 mV. A step of the reference by 10% settles to 90% in 46 to 50 us without overshoot at tt, ss and ff on the landed drawing with the bias generator, the same with XCvb as without (design-time deck).
+
+In the memory's refresh bench at ss with the first drawing extracted, cell 0 read 1.69 to 1.74 mV higher from the second frame on than in the placement frame, took one wrong step and missed refresh_moves, refresh_error (2.51 mV) and model_agreement (1.75 mV); with the ramp from its schematic the move was -0.23 mV. With the landed drawing extracted in every bench of the memory and the ramp's dummies left out of its reduced netlist (Reduced extraction), the same bench at ss made no wrong move: cell 0 read 0.26 to 0.28 mV higher from the second frame on, cell 1 0.77 to 0.78 mV, refresh_error 1.05 mV, model_agreement 0.74 mV, and at 1.98 V and 0 C refresh_error_cold 0.87 mV with no wrong move (design-time run of `signoff sim signoff/isolevelstore.toml refresh --corner ss`, 4.7 minutes of wall time on two cores).
 
 ## One trim
 
@@ -269,6 +271,8 @@ With the buffer core extracted, the store input `inp` couples 0.081 fF to fold_n
 The bias generator, the comparator, the buffer core and the ramp are drawn as rows of parallel fingers, with dummies at the ends of each row, and every bench simulates them from their extraction with those fingers merged. `make layout` runs `signoff extract` on layout/extraction.toml, which lists the four blocks without the `extracted` key that their configurations carry, and layout/reduce.py then merges every group of transistors of one model, W and L whose gate and bulk share nets and whose source and drain share the same two nets, in either order, into one device with `m` and `mult` both equal to the number of fingers. The kit scales a device's mismatch by 1/sqrt(l w mult), and `m` multiplies the device, so the merged device carries the fingers' current and their combined spread. Its junction areas and perimeters are the fingers' totals divided by the count, each on the terminal it lies on. A dummy whose four terminals all lie on one net carries no current and no charge, so it is left out, and shorted dummies with their bulk on another net merge like any other device. Every capacitor of Magic's extraction is kept. The configurations give signoff the reduced netlist through their `extracted` key, and signoff matches it against the schematic and checks its capacitance against Magic's. The bias generator goes from 205 transistors to 53, the comparator from 113 to 44 and the buffer core from 136 to 61. A change of a block's schematic reaches the benches through `make layout`, so the two circuit faults planted in the bias generator's schematic still rebuild what is simulated. A planted layout fault in a reduced block builds with `make gds`, which draws the GDS alone, because the extraction step of `make layout` stops on the mismatch before LVS could judge it.
 
 The ramp's extraction has 1127 coupling capacitors among its ladder, switch, decode and trim nets. Those nets hold their level through a run (the trim pins are static, and the ladder's nodes follow them), so for the ramp the reducer replaces each coupling between two such nets by one capacitor from each net to vss (`--signals`, which lists the nets that move: ramp, x, g, dump, vb, vs, nref, vdd and ramp_reset). That splits 743 couplings and cut a levels run of the ramp's configuration at tt from 68 to 55 s, with Δ within 0.001 mV, the INL 2.505 against 2.498 mV and the 32 levels within 0.13 mV (design-time runs side by side, the same deck). Each split coupling counts twice in the sum that signoff reports as the reduced netlist's wiring capacitance (1615 fF, against Magic's 1321 fF).
+
+For the ramp alone the reducer also leaves out the dummies whose drain, gate and source are one net (`--dummies`, the Makefile's DUMMIES_ramp): the pfet row's two end dummies on the gate line and the ladder's six on nref. With them in the netlist, every homotopy of the whole-circuit operating point failed at ss in the placement and refresh decks of the refresh bench, at 1.62 V and at 1.98 V with 0 C; without them all four converged (failure note on the whole-circuit operating point with the ramp's dummies). The other blocks keep their dummies, whose junctions lie on fast inner nodes: with the comparator's left out too, cell 1's reading in the refresh bench at ss moved by 3.1 mV between its first and second frames, against 1.0 mV with them (design-time runs).
 
 A merged device takes one mismatch draw where the fingers took one each, so every mismatch sample of a reduced block is a new draw, and the sample rows are judged by their spread over the samples. The reducer's test (tests/test_reduce.py) runs eight separate fingers, the merged device and a device with `m` of 8 and `mult` of 1 over 300 seeds: the spreads of the first two agree within the F-test's bounds at the 0.1% level, and the third's variance is about eight times larger, which the test also requires.
 

@@ -292,7 +292,7 @@ The memory has four storage cells, four buffer cores, four line switches, one mu
 
 ## Known limits
 
-- Ramp in the memory's benches. The memory's benches simulate the ramp from its schematic, because with its extraction the first ramp after a whole-circuit operating point runs 1.9 mV faster at level 0 than every later ramp at ss, which moved the reading of the cell placed in the first slot and failed the refresh rows in a design-time run (signoff/pending, ramp_extracted). The drawn ramp meets its own rows extracted.
+- Ramp after a rest. A ramp that follows a rest (the first ramp after power-up, or a write's measuring ramp after its 80-clock pulse) runs up to 0.45 mV faster at level 0 than a ramp of a running train (fs), 0.06 to 0.39 mV at the other corners, because each ramp's reset kicks the mirror gate line and the loop that holds it recovers only in part before the next release (design-time deck of the drawn ramp's extraction, bench guide, Ramp start after the operating point). A write therefore ends up to that much off the level that refresh then holds, less than one step.
 - Droop. The pump pfet's drain is drawn longer than the nfet's so that their junction leakages cancel at 70 C, which meets the stretch goal of 20 mV/s there (12.1 mV/s at sf). The cancellation is set for 70 C, where the droop rows are judged; at lower temperatures both leakages are orders of magnitude smaller. The worst mismatch sample at sf reaches 103.1 mV/s, through the buffer's offset and the idle pfet.
 - Decision noise. The ramp's own current noise, 0.59 to 0.63 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.41 mV) and the buffer's (0.18 to 0.21 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
 - Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 484 ns against 400 ns in the CI run of commit 4494626 (in this run, whose samples are other draws, sample 5 took 406 to 422 ns at the five corners, the longest at sf). The handover between the pairs, between codes 8 and 12 at every corner since the tail is steered from `qm`, shows in the level line (see the levels plot), and every mismatch sample still keeps its levels within 4.89 mV of a line.
