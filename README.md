@@ -70,14 +70,14 @@ Eight blocks are drawn with klayout.db, one file a block in layout/ (storage_cel
 
 | block | area | wiring capacitance | matching drawn | source |
 |---|---|---|---|---|
-| storage_cell | 643.67 µm² | 121.4 fF | pump drains drawn so that their leakages cancel | CI run of 44f9818, SIGNOFF PASS |
-| mux | 58.99 µm² | 20.5 fF | four alike slices | CI run of 44f9818, SIGNOFF PASS |
-| comparator | 2009.7 µm² | 436.0 fF | dummies on each matched row's diffusion, common-centroid fb sinks | CI run of 44f9818, SIGNOFF PASS |
-| line_switch | 459.14 µm² | 84.8 fF | half-size dummies alike on both sides of the switch and of the soft path, the two starved drivers side by side | CI run of 44f9818, SIGNOFF PASS |
-| park | 34.42 µm² | 8.3 fF | none needed | CI run of 44f9818, SIGNOFF PASS |
-| bias | 16655 µm² | 1855.0 fF | reference and mirrors common-centroid or interdigitated with end dummies, each line's MIM beside its mirror, pump gate lines between guard spines | CI run of 44f9818, SIGNOFF PASS |
-| buffer_core | 18202 µm² | 1410.5 fF | input pairs common-centroid (ABBA) with end dummies, the pfet pair in its own well on tail_p, XMsw between dummies, mirror interdigitated, cascodes and sources mirrored about their rows, inp on li and one met3 spine between vss guards | CI run of 44f9818, SIGNOFF PASS |
-| ramp | 21045 µm² | 1321 fF (Magic's extraction; 1615 fF in the reduced netlist, which counts each split coupling twice) | base sink and ladder cells in one row of units mirrored about its centre with end dummies, charging source and mirror input common-centroid with XMv at the centre, the supply hold beside them, the ramp bus between vss shields, the MIM under a met5 cover on vss | CI run of 44f9818, SIGNOFF PASS |
+| storage_cell | 643.67 µm² | 121.4 fF | pump drains drawn so that their leakages cancel | CI run of b96c310, SIGNOFF PASS |
+| mux | 58.99 µm² | 20.5 fF | four alike slices | CI run of b96c310, SIGNOFF PASS |
+| comparator | 2009.7 µm² | 436.0 fF | dummies on each matched row's diffusion, common-centroid fb sinks | CI run of b96c310, SIGNOFF PASS |
+| line_switch | 459.14 µm² | 84.8 fF | half-size dummies alike on both sides of the switch and of the soft path, the two starved drivers side by side | CI run of b96c310, SIGNOFF PASS |
+| park | 34.42 µm² | 8.3 fF | none needed | CI run of b96c310, SIGNOFF PASS |
+| bias | 16655 µm² | 1855.0 fF | reference and mirrors common-centroid or interdigitated with end dummies, each line's MIM beside its mirror, pump gate lines between guard spines | CI run of b96c310, SIGNOFF PASS |
+| buffer_core | 18202 µm² | 1410.5 fF | input pairs common-centroid (ABBA) with end dummies, the pfet pair in its own well on tail_p, XMsw between dummies, mirror interdigitated, cascodes and sources mirrored about their rows, inp on li and one met3 spine between vss guards | CI run of b96c310, SIGNOFF PASS |
+| ramp | 20847 µm² | 1274 fF (Magic's extraction; 1580 fF in the reduced netlist, which counts each split coupling twice) | base sink and ladder cells in one row of units mirrored about its centre with end dummies, charging source and mirror input common-centroid with XMv at the centre, the supply hold beside them, the ramp bus between vss shields, the MIM under a met5 cover on vss, the steering switches mirrored in pairs so that x and the dump face their own kind, vb's MIM beyond the bus's end | CI run of b96c310, SIGNOFF PASS |
 
 The extraction carries no gradient and no sa or sb, so a misplaced finger of a matched row changes no simulated figure: the matching is judged by reading the drawing, and for the comparator by its layout test. `make pictures` draws the PNG views below from the GDS (layout/picture.py).
 
@@ -99,16 +99,16 @@ The extraction carries no gradient and no sa or sb, so a misplaced finger of a m
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit 44f9818 on 2026-12-23, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (49 of 49 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux, comparator, line_switch, park, bias, buffer_core and ramp configurations. It took 39.2 minutes and 237.5 CPU-minutes on 8 cores (`time` of `.ci/run`), with the memory's configuration on six cores and the eight block configurations one after another on the other two (bench guide, Run times). The storage cell, the mux, the comparator, the line switches, the park, the bias generator and the buffer cores were simulated from their extracted layouts, the comparator, the bias generator and the buffer core with their parallel fingers merged, and the ramp from its schematic in the memory's benches and from its extracted layout in its own configuration (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
+Every figure below comes from one whole run of `.ci/run` (which calls `make check`) in a fresh clone of commit b96c310 on 2026-12-23, with an empty HOME and an environment holding only PATH and PDK_ROOT, unless the row says otherwise. It ended in SIGNOFF PASS for the memory's configuration (49 of 49 rows met, the stretch row printed as met, the five planted faults caught) and for the storage_cell, mux, comparator, line_switch, park, bias, buffer_core and ramp configurations. It took 38.9 minutes and 240.9 CPU-minutes on 8 cores (`time` of `.ci/run`), with the memory's configuration on six cores and the eight block configurations one after another on the other two (bench guide, Run times). The storage cell, the mux, the comparator, the line switches, the park, the bias generator, the buffer cores and the ramp were simulated from their extracted layouts, the comparator, the bias generator, the buffer core and the ramp with their parallel fingers merged (signoff's status "met on the schematic" is written as met). The worst value is over the five corners (tt, ss, ff, sf, fs) unless the row names fewer. Mismatch rows use 10 fixed-seed samples a corner. Figures of the error model are model figures, and every noise figure is an estimate from `.noise`. The datasheet (doc/datasheet.md) gives the electrical characteristics in full.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | refresh_moves_tt, refresh_moves: wrong moves | 0 | 0 | every corner | met |
-| refresh_error_tt | at most 2.5 mV | 0.52 mV | tt | met |
-| refresh_error | at most 2.5 mV | 0.84 mV (0.34 to 0.84) | ss | met |
+| refresh_error_tt | at most 2.5 mV | 0.54 mV | tt | met |
+| refresh_error | at most 2.5 mV | 1.05 mV (0.32 to 1.05) | ss | met |
 | write_read_tt, write_read: code errors | 0 | 0 | every corner | met |
 | power, refresh running (analog top) | at most 11 µW | 6.37 µW | tt | met |
-| model_agreement: model against transistors | at most 1 mV | 0.92 mV (0.28 to 0.92) | ss | met |
+| model_agreement: model against transistors | at most 1 mV | 0.76 mV (0.26 to 0.76) | fs | met |
 | step: every step up and down | 0.5 to 2.0 mV | 0.81 to 1.12 mV | ss, ff | met |
 | step_ratio: up over down | 0.67 to 1.5 | 0.92 to 1.14 | ss, ff | met |
 | step_mismatch | 0.5 to 2.0 mV | 0.80 to 1.16 mV | tt samples | met |
@@ -116,10 +116,10 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | droop at 70 C | at most 200 mV/s | 12.1 mV/s | sf | met |
 | droop_mismatch at 70 C | at most 200 mV/s | 121.8 mV/s | sf samples | met |
 | droop_stretch at 70 C | at most 20 mV/s | 12.1 mV/s | sf | met (stretch) |
-| level_inl | at most 9 mV | 3.70 mV | sf | met |
+| level_inl | at most 9 mV | 3.38 mV | sf | met |
 | phase_margin: line on and in hold | at least 55 degrees | 63.4 degrees | ff | met |
-| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 82.8 | ss | met |
-| slip_mismatch (model) | at least 9 | 45.4 | tt samples | met |
+| slip (model), noise at twice its estimate | at least 9 (−log10 per refresh) | 82.3 | ss | met |
+| slip_mismatch (model) | at least 9 | 45.2 | tt samples | met |
 | logic_bench: failures of the sequencer bench | 0 | 0 | 4 and 16 cells | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | 4 and 16 cells | met |
 | setup_slack, routed sequencer | at least 0 ns | 93.02 ns | slow and fast | met |
@@ -128,7 +128,7 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | powerup_directions (project row) | 0 | 0 | every corner | met |
 | line_kick (project row): largest pin move within 10 us of a select or ramp-reset edge | at most 1 mV | 0.084 mV (0.051 to 0.084) | ff | met |
 | line_switch_on_shift (project row): another cell's reading against its store across a line's switch-on | at most 0.2 mV | 0.065 mV (0.027 to 0.065) | ff | met |
-| refresh_error_cold (project row): the refresh bench at 1.98 V and 0 C | at most 2.5 mV | 0.51 mV (0.47 to 0.51) | tt, ff | met |
+| refresh_error_cold (project row): the refresh bench at 1.98 V and 0 C | at most 2.5 mV | 0.50 mV (0.50 to 0.50) | tt, ff | met |
 | refresh_moves_cold (project row): wrong moves at 1.98 V and 0 C | 0 | 0 | tt, ff | met |
 | clamped_droop (project row): store drift, line off, pin forced to vss or vdd or grounded 3 us after the line opens, 70 C | at most 200 mV/s | 12.1 mV/s | fs | met |
 | line_edge_move (project row): store move as the line comes up onto 0 V, 70 C, 50 mV steps at 1.62 V | at most 0.1 mV | 0.0029 mV | ff | met |
@@ -140,15 +140,15 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | supply_rejection (project row): least rejection of the supply at the buffer output, 10 Hz to 1 MHz | at least 20 dB | 23.36 dB | sf | met |
 | supply_wrong_moves (project row): refresh pulses away from the level, supply stepped 1.98 to 1.62 V and back | 0 | 0 | tt | met |
 | supply_code_errors (project row): codes read back wrong after the steps and a write across the second | 0 | 0 | tt | met |
-| level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.41 to 37.57 mV | every corner | met |
-| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.33 to 37.60 mV | samples, fs the lowest | met |
-| level_inl_mismatch (project row) | at most 9 mV | 5.12 mV | ss samples | met |
-| level_spacing_fixed_trim (project row): Δ at the corner's supply and temperature, trimmed at 1.8 V and 27 C | 37.125 to 37.875 mV | 37.21 to 37.68 mV | ss, ff | met |
-| level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.18 to 37.68 mV | samples, ss the lowest | met |
-| level_inl_fixed_trim (project row) | at most 9 mV | 3.70 mV | sf | met |
-| level_inl_fixed_trim_mismatch (project row) | at most 9 mV | 5.03 mV | ss samples | met |
+| level_spacing (project row): Δ after trim | 37.125 to 37.875 mV | 37.39 to 37.49 mV | every corner | met |
+| level_spacing_mismatch (project row) | 37.125 to 37.875 mV | 37.40 to 37.62 mV | samples, sf and fs the lowest, sf the highest | met |
+| level_inl_mismatch (project row) | at most 9 mV | 5.36 mV | ss samples | met |
+| level_spacing_fixed_trim (project row): Δ at the corner's supply and temperature, trimmed at 1.8 V and 27 C | 37.125 to 37.875 mV | 37.23 to 37.61 mV | fs, ff | met |
+| level_spacing_fixed_trim_mismatch (project row) | 37.125 to 37.875 mV | 37.20 to 37.75 mV | samples, ss the lowest | met |
+| level_inl_fixed_trim (project row) | at most 9 mV | 3.38 mV | sf | met |
+| level_inl_fixed_trim_mismatch (project row) | at most 9 mV | 5.25 mV | ss samples | met |
 | phase_margin_range (project row): the loop at 0 and 70 C at every corner | at least 55 degrees | 63.0 degrees | sf, 0 C | met |
-| write_loss (project row, model): −log10 of writes lost | at least 9 | 28.6 | ss | met |
+| write_loss (project row, model): −log10 of writes lost | at least 9 | 28.5 | ss | met |
 | phase_margin16 (project row): buffer into the sixteen-input mux, line on and in hold | at least 55 degrees | 63.4 degrees | ff | met |
 | logic_power (project row): routed sequencer at 1 MHz | at most 4 µW | 2.82 µW | typical | met |
 | storage cell droop, drawn block (storage_cell configuration) | at most 200 mV/s | 12.5 mV/s | fs | met, SIGNOFF PASS |
@@ -157,11 +157,13 @@ Every figure below comes from one whole run of `.ci/run` (which calls `make chec
 | line switch phase_margin, drawn block (line_switch configuration) | at least 55 degrees | 61.5 degrees | sf | met, SIGNOFF PASS |
 | park phase_margin, drawn block (park configuration) | at least 55 degrees | 61.5 degrees | sf | met, SIGNOFF PASS |
 | buffer core phase_margin, drawn block (buffer_core configuration) | at least 55 degrees | 63.4 degrees | ff | met, SIGNOFF PASS |
-| ramp level_inl, drawn block (ramp configuration) | at most 9 mV | 3.43 mV | ss | met, SIGNOFF PASS |
+| ramp level_inl, drawn block (ramp configuration) | at most 9 mV | 3.45 mV | ss | met, SIGNOFF PASS |
 | trim_monotonic, trim_monotonic_mismatch (project rows, ramp configuration): codes below the code before | 0 | 0 | every corner and sample | met, SIGNOFF PASS |
 | trim_step, trim_step_mismatch (project rows, ramp configuration): largest step over the mean step | at most 1.5 | 1.09 (corners), 1.10 (samples) | sf | met, SIGNOFF PASS |
-| trim_sum_check (project row, ramp configuration): codes built from their bits against measured ones | at most 0.1 mean steps | 0.085 | sf samples | met, SIGNOFF PASS |
+| trim_sum_check (project row, ramp configuration): codes built from their bits against measured ones | at most 0.1 mean steps | 0.087 | sf samples | met, SIGNOFF PASS |
 | bias generator step, drawn block (bias configuration) | 0.5 to 2.0 mV | 0.86 to 1.23 mV | ss, ff | met, SIGNOFF PASS |
+
+Against the CI run of commit 44f9818, the memory's benches simulate the drawn ramp from its extraction instead of its schematic, the drawing keeps the mirror gate line away from the ramp bus and x, the steering switches are mirrored in pairs so that x carries 42.5 fF of wiring instead of 130 fF, and a MIM of about 1 pF holds vb, so that a ramp after a rest differs from a ramp of a running train by at most 0.45 mV at level 0 (bench guide, Ramp start after the operating point). The whole run took 240.9 CPU-minutes against 237.5 and 38.9 minutes against 39.2 (signoff/pending, whole_circuit_cpu). The rows whose benches do not simulate the ramp (pump, hold, loop, clamp, supply and psrr) gave the same figures to the printed digits. Corner figures that moved by more than a tenth of their margin: refresh_error from 0.84 to 1.05 mV at ss, 0.65 to 0.94 mV at sf and 0.51 to 0.80 mV at fs, and model_agreement from 0.28 to 0.43 mV at sf and 0.64 to 0.76 mV at fs (0.92 to 0.74 mV at ss, so its worst fell), because cell 0, placed from the first ramp after the operating point, now reads 0.28 to 0.44 mV above its placement from the second frame on at ss, sf and fs (0.14 mV at tt, 0.01 mV at ff), where the schematic ramp read 0.23 to 0.30 mV below it at every corner: it starts further from the level that the refresh frames hold, ends further from it after four steps, and the model, which takes the placed offset as the start, does not see the difference; level_spacing at ss from 37.57 to 37.47 mV and level_spacing_fixed_trim at fs from 37.31 to 37.23 mV, because the drawn ramp's bus moves the codes that the trim search finds (85 against 69 at ss, 0.19 mV of Δ a code); level_inl fell from 3.70 to 3.38 mV (sf). The mismatch samples are new draws, because the ramp's reduced netlist orders and merges its devices differently from its schematic: level_inl_mismatch rose from 5.12 to 5.36 mV (ss) and the highest Δ trimmed once to 37.75 mV (ff), within their spreads (bench guide, Ramp drawn, before and after).
 
 Against the CI run of commit 2546c54, the buffer core is drawn and simulated extracted in every bench, and the ramp has its segmented trim ladder and is drawn, simulated extracted in its own configuration and from its schematic in the memory's benches. The whole run rose from 204 to 238 CPU-minutes and from 34 to 39 minutes (signoff/pending, whole_circuit_cpu). Corner figures that moved by more than a tenth of their margin: model_agreement from 0.72 to 0.92 mV (ss), because cell 1, at code 11, now reads 1.0 mV from its placement frame from the second frame on, against 0.76 mV before, the first-frame move that the model does not model and that the new ramp's start after the operating point enlarges (bench guide, Ramp start after the operating point); supply_rejection from 25.88 dB (ss) to 23.36 dB (sf), of which 1.5 dB come from gate_p's wiring to nets other than vdd in the drawn core (a design-time run without those couplings gave 24.84 dB); line_on_overshoot from 2.98 to 3.65 mV (ff, at 0.3 V, lower at every other level), of which gate_p's wiring is about half (3.29 mV without it), and the lowest node during a switch-on rose from -0.031 to +0.040 V; a line brought up from a pin held at vdd undershoots by up to 16.3 mV against 13.9 mV (ff, no row judges it), and the phase margin rose from 61.4 to 63.4 degrees, because the core's wiring adds 130 fF from gate_n to out beside the Miller MIM (61.85 degrees at ff without it). supply_step moved from 0.765 to 0.788 mV (ff), within a tenth of its margin, so the drawn store route keeps the margin that the cascodes won. The mismatch samples are new draws, because the buffer core's and the ramp's devices now take their own draws: droop_mismatch rose from 103.1 to 121.8 mV/s, level_inl_mismatch from 4.49 to 5.12 mV, the lowest Δ trimmed once to 37.18 mV (ss), and slip_mismatch fell from 76.8 to 45.4 in tt sample 9, whose comparator draw has a noise estimate of 727.5 uV at mid range against 134 to 277 uV in the other nine, each within the spread of its draws (bench guide, Run times).
 

@@ -64,7 +64,7 @@ A design-time DC survey of the same circuit measured all 128 codes directly, wit
 | fs | mismatch off | 0 | 0.70 | 1.05 | 0.70 |
 | fs | ten seeds | 0 | 0.27 | 1.09 | 0.27 |
 
-On the drawn ramp's extraction, in the ramp's configuration of the CI run of commit 44f9818, the trim bench found no backward step in any of its 55 draws, with steps from 0.19 to 1.10 mean steps (the smallest at a carry of the units in a mismatch sample, the largest at sf) and sum_error at most 0.085 mean steps (sf). The datasheet gives the step at each carry.
+On the drawn ramp's extraction, in the ramp's configuration of the CI run of commit 44f9818, the trim bench found no backward step in any of its 55 draws, with steps from 0.19 to 1.10 mean steps (the smallest at a carry of the units in a mismatch sample, the largest at sf) and sum_error at most 0.085 mean steps (sf). In the CI run of commit b96c310, with g, x and the dump drawn apart and XCvb added, it found none either, with steps from 0.29 (ff sample 6, code 95 to 96) to 1.10 mean steps (sf sample 10) and sum_error at most 0.087 mean steps; the samples are new draws, since the redrawn steering band orders the extracted devices differently. The datasheet gives the step at each carry.
 
 The ladder before the units, surveyed the same way, stepped backwards at code 64 in 25 of the 50 seeded draws (by up to 0.35 of a mean step, at ff) and at ff and sf with mismatch off. Over the 55 draws the trim bench agreed with the survey within 0.072 mean steps at every code, within 0.024 on the smallest step and within 0.004 on the largest, and gave the same count of backward steps. Its 55 runs took 97 s of ngspice time, 1.7 CPU-minutes in all with signoff's own work (`signoff sim signoff/isolevelstore.toml trim -j 2`, design-time run with the ramp from its schematic), about 1.8 s a run.
 
@@ -102,6 +102,34 @@ The table gives the ramp 8 us after its release, the first ramp less the later o
 In the first drawing g coupled 2.94 fF to the ramp bus and 20.5 fF to x, and x carried 130 fF of wiring, 36.8 fF of it to the dump beside it in the steering band; the landed drawing has g at 0.25 fF to the ramp bus and 0.88 fF to x, and x at 42.5 fF in all, 1.1 fF of it to the dump. At ss the first drawing's reset left g 0.2 mV above its resting value at the next release, and vb, which XMv copies from g, rose by 6 to 8 mV after each kick and pushed the loop the wrong way while it recovered; XCvb (about 1 pF from vb to vss) holds vb through the kick. Also tried and not taken: a capacitor of 1 to 4 pF from g to vdd on the first drawing (later ramps became the faster ones, by up to 2.2 mV at ss), and, on the drawing with g, x and the dump apart, 0.5 to 2 pF on g beside XCvb (later ramps faster by up to 1.4 mV), 3 pF on vb instead of 1 pF (no better), and 4 to 8 fF from g to ramp_reset, which cancels the reset's kick at ss but overcorrected at ff by 1.4 to 3.3 mV. A step of the reference by 10% settles to 90% in 46 to 50 us without overshoot at tt, ss and ff on the landed drawing with the bias generator, the same with XCvb as without (design-time deck).
 
 In the memory's refresh bench at ss with the first drawing extracted, cell 0 read 1.69 to 1.74 mV higher from the second frame on than in the placement frame, took one wrong step and missed refresh_moves, refresh_error (2.51 mV) and model_agreement (1.75 mV); with the ramp from its schematic the move was -0.23 mV. With the landed drawing extracted in every bench of the memory and the ramp's dummies left out of its reduced netlist (Reduced extraction), the same bench at ss made no wrong move: cell 0 read 0.26 to 0.28 mV higher from the second frame on, cell 1 0.77 to 0.78 mV, refresh_error 1.05 mV, model_agreement 0.74 mV, and at 1.98 V and 0 C refresh_error_cold 0.87 mV with no wrong move (design-time run of `signoff sim signoff/isolevelstore.toml refresh --corner ss`, 4.7 minutes of wall time on two cores).
+
+### Ramp drawn, before and after
+
+The table gives each row of the levels, refresh and write benches, power and the model's agreement at every corner in the CI run of commit 44f9818, with the ramp from its schematic in the memory's benches, and in the CI run of commit b96c310, with the drawn ramp extracted (before → after): a corner row's value with mismatch off, a sample row's lowest and highest value over its ten samples. The sample rows are new draws in the later run, because the ramp's reduced netlist merges its parallel devices and so takes other mismatch draws for every device after it.
+
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| level_inl (mV) | at most 9 | 2.766 → 2.568 | 3.653 → 3.342 | 2.294 → 2.06 | 3.696 → 3.376 | 3.324 → 3.107 |
+| level_inl_mismatch (mV) | at most 9 | 2.564 to 4.312 → 2.326 to 4.412 | 3.746 to 5.118 → 3.516 to 5.359 | 1.743 to 3.694 → 1.631 to 3.788 | 3.301 to 3.823 → 2.825 to 4.299 | 3.415 to 4.753 → 3.083 to 4.857 |
+| level_spacing (mV) | at least 37.125 at most 37.875 | 37.53 → 37.49 | 37.57 → 37.47 | 37.43 → 37.39 | 37.41 → 37.42 | 37.52 → 37.42 |
+| level_spacing_mismatch (mV) | at least 37.125 at most 37.875 |  | 37.4 to 37.57 → 37.43 to 37.56 |  | 37.42 to 37.6 → 37.4 to 37.62 | 37.33 to 37.59 → 37.4 to 37.58 |
+| level_spacing_fixed_trim (mV) | at least 37.125 at most 37.875 | 37.53 → 37.49 | 37.21 → 37.3 | 37.68 → 37.61 | 37.41 → 37.42 | 37.31 → 37.23 |
+| level_spacing_fixed_trim_mismatch (mV) | at least 37.125 at most 37.875 |  | 37.18 to 37.39 → 37.2 to 37.48 | 37.49 to 37.68 → 37.53 to 37.75 |  |  |
+| level_inl_fixed_trim (mV) | at most 9 | 2.766 → 2.568 | 3.506 → 3.324 | 2.435 → 2.013 | 3.696 → 3.376 | 3.28 → 3.052 |
+| level_inl_fixed_trim_mismatch (mV) | at most 9 |  | 3.671 to 5.028 → 3.395 to 5.246 | 1.743 to 3.743 → 1.672 to 3.788 |  |  |
+| refresh_error (mV) | at most 2.5 | 0.5183 → 0.5369 | 0.8392 → 1.048 | 0.3352 → 0.3181 | 0.6457 → 0.9369 | 0.5124 → 0.8012 |
+| refresh_moves (cell-frames) | at most 0 | 0 → 0 | 0 → 0 | 0 → 0 | 0 → 0 | 0 → 0 |
+| refresh_error_cold (mV) | at most 2.5 | 0.466 → 0.4991 |  | 0.5093 → 0.496 |  |  |
+| refresh_moves_cold (cell-frames) | at most 0 | 0 → 0 |  | 0 → 0 |  |  |
+| write_read (codes) | at most 0 | 0 → 0 | 0 → 0 | 0 → 0 | 0 → 0 | 0 → 0 |
+| power (uW) | at most 11 | 6.368 → 6.372 |  |  |  |  |
+| model_agreement (mV) | at most 1 | 0.2814 → 0.263 | 0.9156 → 0.7439 | 0.3197 → 0.2943 | 0.2817 → 0.4316 | 0.6377 → 0.763 |
+| line_kick (mV) | at most 1 | 0.0683 → 0.0683 | 0.0507 → 0.0506 | 0.0838 → 0.0839 | 0.057 → 0.0565 | 0.0509 → 0.0507 |
+| line_switch_on_shift (mV) | at most 0.2 | 0.0307 → 0.0266 | 0.0268 → 0.0252 | 0.0653 → 0.0653 | 0.0583 → 0.0588 | 0.0441 → 0.0423 |
+| level 31's shift at the trim of 1.8 V and 27 C, `level31_shift_mv` (mV, printed, no row) | | 0 → 0 | -6.742 → -6.316 (samples -8.276 to -5.465 → -8.148 to -4.753) | 5.746 → 4.693 (samples 4.194 to 7.063 → 3.649 to 6.433) | -7.161 → -6.47 | -6.653 → -6.082 |
+| trim code found by the levels bench (printed, no row) | | 46 → 62 | 69 → 85 | 25 → 41 | 46 → 62 | 47 → 63 |
+
+Values that moved by more than a tenth of their margin: refresh_error at ss, sf and fs and model_agreement at sf and fs rose, because cell 0, placed from the first ramp after the operating point, reads 0.28 to 0.44 mV above its placement from the second frame on at those corners, where the schematic ramp read 0.23 to 0.30 mV below it (Ramp start after the operating point): it starts further from the level the refresh frames hold, so after four steps it ends further from it, and the model starts from the placed offset. model_agreement at ss fell from 0.92 to 0.74 mV, as cell 1's reading moved 0.77 mV from its placement against 0.99 mV before. level_spacing at ss and fs and level_spacing_fixed_trim at ss and fs moved by 0.08 to 0.10 mV, within one code of the trim (0.19 mV of Δ), because the drawn bus moves the codes that the trim search finds by 16 codes at every corner. level_inl fell at every corner by 0.2 to 0.3 mV and level 31's shift at one trim by up to 1.05 mV (ff), with the larger codes. Every row held at every corner and sample.
 
 ## One trim
 
@@ -259,10 +287,10 @@ With the bias generator extracted in the memory's benches as well (CI run of com
 
 The buffer core's configuration (signoff/buffer_core.toml) runs the loop bench with the drawn core extracted and the other blocks from their schematics, and holds it to phase_margin; its planted fault draws the pfet input pair's row over a vdd rail, which LVS sees. The ramp's configuration (signoff/ramp.toml) runs the levels bench and the trim bench with the drawn ramp extracted, and holds it to level_inl and the trim rows; its planted fault joins one cell of the bit 3 rung, which LVS sees. In the CI run of commit 44f9818 they gave the following.
 
-| block | area | wiring capacitance | its rows | 44f9818 |
-|---|---|---|---|---|
-| buffer_core | 18202 µm² | 1410.5 fF | phase_margin, least | 63.40 degrees (ff) |
-| ramp | 21045 µm² | 1321 fF (Magic's) | level_inl, worst; trim_step, largest; trim_monotonic | 3.43 mV (ss); 1.10 mean steps (sf sample); 0 |
+| block | area | wiring capacitance | its rows | 44f9818 | b96c310 |
+|---|---|---|---|---|---|
+| buffer_core | 18202 µm² | 1410.5 fF | phase_margin, least | 63.40 degrees (ff) | 63.40 degrees (ff) |
+| ramp | 21045 µm² (44f9818), 20847 µm² (b96c310) | 1321 fF (44f9818), 1274 fF (b96c310), Magic's | level_inl, worst; trim_step, largest; trim_monotonic | 3.43 mV (ss); 1.10 mean steps (sf sample); 0 | 3.45 mV (ss); 1.10 mean steps (sf sample); 0 |
 
 With the buffer core extracted, the store input `inp` couples 0.081 fF to fold_nr, 0.065 fF to fold_pl, 0.058 fF to fold_pr, 0.006 fF to gate_p and nothing to vdd, pbias or pcas, within the 0.1 fF that the drawn store route may add to any net that follows vdd. The supply bench gave supply_step 0.788 mV (ff) against 0.765 mV on the schematic core, and supply_coupling_ff of 1.98 to 4.35 fF over the corners against 1.87 to 4.87 fF (the CI runs of commits 44f9818 and 2546c54). The ramp bus couples 82.8 fF to vss (its shields, the MIM's edge and its cover), 2.94 fF to g, 1.10 fF to vdd, 0.24 fF to x and nothing to any trim pin. Its drawn wiring adds about 95 fF to the ramp node, so the ramp MIM is 19.8 um square (failure note on the ramp trim off centre once drawn), and the drawn ramp's trim codes at the five corners are 41 (ff) to 85 (ss).
 
@@ -270,7 +298,7 @@ With the buffer core extracted, the store input `inp` couples 0.081 fF to fold_n
 
 The bias generator, the comparator, the buffer core and the ramp are drawn as rows of parallel fingers, with dummies at the ends of each row, and every bench simulates them from their extraction with those fingers merged. `make layout` runs `signoff extract` on layout/extraction.toml, which lists the four blocks without the `extracted` key that their configurations carry, and layout/reduce.py then merges every group of transistors of one model, W and L whose gate and bulk share nets and whose source and drain share the same two nets, in either order, into one device with `m` and `mult` both equal to the number of fingers. The kit scales a device's mismatch by 1/sqrt(l w mult), and `m` multiplies the device, so the merged device carries the fingers' current and their combined spread. Its junction areas and perimeters are the fingers' totals divided by the count, each on the terminal it lies on. A dummy whose four terminals all lie on one net carries no current and no charge, so it is left out, and shorted dummies with their bulk on another net merge like any other device. Every capacitor of Magic's extraction is kept. The configurations give signoff the reduced netlist through their `extracted` key, and signoff matches it against the schematic and checks its capacitance against Magic's. The bias generator goes from 205 transistors to 53, the comparator from 113 to 44 and the buffer core from 136 to 61. A change of a block's schematic reaches the benches through `make layout`, so the two circuit faults planted in the bias generator's schematic still rebuild what is simulated. A planted layout fault in a reduced block builds with `make gds`, which draws the GDS alone, because the extraction step of `make layout` stops on the mismatch before LVS could judge it.
 
-The ramp's extraction has 1127 coupling capacitors among its ladder, switch, decode and trim nets. Those nets hold their level through a run (the trim pins are static, and the ladder's nodes follow them), so for the ramp the reducer replaces each coupling between two such nets by one capacitor from each net to vss (`--signals`, which lists the nets that move: ramp, x, g, dump, vb, vs, nref, vdd and ramp_reset). That splits 743 couplings and cut a levels run of the ramp's configuration at tt from 68 to 55 s, with Δ within 0.001 mV, the INL 2.505 against 2.498 mV and the 32 levels within 0.13 mV (design-time runs side by side, the same deck). Each split coupling counts twice in the sum that signoff reports as the reduced netlist's wiring capacitance (1615 fF, against Magic's 1321 fF).
+The ramp's extraction has 1127 coupling capacitors among its ladder, switch, decode and trim nets. Those nets hold their level through a run (the trim pins are static, and the ladder's nodes follow them), so for the ramp the reducer replaces each coupling between two such nets by one capacitor from each net to vss (`--signals`, which lists the nets that move: ramp, x, g, dump, vb, vs, nref, vdd and ramp_reset). That splits 743 couplings and cut a levels run of the ramp's configuration at tt from 68 to 55 s, with Δ within 0.001 mV, the INL 2.505 against 2.498 mV and the 32 levels within 0.13 mV (design-time runs side by side, the same deck). Each split coupling counts twice in the sum that signoff reports as the reduced netlist's wiring capacitance (1580 fF in the CI run of commit b96c310, against Magic's 1274 fF).
 
 For the ramp alone the reducer also leaves out the dummies whose drain, gate and source are one net (`--dummies`, the Makefile's DUMMIES_ramp): the pfet row's two end dummies on the gate line and the ladder's six on nref. With them in the netlist, every homotopy of the whole-circuit operating point failed at ss in the placement and refresh decks of the refresh bench, at 1.62 V and at 1.98 V with 0 C; without them all four converged (failure note on the whole-circuit operating point with the ramp's dummies). The other blocks keep their dummies, whose junctions lie on fast inner nodes: with the comparator's left out too, cell 1's reading in the refresh bench at ss moved by 3.1 mV between its first and second frames, against 1.0 mV with them (design-time runs).
 
@@ -311,6 +339,8 @@ The table gives the run time of each bench in the CI run of commit 44f9818 on 20
 | trim | ramp (new) | 5 corners, 50 samples | | | 1.0 to 2.7 s | 1.7 min |
 
 The memory's rows took 32.8 minutes (1970 s) and the five planted faults 5.7 more (340 s). The whole run took 39.2 minutes and 237.5 CPU-minutes (`time` of `.ci/run`: 235.9 minutes of user time and 1.6 of system time), against 33.9 minutes and 204.3 CPU-minutes for commit 2546c54, so whole_circuit_cpu stays in signoff/pending with this figure. The whole-circuit benches take about a fifth longer with the buffer core extracted in all four channels (a refresh run at tt repeats the same Newton iterations, 87,643 against 88,229, in 295 s against 246 s), and a level transient about a third longer with the segmented ladder's 94 more devices. The buffer core's loop bench runs with the other blocks from their schematics, and at ff and sf (70 C) every operating point after the first fails dynamic gmin stepping and falls back to true gmin stepping (157 and 124 s a run, design-time; 161 s in CI), while the memory's loop bench, with every block extracted, converges as before. Nodesets on seven more inner nets and itl1=1000 did not cure it (design-time runs at ff). The ramp's configuration took 6.1 CPU-minutes, the buffer core's 7.0.
+
+In the CI run of commit b96c310 on 2026-12-23, with the drawn ramp extracted in every bench of the memory, the whole run took 38.9 minutes and 240.9 CPU-minutes (user 239.4, sys 1.6), the memory's rows 32.7 minutes (1959 s) and its five faults 5.5 more (330 s). The benches that simulate the ramp changed their ngspice time by: levels 40.6 to 41.1 minutes and its fixed-trim entry 20.1 to 22.0 minutes (a run 36 to 68 s), refresh 31.4 to 30.9 and at 1.98 V and 0 C 10.1 to 10.4 minutes, write 21.8 to 19.5, supply_run 7.2 to 8.2, powerup 6.2 and model 9.7 to 9.5 minutes. The reduced ramp has 165 transistors against the 186 of its schematic, but 1,884 wiring capacitors, 1,502 of them the halves of couplings split to vss. Every other bench gave its time within a few seconds a run; the pump bench's 13.0 to 11.7 minutes and the buffer core's loop bench's 7.0 to 5.8 minutes are the machine's spread, since their netlists did not change. The ramp's configuration took 5.8 minutes (levels 4.1, trim 1.7).
 
 Three changes of this work cut the time, each with every corner figure unchanged or explained:
 

@@ -58,27 +58,26 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| level spacing Δ after trim | corners | 37.41 | 37.53 | 37.57 | mV | extracted |
-| level spacing Δ after trim | mismatch, ss, sf, fs | 37.33 | | 37.60 | mV | extracted |
-| level 0 | corners | 295.0 | 297.0 | 298.2 | mV | extracted |
-| level 0 | mismatch, every corner | 294.7 | | 308.2 | mV | extracted |
-| level 31, from level 0 and Δ | corners | 1455 | 1461 | 1463 | mV | extracted |
-| level 31, from level 0 and Δ | mismatch, every corner | 1453 | | 1473 | mV | extracted |
-| largest level distance from the best-fit line | corners | 2.29 | 2.77 | 3.70 | mV | extracted |
-| largest level distance from the best-fit line | mismatch, every corner | 1.74 | | 5.12 | mV | extracted |
-| trim code found, ramp from its schematic | corners | 25 | 46 | 69 | | extracted |
-| trim code found, drawn ramp (ramp configuration) | corners | 41 | 62 | 85 | | extracted |
-| trim code found, ramp from its schematic | mismatch | 23 | | 73 | | extracted |
-| level spacing Δ, trimmed once at 1.8 V and 27 C | corners, at their own supply and temperature | 37.21 | 37.53 | 37.68 | mV | extracted |
-| level spacing Δ, trimmed once at 1.8 V and 27 C | mismatch, ss and ff | 37.18 | | 37.68 | mV | extracted |
-| largest level distance from the best-fit line, trimmed once | corners | 2.44 | 2.77 | 3.70 | mV | extracted |
-| largest level distance from the best-fit line, trimmed once | mismatch, ss and ff | 1.74 | | 5.03 | mV | extracted |
-| level 31 against its place at 1.8 V and 27 C, trimmed once | corners | -7.16 | 0 | +5.75 | mV | extracted |
-| level 31 against its place at 1.8 V and 27 C, trimmed once | mismatch, ss and ff | -8.28 | | +7.06 | mV | extracted |
+| level spacing Δ after trim | corners | 37.39 | 37.49 | 37.49 | mV | extracted |
+| level spacing Δ after trim | mismatch, ss, sf, fs | 37.40 | | 37.62 | mV | extracted |
+| level 0 | corners | 294.8 | 296.4 | 297.1 | mV | extracted |
+| level 0 | mismatch, every corner | 285.3 | | 304.4 | mV | extracted |
+| level 31, from level 0 and Δ | corners | 1454 | 1458 | 1459 | mV | extracted |
+| level 31, from level 0 and Δ | mismatch, every corner | 1445 | | 1468 | mV | extracted |
+| largest level distance from the best-fit line | corners | 2.06 | 2.57 | 3.38 | mV | extracted |
+| largest level distance from the best-fit line | mismatch, every corner | 1.63 | | 5.36 | mV | extracted |
+| trim code found | corners | 41 | 62 | 85 | | extracted |
+| trim code found | mismatch | 38 | | 89 | | extracted |
+| level spacing Δ, trimmed once at 1.8 V and 27 C | corners, at their own supply and temperature | 37.23 | 37.49 | 37.61 | mV | extracted |
+| level spacing Δ, trimmed once at 1.8 V and 27 C | mismatch, ss and ff | 37.20 | | 37.75 | mV | extracted |
+| largest level distance from the best-fit line, trimmed once | corners | 2.01 | 2.57 | 3.38 | mV | extracted |
+| largest level distance from the best-fit line, trimmed once | mismatch, ss and ff | 1.67 | | 5.25 | mV | extracted |
+| level 31 against its place at 1.8 V and 27 C, trimmed once | corners | -6.47 | 0 | +4.69 | mV | extracted |
+| level 31 against its place at 1.8 V and 27 C, trimmed once | mismatch, ss and ff | -8.15 | | +6.43 | mV | extracted |
 | level 31 for 1% more reference after trim | tt | | +14.4 | | mV | extracted, design-time run, CI run of 2546c54 |
-| ramp charging current at code 64, ramp at 0.9 V | corners | 36.62 | 36.86 | 37.09 | nA | extracted, ramp configuration |
-| current at code 0 over code 64 | corners and mismatch | 0.669 | | 0.681 | | extracted, ramp configuration |
-| current at code 127 over code 64 | corners and mismatch | 1.316 | | 1.331 | | extracted, ramp configuration |
+| ramp charging current at code 64, ramp at 0.9 V | corners | 36.62 | 36.86 | 37.10 | nA | extracted, ramp configuration |
+| current at code 0 over code 64 | corners and mismatch | 0.668 | | 0.679 | | extracted, ramp configuration |
+| current at code 127 over code 64 | corners and mismatch | 1.315 | | 1.330 | | extracted, ramp configuration |
 | trim step from one code to the next, in mean steps | corners and mismatch, every code | 0.19 | | 1.10 | | extracted, ramp configuration |
 | pump step δ, up and down | 0.25 V to the top level, corners | 0.81 | 0.89 to 1.02 | 1.12 | mV | extracted |
 | pump step δ | mismatch, tt | 0.80 | | 1.16 | mV | extracted |
@@ -98,11 +97,11 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 | share of the line's capacitance to vdd that keeps 10 mV of ripple below 1 mV in hold | the same | 9.84 | 9.85 to 9.93 | | % | extracted, CI run of 2546c54 |
 | pin with the line off, about 2 uA pulled in from vdd | 70 C, corners | 19.3 | 22.1 | 26.2 | mV | extracted, CI run of 2546c54 |
 | largest pin move within 10 us of a select or ramp-reset edge | refresh, corners | 0.051 | 0.068 | 0.084 | mV | extracted |
-| another cell's reading against its store across a line's switch-on | refresh, corners | 0.027 | 0.031 | 0.065 | mV | extracted |
+| another cell's reading against its store across a line's switch-on | refresh, corners | 0.025 | 0.027 | 0.065 | mV | extracted |
 | read node within 0.1 mV after a select from the park, line in hold (12 us to level 0) | 0.3 V, corners | 8.8 | 9.4 | 10.1 | us | extracted, CI run of 2546c54 |
 | read node within 0.1 mV after a select from the park, line in hold (43 us to level 31) | 1.46 V, corners | 27.5 | 29.1 | 30.4 | us | extracted, CI run of 2546c54 |
-| distance from the level after four frames | ±4 mV starts, corners | 0.34 | 0.52 | 0.84 | mV | extracted |
-| model against transistors, mean of the last two frames | corners | 0.28 | 0.28 | 0.92 | mV | model |
+| distance from the level after four frames | ±4 mV starts, corners | 0.32 | 0.54 | 1.05 | mV | extracted |
+| model against transistors, mean of the last two frames | corners | 0.26 | 0.26 | 0.76 | mV | model |
 | supply power, analog top, refresh bench's five frames with the lines' switch-on | corners | 5.20 | 6.37 | 9.13 | uW | extracted |
 | buffer phase margin, 20 pF and the mux, line on and in hold | 0.25 V to the top level, corners | 63.4 | 64.9 | 93.4 | degrees | extracted |
 | buffer phase margin, 20 pF and the sixteen-input mux, line on and in hold | corners | 63.4 | 64.9 | 93.4 | degrees | extracted |
@@ -112,10 +111,10 @@ Minimum and maximum are over the five corners (tt; ss at 1.62 V and 0 C; ff at 1
 | ramp noise at level 31 | corners | 594 | 604 | 628 | uV rms | estimate, CI run of 2546c54 |
 | buffer output noise on the inner node, 20 pF through the closed switch | 1 kHz to 10 GHz, corners | 181 | 189 | 211 | uV rms | estimate, CI run of 2546c54 |
 | decision noise, the three in power | worst level, corners | 659 | 670 | 747 | uV rms | estimate, CI run of 2546c54 |
-| slip per refresh, noise at twice the estimate | worst level, corners | 10^-93.5 | 10^-92.0 | 10^-82.8 | | model |
-| slip per refresh | mismatch, tt | 10^-97.9 | | 10^-45.4 | | model |
+| slip per refresh, noise at twice the estimate | worst level, corners | 10^-92.7 | 10^-91.2 | 10^-82.3 | | model |
+| slip per refresh | mismatch, tt | 10^-97.0 | | 10^-45.2 | | model |
 | slip per refresh with the 800 us frame | corners | 10^-87.1 | 10^-85.9 | 10^-77.5 | | model, CI run of 2546c54 |
-| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-37.1 | 10^-36.9 | 10^-28.6 | | model |
+| writes lost, noise at twice the estimate | levels 0 and 31, corners | 10^-36.8 | 10^-36.5 | 10^-28.5 | | model |
 | near-vdd store move | one pulse, 50 mV below vdd | 0.85 | 0.89 | 0.94 | mV | extracted, CI run of 2546c54 |
 | store move across a supply step in 20 us to the other end of 1.62 to 1.98 V, read 100 us after it and after its return | 0.3 to 1.46 V, corners | 0.21 | 0.21 to 0.40 | 0.79 | mV | extracted |
 | store's largest excursion during such a supply edge | the same | 0.24 | 0.24 to 0.48 | 1.04 | mV | extracted, CI run of 2546c54 |
@@ -204,21 +203,21 @@ Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store 
 
 ## Level range after trim
 
-After trim the 32 levels lie from 295.0 to 298.2 mV (level 0) to 1455 to 1463 mV (level 31) over the five corners, with Δ of 37.41 to 37.57 mV. Over the mismatch samples of the levels bench, level 0 lies from 294.7 to 308.2 mV, and Δ from 37.33 to 37.60 mV at ss, sf and fs (37.18 to 37.68 mV at ss and ff at a trim found at 1.8 V and 27 C, see One trim). The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
+After trim the 32 levels lie from 294.8 to 297.1 mV (level 0) to 1454 to 1459 mV (level 31) over the five corners, with Δ of 37.39 to 37.49 mV. Over the mismatch samples of the levels bench, level 0 lies from 285.3 to 304.4 mV, and Δ from 37.40 to 37.62 mV at ss, sf and fs (37.20 to 37.75 mV at ss and ff at a trim found at 1.8 V and 27 C, see One trim). The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
 
 ## Ramp trim
 
-The pins `trim6` to `trim0` set the ramp's charging current. The two upper bits switch three equal units through a thermometer decode inside the ramp, and the five lower bits drive an M-2M ladder, so the current rises at every code. On the drawn ramp, with the ramp held at 0.9 V, code 64 gives 36.62 to 37.09 nA over the corners (36.86 nA at tt), codes 0 and 127 give 0.669 to 0.681 and 1.316 to 1.331 times that over the corners and the mismatch samples, and no code gives less current than the code below it in any of the 55 draws (trim bench of the ramp's configuration).
+The pins `trim6` to `trim0` set the ramp's charging current. The two upper bits switch three equal units through a thermometer decode inside the ramp, and the five lower bits drive an M-2M ladder, so the current rises at every code. On the drawn ramp, with the ramp held at 0.9 V, code 64 gives 36.62 to 37.10 nA over the corners (36.86 nA at tt), codes 0 and 127 give 0.668 to 0.679 and 1.315 to 1.330 times that over the corners and the mismatch samples, and no code gives less current than the code below it in any of the 55 draws (trim bench of the ramp's configuration).
 
 | step, in mean steps (I127 − I0)/127 | corners | mismatch, ten samples a corner |
 |---|---|---|
-| at the units' carries (codes 31 to 32, 63 to 64, 95 to 96) | 0.57 to 0.70 | 0.19 to 1.03 |
-| at bit 4's carries (15 to 16, 47 to 48, 79 to 80, 111 to 112) | 0.84 to 0.94 | 0.65 to 1.05 |
-| at bit 3's carries | 0.74 to 0.84 | 0.65 to 0.88 |
-| at bit 2's carries | 0.90 to 0.95 | 0.86 to 1.00 |
+| at the units' carries (codes 31 to 32, 63 to 64, 95 to 96) | 0.57 to 0.70 | 0.29 to 1.09 |
+| at bit 4's carries (15 to 16, 47 to 48, 79 to 80, 111 to 112) | 0.84 to 0.94 | 0.69 to 1.05 |
+| at bit 3's carries | 0.74 to 0.83 | 0.66 to 0.97 |
+| at bit 2's carries | 0.90 to 0.95 | 0.86 to 1.02 |
 | at bit 1's and bit 0's steps | 1.01 to 1.09 | 0.99 to 1.10 |
 
-The code that gives Δ = 37.5 mV lies from 41 (ff) to 85 (ss) on the drawn ramp at the five corners (the ramp configuration's levels bench), and from 25 (ff) to 69 (ss) over the corners and 23 to 73 over the mismatch samples in the memory's benches, which simulate the ramp from its schematic without the drawn bus's 95 fF. Every one of these lies inside the 0 to 127 range.
+The code that gives Δ = 37.5 mV lies from 41 (ff) to 85 (ss) on the drawn ramp at the five corners, in the ramp configuration's levels bench and in the memory's, and from 38 to 89 over the memory's mismatch samples. Every one of these lies inside the 0 to 127 range.
 
 ![Ramp current against trim code](trim.png)
 
@@ -268,7 +267,7 @@ The whole IP stays within 10 uW at tt over the refresh bench's five frames, so a
 | buffer_core | 18202 µm² | 1410.5 fF |
 | ramp | 21045 µm² | 1321 fF |
 
-The memory has four storage cells, four buffer cores, four line switches, one mux, one park, one comparator, one ramp and one bias generator, every block drawn, 117 021 µm² in all before placement (areas and wiring from the CI run of commit 44f9818). Each drawn block passes DRC and LVS in its own configuration. Every bench of the memory simulates the blocks extracted (capacitance only) but the ramp, which its own configuration simulates extracted and the memory's benches from its schematic (Known limits). Most of the bias generator's wiring capacitance lies on the pump gate lines and the bias lines, which carry their decoupling MIMs to their rails, and on vdd to vss. The extraction carries neither a gradient nor the distances of a gate to its diffusion edges, so the matching of a drawn row changes no simulated figure and is judged by reading the drawing: the comparator's by its layout test, the others by their files and views.
+The memory has four storage cells, four buffer cores, four line switches, one mux, one park, one comparator, one ramp and one bias generator, every block drawn, 116 823 µm² in all before placement (areas and wiring from the CI run of commit b96c310). Each drawn block passes DRC and LVS in its own configuration. Every bench of the memory simulates every block extracted (capacitance only). Most of the bias generator's wiring capacitance lies on the pump gate lines and the bias lines, which carry their decoupling MIMs to their rails, and on vdd to vss. The extraction carries neither a gradient nor the distances of a gate to its diffusion edges, so the matching of a drawn row changes no simulated figure and is judged by reading the drawing: the comparator's by its layout test, the others by their files and views.
 
 ![Storage cell](storage_cell_layout.png)
 
@@ -299,10 +298,9 @@ The memory has four storage cells, four buffer cores, four line switches, one mu
 - One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -8.77 (sf) to +3.12 (ff) mV with the supply and temperature over the corners (see One trim). The pair handover no longer follows the supply, and how the remaining move divides between the comparator's delay and the ramp has not been measured. The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples at each corner of the drawn buffer core, the buffer's output lay -3.58 to +2.87 mV from its store, with a sigma of 1.86 to 1.99 mV at 0.30 V and 1.01 to 1.07 mV at 0.90 and 1.46 V, against the plan's 3 mV at 3σ (bench guide, Buffer offset; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (121.8 mV/s in the worst sample at sf).
-- First frame. The refresh bench places its cells at ±4 mV, but a cell's reading can move from where the placement frame read it, by up to 1.93 mV at fs and 2.02 mV at tt with 1.98 V and 0 C (the refresh bench's `placement_move_mv`), and at ss the cell at code 11 reads 1.0 mV off from the second frame on. Every later frame moves each cell by one step, and the rows hold (refresh_error 0.84 mV at most, refresh_error_cold 0.51 mV). The model, which does not model the first frame, differs from the transistors by up to 0.92 mV (ss), within the 1 mV limit. Part of the move is the first ramp after the bench's operating point, which differs from the later ramps (bench guide, Ramp start after the operating point); the rest of its cause has not been found (design review R61, R63).
-- Layout. The buffers and the ramp are schematics with estimated wire loads, so the memory has no area and no extracted figure for them.
+- First frame. The refresh bench places its cells at ±4 mV, but a cell's reading can move from where the placement frame read it, by up to 1.70 mV at fs and 1.88 mV at tt with 1.98 V and 0 C (the refresh bench's `placement_move_mv`), and at ss the cell at code 11 reads 0.77 mV off from the second frame on. Every later frame moves each cell by one step, and the rows hold (refresh_error 1.05 mV at most, refresh_error_cold 0.50 mV). The model, which does not model the first frame, differs from the transistors by up to 0.76 mV (fs), within the 1 mV limit. Part of the move is the first ramp after the bench's operating point, which differs from the later ramps by up to 0.45 mV at level 0 (bench guide, Ramp start after the operating point); the rest of its cause has not been found (design review R61, R63).
 - Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in the sixteen-cell bank's run record. It has run through five frames once, before the line switches, the park and the bias generator were drawn.
 
 ## Source of the figures
 
-Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit 44f9818 on 2026-12-23 (its spec folders, build/signoff/isolevelstore/spec and build/signoff/ramp/spec), unless its line says otherwise; lines marked with the CI run of commit 2546c54 were not read again from the later run, and come from the buffer from its schematic and the ramp before its units. The run of commit 44f9818 ended in SIGNOFF PASS for the memory and for the eight drawn blocks' configurations. Lines marked extracted simulate the storage cell, the mux, the comparator, the line switches, the park, the bias generator and the buffer cores from their extracted layouts and the ramp from its schematic, and lines marked ramp configuration the drawn ramp extracted with the bias generator from its schematic. The comparator, the bias generator and the buffer core were simulated from their extraction with their parallel fingers merged, and the ramp with its static couplings split to vss (bench guide, Reduced extraction). Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
+Every figure of this datasheet comes from the run of `.ci/run` in a fresh clone of commit b96c310 on 2026-12-23 (its spec folders, build/signoff/isolevelstore/spec and build/signoff/ramp/spec), unless its line says otherwise; lines marked with the CI run of commit 2546c54 were not read again from the later run, and come from the buffer from its schematic and the ramp before its units. The run of commit b96c310 ended in SIGNOFF PASS for the memory and for the eight drawn blocks' configurations. Lines marked extracted simulate the storage cell, the mux, the comparator, the line switches, the park, the bias generator, the buffer cores and the ramp from their extracted layouts, and lines marked ramp configuration the drawn ramp extracted with the bias generator from its schematic. The comparator, the bias generator and the buffer core were simulated from their extraction with their parallel fingers merged, and the ramp with its static couplings split to vss (bench guide, Reduced extraction). Lines marked model come from the error model of that run's model and refresh benches, and lines marked estimate from `.noise`, whose figures for a clocked circuit are estimates.
