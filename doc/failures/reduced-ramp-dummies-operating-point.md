@@ -6,7 +6,7 @@ With the drawn ramp extracted in the memory's benches, the refresh bench at ss s
 
 ## Cause
 
-The reduced ramp held two merged dummies whose drain, gate and source are one net: the pfet row's two end dummies on the gate line g (bulk vdd) and the ladder's six end dummies on nref (bulk vss), tied so that the layout comparison drops them. Taken out of the netlist, those on g alone or both groups, the same four operating points converged, while taking out the buffer core's seventeen alone left the two decks at 1.98 V failing. Why these junctions stall Newton was not found; the channel of such a device never conducts, and its junctions add about 5 fF to g, which carries 2 pF, and a few femtofarads to nref, which the bias generator holds.
+The reduced ramp held two merged dummies whose drain, gate and source are one net: the pfet row's two end dummies on the gate line g (bulk vdd) and the ladder's six end dummies on nref (bulk vss), tied so that the layout comparison drops them. With both groups taken out of the netlist, the same four operating points converged; with those on g alone taken out, the placement deck at 1.62 V converged (the other three were not tried that way); with the ladder's alone taken out, it still failed; and taking out the buffer core's seventeen alone left the two decks at 1.98 V failing. Why these junctions stall Newton was not found; the channel of such a device never conducts, and its junctions add about 5 fF to g, which carries 2 pF, and a few femtofarads to nref, which the bias generator holds.
 
 ## Fix
 
