@@ -838,20 +838,21 @@ def create(layout):
 
     # Take vb up on a met4 riser beyond the ramp bus's end to its capacitor, which lies there
     # beside the ramp MIM, so that vb crosses neither the bus nor its shields.
-    hold_capacitor = devices.device("XCvb", "cap_mim_m3_1")
-    if hold_capacitor.nets[:2] != ("vb", "vss"):
-        raise SizeError(f"{hold_capacitor.where}: XCvb joins {' '.join(hold_capacitor.nets[:2])}, but its layout has vb "
+    vb_capacitor = devices.device("XCvb", "cap_mim_m3_1")
+    if vb_capacitor.nets[:2] != ("vb", "vss"):
+        raise SizeError(f"{vb_capacitor.where}: XCvb joins {' '.join(vb_capacitor.nets[:2])}, but its layout has vb "
                         f"on the top plate and vss below")
     drawn.add("XCvb")
-    hold_left = grid(pfets["right"] + FEED_CLEAR + 8.0 + 1.5)
-    hold_riser = grid(hold_left + 1.0)
-    hold_level = pfet_channel.reach("vb", hold_riser)
-    via(cell, "m2", "m4", hold_riser, hold_level, long="x")
+    bus_end = grid(pfets["right"] + FEED_CLEAR + 8.0)
+    vb_left = grid(bus_end + 1.5)
+    vb_riser = grid(vb_left + 1.0)
+    vb_level = pfet_channel.reach("vb", vb_riser)
+    via(cell, "m2", "m4", vb_riser, vb_level, long="x")
     pfet_channel.draw(named=[net for net in pfet_channel.heights if net not in ("x", "vdd")])
 
     # draw the ramp bus and its shields
     shield_rail = rail("ptap", grid(well_top + 0.5), rail_end, top="li")
-    x0, x1 = grid(ROW_X - 1.0), grid(pfets["right"] + FEED_CLEAR + 8.0)
+    x0, x1 = grid(ROW_X - 1.0), bus_end
     ramp_y = grid(shield_rail.center().y + SHIELD_GAP + 0.34)
     upper_y = grid(ramp_y + SHIELD_GAP + 0.34)
     rect(cell, "m2", x0, shield_rail.bottom, x1, shield_rail.top)
@@ -894,10 +895,10 @@ def create(layout):
     reset_switch(cell, devices, grid(feed_x + 1.0), grid(shield.top + 0.6), feed_x, shield, drawn)
 
     # draw the vb capacitor, its top plate on the riser and its bottom plate out to the vss strap
-    hold_cap = mim(cell, hold_left, grid(shield.top + MIM_CLEAR), hold_capacitor.w, hold_capacitor.l)
-    rect(cell, "m4", grid(hold_riser - 0.15), grid(hold_level - 0.15), grid(hold_riser + 0.15),
-         grid(hold_cap["top"].bottom + 0.5))
-    plate = hold_cap["bottom"]
+    vb_cap = mim(cell, vb_left, grid(shield.top + MIM_CLEAR), vb_capacitor.w, vb_capacitor.l)
+    rect(cell, "m4", grid(vb_riser - 0.15), grid(vb_level - 0.15), grid(vb_riser + 0.15),
+         grid(vb_cap["top"].bottom + 0.5))
+    plate = vb_cap["bottom"]
     tie_level = grid(plate.center().y)
     rect(cell, "m3", grid(plate.right - 0.1), grid(tie_level - 0.3), grid(vss_strap + 0.4), grid(tie_level + 0.3))
     via(cell, "m2", "m3", grid(vss_strap + 0.2), tie_level)
