@@ -203,7 +203,7 @@ Near vdd the idle pump pfet is nearly on and opposes the `dec` nfet, so a store 
 
 ## Level range after trim
 
-After trim the 32 levels lie from 294.8 to 297.1 mV (level 0) to 1454 to 1459 mV (level 31) over the five corners, with Δ of 37.39 to 37.49 mV. Over the mismatch samples of the levels bench, level 0 lies from 285.3 to 304.4 mV, and Δ from 37.40 to 37.62 mV at ss, sf and fs (37.20 to 37.75 mV at ss and ff at a trim found at 1.8 V and 27 C, see One trim). The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
+After trim the 32 levels lie from 294.8 to 297.1 mV (level 0) to 1454 to 1459 mV (level 31) over the five corners, with Δ of 37.39 to 37.49 mV. Over the mismatch samples of the levels bench, level 0 lies from 285.3 to 304.4 mV, and Δ from 37.40 to 37.62 mV at ss, sf and fs (37.20 to 37.75 mV at ss and ff at a trim found at 1.8 V and 27 C, bench guide, One trim). The comparator's delay and offset move every level of a part alike, so level 0 lies a comparator delay (about 8 mV of ramp) below its clock-edge voltage.
 
 ## Ramp trim
 
@@ -295,10 +295,10 @@ The memory has four storage cells, four buffer cores, four line switches, one mu
 - Droop. The pump pfet's drain is drawn longer than the nfet's so that their junction leakages cancel at 70 C, which meets the stretch goal of 20 mV/s there (12.1 mV/s at sf). The cancellation is set for 70 C, where the droop rows are judged; at lower temperatures both leakages are orders of magnitude smaller. The worst mismatch sample at sf reaches 103.1 mV/s, through the buffer's offset and the idle pfet.
 - Decision noise. The ramp's own current noise, 0.59 to 0.63 mV rms at level 31, is the largest part of the noise of a decision, larger than the comparator's (0.16 to 0.41 mV) and the buffer's (0.18 to 0.21 mV). Slip and write loss are computed with all three sources at twice their `.noise` estimates. The estimates leave out noise below 1 kHz, which moves a level more slowly than refresh follows it.
 - Comparator. The input pairs have offsets of 2.8 mV (p) and 1.7 mV (n) at 1σ against the plan's 1.2 mV, the comparator draws 0.70 to 0.78 uA against 0.6 uA, and one mismatch sample of the levels bench had a longest delay of 484 ns against 400 ns in the CI run of commit 4494626 (in this run, whose samples are other draws, sample 5 took 406 to 422 ns at the five corners, the longest at sf). The handover between the pairs, between codes 8 and 12 at every corner since the tail is steered from `qm`, shows in the level line (see the levels plot), and every mismatch sample still keeps its levels within 4.89 mV of a line.
-- One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -8.77 (sf) to +3.12 (ff) mV with the supply and temperature over the corners (see One trim). The pair handover no longer follows the supply, and how the remaining move divides between the comparator's delay and the ramp has not been measured. The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
+- One trim. A part trimmed once at 1.8 V and 27 C keeps Δ within the level-spacing limits at every corner, but its level 31 still moves by -6.47 (sf) to +4.69 (ff) mV with the supply and temperature over the corners (bench guide, One trim). The pair handover no longer follows the supply, and how the remaining move divides between the comparator's delay and the ramp has not been measured. The reference must hold within ±0.65% for Δ/4 at level 31 at the trim's own conditions.
 - Recovery from near vdd. A store near vdd comes down by less than one step a pulse, so a cell left there at power-up takes up to 90 ms (ff) to reach code 31.
 - Buffer offset. In ten design-time mismatch samples at each corner of the drawn buffer core, the buffer's output lay -3.58 to +2.87 mV from its store, with a sigma of 1.86 to 1.99 mV at 0.30 V and 1.01 to 1.07 mV at 0.90 and 1.46 V, against the plan's 3 mV at 3σ (bench guide, Buffer offset; signoff/pending, buffer_offset_budget). The comparator reads the buffer's output, so the offset does not move a bias line off its level; it moves the store against it, and that difference is the idle pump pfet's drain-source voltage, through which mismatch raises the droop (121.8 mV/s in the worst sample at sf).
-- First frame. The refresh bench places its cells at ±4 mV, but a cell's reading can move from where the placement frame read it, by up to 1.70 mV at fs and 1.88 mV at tt with 1.98 V and 0 C (the refresh bench's `placement_move_mv`), and at ss the cell at code 11 reads 0.77 mV off from the second frame on. Every later frame moves each cell by one step, and the rows hold (refresh_error 1.05 mV at most, refresh_error_cold 0.50 mV). The model, which does not model the first frame, differs from the transistors by up to 0.76 mV (fs), within the 1 mV limit. Part of the move is the first ramp after the bench's operating point, which differs from the later ramps by up to 0.45 mV at level 0 (bench guide, Ramp start after the operating point); the rest of its cause has not been found (design review R61, R63).
+- First frame. The refresh bench places its cells at ±4 mV, but in the first refresh frame after the operating point, at the bench's codes (0, 11, 20 and 31), a cell's reading can move from where the placement frame read it by up to 1.70 mV at fs and 1.88 mV at tt with 1.98 V and 0 C (the refresh bench's `placement_move_mv`), and by more at other codes near the pair handover (8 to 12), which the bench does not place; at ss the cell at code 11 reads 0.77 mV off from the second frame on. Every later frame moves each cell by one step, and the rows hold (refresh_error 1.05 mV at most, refresh_error_cold 0.50 mV). The model, which does not model the first frame, differs from the transistors by up to 0.76 mV (fs), within the 1 mV limit. Part of the move is the first ramp after the bench's operating point, which differs from the later ramps by up to 0.45 mV at level 0 (bench guide, Ramp start after the operating point); the rest of its cause has not been found (design review R61, R63).
 - Sixteen-cell bank. Its whole-circuit run is a make target outside CI, recorded in the sixteen-cell bank's run record. It has run through five frames once, before the line switches, the park and the bias generator were drawn.
 
 ## Source of the figures
